@@ -1,0 +1,49 @@
+"""Sweep a rectifier over Pin and corners; results are plain records saved as JSON."""
+from __future__ import annotations
+
+import json
+import math
+import os
+from pathlib import Path
+
+from afar import pdk
+from afar.benches import measure
+from afar.benches.rectifier_tran import BenchSettings, PointResult, simulate_point
+from afar.benches.runner import BUILD, run_parallel
+
+FULL_PINS = (-25.0, -22.0, -19.0, -17.0, -16.0, -15.0, -14.0, -12.0, -10.0, -7.0, -4.0, -2.0, 0.0)
+SHORT_PINS = (-16.0, -15.0)
+RESULTS = BUILD / "results"
+
+
+def first_guess(pin_dbm: float, settings: BenchSettings) -> tuple[float, float]:
+    """Start: Req ~ 15 kOhm differential and PCE ~ 35 % (tt -15 dBm hand figures)."""
+    p = measure.watts(pin_dbm)
+    return math.sqrt(2 * p * 15e3) / 2, math.sqrt(0.35 * p * settings.load_ohms)
+
+
+def sweep(cell, corners, pins, netlist: str | None = None, view: str = "schematic",
+          settings: BenchSettings = BenchSettings()) -> list[PointResult]:
+    jobs = [(c, p) for c in corners for p in pins]
+    return run_parallel(lambda job: simulate_point(cell, job[0], job[1], settings, netlist, view,
+                                                   first_guess(job[1], settings)), jobs)
+
+
+def save(results: list[PointResult], name: str) -> Path:
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / f"{name}.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps([r.as_dict() for r in results], indent=1))
+    os.replace(tmp, path)
+    return path
+
+
+def load(name: str) -> list[dict]:
+    path = RESULTS / f"{name}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no results '{path}': run the characterisation first (make characterise)")
+    return json.loads(path.read_text())
+
+
+def corners_from_names(names) -> list[pdk.Corner]:
+    return [pdk.Corner.parse(n) for n in names]

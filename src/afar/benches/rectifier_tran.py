@@ -1,0 +1,218 @@
+"""The rectifier transient bench: drive amplitude found for a requested available power, output settled.
+
+Each point iterates (amplitude, pre-charge) with secant steps until the delivered power is within
+POWER_TOL_DB of the request and the late-cycle output slope is flat; a point that will not settle or
+converge is an error, not a result.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from afar import pdk
+from afar.benches import measure
+from afar.benches.runner import Deck, SimulationError, run_deck
+
+FREQ = 900e6
+LOAD_OHMS = 160e3
+SAMPLES_PER_CYCLE = 100
+POWER_TOL_DB = 0.05
+SETTLE_TOL = 2e-3      # remaining drift (slope x tau) relative to Vout
+MAX_SETTLE = 6
+MAX_POWER_STEPS = 10
+OPTION_SETS = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=gear reltol=1e-4 itl4=200")
+
+_ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+@dataclass(frozen=True)
+class BenchSettings:
+    cycles: int = 500          # carrier cycles simulated per run
+    window: int = 20           # late cycles saved and measured
+    load_ohms: float = LOAD_OHMS
+    load_amps: float = 0.0     # extra DC load current (for Iload sweeps)
+
+    def __post_init__(self):
+        if self.window < 5 or self.window >= self.cycles:
+            raise ValueError(f"bench.window={self.window} must be >= 5 and < cycles={self.cycles}")
+        if self.load_ohms <= 0:
+            raise ValueError(f"bench.load_ohms={self.load_ohms} must be > 0")
+
+
+@dataclass
+class PointResult:
+    cell: str
+    corner: str
+    view: str
+    pin_dbm_target: float
+    pin_dbm: float
+    amplitude: float          # per-side source amplitude (V); differential amplitude is twice this
+    vout: float
+    ripple: float
+    pce: float
+    p_in: float
+    z_in_re: float
+    z_in_im: float
+    r_par: float
+    c_par: float
+    r_eq: float
+    q_lmatch: float
+    slope_v_per_s: float
+    iterations: int
+    load_ohms: float
+    load_amps: float
+    extra: dict = field(default_factory=dict)
+
+    def as_dict(self) -> dict:
+        return asdict(self)
+
+
+def render(netlist: str, cell_name: str, corner: pdk.Corner, amplitude: float, precharge: dict,
+           settings: BenchSettings, options: str, title: str) -> str:
+    period = 1.0 / FREQ
+    return _ENV.get_template("rectifier_tran.sp.j2").render(
+        title=title, model_lib=pdk.model_lib(), corner=corner, options=options, netlist=netlist,
+        cell_name=cell_name, amplitude=f"{amplitude:.6g}", freq=f"{FREQ:g}", load_ohms=f"{settings.load_ohms:g}",
+        load_amps=f"{settings.load_amps:g}" if settings.load_amps else "", precharge=precharge,
+        tstep=f"{period / SAMPLES_PER_CYCLE:.6g}", tstop=f"{settings.cycles * period:.6g}",
+        tstart="0")
+
+
+def _read_waves(folder: Path, nodes: list[str]) -> dict[str, np.ndarray]:
+    data = np.loadtxt(folder / "out.txt", skiprows=1)
+    cols = ["time", "vp", "vn", "ip", "in", "vout"] + [n for n in nodes if n != "vout"]
+    # whole cycles on the uniform grid, from t = 0
+    n = (len(data) - 1) // SAMPLES_PER_CYCLE * SAMPLES_PER_CYCLE
+    return {c: data[:n, k] for k, c in enumerate(cols)}
+
+
+def extrapolated_vout(vout: np.ndarray) -> float:
+    """Final value of a single-pole settling from three equally spaced cycle means (Aitken's delta-squared)."""
+    means = measure.cycle_means(vout, SAMPLES_PER_CYCLE)
+    n = len(means)
+    m1, m2, m3 = means[n // 4], means[(n // 4 + n - 1) // 2], means[n - 1]
+    d1, d2 = m2 - m1, m3 - m2
+    if abs(d2 - d1) < 1e-9 or d1 * d2 <= 0 or abs(d2) >= abs(d1):
+        return float(m3 + d2)   # not a clean decay: step on by the last increment
+    return float(m3 - d2 * d2 / (d2 - d1))
+
+
+def _measure(waves: dict, settings: BenchSettings) -> dict:
+    spc = SAMPLES_PER_CYCLE
+    window = waves["vout"][-settings.window * spc:]
+    last = 10 * spc
+    vp, vn, ip, in_ = (waves[k][-last:] for k in ("vp", "vn", "ip", "in"))
+    vout = waves["vout"][-last:]
+    # ngspice source current flows into the + terminal: current into the rectifier is -i
+    p_in = measure.delivered_power([vp, vn], [-ip, -in_])
+    v_mean = float(np.mean(vout))
+    i_load = v_mean / settings.load_ohms + settings.load_amps
+    v_diff = vp - vn
+    i_diff = (-ip + in_) / 2.0
+    z = measure.fundamental_impedance(v_diff, i_diff, spc)
+    r_par, c_par = measure.parallel_rc(z, FREQ)
+    v0 = abs(measure.fundamental_phasor(v_diff, spc))
+    r_eq = measure.equivalent_resistance(v0, p_in) if p_in > 0 else float("nan")
+    return dict(
+        p_in=p_in, vout=v_mean, ripple=measure.ripple(vout),
+        pce=(v_mean * i_load / p_in) if p_in > 0 else float("nan"),
+        z=z, r_par=r_par, c_par=c_par, r_eq=r_eq,
+        q=measure.lmatch_q(r_eq) if r_eq > measure.ANTENNA_OHMS else 0.0,
+        slope=measure.settling_slope(window, spc, 1.0 / FREQ),
+        v_final=extrapolated_vout(waves["vout"]),
+        v_end=float(np.mean(waves["vout"][-spc:])),
+        node_end={k: float(np.mean(w[-spc:])) for k, w in waves.items() if k not in ("time", "vp", "vn", "ip", "in")},
+    )
+
+
+def _precharge(cell, v_ic: float, state: dict | None) -> dict:
+    """The cell's own guess, or the previous run's end state scaled to the new output pre-charge."""
+    guess = cell.precharge(v_ic)
+    if state and state.get("vout", 0) > 1e-3:
+        scale = v_ic / state["vout"]
+        guess = {k: state.get(k, v) * scale for k, v in guess.items()}
+    return {k: round(v, 6) for k, v in guess.items()}
+
+
+def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label) -> dict:
+    """One transient, retried with stiffer integration settings before giving up."""
+    errors = []
+    ic = _precharge(cell, v_ic, state)
+    for opts in OPTION_SETS:
+        deck = Deck(f"{cell.name} {view} {corner.name} {pin_dbm:+.1f}dBm {label}",
+                    render(netlist, cell.name, corner, amp, ic, settings, opts,
+                           f"{cell.name} {view} {corner.name} Pin={pin_dbm} dBm"))
+        try:
+            return _measure(_read_waves(run_deck(deck), list(ic)), settings)
+        except SimulationError as exc:
+            errors.append(str(exc))
+    raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: no integration setting converged: "
+                          + " | ".join(errors))
+
+
+def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau) -> tuple[dict, float, int, dict]:
+    """Find the pre-charge that is its own steady state at this amplitude: secant on v_end - v_ic,
+    inner nodes carried over from the previous run's end."""
+    prev = None
+    for it in range(1, MAX_SETTLE + 1):
+        m = _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, f"A={amp:.5g} ic={v_ic:.5g}")
+        state = m["node_end"]
+        err_db = measure.dbm(m["p_in"]) - pin_dbm if m["p_in"] > 0 else -99.0
+        far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2)   # the drive is wrong: settle later
+        if far or abs(m["slope"] * tau) <= SETTLE_TOL * max(m["vout"], 0.05):
+            return m, v_ic, it, state
+        f = m["v_end"] - v_ic
+        v_new = m["v_final"]
+        if prev is not None and prev[1] != f:
+            v_new = v_ic - f * (v_ic - prev[0]) / (f - prev[1])
+        prev = (v_ic, f)
+        v_ic = max(v_new, 0.0)
+    raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: output not settled after {MAX_SETTLE} "
+                          f"runs at amplitude {amp:.4g} V (last slope {m['slope']:.3g} V/s)")
+
+
+def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSettings = BenchSettings(),
+                   netlist: str | None = None, view: str = "schematic",
+                   guess: tuple[float, float] | None = None) -> PointResult:
+    """Settle `cell` at available power pin_dbm. `netlist` overrides cell.spice() (e.g. an extracted view).
+
+    Outer loop: bracketed secant on log(P) versus log(amplitude), each P from a settled output."""
+    netlist = netlist if netlist is not None else cell.spice()
+    target_db = pin_dbm
+    tau = settings.load_ohms * cell.storage.farads
+    amp, v_ic = guess if guess else (math.sqrt(2 * measure.watts(pin_dbm) * 4e3) / 2, 0.5)
+    lo = hi = None   # (log amp, error dB) with error < 0 / > 0
+    runs = 0
+    state = None
+    for _ in range(MAX_POWER_STEPS):
+        m, v_ic, n, state = settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
+        runs += n
+        err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else -99.0
+        if abs(err) <= POWER_TOL_DB:
+            return PointResult(
+                cell=cell.name, corner=corner.name, view=view, pin_dbm_target=pin_dbm, pin_dbm=measure.dbm(m["p_in"]),
+                amplitude=amp, vout=m["vout"], ripple=m["ripple"], pce=m["pce"], p_in=m["p_in"],
+                z_in_re=m["z"].real, z_in_im=m["z"].imag, r_par=m["r_par"], c_par=m["c_par"], r_eq=m["r_eq"],
+                q_lmatch=m["q"], slope_v_per_s=m["slope"], iterations=runs, load_ohms=settings.load_ohms,
+                load_amps=settings.load_amps)
+        x = math.log(amp)
+        if err < 0:
+            lo = (x, err)
+        else:
+            hi = (x, err)
+        if lo and hi:
+            x_new = lo[0] - lo[1] * (hi[0] - lo[0]) / (hi[1] - lo[1])
+            # keep the step inside the bracket, away from its ends
+            x_new = min(max(x_new, lo[0] + 0.1 * (hi[0] - lo[0])), hi[0] - 0.1 * (hi[0] - lo[0]))
+        else:   # P ~ A^2 from the last point, at most a factor 2 per step
+            x_new = x - min(max(err / 20.0, -0.7), 0.7)
+        amp_new = math.exp(x_new)
+        v_ic *= amp_new / amp   # the output follows the drive roughly linearly
+        amp = amp_new
+    raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: delivered power not within "
+                          f"{POWER_TOL_DB} dB after {MAX_POWER_STEPS} amplitude steps (last error {err:+.3f} dB)")

@@ -1,0 +1,84 @@
+"""Run ngspice decks in parallel, cached by deck content, each bounded by a timeout.
+
+A deck is a complete text; its hash names its run folder under build/runs/. A finished run leaves
+`done.json` (written atomically); a failed or non-converged run raises SimulationError naming the deck.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import shutil
+import signal
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from afar import pdk
+
+BUILD = Path(os.environ.get("AFAR_BUILD", Path(__file__).resolve().parents[3] / "build"))
+RUNS = BUILD / "runs"
+FAIL_MARKERS = ("timestep too small", "simulation interrupted", "singular matrix", "no such vector", "error:")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str        # human label, e.g. "cc_rect_n2 tt_27C -15dBm"
+    text: str        # full deck; writes its outputs with relative names into the run folder
+    outputs: tuple[str, ...] = ("out.txt",)
+    timeout_s: float = 300.0
+
+    @property
+    def key(self) -> str:
+        return hashlib.sha256(self.text.encode()).hexdigest()[:20]
+
+
+def _write_atomic(path: Path, text: str) -> None:
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+def run_deck(deck: Deck) -> Path:
+    """Run one deck (or reuse its cached run); return its run folder."""
+    folder = RUNS / deck.key
+    if (folder / "done.json").is_file():
+        return folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pdk.spinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck.text)
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    try:
+        log, _ = proc.communicate(timeout=deck.timeout_s)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)  # only this run's own process group
+        proc.communicate()
+        raise SimulationError(f"deck '{deck.name}' ({folder}): ngspice exceeded {deck.timeout_s:.0f} s")
+    (folder / "ngspice.log").write_text(log)
+    low = log.lower()
+    bad = [m for m in FAIL_MARKERS if m in low]
+    missing = [o for o in deck.outputs if not (folder / o).is_file() or (folder / o).stat().st_size == 0]
+    if proc.returncode != 0 or bad or missing:
+        raise SimulationError(f"deck '{deck.name}' ({folder}): ngspice failed "
+                              f"(exit {proc.returncode}, markers {bad}, missing {missing}); see ngspice.log")
+    _write_atomic(folder / "done.json", json.dumps({"name": deck.name, "key": deck.key}))
+    return folder
+
+
+def workers() -> int:
+    return max(1, int(os.environ.get("AFAR_JOBS", os.cpu_count() or 1)))
+
+
+def run_parallel(func, items, jobs: int | None = None):
+    """Map func over items on a thread pool (each call spawns ngspice processes); keeps order."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
+        return list(pool.map(func, items))

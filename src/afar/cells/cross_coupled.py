@@ -1,0 +1,104 @@
+"""The dynamic-compensated differential rectifier (wei2011_differential_rf_frontend_gen2.txt, Fig. 1).
+
+One stage = four cross-coupled transistors plus two MiM coupling capacitors:
+  RFP -Cc- X, RFN -Cc- Y; MN1 X->VIN (gate Y), MN2 Y->VIN (gate X); MP1 X->VOUT (gate Y), MP2 Y->VOUT (gate X).
+The NMOS bodies sit in a deep-n-well p-pocket tied to their sources (stage input), so stage 2 sees no body effect
+on its NMOS; the PMOS bodies are the stage output. The isolation n-well ring is the ISO pin (tie to VOUT).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from afar import pdk
+from afar.cells.devices import MimCap, Mos
+
+
+@dataclass(frozen=True)
+class CrossCoupledStage:
+    nmos: Mos = field(default_factory=lambda: Mos(pdk.NFET_LVT, w=2.1, l=0.15, fingers=2))
+    pmos: Mos = field(default_factory=lambda: Mos(pdk.PFET_LVT, w=3.5, l=0.35, fingers=7))
+    coupling: MimCap = field(default_factory=lambda: MimCap(w=20.0, l=20.0, count=1))
+
+    PINS = ("RFP", "RFN", "VIN", "VOUT", "ISO")
+
+    def __post_init__(self):
+        if self.nmos.limits is not pdk.NFET_LVT:
+            raise ValueError(f"stage.nmos must be {pdk.NFET_LVT.name}, got {self.nmos.limits.name}")
+        if self.pmos.limits is not pdk.PFET_LVT:
+            raise ValueError(f"stage.pmos must be {pdk.PFET_LVT.name}, got {self.pmos.limits.name}")
+
+    @property
+    def name(self) -> str:
+        return "cc_stage"
+
+    def spice(self) -> str:
+        n, p, c = self.nmos, self.pmos, self.coupling
+        return "\n".join([
+            f".subckt {self.name} {' '.join(self.PINS)}",
+            "* ISO: n-well ring of the deep n-well; no device terminal, kept as a port for LVS",
+            c.line("CCP", "X", "RFP"),
+            c.line("CCN", "Y", "RFN"),
+            n.line("MN1", "X", "Y", "VIN", "VIN"),
+            n.line("MN2", "Y", "X", "VIN", "VIN"),
+            p.line("MP1", "X", "Y", "VOUT", "VOUT"),
+            p.line("MP2", "Y", "X", "VOUT", "VOUT"),
+            f".ends {self.name}",
+        ])
+
+
+@dataclass(frozen=True)
+class CrossCoupledRectifier:
+    """N cascaded stages; each inner stage output has a hold capacitor to VSS, VOUT has the storage capacitor."""
+    stages: int = 2
+    stage: CrossCoupledStage = field(default_factory=CrossCoupledStage)
+    inner_hold: MimCap = field(default_factory=lambda: MimCap(w=20.0, l=20.0, count=2))
+    storage: MimCap = field(default_factory=lambda: MimCap(w=25.0, l=25.0, count=4))
+
+    PINS = ("RFP", "RFN", "VOUT", "VSS", "ISO")
+
+    def __post_init__(self):
+        if not isinstance(self.stages, int) or self.stages < 1:
+            raise ValueError(f"rectifier.stages={self.stages} must be an integer >= 1")
+
+    @property
+    def name(self) -> str:
+        return f"cc_rect_n{self.stages}"
+
+    def stage_nodes(self) -> list[str]:
+        """Node at the output of stage k (k = 0 is VSS, k = N is VOUT)."""
+        return ["VSS"] + [f"V{k}" for k in range(1, self.stages)] + ["VOUT"]
+
+    def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:
+        """Steady-state DC guess for every storage node, for .ic: stage outputs share Vout evenly,
+        X and Y of a stage sit half a stage above its input."""
+        step = vout / self.stages
+        ic = {"vout": vout}
+        for k in range(1, self.stages):
+            ic[f"{instance}.v{k}"] = k * step
+        for k in range(self.stages):
+            for node in ("x", "y"):
+                ic[f"{instance}.xs{k + 1}.{node}"] = (k + 0.5) * step
+        return ic
+
+    def spice(self) -> str:
+        nodes = self.stage_nodes()
+        lines = [self.stage.spice(), "", f".subckt {self.name} {' '.join(self.PINS)}"]
+        for k in range(self.stages):
+            lines.append(f"XS{k + 1} RFP RFN {nodes[k]} {nodes[k + 1]} ISO {self.stage.name}")
+        for k in range(1, self.stages):
+            lines.append(self.inner_hold.line(f"CH{k}", nodes[k], "VSS"))
+        lines.append(self.storage.line("CST", "VOUT", "VSS"))
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # ---- layout views (drawn in afar.layout.rectifier; added by the layout/sign-off work)
+    def gds(self):
+        """The drawn layout: an afar.layout.rectifier.BlockLayout (gdstk cell, pins, bbox, area)."""
+        from afar.layout.rectifier import draw_rectifier
+        return draw_rectifier(self)
+
+    def lef(self) -> str:
+        """LEF abstract (size, pins, obstructions) of the same drawn layout."""
+        from afar.layout.lef import lef
+        block = self.gds()
+        return lef(block.cell, block.pins)

@@ -1,0 +1,257 @@
+"""Everything about the SKY130A kit in one place: paths, corners, devices, size limits, layers, rules.
+
+No other module names a kit path, a layer number or a rule value.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(RuntimeError):
+    """The kit or a tool is missing or misconfigured."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder holding sky130A (e.g. /opt/pdk)")
+    path = Path(root)
+    if not (path / "sky130A").is_dir():
+        raise KitError(f"PDK_ROOT={root} has no sky130A folder")
+    return path
+
+
+def kit_dir() -> Path:
+    return pdk_root() / "sky130A"
+
+
+def model_lib() -> Path:
+    """The combined model library; decks write this path out literally (ngspice does not expand $PDK_ROOT)."""
+    return kit_dir() / "libs.tech/combined/sky130.lib.spice"
+
+
+def spinit() -> Path:
+    return kit_dir() / "libs.tech/combined/spinit"
+
+
+def magicrc() -> Path:
+    return kit_dir() / "libs.tech/magic/sky130A.magicrc"
+
+
+def netgen_setup() -> Path:
+    return kit_dir() / "libs.tech/netgen/sky130A_setup.tcl"
+
+
+def klayout_drc_deck() -> Path:
+    return kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
+
+
+def xschemrc() -> Path:
+    return kit_dir() / "libs.tech/xschem/xschemrc"
+
+
+REQUIRED_TOOLS = ("ngspice", "magic", "netgen", "klayout", "openvaf", "xschem")
+
+
+def check_tools(tools=REQUIRED_TOOLS) -> None:
+    """Stop with one message naming every missing tool (and a missing kit)."""
+    missing = [t for t in tools if shutil.which(t) is None]
+    problems = [f"tool '{t}' not on PATH" for t in missing]
+    try:
+        if not model_lib().is_file():
+            problems.append(f"model library {model_lib()} missing")
+    except KitError as exc:
+        problems.append(str(exc))
+    if problems:
+        raise KitError("; ".join(problems))
+
+
+# ---------------------------------------------------------------- corners
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+MC_SECTION = "mc"
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp_c: float
+
+    def __post_init__(self):
+        if self.process not in PROCESS_CORNERS + (MC_SECTION,):
+            raise ValueError(f"corner.process: unknown corner '{self.process}' (known: {', '.join(PROCESS_CORNERS + (MC_SECTION,))})")
+        if not -55.0 <= self.temp_c <= 150.0:
+            raise ValueError(f"corner.temp_c: {self.temp_c} C outside -55..150 C")
+
+    @property
+    def name(self) -> str:
+        t = f"m{-self.temp_c:g}" if self.temp_c < 0 else f"{self.temp_c:g}"
+        return f"{self.process}_{t}C"
+
+    @classmethod
+    def parse(cls, text: str) -> "Corner":
+        """'ss_m20C' / 'ff_85C' / 'tt_27C' -> Corner."""
+        try:
+            proc, temp = text.split("_")
+            temp = temp.rstrip("C")
+            value = -float(temp[1:]) if temp.startswith("m") else float(temp)
+        except ValueError as exc:
+            raise ValueError(f"corner: cannot parse '{text}' (expected e.g. tt_27C, ss_m20C)") from exc
+        return cls(proc, value)
+
+
+TT = Corner("tt", 27.0)
+SIGNOFF_CORNERS = (TT, Corner("ss", -20.0), Corner("ss", 85.0), Corner("ff", -20.0), Corner("ff", 85.0),
+                   Corner("sf", 27.0), Corner("fs", 27.0))
+CI_CORNERS = (TT, Corner("ss", -20.0), Corner("ff", 85.0))
+
+
+# ---------------------------------------------------------------- devices
+@dataclass(frozen=True)
+class MosLimits:
+    name: str          # model name in the kit
+    l_min: float       # um
+    w_min: float       # um (per finger)
+    v_max: float       # V, nominal operating limit
+
+
+NFET_LVT = MosLimits("sky130_fd_pr__nfet_01v8_lvt", l_min=0.15, w_min=0.42, v_max=1.8)
+PFET_LVT = MosLimits("sky130_fd_pr__pfet_01v8_lvt", l_min=0.35, w_min=0.42, v_max=1.8)
+PFET = MosLimits("sky130_fd_pr__pfet_01v8", l_min=0.15, w_min=0.42, v_max=1.8)
+MIM_CAP = "sky130_fd_pr__cap_mim_m3_1"
+MIM_MIN_SIDE = 2.0     # um
+MIM_MAX_SIDE = 30.0    # um, keep single plates modest; larger values go through m=
+MIM_CAP_PER_AREA = 2.0e-15   # F/um2: kit model carea = sw_cap_mim_ca*(w+dw)*(l+dw)
+MIM_DW = 0.15                 # um, sw_cap_mim_dw of the kit model
+RES_XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p69"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+GRID = 0.005  # um, manufacturing grid
+
+
+def on_grid(value: float, grid: float = GRID) -> bool:
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def check_size(field: str, value: float, minimum: float, maximum: float | None = None) -> None:
+    """Raise ValueError naming the field and the limit for an off-grid or out-of-range size."""
+    if not on_grid(value):
+        raise ValueError(f"{field}={value} um is off the {GRID} um grid")
+    if value < minimum - 1e-9:
+        raise ValueError(f"{field}={value} um is below the minimum {minimum} um")
+    if maximum is not None and value > maximum + 1e-9:
+        raise ValueError(f"{field}={value} um is above the maximum {maximum} um")
+
+
+# ---------------------------------------------------------------- layers (GDS layer, datatype)
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "urpm": (79, 20),
+    "pnpid": (82, 44), "npnid": (82, 20),
+}
+PIN_PURPOSE = 16
+LABEL_PURPOSE = 5
+
+
+# ---------------------------------------------------------------- design rules (um; names from the SKY130 periphery rule manual)
+# Values checked against the kit's Magic tech (drc section) and sky130A_mr.drc.
+RULES = {
+    # diffusion / tap
+    "difftap.1": 0.15,    # min diff/tap width
+    "difftap.2": 0.42,    # min transistor width
+    "difftap.3": 0.27,    # diff/tap spacing
+    "difftap.8": 0.18,    # nwell enclosure of p-diff
+    "difftap.9": 0.34,    # n-diff spacing to nwell
+    "difftap.10": 0.18,   # nwell enclosure of n-tap
+    "difftap.11": 0.13,   # p-tap spacing to nwell
+    # poly
+    "poly.1a": 0.15,      # poly width
+    "poly.2": 0.21,       # poly spacing
+    "poly.4": 0.075,      # poly (non-gate) spacing to diff
+    "poly.7": 0.25,       # diff extension beyond gate (S/D overhang)
+    "poly.8": 0.13,       # poly end-cap beyond diff
+    # licon
+    "licon.1": 0.17,      # licon size (square)
+    "licon.2": 0.17,      # licon spacing
+    "licon.5a": 0.04,     # diff enclosure of licon
+    "licon.5c": 0.06,     # diff enclosure of licon, one direction
+    "licon.7": 0.12,      # tap enclosure of licon, one direction
+    "licon.8": 0.05,      # poly enclosure of licon
+    "licon.8a": 0.08,     # poly enclosure of licon, one direction
+    "licon.11": 0.055,    # diff licon spacing to gate
+    "licon.14": 0.19,     # poly licon spacing to diff
+    "licon.15": 0.10,     # npc enclosure of poly licon (Magic grows NPC by 0.1)
+    "npc.1": 0.27,        # npc width
+    "npc.2": 0.27,        # npc spacing
+    "npc.4": 0.09,        # npc spacing to gate
+    # implants / threshold adjust
+    "nsd.5a": 0.125,      # nsdm/psdm enclosure of diff/tap
+    "nsd.1": 0.38,        # nsdm/psdm width
+    "nsd.2": 0.38,        # nsdm/psdm spacing
+    "lvtn.1a": 0.38,      # lvtn width
+    "lvtn.4b": 0.18,      # lvtn enclosure of gate
+    # wells
+    "nwell.1": 0.84,      # nwell width
+    "nwell.2a": 1.27,     # nwell spacing
+    "nwell.5a": 0.40,     # nwell ring extension outside dnwell
+    "nwell.6": 1.03,      # nwell ring overlap inside dnwell
+    "nwell.7": 4.50,      # dnwell spacing to unrelated nwell
+    "dnwell.2": 3.0,      # dnwell width
+    "dnwell.3": 6.3,      # dnwell spacing
+    "LU.2": 15.0,         # max n-diff distance to p-tap (and LU.3 p-diff to n-tap)
+    # local interconnect, mcon, met1
+    "li.1": 0.17, "li.3": 0.17,
+    "li.5": 0.08,         # li enclosure of licon, one direction
+    "li.6": 0.0561,       # li min area (um2)
+    "ct.1": 0.17, "ct.2": 0.19,
+    "met1.1": 0.14, "met1.2": 0.14,
+    "met1.3b": 0.28,      # spacing to met1 wider than 3 um
+    "met1.4": 0.03,       # met1 enclosure of mcon
+    "met1.5": 0.06,       # met1 enclosure of mcon, one direction
+    "met1.6": 0.083,      # met1 min area (um2)
+    # via1, met2
+    "via.1a": 0.15, "via.2": 0.17,
+    "via.4a": 0.055,      # met1 enclosure of via
+    "via.5a": 0.085,      # met1 enclosure of via, one direction
+    "met2.1": 0.14, "met2.2": 0.14,
+    "met2.4": 0.055, "met2.5": 0.085,
+    "met2.6": 0.0676,
+    # via2, met3
+    "via2.1a": 0.20, "via2.2": 0.20,
+    "via2.4": 0.04,       # met2 enclosure of via2
+    "via2.4a": 0.085,     # met2 enclosure of via2, one direction
+    "met3.1": 0.30, "met3.2": 0.30,
+    "met3.3d": 0.40,      # spacing to met3 wider than 3 um
+    "met3.4": 0.065,      # met3 enclosure of via2
+    "met3.6": 0.24,
+    # via3, met4
+    "via3.1": 0.20, "via3.2": 0.20,
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3, one direction
+    "met4.1": 0.30, "met4.2": 0.30,
+    "met4.3": 0.065,      # met4 enclosure of via3
+    "met4.4a": 0.24,
+    "met4.5b": 0.40,      # spacing to met4 wider than 3 um
+    # MiM cap (capm between met3 and met4)
+    "capm.1": 1.0,        # capm width
+    "capm.2a": 0.84,      # capm spacing
+    "capm.2b": 1.2,       # spacing of met3 bottom plates
+    "capm.3": 0.14,       # met3 enclosure of capm
+    "capm.4": 0.14,       # capm enclosure of via3
+    "capm.5": 0.14,       # capm spacing to via3 outside it
+    "capm.8": 0.14,       # capm spacing to via2
+    "capm.11": 1.34,      # capm spacing to unrelated met3 (Magic's value; KLayout checks 0.5)
+}
+
+
+def rule(name: str) -> float:
+    try:
+        return RULES[name]
+    except KeyError:
+        raise KeyError(f"pdk.RULES has no rule '{name}'") from None

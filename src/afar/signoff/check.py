@@ -1,0 +1,69 @@
+"""One call for a drawn cell: write GDS, DRC in both tools, extract, LVS against its schematic, device list."""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from afar.signoff.drc import DrcResult, klayout_drc, magic_drc, npc_missing
+from afar.signoff.extract import Extraction, device_list, extract
+from afar.signoff.lvs import LvsResult, lvs
+
+
+@dataclass
+class Signoff:
+    cell: str
+    magic: DrcResult | None = None
+    klayout: DrcResult | None = None
+    extraction: Extraction | None = None
+    lvs: LvsResult | None = None
+    devices_layout: Counter = field(default_factory=Counter)
+    devices_schematic: Counter = field(default_factory=Counter)
+    npc_missing: int = 0                  # poly contacts without NPC (no DRC deck sees this)
+
+    @property
+    def devices_match(self) -> bool:
+        return self.devices_layout == self.devices_schematic
+
+    @property
+    def clean(self) -> bool:
+        parts = [r.clean for r in (self.magic, self.klayout, self.lvs) if r is not None]
+        return all(parts) and self.devices_match and self.npc_missing == 0
+
+    def __str__(self) -> str:
+        lines = [str(r) for r in (self.magic, self.klayout, self.lvs) if r is not None]
+        lines.append(f"poly contacts without NPC {self.cell}: {self.npc_missing}")
+        lines.append(f"devices {self.cell}: layout {dict(self.devices_layout)} "
+                     f"{'==' if self.devices_match else '!='} schematic {dict(self.devices_schematic)}")
+        return "\n".join(lines)
+
+
+def write_gds(cell: gdstk.Cell, path: Path) -> Path:
+    path = Path(path).resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell, *cell.dependencies(True))
+    lib.write_gds(path)
+    return path
+
+
+def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_cell: str | None = None,
+            drc: bool = True, klayout: bool = True) -> Signoff:
+    """schematic: SPICE text holding a .subckt `schematic_cell` (default: the layout cell's name)."""
+    workdir = Path(workdir).resolve()
+    gds = write_gds(cell, workdir / f"{cell.name}.gds")
+    res = Signoff(cell.name, npc_missing=npc_missing(cell))
+    if drc:
+        res.magic = magic_drc(gds, cell.name, workdir)
+        if klayout:
+            res.klayout = klayout_drc(gds, cell.name, workdir)
+    if schematic is not None:
+        res.extraction = extract(gds, cell.name, workdir)
+        schem = workdir / f"{cell.name}.schematic.spice"
+        schem.write_text(schematic)
+        res.lvs = lvs(res.extraction.lvs, cell.name, schem, schematic_cell or cell.name, workdir)
+        res.devices_layout = device_list(res.extraction.lvs.read_text(), cell.name)
+        res.devices_schematic = device_list(schematic, schematic_cell or cell.name)
+    return res

@@ -1,0 +1,65 @@
+"""The whole two-stage cross-coupled rectifier: sign-off, area, pins, mirror symmetry, LEF, parasitic netlist."""
+import shutil
+
+import pytest
+
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.layout.rectifier import mirror_mismatch
+from afar.signoff.check import signoff, write_gds
+from afar.signoff.extract import extract
+
+TOOLS = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
+RECT = CrossCoupledRectifier()
+
+
+@pytest.fixture(scope="module")
+def block():
+    return RECT.gds()
+
+
+def test_area_and_pins(block):
+    assert block.area_um2 <= 0.04e6, f"bounding box {block.bbox.w} x {block.bbox.h} um"
+    assert set(block.pins) == set(RECT.PINS)
+    purposes = {(p.layer, p.datatype) for p in block.cell.polygons if p.datatype == 16}
+    assert len(purposes) >= 2                     # pins on several metals, all on the pin purpose
+
+
+def test_halves_are_mirror_images(block):
+    mm = mirror_mismatch(block.cell)
+    for layer in ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "capm"):
+        assert mm.get(layer, 0) == 0, (layer, mm)
+    # only the X and Y buses (and their straps) sit at different heights
+    assert sum(mm.values()) < 0.01 * block.area_um2, mm
+
+
+def test_lef(block):
+    text = RECT.lef()
+    assert f"SIZE {block.bbox.w:.3f} BY {block.bbox.h:.3f} ;" in text
+    for net in RECT.PINS:
+        assert f"  PIN {net}\n" in text
+    assert "  OBS\n" in text and "LAYER met4 ;" in text
+
+
+@pytest.mark.signoff
+@pytest.mark.skipif(not TOOLS, reason="tools missing")
+def test_block_signoff(block, build_dir):
+    res = signoff(block.cell, RECT.spice(), build_dir / "block", schematic_cell=RECT.name)
+    assert res.magic.count == 0, str(res.magic)
+    assert res.klayout.count == 0, str(res.klayout)
+    assert res.lvs.clean, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
+    assert res.devices_match, str(res)
+    assert res.npc_missing == 0
+
+
+@pytest.mark.signoff
+@pytest.mark.skipif(not TOOLS, reason="tools missing")
+def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
+    gds = write_gds(block.cell, build_dir / "block_pex" / f"{block.cell.name}.gds")
+    ex = extract(gds, block.cell.name, build_dir / "block_pex", rc=True)
+    for path in (ex.c, ex.rc):
+        text = path.read_text()
+        header = next(l for l in text.splitlines() if l.startswith(".subckt"))
+        assert header.split()[2:] and set(RECT.PINS) <= set(header.split()[2:])
+        assert "VSUBS" not in text, path                 # the labelled tap makes the substrate VSS
+        assert any(l.startswith("C") for l in text.splitlines())
+    assert any(l.startswith("R") for l in ex.rc.read_text().splitlines())
