@@ -247,6 +247,21 @@ RULES = {
     "capm.5": 0.14,       # capm spacing to via3 outside it
     "capm.8": 0.14,       # capm spacing to via2
     "capm.11": 1.34,      # capm spacing to unrelated met3 (Magic's value; KLayout checks 0.5)
+    # res_xhigh_po_0p69 (Magic xhrpoly/uhrpoly + xpc, sky130A.tech drc section; NOTES.md section 1)
+    "xhrpoly.w": 0.69,        # drawn width of the _0p69 device (discrete widths only)
+    "xhrpoly.l_min": 0.50,    # shortest body (66/13 length) we draw (kit model fitted from 0.5 um)
+    "xhrpoly.l_max": 200.0,   # longest single segment we draw (our limit, keeps cells compact)
+    "xhrpoly.head": 2.16,     # poly contact head beyond the 66/13 body (licon.1c + li.5)
+    "xhrpoly.slot_w": 0.19,   # licon slot width in the head (licon.1b)
+    "xhrpoly.slot_l": 2.00,   # licon slot length (licon.1c)
+    "xhrpoly.li_w": 0.35,     # li over the slot (licon.1b + 2 * li.5)
+    "xhrpoly.space": 0.21,    # precision resistor to precision resistor (poly.2)
+    "xhrpoly.poly_space": 0.48,   # precision resistor to other poly / diffusion (poly.9)
+    "xhrpoly.npc_enc": 0.095,     # NPC (and, drawn the same, PSDM / URPM) enclosure of the resistor poly
+    "rpm.1a": 1.27,           # URPM min width (KLayout rpm deck)
+    "rpm.2": 0.84,            # URPM spacing
+    # pnp_05v5_W3p40L3p40 (NOTES.md section 1; Magic extraction device rule picks the name from the emitter area)
+    "pnp.emitter": 3.40,      # emitter (p+ diff) side, fixed for the W3p40L3p40 device
 }
 
 

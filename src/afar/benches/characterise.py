@@ -29,13 +29,17 @@ def sweep(cell, corners, pins, netlist: str | None = None, view: str = "schemati
                                                    first_guess(job[1], settings)), jobs)
 
 
-def save(results: list[PointResult], name: str) -> Path:
+def save_dicts(points: list[dict], name: str) -> Path:
     RESULTS.mkdir(parents=True, exist_ok=True)
     path = RESULTS / f"{name}.json"
     tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps([r.as_dict() for r in results], indent=1))
+    tmp.write_text(json.dumps(points, indent=1))
     os.replace(tmp, path)
     return path
+
+
+def save(results: list[PointResult], name: str) -> Path:
+    return save_dicts([r.as_dict() for r in results], name)
 
 
 def load(name: str) -> list[dict]:

@@ -6,7 +6,9 @@ converge is an error, not a result.
 """
 from __future__ import annotations
 
+import json
 import math
+import os
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -130,6 +132,27 @@ def _measure(waves: dict, settings: BenchSettings) -> dict:
     )
 
 
+def _measured_run(deck: Deck, nodes: list[str], settings: BenchSettings) -> dict:
+    """Run (or reuse) a deck and measure it; the waveform file is dropped once its record is kept."""
+    folder = run_deck(deck)
+    record = folder / f"measure_w{settings.window}_r{settings.load_ohms:g}_i{settings.load_amps:g}.json"
+    if record.is_file():
+        m = json.loads(record.read_text())
+    else:
+        waves = folder / "out.txt"
+        if not waves.is_file():
+            raise SimulationError(f"deck '{deck.name}' ({folder}): waveform gone and no record; delete the folder")
+        m = _measure(_read_waves(folder, nodes), settings)
+        m["z"] = [m["z"].real, m["z"].imag]
+        tmp = record.with_suffix(".tmp")
+        tmp.write_text(json.dumps(m))
+        os.replace(tmp, record)
+        if not os.environ.get("AFAR_KEEP_WAVES"):
+            waves.unlink()
+    m["z"] = complex(*m["z"])
+    return m
+
+
 def _precharge(cell, v_ic: float, state: dict | None) -> dict:
     """The cell's own guess, or the previous run's end state scaled to the new output pre-charge."""
     guess = cell.precharge(v_ic)
@@ -148,7 +171,7 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
                     render(netlist, cell.name, corner, amp, ic, settings, opts,
                            f"{cell.name} {view} {corner.name} Pin={pin_dbm} dBm"))
         try:
-            return _measure(_read_waves(run_deck(deck), list(ic)), settings)
+            return _measured_run(deck, list(ic), settings)
         except SimulationError as exc:
             errors.append(str(exc))
     raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: no integration setting converged: "

@@ -19,31 +19,23 @@ class CrossCoupledStage:
     pmos: Mos = field(default_factory=lambda: Mos(pdk.PFET_LVT, w=3.5, l=0.35, fingers=7))
     coupling: MimCap = field(default_factory=lambda: MimCap(w=20.0, l=20.0, count=1))
 
-    PINS = ("RFP", "RFN", "VIN", "VOUT", "ISO")
-
     def __post_init__(self):
         if self.nmos.limits is not pdk.NFET_LVT:
             raise ValueError(f"stage.nmos must be {pdk.NFET_LVT.name}, got {self.nmos.limits.name}")
         if self.pmos.limits is not pdk.PFET_LVT:
             raise ValueError(f"stage.pmos must be {pdk.PFET_LVT.name}, got {self.pmos.limits.name}")
 
-    @property
-    def name(self) -> str:
-        return "cc_stage"
-
-    def spice(self) -> str:
-        n, p, c = self.nmos, self.pmos, self.coupling
-        return "\n".join([
-            f".subckt {self.name} {' '.join(self.PINS)}",
-            "* ISO: n-well ring of the deep n-well; no device terminal, kept as a port for LVS",
-            c.line("CCP", "X", "RFP"),
-            c.line("CCN", "Y", "RFN"),
-            n.line("MN1", "X", "Y", "VIN", "VIN"),
-            n.line("MN2", "Y", "X", "VIN", "VIN"),
-            p.line("MP1", "X", "Y", "VOUT", "VOUT"),
-            p.line("MP2", "Y", "X", "VOUT", "VOUT"),
-            f".ends {self.name}",
-        ])
+    def lines(self, k: int, vin: str, vout: str) -> list[str]:
+        """Devices of stage k, flat, with the node names the layout labels (Xk, Yk)."""
+        n, p, c, x, y = self.nmos, self.pmos, self.coupling, f"X{k}", f"Y{k}"
+        return [
+            c.line(f"CCP{k}", x, "RFP"),
+            c.line(f"CCN{k}", y, "RFN"),
+            n.line(f"MN1_{k}", x, y, vin, vin),
+            n.line(f"MN2_{k}", y, x, vin, vin),
+            p.line(f"MP1_{k}", x, y, vout, vout),
+            p.line(f"MP2_{k}", y, x, vout, vout),
+        ]
 
 
 @dataclass(frozen=True)
@@ -77,14 +69,15 @@ class CrossCoupledRectifier:
             ic[f"{instance}.v{k}"] = k * step
         for k in range(self.stages):
             for node in ("x", "y"):
-                ic[f"{instance}.xs{k + 1}.{node}"] = (k + 0.5) * step
+                ic[f"{instance}.{node}{k + 1}"] = (k + 0.5) * step
         return ic
 
     def spice(self) -> str:
         nodes = self.stage_nodes()
-        lines = [self.stage.spice(), "", f".subckt {self.name} {' '.join(self.PINS)}"]
+        lines = [f".subckt {self.name} {' '.join(self.PINS)}",
+                 "* ISO: n-well ring of the deep n-wells; no device terminal, kept as a port for LVS"]
         for k in range(self.stages):
-            lines.append(f"XS{k + 1} RFP RFN {nodes[k]} {nodes[k + 1]} ISO {self.stage.name}")
+            lines += self.stage.lines(k + 1, nodes[k], nodes[k + 1])
         for k in range(1, self.stages):
             lines.append(self.inner_hold.line(f"CH{k}", nodes[k], "VSS"))
         lines.append(self.storage.line("CST", "VOUT", "VSS"))

@@ -1,0 +1,39 @@
+# afar-rectifier-study: generate, simulate, sign off, report.
+#   make all    - the main job: characterise (schematic, corners), sign off the layout (DRC, LVS, extraction,
+#                 extracted corners), hold everything against spec/specification.toml, write reports/
+#   make test   - the test suite (CI's short forms of every bench, sign-off and planted faults)
+PY      := .venv/bin/python
+VENV_OK := .venv/.installed
+
+.PHONY: all test venv tools characterise signoff check clean
+
+all: characterise signoff check
+
+$(VENV_OK): pyproject.toml
+	python3 -m venv .venv
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+venv: $(VENV_OK)
+
+tools: venv
+	$(PY) -c "from afar import pdk; pdk.check_tools(); print('tools and kit: ok')"
+
+characterise: tools
+	$(PY) -m afar.reports.characterisation
+
+signoff: tools
+	$(PY) -m afar.signoff.rectifier_signoff
+
+check: tools
+	$(PY) -m afar.signoff.spec_check --title "cc_rect_n2, schematic" --rectifier cc_rect_n2_schematic \
+		--area build/results/cc_rect_n2_area.json --out reports/spec_check_schematic.md
+	$(PY) -m afar.signoff.spec_check --title "cc_rect_n2, extracted (R+C)" --rectifier cc_rect_n2_extracted \
+		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md
+
+test: tools
+	$(PY) -m pytest -q -ra
+
+clean:
+	rm -rf build

@@ -1,0 +1,549 @@
+"""Issue 5 comparison: cross-coupled (dynamic compensation) vs diode-connected Dickson vs static compensation.
+
+python -m afar.reports.comparison [--pins -25,-15,0] [--cycles 300] [--skip-signoff]
+  -> reports/comparison.md + reports/comparison_*.png; raw results in build/results/comparison_*.json.
+
+Per topology: layout, sign-off (Magic + KLayout DRC, netgen LVS), R+C extraction; worst corner chosen from a
+schematic screen at -15 dBm over the spec corners (lowest Vout, hence lowest PCE, since RL is fixed);
+then Pin sweeps of the extracted R+C view at tt_27C and at that worst corner. Never changes a limit.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from afar import pdk, spec
+from afar.benches import measure
+from afar.benches.characterise import RESULTS, first_guess
+from afar.benches.rectifier_tran import FREQ, BenchSettings, simulate_point
+from afar.benches.runner import BUILD, run_parallel
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.cells.dickson import DicksonRectifier
+from afar.cells.static_vth import StaticVthRectifier
+
+REPORTS = Path(__file__).resolve().parents[3] / "reports"
+WORK = BUILD / "comparison"
+REPORT_PINS = (-25.0, -21.0, -18.0, -16.0, -15.0, -14.0, -12.0, -9.0, -6.0, -3.0, 0.0)
+SCREEN_PIN = -15.0
+
+
+def q_flagged(rows) -> list[float]:
+    """Pin values (dBm) whose L-match Q exceeds the realisable limit (measure.Q_REALISABLE = 30)."""
+    return [r["pin_dbm_target"] for r in rows if r.get("q_lmatch") is not None and r["q_lmatch"] > measure.Q_REALISABLE]
+
+
+# ---------------------------------------------------------------- extracted views
+class ExtractedView:
+    """The cell as the bench sees it, with pre-charge names mapped onto the flat extracted netlist."""
+
+    def __init__(self, cell, rename=None):
+        self.cell, self._rename = cell, rename or (lambda k: k)
+        self.name, self.storage, self.PINS = cell.name, cell.storage, cell.PINS
+
+    def precharge(self, vout, instance="xdut"):
+        return {self._rename(k): v for k, v in self.cell.precharge(vout, instance).items()}
+
+    def spice(self):
+        return self.cell.spice()
+
+
+def _cc_rename(key: str) -> str:
+    """xdut.xs1.x -> xdut.x1 (the cross-coupled layout labels its stage nets X1, Y1, X2, Y2)."""
+    m = re.fullmatch(r"(\w+)\.xs(\d+)\.([xy])", key)
+    return f"{m.group(1)}.{m.group(3)}{m.group(2)}" if m else key
+
+
+def reorder_ports(netlist: str, name: str, pins) -> str:
+    """Rewrite the extracted .subckt header with the ports in the bench's order (RFP RFN VOUT VSS ISO)."""
+    lines = netlist.splitlines()
+    for i, line in enumerate(lines):
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt" and tok[1] == name:
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                tok += lines[j][1:].split()
+                j += 1
+            if set(tok[2:]) != set(pins):
+                raise ValueError(f"extracted {name}: ports {tok[2:]} are not the cell's pins {list(pins)}")
+            lines[i:j] = [f".subckt {name} {' '.join(pins)}"]
+            return "\n".join(lines) + "\n"
+    raise ValueError(f"extracted netlist has no .subckt {name}")
+
+
+@dataclass
+class Topology:
+    label: str
+    cell: object
+    view: ExtractedView
+    area_um2: float = float("nan")
+    signoff_text: str = ""
+    netlist: str | None = None
+    worst: pdk.Corner | None = None
+
+
+def topologies() -> list[Topology]:
+    cc, dk, sv = CrossCoupledRectifier(), DicksonRectifier(), StaticVthRectifier()
+    return [Topology("cross-coupled (dynamic Vth comp.)", cc, ExtractedView(cc, _cc_rename)),
+            Topology("Dickson (diode-connected lvt)", dk, ExtractedView(dk)),
+            Topology("static Vth-compensated", sv, ExtractedView(sv))]
+
+
+def layout_and_extract(t: Topology, skip_signoff: bool = False) -> None:
+    from afar.signoff.check import signoff, write_gds
+    from afar.signoff.extract import extract
+    block = t.cell.gds()            # the cross-coupled cell draws itself via afar.layout.rectifier
+    t.area_um2 = block.area_um2
+    work = WORK / t.cell.name
+    if not skip_signoff:
+        res = signoff(block.cell, t.cell.spice(), work)
+        t.signoff_text = str(res)
+    ex = extract(write_gds(block.cell, work / "pex" / f"{t.cell.name}.gds"), t.cell.name, work / "pex", rc=True)
+    t.netlist = reorder_ports(ex.rc.read_text(), t.cell.name, t.cell.PINS)
+
+
+# ---------------------------------------------------------------- simulation
+# Differential Req (Ohm) and PCE of each topology near -15 dBm (schematic, tt), for the bench's starting guess:
+# the shared first_guess assumes 15 kOhm, three times too low for the Dickson, which costs runs or convergence.
+REQ_HINT = {"cc_rect": (15e3, 0.35), "dickson": (45e3, 0.45), "svc_rect": (24e3, 0.3)}
+
+
+def guess(cell_name: str, pin_dbm: float, settings) -> tuple[float, float]:
+    for prefix, (req, eff) in REQ_HINT.items():
+        if cell_name.startswith(prefix):
+            p = measure.watts(pin_dbm)
+            return math.sqrt(2 * p * req) / 2, math.sqrt(eff * p * settings.load_ohms)
+    return first_guess(pin_dbm, settings)
+
+
+def _point(args):
+    cell, corner, pin, netlist, view, settings = args
+    try:
+        return simulate_point(cell, corner, pin, settings, netlist, view, guess(cell.name, pin, settings)).as_dict()
+    except Exception as exc:       # a point that does not converge is reported as missing, not as a number
+        return {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)[:300]}
+
+
+_LOCK = threading.Lock()
+POINTS = RESULTS / "comparison_points.jsonl"
+
+
+def _logged_point(args):
+    row = _point(args[:-1])
+    row["tag"] = args[-1]
+    with _LOCK:
+        POINTS.parent.mkdir(parents=True, exist_ok=True)
+        with POINTS.open("a") as f:
+            f.write(json.dumps(row) + "\n")
+    return row
+
+
+def run_points(jobs, tag="") -> list[dict]:
+    """Every finished point is appended to build/results/comparison_points.jsonl as it completes."""
+    return run_parallel(_logged_point, [j + (tag,) for j in jobs])
+
+
+def logged_points() -> list[dict]:
+    if not POINTS.is_file():
+        return []
+    return [json.loads(l) for l in POINTS.read_text().splitlines() if l.strip()]
+
+
+def _save(name, rows):
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / f"{name}.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rows, indent=1))
+    os.replace(tmp, path)
+
+
+def screen_corners(tops, settings, corners=None) -> dict:
+    corners = [pdk.Corner.parse(c) for c in (corners or spec.meta()["corners"])]
+    jobs = [(t.view, c, SCREEN_PIN, t.cell.spice(), "schematic", settings) for t in tops for c in corners]
+    rows = run_points(jobs, "screen")
+    _save("comparison_screen", rows)
+    for t in tops:
+        mine = [r for r in rows if r["cell"] == t.cell.name and "error" not in r and r["corner"] != "tt_27C"]
+        # lowest Vout at -15 dBm (= lowest PCE at fixed RL); a corner that failed to converge counts as worst
+        failed = [r for r in rows if r["cell"] == t.cell.name and "error" in r and r["corner"] != "tt_27C"]
+        name = failed[0]["corner"] if failed else min(mine, key=lambda r: r["vout"])["corner"]
+        t.worst = pdk.Corner.parse(name)
+    return rows
+
+
+# ---------------------------------------------------------------- figures
+def valid(rows):
+    return sorted((r for r in rows if "error" not in r), key=lambda r: r["pin_dbm_target"])
+
+
+def crossing(rows, v) -> float:
+    """Pin (dBm) where Vout first reaches v, linear interpolation between sweep points; nan if never."""
+    pts = valid(rows)
+    for a, b in zip(pts, pts[1:]):
+        if a["vout"] < v <= b["vout"]:
+            return a["pin_dbm"] + (v - a["vout"]) * (b["pin_dbm"] - a["pin_dbm"]) / (b["vout"] - a["vout"])
+    if pts and pts[0]["vout"] >= v:
+        return float("-inf")
+    return float("nan")
+
+
+def at(rows, pin, key):
+    for r in rows:
+        if r["pin_dbm_target"] == pin and "error" not in r:
+            return r[key]
+    return float("nan")
+
+
+def figure_metrics(rows, area_um2) -> dict:
+    v = valid(rows)
+    return {
+        "vout_m16dbm": at(rows, -16.0, "vout"), "vout_m15dbm": at(rows, -15.0, "vout"),
+        "pce_m15dbm": 100 * at(rows, -15.0, "pce"),
+        "ripple": 1e3 * max((r["ripple"] for r in v), default=float("nan")),
+        "area": area_um2 / 1e6, "q_lmatch_m15dbm": at(rows, -15.0, "q_lmatch"),
+        "sens_0p9": crossing(rows, 0.9), "sens_1p1": crossing(rows, 1.1),
+        "vout_0dbm": at(rows, 0.0, "vout"),
+        "missing": [r["pin_dbm_target"] for r in rows if "error" in r],
+    }
+
+
+def plots(tops, data, dickson_schem, fit):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+    colors = ["C0", "C1", "C2"]
+    out = {}
+
+    def series(rows, key, scale=1.0):
+        v = valid(rows)
+        return [r["pin_dbm"] for r in v], [scale * r[key] for r in v]
+
+    # PCE and Vout vs Pin
+    fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
+    for t, col in zip(tops, colors):
+        for corner, ls in (("tt", "-"), ("worst", "--")):
+            rows = data[t.cell.name][corner]
+            cname = rows[0]["corner"] if rows else corner
+            ax[0].plot(*series(rows, "pce", 100), ls, color=col, marker="o", ms=3, label=f"{t.label} {cname}")
+            ax[1].plot(*series(rows, "vout"), ls, color=col, marker="o", ms=3, label=f"{t.label} {cname}")
+    ax[0].plot([-15], [25], "kv", ms=9, label="spec: PCE >= 25 % at -15 dBm")
+    ax[1].plot([-16, -15], [0.9, 1.1], "kv", ms=9, label="spec: Vout >= 0.9 / 1.1 V")
+    ax[0].set(xlabel="Pin (dBm)", ylabel="PCE (%)", title="PCE vs Pin (extracted R+C)")
+    ax[1].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title="Vout vs Pin, RL = 160 kOhm", yscale="log")
+    for a in ax:
+        a.grid(True, alpha=0.3)
+    ax[0].legend(fontsize=6)
+    fig.tight_layout()
+    out["pce_vout"] = _savefig(fig, "comparison_pce_vout.png")
+
+    # Zin: R || C and series R + jX
+    fig, ax = plt.subplots(2, 2, figsize=(11, 7))
+    for t, col in zip(tops, colors):
+        for corner, ls in (("tt", "-"), ("worst", "--")):
+            rows = data[t.cell.name][corner]
+            lab = f"{t.label} {rows[0]['corner'] if rows else corner}"
+            ax[0, 0].plot(*series(rows, "r_par", 1e-3), ls, color=col, marker="o", ms=3, label=lab)
+            ax[0, 1].plot(*series(rows, "c_par", 1e15), ls, color=col, marker="o", ms=3, label=lab)
+            ax[1, 0].plot(*series(rows, "z_in_re"), ls, color=col, marker="o", ms=3, label=lab)
+            ax[1, 1].plot(*series(rows, "z_in_im"), ls, color=col, marker="o", ms=3, label=lab)
+    ax[0, 0].set(ylabel="Rp (kOhm)", title="Zin as R || C (differential)")
+    ax[0, 1].set(ylabel="Cp (fF)", title="Zin as R || C (differential)")
+    ax[1, 0].set(ylabel="Rs (Ohm)", title="Zin = Rs + jXs", xlabel="Pin (dBm)")
+    ax[1, 1].set(ylabel="Xs (Ohm)", title="Zin = Rs + jXs", xlabel="Pin (dBm)")
+    for a in ax.flat:
+        a.grid(True, alpha=0.3)
+    ax[0, 0].legend(fontsize=6)
+    fig.tight_layout()
+    out["zin"] = _savefig(fig, "comparison_zin.png")
+
+    # Req and Q, flagged where Q > 30
+    fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
+    for t, col in zip(tops, colors):
+        for corner, ls in (("tt", "-"), ("worst", "--")):
+            rows = data[t.cell.name][corner]
+            lab = f"{t.label} {rows[0]['corner'] if rows else corner}"
+            ax[0].plot(*series(rows, "r_eq", 1e-3), ls, color=col, marker="o", ms=3, label=lab)
+            ax[1].plot(*series(rows, "q_lmatch"), ls, color=col, marker="o", ms=3, label=lab)
+            bad = [r for r in valid(rows) if r["q_lmatch"] > measure.Q_REALISABLE]
+            ax[1].plot([r["pin_dbm"] for r in bad], [r["q_lmatch"] for r in bad], "rx", ms=10, mew=2)
+    ax[1].axhline(measure.Q_REALISABLE, color="r", lw=1, label="Q = 30 (red x: flagged)")
+    ax[0].set(xlabel="Pin (dBm)", ylabel="Req = V0^2 / 2Pin (kOhm)", title="Equivalent input resistance")
+    ax[1].set(xlabel="Pin (dBm)", ylabel="L-match Q to 72 Ohm", title="L-match Q vs Pin")
+    for a in ax:
+        a.grid(True, alpha=0.3)
+    ax[1].legend(fontsize=6)
+    fig.tight_layout()
+    out["req_q"] = _savefig(fig, "comparison_req_q.png")
+
+    # Smith charts: reference 72 Ohm (the antenna; the high-Q input sits near the rim) and 2 kOhm (spread visible)
+    fig, axes = plt.subplots(1, 2, figsize=(12, 6.2))
+    for ax, z0 in zip(axes, (measure.ANTENNA_OHMS, 2e3)):
+        for t, col in zip(tops, colors):
+            for corner, ls in (("tt", "-"), ("worst", "--")):
+                rows = valid(data[t.cell.name][corner])
+                if not rows:
+                    continue
+                z = np.array([complex(r["z_in_re"], r["z_in_im"]) for r in rows])
+                freq = skrf.Frequency.from_f(np.arange(1, len(z) + 1), unit="Hz")   # index = Pin point
+                net = skrf.Network(frequency=freq, z=z.reshape(-1, 1, 1), z0=z0,
+                                   name=f"{t.label} {rows[0]['corner']}")
+                net.plot_s_smith(ax=ax, color=col, linestyle=ls, marker="o", markersize=3, draw_labels=False)
+                ax.plot(net.s_re[0, 0, 0], net.s_im[0, 0, 0], "k^", ms=5)            # -25 dBm end
+        ax.set_title(f"Zin vs Pin (differential), Z0 = {z0:g} Ohm; triangle = lowest Pin")
+        ax.legend(fontsize=6, loc="lower left")
+    out["smith"] = _savefig(fig, "comparison_smith.png")
+
+    # De Vita model vs ngspice (Dickson, schematic, tt)
+    if dickson_schem is not None and fit is not None:
+        from afar.model import devita
+        cell = DicksonRectifier()
+        rows = valid(dickson_schem)
+        amps = np.linspace(0.05, max(r["amplitude"] for r in rows) * 1.05, 60)
+        model = [devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, a), 160e3, fit) for a in amps]
+        fig, ax = plt.subplots(figsize=(6.5, 4.2))
+        ax.plot(amps, model, "-", label=f"De Vita eq. 5 (Is = {fit.i_s:.3g} A, n = {fit.n:.3f})")
+        ax.plot([r["amplitude"] for r in rows], [r["vout"] for r in rows], "o", label="ngspice bench (schematic)")
+        ax.set(xlabel="per-side amplitude A (V); differential 2A", ylabel="Vout (V)",
+               title=f"{cell.name}: model vs ngspice, tt_27C, RL = 160 kOhm")
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        out["devita"] = _savefig(fig, "comparison_devita.png")
+    return out
+
+
+def _savefig(fig, name):
+    import matplotlib.pyplot as plt
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    fig.savefig(REPORTS / name, dpi=110)
+    plt.close(fig)
+    return name
+
+
+# ---------------------------------------------------------------- report text
+def _fmt(v, nd=2):
+    if isinstance(v, float) and math.isnan(v):
+        return "n/a"
+    if v == float("-inf"):
+        return "< -25"
+    return f"{v:.{nd}f}"
+
+
+def spec_table(tops, data) -> list[str]:
+    rows = {r.name: r for r in spec.load()}
+    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    head = ("| topology | corner | " + " | ".join(f"{rows[n].parameter} ({rows[n].unit}, {rows[n].limit_text})"
+                                               for n in names) + " | Pin @ 0.9 V (dBm) | Pin @ 1.1 V (dBm) | Vout @ 0 dBm (V, info) |")
+    out = [head, "|" + "---|" * (len(names) + 5)]
+    for t in tops:
+        for corner in ("tt", "worst"):
+            rs = data[t.cell.name][corner]
+            m = figure_metrics(rs, t.area_um2)
+            cells = []
+            for n in names:
+                v = m[n]
+                ok = rows[n].passes(v)
+                cells.append(f"{_fmt(v, 4 if n == 'area' else 2)} {'PASS' if ok else 'FAIL'}"
+                             + ("" if ok else f" ({rows[n].margin(v):+.3g})" if v == v else ""))
+            cname = rs[0]["corner"] if rs else "-"
+            miss = f" (missing points: {m['missing']})" if m["missing"] else ""
+            out.append(f"| {t.label} | {cname}{miss} | " + " | ".join(cells)
+                       + f" | {_fmt(m['sens_0p9'])} | {_fmt(m['sens_1p1'])} | {_fmt(m['vout_0dbm'])} |")
+    return out
+
+
+def verdict(tops, data) -> list[str]:
+    rows = {r.name: r for r in spec.load()}
+    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    out = []
+    for t in tops:
+        fails = []
+        for corner in ("tt", "worst"):
+            rs = data[t.cell.name][corner]
+            m = figure_metrics(rs, t.area_um2)
+            for n in names:
+                if not rows[n].passes(m[n]):
+                    fails.append(f"{n} at {rs[0]['corner'] if rs else corner} ({_fmt(m[n])}, margin "
+                                 f"{rows[n].margin(m[n]):+.3g} {rows[n].unit})" if m[n] == m[n]
+                                 else f"{n} at {rs[0]['corner'] if rs else corner} (no result)")
+        tt = figure_metrics(data[t.cell.name]["tt"], t.area_um2)
+        out.append(f"- **{t.label}** (`{t.cell.name}`): PCE {_fmt(tt['pce_m15dbm'], 1)} % and Vout "
+                   f"{_fmt(tt['vout_m15dbm'])} V at -15 dBm (tt, extracted); "
+                   + ("meets every rectifier row at tt and at its worst corner." if not fails
+                      else "misses " + "; ".join(fails) + "."))
+    return out
+
+
+def write_report(tops, data, screen, fit, figs, settings, elapsed_s) -> Path:
+    lines = ["# Issue 5: rectifier topologies compared at the same spec", "",
+             "Generated by `python -m afar.reports.comparison`; raw points in `build/results/comparison_*.json`.",
+             "Same bench for all three (`afar.benches.rectifier_tran`: 900 MHz differential drive, RL = 160 kOhm, "
+             "Pin = delivered power, settled output) on the **extracted R+C netlists** (Magic, `extresist`), "
+             f"{settings.cycles} carrier cycles per run, window {settings.window} cycles. "
+             "Spec limits from `spec/specification.toml`, unchanged.", "",
+             "## Topologies", "",
+             "- Cross-coupled: `CrossCoupledRectifier()` (two stages, wei2011 Fig. 1), its existing layout "
+             "(`afar.layout.rectifier`).",
+             f"- Dickson: `DicksonRectifier()` = {DicksonRectifier().diodes} lvt NMOS diodes "
+             f"(W = {DicksonRectifier().diode.w} um x {DicksonRectifier().diode.fingers}, L = {DicksonRectifier().diode.l} um), "
+             "body tied to the anode in a deep-n-well pocket (toolchain NOTES section 9), pump MiMs alternately on "
+             "RFP and RFN (differential drive).",
+             f"- Static Vth-compensated: `StaticVthRectifier()` = {StaticVthRectifier().stages} bridge stages, NMOS gates "
+             "at the stage output and PMOS gates at the stage input (static bias from the neighbouring stage nodes). "
+             "It is bistable; the figures are for the **upper state**: every node is pre-charged to the upper "
+             "state's levels (`precharge()`) and the bench iterates to that state's steady state. "
+             "The low state is shown by a run from zero pre-charge (tests/test_rivals_sim.py).", "",
+             "## Sign-off of the three layouts", "", "```"]
+    for t in tops:
+        lines += [t.signoff_text or f"{t.cell.name}: sign-off skipped in this run",
+                  f"area {t.cell.name}: {t.area_um2 / 1e6:.5f} mm2"]
+    lines += ["```", "", "## Worst corner", "",
+              f"Chosen per topology from a schematic screen at {SCREEN_PIN:g} dBm over the spec corners "
+              "(lowest Vout, which at fixed RL is also lowest PCE):", "",
+              "| topology | " + " | ".join(spec.meta()["corners"]) + " | worst |", "|" + "---|" * (len(spec.meta()["corners"]) + 2)]
+    for t in tops:
+        vals = []
+        for c in spec.meta()["corners"]:
+            r = next((r for r in screen if r["cell"] == t.cell.name and r["corner"] == c), None)
+            vals.append("not screened" if r is None else "no conv." if "error" in r else f"{r['vout']:.3f} V / {100 * r['pce']:.1f} %")
+        lines.append(f"| {t.label} | " + " | ".join(vals) + f" | {t.worst.name} |")
+    lines += ["", "## Spec rows per topology and corner (extracted R+C)", "",
+              "Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fails. "
+              "Sensitivity = Pin at which Vout reaches 0.9 V and 1.1 V (interpolated between sweep points). "
+              "The 1.9 V row is a rectifier+limiter row (issue 6): Vout at 0 dBm is given for information only.", ""]
+    lines += spec_table(tops, data)
+    lines += ["", "## Figures", "",
+              f"![PCE and Vout vs Pin]({figs['pce_vout']})", "",
+              "PCE (left) and Vout (right) vs Pin, solid = tt_27C, dashed = worst corner, all three topologies.", "",
+              f"![Zin vs Pin]({figs['zin']})", "",
+              "Large-signal differential input impedance at the fundamental (bench `measure.fundamental_impedance`), "
+              "as R || C (top) and series R + jX (bottom).", "",
+              f"![Req and Q]({figs['req_q']})", "",
+              "Req = V0^2 / (2 Pin) and the L-match Q to a 72 Ohm antenna (devita2005 section II.A eq. 9-10); red x "
+              "marks points with Q > 30 (not realisable with on-board parts, spec row q_lmatch).", "",
+              f"![Smith chart]({figs['smith']})", "",
+              "Zin vs Pin on Smith charts (scikit-rf) normalised to 72 Ohm (left) and to 2 kOhm (right, to separate the traces); each marker is one Pin point.", ""]
+    flagged = []
+    for t in tops:
+        for corner in ("tt", "worst"):
+            rs = data[t.cell.name][corner]
+            f = q_flagged(valid(rs))
+            if f:
+                flagged.append(f"{t.cell.name} {rs[0]['corner']}: Q > 30 at Pin = {', '.join(f'{p:g}' for p in f)} dBm")
+    lines += ["Q > 30 flags: " + ("; ".join(flagged) if flagged else "none"), ""]
+    if fit is not None and "devita" in figs:
+        lines += ["## De Vita model vs ngspice (Dickson)", "",
+                  f"Is = {fit.i_s:.3g} A, n = {fit.n:.3f} fitted to an ngspice DC sweep of the diode-connected lvt NMOS "
+                  f"(drain = gate = body) over {fit.v_lo}..{fit.v_hi} V (rms log error {fit.rms_log_err:.3f}); "
+                  "devita2005 section II.A eq. 5 applied diode by diode (end diodes see A, inner diodes 2A) with "
+                  "VT -> n VT, eq. 8 summed the same way (`afar.model.devita`). The model has no junction, "
+                  "gate or bottom-plate capacitance and no reverse leakage beyond the diode law, so it overestimates "
+                  "Vout at a given amplitude.", "", f"![De Vita model]({figs['devita']})", ""]
+    lines += ["## Verdict", ""] + verdict(tops, data) + [
+        "", f"(run time {elapsed_s / 60:.0f} min with AFAR_JOBS={os.environ.get('AFAR_JOBS', '?')})", ""]
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    path = REPORTS / "comparison.md"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--pins", default=",".join(f"{p:g}" for p in REPORT_PINS), help="Pin list at tt (dBm)")
+    ap.add_argument("--pins-worst", default=None, help="Pin list at the worst corner (default: same as --pins)")
+    ap.add_argument("--pins-model", default=None, help="Pin list of the schematic Dickson sweep for the model plot")
+    ap.add_argument("--screen-corners", default=None, help="corners screened for the worst (default: spec corners)")
+    ap.add_argument("--cycles", type=int, default=300)
+    ap.add_argument("--skip-signoff", action="store_true")
+    ap.add_argument("--reuse-screen", action="store_true", help="keep logged corner-screen points, run the rest")
+    ap.add_argument("--report-only", action="store_true", help="rebuild the report from the logged points")
+    args = ap.parse_args(argv)
+    pins = [float(p) for p in args.pins.split(",")]
+    pins_w = [float(p) for p in args.pins_worst.split(",")] if args.pins_worst else pins
+    pins_m = [float(p) for p in args.pins_model.split(",")] if args.pins_model else pins
+    settings = BenchSettings(cycles=args.cycles, window=20)
+    t0 = time.time()
+    tops = topologies()
+    for t in tops:
+        layout_and_extract(t, args.skip_signoff)
+        print(t.signoff_text or t.cell.name, flush=True)
+    (WORK / "signoff.json").parent.mkdir(parents=True, exist_ok=True)
+    saved = json.loads((WORK / "signoff.json").read_text()) if (WORK / "signoff.json").is_file() else {}
+    for t in tops:           # a run with --skip-signoff keeps the last sign-off it has
+        if t.signoff_text:
+            saved[t.cell.name] = t.signoff_text
+        t.signoff_text = saved.get(t.cell.name, "")
+    (WORK / "signoff.json").write_text(json.dumps(saved))
+    screen_c = args.screen_corners.split(",") if args.screen_corners else None
+    if args.report_only:
+        logged = logged_points()
+        screen = [r for r in logged if r.get("tag") == "screen"]
+        for t in tops:
+            mine = [r for r in screen if r["cell"] == t.cell.name and r["corner"] != "tt_27C"]
+            bad = [r for r in mine if "error" in r]
+            t.worst = pdk.Corner.parse(bad[0]["corner"] if bad else min((r for r in mine if "error" not in r),
+                                                                          key=lambda r: r["vout"])["corner"])
+    elif args.reuse_screen:
+        screen = [r for r in logged_points() if r.get("tag") == "screen"]
+        done = {(r["cell"], r["corner"]) for r in screen if "error" not in r}
+        corners = screen_c or spec.meta()["corners"]
+        todo = [t for t in tops if any((t.cell.name, c) not in done for c in corners)]
+        for t in todo:
+            screen += run_points([(t.view, pdk.Corner.parse(c), SCREEN_PIN, t.cell.spice(), "schematic", settings)
+                                  for c in corners if (t.cell.name, c) not in done], "screen")
+        for t in tops:
+            mine = [r for r in screen if r["cell"] == t.cell.name and r["corner"] in corners and r["corner"] != "tt_27C"]
+            ok = {r["corner"] for r in mine if "error" not in r}
+            bad = [r["corner"] for r in mine if "error" in r and r["corner"] not in ok]
+            t.worst = pdk.Corner.parse(bad[0] if bad else min((r for r in mine if "error" not in r),
+                                                              key=lambda r: r["vout"])["corner"])
+    else:
+        screen = screen_corners(tops, settings, screen_c)
+    print({t.cell.name: t.worst.name for t in tops}, flush=True)
+    dk = DicksonRectifier()
+    if not args.report_only:
+        jobs = []
+        for t in tops:
+            jobs += [(t.view, pdk.TT, p, t.netlist, "extracted", settings) for p in pins]
+            jobs += [(t.view, t.worst, p, t.netlist, "extracted", settings) for p in pins_w]
+        first = {-15.0: 0, -16.0: 1}          # the spec rows first, so a cut-short run still has them
+        jobs.sort(key=lambda j: (first.get(j[2], 2), j[1] is not pdk.TT))
+        jobs += [(dk, pdk.TT, p, dk.spice(), "schematic", settings) for p in pins_m]
+        run_points(jobs, "sweep")
+    logged = [r for r in logged_points() if r.get("tag") == "sweep"]
+    data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
+    data[dk.name]["schem_tt"] = []
+    latest = {}
+    for r in logged:        # the latest result per (cell, corner, view, Pin)
+        latest[(r["cell"], r["corner"], r["view"], r["pin_dbm_target"])] = r
+    for t in tops:
+        for (cell, corner, view, _p), r in sorted(latest.items(), key=lambda kv: kv[0][3]):
+            if cell == t.cell.name and view == "extracted":
+                if corner == "tt_27C":
+                    data[cell]["tt"].append(r)
+                elif corner == t.worst.name:
+                    data[cell]["worst"].append(r)
+    data[dk.name]["schem_tt"] = [r for (cell, corner, view, _p), r in sorted(latest.items(), key=lambda kv: kv[0][3])
+                                 if cell == dk.name and view == "schematic" and corner == "tt_27C"]
+    for name, d in data.items():
+        for tag, rs in d.items():
+            _save(f"comparison_{name}_{tag}", rs)
+    from afar.model import devita
+    v, i = devita.diode_sweep(dk.diode)
+    fit = devita.fit_diode(v, i, 27.0)
+    figs = plots(tops, data, data[dk.name]["schem_tt"], fit)
+    path = write_report(tops, data, screen, fit, figs, settings, time.time() - t0)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
