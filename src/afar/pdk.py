@@ -49,6 +49,10 @@ def klayout_drc_deck() -> Path:
     return kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
 
 
+def klayout_lyp() -> Path:
+    return kit_dir() / "libs.tech/klayout/tech/sky130A.lyp"
+
+
 def xschemrc() -> Path:
     return kit_dir() / "libs.tech/xschem/xschemrc"
 

@@ -38,6 +38,7 @@ class BenchSettings:
     window: int = 20           # late cycles saved and measured
     load_ohms: float = LOAD_OHMS
     load_amps: float = 0.0     # extra DC load current (for Iload sweeps)
+    timeout_s: float = 1200.0  # per ngspice run (extracted R+C views on a loaded 2-core machine need minutes)
 
     def __post_init__(self):
         if self.window < 5 or self.window >= self.cycles:
@@ -156,7 +157,7 @@ def _measured_run(deck: Deck, nodes: list[str], settings: BenchSettings) -> dict
 def _precharge(cell, v_ic: float, state: dict | None) -> dict:
     """The cell's own guess, or the previous run's end state scaled to the new output pre-charge."""
     guess = cell.precharge(v_ic)
-    if state and state.get("vout", 0) > 1e-3:
+    if state and abs(state.get("vout", 0)) > 1e-3:
         scale = v_ic / state["vout"]
         guess = {k: state.get(k, v) * scale for k, v in guess.items()}
     return {k: round(v, 6) for k, v in guess.items()}
@@ -169,7 +170,7 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
     for opts in OPTION_SETS:
         deck = Deck(f"{cell.name} {view} {corner.name} {pin_dbm:+.1f}dBm {label}",
                     render(netlist, cell.name, corner, amp, ic, settings, opts,
-                           f"{cell.name} {view} {corner.name} Pin={pin_dbm} dBm"))
+                           f"{cell.name} {view} {corner.name} Pin={pin_dbm} dBm"), timeout_s=settings.timeout_s)
         try:
             return _measured_run(deck, list(ic), settings)
         except SimulationError as exc:
@@ -187,14 +188,14 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
         state = m["node_end"]
         err_db = measure.dbm(m["p_in"]) - pin_dbm if m["p_in"] > 0 else -99.0
         far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2)   # the drive is wrong: settle later
-        if far or abs(m["slope"] * tau) <= SETTLE_TOL * max(m["vout"], 0.05):
+        if far or abs(m["slope"] * tau) <= SETTLE_TOL * max(abs(m["vout"]), 0.05):
             return m, v_ic, it, state
         f = m["v_end"] - v_ic
         v_new = m["v_final"]
         if prev is not None and prev[1] != f:
             v_new = v_ic - f * (v_ic - prev[0]) / (f - prev[1])
         prev = (v_ic, f)
-        v_ic = max(v_new, 0.0)
+        v_ic = v_new   # may be negative: a faulty cell can pump the wrong way
     raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: output not settled after {MAX_SETTLE} "
                           f"runs at amplitude {amp:.4g} V (last slope {m['slope']:.3g} V/s)")
 

@@ -1,0 +1,142 @@
+"""Sign off the two-stage cross-coupled rectifier: GDS, Magic + KLayout DRC, netgen LVS, R+C extraction,
+the extracted netlist simulated at the corners, and a report with the spec table side by side.
+
+python -m afar.signoff.rectifier_signoff [--short]
+  -> views/cc_rect_n2.lef, build/results/cc_rect_n2_{area,extracted}.json, reports/cc_rect_n2_signoff.md + PNG
+Exit status 1 when DRC, LVS or the device list is not clean.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from afar import pdk, spec
+from afar.benches import characterise
+from afar.benches.rectifier_tran import BenchSettings, simulate_point
+from afar.benches.runner import BUILD, run_parallel
+from afar.benches.views import extracted_netlist, reduce_small_resistors
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.reports.plots import vout_pce_vs_pin
+from afar.signoff import spec_check
+from afar.signoff.check import signoff
+from afar.signoff.extract import extract
+
+ROOT = Path(__file__).resolve().parents[3]
+REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
+EXTRACTED_PINS = (-22.0, -19.0, -16.0, -15.0, -12.0, -7.0, 0.0)
+QUIET_NETS = ("VOUT", "V1", "VSS", "ISO")   # MiM-bypassed DC nets (see views.reduce_small_resistors)
+R_SHORT = 1.0                                # ohm
+
+
+def layout_png(gds: Path, png: Path) -> Path:
+    script = Path(__file__).parent / "klayout" / "layout_png.py"
+    subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"png={png}",
+                    "-rd", f"lyp={pdk.klayout_lyp()}"], check=True, capture_output=True, timeout=300)
+    if not png.is_file():
+        raise RuntimeError(f"KLayout wrote no picture {png}")
+    return png
+
+
+def guess_from(points: list[dict], corner: str, pin: float) -> tuple[float, float] | None:
+    """Warm start from the schematic's settled point (parasitics cost little drive and a few % of Vout)."""
+    for p in points:
+        if p["corner"] == corner and abs(p["pin_dbm_target"] - pin) < 0.1:
+            return p["amplitude"], 0.9 * p["vout"]
+    return None
+
+
+def simulate_extracted(cell, netlist: str, corners, pins) -> list[dict]:
+    try:
+        schem = characterise.load(f"{cell.name}_schematic")
+    except FileNotFoundError:
+        schem = []
+    jobs = [(c, p) for c in corners for p in pins]
+    settings = BenchSettings()
+    return [r.as_dict() for r in run_parallel(
+        lambda j: simulate_point(cell, j[0], j[1], settings, netlist, "extracted",
+                                 guess_from(schem, j[0].name, j[1]) or characterise.first_guess(j[1], settings)),
+        jobs)]
+
+
+def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
+    rows = ["| corner | Pin (dBm) | Vout sch (V) | Vout ext (V) | loss (mV) | PCE sch (%) | PCE ext (%) | loss (points) | ripple ext (mV) | Q ext |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for e in sorted(ext, key=lambda p: (p["corner"], p["pin_dbm_target"])):
+        s = next((p for p in schem if p["corner"] == e["corner"]
+                  and abs(p["pin_dbm_target"] - e["pin_dbm_target"]) < 0.1), None)
+        sv = f"{s['vout']:.3f}" if s else "—"
+        sp = f"{100 * s['pce']:.1f}" if s else "—"
+        lv = f"{1e3 * (s['vout'] - e['vout']):.0f}" if s else "—"
+        lp = f"{100 * (s['pce'] - e['pce']):.1f}" if s else "—"
+        rows.append(f"| {e['corner']} | {e['pin_dbm']:.2f} | {sv} | {e['vout']:.3f} | {lv} | {sp} | "
+                    f"{100 * e['pce']:.1f} | {lp} | {1e3 * e['ripple']:.2f} | {e['q_lmatch']:.1f} |")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--short", action="store_true", help="CI form: tt, ss -20 C, ff 85 C at -16 and -15 dBm")
+    args = ap.parse_args(argv)
+    pdk.check_tools(("ngspice", "magic", "netgen", "klayout"))
+    t0 = time.time()
+    cell = CrossCoupledRectifier()
+    work = BUILD / "signoff" / cell.name
+    block = cell.gds()
+    res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
+    print(res)
+    VIEWS.mkdir(exist_ok=True)
+    (VIEWS / f"{cell.name}.lef").write_text(cell.lef())
+    area_mm2 = block.area_um2 / 1e6
+    characterise.RESULTS.mkdir(parents=True, exist_ok=True)
+    (characterise.RESULTS / f"{cell.name}_area.json").write_text(json.dumps({"area_mm2": area_mm2}))
+    ext = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
+    netlist, counts = reduce_small_resistors(extracted_netlist(ext.rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)
+    t_layout = time.time() - t0
+    corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS[:5]
+    pins = characterise.SHORT_PINS if args.short else EXTRACTED_PINS
+    points = simulate_extracted(cell, netlist, corners, pins)
+    name = f"{cell.name}_extracted" + ("_short" if args.short else "")
+    characterise.save_dicts(points, name)
+    print(f"layout + sign-off {t_layout:.0f} s; extracted corners {time.time() - t0 - t_layout:.0f} s")
+    if not args.short:
+        corner_names = [c.name for c in corners]
+        try:
+            schem = characterise.load(f"{cell.name}_schematic")
+        except FileNotFoundError:
+            schem = []
+        table = spec_check.table(spec_check.evaluate(spec.load(), {"rectifier": points}, area_mm2, corner_names),
+                                 corner_names)
+        png = layout_png(work / f"{cell.name}.gds", REPORTS / f"{cell.name}_layout.png")
+        series = {}
+        for p in schem + points:
+            if p["corner"] in corner_names:
+                series.setdefault(f"{p['corner']} {p['view']}", []).append(p)
+        curves = vout_pce_vs_pin(series, REPORTS / f"{cell.name}_signoff_curves.png",
+                                 f"{cell.name}: schematic (solid) and extracted R+C (dashed)")
+        md = [f"# {cell.name}: sign-off", "",
+              "Generated by `python -m afar.signoff.rectifier_signoff`; every figure is read from that run.", "",
+              "## Physical verification", "",
+              "| check | result |", "|---|---|",
+              f"| Magic drc(full) | {res.magic.count} errors |",
+              f"| KLayout sky130A_mr.drc (feol, beol, offgrid) | {res.klayout.count} items |",
+              f"| netgen LVS (kit setup, W/L/m compared) | {'Circuits match uniquely, no property errors' if res.lvs.clean else 'NOT CLEAN'} |",
+              f"| extracted device list = schematic | {res.devices_match} ({sum(res.devices_layout.values())} devices) |",
+              f"| poly contacts without NPC | {res.npc_missing} |",
+              f"| area (bounding box) | {block.bbox.w:.2f} x {block.bbox.h:.2f} um = {area_mm2:.5f} mm2 |", "",
+              f"Extraction: Magic R+C (extresist), then {counts['shorted']} resistors below {R_SHORT} ohm or inside "
+              f"the MiM-bypassed DC nets {', '.join(QUIET_NETS)} shorted, parallel capacitors merged "
+              f"({counts['capacitors']} left); the RF nets RFP, RFN, X1, Y1, X2, Y2 keep their resistance.", "",
+              f"![layout]({png.name})", "",
+              "## Spec table, extracted R+C view", "", table, "",
+              "## Schematic versus extracted", "", f"![curves]({curves.name})", "",
+              side_by_side(schem, points, corner_names), ""]
+        (REPORTS / f"{cell.name}_signoff.md").write_text("\n".join(md))
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

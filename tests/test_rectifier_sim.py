@@ -1,0 +1,86 @@
+"""The cross-coupled rectifier's short-form benches in ngspice, held against the spec; planted faults.
+
+Short form: tt 27 C, ss -20 C and ff 85 C at -16 and -15 dBm (the rows that the rectifier alone owns).
+"""
+import shutil
+
+import pytest
+
+from afar import pdk, spec
+from afar.benches import characterise
+from afar.benches.rectifier_tran import BenchSettings, simulate_point
+from afar.benches.runner import Deck, SimulationError, run_deck
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.signoff import faults, spec_check
+
+pytestmark = [pytest.mark.sim, pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")]
+
+CORNERS = [c.name for c in pdk.CI_CORNERS]
+ROWS_OWNED = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple")
+
+
+def evaluate(points):
+    rows = [r for r in spec.load() if r.name in ROWS_OWNED]
+    return {r.row.name: r for r in spec_check.evaluate(rows, {"rectifier": points}, None, CORNERS)}
+
+
+@pytest.fixture(scope="module")
+def short_form():
+    cell = CrossCoupledRectifier()
+    points = [r.as_dict() for r in characterise.sweep(cell, pdk.CI_CORNERS, characterise.SHORT_PINS)]
+    characterise.save_dicts(points, f"{cell.name}_schematic_short")
+    return points
+
+
+def test_short_form_meets_the_rows_it_owns(short_form):
+    results = evaluate(short_form)
+    print(spec_check.table(list(results.values()), CORNERS))
+    for name in ROWS_OWNED:
+        assert results[name].status == "PASS", (name, results[name].values)
+
+
+def test_points_hit_the_requested_power_and_settled(short_form):
+    for p in short_form:
+        assert abs(p["pin_dbm"] - p["pin_dbm_target"]) <= 0.05
+        assert abs(p["slope_v_per_s"]) * 160e3 * CrossCoupledRectifier().storage.farads <= 2e-3 * p["vout"]
+
+
+def test_fault_gates_rewired_as_diodes_fails_pce():
+    """Planted fault 1: the spec check must fail on PCE."""
+    cell = CrossCoupledRectifier()
+    p = simulate_point(cell, pdk.TT, -15.0, netlist=faults.gates_as_diodes(cell), view="fault_diodes")
+    results = evaluate([p.as_dict()])
+    assert results["pce_m15dbm"].status == "FAIL", results["pce_m15dbm"].values
+
+
+def test_fault_coupling_tenth_is_seen_in_the_input_impedance(short_form):
+    """Planted fault 2 (coupling MiM cut to a tenth). Finding: under the ideal-conjugate-match definition of
+    Pin the source absorbs the extra series reactance, so Vout at -15 dBm barely moves; the fault shows as a
+    much higher Req and L-match Q. The test asserts what is true (see the issue note)."""
+    cell = faults.coupling_tenth(CrossCoupledRectifier())
+    assert cell.stage.coupling.farads == pytest.approx(CrossCoupledRectifier().stage.coupling.farads / 10, rel=0.02)
+    p = simulate_point(cell, pdk.TT, -15.0, view="fault_coupling").as_dict()
+    nominal = next(q for q in short_form if q["corner"] == "tt_27C" and q["pin_dbm_target"] == -15.0)
+    assert p["r_eq"] > 2.5 * nominal["r_eq"]
+    assert p["q_lmatch"] > 1.5 * nominal["q_lmatch"]
+
+
+def test_a_failing_deck_is_an_error_naming_it():
+    bad = Deck("deliberately broken deck", "* broken\nV1 a 0 1\nR1 a 0 1k\n.control\ntran 1n 10n\n"
+                                            "wrdata out.txt v(nonexistent)\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="deliberately broken deck"):
+        run_deck(bad)
+
+
+def test_a_deck_over_its_time_is_an_error_naming_it():
+    slow = Deck("deliberately slow deck", "* slow\nV1 a 0 sin(0 1 1g)\nR1 a 0 1k\n.control\n"
+                                          "tran 1f 1u\nwrdata out.txt v(a)\n.endc\n.end\n", timeout_s=2.0)
+    with pytest.raises(SimulationError, match="deliberately slow deck.*exceeded"):
+        run_deck(slow)
+
+
+def test_bench_settings_validation():
+    with pytest.raises(ValueError, match="bench.window=3"):
+        BenchSettings(window=3)
+    with pytest.raises(ValueError, match="bench.load_ohms"):
+        BenchSettings(load_ohms=0)

@@ -1,0 +1,49 @@
+# afar-rectifier-study
+
+Sign-off UHF RF-to-DC rectifiers and a trimmable limiter on SKY130A: three rival rectifiers to one
+written specification (900 MHz, differential drive, 160 kOhm load, input power = available power under an
+ideal conjugate match), laid out by our own code, extracted and compared.
+
+## The two commands
+
+```
+make all     # main job: set up, characterise (schematic, corners), sign off (DRC, LVS, R+C extraction,
+             # extracted corners), hold every figure against spec/specification.toml, write reports/
+make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults)
+```
+
+Both create or refresh `.venv` (Python 3.11, the packages in `pyproject.toml`) and install the package.
+The EDA tools (ngspice, magic, netgen, klayout, openvaf, xschem) and the kit (`$PDK_ROOT/sky130A`) are
+expected on the machine; the first step stops with a message naming whatever is missing.
+`.ci/run` calls `make test`. Set `AFAR_JOBS` to bound parallel ngspice runs (default: all cores).
+
+## Flow (folders)
+
+| step | where | what |
+|---|---|---|
+| kit | `src/afar/pdk.py` | model library, corners, device names and limits, layers, rules: the only place for kit facts |
+| cells | `src/afar/cells/` | one frozen dataclass per cell; validates in `__post_init__`; emits SPICE (and GDS/LEF via `src/afar/layout/`) |
+| benches | `src/afar/benches/` | ngspice decks from Jinja templates, run in parallel and cached by content (`build/runs/`), measured into plain records |
+| sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction, spec check |
+| reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
+| spec | `spec/specification.toml` | the frozen specification: brief figure, our limit, conditions, reason |
+| hand analysis | `docs/hand-analysis.md` | milestone-1 analysis behind the limits (`python -m afar.hand_analysis`) |
+
+Generated views (GDS, extraction output, waveforms, runs) live in `build/` and are never committed; LEF
+(`views/`), reports and the spec are.
+
+## Bench definitions
+
+- Differential drive: two antiphase ideal sine sources at 900 MHz; the input power is the power they
+  deliver (time average of v*i), which under an ideal conjugate match equals the available power. The drive
+  amplitude is found by a bracketed secant on log P versus log amplitude to within 0.05 dB.
+- Each point is settled: the storage nodes are pre-charged (`.ic`) and the pre-charge is iterated until it
+  is its own steady state and the late-cycle slope of Vout times RL*C is below 0.2 % of Vout. A point that
+  does not settle or converge is an error naming the deck, never a result.
+- Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
+  the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
+  L-match Q = sqrt(Req/72 - 1).
+
+## Packages
+
+All named packages are served by PyPI (numpy, scipy, sympy, scikit-rf, gdstk, jinja2, pytest, matplotlib).
