@@ -33,7 +33,8 @@ check: tools
 		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md
 
 test: tools
-	$(PY) -m pytest -q -ra
+	$(PY) -m pytest -q -ra --durations=15 --junitxml=build/junit.xml
+	$(PY) -m afar.reports.fault_table
 
 clean:
 	rm -rf build

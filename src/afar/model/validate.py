@@ -1,0 +1,218 @@
+"""Region model against ngspice: writes reports/model_validation.md and Fig. 3-style PNGs.
+
+    python -m afar.model.validate [--corner tt_27C]
+
+Uses whatever points afar.model.sim_grid has finished (run that first, in the background); points
+outside TOL are listed, none dropped. The model is evaluated at each point's measured delivered power.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+import numpy as np                 # noqa: E402
+
+from afar import pdk                                    # noqa: E402
+from afar.benches.runner import BUILD                  # noqa: E402
+from afar.model import sim_grid                         # noqa: E402
+from afar.model.region_model import model_for           # noqa: E402
+
+REPORTS = Path(__file__).resolve().parents[3] / "reports"
+TOL = 0.15
+CURVE_PINS = np.arange(-24.0, -6.0 + 1e-9, 0.5)
+REF = "wei2011_differential_rf_frontend_gen2.txt"
+
+
+def compare(points: list[dict], corner: pdk.Corner) -> list[dict]:
+    rows, models = [], {}
+    for r in points:
+        if not r["ok"]:
+            rows.append(dict(r, vo_model=np.nan, pce_model=np.nan, err=np.nan, err_paper=np.nan))
+            continue
+        key = (r["stages"], r["wl_p"], r["load_ohms"])
+        m = models.setdefault(key, model_for(*key, corner))
+        pt = m.at_pin(r["pin_dbm"])
+        paper = model_for(*key, corner).at_pin(r["pin_dbm"], paper_offset=True)
+        rows.append(dict(r, vo_model=pt.vout, pce_model=pt.pce, err=pt.vout / r["vout"] - 1,
+                         err_paper=paper.vout / r["vout"] - 1))
+    return rows
+
+
+def _families():
+    n0, wl0, rl0 = sim_grid.DEFAULT
+    return [
+        ("N", "stages", [(n, wl0, rl0) for n in sim_grid.STAGES], lambda k: f"N={k[0]}"),
+        ("WL", "wl_p", [(n0, w, rl0) for w in sim_grid.WL_P], lambda k: f"W/L={k[1]:g}"),
+        ("RL", "load_ohms", [(n0, wl0, r) for r in sim_grid.LOADS], lambda k: f"RL={k[2] / 1e3:g}k"),
+    ]
+
+
+def plot(rows: list[dict], corner: pdk.Corner, out: Path) -> list[Path]:
+    paths = []
+    for tag, _, keys, label in _families():
+        fig, (ax_v, ax_e) = plt.subplots(1, 2, figsize=(10, 4))
+        for k, color in zip(keys, plt.rcParams["axes.prop_cycle"].by_key()["color"]):
+            pts = model_for(*k, corner).sweep(CURVE_PINS)
+            ax_v.plot(CURVE_PINS, [p.vout for p in pts], color=color, label=f"{label(k)} model")
+            ax_e.plot(CURVE_PINS, [100 * p.pce for p in pts], color=color, label=f"{label(k)} model")
+            sim = [r for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == k and r["ok"]]
+            ax_v.plot([r["pin_dbm"] for r in sim], [r["vout"] for r in sim], "o", color=color, mfc="none",
+                      label=f"{label(k)} ngspice")
+            ax_e.plot([r["pin_dbm"] for r in sim], [100 * r["pce"] for r in sim], "o", color=color, mfc="none")
+        ax_v.set(xlabel="Pin (dBm, delivered)", ylabel="Vo (V)", title=f"Vo vs Pin, varying {tag}")
+        ax_e.set(xlabel="Pin (dBm, delivered)", ylabel="PCE (%)", title=f"PCE vs Pin, varying {tag}")
+        for ax in (ax_v, ax_e):
+            ax.grid(alpha=0.3)
+        ax_v.legend(fontsize=7)
+        fig.tight_layout()
+        path = out / f"model_validation_{tag}.png"
+        fig.savefig(path, dpi=110)
+        plt.close(fig)
+        paths.append(path)
+    return paths
+
+
+def _peak(pins, pce):
+    k = int(np.argmax(pce))
+    edge = " (window edge)" if k in (0, len(pins) - 1) else ""
+    return f"{100 * pce[k]:.1f} % at {pins[k]:+.1f} dBm{edge}"
+
+
+def trends(rows: list[dict], corner: pdk.Corner) -> list[str]:
+    """Peak PCE and its Pin per configuration of each family, ngspice (its own Pin grid) and model."""
+    lines = ["## Trends (Wei section II.C)", "",
+             "| family | configuration | ngspice peak PCE | model peak PCE (at the ngspice Pins) | model peak PCE (-32..-4 dBm) |",
+             "|---|---|---|---|---|"]
+    wide = np.arange(-32.0, -4.0 + 1e-9, 0.5)
+    for tag, _, keys, label in _families():
+        for k in keys:
+            sim = sorted((r for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == k and r["ok"]),
+                         key=lambda r: r["pin_dbm"])
+            if not sim:
+                continue
+            spins = np.array([r["pin_dbm"] for r in sim])
+            mw = model_for(*k, corner).sweep(wide)
+            lines.append(f"| {tag} | {label(k)} | {_peak(spins, [r['pce'] for r in sim])} | "
+                         f"{_peak(spins, [r['pce_model'] for r in sim])} | "
+                         f"{_peak(wide, [p.pce for p in mw])} |")
+    n0, wl0, rl0 = sim_grid.DEFAULT
+    sim_peak = {}
+    for n in sim_grid.STAGES:
+        sim = [r for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == (n, wl0, rl0) and r["ok"]]
+        if sim:
+            sim_peak[n] = max(r["pce"] for r in sim)
+    if len(sim_peak) == len(sim_grid.STAGES):
+        rising = all(sim_peak[a] < sim_peak[b] for a, b in zip(sim_grid.STAGES, sim_grid.STAGES[1:]))
+        lines += ["", "Peak PCE versus N, ngspice: " + ", ".join(f"N={n} {100 * v:.1f} %" for n, v in sim_peak.items())
+                  + ".",
+                  ("**Finding:** peak PCE *rises* with N here, where the brief expects it to fall (Wei Fig. 3(b); "
+                   f"the argument is in {REF}, section II.C). This bench defines Pin as the power delivered under an "
+                   "ideal conjugate match, so a lower input resistance of more stages costs no power. Each stage "
+                   "carries the same Io at Vo/N, i.e. works into RL/N, and a lower load gives a higher peak "
+                   "(RL family above). The model shows the same ordering; the tests pin the trend that holds here."
+                   if rising else "Peak PCE falls with N, as in Wei's Fig. 3(b).")]
+    lines += ["", "Vo versus RL at fixed Pin (N = 2, W/L = 70), ngspice:", ""]
+    for pin in sim_grid.PINS:
+        vals = []
+        for rl in sim_grid.LOADS:
+            r = next((r for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == (n0, wl0, rl)
+                      and r["pin_target"] == pin and r["ok"]), None)
+            vals.append(f"{r['vout']:.3f}" if r else "-")
+        lines.append(f"- {pin:+.0f} dBm: " + ", ".join(f"RL {rl / 1e3:g}k {v} V" for rl, v in zip(sim_grid.LOADS, vals)))
+    return lines + [""]
+
+
+def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
+    ok = [r for r in rows if r["ok"]]
+    failed = [r for r in rows if not r["ok"]]
+    errs = np.array([abs(r["err"]) for r in ok])
+    worst = ok[int(np.argmax(errs))] if ok else None
+    outside = [r for r in ok if abs(r["err"]) > TOL]
+    cfgs = sorted({(r["stages"], r["wl_p"], r["load_ohms"]) for r in rows})
+    lines = [
+        "# Region model vs ngspice (cross-coupled rectifier)",
+        "",
+        f"Model: `afar.model.region_model` ({REF}, sections II.A-B, with the simplifications in its docstring); "
+        f"device figures extracted from the kit by `afar.model.device_params`. Reference: settled ngspice "
+        f"transients (`afar.benches.rectifier_tran`, Pin = delivered power) from `afar.model.sim_grid`, corner {corner.name}.",
+        "NMOS W/L = PMOS W/L / 2.5 (the default cell's ratio, 70 : 28); L = 0.35 um PMOS, 0.15 um NMOS.",
+        "",
+        f"Generated by `python -m afar.model.validate`. {len(ok)} points compared over {len(cfgs)} configurations"
+        + (f"; {len(failed)} ngspice points failed (listed below)." if failed else "."),
+        "",
+        "## Summary",
+        "",
+    ]
+    if worst:
+        lines += [
+            f"- Vo error (model/sim - 1): median {100 * np.median(errs):.1f} %, 90th percentile "
+            f"{100 * np.percentile(errs, 90):.1f} %, worst {100 * worst['err']:+.1f} % at N={worst['stages']}, "
+            f"W/L={worst['wl_p']:g}, RL={worst['load_ohms'] / 1e3:g} kOhm, Pin={worst['pin_dbm']:.1f} dBm "
+            f"(sim {worst['vout']:.3f} V, model {worst['vo_model']:.3f} V).",
+            f"- Points outside {100 * TOL:.0f} %: {len(outside)} of {len(ok)}"
+            + (" (" + "; ".join(f"N={r['stages']} W/L={r['wl_p']:g} RL={r['load_ohms'] / 1e3:g}k "
+                                f"{r['pin_dbm']:.1f} dBm {100 * r['err']:+.1f} %" for r in outside) + ")." if outside else "."),
+            f"- Coverage: {len(cfgs)} of {len(sim_grid.STAGES) * len(sim_grid.WL_P) * len(sim_grid.LOADS)} "
+            "N x W/L x RL configurations have points; the one-factor families of Fig. 3 (N=2, W/L=70, RL=160k "
+            "centre) at -22..-8 dBm (N family also -25, -28 dBm), the other configurations at -22..-10 dBm "
+            "as far as the background run got (`afar.model.sim_grid --grid full`, resumable).",
+            f"- With the paper's fixed X/Y offset Vo1/2 instead of the solved one (`paper_offset=True`): Vo error "
+            f"median {100 * np.median([abs(r['err_paper']) for r in ok]):.1f} %, worst "
+            f"{100 * max(abs(r['err_paper']) for r in ok):.0f} %.",
+            f"- PCE difference (model - sim): worst {100 * max((r['pce_model'] - r['pce'] for r in ok), key=abs):+.1f} points.",
+        ]
+    lines += [""] + trends(rows, corner)
+    flows = sorted((BUILD / "model" / "design_flow").glob(f"{corner.name}_*.json")) \
+        if (BUILD / "model" / "design_flow").is_dir() else []
+    if flows:
+        lines += ["## Design flow (`python -m afar.model.design_flow`, Wei section II.C) confirmed in ngspice", "",
+                  "| sensitivity (dBm) | RL (kOhm) | N | PMOS W/L | Vo model (V) | Vo ngspice (V) | PCE model (%) | PCE ngspice (%) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for f in flows:
+            d = json.loads(f.read_text())
+            sim = (f"{d['vout_sim']:.3f} | ", f"{100 * d['pce_sim']:.1f}") if "vout_sim" in d else ("- | ", "-")
+            lines.append(f"| {d['sensitivity_dbm']:+.0f} | {d['load_ohms'] / 1e3:g} | {d['stages']} | {d['wl_p']:g} | "
+                         f"{d['vout_model']:.3f} | {sim[0]}{100 * d['pce_model']:.1f} | {sim[1]} |")
+        lines.append("")
+    lines += ["", "## Figures (model lines, ngspice markers; cf. Wei Fig. 3(a)-(f))", ""]
+    lines += [f"![{p.stem}]({p.name})" for p in pngs]
+    lines += ["", "## All points", "",
+              "| N | PMOS W/L | RL (kOhm) | Pin (dBm) | Vo sim (V) | Vo model (V) | error | PCE sim (%) | PCE model (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for r in sorted(rows, key=lambda r: (r["stages"], r["wl_p"], r["load_ohms"], r["pin_target"])):
+        if not r["ok"]:
+            lines.append(f"| {r['stages']} | {r['wl_p']:g} | {r['load_ohms'] / 1e3:g} | {r['pin_target']:.0f} | "
+                         f"failed | | | | |")
+            continue
+        flag = " **>15 %**" if abs(r["err"]) > TOL else ""
+        lines.append(f"| {r['stages']} | {r['wl_p']:g} | {r['load_ohms'] / 1e3:g} | {r['pin_dbm']:.1f} | "
+                     f"{r['vout']:.3f} | {r['vo_model']:.3f} | {100 * r['err']:+.1f} %{flag} | "
+                     f"{100 * r['pce']:.1f} | {100 * r['pce_model']:.1f} |")
+    if failed:
+        lines += ["", "## Failed ngspice points", ""]
+        lines += [f"- N={r['stages']} W/L={r['wl_p']:g} RL={r['load_ohms'] / 1e3:g}k {r['pin_target']:.0f} dBm: "
+                  f"{r['error'][:200]}" for r in failed]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt_27C")
+    args = ap.parse_args(argv)
+    corner = pdk.Corner.parse(args.corner)
+    points = sim_grid.load_points(corner)
+    if not points:
+        raise SystemExit("no ngspice points yet: run `AFAR_JOBS=3 python -m afar.model.sim_grid` first")
+    rows = compare(points, corner)
+    REPORTS.mkdir(exist_ok=True)
+    pngs = plot(rows, corner, REPORTS)
+    (REPORTS / "model_validation.md").write_text(report(rows, pngs, corner))
+    print(f"wrote {REPORTS / 'model_validation.md'} ({len(rows)} points)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,67 @@
+"""The README's planted-fault table, generated from the last test run's JUnit XML (build/junit.xml).
+
+python -m afar.reports.fault_table  rewrites the section between the FAULTS markers in README.md.
+"""
+from __future__ import annotations
+
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+JUNIT = ROOT / "build" / "junit.xml"
+BEGIN, END = "<!-- FAULTS:BEGIN -->", "<!-- FAULTS:END -->"
+
+# (fault, check that catches it, test function name)
+FAULTS = [
+    ("1. cross-coupled gates rewired as diodes", "spec check: PCE at -15 dBm",
+     "test_fault_gates_rewired_as_diodes_fails_pce"),
+    ("2. coupling MiM cut to one tenth", "finding: Vout holds under ideal match; seen as Req/Q rise",
+     "test_fault_coupling_tenth_is_seen_in_the_input_impedance"),
+    ("3. trim resistor shorted in the layout", "netgen LVS mismatch + clamp out of range",
+     "test_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
+    ("4. MiM-to-MiM spacing cut", "Magic and KLayout DRC: capm.2a", "test_reduced_mim_spacing_names_the_rule"),
+    ("4b. via3 spacing cut", "KLayout DRC: via3.2", "test_reduced_via3_spacing_names_the_rule"),
+    ("5. device mis-sized in the layout", "netgen LVS property error (w)", "test_missized_device_is_a_property_error"),
+    ("6a. net shorted in the layout", "netgen LVS mismatch", "test_shorted_net_is_a_mismatch"),
+    ("6b. net opened in the layout", "netgen LVS mismatch", "test_opened_net_is_a_mismatch"),
+]
+
+
+def verdicts(junit: Path) -> dict[str, str]:
+    out = {}
+    for case in ET.parse(junit).getroot().iter("testcase"):
+        name = case.get("name", "").split("[")[0]
+        if case.find("failure") is not None or case.find("error") is not None:
+            out[name] = "FAULT NOT CAUGHT (test failed)"
+        elif case.find("skipped") is not None:
+            out[name] = "skipped"
+        else:
+            out.setdefault(name, "caught")
+    return out
+
+
+def table(v: dict[str, str]) -> str:
+    rows = ["| planted fault | check that catches it | last run |", "|---|---|---|"]
+    rows += [f"| {f} | {c} | {v.get(t, 'not run')} |" for f, c, t in FAULTS]
+    return "\n".join(rows)
+
+
+def main() -> int:
+    if not JUNIT.is_file():
+        print(f"fault table: {JUNIT} missing; run the tests first", file=sys.stderr)
+        return 1
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print("fault table: README has no FAULTS markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(f"{head}{BEGIN}\n{table(verdicts(JUNIT))}\n{END}{tail}")
+    print(table(verdicts(JUNIT)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -47,3 +47,12 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 ## Packages
 
 All named packages are served by PyPI (numpy, scipy, sympy, scikit-rf, gdstk, jinja2, pytest, matplotlib).
+
+## Planted faults
+
+Each fault is applied by code to a copy of a generated view (schematic netlist, generator parameters or
+GDS) and must be caught by the named check; CI fails if one passes. The table is regenerated from the last
+test run by `make test` (`python -m afar.reports.fault_table`).
+
+<!-- FAULTS:BEGIN -->
+<!-- FAULTS:END -->
