@@ -18,7 +18,7 @@ ROWS = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple",
 
 def test_extracted_block_signs_off_and_meets_its_rows():
     assert rectifier_signoff.main(["--short"]) == 0          # DRC 0/0, LVS clean, device list equal
-    points = characterise.load("cc_rect_n2_extracted_short")
+    points = characterise.valid(characterise.load("cc_rect_n2_extracted_short"))
     area = json.loads((characterise.RESULTS / "cc_rect_n2_area.json").read_text())["area_mm2"]
     corners = [c.name for c in pdk.CI_CORNERS]
     rows = [r for r in spec.load() if r.name in ROWS]

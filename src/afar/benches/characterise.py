@@ -9,7 +9,7 @@ from pathlib import Path
 from afar import pdk
 from afar.benches import measure
 from afar.benches.rectifier_tran import BenchSettings, PointResult, simulate_point
-from afar.benches.runner import BUILD, run_parallel
+from afar.benches.runner import BUILD, SimulationError, run_parallel
 
 FULL_PINS = (-25.0, -22.0, -19.0, -17.0, -16.0, -15.0, -14.0, -12.0, -10.0, -7.0, -4.0, -2.0, 0.0)
 SHORT_PINS = (-16.0, -15.0)
@@ -24,9 +24,29 @@ def first_guess(pin_dbm: float, settings: BenchSettings) -> tuple[float, float]:
 
 def sweep(cell, corners, pins, netlist: str | None = None, view: str = "schematic",
           settings: BenchSettings = BenchSettings()) -> list[PointResult]:
-    jobs = [(c, p) for c in corners for p in pins]
-    return run_parallel(lambda job: simulate_point(cell, job[0], job[1], settings, netlist, view,
-                                                   first_guess(job[1], settings)), jobs)
+    """All points, or SimulationError naming every point that failed."""
+    points = sweep_records(cell, corners, pins, netlist, view, settings)
+    failed = [p["error"] for p in points if "error" in p]
+    if failed:
+        raise SimulationError(f"{len(failed)} point(s) failed: " + " | ".join(failed))
+    return [PointResult(**p) for p in points]
+
+
+def sweep_records(cell, corners, pins, netlist: str | None = None, view: str = "schematic",
+                  settings: BenchSettings = BenchSettings()) -> list[dict]:
+    """Plain records; a point that did not settle or converge is kept as {corner, pin, view, error}
+    so a report lists it instead of dropping it."""
+    def one(job):
+        corner, pin = job
+        try:
+            return simulate_point(cell, corner, pin, settings, netlist, view, first_guess(pin, settings)).as_dict()
+        except SimulationError as exc:
+            return {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)}
+    return run_parallel(one, [(c, p) for c in corners for p in pins])
+
+
+def valid(points: list[dict]) -> list[dict]:
+    return [p for p in points if "error" not in p]
 
 
 def save_dicts(points: list[dict], name: str) -> Path:

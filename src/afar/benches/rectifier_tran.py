@@ -24,7 +24,7 @@ LOAD_OHMS = 160e3
 SAMPLES_PER_CYCLE = 100
 POWER_TOL_DB = 0.05
 SETTLE_TOL = 2e-3      # remaining drift (slope x tau) relative to Vout
-MAX_SETTLE = 6
+MAX_SETTLE = 10
 MAX_POWER_STEPS = 10
 OPTION_SETS = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=gear reltol=1e-4 itl4=200")
 

@@ -38,12 +38,14 @@ def main(argv=None) -> int:
     corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS
     pins = characterise.SHORT_PINS if args.short else characterise.FULL_PINS
     t0 = time.time()
-    points = [r.as_dict() for r in characterise.sweep(cell, corners, pins)]
+    records = characterise.sweep_records(cell, corners, pins)
+    points = characterise.valid(records)
+    failed = [p for p in records if "error" in p]
     name = f"{cell.name}_schematic" + ("_short" if args.short else "")
-    characterise.save_dicts(points, name)
+    characterise.save_dicts(records, name)
     print(f"characterised {cell.name}: {len(points)} points in {time.time() - t0:.0f} s -> {name}")
     if args.short:
-        return 0
+        return 1 if failed else 0
     by_corner: dict[str, list[dict]] = {}
     for p in points:
         by_corner.setdefault(p["corner"], []).append(p)
@@ -60,9 +62,11 @@ def main(argv=None) -> int:
           "match) found to within 0.05 dB, output settled (late-cycle slope x RL*C below 0.2 % of Vout); "
           "measured over the last 10 carrier cycles. Zin is V1/I1 of the differential port at the fundamental; "
           "Req = V0^2/(2 Pin); Q = sqrt(Req/72 - 1).", "",
-          f"![Vout and PCE versus Pin]({png.name})", "", points_table(points), ""]
+          f"![Vout and PCE versus Pin]({png.name})", "", points_table(points), "",
+          "Points that did not settle or converge (reported, not dropped):", "",
+          *([f"- {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}" for p in failed] or ["- none"]), ""]
     (REPORTS / f"{cell.name}_characterisation.md").write_text("\n".join(md))
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ from pathlib import Path
 from afar import pdk, spec
 from afar.benches import characterise
 from afar.benches.rectifier_tran import BenchSettings, simulate_point
-from afar.benches.runner import BUILD, run_parallel
+from afar.benches.runner import BUILD, SimulationError, run_parallel
 from afar.benches.views import extracted_netlist, reduce_small_resistors
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
@@ -54,12 +54,17 @@ def simulate_extracted(cell, netlist: str, corners, pins) -> list[dict]:
         schem = characterise.load(f"{cell.name}_schematic")
     except FileNotFoundError:
         schem = []
-    jobs = [(c, p) for c in corners for p in pins]
     settings = BenchSettings()
-    return [r.as_dict() for r in run_parallel(
-        lambda j: simulate_point(cell, j[0], j[1], settings, netlist, "extracted",
-                                 guess_from(schem, j[0].name, j[1]) or characterise.first_guess(j[1], settings)),
-        jobs)]
+
+    def one(job):
+        corner, pin = job
+        try:
+            return simulate_point(cell, corner, pin, settings, netlist, "extracted",
+                                  guess_from(schem, corner.name, pin) or characterise.first_guess(pin, settings)).as_dict()
+        except SimulationError as exc:   # reported, not dropped
+            return {"cell": cell.name, "corner": corner.name, "view": "extracted", "pin_dbm_target": pin,
+                    "error": str(exc)}
+    return run_parallel(one, [(c, p) for c in corners for p in pins])
 
 
 def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
@@ -98,14 +103,18 @@ def main(argv=None) -> int:
     t_layout = time.time() - t0
     corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS[:5]
     pins = characterise.SHORT_PINS if args.short else EXTRACTED_PINS
-    points = simulate_extracted(cell, netlist, corners, pins)
+    records = simulate_extracted(cell, netlist, corners, pins)
     name = f"{cell.name}_extracted" + ("_short" if args.short else "")
-    characterise.save_dicts(points, name)
+    characterise.save_dicts(records, name)
+    points = characterise.valid(records)
+    for p in records:
+        if "error" in p:
+            print(f"FAILED POINT {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}")
     print(f"layout + sign-off {t_layout:.0f} s; extracted corners {time.time() - t0 - t_layout:.0f} s")
     if not args.short:
         corner_names = [c.name for c in corners]
         try:
-            schem = characterise.load(f"{cell.name}_schematic")
+            schem = characterise.valid(characterise.load(f"{cell.name}_schematic"))
         except FileNotFoundError:
             schem = []
         table = spec_check.table(spec_check.evaluate(spec.load(), {"rectifier": points}, area_mm2, corner_names),
@@ -135,7 +144,7 @@ def main(argv=None) -> int:
               "## Schematic versus extracted", "", f"![curves]({curves.name})", "",
               side_by_side(schem, points, corner_names), ""]
         (REPORTS / f"{cell.name}_signoff.md").write_text("\n".join(md))
-    return 0 if res.clean else 1
+    return 0 if res.clean and len(points) == len(records) else 1
 
 
 if __name__ == "__main__":

@@ -115,7 +115,10 @@ def load_points(names: list[str]) -> list[dict]:
         if not path.is_file():
             raise FileNotFoundError(f"spec check: result set '{path}' missing; run its bench first")
         points += json.loads(path.read_text())
-    return points
+    for p in points:
+        if "error" in p:
+            print(f"point failed, counts as unmeasured: {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:200]}")
+    return [p for p in points if "error" not in p]
 
 
 def main(argv=None) -> int:
