@@ -189,6 +189,8 @@ def valid(rows):
 def crossing(rows, v) -> float:
     """Pin (dBm) where Vout first reaches v, linear interpolation between sweep points; nan if never."""
     pts = valid(rows)
+    if len(pts) < 2:
+        return float("nan")
     for a, b in zip(pts, pts[1:]):
         if a["vout"] < v <= b["vout"]:
             return a["pin_dbm"] + (v - a["vout"]) * (b["pin_dbm"] - a["pin_dbm"]) / (b["vout"] - a["vout"])
@@ -355,10 +357,13 @@ def spec_table(tops, data) -> list[str]:
             cells = []
             for n in names:
                 v = m[n]
+                if v != v:
+                    cells.append("not run")
+                    continue
                 ok = rows[n].passes(v)
                 cells.append(f"{_fmt(v, 4 if n == 'area' else 2)} {'PASS' if ok else 'FAIL'}"
                              + ("" if ok else f" ({rows[n].margin(v):+.3g})" if v == v else ""))
-            cname = rs[0]["corner"] if rs else "-"
+            cname = rs[0]["corner"] if rs else (t.worst.name if corner == "worst" else "tt_27C")
             miss = f" (missing points: {m['missing']})" if m["missing"] else ""
             out.append(f"| {t.label} | {cname}{miss} | " + " | ".join(cells)
                        + f" | {_fmt(m['sens_0p9'])} | {_fmt(m['sens_1p1'])} | {_fmt(m['vout_0dbm'])} |")
@@ -370,20 +375,22 @@ def verdict(tops, data) -> list[str]:
     names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
     out = []
     for t in tops:
-        fails = []
+        fails, missing = [], []
         for corner in ("tt", "worst"):
             rs = data[t.cell.name][corner]
             m = figure_metrics(rs, t.area_um2)
             for n in names:
-                if not rows[n].passes(m[n]):
+                if m[n] != m[n]:
+                    missing.append(f"{n} at {rs[0]['corner'] if rs else t.worst.name if corner == 'worst' else 'tt_27C'}")
+                elif not rows[n].passes(m[n]):
                     fails.append(f"{n} at {rs[0]['corner'] if rs else corner} ({_fmt(m[n])}, margin "
                                  f"{rows[n].margin(m[n]):+.3g} {rows[n].unit})" if m[n] == m[n]
                                  else f"{n} at {rs[0]['corner'] if rs else corner} (no result)")
         tt = figure_metrics(data[t.cell.name]["tt"], t.area_um2)
         out.append(f"- **{t.label}** (`{t.cell.name}`): PCE {_fmt(tt['pce_m15dbm'], 1)} % and Vout "
                    f"{_fmt(tt['vout_m15dbm'])} V at -15 dBm (tt, {VIEW_TEXT[_view[0]]}); "
-                   + ("meets every rectifier row at tt and at its worst corner." if not fails
-                      else "misses " + "; ".join(fails) + "."))
+                   + ("no simulated row fails" if not fails else "misses " + "; ".join(fails))
+                   + ("; not simulated in this run: " + ", ".join(missing) if missing else "") + ".")
     return out
 
 
@@ -420,7 +427,8 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
     for t in tops:
         vals = []
         for c in spec.meta()["corners"]:
-            r = next((r for r in screen if r["cell"] == t.cell.name and r["corner"] == c), None)
+            mine = [r for r in screen if r["cell"] == t.cell.name and r["corner"] == c]
+            r = next((r for r in mine if "error" not in r), mine[0] if mine else None)
             vals.append("not screened" if r is None else "no conv." if "error" in r else f"{r['vout']:.3f} V / {100 * r['pce']:.1f} %")
         lines.append(f"| {t.label} | " + " | ".join(vals) + f" | {t.worst.name} |")
     lines += ["", f"## Spec rows per topology and corner ({VIEW_TEXT[_view[0]]})", "",

@@ -1,0 +1,67 @@
+"""The bench's impedance and matching measurements: a linear R || C load simulated in ngspice must come back as
+the same R and C through measure.fundamental_impedance / parallel_rc; lmatch_q and the Q > 30 flag."""
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from afar import pdk
+from afar.benches import measure
+from afar.benches.rectifier_tran import FREQ, SAMPLES_PER_CYCLE
+from afar.benches.runner import Deck, run_deck
+from afar.reports.comparison import q_flagged
+
+
+def rc_deck(r, c, amplitude=0.3, cycles=40):
+    period = 1.0 / FREQ
+    return "\n".join([
+        "* linear R || C through the bench's measurement path (differential, antiphase sources)",
+        f"VP p 0 sin(0 {amplitude} {FREQ:g} 0 0 0)", f"VN n 0 sin(0 {amplitude} {FREQ:g} 0 0 180)",
+        f"R1 p n {r:g}", f"C1 p n {c:g}",
+        ".control", f"tran {period / SAMPLES_PER_CYCLE:.6g} {cycles * period:.6g} 0 {period / SAMPLES_PER_CYCLE:.6g}",
+        "linearize", "set wr_singlescale", "wrdata out.txt v(p) v(n) i(vp) i(vn)", ".endc", ".end", ""])
+
+
+@pytest.mark.sim
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+@pytest.mark.parametrize("r, c", [(15e3, 60e-15), (2e3, 300e-15), (100e3, 5e-15)])
+def test_fundamental_impedance_of_linear_rc(r, c):
+    folder = run_deck(Deck(f"rc check {r} {c}", rc_deck(r, c)))
+    data = np.loadtxt(folder / "out.txt")
+    n = (len(data) - 1) // SAMPLES_PER_CYCLE * SAMPLES_PER_CYCLE
+    last = data[n - 10 * SAMPLES_PER_CYCLE:n]
+    vp, vn, ip, in_ = last[:, 1], last[:, 2], last[:, 3], last[:, 4]
+    # exactly as the bench: differential voltage, current into the circuit = -i(source)
+    z = measure.fundamental_impedance(vp - vn, (-ip + in_) / 2.0, SAMPLES_PER_CYCLE)
+    r_m, c_m = measure.parallel_rc(z, FREQ)
+    assert r_m == pytest.approx(r, rel=0.01)
+    assert c_m == pytest.approx(c, rel=0.01)
+    # the delivered power is the power in R
+    p = measure.delivered_power([vp, vn], [-ip, -in_])
+    v0 = abs(measure.fundamental_phasor(vp - vn, SAMPLES_PER_CYCLE))
+    assert p == pytest.approx(v0 ** 2 / (2 * r), rel=0.01)
+    assert measure.equivalent_resistance(v0, p) == pytest.approx(r, rel=0.01)
+
+
+def test_parallel_rc_algebra():
+    r, c = 20e3, 80e-15
+    z = 1.0 / (1.0 / r + 1j * 2 * math.pi * FREQ * c)
+    assert measure.parallel_rc(z, FREQ) == pytest.approx((r, c), rel=1e-9)
+
+
+@pytest.mark.parametrize("q", [0.5, 5.0, 30.0, 42.0])
+def test_lmatch_q_inverts_the_l_section(q):
+    r_high = measure.ANTENNA_OHMS * (1 + q * q)
+    assert measure.lmatch_q(r_high) == pytest.approx(q, rel=1e-12)
+
+
+def test_lmatch_q_rejects_a_low_resistance():
+    with pytest.raises(ValueError, match="r_high"):
+        measure.lmatch_q(50.0)
+
+
+def test_q_flag_marks_only_points_above_30():
+    rows = [dict(pin_dbm_target=p, q_lmatch=q) for p, q in ((-25, 41.0), (-20, 30.0), (-15, 29.9), (-10, 12.0))]
+    assert q_flagged(rows) == [-25]
+    assert measure.Q_REALISABLE == 30.0

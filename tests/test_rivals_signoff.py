@@ -1,0 +1,43 @@
+"""The two rivals laid out whole: DRC clean in Magic and KLayout, LVS unique match without property errors,
+the extraction's device list equal to the schematic's, and R+C netlists with the substrate as VSS."""
+import shutil
+
+import pytest
+
+from afar.cells.dickson import DicksonRectifier
+from afar.cells.static_vth import StaticVthRectifier
+from afar.signoff.check import signoff, write_gds
+from afar.signoff.extract import extract
+
+pytestmark = [pytest.mark.signoff,
+              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+
+CELLS = [DicksonRectifier(), StaticVthRectifier()]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_signoff(cell, build_dir):
+    block = cell.gds()
+    res = signoff(block.cell, cell.spice(), build_dir / f"rival_{cell.name}")
+    assert res.magic.count == 0, str(res.magic)
+    assert res.klayout.count == 0, str(res.klayout)
+    assert res.lvs.match and not res.lvs.property_errors, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
+    assert res.devices_match, str(res)
+    assert res.npc_missing == 0
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_rc_extraction(cell, build_dir):
+    block = cell.gds()
+    work = build_dir / f"rival_{cell.name}_pex"
+    ex = extract(write_gds(block.cell, work / f"{cell.name}.gds"), cell.name, work, rc=True)
+    text = ex.rc.read_text()
+    header = next(l for l in text.splitlines() if l.startswith(".subckt"))
+    assert header.split()[1] == cell.name and set(cell.PINS) <= set(header.split()[2:])
+    assert "VSUBS" not in text
+    assert any(l.startswith("R") for l in text.splitlines()) and any(l.startswith("C") for l in text.splitlines())
+    # internal nets keep their schematic names, so the bench's .ic pre-charge applies to the extracted view
+    low = text.lower()
+    for key in cell.precharge(1.0):
+        if key != "vout":
+            assert f" {key.split('.')[1]} " in low or f" {key.split('.')[1]}\n" in low, key
