@@ -1,0 +1,1 @@
+"""Shunt limiter benches: DC clamp curves, Monte Carlo trim calibration, rectifier + limiter system row, report."""

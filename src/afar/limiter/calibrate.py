@@ -1,0 +1,127 @@
+"""Limiter trim calibration: 40 fixed-seed Monte Carlo dies, a tester-style trim routine, spreads before/after.
+
+Monte Carlo (see afar.limiter.dc): `.lib <kit> mc` with MC_PR_SWITCH=1 (set by the kit's mc section; in ngspice
+it only varies parameters/critical.spice, which our devices do not read), MC_MM_SWITCH=1 (mismatch, switched on by
+our .param after the .lib line) and the kit's global process sigmas (dc.KIT_PROCESS_VARY); seed N fixed in .control by
+`set rndseed=N` + `setseed N` + `mc_source`. Seeds are SEED0 + k, k = 0..n-1. Temperature 27 C.
+
+Tester routine (trim_code): force I_CLAMP into VOUT with the TRIM pins at a code, read VOUT; the clamp voltage
+rises monotonically with the code, so a binary search over the 8 codes (3 measurements) brackets the target and
+the closer of the two bracketing codes is kept (at most 4 measurements per die).
+
+python -m afar.limiter.calibrate [n_dies]   -> build/results/limiter_mc.json and a summary on stdout.
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+from collections.abc import Callable
+
+import numpy as np
+
+from afar import pdk
+from afar.benches.runner import BUILD
+from afar.cells.limiter import CODES, Limiter
+from afar.limiter import dc
+
+SEED0 = 1001
+N_DIES = 40
+RESULTS = BUILD / "results"
+
+
+def trim_code(measure: Callable[[int], float], target: float = dc.V_TARGET, codes=CODES) -> tuple[int, list[int]]:
+    """Pick the code whose measured clamp voltage is closest to target, assuming V rises with the code.
+    Returns (code, codes measured in order)."""
+    lo, hi = 0, len(codes) - 1
+    seen: dict[int, float] = {}
+
+    def m(i):
+        if i not in seen:
+            seen[i] = measure(codes[i])
+        return seen[i]
+
+    while hi - lo > 1:                     # invariant: the target lies between codes lo and hi (or beyond)
+        mid = (lo + hi) // 2
+        if m(mid) < target:
+            lo = mid
+        else:
+            hi = mid
+    best = min((lo, hi), key=lambda i: abs(m(i) - target))
+    return codes[best], [codes[i] for i in seen]
+
+
+def is_monotonic(values: list[float]) -> bool:
+    return all(b > a for a, b in zip(values, values[1:]))
+
+
+def clamp_table(curves: dict[int, dc.Curve], i_clamp: float = dc.I_CLAMP) -> dict[int, float]:
+    return {c: curves[c].v_at(i_clamp) for c in sorted(curves)}
+
+
+def nominal(cell: Limiter = Limiter(), corner: pdk.Corner = pdk.TT) -> dict[int, float]:
+    return clamp_table(dc.run(cell, corner=corner))
+
+
+def nominal_code(cell: Limiter = Limiter()) -> int:
+    v = nominal(cell)
+    return trim_code(lambda c: v[c])[0]
+
+
+def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> dict:
+    seeds = list(range(seed0, seed0 + n))
+    dies = dc.run_many(cell, seeds=seeds)
+    rows = []
+    for seed, curves in zip(seeds, dies):
+        v = clamp_table(curves)
+        code, measured = trim_code(lambda c: v[c])
+        rows.append(dict(seed=seed, v_clamp={str(c): v[c] for c in CODES}, code=code, measured=measured,
+                         v_trimmed=v[code], monotonic=is_monotonic([v[c] for c in CODES]),
+                         i_1v1={str(c): curves[c].i_at(dc.V_INVISIBLE) for c in CODES}))
+    nom = nominal(cell)
+    ncode = trim_code(lambda c: nom[c])[0]
+    untrimmed = np.array([r["v_clamp"][str(ncode)] for r in rows])
+    trimmed = np.array([r["v_trimmed"] for r in rows])
+    summary = dict(
+        n=n, seeds=seeds, i_clamp=dc.I_CLAMP, target=dc.V_TARGET, temp_c=27.0,
+        switches=("`.lib <kit> mc` (kit sets MC_PR_SWITCH=1) + `.param MC_MM_SWITCH=1` (mismatch) + the kit's "
+                  "commented global process sigmas switched on as AGAUSS .params: "
+                  + ", ".join(f"{n}={v}" for n, v in dc.KIT_PROCESS_VARY)
+                  + "; seed in .control: `set rndseed=N`, `setseed N`, `mc_source`"),
+        nominal=nom, nominal_code=ncode,
+        untrimmed=dict(code=ncode, mean=float(untrimmed.mean()), std=float(untrimmed.std(ddof=1)),
+                       min=float(untrimmed.min()), max=float(untrimmed.max())),
+        trimmed=dict(mean=float(trimmed.mean()), std=float(trimmed.std(ddof=1)), min=float(trimmed.min()),
+                     max=float(trimmed.max()), worst_dev=float(np.max(np.abs(trimmed - dc.V_TARGET)))),
+        all_monotonic=all(r["monotonic"] for r in rows),
+        distinct_dies=len({round(r["v_clamp"]["0"], 6) for r in rows}),
+        rows=rows)
+    return summary
+
+
+def save(summary: dict, name: str = "limiter_mc") -> os.PathLike:
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / f"{name}.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(summary, indent=1))
+    os.replace(tmp, path)
+    return path
+
+
+def load(name: str = "limiter_mc") -> dict:
+    return json.loads((RESULTS / f"{name}.json").read_text())
+
+
+if __name__ == "__main__":
+    n = int(sys.argv[1]) if len(sys.argv) > 1 else N_DIES
+    s = run_mc(n)
+    path = save(s)
+    u, t = s["untrimmed"], s["trimmed"]
+    print(f"nominal tt 27C clamp at {1e6 * s['i_clamp']:.0f} uA per code: "
+          + ", ".join(f"{c}:{v:.3f}" for c, v in s["nominal"].items()) + f"  -> code {s['nominal_code']}")
+    print(f"{n} dies (seeds {s['seeds'][0]}..{s['seeds'][-1]}), {s['distinct_dies']} distinct")
+    print(f"untrimmed (code {u['code']}): mean {u['mean']:.4f} V, sigma {1e3 * u['std']:.1f} mV, "
+          f"range {u['min']:.4f}..{u['max']:.4f}")
+    print(f"trimmed: mean {t['mean']:.4f} V, sigma {1e3 * t['std']:.1f} mV, range {t['min']:.4f}..{t['max']:.4f}, "
+          f"worst |V-{s['target']}| {1e3 * t['worst_dev']:.1f} mV; all monotonic: {s['all_monotonic']}")
+    print(path)

@@ -1,0 +1,115 @@
+"""DC clamp bench: sweep VOUT, read the current the limiter sinks, for every trim code in one ngspice run.
+
+One deck per (corner or Monte Carlo seed): the model library is loaded once, then the three TRIM sources are
+re-set with `alter` for each code, so in a Monte Carlo run all 8 codes see the same random die.
+Monte Carlo: `.lib <kit> mc` (the kit section sets MC_PR_SWITCH=1, MC_MM_SWITCH=0), mismatch switched on by
+`.param MC_MM_SWITCH=1` after the .lib line, global process by KIT_PROCESS_VARY (below); the seed is fixed in .control by `set rndseed=N`, `setseed N` and
+`mc_source` (re-parse with the new random numbers). The same seed gives the same die (tested).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from afar import pdk
+from afar.benches.runner import Deck, run_deck, run_parallel
+from afar.cells.limiter import CODES, Limiter, trim_levels
+
+TRIM_HIGH = 1.8          # V, static logic level of a TRIM pin at 1
+V_START, V_STOP, V_STEP = 1.0, 2.2, 0.01
+I_CLAMP = 300e-6         # A, the clamp current the trim targets (NOTES section 9: ~0.3 mA holds 0 dBm)
+V_TARGET = 1.8
+V_INVISIBLE = 1.1
+
+
+@dataclass
+class Curve:
+    code: int
+    v: np.ndarray
+    i: np.ndarray        # A sunk by the limiter (into VOUT)
+
+    def v_at(self, amps: float) -> float:
+        """VOUT where the sunk current first reaches `amps` (log interpolation)."""
+        i = np.maximum(self.i, 1e-18)
+        k = int(np.argmax(i >= amps))
+        if i[k] < amps:
+            return float("nan")
+        if k == 0:
+            return float(self.v[0])
+        x0, x1 = np.log(i[k - 1]), np.log(i[k])
+        return float(self.v[k - 1] + (np.log(amps) - x0) / (x1 - x0) * (self.v[k] - self.v[k - 1]))
+
+    def i_at(self, volts: float) -> float:
+        return float(np.interp(volts, self.v, self.i))
+
+
+# The kit's ngspice `mc` section varies only parameters/critical.spice (which no device of ours reads) and
+# mismatch; its global FET/resistor process statistics sit in continuous/models_global.spice as Spectre-style
+# comments ("vary NAME dist=gauss std=..."), so in ngspice they stay at 0. We switch on the ones that touch our
+# devices, with the kit's own sigmas (process_mc_factor = 1): AGAUSS(0, std, 1) per die.
+KIT_PROCESS_VARY = (
+    ("sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", "0.006"),           # V
+    ("sw_vth0_sky130_fd_pr__pfet_01v8_mc", "0.009"),               # V
+    ("sw_sky130_fd_pr__res_xhigh_po_rs", "2000*(1+0.04*AGAUSS(0,1,1))"),   # ohm/sq, 4.0 % (percent=yes)
+)
+
+
+def process_params() -> list[str]:
+    out = []
+    for name, std in KIT_PROCESS_VARY:
+        expr = std if "AGAUSS" in std else f"AGAUSS(0,{std},1)"
+        out.append(f".param {name}={{{expr}}}")
+    return out
+
+
+def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
+              codes=CODES, mismatch: bool = True, process: bool = True) -> str:
+    netlist = netlist if netlist is not None else cell.spice(merged=True)
+    lines = [f"* {cell.name} DC clamp {'seed %d' % seed if seed is not None else corner.name}"]
+    if seed is not None:
+        lines += [f".lib {pdk.model_lib()} {pdk.MC_SECTION}",
+                  f".param MC_MM_SWITCH={1 if mismatch else 0}", f".param MC_PR_SWITCH={1 if process else 0}",
+                  ".temp 27"] + (process_params() if process else [])
+    else:
+        lines += [f".lib {pdk.model_lib()} {corner.process}", f".temp {corner.temp_c:g}"]
+    from afar.limiter.system import subckt_pins
+    conn = {"VOUT": "vout", "VSS": "0", "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2"}
+    pins = " ".join(conn[p] for p in subckt_pins(netlist, cell.name))
+    lines += [netlist, f"XL {pins} {cell.name}",
+              "VO vout 0 dc 1.0", "VT0 trim0 0 dc 0", "VT1 trim1 0 dc 0", "VT2 trim2 0 dc 0",
+              ".control"]
+    if seed is not None:
+        lines += [f"set rndseed={seed}", f"setseed {seed}", "mc_source"]
+    for c in codes:
+        for b, lv in enumerate(trim_levels(c)):
+            lines.append(f"alter VT{b} dc={TRIM_HIGH if lv else 0}")
+        lines += [f"dc VO {V_START} {V_STOP} {V_STEP}", "let isink = -i(VO)", f"wrdata code{c}.txt isink"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def outputs(codes=CODES) -> tuple[str, ...]:
+    return tuple(f"code{c}.txt" for c in codes)
+
+
+def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
+        codes=CODES, mismatch: bool = True, process: bool = True) -> dict[int, Curve]:
+    label = f"{cell.name} dc " + (f"seed {seed}" if seed is not None else corner.name)
+    deck = Deck(label, deck_text(cell, corner, seed, netlist, codes, mismatch, process), outputs(codes), 600.0)
+    folder = run_deck(deck)
+    out = {}
+    for c in codes:
+        d = np.loadtxt(folder / f"code{c}.txt")
+        out[c] = Curve(c, d[:, 0], d[:, 1])
+    return out
+
+
+def run_many(cell: Limiter, corners=(), seeds=(), netlist: str | None = None, codes=CODES):
+    jobs = [("corner", c) for c in corners] + [("seed", s) for s in seeds]
+
+    def one(job):
+        kind, x = job
+        return run(cell, corner=x if kind == "corner" else None, seed=x if kind == "seed" else None,
+                   netlist=netlist, codes=codes)
+    return run_parallel(one, jobs)

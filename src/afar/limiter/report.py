@@ -1,0 +1,258 @@
+"""Report generator: reports/limiter.md + PNGs from the saved results (build/results) and cached DC runs.
+
+python -m afar.limiter.report   (after `python -m afar.limiter.calibrate`, `python -m afar.limiter.system`
+and `python -m afar.layout.limiter`)
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from afar import pdk  # noqa: E402
+from afar.benches.runner import BUILD  # noqa: E402
+from afar.cells.limiter import CODES, Limiter  # noqa: E402
+from afar.limiter import calibrate, dc, system  # noqa: E402
+
+REPORTS = Path(__file__).resolve().parents[3] / "reports"
+BLOCK = BUILD / "limiter" / "block"
+TEMP_CORNERS = (pdk.Corner("tt", -20.0), pdk.TT, pdk.Corner("tt", 85.0))
+PROCESS_CORNERS = (pdk.Corner("ss", -20.0), pdk.Corner("ss", 85.0), pdk.Corner("ff", -20.0), pdk.Corner("ff", 85.0))
+TRIM_CORNERS = tuple(pdk.Corner(p, 27.0) for p in ("ss", "ff", "sf", "fs"))
+
+
+def _signoff_summary() -> dict:
+    out = {}
+    p = BLOCK / "shunt_limiter.magic_drc.txt"
+    if p.is_file():
+        out["magic"] = int(p.read_text().split()[1] or 0)
+    p = BLOCK / "shunt_limiter.lyrdb"
+    if p.is_file():
+        out["klayout"] = p.read_text().count("<item>")
+    p = BLOCK / "shunt_limiter.lvs.out"
+    if p.is_file():
+        t = p.read_text()
+        final = re.findall(r"Final result:\s*(.*)", t)
+        out["lvs"] = final[-1].strip() if final else "?"
+        out["lvs_props"] = "Property errors were found" in t
+    p = BLOCK / "shunt_limiter.spice"
+    if p.is_file():
+        from afar.signoff.extract import device_list
+        out["devices"] = dict(device_list(p.read_text(), "shunt_limiter"))
+    return out
+
+
+def fig_iv(curves_by_corner: dict, path: Path, code_nom: int) -> None:
+    fig, axes = plt.subplots(1, 2, figsize=(11, 4.2))
+    tt = curves_by_corner[pdk.TT.name]
+    for c in CODES:
+        cu = tt[c]
+        axes[0].semilogy(cu.v, np.maximum(cu.i, 1e-10), label=f"code {c}")
+    axes[0].axhline(dc.I_CLAMP, color="k", ls=":", lw=0.8)
+    axes[0].axvline(dc.V_TARGET, color="k", ls=":", lw=0.8)
+    axes[0].axhline(0.01 * 1.1 / 160e3, color="r", ls="--", lw=0.8, label="69 nA (1% of 1.1V/160k)")
+    axes[0].set(xlabel="VOUT (V)", ylabel="limiter current (A)", title="clamp I-V per trim code, tt 27 C (schematic)",
+                ylim=(1e-9, 3e-3), xlim=(1.0, 2.2))
+    axes[0].legend(fontsize=7, ncol=2)
+    axes[0].grid(True, which="both", alpha=0.3)
+    for name, curves in curves_by_corner.items():
+        cu = curves[code_nom]
+        axes[1].semilogy(cu.v, np.maximum(cu.i, 1e-10), label=name)
+    axes[1].axhline(dc.I_CLAMP, color="k", ls=":", lw=0.8)
+    axes[1].axvline(1.9, color="r", ls="--", lw=0.8)
+    axes[1].set(xlabel="VOUT (V)", title=f"code {code_nom} over corners", ylim=(1e-9, 3e-3), xlim=(1.0, 2.2))
+    axes[1].legend(fontsize=7)
+    axes[1].grid(True, which="both", alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def fig_hist(mc: dict, path: Path) -> None:
+    u = np.array([r["v_clamp"][str(mc["nominal_code"])] for r in mc["rows"]])
+    t = np.array([r["v_trimmed"] for r in mc["rows"]])
+    fig, axes = plt.subplots(1, 2, figsize=(11, 3.8), sharex=True)
+    bins = np.arange(min(u.min(), t.min()) - 0.01, max(u.max(), t.max()) + 0.01, 0.005)
+    axes[0].hist(u, bins=bins, color="tab:orange")
+    axes[0].set(title=f"untrimmed (code {mc['nominal_code']}), {mc['n']} MC dies, tt 27 C",
+                xlabel=f"clamp VOUT at {1e6 * mc['i_clamp']:.0f} uA (V)", ylabel="dies")
+    axes[1].hist(t, bins=bins, color="tab:blue")
+    axes[1].set(title="after trim", xlabel=f"clamp VOUT at {1e6 * mc['i_clamp']:.0f} uA (V)")
+    for ax in axes:
+        ax.axvline(mc["target"], color="k", lw=0.8)
+        ax.axvspan(mc["target"] - 0.03, mc["target"] + 0.03, color="g", alpha=0.12)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def fig_system(rows: list[dict], path: Path) -> None:
+    fig, axes = plt.subplots(1, 2, figsize=(11, 4))
+    for corner in sorted({r["corner"] for r in rows}):
+        rr = sorted((r for r in rows if r["corner"] == corner), key=lambda r: r["pin_dbm_target"])
+        axes[0].plot([r["pin_dbm"] for r in rr], [r["vout"] for r in rr], "o-", label=corner)
+        axes[1].plot([r["pin_dbm"] for r in rr], [100 * r["pce"] for r in rr], "o-", label=corner)
+    probe = BUILD / "results" / "probe_tt.json"
+    if probe.is_file():
+        rr = [r for r in json.loads(probe.read_text()) if -15.5 <= r["pin_dbm_target"] <= 0.5]
+        axes[0].plot([r["pin_dbm"] for r in rr], [r["vout"] for r in rr], "k--", lw=0.8, label="tt, no limiter")
+    axes[0].axhline(1.9, color="r", ls="--", lw=0.8)
+    axes[0].axhline(1.1, color="r", ls=":", lw=0.8)
+    axes[1].axhline(25, color="r", ls=":", lw=0.8)
+    axes[0].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title="rectifier + limiter: Vout")
+    axes[1].set(xlabel="Pin (dBm)", ylabel="PCE (%)", title="rectifier + limiter: PCE (load RL only)")
+    for ax in axes:
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def fig_layout(path: Path) -> None:
+    cell = Limiter().gds().cell
+    colors = {"nwell": "#cfe8cf", "pnpid": "#f4e3b5", "urpm": "#f2d0e6", "diff": "#66bb66", "tap": "#99cc99",
+              "poly": "#d33", "li": "#9b59b6", "met1": "#3a7bd5", "met2": "#e67e22", "met3": "#16a085"}
+    fig, ax = plt.subplots(figsize=(7, 8.5))
+    for name, col in colors.items():
+        lay, dt = pdk.LAYERS[name]
+        for poly in cell.get_polygons(layer=lay, datatype=dt):
+            ax.fill(*poly.points.T, color=col, alpha=0.55 if name.startswith("met") else 0.8, lw=0)
+    for lab in cell.labels:
+        ax.text(lab.origin[0] + 1.2, lab.origin[1], lab.text, fontsize=7, va="center")
+    ax.set_aspect("equal")
+    ax.set(xlabel="um", ylabel="um", title="shunt_limiter layout (poly red, li purple, met1 blue, met2 orange, met3 teal)")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def main() -> Path:
+    REPORTS.mkdir(exist_ok=True)
+    cell = Limiter()
+    corners = TEMP_CORNERS + PROCESS_CORNERS + TRIM_CORNERS
+    runs = dc.run_many(cell, corners=corners)
+    curves = {c.name: r for c, r in zip(corners, runs)}
+    ex = system.extracted_limiter()
+    ext_curves = dc.run(cell, corner=pdk.TT, netlist=system.merge_series_resistors(ex)) if ex else None
+    nom = calibrate.clamp_table(curves[pdk.TT.name])
+    code_nom = calibrate.trim_code(lambda c: nom[c])[0]
+    fig_iv(curves, REPORTS / "limiter_iv.png", code_nom)
+    mc = calibrate.load() if (BUILD / "results" / "limiter_mc.json").is_file() else None
+    if mc:
+        fig_hist(mc, REPORTS / "limiter_mc_hist.png")
+    sysrows = json.loads((BUILD / "results" / "limiter_system.json").read_text()) \
+        if (BUILD / "results" / "limiter_system.json").is_file() else []
+    if sysrows:
+        fig_system(sysrows, REPORTS / "limiter_system.png")
+    so = _signoff_summary()
+    fig_layout(REPORTS / "limiter_layout.png")
+
+    L = ["# Shunt limiter (issue 6)", "",
+         "Generated by `python -m afar.limiter.report` from build/results and cached ngspice runs. "
+         "Cell: `afar.cells.limiter.Limiter` (pins VOUT VSS TRIM0 TRIM1 TRIM2); layout `afar.layout.limiter`; "
+         "LEF `views/shunt_limiter.lef`.", "",
+         "## Circuit", "",
+         "- Ladder of res_xhigh_po_0p69 units (L = %g um each, %d units at code 0): VOUT - trim groups "
+         "(bit2 %d, bit1 %d, bit0 %d units, each shorted by a pfet_01v8 switch when its TRIM pin is low) - "
+         "%d unit - tap A - %d units - E." % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units,
+                                              2 * cell.lsb_units, cell.lsb_units, cell.n_top, cell.n_bot),
+         "- E is the emitter of the pnp_05v5_W3p40L3p40 (base and collector on VSS): the threshold is "
+         "VOUT_th = VEB + VGS(M1)/k, k = R(A..E)/R(VOUT..E); M1 = nfet_01v8_lvt W=%g L=%g (gate A, source E)."
+         % (cell.sense.w_total, cell.sense.l),
+         "- M1 pulls the shunt gate D down against RPU (%d units, VOUT..D); the shunt is pfet_01v8 %d x %g/%g "
+         "(source VOUT, drain VSS)." % (cell.rpu_units, cell.shunt.fingers, cell.shunt.w, cell.shunt.l),
+         "- Voltage stress: every device sits between VOUT and VSS, so no terminal pair exceeds VOUT "
+         "(<= 1.9 V once clamped; 1.8 V devices).", "",
+         "## Clamp I-V and trim (tt 27 C, schematic view)", "", "![I-V](limiter_iv.png)", "",
+         f"Clamp voltage = VOUT where the limiter sinks {1e6 * dc.I_CLAMP:.0f} uA (NOTES section 9: about 0.3 mA "
+         "holds 0 dBm).", "",
+         "| code | TRIM2..0 | Vclamp (V) | step to next (mV) | I at 1.1 V (nA) |", "|---|---|---|---|---|"]
+    for c in CODES:
+        step = f"{1e3 * (nom[c + 1] - nom[c]):.1f}" if c < 7 else ""
+        L.append(f"| {c} | {c:03b} | {nom[c]:.4f} | {step} | {1e9 * curves[pdk.TT.name][c].i_at(1.1):.1f} |")
+    worst_i = max(curves[pdk.TT.name][c].i_at(1.1) for c in CODES)
+    L += ["", f"Trim range {nom[0]:.3f} .. {nom[7]:.3f} V ({1e3 * (nom[7] - nom[0]):.0f} mV), steps "
+          f"{1e3 * min(nom[c + 1] - nom[c] for c in CODES[:-1]):.0f} .. "
+          f"{1e3 * max(nom[c + 1] - nom[c] for c in CODES[:-1]):.0f} mV, monotonic: "
+          f"{calibrate.is_monotonic([nom[c] for c in CODES])}. Nominal code {code_nom}.", "",
+          f"**Low-power invisibility:** worst code at VOUT = 1.1 V, tt 27 C: {1e9 * worst_i:.1f} nA "
+          f"(limit 68.75 nA = 1 % of 1.1 V / 160 kOhm)."]
+    if ext_curves:
+        ev = calibrate.clamp_table(ext_curves)
+        L += [f"Extracted view (Magic, +C, series chains merged), tt 27 C: code {code_nom} clamps at "
+              f"{ev[code_nom]:.4f} V (schematic {nom[code_nom]:.4f} V); I(1.1 V) worst "
+              f"{1e9 * max(ext_curves[c].i_at(1.1) for c in CODES):.1f} nA."]
+    L += ["", "Temperature and process, code %d (schematic):" % code_nom, "",
+          "| corner | V at 1 uA | V at 10 uA | V at 300 uA | V at 1 mA | I at 1.1 V (nA) | I at 1.5 V (uA) |",
+          "|---|---|---|---|---|---|---|"]
+    for name, cu in curves.items():
+        k = cu[code_nom]
+        L.append(f"| {name} | {k.v_at(1e-6):.3f} | {k.v_at(1e-5):.3f} | {k.v_at(3e-4):.3f} | {k.v_at(1e-3):.3f} | "
+                 f"{1e9 * k.i_at(1.1):.1f} | {1e6 * k.i_at(1.5):.2f} |")
+    if mc:
+        u, t = mc["untrimmed"], mc["trimmed"]
+        L += ["", "## Monte Carlo calibration", "", "![MC](limiter_mc_hist.png)", "",
+              f"- {mc['n']} dies, seeds {mc['seeds'][0]}..{mc['seeds'][-1]} (fixed), tt models of the kit's `mc` "
+              f"section at 27 C; switches: {mc['switches']}. {mc['distinct_dies']} of {mc['n']} dies distinct.",
+              f"- Untrimmed (code {u['code']}): mean {u['mean']:.4f} V, sigma {1e3 * u['std']:.1f} mV, "
+              f"range {u['min']:.4f} .. {u['max']:.4f} V.",
+              f"- Trimmed (tester routine: force {1e6 * mc['i_clamp']:.0f} uA, binary search over the monotonic "
+              f"codes, keep the closer bracketing code, <= 4 measurements): mean {t['mean']:.4f} V, sigma "
+              f"{1e3 * t['std']:.1f} mV, range {t['min']:.4f} .. {t['max']:.4f} V, worst |V - 1.8| "
+              f"{1e3 * t['worst_dev']:.1f} mV (limit 30 mV).",
+              f"- Every die monotonic over the 8 codes: {mc['all_monotonic']}.",
+              "- Code histogram: " + ", ".join(f"{c}: {sum(r['code'] == c for r in mc['rows'])}" for c in CODES)]
+    L += ["", "Trim at the process corners (27 C; the kit's corners are wider than its statistical sigmas):", "",
+          "| corner | untrimmed (code %d) | picked code | trimmed |" % code_nom, "|---|---|---|---|"]
+    for c in TRIM_CORNERS:
+        v = calibrate.clamp_table(curves[c.name])
+        k = calibrate.trim_code(lambda x: v[x])[0]
+        L.append(f"| {c.name} | {v[code_nom]:.4f} | {k} | {v[k]:.4f} |")
+    if sysrows:
+        L += ["", "## System: rectifier + limiter", "", "![system](limiter_system.png)", "",
+              f"Rectifier schematic (CrossCoupledRectifier()) + limiter view `{sysrows[0]['view']}` at code "
+              f"{sysrows[0]['extra'].get('code')}, TRIM pins tied to VOUT/VSS, on the unchanged rectifier bench "
+              "(`simulate_point`). PCE counts the 160 kOhm load only (the limiter current is loss).", "",
+              "| corner | Pin (dBm) | Vout (V) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |",
+              "|---|---|---|---|---|---|"]
+        for r in sorted(sysrows, key=lambda r: (r["corner"], r["pin_dbm_target"])):
+            row15 = ""
+            if r["pin_dbm_target"] == -15.0:
+                row15 = "pass" if (r["vout"] >= 1.1 and r["pce"] >= 0.25) else "**FAIL**"
+            L.append(f"| {r['corner']} | {r['pin_dbm']:+.2f} | {r['vout']:.3f} | {100 * r['pce']:.1f} | "
+                     f"{'pass' if r['vout'] <= 1.9 else '**FAIL**'} | {row15} |")
+    L += ["", "## Layout and sign-off", "", "![layout](limiter_layout.png)", ""]
+    if so:
+        L += [f"- Magic DRC drc(full): {so.get('magic')} errors; KLayout sky130A_mr.drc (feol, beol, offgrid): "
+              f"{so.get('klayout')} items.",
+              f"- netgen LVS: {so.get('lvs')}; property errors: {so.get('lvs_props')}.",
+              "- Extracted devices: " + ", ".join(f"{k[0].replace('sky130_fd_pr__', '')} w={k[1]:g} l={k[2]:g}: {v}"
+                                                  for k, v in so.get("devices", {}).items())]
+    L += ["- Primitives (own gdstk drawing, rules in pdk.RULES): res_xhigh_po_0p69 segment and serpentine "
+          "(NPC, 66/13, URPM, PSDM drawn; the extracted name is res_xhigh_po_0p69 with l = 66/13 length), "
+          "pnp_05v5_W3p40L3p40 (PNPID), pfet_01v8 (the shared MOS core without LVTN); each DRC-clean in both "
+          "decks and LVS-clean (tests/test_limiter_signoff.py).", ""]
+    L += ["## Open points", "",
+          "- Temperature: the threshold VEB + VGS/k falls about 3 mV/K (both terms CTAT; the xhigh ladder ratio "
+          "cancels its own TC), so at -20 C the 0 dBm clamp is above 1.9 V (ss -20 C 1.98 V, ff -20 C 1.93 V) and at "
+          "85 C the limiter leaks at -15 dBm (ff 85 C still passes, PCE 26.9 %). A PTAT term (e.g. a second pnp at a "
+          "different current density, VT*ln(N) scaled by the ladder) is the fix; not done here.",
+          "- ff 85 C at 0 dBm: the bench point did not converge within the session (the 85 C clamp is lower, so "
+          "Vout <= 1.9 V is expected but not shown).",
+          "- The kit's ngspice `mc` section alone varies almost nothing for these devices (seed-to-seed ~0.3 mV): "
+          "the global process sigmas are switched on explicitly (see above).",
+          "- Trim steps grow with the code (11 to 48 mV): the residual after trim is at most half the local step.", ""]
+    path = REPORTS / "limiter.md"
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+if __name__ == "__main__":
+    print(main())
