@@ -7,6 +7,7 @@ import pytest
 
 from afar import pdk, spec
 from afar.benches import characterise
+from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.signoff import rectifier_signoff, spec_check
 
 pytestmark = [pytest.mark.signoff, pytest.mark.sim,
@@ -17,6 +18,9 @@ ROWS = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple",
 
 
 def test_extracted_block_signs_off_and_meets_its_rows():
+    # the schematic short form warm-starts the extracted points (its decks are cached for the sim tests)
+    cell = CrossCoupledRectifier()
+    characterise.save(characterise.sweep(cell, pdk.CI_CORNERS, characterise.SHORT_PINS), f"{cell.name}_schematic_short")
     assert rectifier_signoff.main(["--short"]) == 0          # DRC 0/0, LVS clean, device list equal
     points = characterise.valid(characterise.load("cc_rect_n2_extracted_short"))
     area = json.loads((characterise.RESULTS / "cc_rect_n2_area.json").read_text())["area_mm2"]

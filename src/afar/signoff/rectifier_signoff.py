@@ -50,10 +50,12 @@ def guess_from(points: list[dict], corner: str, pin: float) -> tuple[float, floa
 
 
 def simulate_extracted(cell, netlist: str, corners, pins) -> list[dict]:
-    try:
-        schem = characterise.load(f"{cell.name}_schematic")
-    except FileNotFoundError:
-        schem = []
+    schem = []
+    for name in (f"{cell.name}_schematic", f"{cell.name}_schematic_short"):
+        try:
+            schem += characterise.valid(characterise.load(name))
+        except FileNotFoundError:
+            pass
     settings = BenchSettings()
 
     def one(job):
