@@ -44,6 +44,16 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
 
+## Status (what is known to fall short)
+
+- Extracted R+C cross-coupled block at ff 85 C misses the -16/-15 dBm rows (about 1.00 V and 19.6 % at
+  -15 dBm); the X/Y routing carries kilo-ohms of series resistance. CI reports it as an explicit xfail with values.
+- Ripple of the rectifier alone exceeds 20 mV above about -5 dBm (3.2 V out at 0 dBm); the limiter is meant
+  to bound that region.
+- Rectifier + limiter exceeds 1.9 V at 0 dBm at -20 C (clamp temperature coefficient about -3 mV/K).
+- Monte Carlo of the limiter adds process sigmas as parameters because the kit's `mc` section barely varies
+  these devices in ngspice (see reports/limiter.md).
+
 ## Packages
 
 All named packages are served by PyPI (numpy, scipy, sympy, scikit-rf, gdstk, jinja2, pytest, matplotlib).
