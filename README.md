@@ -65,4 +65,14 @@ GDS) and must be caught by the named check; CI fails if one passes. The table is
 test run by `make test` (`python -m afar.reports.fault_table`).
 
 <!-- FAULTS:BEGIN -->
+| planted fault | check that catches it | last run |
+|---|---|---|
+| 1. cross-coupled gates rewired as diodes | spec check: PCE at -15 dBm | caught |
+| 2. coupling MiM cut to one tenth | NOT caught by the Vout row (finding: under ideal-match Pin the source absorbs the reactance); the test asserts the Req/Q rise it does cause | finding holds |
+| 3. trim resistor shorted in the layout | netgen LVS mismatch + clamp out of range | caught |
+| 4. MiM-to-MiM spacing cut | Magic and KLayout DRC: capm.2a | caught |
+| 4b. via3 spacing cut | KLayout DRC: via3.2 | caught |
+| 5. device mis-sized in the layout | netgen LVS property error (w) | caught |
+| 6a. net shorted in the layout | netgen LVS mismatch | caught |
+| 6b. net opened in the layout | netgen LVS mismatch | caught |
 <!-- FAULTS:END -->
