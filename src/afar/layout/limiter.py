@@ -9,7 +9,6 @@ stack at the track); verticals are kept >= 1 um apart so no two nets' met3 or vi
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
 
 import gdstk
 
@@ -17,6 +16,7 @@ from afar.cells.limiter import TRIM_BITS, Limiter
 from afar.layout import limiter_prims as LP
 from afar.layout import primitives as P
 from afar.layout.geom import Box, pin, ports, rect, snap, strip_pins, via_stack
+from afar.layout.rectifier import BlockLayout
 
 TRACK_PITCH = 1.0
 W2 = 0.4
@@ -26,18 +26,6 @@ DEV_GAP = 3.5                      # between device bounding boxes (jog columns 
 TRACKS = ("VSS", "E", "D", "A", "TRIM0", "TRIM1", "TRIM2", "G0", "G1", "G2", "VOUT")
 
 
-@dataclass
-class BlockLayout:
-    cell: gdstk.Cell
-    pins: dict[str, tuple[str, Box]] = field(default_factory=dict)
-
-    @property
-    def bbox(self) -> Box:
-        return Box.of(self.cell)
-
-    @property
-    def area_um2(self) -> float:
-        return self.bbox.w * self.bbox.h
 
 
 def _place(top: gdstk.Cell, cell: gdstk.Cell, dx: float, dy: float) -> tuple[dict[str, Box], Box]:

@@ -21,6 +21,7 @@ from collections.abc import Callable
 import numpy as np
 
 from afar import pdk
+from afar.benches.characterise import save_dicts
 from afar.benches.runner import BUILD
 from afar.cells.limiter import CODES, Limiter
 from afar.limiter import dc
@@ -100,12 +101,7 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
 
 
 def save(summary: dict, name: str = "limiter_mc") -> os.PathLike:
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    path = RESULTS / f"{name}.json"
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(summary, indent=1))
-    os.replace(tmp, path)
-    return path
+    return save_dicts(summary, name)
 
 
 def load(name: str = "limiter_mc") -> dict:
