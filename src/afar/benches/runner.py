@@ -54,8 +54,10 @@ def run_deck(deck: Deck) -> Path:
     folder.mkdir(parents=True)
     shutil.copy(pdk.spinit(), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck.text)
+    # one thread per run: the runs themselves are the parallelism (ngspice's OpenMP would oversubscribe)
+    env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("AFAR_OMP_THREADS", "1")}
     proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True, start_new_session=True)
+                            stderr=subprocess.STDOUT, text=True, start_new_session=True, env=env)
     try:
         log, _ = proc.communicate(timeout=deck.timeout_s)
     except subprocess.TimeoutExpired:
