@@ -92,6 +92,5 @@ class CrossCoupledRectifier:
 
     def lef(self) -> str:
         """LEF abstract (size, pins, obstructions) of the same drawn layout."""
-        from afar.layout.lef import lef
-        block = self.gds()
-        return lef(block.cell, block.pins)
+        from afar.layout.lef import cell_lef
+        return cell_lef(self)

@@ -73,6 +73,5 @@ class DicksonRectifier:
         return draw_dickson(self)
 
     def lef(self) -> str:
-        from afar.layout.lef import lef
-        block = self.gds()
-        return lef(block.cell, block.pins)
+        from afar.layout.lef import cell_lef
+        return cell_lef(self)

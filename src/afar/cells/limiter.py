@@ -142,6 +142,5 @@ class Limiter:
         return draw_limiter(self)
 
     def lef(self) -> str:
-        from afar.layout.lef import lef
-        block = self.gds()
-        return lef(block.cell, block.pins)
+        from afar.layout.lef import cell_lef
+        return cell_lef(self)

@@ -81,6 +81,5 @@ class StaticVthRectifier:
         return draw_static_vth(self)
 
     def lef(self) -> str:
-        from afar.layout.lef import lef
-        block = self.gds()
-        return lef(block.cell, block.pins)
+        from afar.layout.lef import cell_lef
+        return cell_lef(self)

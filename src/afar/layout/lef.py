@@ -46,3 +46,9 @@ def lef(cell: gdstk.Cell, pins: dict[str, tuple[str, Box]]) -> str:
                 out.append(f"      POLYGON {pts(p)} ;")
     out += ["  END", f"END {cell.name}", "END LIBRARY", ""]
     return "\n".join(out)
+
+
+def cell_lef(cell_obj) -> str:
+    """LEF of a cell object's own drawn layout (its gds() -> BlockLayout), so the views cannot drift."""
+    block = cell_obj.gds()
+    return lef(block.cell, block.pins)
