@@ -5,14 +5,14 @@ MACRO shunt_limiter
   CLASS BLOCK ;
   FOREIGN shunt_limiter ;
   ORIGIN 2.200 8.590 ;
-  SIZE 84.560 BY 107.010 ;
+  SIZE 118.950 BY 108.010 ;
   SYMMETRY X Y ;
   PIN TRIM0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 13.890 1.000 14.290 ;
+        RECT 0.000 14.890 1.000 15.290 ;
     END
   END TRIM0
   PIN TRIM1
@@ -20,7 +20,7 @@ MACRO shunt_limiter
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 14.890 1.000 15.290 ;
+        RECT 0.000 15.890 1.000 16.290 ;
     END
   END TRIM1
   PIN TRIM2
@@ -28,7 +28,7 @@ MACRO shunt_limiter
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 15.890 1.000 16.290 ;
+        RECT 0.000 16.890 1.000 17.290 ;
     END
   END TRIM2
   PIN VOUT
@@ -36,7 +36,7 @@ MACRO shunt_limiter
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 0.000 19.890 1.000 20.290 ;
+        RECT 0.000 20.890 1.000 21.290 ;
     END
   END VOUT
   PIN VSS
@@ -49,253 +49,309 @@ MACRO shunt_limiter
   END VSS
   OBS
     LAYER li1 ;
-      POLYGON 36.610 104.550 36.960 104.550 36.960 106.410 37.800 106.410 37.800 104.550 38.150 104.550 38.150 106.710 36.610 106.710 ;
-      POLYGON 43.750 106.710 43.750 104.550 44.100 104.550 44.100 106.410 44.940 106.410 44.940 104.550 45.290 104.550 45.290 106.710 ;
-      POLYGON 46.130 106.710 46.130 104.550 46.480 104.550 46.480 106.410 47.320 106.410 47.320 104.550 47.670 104.550 47.670 106.710 ;
-      POLYGON 41.370 104.550 41.720 104.550 41.720 106.410 42.560 106.410 42.560 104.550 42.910 104.550 42.910 106.710 41.370 106.710 ;
-      POLYGON 58.030 104.550 58.380 104.550 58.380 106.410 59.220 106.410 59.220 104.550 59.570 104.550 59.570 106.710 58.030 106.710 ;
-      POLYGON 38.990 104.550 39.340 104.550 39.340 106.410 40.180 106.410 40.180 104.550 40.530 104.550 40.530 106.710 38.990 106.710 ;
-      POLYGON 55.650 104.550 56.000 104.550 56.000 106.410 56.840 106.410 56.840 104.550 57.190 104.550 57.190 106.710 55.650 106.710 ;
-      POLYGON 34.230 104.550 34.580 104.550 34.580 106.410 35.420 106.410 35.420 104.550 35.770 104.550 35.770 106.710 34.230 106.710 ;
-      POLYGON 60.410 104.550 60.760 104.550 60.760 106.410 61.600 106.410 61.600 104.550 61.950 104.550 61.950 106.710 60.410 106.710 ;
-      POLYGON 31.850 104.550 32.200 104.550 32.200 106.410 33.040 106.410 33.040 104.550 33.390 104.550 33.390 106.710 31.850 106.710 ;
-      POLYGON 29.470 106.710 29.470 104.550 29.820 104.550 29.820 106.410 30.660 106.410 30.660 104.550 31.010 104.550 31.010 106.710 ;
-      POLYGON 53.270 104.550 53.620 104.550 53.620 106.410 54.460 106.410 54.460 104.550 54.810 104.550 54.810 106.710 53.270 106.710 ;
-      POLYGON 62.790 106.710 62.790 104.550 63.140 104.550 63.140 106.410 63.980 106.410 63.980 104.550 64.330 104.550 64.330 106.710 ;
-      POLYGON 65.170 106.710 65.170 104.550 65.520 104.550 65.520 106.410 66.360 106.410 66.360 104.550 66.710 104.550 66.710 106.710 ;
-      POLYGON 50.890 104.550 51.240 104.550 51.240 106.410 52.080 106.410 52.080 104.550 52.430 104.550 52.430 106.710 50.890 106.710 ;
-      POLYGON 67.550 106.710 67.550 104.550 67.900 104.550 67.900 106.410 68.740 106.410 68.740 104.550 69.090 104.550 69.090 106.710 ;
-      POLYGON 69.930 106.710 69.930 104.550 70.280 104.550 70.280 106.410 71.120 106.410 71.120 104.550 71.470 104.550 71.470 106.710 ;
-      POLYGON 72.310 106.710 72.310 104.550 72.660 104.550 72.660 106.410 73.500 106.410 73.500 104.550 73.850 104.550 73.850 106.710 ;
-      POLYGON 74.690 106.710 74.690 104.550 75.040 104.550 75.040 106.410 75.880 106.410 75.880 104.550 76.230 104.550 76.230 106.710 ;
-      POLYGON 48.510 104.550 48.860 104.550 48.860 106.410 49.700 106.410 49.700 104.550 50.050 104.550 50.050 106.710 48.510 106.710 ;
-      POLYGON 77.070 106.710 77.070 104.550 77.420 104.550 77.420 106.410 78.260 106.410 78.260 104.550 78.610 104.550 78.610 106.710 ;
-      POLYGON 8.050 106.710 8.050 104.550 8.400 104.550 8.400 106.410 9.240 106.410 9.240 104.550 9.590 104.550 9.590 106.710 ;
-      POLYGON 12.810 104.550 13.160 104.550 13.160 106.410 14.000 106.410 14.000 104.550 14.350 104.550 14.350 106.710 12.810 106.710 ;
-      POLYGON 5.670 106.710 5.670 104.550 6.020 104.550 6.020 106.410 6.860 106.410 6.860 104.550 7.210 104.550 7.210 106.710 ;
-      POLYGON 10.430 104.550 10.780 104.550 10.780 106.410 11.620 106.410 11.620 104.550 11.970 104.550 11.970 106.710 10.430 106.710 ;
-      POLYGON 15.190 106.710 15.190 104.550 15.540 104.550 15.540 106.410 16.380 106.410 16.380 104.550 16.730 104.550 16.730 106.710 ;
-      POLYGON 82.550 106.710 82.550 104.550 82.900 104.550 82.900 106.410 83.740 106.410 83.740 104.550 84.090 104.550 84.090 106.710 ;
-      POLYGON 22.330 106.710 22.330 104.550 22.680 104.550 22.680 106.410 23.520 106.410 23.520 104.550 23.870 104.550 23.870 106.710 ;
-      POLYGON 27.090 106.710 27.090 104.550 27.440 104.550 27.440 106.410 28.280 106.410 28.280 104.550 28.630 104.550 28.630 106.710 ;
-      POLYGON 24.710 106.710 24.710 104.550 25.060 104.550 25.060 106.410 25.900 106.410 25.900 104.550 26.250 104.550 26.250 106.710 ;
-      POLYGON 19.950 106.710 19.950 104.550 20.300 104.550 20.300 106.410 21.140 106.410 21.140 104.550 21.490 104.550 21.490 106.710 ;
-      POLYGON 17.570 106.710 17.570 104.550 17.920 104.550 17.920 106.410 18.760 106.410 18.760 104.550 19.110 104.550 19.110 106.710 ;
-      RECT 4.310 22.630 4.480 106.470 ;
-      POLYGON 12.810 24.550 12.810 22.690 11.970 22.690 11.970 24.550 11.620 24.550 11.620 22.390 13.160 22.390 13.160 24.550 ;
-      POLYGON 24.710 24.550 24.710 22.690 23.870 22.690 23.870 24.550 23.520 24.550 23.520 22.390 25.060 22.390 25.060 24.550 ;
-      POLYGON 22.330 24.550 22.330 22.690 21.490 22.690 21.490 24.550 21.140 24.550 21.140 22.390 22.680 22.390 22.680 24.550 ;
-      POLYGON 65.170 24.550 65.170 22.690 64.330 22.690 64.330 24.550 63.980 24.550 63.980 22.390 65.520 22.390 65.520 24.550 ;
-      POLYGON 19.950 24.550 19.950 22.690 19.110 22.690 19.110 24.550 18.760 24.550 18.760 22.390 20.300 22.390 20.300 24.550 ;
-      POLYGON 67.550 24.550 67.550 22.690 66.710 22.690 66.710 24.550 66.360 24.550 66.360 22.390 67.900 22.390 67.900 24.550 ;
-      POLYGON 17.570 24.550 17.570 22.690 16.730 22.690 16.730 24.550 16.380 24.550 16.380 22.390 17.920 22.390 17.920 24.550 ;
-      POLYGON 15.190 24.550 15.190 22.690 14.350 22.690 14.350 24.550 14.000 24.550 14.000 22.390 15.540 22.390 15.540 24.550 ;
-      RECT 78.260 22.390 78.610 24.550 ;
-      POLYGON 53.270 24.550 53.270 22.690 52.430 22.690 52.430 24.550 52.080 24.550 52.080 22.390 53.620 22.390 53.620 24.550 ;
-      POLYGON 77.070 24.550 77.070 22.690 76.230 22.690 76.230 24.550 75.880 24.550 75.880 22.390 77.420 22.390 77.420 24.550 ;
-      POLYGON 10.430 24.550 10.430 22.690 9.590 22.690 9.590 24.550 9.240 24.550 9.240 22.390 10.780 22.390 10.780 24.550 ;
-      POLYGON 74.690 24.550 74.690 22.690 73.850 22.690 73.850 24.550 73.500 24.550 73.500 22.390 75.040 22.390 75.040 24.550 ;
-      POLYGON 8.050 24.550 8.050 22.690 7.210 22.690 7.210 24.550 6.860 24.550 6.860 22.390 8.400 22.390 8.400 24.550 ;
-      POLYGON 72.310 24.550 72.310 22.690 71.470 22.690 71.470 24.550 71.120 24.550 71.120 22.390 72.660 22.390 72.660 24.550 ;
-      RECT 5.670 22.390 6.020 24.550 ;
-      RECT 83.740 22.390 84.090 24.550 ;
-      POLYGON 69.930 24.550 69.930 22.690 69.090 22.690 69.090 24.550 68.740 24.550 68.740 22.390 70.280 22.390 70.280 24.550 ;
-      RECT 82.550 22.390 82.900 24.550 ;
-      POLYGON 27.090 24.550 27.090 22.690 26.250 22.690 26.250 24.550 25.900 24.550 25.900 22.390 27.440 22.390 27.440 24.550 ;
-      POLYGON 55.650 24.550 55.650 22.690 54.810 22.690 54.810 24.550 54.460 24.550 54.460 22.390 56.000 22.390 56.000 24.550 ;
-      POLYGON 50.890 24.550 50.890 22.690 50.050 22.690 50.050 24.550 49.700 24.550 49.700 22.390 51.240 22.390 51.240 24.550 ;
-      POLYGON 48.510 24.550 48.510 22.690 47.670 22.690 47.670 24.550 47.320 24.550 47.320 22.390 48.860 22.390 48.860 24.550 ;
-      POLYGON 58.030 24.550 58.030 22.690 57.190 22.690 57.190 24.550 56.840 24.550 56.840 22.390 58.380 22.390 58.380 24.550 ;
-      POLYGON 46.130 24.550 46.130 22.690 45.290 22.690 45.290 24.550 44.940 24.550 44.940 22.390 46.480 22.390 46.480 24.550 ;
-      POLYGON 43.750 24.550 43.750 22.690 42.910 22.690 42.910 24.550 42.560 24.550 42.560 22.390 44.100 22.390 44.100 24.550 ;
-      POLYGON 41.370 24.550 41.370 22.690 40.530 22.690 40.530 24.550 40.180 24.550 40.180 22.390 41.720 22.390 41.720 24.550 ;
-      POLYGON 38.990 24.550 38.990 22.690 38.150 22.690 38.150 24.550 37.800 24.550 37.800 22.390 39.340 22.390 39.340 24.550 ;
-      POLYGON 29.470 24.550 29.470 22.690 28.630 22.690 28.630 24.550 28.280 24.550 28.280 22.390 29.820 22.390 29.820 24.550 ;
-      POLYGON 62.790 24.550 62.790 22.690 61.950 22.690 61.950 24.550 61.600 24.550 61.600 22.390 63.140 22.390 63.140 24.550 ;
-      POLYGON 31.850 24.550 31.850 22.690 31.010 22.690 31.010 24.550 30.660 24.550 30.660 22.390 32.200 22.390 32.200 24.550 ;
-      POLYGON 34.230 24.550 34.230 22.690 33.390 22.690 33.390 24.550 33.040 24.550 33.040 22.390 34.580 22.390 34.580 24.550 ;
-      POLYGON 36.610 24.550 36.610 22.690 35.770 22.690 35.770 24.550 35.420 24.550 35.420 22.390 36.960 22.390 36.960 24.550 ;
-      POLYGON 60.410 24.550 60.410 22.690 59.570 22.690 59.570 24.550 59.220 24.550 59.220 22.390 60.760 22.390 60.760 24.550 ;
-      POLYGON 20.235 4.295 20.235 8.345 13.845 8.345 13.845 8.015 19.905 8.015 19.905 4.625 14.175 4.625 14.175 8.015 13.845 8.015 13.845 4.295 ;
-      POLYGON 33.670 4.370 33.670 8.220 31.130 8.220 31.130 7.890 33.340 7.890 33.340 4.700 31.460 4.700 31.460 7.890 31.130 7.890 31.130 4.370 ;
-      POLYGON 40.450 4.370 40.450 8.220 37.910 8.220 37.910 7.890 40.120 7.890 40.120 4.700 38.240 4.700 38.240 7.890 37.910 7.890 37.910 4.370 ;
+      POLYGON 60.410 105.550 60.760 105.550 60.760 107.410 61.600 107.410 61.600 105.550 61.950 105.550 61.950 107.710 60.410 107.710 ;
+      POLYGON 15.190 107.710 15.190 105.550 15.540 105.550 15.540 107.410 16.380 107.410 16.380 105.550 16.730 105.550 16.730 107.710 ;
+      POLYGON 12.810 107.710 12.810 105.550 13.160 105.550 13.160 107.410 14.000 107.410 14.000 105.550 14.350 105.550 14.350 107.710 ;
+      POLYGON 10.430 107.710 10.430 105.550 10.780 105.550 10.780 107.410 11.620 107.410 11.620 105.550 11.970 105.550 11.970 107.710 ;
+      POLYGON 8.050 107.710 8.050 105.550 8.400 105.550 8.400 107.410 9.240 107.410 9.240 105.550 9.590 105.550 9.590 107.710 ;
+      POLYGON 5.670 107.710 5.670 105.550 6.020 105.550 6.020 107.410 6.860 107.410 6.860 105.550 7.210 105.550 7.210 107.710 ;
+      POLYGON 65.170 105.550 65.520 105.550 65.520 107.410 66.360 107.410 66.360 105.550 66.710 105.550 66.710 107.710 65.170 107.710 ;
+      POLYGON 62.790 105.550 63.140 105.550 63.140 107.410 63.980 107.410 63.980 105.550 64.330 105.550 64.330 107.710 62.790 107.710 ;
+      POLYGON 17.570 107.710 17.570 105.550 17.920 105.550 17.920 107.410 18.760 107.410 18.760 105.550 19.110 105.550 19.110 107.710 ;
+      POLYGON 58.030 105.550 58.380 105.550 58.380 107.410 59.220 107.410 59.220 105.550 59.570 105.550 59.570 107.710 58.030 107.710 ;
+      POLYGON 55.650 105.550 56.000 105.550 56.000 107.410 56.840 107.410 56.840 105.550 57.190 105.550 57.190 107.710 55.650 107.710 ;
+      POLYGON 53.270 105.550 53.620 105.550 53.620 107.410 54.460 107.410 54.460 105.550 54.810 105.550 54.810 107.710 53.270 107.710 ;
+      POLYGON 50.890 105.550 51.240 105.550 51.240 107.410 52.080 107.410 52.080 105.550 52.430 105.550 52.430 107.710 50.890 107.710 ;
+      POLYGON 48.510 105.550 48.860 105.550 48.860 107.410 49.700 107.410 49.700 105.550 50.050 105.550 50.050 107.710 48.510 107.710 ;
+      POLYGON 41.370 107.710 41.370 105.550 41.720 105.550 41.720 107.410 42.560 107.410 42.560 105.550 42.910 105.550 42.910 107.710 ;
+      POLYGON 46.130 107.710 46.130 105.550 46.480 105.550 46.480 107.410 47.320 107.410 47.320 105.550 47.670 105.550 47.670 107.710 ;
+      POLYGON 43.750 107.710 43.750 105.550 44.100 105.550 44.100 107.410 44.940 107.410 44.940 105.550 45.290 105.550 45.290 107.710 ;
+      POLYGON 38.990 107.710 38.990 105.550 39.340 105.550 39.340 107.410 40.180 107.410 40.180 105.550 40.530 105.550 40.530 107.710 ;
+      POLYGON 36.610 107.710 36.610 105.550 36.960 105.550 36.960 107.410 37.800 107.410 37.800 105.550 38.150 105.550 38.150 107.710 ;
+      POLYGON 34.230 107.710 34.230 105.550 34.580 105.550 34.580 107.410 35.420 107.410 35.420 105.550 35.770 105.550 35.770 107.710 ;
+      POLYGON 31.850 107.710 31.850 105.550 32.200 105.550 32.200 107.410 33.040 107.410 33.040 105.550 33.390 105.550 33.390 107.710 ;
+      POLYGON 29.470 107.710 29.470 105.550 29.820 105.550 29.820 107.410 30.660 107.410 30.660 105.550 31.010 105.550 31.010 107.710 ;
+      POLYGON 27.090 107.710 27.090 105.550 27.440 105.550 27.440 107.410 28.280 107.410 28.280 105.550 28.630 105.550 28.630 107.710 ;
+      POLYGON 24.710 107.710 24.710 105.550 25.060 105.550 25.060 107.410 25.900 107.410 25.900 105.550 26.250 105.550 26.250 107.710 ;
+      POLYGON 22.330 107.710 22.330 105.550 22.680 105.550 22.680 107.410 23.520 107.410 23.520 105.550 23.870 105.550 23.870 107.710 ;
+      POLYGON 19.950 107.710 19.950 105.550 20.300 105.550 20.300 107.410 21.140 107.410 21.140 105.550 21.490 105.550 21.490 107.710 ;
+      POLYGON 73.030 107.710 73.030 105.550 73.380 105.550 73.380 107.410 74.220 107.410 74.220 105.550 74.570 105.550 74.570 107.710 ;
+      POLYGON 70.650 107.710 70.650 105.550 71.000 105.550 71.000 107.410 71.840 107.410 71.840 105.550 72.190 105.550 72.190 107.710 ;
+      RECT 4.310 23.630 4.480 107.470 ;
+      POLYGON 24.710 25.550 24.710 23.690 23.870 23.690 23.870 25.550 23.520 25.550 23.520 23.390 25.060 23.390 25.060 25.550 ;
+      POLYGON 15.190 25.550 15.190 23.690 14.350 23.690 14.350 25.550 14.000 25.550 14.000 23.390 15.540 23.390 15.540 25.550 ;
+      POLYGON 43.750 25.550 43.750 23.690 42.910 23.690 42.910 25.550 42.560 25.550 42.560 23.390 44.100 23.390 44.100 25.550 ;
+      POLYGON 17.570 25.550 17.570 23.690 16.730 23.690 16.730 25.550 16.380 25.550 16.380 23.390 17.920 23.390 17.920 25.550 ;
+      POLYGON 46.130 25.550 46.130 23.690 45.290 23.690 45.290 25.550 44.940 25.550 44.940 23.390 46.480 23.390 46.480 25.550 ;
+      POLYGON 19.950 25.550 19.950 23.690 19.110 23.690 19.110 25.550 18.760 25.550 18.760 23.390 20.300 23.390 20.300 25.550 ;
+      POLYGON 48.510 25.550 48.510 23.690 47.670 23.690 47.670 25.550 47.320 25.550 47.320 23.390 48.860 23.390 48.860 25.550 ;
+      POLYGON 22.330 25.550 22.330 23.690 21.490 23.690 21.490 25.550 21.140 25.550 21.140 23.390 22.680 23.390 22.680 25.550 ;
+      POLYGON 50.890 25.550 50.890 23.690 50.050 23.690 50.050 25.550 49.700 25.550 49.700 23.390 51.240 23.390 51.240 25.550 ;
+      POLYGON 53.270 25.550 53.270 23.690 52.430 23.690 52.430 25.550 52.080 25.550 52.080 23.390 53.620 23.390 53.620 25.550 ;
+      POLYGON 29.470 25.550 29.470 23.690 28.630 23.690 28.630 25.550 28.280 25.550 28.280 23.390 29.820 23.390 29.820 25.550 ;
+      POLYGON 55.650 25.550 55.650 23.690 54.810 23.690 54.810 25.550 54.460 25.550 54.460 23.390 56.000 23.390 56.000 25.550 ;
+      POLYGON 58.030 25.550 58.030 23.690 57.190 23.690 57.190 25.550 56.840 25.550 56.840 23.390 58.380 23.390 58.380 25.550 ;
+      POLYGON 27.090 25.550 27.090 23.690 26.250 23.690 26.250 25.550 25.900 25.550 25.900 23.390 27.440 23.390 27.440 25.550 ;
+      POLYGON 60.410 25.550 60.410 23.690 59.570 23.690 59.570 25.550 59.220 25.550 59.220 23.390 60.760 23.390 60.760 25.550 ;
+      POLYGON 62.790 25.550 62.790 23.690 61.950 23.690 61.950 25.550 61.600 25.550 61.600 23.390 63.140 23.390 63.140 25.550 ;
+      POLYGON 65.170 25.550 65.170 23.690 64.330 23.690 64.330 25.550 63.980 25.550 63.980 23.390 65.520 23.390 65.520 25.550 ;
+      RECT 66.360 23.390 66.710 25.550 ;
+      POLYGON 31.850 25.550 31.850 23.690 31.010 23.690 31.010 25.550 30.660 25.550 30.660 23.390 32.200 23.390 32.200 25.550 ;
+      POLYGON 73.030 25.550 73.030 23.690 72.190 23.690 72.190 25.550 71.840 25.550 71.840 23.390 73.380 23.390 73.380 25.550 ;
+      POLYGON 34.230 25.550 34.230 23.690 33.390 23.690 33.390 25.550 33.040 25.550 33.040 23.390 34.580 23.390 34.580 25.550 ;
+      RECT 70.650 23.390 71.000 25.550 ;
+      RECT 74.220 23.390 74.570 25.550 ;
+      RECT 5.670 23.390 6.020 25.550 ;
+      POLYGON 8.050 25.550 8.050 23.690 7.210 23.690 7.210 25.550 6.860 25.550 6.860 23.390 8.400 23.390 8.400 25.550 ;
+      POLYGON 41.370 25.550 41.370 23.690 40.530 23.690 40.530 25.550 40.180 25.550 40.180 23.390 41.720 23.390 41.720 25.550 ;
+      POLYGON 12.810 25.550 12.810 23.690 11.970 23.690 11.970 25.550 11.620 25.550 11.620 23.390 13.160 23.390 13.160 25.550 ;
+      POLYGON 38.990 25.550 38.990 23.690 38.150 23.690 38.150 25.550 37.800 25.550 37.800 23.390 39.340 23.390 39.340 25.550 ;
+      POLYGON 10.430 25.550 10.430 23.690 9.590 23.690 9.590 25.550 9.240 25.550 9.240 23.390 10.780 23.390 10.780 25.550 ;
+      POLYGON 36.610 25.550 36.610 23.690 35.770 23.690 35.770 25.550 35.420 25.550 35.420 23.390 36.960 23.390 36.960 25.550 ;
+      POLYGON 118.580 0.370 118.580 8.220 86.230 8.220 86.230 7.890 118.250 7.890 118.250 0.700 86.560 0.700 86.560 7.890 86.230 7.890 86.230 0.370 ;
+      POLYGON 81.990 4.370 81.990 8.220 79.450 8.220 79.450 7.890 81.660 7.890 81.660 4.700 79.780 4.700 79.780 7.890 79.450 7.890 79.450 4.370 ;
+      POLYGON 68.430 4.370 68.430 8.220 65.890 8.220 65.890 7.890 68.100 7.890 68.100 4.700 66.220 4.700 66.220 7.890 65.890 7.890 65.890 4.370 ;
+      RECT 86.820 6.860 87.170 7.030 ;
+      RECT 66.480 6.860 66.830 7.030 ;
+      RECT 80.040 6.860 80.390 7.030 ;
+      RECT 80.990 5.625 81.160 6.635 ;
+      RECT 80.560 5.625 80.730 6.635 ;
+      RECT 67.430 5.625 67.600 6.635 ;
+      RECT 67.000 5.625 67.170 6.635 ;
+      RECT 108.130 1.755 108.300 6.505 ;
+      RECT 99.310 1.755 99.480 6.505 ;
+      RECT 99.940 1.755 100.110 6.505 ;
+      RECT 101.200 1.755 101.370 6.505 ;
+      RECT 101.830 1.755 102.000 6.505 ;
+      RECT 102.460 1.755 102.630 6.505 ;
+      RECT 103.090 1.755 103.260 6.505 ;
+      RECT 103.720 1.755 103.890 6.505 ;
+      RECT 104.350 1.755 104.520 6.505 ;
+      RECT 104.980 1.755 105.150 6.505 ;
+      RECT 105.610 1.755 105.780 6.505 ;
+      RECT 106.240 1.755 106.410 6.505 ;
+      RECT 106.870 1.755 107.040 6.505 ;
+      RECT 107.500 1.755 107.670 6.505 ;
+      RECT 100.570 1.755 100.740 6.505 ;
+      RECT 108.760 1.755 108.930 6.505 ;
+      RECT 109.390 1.755 109.560 6.505 ;
+      RECT 110.020 1.755 110.190 6.505 ;
+      RECT 110.650 1.755 110.820 6.505 ;
+      RECT 111.280 1.755 111.450 6.505 ;
+      RECT 111.910 1.755 112.080 6.505 ;
+      RECT 112.540 1.755 112.710 6.505 ;
+      RECT 113.170 1.755 113.340 6.505 ;
+      RECT 113.800 1.755 113.970 6.505 ;
+      RECT 114.430 1.755 114.600 6.505 ;
+      RECT 115.060 1.755 115.230 6.505 ;
+      RECT 115.690 1.755 115.860 6.505 ;
+      RECT 98.050 1.755 98.220 6.505 ;
+      RECT 117.580 1.755 117.750 6.505 ;
+      RECT 116.950 1.755 117.120 6.505 ;
+      RECT 116.320 1.755 116.490 6.505 ;
+      RECT 87.340 1.755 87.510 6.505 ;
+      RECT 87.970 1.755 88.140 6.505 ;
+      RECT 88.600 1.755 88.770 6.505 ;
+      RECT 89.230 1.755 89.400 6.505 ;
+      RECT 89.860 1.755 90.030 6.505 ;
+      RECT 90.490 1.755 90.660 6.505 ;
+      RECT 91.120 1.755 91.290 6.505 ;
+      RECT 91.750 1.755 91.920 6.505 ;
+      RECT 93.010 1.755 93.180 6.505 ;
+      RECT 92.380 1.755 92.550 6.505 ;
+      RECT 93.640 1.755 93.810 6.505 ;
+      RECT 94.270 1.755 94.440 6.505 ;
+      RECT 94.900 1.755 95.070 6.505 ;
+      RECT 95.530 1.755 95.700 6.505 ;
+      RECT 96.160 1.755 96.330 6.505 ;
+      RECT 96.790 1.755 96.960 6.505 ;
+      RECT 97.420 1.755 97.590 6.505 ;
+      RECT 98.680 1.755 98.850 6.505 ;
+      POLYGON 72.670 8.220 72.670 4.700 73.000 4.700 73.000 7.890 74.880 7.890 74.880 4.700 73.000 4.700 72.670 4.700 72.670 4.370 75.210 4.370 75.210 8.220 ;
+      RECT 73.260 6.860 73.610 7.030 ;
+      RECT 73.780 5.625 73.950 6.635 ;
+      RECT 74.210 5.625 74.380 6.635 ;
+      POLYGON 13.845 8.345 13.845 1.825 14.175 1.825 14.175 8.015 17.905 8.015 17.905 1.825 14.175 1.825 13.845 1.825 13.845 1.495 18.235 1.495 18.235 8.345 ;
       RECT 14.435 6.985 14.785 7.155 ;
-      RECT 38.500 6.860 38.850 7.030 ;
-      RECT 31.720 6.860 32.070 7.030 ;
-      RECT 19.235 5.650 19.405 6.660 ;
-      RECT 14.955 5.650 15.125 6.660 ;
-      RECT 39.020 5.625 39.190 6.635 ;
-      RECT 39.450 5.625 39.620 6.635 ;
-      RECT 32.240 5.625 32.410 6.635 ;
-      RECT 32.670 5.625 32.840 6.635 ;
-      POLYGON 24.350 8.220 24.350 4.700 24.680 4.700 24.680 7.890 26.560 7.890 26.560 4.700 24.680 4.700 24.350 4.700 24.350 4.370 26.890 4.370 26.890 8.220 ;
-      RECT 24.940 6.860 25.290 7.030 ;
-      RECT 25.890 5.625 26.060 6.635 ;
-      RECT 25.460 5.625 25.630 6.635 ;
+      RECT 14.955 2.890 15.125 6.620 ;
+      RECT 17.235 2.890 17.405 6.620 ;
       POLYGON 2.445 8.345 2.445 1.265 2.775 1.265 2.775 8.015 9.525 8.015 9.525 1.265 2.775 1.265 2.445 1.265 2.445 0.935 9.855 0.935 9.855 8.345 ;
-      POLYGON 8.835 1.955 8.835 7.325 3.465 7.325 3.465 6.995 8.505 6.995 8.505 2.285 3.795 2.285 3.795 6.995 3.465 6.995 3.465 1.955 ;
+      POLYGON 3.465 7.325 3.465 2.285 3.795 2.285 3.795 6.995 8.505 6.995 8.505 2.285 3.795 2.285 3.465 2.285 3.465 1.955 8.835 1.955 8.835 7.325 ;
       RECT 4.500 2.990 7.800 6.290 ;
-      POLYGON 44.690 8.220 44.690 0.700 45.020 0.700 45.020 7.890 76.710 7.890 76.710 0.700 45.020 0.700 44.690 0.700 44.690 0.370 77.040 0.370 77.040 8.220 ;
-      RECT 45.280 6.860 45.630 7.030 ;
-      RECT 52.730 1.755 52.900 6.505 ;
-      RECT 58.400 1.755 58.570 6.505 ;
-      RECT 57.770 1.755 57.940 6.505 ;
-      RECT 57.140 1.755 57.310 6.505 ;
-      RECT 56.510 1.755 56.680 6.505 ;
-      RECT 55.880 1.755 56.050 6.505 ;
-      RECT 55.250 1.755 55.420 6.505 ;
-      RECT 54.620 1.755 54.790 6.505 ;
-      RECT 53.990 1.755 54.160 6.505 ;
-      RECT 53.360 1.755 53.530 6.505 ;
-      RECT 60.290 1.755 60.460 6.505 ;
-      RECT 52.100 1.755 52.270 6.505 ;
-      RECT 51.470 1.755 51.640 6.505 ;
-      RECT 50.840 1.755 51.010 6.505 ;
-      RECT 50.210 1.755 50.380 6.505 ;
-      RECT 49.580 1.755 49.750 6.505 ;
-      RECT 48.950 1.755 49.120 6.505 ;
-      RECT 48.320 1.755 48.490 6.505 ;
-      RECT 47.690 1.755 47.860 6.505 ;
-      RECT 47.060 1.755 47.230 6.505 ;
-      RECT 46.430 1.755 46.600 6.505 ;
-      RECT 45.800 1.755 45.970 6.505 ;
-      RECT 69.740 1.755 69.910 6.505 ;
-      RECT 61.550 1.755 61.720 6.505 ;
-      RECT 62.180 1.755 62.350 6.505 ;
-      RECT 62.810 1.755 62.980 6.505 ;
-      RECT 63.440 1.755 63.610 6.505 ;
-      RECT 64.070 1.755 64.240 6.505 ;
-      RECT 64.700 1.755 64.870 6.505 ;
-      RECT 65.330 1.755 65.500 6.505 ;
-      RECT 65.960 1.755 66.130 6.505 ;
-      RECT 60.920 1.755 61.090 6.505 ;
-      RECT 66.590 1.755 66.760 6.505 ;
-      RECT 67.220 1.755 67.390 6.505 ;
-      RECT 67.850 1.755 68.020 6.505 ;
-      RECT 68.480 1.755 68.650 6.505 ;
-      RECT 69.110 1.755 69.280 6.505 ;
-      RECT 59.660 1.755 59.830 6.505 ;
-      RECT 70.370 1.755 70.540 6.505 ;
-      RECT 71.000 1.755 71.170 6.505 ;
-      RECT 71.630 1.755 71.800 6.505 ;
-      RECT 72.260 1.755 72.430 6.505 ;
-      RECT 72.890 1.755 73.060 6.505 ;
-      RECT 73.520 1.755 73.690 6.505 ;
-      RECT 74.150 1.755 74.320 6.505 ;
-      RECT 74.780 1.755 74.950 6.505 ;
-      RECT 75.410 1.755 75.580 6.505 ;
-      RECT 76.040 1.755 76.210 6.505 ;
-      RECT 59.030 1.755 59.200 6.505 ;
+      POLYGON 22.225 8.345 22.225 0.825 22.555 0.825 22.555 8.015 61.445 8.015 61.445 0.825 22.555 0.825 22.225 0.825 22.225 0.495 61.775 0.495 61.775 8.345 ;
+      RECT 22.815 6.985 23.165 7.155 ;
+      RECT 36.595 1.880 36.765 6.630 ;
+      RECT 55.315 1.880 55.485 6.630 ;
+      RECT 54.535 1.880 54.705 6.630 ;
+      RECT 37.375 1.880 37.545 6.630 ;
+      RECT 46.735 1.880 46.905 6.630 ;
+      RECT 56.095 1.880 56.265 6.630 ;
+      RECT 38.155 1.880 38.325 6.630 ;
+      RECT 56.875 1.880 57.045 6.630 ;
+      RECT 38.935 1.880 39.105 6.630 ;
+      RECT 57.655 1.880 57.825 6.630 ;
+      RECT 39.715 1.880 39.885 6.630 ;
+      RECT 58.435 1.880 58.605 6.630 ;
+      RECT 40.495 1.880 40.665 6.630 ;
+      RECT 59.215 1.880 59.385 6.630 ;
+      RECT 41.275 1.880 41.445 6.630 ;
+      RECT 59.995 1.880 60.165 6.630 ;
+      RECT 42.055 1.880 42.225 6.630 ;
+      RECT 60.775 1.880 60.945 6.630 ;
+      RECT 42.835 1.880 43.005 6.630 ;
+      RECT 43.615 1.880 43.785 6.630 ;
+      RECT 44.395 1.880 44.565 6.630 ;
+      RECT 45.175 1.880 45.345 6.630 ;
+      RECT 45.955 1.880 46.125 6.630 ;
+      RECT 49.075 1.880 49.245 6.630 ;
+      RECT 23.335 1.880 23.505 6.630 ;
+      RECT 47.515 1.880 47.685 6.630 ;
+      RECT 24.115 1.880 24.285 6.630 ;
+      RECT 24.895 1.880 25.065 6.630 ;
+      RECT 25.675 1.880 25.845 6.630 ;
+      RECT 26.455 1.880 26.625 6.630 ;
+      RECT 27.235 1.880 27.405 6.630 ;
+      RECT 28.015 1.880 28.185 6.630 ;
+      RECT 28.795 1.880 28.965 6.630 ;
+      RECT 48.295 1.880 48.465 6.630 ;
+      RECT 29.575 1.880 29.745 6.630 ;
+      RECT 35.815 1.880 35.985 6.630 ;
+      RECT 30.355 1.880 30.525 6.630 ;
+      RECT 49.855 1.880 50.025 6.630 ;
+      RECT 31.135 1.880 31.305 6.630 ;
+      RECT 31.915 1.880 32.085 6.630 ;
+      RECT 50.635 1.880 50.805 6.630 ;
+      RECT 32.695 1.880 32.865 6.630 ;
+      RECT 51.415 1.880 51.585 6.630 ;
+      RECT 33.475 1.880 33.645 6.630 ;
+      RECT 52.195 1.880 52.365 6.630 ;
+      RECT 34.255 1.880 34.425 6.630 ;
+      RECT 52.975 1.880 53.145 6.630 ;
+      RECT 35.035 1.880 35.205 6.630 ;
+      RECT 53.755 1.880 53.925 6.630 ;
     LAYER met1 ;
-      RECT 29.480 106.245 29.810 106.575 ;
-      RECT 4.190 22.590 4.600 106.510 ;
-      RECT 82.560 22.525 82.890 22.855 ;
-      RECT 83.750 22.525 84.080 22.855 ;
-      RECT 5.680 22.525 6.010 22.855 ;
-      RECT 30.670 22.525 31.000 22.855 ;
-      RECT 78.270 22.525 78.600 22.855 ;
-      RECT 18.770 22.525 19.100 22.855 ;
-      RECT 25.910 22.525 26.240 22.855 ;
+      RECT 4.190 23.590 4.600 107.510 ;
+      RECT 14.010 23.525 14.340 23.855 ;
+      RECT 21.150 23.525 21.480 23.855 ;
+      RECT 47.330 23.525 47.660 23.855 ;
+      RECT 18.770 23.525 19.100 23.855 ;
+      RECT 66.370 23.525 66.700 23.855 ;
+      RECT 5.680 23.525 6.010 23.855 ;
+      RECT 74.230 23.525 74.560 23.855 ;
+      RECT 70.660 23.525 70.990 23.855 ;
       POLYGON 9.975 0.815 9.975 8.465 2.325 8.465 2.325 8.055 9.565 8.055 9.565 1.225 2.735 1.225 2.735 8.055 2.325 8.055 2.325 0.815 ;
-      POLYGON 20.355 4.175 20.355 8.465 13.725 8.465 13.725 8.055 19.945 8.055 19.945 4.585 14.135 4.585 14.135 8.055 13.725 8.055 13.725 4.175 ;
-      POLYGON 77.160 0.250 77.160 8.340 44.570 8.340 44.570 7.930 76.750 7.930 76.750 0.660 44.980 0.660 44.980 7.930 44.570 7.930 44.570 0.250 ;
-      POLYGON 27.010 4.250 27.010 8.340 24.230 8.340 24.230 7.930 26.600 7.930 26.600 4.660 24.640 4.660 24.640 7.930 24.230 7.930 24.230 4.250 ;
-      POLYGON 33.790 4.250 33.790 8.340 31.010 8.340 31.010 7.930 33.380 7.930 33.380 4.660 31.420 4.660 31.420 7.930 31.010 7.930 31.010 4.250 ;
-      POLYGON 40.570 4.250 40.570 8.340 37.790 8.340 37.790 7.930 40.160 7.930 40.160 4.660 38.200 4.660 38.200 7.930 37.790 7.930 37.790 4.250 ;
-      POLYGON 19.160 7.435 19.205 7.435 19.205 5.650 19.435 5.650 19.435 7.435 19.480 7.435 19.480 7.755 19.160 7.755 ;
-      POLYGON 46.400 1.825 46.630 1.825 46.630 7.310 47.660 7.310 47.660 1.825 47.890 1.825 47.890 7.310 48.920 7.310 48.920 1.825 49.150 1.825 49.150 7.310 50.180 7.310 50.180 1.825 50.410 1.825 50.410 7.310 51.440 7.310 51.440 1.825 51.670 1.825 51.670 7.310 52.700 7.310 52.700 1.825 52.930 1.825 52.930 7.310 53.960 7.310 53.960 1.825 54.190 1.825 54.190 7.310 55.220 7.310 55.220 1.825 55.450 1.825 55.450 7.310 56.480 7.310 56.480 1.825 56.710 1.825 56.710 7.310 57.740 7.310 57.740 1.825 57.970 1.825 57.970 7.310 59.000 7.310 59.000 1.825 59.230 1.825 59.230 7.310 60.260 7.310 60.260 1.825 60.490 1.825 60.490 7.310 61.520 7.310 61.520 1.825 61.750 1.825 61.750 7.310 62.780 7.310 62.780 1.825 63.010 1.825 63.010 7.310 64.040 7.310 64.040 1.825 64.270 1.825 64.270 7.310 65.300 7.310 65.300 1.825 65.530 1.825 65.530 7.310 66.560 7.310 66.560 1.825 66.790 1.825 66.790 7.310 67.820 7.310 67.820 1.825 68.050 1.825 68.050 7.310 69.080 7.310 69.080 1.825 69.310 1.825 69.310 7.310 70.340 7.310 70.340 1.825 70.570 1.825 70.570 7.310 71.600 7.310 71.600 1.825 71.830 1.825 71.830 7.310 72.860 7.310 72.860 1.825 73.090 1.825 73.090 7.310 74.120 7.310 74.120 1.825 74.350 1.825 74.350 7.310 75.380 7.310 75.380 1.825 75.610 1.825 75.610 7.630 46.400 7.630 ;
-      POLYGON 39.375 7.310 39.420 7.310 39.420 5.625 39.650 5.625 39.650 7.310 39.695 7.310 39.695 7.630 39.375 7.630 ;
-      POLYGON 32.595 7.310 32.640 7.310 32.640 5.625 32.870 5.625 32.870 7.310 32.915 7.310 32.915 7.630 32.595 7.630 ;
-      POLYGON 25.815 7.310 25.860 7.310 25.860 5.625 26.090 5.625 26.090 7.310 26.135 7.310 26.135 7.630 25.815 7.630 ;
-      RECT 14.460 6.910 14.780 7.230 ;
-      RECT 24.965 6.785 25.285 7.105 ;
-      RECT 45.305 6.785 45.625 7.105 ;
-      RECT 38.525 6.785 38.845 7.105 ;
-      RECT 31.745 6.785 32.065 7.105 ;
-      POLYGON 15.200 5.205 15.155 5.205 15.155 6.660 14.925 6.660 14.925 5.205 14.880 5.205 14.880 4.885 15.200 4.885 ;
-      POLYGON 25.705 5.280 25.660 5.280 25.660 6.635 25.430 6.635 25.430 5.280 25.385 5.280 25.385 4.960 25.705 4.960 ;
-      POLYGON 39.265 5.280 39.220 5.280 39.220 6.635 38.990 6.635 38.990 5.280 38.945 5.280 38.945 4.960 39.265 4.960 ;
-      POLYGON 32.485 5.280 32.440 5.280 32.440 6.635 32.210 6.635 32.210 5.280 32.165 5.280 32.165 4.960 32.485 4.960 ;
-      POLYGON 76.010 6.435 76.010 1.280 74.980 1.280 74.980 6.435 74.750 6.435 74.750 1.280 73.720 1.280 73.720 6.435 73.490 6.435 73.490 1.280 72.460 1.280 72.460 6.435 72.230 6.435 72.230 1.280 71.200 1.280 71.200 6.435 70.970 6.435 70.970 1.280 69.940 1.280 69.940 6.435 69.710 6.435 69.710 1.280 68.680 1.280 68.680 6.435 68.450 6.435 68.450 1.280 67.420 1.280 67.420 6.435 67.190 6.435 67.190 1.280 66.160 1.280 66.160 6.435 65.930 6.435 65.930 1.280 64.900 1.280 64.900 6.435 64.670 6.435 64.670 1.280 63.640 1.280 63.640 6.435 63.410 6.435 63.410 1.280 62.380 1.280 62.380 6.435 62.150 6.435 62.150 1.280 61.120 1.280 61.120 6.435 60.890 6.435 60.890 1.280 59.860 1.280 59.860 6.435 59.630 6.435 59.630 1.280 58.600 1.280 58.600 6.435 58.370 6.435 58.370 1.280 57.340 1.280 57.340 6.435 57.110 6.435 57.110 1.280 56.080 1.280 56.080 6.435 55.850 6.435 55.850 1.280 54.820 1.280 54.820 6.435 54.590 6.435 54.590 1.280 53.560 1.280 53.560 6.435 53.330 6.435 53.330 1.280 52.300 1.280 52.300 6.435 52.070 6.435 52.070 1.280 51.040 1.280 51.040 6.435 50.810 6.435 50.810 1.280 49.780 1.280 49.780 6.435 49.550 6.435 49.550 1.280 48.520 1.280 48.520 6.435 48.290 6.435 48.290 1.280 47.260 1.280 47.260 6.435 47.030 6.435 47.030 1.280 46.000 1.280 46.000 6.435 45.770 6.435 45.770 0.960 76.240 0.960 76.240 6.435 ;
-      POLYGON 3.345 7.445 3.345 2.245 3.755 2.245 3.755 7.035 8.545 7.035 8.545 2.245 3.755 2.245 3.345 2.245 3.345 1.835 8.955 1.835 8.955 7.445 ;
+      POLYGON 118.700 0.250 118.700 8.340 86.110 8.340 86.110 7.930 118.290 7.930 118.290 0.660 86.520 0.660 86.520 7.930 86.110 7.930 86.110 0.250 ;
+      POLYGON 68.550 4.250 68.550 8.340 65.770 8.340 65.770 7.930 68.140 7.930 68.140 4.660 66.180 4.660 66.180 7.930 65.770 7.930 65.770 4.250 ;
+      POLYGON 75.330 4.250 75.330 8.340 72.550 8.340 72.550 7.930 74.920 7.930 74.920 4.660 72.960 4.660 72.960 7.930 72.550 7.930 72.550 4.250 ;
+      POLYGON 82.110 4.250 82.110 8.340 79.330 8.340 79.330 7.930 81.700 7.930 81.700 4.660 79.740 4.660 79.740 7.930 79.330 7.930 79.330 4.250 ;
+      POLYGON 87.940 1.825 88.170 1.825 88.170 7.310 89.200 7.310 89.200 1.825 89.430 1.825 89.430 7.310 90.460 7.310 90.460 1.825 90.690 1.825 90.690 7.310 91.720 7.310 91.720 1.825 91.950 1.825 91.950 7.310 92.980 7.310 92.980 1.825 93.210 1.825 93.210 7.310 94.240 7.310 94.240 1.825 94.470 1.825 94.470 7.310 95.500 7.310 95.500 1.825 95.730 1.825 95.730 7.310 96.760 7.310 96.760 1.825 96.990 1.825 96.990 7.310 98.020 7.310 98.020 1.825 98.250 1.825 98.250 7.310 99.280 7.310 99.280 1.825 99.510 1.825 99.510 7.310 100.540 7.310 100.540 1.825 100.770 1.825 100.770 7.310 101.800 7.310 101.800 1.825 102.030 1.825 102.030 7.310 103.060 7.310 103.060 1.825 103.290 1.825 103.290 7.310 104.320 7.310 104.320 1.825 104.550 1.825 104.550 7.310 105.580 7.310 105.580 1.825 105.810 1.825 105.810 7.310 106.840 7.310 106.840 1.825 107.070 1.825 107.070 7.310 108.100 7.310 108.100 1.825 108.330 1.825 108.330 7.310 109.360 7.310 109.360 1.825 109.590 1.825 109.590 7.310 110.620 7.310 110.620 1.825 110.850 1.825 110.850 7.310 111.880 7.310 111.880 1.825 112.110 1.825 112.110 7.310 113.140 7.310 113.140 1.825 113.370 1.825 113.370 7.310 114.400 7.310 114.400 1.825 114.630 1.825 114.630 7.310 115.660 7.310 115.660 1.825 115.890 1.825 115.890 7.310 116.920 7.310 116.920 1.825 117.150 1.825 117.150 7.630 87.940 7.630 ;
+      POLYGON 67.355 7.310 67.400 7.310 67.400 5.625 67.630 5.625 67.630 7.310 67.675 7.310 67.675 7.630 67.355 7.630 ;
+      POLYGON 80.915 7.310 80.960 7.310 80.960 5.625 81.190 5.625 81.190 7.310 81.235 7.310 81.235 7.630 80.915 7.630 ;
+      POLYGON 74.135 7.310 74.180 7.310 74.180 5.625 74.410 5.625 74.410 7.310 74.455 7.310 74.455 7.630 74.135 7.630 ;
+      POLYGON 87.180 6.785 87.190 6.785 87.190 7.105 87.180 7.105 87.180 7.120 86.830 7.120 86.830 6.770 87.180 6.770 ;
+      RECT 73.270 6.770 73.620 7.120 ;
+      RECT 66.490 6.770 66.840 7.120 ;
+      RECT 80.050 6.770 80.400 7.120 ;
+      POLYGON 8.955 1.835 8.955 7.445 3.345 7.445 3.345 7.035 8.545 7.035 8.545 2.245 3.755 2.245 3.755 7.035 3.345 7.035 3.345 1.835 ;
+      POLYGON 80.805 5.280 80.760 5.280 80.760 6.635 80.530 6.635 80.530 5.280 80.485 5.280 80.485 4.960 80.805 4.960 ;
+      POLYGON 67.245 5.280 67.200 5.280 67.200 6.635 66.970 6.635 66.970 5.280 66.925 5.280 66.925 4.960 67.245 4.960 ;
+      POLYGON 74.025 5.280 73.980 5.280 73.980 6.635 73.750 6.635 73.750 5.280 73.705 5.280 73.705 4.960 74.025 4.960 ;
+      POLYGON 117.550 6.435 117.550 1.280 116.520 1.280 116.520 6.435 116.290 6.435 116.290 1.280 115.260 1.280 115.260 6.435 115.030 6.435 115.030 1.280 114.000 1.280 114.000 6.435 113.770 6.435 113.770 1.280 112.740 1.280 112.740 6.435 112.510 6.435 112.510 1.280 111.480 1.280 111.480 6.435 111.250 6.435 111.250 1.280 110.220 1.280 110.220 6.435 109.990 6.435 109.990 1.280 108.960 1.280 108.960 6.435 108.730 6.435 108.730 1.280 107.700 1.280 107.700 6.435 107.470 6.435 107.470 1.280 106.440 1.280 106.440 6.435 106.210 6.435 106.210 1.280 105.180 1.280 105.180 6.435 104.950 6.435 104.950 1.280 103.920 1.280 103.920 6.435 103.690 6.435 103.690 1.280 102.660 1.280 102.660 6.435 102.430 6.435 102.430 1.280 101.400 1.280 101.400 6.435 101.170 6.435 101.170 1.280 100.140 1.280 100.140 6.435 99.910 6.435 99.910 1.280 98.880 1.280 98.880 6.435 98.650 6.435 98.650 1.280 97.620 1.280 97.620 6.435 97.390 6.435 97.390 1.280 96.360 1.280 96.360 6.435 96.130 6.435 96.130 1.280 95.100 1.280 95.100 6.435 94.870 6.435 94.870 1.280 93.840 1.280 93.840 6.435 93.610 6.435 93.610 1.280 92.580 1.280 92.580 6.435 92.350 6.435 92.350 1.280 91.320 1.280 91.320 6.435 91.090 6.435 91.090 1.280 90.060 1.280 90.060 6.435 89.830 6.435 89.830 1.280 88.800 1.280 88.800 6.435 88.570 6.435 88.570 1.280 87.540 1.280 87.540 6.435 87.310 6.435 87.310 0.960 117.780 0.960 117.780 6.435 ;
       RECT 4.650 3.140 7.650 6.140 ;
+      POLYGON 13.725 8.465 13.725 1.785 14.135 1.785 14.135 8.055 17.945 8.055 17.945 1.785 14.135 1.785 13.725 1.785 13.725 1.375 18.355 1.375 18.355 8.465 ;
+      POLYGON 17.160 7.435 17.205 7.435 17.205 2.990 17.435 2.990 17.435 7.435 17.480 7.435 17.480 7.755 17.160 7.755 ;
+      RECT 14.445 6.895 14.795 7.245 ;
+      POLYGON 15.200 2.405 15.155 2.405 15.155 6.520 14.925 6.520 14.925 2.405 14.880 2.405 14.880 2.085 15.200 2.085 ;
+      POLYGON 22.105 8.465 22.105 0.785 22.515 0.785 22.515 8.055 61.485 8.055 61.485 0.785 22.515 0.785 22.105 0.785 22.105 0.375 61.895 0.375 61.895 8.465 ;
+      POLYGON 24.085 1.950 24.315 1.950 24.315 7.435 25.645 7.435 25.645 1.950 25.875 1.950 25.875 7.435 27.205 7.435 27.205 1.950 27.435 1.950 27.435 7.435 28.765 7.435 28.765 1.950 28.995 1.950 28.995 7.435 30.325 7.435 30.325 1.950 30.555 1.950 30.555 7.435 31.885 7.435 31.885 1.950 32.115 1.950 32.115 7.435 33.445 7.435 33.445 1.950 33.675 1.950 33.675 7.435 35.005 7.435 35.005 1.950 35.235 1.950 35.235 7.435 36.565 7.435 36.565 1.950 36.795 1.950 36.795 7.435 38.125 7.435 38.125 1.950 38.355 1.950 38.355 7.435 39.685 7.435 39.685 1.950 39.915 1.950 39.915 7.435 41.245 7.435 41.245 1.950 41.475 1.950 41.475 7.435 42.805 7.435 42.805 1.950 43.035 1.950 43.035 7.435 44.365 7.435 44.365 1.950 44.595 1.950 44.595 7.435 45.925 7.435 45.925 1.950 46.155 1.950 46.155 7.435 47.485 7.435 47.485 1.950 47.715 1.950 47.715 7.435 49.045 7.435 49.045 1.950 49.275 1.950 49.275 7.435 50.605 7.435 50.605 1.950 50.835 1.950 50.835 7.435 52.165 7.435 52.165 1.950 52.395 1.950 52.395 7.435 53.725 7.435 53.725 1.950 53.955 1.950 53.955 7.435 55.285 7.435 55.285 1.950 55.515 1.950 55.515 7.435 56.845 7.435 56.845 1.950 57.075 1.950 57.075 7.435 58.405 7.435 58.405 1.950 58.635 1.950 58.635 7.435 59.965 7.435 59.965 1.950 60.195 1.950 60.195 7.755 24.085 7.755 ;
+      POLYGON 23.175 6.910 23.185 6.910 23.185 7.230 23.175 7.230 23.175 7.245 22.825 7.245 22.825 6.895 23.175 6.895 ;
+      POLYGON 60.745 6.560 60.745 1.405 59.415 1.405 59.415 6.560 59.185 6.560 59.185 1.405 57.855 1.405 57.855 6.560 57.625 6.560 57.625 1.405 56.295 1.405 56.295 6.560 56.065 6.560 56.065 1.405 54.735 1.405 54.735 6.560 54.505 6.560 54.505 1.405 53.175 1.405 53.175 6.560 52.945 6.560 52.945 1.405 51.615 1.405 51.615 6.560 51.385 6.560 51.385 1.405 50.055 1.405 50.055 6.560 49.825 6.560 49.825 1.405 48.495 1.405 48.495 6.560 48.265 6.560 48.265 1.405 46.935 1.405 46.935 6.560 46.705 6.560 46.705 1.405 45.375 1.405 45.375 6.560 45.145 6.560 45.145 1.405 43.815 1.405 43.815 6.560 43.585 6.560 43.585 1.405 42.255 1.405 42.255 6.560 42.025 6.560 42.025 1.405 40.695 1.405 40.695 6.560 40.465 6.560 40.465 1.405 39.135 1.405 39.135 6.560 38.905 6.560 38.905 1.405 37.575 1.405 37.575 6.560 37.345 6.560 37.345 1.405 36.015 1.405 36.015 6.560 35.785 6.560 35.785 1.405 34.455 1.405 34.455 6.560 34.225 6.560 34.225 1.405 32.895 1.405 32.895 6.560 32.665 6.560 32.665 1.405 31.335 1.405 31.335 6.560 31.105 6.560 31.105 1.405 29.775 1.405 29.775 6.560 29.545 6.560 29.545 1.405 28.215 1.405 28.215 6.560 27.985 6.560 27.985 1.405 26.655 1.405 26.655 6.560 26.425 6.560 26.425 1.405 25.095 1.405 25.095 6.560 24.865 6.560 24.865 1.405 23.535 1.405 23.535 6.560 23.305 6.560 23.305 1.085 60.975 1.085 60.975 6.560 ;
     LAYER met2 ;
-      RECT 29.460 106.225 29.830 106.595 ;
-      RECT 4.210 22.905 4.580 23.275 ;
-      RECT 5.660 22.505 6.030 22.875 ;
-      RECT 18.750 22.505 19.120 22.875 ;
-      RECT 83.730 22.505 84.100 22.875 ;
-      RECT 82.540 22.505 82.910 22.875 ;
-      RECT 78.250 22.505 78.620 22.875 ;
-      RECT 30.650 22.505 31.020 22.875 ;
-      RECT 25.890 22.505 26.260 22.875 ;
-      RECT 1.000 19.890 82.925 20.290 ;
-      RECT 18.735 18.890 33.860 19.290 ;
-      RECT 25.875 17.890 40.640 18.290 ;
-      RECT 29.445 16.890 39.740 17.290 ;
-      RECT 1.000 15.890 24.430 16.290 ;
-      RECT 1.000 14.890 32.060 15.290 ;
-      RECT 1.000 13.890 38.840 14.290 ;
-      RECT 14.400 12.890 31.035 13.290 ;
-      RECT 19.650 11.890 84.115 12.290 ;
-      RECT 6.550 10.890 78.635 11.290 ;
-      RECT 1.000 9.890 46.800 10.290 ;
-      POLYGON 19.160 7.435 19.665 7.435 19.665 7.410 20.035 7.410 20.035 7.780 19.665 7.780 19.665 7.755 19.160 7.755 ;
-      RECT 39.355 7.285 39.725 7.655 ;
-      RECT 46.415 7.285 46.785 7.655 ;
-      RECT 32.575 7.285 32.945 7.655 ;
-      POLYGON 25.315 7.630 25.315 7.655 24.945 7.655 24.945 7.285 25.315 7.285 25.315 7.310 26.135 7.310 26.135 7.630 ;
-      RECT 14.415 6.885 14.785 7.255 ;
-      POLYGON 32.045 6.785 32.065 6.785 32.065 7.105 32.045 7.105 32.045 7.130 31.675 7.130 31.675 6.760 32.045 6.760 ;
-      POLYGON 38.825 6.785 38.845 6.785 38.845 7.105 38.825 7.105 38.825 7.130 38.455 7.130 38.455 6.760 38.825 6.760 ;
-      RECT 45.285 6.760 45.655 7.130 ;
-      POLYGON 24.415 7.130 24.045 7.130 24.045 6.760 24.415 6.760 24.415 6.785 25.285 6.785 25.285 7.105 24.415 7.105 ;
-      POLYGON 38.945 4.960 40.255 4.960 40.255 4.935 40.625 4.935 40.625 5.305 40.255 5.305 40.255 5.280 38.945 5.280 ;
-      POLYGON 26.795 4.935 27.165 4.935 27.165 5.305 26.795 5.305 26.795 5.280 25.385 5.280 25.385 4.960 26.795 4.960 ;
-      POLYGON 33.475 4.935 33.845 4.935 33.845 5.305 33.475 5.305 33.475 5.280 32.165 5.280 32.165 4.960 33.475 4.960 ;
-      POLYGON 14.880 4.885 15.315 4.885 15.315 4.860 15.685 4.860 15.685 5.230 15.315 5.230 15.315 5.205 14.880 5.205 ;
+      RECT 4.210 23.905 4.580 24.275 ;
+      RECT 74.210 23.505 74.580 23.875 ;
+      RECT 5.660 23.505 6.030 23.875 ;
+      RECT 13.990 23.505 14.360 23.875 ;
+      RECT 18.750 23.505 19.120 23.875 ;
+      RECT 70.640 23.505 71.010 23.875 ;
+      RECT 66.350 23.505 66.720 23.875 ;
+      RECT 47.310 23.505 47.680 23.875 ;
+      RECT 21.130 23.505 21.500 23.875 ;
+      RECT 1.000 20.890 90.170 21.290 ;
+      RECT 13.975 19.890 75.500 20.290 ;
+      RECT 18.735 18.890 82.180 19.290 ;
+      RECT 21.115 17.890 81.280 18.290 ;
+      RECT 1.000 16.890 65.820 17.290 ;
+      RECT 1.000 15.890 72.750 16.290 ;
+      RECT 1.000 14.890 80.380 15.290 ;
+      RECT 14.900 13.890 47.695 14.290 ;
+      RECT 17.100 12.890 87.230 13.290 ;
+      RECT 22.825 11.890 66.735 12.290 ;
+      RECT 6.550 10.890 25.405 11.290 ;
+      RECT 1.000 9.890 88.340 10.290 ;
+      RECT 17.115 7.410 17.485 7.780 ;
+      RECT 24.100 7.410 24.470 7.780 ;
+      RECT 87.955 7.285 88.325 7.655 ;
+      RECT 80.895 7.285 81.265 7.655 ;
+      RECT 67.335 7.285 67.705 7.655 ;
+      POLYGON 73.635 7.655 73.265 7.655 73.265 7.285 73.635 7.285 73.635 7.310 74.455 7.310 74.455 7.630 73.635 7.630 ;
+      RECT 22.840 6.885 23.210 7.255 ;
+      POLYGON 14.915 6.885 15.285 6.885 15.285 7.255 14.915 7.255 14.915 7.230 14.460 7.230 14.460 6.910 14.915 6.910 ;
+      POLYGON 80.365 6.785 80.385 6.785 80.385 7.105 80.365 7.105 80.365 7.130 79.995 7.130 79.995 6.760 80.365 6.760 ;
+      RECT 86.845 6.760 87.215 7.130 ;
+      POLYGON 72.735 7.105 72.735 7.130 72.365 7.130 72.365 6.760 72.735 6.760 72.735 6.785 73.605 6.785 73.605 7.105 ;
+      POLYGON 65.805 7.105 65.805 7.130 65.435 7.130 65.435 6.760 65.805 6.760 65.805 6.785 66.825 6.785 66.825 7.105 ;
+      POLYGON 75.115 4.935 75.485 4.935 75.485 5.305 75.115 5.305 75.115 5.280 73.705 5.280 73.705 4.960 75.115 4.960 ;
+      POLYGON 81.795 4.935 82.165 4.935 82.165 5.305 81.795 5.305 81.795 5.280 80.485 5.280 80.485 4.960 81.795 4.960 ;
+      POLYGON 66.925 4.960 68.235 4.960 68.235 4.935 68.605 4.935 68.605 5.305 68.235 5.305 68.235 5.280 66.925 5.280 ;
       RECT 6.565 4.455 6.935 4.825 ;
-      POLYGON 37.925 4.615 37.925 4.640 37.555 4.640 37.555 4.270 37.925 4.270 37.925 4.295 39.340 4.295 39.340 4.615 ;
-      POLYGON 25.460 4.295 27.695 4.295 27.695 4.270 28.065 4.270 28.065 4.640 27.695 4.640 27.695 4.615 25.460 4.615 ;
-      POLYGON 32.240 4.295 34.375 4.295 34.375 4.270 34.745 4.270 34.745 4.640 34.375 4.640 34.375 4.615 32.240 4.615 ;
-      RECT 16.250 4.195 16.620 4.565 ;
+      POLYGON 73.780 4.295 76.015 4.295 76.015 4.270 76.385 4.270 76.385 4.640 76.015 4.640 76.015 4.615 73.780 4.615 ;
+      POLYGON 69.135 4.270 69.505 4.270 69.505 4.640 69.135 4.640 69.135 4.615 67.000 4.615 67.000 4.295 69.135 4.295 ;
+      POLYGON 79.465 4.640 79.095 4.640 79.095 4.270 79.465 4.270 79.465 4.295 80.880 4.295 80.880 4.615 79.465 4.615 ;
+      POLYGON 15.815 2.060 16.185 2.060 16.185 2.430 15.815 2.430 15.815 2.405 14.880 2.405 14.880 2.085 15.815 2.085 ;
       RECT 7.470 1.855 7.840 2.225 ;
-      RECT 47.335 0.935 47.705 1.305 ;
+      POLYGON 13.435 1.740 13.435 1.765 13.065 1.765 13.065 1.395 13.435 1.395 13.435 1.420 16.200 1.420 16.200 1.740 ;
+      RECT 25.020 1.060 25.390 1.430 ;
+      RECT 88.875 0.935 89.245 1.305 ;
       RECT 2.750 0.835 3.120 1.205 ;
-      RECT 48.245 0.270 48.615 0.640 ;
+      RECT 25.930 0.395 26.300 0.765 ;
+      RECT 89.785 0.270 90.155 0.640 ;
     LAYER met3 ;
-      RECT 29.395 16.840 29.895 106.660 ;
-      RECT 4.145 9.840 4.645 23.340 ;
-      RECT 5.595 19.840 6.095 22.940 ;
-      RECT 83.665 11.840 84.165 22.940 ;
-      RECT 82.475 19.840 82.975 22.940 ;
-      RECT 78.185 10.840 78.685 22.940 ;
-      RECT 30.585 12.840 31.085 22.940 ;
-      RECT 25.825 17.840 26.325 22.940 ;
-      RECT 18.685 18.840 19.185 22.940 ;
-      RECT 48.180 0.205 48.680 20.340 ;
-      RECT 26.730 4.870 27.230 20.340 ;
-      RECT 27.630 4.205 28.130 20.340 ;
-      RECT 34.310 4.205 34.810 20.340 ;
-      RECT 37.490 4.205 37.990 20.340 ;
-      RECT 47.270 0.870 47.770 20.340 ;
-      RECT 24.880 7.220 25.380 19.340 ;
-      RECT 33.410 4.870 33.910 19.340 ;
-      RECT 32.510 7.220 33.010 18.340 ;
-      RECT 40.190 4.870 40.690 18.340 ;
-      RECT 39.290 7.220 39.790 17.340 ;
-      RECT 23.980 6.695 24.480 16.340 ;
-      RECT 31.610 6.695 32.110 15.340 ;
-      RECT 38.390 6.695 38.890 14.340 ;
-      RECT 14.350 6.820 14.850 13.340 ;
-      RECT 45.220 6.695 45.720 12.340 ;
-      RECT 19.600 7.345 20.100 12.340 ;
+      RECT 4.145 9.840 4.645 24.340 ;
+      RECT 5.595 20.840 6.095 23.940 ;
+      RECT 74.145 12.840 74.645 23.940 ;
+      RECT 70.575 20.840 71.075 23.940 ;
+      RECT 66.285 11.840 66.785 23.940 ;
+      RECT 47.245 13.840 47.745 23.940 ;
+      RECT 21.065 17.840 21.565 23.940 ;
+      RECT 18.685 18.840 19.185 23.940 ;
+      RECT 13.925 19.840 14.425 23.940 ;
+      RECT 89.720 0.205 90.220 21.340 ;
+      RECT 68.170 4.870 68.670 21.340 ;
+      RECT 69.070 4.205 69.570 21.340 ;
+      RECT 75.950 4.205 76.450 21.340 ;
+      RECT 79.030 4.205 79.530 21.340 ;
+      RECT 88.810 0.870 89.310 21.340 ;
+      RECT 75.050 4.870 75.550 20.340 ;
+      RECT 67.270 7.220 67.770 20.340 ;
+      RECT 81.730 4.870 82.230 19.340 ;
+      RECT 73.200 7.220 73.700 19.340 ;
+      RECT 80.830 7.220 81.330 18.340 ;
+      RECT 65.370 6.695 65.870 17.340 ;
+      RECT 72.300 6.695 72.800 16.340 ;
+      RECT 79.930 6.695 80.430 15.340 ;
+      RECT 14.850 6.820 15.350 14.340 ;
+      RECT 86.780 6.695 87.280 13.340 ;
+      RECT 17.050 7.345 17.550 13.340 ;
+      RECT 22.775 6.820 23.275 12.340 ;
+      RECT 24.035 7.345 24.535 12.340 ;
+      RECT 24.955 0.995 25.455 11.340 ;
       RECT 6.500 4.390 7.000 11.340 ;
-      RECT 15.250 4.795 15.750 11.340 ;
-      RECT 46.350 7.220 46.850 10.340 ;
-      RECT 2.685 0.770 3.185 10.340 ;
+      RECT 15.750 1.995 16.250 11.340 ;
       RECT 7.405 1.790 7.905 10.340 ;
-      RECT 16.185 4.130 16.685 10.340 ;
+      RECT 25.865 0.330 26.365 10.340 ;
+      RECT 87.890 7.220 88.390 10.340 ;
+      RECT 13.000 1.330 13.500 10.340 ;
+      RECT 2.685 0.770 3.185 10.340 ;
   END
 END shunt_limiter
 END LIBRARY

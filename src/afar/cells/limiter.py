@@ -36,14 +36,15 @@ def trim_levels(code: int) -> tuple[int, ...]:
 @dataclass(frozen=True)
 class Limiter:
     seg: XhighRes = field(default_factory=lambda: XhighRes(l=80.0))
-    lsb_units: int = 3             # ladder units in the trim LSB group (bit b group = lsb_units * 2**b units)
-    n_top: int = 1                 # fixed units between the trim groups and the tap A
-    n_bot: int = 40                # units from A to the pnp emitter E
-    rpu_units: int = 2             # ladder-size units in series from VOUT to D (pull-up of the shunt gate)
-    sense: Mos = field(default_factory=lambda: Mos(pdk.NFET_LVT, w=1.2, l=4.0))
+    lsb_units: int = 2             # ladder units in the trim LSB group (bit b group = lsb_units * 2**b units)
+    n_top: int = 22                # fixed units between the trim groups and the tap A
+    n_bot: int = 16                # units from A to the pnp emitter E
+    rpu_units: int = 4             # ladder-size units in series from VOUT to D (pull-up of the shunt gate)
+    sense: Mos = field(default_factory=lambda: Mos(pdk.NFET_LVT, w=4.0, l=2.0))
     shunt: Mos = field(default_factory=lambda: Mos(pdk.PFET, w=5.0, l=0.35, fingers=48))
     switch: Mos = field(default_factory=lambda: Mos(pdk.PFET, w=1.0, l=0.15))
     pnp: Pnp = field(default_factory=Pnp)
+    foot: Mos | None = field(default_factory=lambda: Mos(pdk.NFET_LVT, w=5.0, l=0.5, fingers=48))
 
     PINS = ("VOUT", "VSS", "TRIM0", "TRIM1", "TRIM2")
 
@@ -64,6 +65,11 @@ class Limiter:
     @property
     def name(self) -> str:
         return "shunt_limiter"
+
+    @property
+    def bottom(self) -> str:
+        """The ladder's lowest node: F (drain/gate of the foot diode MD) or, without a foot device, E."""
+        return "F" if self.foot is not None else "E"
 
     def ladder_units(self, code: int) -> int:
         return self.lsb_units * sum(lv << b for b, lv in enumerate(trim_levels(code))) + self.n_top + self.n_bot
@@ -86,14 +92,14 @@ class Limiter:
             out.append((f"RU{j}", node, nxt))
             node = nxt
         for j in range(self.n_bot):
-            nxt = "E" if j == self.n_bot - 1 else f"B{j}"
+            nxt = self.bottom if j == self.n_bot - 1 else f"B{j}"
             out.append((f"RB{j}", node, nxt))
             node = nxt
         return out
 
     def ladder_runs(self) -> list[tuple[str, str, str, int]]:
         """(instance, node P, node M, units) of each series run between named nodes (trim groups, A, VSS)."""
-        keep = {"VOUT", "A", "E"} | {f"G{b}" for b in range(TRIM_BITS)}
+        keep = {"VOUT", "A", self.bottom} | {f"G{b}" for b in range(TRIM_BITS)}
         out, start, n = [], "VOUT", 0
         for _inst, _p, m in self.ladder_nodes():
             n += 1
@@ -125,6 +131,8 @@ class Limiter:
         for b, (hi, lo) in self.group_ends().items():
             lines.append(self.switch.line(f"MSW{b}", lo, f"TRIM{b}", hi, "VOUT"))
         lines.append(self.sense.line("M1", "D", "A", "E", "VSS"))
+        if self.foot is not None:
+            lines.append(self.foot.line("MD", "F", "F", "E", "VSS"))
         lines.append(self.pnp.line("Q1", "VSS", "VSS", "E"))
         if merged:
             lines.append(f"XRPU VOUT D VSS {pdk.RES_XHIGH_PO} l={self.rpu_units * self.seg.l:g} mult=1 m=1")

@@ -1,9 +1,9 @@
 """Layout of the shunt Limiter (afar.cells.limiter).
 
 Floorplan, bottom to top:
-  device row   pnp | M1 (nfet_01v8_lvt, p-tap ring) | trim switches bit 2, 1, 0 (pfet_01v8, own n-wells) | shunt
+  device row   pnp | M1 (nfet_01v8_lvt, p-tap ring) | MD (foot diode, nfet_01v8_lvt) | trim switches bit 2, 1, 0 (pfet_01v8, own n-wells) | shunt
   channel      one met2 track per net, 1 um pitch; block pins (met2) at the tracks' left ends
-  resistors    substrate tap column (VSS) | ladder serpentine (all units, VOUT .. E) | RPU serpentine
+  resistors    substrate tap column (VSS) | ladder serpentine (all units, VOUT .. F) | RPU serpentine
 Every device pin and resistor tap reaches its track by a met3 vertical (met1 -> met3 stack at the pin, met2 -> met3
 stack at the track); verticals are kept >= 1 um apart so no two nets' met3 or via pads touch.
 """
@@ -23,7 +23,7 @@ W2 = 0.4
 W3 = 0.5
 V_SPACE = 0.9                      # min distance between met3 verticals (centre to centre)
 DEV_GAP = 3.5                      # between device bounding boxes (jog columns may use 1.2 um of it)
-TRACKS = ("VSS", "E", "D", "A", "TRIM0", "TRIM1", "TRIM2", "G0", "G1", "G2", "VOUT")
+TRACKS = ("VSS", "E", "F", "D", "A", "TRIM0", "TRIM1", "TRIM2", "G0", "G1", "G2", "VOUT")
 
 
 
@@ -87,6 +87,9 @@ def draw_limiter(cell: Limiter, name: str | None = None) -> BlockLayout:
         ("Q1", LP.pnp_w3p40(name + "_pnp")),
         ("M1", P.nfet_01v8_lvt(cell.sense.w, cell.sense.l, cell.sense.fingers, name=name + "_m1")),
     ]
+    if cell.foot is not None:
+        f = cell.foot
+        devs.append(("MD", P.nfet_01v8_lvt(f.w, f.l, f.fingers, name=name + "_md")))
     for b in reversed(range(TRIM_BITS)):
         s = cell.switch
         devs.append((f"MSW{b}", LP.pfet_01v8(s.w, s.l, s.fingers, name=f"{name}_sw{b}")))
@@ -108,7 +111,7 @@ def draw_limiter(cell: Limiter, name: str | None = None) -> BlockLayout:
     n_units = len(nodes)
     taps = {0: "VOUT"}
     for i, (_inst, _p, m) in enumerate(nodes):
-        if m in ("G2", "G1", "G0", "A", "E"):
+        if m in ("G2", "G1", "G0", "A", cell.bottom):
             taps[i + 1] = m
     lad, _ = LP.res_serpentine(cell.seg.l, taps, n_units, name + "_ladder")
     rpu_units = cell.rpu_units
@@ -135,6 +138,12 @@ def draw_limiter(cell: Limiter, name: str | None = None) -> BlockLayout:
     router.connect("A", m1["G"], jog=mb)
     router.connect("E", m1["S"], jog=mb)
     router.connect("VSS", m1["B"], jog=mb)
+    if cell.foot is not None:
+        md, mdb = placed["MD"]
+        router.connect("F", md["D"], jog=mdb)
+        router.connect("F", md["G"], jog=mdb)
+        router.connect("E", md["S"], jog=mdb)
+        router.connect("VSS", md["B"], jog=mdb)
     ends = cell.group_ends()
     for b in reversed(range(TRIM_BITS)):
         sw, sb = placed[f"MSW{b}"]
