@@ -66,7 +66,8 @@ def test_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
     lim = Limiter()
     cell = block.cell.copy("f_lim_short")
     strips = bottom_li_strips(cell)
-    a, b = strips[22], strips[60]    # lower heads from the tap A down the A..E run: 38 of its 40 units shorted
+    n_above_a = 2 ** 3 * lim.lsb_units - lim.lsb_units + lim.n_top       # units above the tap A
+    a, b = strips[n_above_a], strips[n_above_a + lim.n_bot - 1]    # lower heads of the A..F run: all but one unit shorted
     rect(cell, "li", Box(a.x0, a.y0 + 0.6, b.x1, a.y0 + 0.9))
     res = signoff(cell, lim.spice().replace(lim.name, "f_lim_short"), build_dir / "f_lim_short",
                   schematic_cell="f_lim_short", drc=False)

@@ -33,3 +33,18 @@ def test_monte_carlo_seeds_fixed_and_different():
     a, b, a2 = (calibrate.clamp_table(dc.run(cell, seed=s, codes=(2,))) for s in (11, 12, 11))
     assert a == a2                         # same seed, same die
     assert abs(a[2] - b[2]) > 1e-4         # different seeds, different dies
+
+
+def test_kit_relative_gauss_is_zero_in_ngspice(tmp_path):
+    """Why dc.KIT_PROCESS_VARY exists: the kit writes its process sigmas for res_xhigh_po (and other resistors and
+    junction caps) as `{nominal} + MC_PR_SWITCH*GAUSS(0, rel, 1)`. ngspice's GAUSS(nom, rvar, sig) is relative to
+    its first argument, so with 0 there it is always 0; AGAUSS (absolute) does vary."""
+    import subprocess
+    deck = tmp_path / "g.sp"
+    deck.write_text("* gauss\n.param a = {2000.0} + 1*GAUSS(0,0.04,1)\n.param b = {2000.0} + 1*AGAUSS(0,80,1)\n"
+                    "R1 1 0 {a}\nR2 2 0 {b}\nV1 1 0 1\nV2 2 0 1\n.control\nset rndseed=5\nsetseed 5\nmc_source\nop\n"
+                    "print 1/i(V1)\nprint 1/i(V2)\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    vals = [float(ln.split("=")[1]) for ln in out.splitlines() if "1/i(v" in ln]
+    assert abs(abs(vals[0]) - 2000.0) < 1e-6            # kit form: no variation
+    assert abs(abs(vals[1]) - 2000.0) > 1e-3            # absolute form: varies

@@ -1,13 +1,18 @@
 """Shunt limiter at the rectifier output: pnp-referenced threshold, res_xhigh_po ladder with 3 trim bits.
 
 Circuit (pins VOUT VSS TRIM0 TRIM1 TRIM2):
-  ladder   VOUT -[trim groups: bit2 = 12 units, bit1 = 6, bit0 = 3]- G0 -[n_top units]- A -[n_bot units]- E
+  ladder   VOUT -[trim groups: bit2 = 8, bit1 = 4, bit0 = 2 units]- G0 -[n_top units]- A -[n_bot units]- F
            every unit is one res_xhigh_po_0p69 segment of length seg_l; each trim group is shorted by a
            pfet_01v8 switch whose gate is the TRIMi pin (TRIMi low = switch on = group shorted).
-  sense    M1 (nfet_01v8_lvt): gate A, source E, drain D.  Q1 (pnp_05v5): emitter E, base and collector VSS.
-           The ladder foot sits on the pnp emitter, so the ladder sees only VOUT - VEB (low quiescent current)
-           and the sense path conducts when k * (VOUT - VEB) reaches VGS(M1): VOUT_th = VEB + VGS(M1) / k,
-           k = R(A..E) / R(VOUT..E).
+  foot     MD (nfet_01v8_lvt, wide, diode-connected: drain and gate F, source E) carries the ladder current
+           into Q1 (pnp_05v5, emitter E, base and collector VSS): F = VEB(Q1) + VGS(MD), both CTAT.
+  sense    M1 (nfet_01v8_lvt, narrow): gate A, source E, drain D. M1 and MD share source and body, both in weak
+           inversion, so the sense condition is V(A) - V(F) = VGS(M1, I_sense) - VGS(MD, I_ladder)
+           = n*VT*ln(M), M = (I_sense/I_ladder) * (W/L)_MD / (W/L)_M1: a PTAT delta-VGS (process Vth shifts of
+           the two devices cancel). VOUT_th = F + n*VT*ln(M) / k, k = R(A..F) / R(VOUT..F): the PTAT term scaled
+           by 1/k (about 3) offsets the CTAT foot F, leaving about -1.7 mV/K instead of -3.2 mV/K with the
+           pnp-only reference VEB + VGS/k.
+           The ladder sees only VOUT - F (low quiescent current at 1.1 V).
   drive    RPU (rpu_units ladder units) from VOUT to D; the shunt MS (pfet_01v8) source VOUT, gate D, drain VSS, turns on
            when the sense current times RPU reaches its |VGS|.
 Trim code c = 4*TRIM2 + 2*TRIM1 + TRIM0 (1 = pin high = group in the ladder): a higher code puts more ladder
