@@ -16,7 +16,7 @@ from afar.cells.devices import MimCap, Mos
 @dataclass(frozen=True)
 class CrossCoupledStage:
     nmos: Mos = field(default_factory=lambda: Mos(pdk.NFET_LVT, w=2.1, l=0.15, fingers=2))
-    pmos: Mos = field(default_factory=lambda: Mos(pdk.PFET_LVT, w=3.5, l=0.35, fingers=7))
+    pmos: Mos = field(default_factory=lambda: Mos(pdk.PFET_LVT, w=2.5, l=0.8, fingers=7))
     coupling: MimCap = field(default_factory=lambda: MimCap(w=20.0, l=20.0, count=1))
 
     def __post_init__(self):
@@ -44,7 +44,7 @@ class CrossCoupledRectifier:
     stages: int = 2
     stage: CrossCoupledStage = field(default_factory=CrossCoupledStage)
     inner_hold: MimCap = field(default_factory=lambda: MimCap(w=20.0, l=20.0, count=2))
-    storage: MimCap = field(default_factory=lambda: MimCap(w=25.0, l=25.0, count=4))
+    storage: MimCap = field(default_factory=lambda: MimCap(w=25.0, l=25.0, count=8))
 
     PINS = ("RFP", "RFN", "VOUT", "VSS", "ISO")
 

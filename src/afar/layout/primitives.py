@@ -28,8 +28,11 @@ def _sd_column(cell: gdstk.Cell, x: float, y0: float, y1: float) -> tuple[Box, l
     return li, mc
 
 
-def mos_core(name: str, w: float, l: float, fingers: int, implant: str) -> gdstk.Cell:
-    """Diffusion, gates, contacts, implant (nsdm/psdm) and LVTN; pins D, G, S on met1 (no body)."""
+def mos_core(name: str, w: float, l: float, fingers: int, implant: str, gate_cuts: tuple[int, int] = (1, 1)) -> gdstk.Cell:
+    """Diffusion, gates, contacts, implant (nsdm/psdm) and LVTN; pins D, G, S on met1 (no body).
+
+    gate_cuts = (columns, rows) of poly contacts at the left end of the gate bar; the bar is as tall as the
+    rows. A poly contact is 152 ohm and a 0.33 um bar 48 ohm/sq, so an RF gate wants more of both."""
     pdk.check_size(f"{name}.w", w, R["difftap.2"])
     pdk.check_size(f"{name}.l", l, R["poly.1a"])
     if not isinstance(fingers, int) or fingers < 1:
@@ -39,17 +42,23 @@ def mos_core(name: str, w: float, l: float, fingers: int, implant: str) -> gdstk
     gx = [snap(SD_END + i * pitch) for i in range(fingers)]
     diff = rect(cell, "diff", Box(0, 0, gx[-1] + l + SD_END, w))
     # poly: fingers from the end-cap below to the gate bar above
+    nx, ny = gate_cuts
+    if not all(isinstance(n, int) and 1 <= n <= 4 for n in (nx, ny)):
+        raise ValueError(f"{name}.gate_cuts={gate_cuts} must be two integers in 1..4")
+    span = lambda n: n * LIC + (n - 1) * R["licon.2"]
     bar_y0 = w + R["licon.14"] - R["licon.8a"] + 0.04
-    bar = Box(-R["licon.14"] - LIC - R["licon.8a"], bar_y0, gx[-1] + l, bar_y0 + LIC + 2 * R["licon.8a"])
+    bar = Box(-R["licon.14"] - span(nx) - R["licon.8a"], bar_y0, gx[-1] + l, bar_y0 + span(ny) + 2 * R["licon.8a"])
     for x in gx:
         rect(cell, "poly", Box(x, -R["poly.8"], x + l, bar.y1))
     rect(cell, "poly", bar)
-    # gate contact at the left end of the bar, with NPC and a met1 pad
-    pc = rect(cell, "licon", Box(-R["licon.14"] - LIC, bar.y0 + R["licon.8a"], -R["licon.14"], bar.y1 - R["licon.8a"]))
+    # gate contacts at the left end of the bar, with NPC, li, one mcon and a met1 pad
+    pc = Box(-R["licon.14"] - span(nx), bar.y0 + R["licon.8a"], -R["licon.14"], bar.y1 - R["licon.8a"])
+    cuts(cell, "licon", pc, LIC, R["licon.2"])
     rect(cell, "npc", pc.grow(R["licon.15"]))
     rect(cell, "li", Box(pc.x0 - R["li.5"] - 0.02, pc.y0, pc.x1 + R["li.5"], pc.y1))
-    rect(cell, "mcon", pc)
-    gpad = rect(cell, "met1", pc.grow(R["met1.5"]))
+    mc = Box(pc.cx - LIC / 2, pc.cy - LIC / 2, pc.cx + LIC / 2, pc.cy + LIC / 2)
+    rect(cell, "mcon", mc)
+    gpad = rect(cell, "met1", pc.union(mc.grow(R["met1.5"])).grow(0.03))
     # source/drain columns
     xs = [SD_END - GATE_GAP - LIC] + [x + l + GATE_GAP for x in gx]
     s_bus = Box(0, -R["poly.8"] - 0.22 - BUS, 0, -R["poly.8"] - 0.22)

@@ -6,7 +6,7 @@ Floorplan, bottom to top (x = 0 is the symmetry axis; the X side is on the left,
                 coupling MiMs CCP (left) / CCN (right) on the sides, RF met3 trunks outside them
   stage 2 tile: the same
   hold MiMs (V1 -> VSS), left and right
-  storage MiMs (VOUT -> VSS), 2 x 2
+  storage MiMs (VOUT -> VSS), two per row, rows stacked (count / 2)
 Layers: met1 inside devices and tap rings; met3 risers from device pins to the met2 X/Y buses; met2 for the
 DC nets (vertical trunks under the coupling caps, centre straps between rings); met3 = cap bottom plates and
 RF trunks; met4 = cap top plates. The only asymmetry: the X bus and the Y bus sit at different heights.
@@ -27,6 +27,7 @@ W3 = 0.5          # met3 riser width
 W4 = 1.0          # met4 strap width
 CAP_CLEAR = 1.7   # unrelated met3 (via pads) to a MiM's met3 plate: capm.11 (1.34 from capm) + capm.2b_a (1.2)
 CORE_GAP = 1.0    # between the two cores of a pair
+GATE_CUTS = (2, 2)  # poly contacts per gate: the RF gate current is Q times the real input current
 
 
 @dataclass
@@ -64,8 +65,8 @@ def mos_pair(name: str, mos: Mos, nmos: bool) -> tuple[gdstk.Cell, dict]:
 
     NMOS: deep-n-well pocket (body ring 'B', isolation ring 'ISO'); PMOS: n-well with n-tap body ring 'B'.
     Returns the cell (pins D_L G_L D_R G_R on met1, no body pins) and the ring boxes."""
-    core = strip_pins(P.mos_core(name + "_core", mos.w, mos.l, mos.fingers, "nsdm" if nmos else "psdm"))
-    core_ports = ports(P.mos_core("tmp", mos.w, mos.l, mos.fingers, "nsdm" if nmos else "psdm"))
+    core = strip_pins(P.mos_core(name + "_core", mos.w, mos.l, mos.fingers, "nsdm" if nmos else "psdm", GATE_CUTS))
+    core_ports = ports(P.mos_core("tmp", mos.w, mos.l, mos.fingers, "nsdm" if nmos else "psdm", GATE_CUTS))
     cb = Box.of(core)
     cell = gdstk.Cell(name)
     dx = CORE_GAP / 2 + cb.x1
@@ -246,8 +247,8 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
 
     # ---- hold caps (V1 -> VSS) and storage caps (VOUT -> VSS)
     hold = rect_cell.inner_hold
-    if hold.count != 2 or storage.count != 4:
-        raise ValueError(f"{name}: layout expects 2 hold plates and 4 storage plates")
+    if hold.count != 2 or storage.count < 2 or storage.count % 2:
+        raise ValueError(f"{name}: layout expects 2 hold plates and an even number of storage plates (2 per row)")
     y_cap_top_tiles = max(s["ccp"].bbox.y1 for s in stages)
     y_hs = snap(max(y_tiles_top, y_cap_top_tiles) + CAP_CLEAR + 0.3)      # V1 stack row
     y_hold = snap(y_hs + 0.25 + CAP_CLEAR + 0.2)                           # hold capm bottom
@@ -257,7 +258,8 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
     place(top, hcell, -x_hold, y_hold, mx=True)
     y_vs = snap(y_hold + hold.l + 0.2 + CAP_CLEAR + 0.25)                  # VOUT stack row
     y_st = [snap(y_vs + 0.25 + CAP_CLEAR + 0.2)]
-    y_st.append(snap(y_st[0] + storage.l + 2 * 0.2 + 1.6))
+    for _row in range(storage.count // 2 - 1):
+        y_st.append(snap(y_st[-1] + storage.l + 2 * 0.2 + 1.6))
     scell = strip_pins(P.mim_cap(storage.w, storage.l, name + "_store"))
     x_st = snap(x_vss + tab_off)
     for ys in y_st:
@@ -273,19 +275,19 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
         via_stack(top, sgn * x_vss, 0.2, "met1", "met2")
         for yy in (y_hold + 1.0, y_st[0] + 1.0):
             via_stack(top, sgn * x_vss, yy, "met2", "met3")
-        rect(top, "met3", Box(sgn * x_vss - 0.5, y_st[0], sgn * x_vss + 0.5, y_st[1] + storage.l))
+        rect(top, "met3", Box(sgn * x_vss - 0.5, y_st[0], sgn * x_vss + 0.5, y_st[-1] + storage.l))
         # VOUT: stage-2 PMOS ring top straight up to the stack below the storage caps
         y0 = stages[1]["pbody"]["top"]
         ring_stack(sgn * e, y0)
         _route_v(top, "met2", sgn * e, y0, y_vs, W2)
         via_stack(top, sgn * e, y_vs, "met2", "met4")
         _route_v(top, "met4", sgn * e, y_vs, y_st[0] + 2.0, W4)
-        # storage top plates, lower row to upper row
+        # storage top plates, row to row
         xs4 = sgn * (x_st + storage.w / 2) if sgn > 0 else -(x_st + storage.w / 2)
-        _route_v(top, "met4", xs4, y_st[0] + storage.l - 1.0, y_st[1] + 1.0, W4)
+        _route_v(top, "met4", xs4, y_st[0] + storage.l - 1.0, y_st[-1] + 1.0, W4)
 
     # ---- pins on the block
-    yt = y_st[1] + storage.l
+    yt = y_st[-1] + storage.l
     pins["VOUT"] = ("met4", Box(x_st + 2.0, yt - 3.0, x_st + 4.0, yt - 1.0))
     strip_pins(top.flatten())
     for net, (metal, box) in pins.items():
