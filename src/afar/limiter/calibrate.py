@@ -85,8 +85,9 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
     trimmed = np.array([r["v_trimmed"] for r in rows])
     summary = dict(
         n=n, seeds=seeds, i_clamp=dc.I_CLAMP, target=dc.V_TARGET, temp_c=27.0,
-        switches=("`.lib <kit> mc` (kit sets MC_PR_SWITCH=1) + `.param MC_MM_SWITCH=1` (mismatch) + the kit's "
-                  "commented global process sigmas switched on as AGAUSS .params: "
+        switches=("`.lib <kit> mc` (kit sets MC_PR_SWITCH=1: in ngspice only its AGAUSS terms vary, its "
+                  "GAUSS(0,rel,1) terms are 0) + `.param MC_MM_SWITCH=1` (the kit's own mismatch) + the kit's "
+                  "global process sigmas that ngspice drops, switched on as AGAUSS .params: "
                   + ", ".join(f"{n}={v}" for n, v in dc.KIT_PROCESS_VARY)
                   + "; seed in .control: `set rndseed=N`, `setseed N`, `mc_source`"),
         nominal=nom, nominal_code=ncode,
@@ -98,6 +99,34 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
         distinct_dies=len({round(r["v_clamp"]["0"], 6) for r in rows}),
         rows=rows)
     return summary
+
+
+BREAKDOWN = {"kit_pr": "kit mc section only (MC_PR_SWITCH=1, MC_MM_SWITCH=0)",
+             "kit_mm": "kit mc section + MC_MM_SWITCH=1 (kit mismatch)",
+             "mm": "MC_PR_SWITCH=0 + MC_MM_SWITCH=1 (kit mismatch alone)",
+             "both": "kit mismatch + the process sigmas of dc.KIT_PROCESS_VARY (the calibration's setting)"}
+
+
+def variation_breakdown(cell: Limiter = Limiter(), code: int = 4, seeds=range(1001, 1013)) -> dict:
+    """Clamp voltage (tt models of the mc section, 27 C, one code) over the same seeds with each variation source
+    switched on alone: shows what the kit's `mc` section varies in ngspice by itself."""
+    from afar.benches.runner import Deck, run_deck
+
+    def v(seed, variant):
+        text = dc.deck_text(cell, seed=seed, codes=(code,), mismatch=variant in ("mm", "both", "kit_mm"),
+                            process=variant in ("both", "kit_pr", "kit_mm"))
+        if variant.startswith("kit"):
+            for ln in dc.process_params():
+                text = text.replace(ln + "\n", "")
+        d = run_deck(Deck(f"{cell.name} mc breakdown {variant} {seed}", text, dc.outputs((code,)), 600.0))
+        a = np.loadtxt(d / f"code{code}.txt")
+        return dc.Curve(code, a[:, 0], a[:, 1]).v_at(dc.I_CLAMP)
+    out = {}
+    for variant, what in BREAKDOWN.items():
+        xs = np.array([v(s, variant) for s in seeds])
+        out[variant] = dict(what=what, code=code, seeds=list(seeds), v=xs.tolist(), mean=float(xs.mean()),
+                            std=float(xs.std(ddof=1)))
+    return out
 
 
 def save(summary: dict, name: str = "limiter_mc") -> os.PathLike:
@@ -112,6 +141,10 @@ if __name__ == "__main__":
     n = int(sys.argv[1]) if len(sys.argv) > 1 else N_DIES
     s = run_mc(n)
     path = save(s)
+    bd = variation_breakdown()
+    save(bd, "limiter_mc_breakdown")
+    for k, r in bd.items():
+        print(f"{k:7s} sigma {1e3 * r['std']:.2f} mV  ({r['what']})")
     u, t = s["untrimmed"], s["trimmed"]
     print(f"nominal tt 27C clamp at {1e6 * s['i_clamp']:.0f} uA per code: "
           + ", ".join(f"{c}:{v:.3f}" for c, v in s["nominal"].items()) + f"  -> code {s['nominal_code']}")

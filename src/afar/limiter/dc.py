@@ -44,10 +44,18 @@ class Curve:
         return float(np.interp(volts, self.v, self.i))
 
 
-# The kit's ngspice `mc` section varies only parameters/critical.spice (which no device of ours reads) and
-# mismatch; its global FET/resistor process statistics sit in continuous/models_global.spice as Spectre-style
-# comments ("vary NAME dist=gauss std=..."), so in ngspice they stay at 0. We switch on the ones that touch our
-# devices, with the kit's own sigmas (process_mc_factor = 1): AGAUSS(0, std, 1) per die.
+# What the kit's ngspice `mc` section varies for these devices (checked on this cell, code 4, 12 seeds, 27 C):
+# - mismatch: `.param MC_MM_SWITCH=1` after the .lib line does override the section's 0 (ngspice keeps the last
+#   .param); the kit's own per-device AGAUSS mismatch (delvto of the fets, rbody of res_xhigh_po, is/bf of the
+#   pnp) then gives a clamp sigma of 4.7 mV. This is the kit's real mismatch, used as it is.
+# - process with MC_PR_SWITCH=1 alone: clamp sigma 0.65 mV. The section's parameter files write the sigmas as
+#   `{nominal} + MC_PR_SWITCH*GAUSS(0, rel, 1)` for res_xhigh_po rs (and the other resistors and junction caps);
+#   ngspice's GAUSS is relative to its first argument, which is 0, so these terms are exactly 0 in ngspice
+#   (tests/test_limiter_sim.py::test_kit_relative_gauss_is_zero_in_ngspice). Only the AGAUSS terms (poly/active CD,
+#   nwell rs) vary. The fets' global Vth sigmas (sw_vth0_*_mc) exist only as commented Spectre `vary` lines in
+#   continuous/models_global.spice and stay 0.
+# So the global process part is switched on here with the kit's own numbers (process_mc_factor = 1): the Vth0
+# sigmas from those `vary` lines as AGAUSS, and the xhigh rs 4 % read as the relative sigma it is meant to be.
 KIT_PROCESS_VARY = (
     ("sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", "0.006"),           # V
     ("sw_vth0_sky130_fd_pr__pfet_01v8_mc", "0.009"),               # V

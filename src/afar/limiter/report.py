@@ -161,10 +161,16 @@ def main() -> Path:
          "## Circuit", "",
          "- Ladder of res_xhigh_po_0p69 units (L = %g um each, %d units at code 0): VOUT - trim groups "
          "(bit2 %d, bit1 %d, bit0 %d units, each shorted by a pfet_01v8 switch when its TRIM pin is low) - "
-         "%d unit - tap A - %d units - E." % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units,
-                                              2 * cell.lsb_units, cell.lsb_units, cell.n_top, cell.n_bot),
-         "- E is the emitter of the pnp_05v5_W3p40L3p40 (base and collector on VSS): the threshold is "
-         "VOUT_th = VEB + VGS(M1)/k, k = R(A..E)/R(VOUT..E); M1 = nfet_01v8_lvt W=%g L=%g (gate A, source E)."
+         "%d units - tap A - %d units - F." % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units,
+                                               2 * cell.lsb_units, cell.lsb_units, cell.n_top, cell.n_bot),
+         "- Foot: MD = nfet_01v8_lvt %d x %g/%g, diode-connected (drain and gate F, source E), carries the ladder "
+         "current into the pnp_05v5_W3p40L3p40 Q1 (emitter E, base and collector VSS): F = VEB(Q1) + VGS(MD), "
+         "both CTAT." % (cell.foot.fingers, cell.foot.w, cell.foot.l),
+         "- Sense: M1 = nfet_01v8_lvt W=%g L=%g (gate A, source E, same source and body as MD). Both run in weak "
+         "inversion, so the sense condition V(A) - V(F) = VGS(M1) - VGS(MD) = n VT ln(M) is a PTAT delta-VGS "
+         "(M = current-density ratio, about 10^3; common Vth shifts cancel). Threshold VOUT_th = F + n VT ln(M) / k, "
+         "k = R(A..F)/R(VOUT..F) about 0.3: the PTAT term times 1/k offsets most of the CTAT foot. (The previous "
+         "reference, VEB + VGS(M1)/k with both terms CTAT, fell 3.2 mV/K.)"
          % (cell.sense.w_total, cell.sense.l),
          "- M1 pulls the shunt gate D down against RPU (%d units, VOUT..D); the shunt is pfet_01v8 %d x %g/%g "
          "(source VOUT, drain VSS)." % (cell.rpu_units, cell.shunt.fingers, cell.shunt.w, cell.shunt.l),
@@ -209,6 +215,18 @@ def main() -> Path:
               f"{1e3 * t['worst_dev']:.1f} mV (limit 30 mV).",
               f"- Every die monotonic over the 8 codes: {mc['all_monotonic']}.",
               "- Code histogram: " + ", ".join(f"{c}: {sum(r['code'] == c for r in mc['rows'])}" for c in CODES)]
+    bd_path = BUILD / "results" / "limiter_mc_breakdown.json"
+    if bd_path.is_file():
+        bd = json.loads(bd_path.read_text())
+        first = next(iter(bd.values()))
+        L += ["", f"What varies (code {first['code']}, seeds {first['seeds'][0]}..{first['seeds'][-1]}, 27 C, clamp at "
+              f"{1e6 * dc.I_CLAMP:.0f} uA):", "", "| variation switched on | mean (V) | sigma (mV) |", "|---|---|---|"]
+        L += [f"| {r['what']} | {r['mean']:.4f} | {1e3 * r['std']:.2f} |" for r in bd.values()]
+        L += ["", "The kit's mismatch (MC_MM_SWITCH=1, set by our .param after the .lib line) is used as the kit "
+              "defines it. Its process part does little in ngspice: the resistor and junction sigmas are written "
+              "`{nominal} + MC_PR_SWITCH*GAUSS(0, rel, 1)`, and ngspice's GAUSS is relative to its first argument "
+              "(0), so they are exactly 0 (tests/test_limiter_sim.py); the fets' global Vth sigmas exist only as "
+              "commented Spectre `vary` lines. Those are switched on with the kit's own numbers (afar.limiter.dc)."]
     L += ["", "Trim at the process corners (27 C; the kit's corners are wider than its statistical sigmas):", "",
           "| corner | untrimmed (code %d) | picked code | trimmed |" % code_nom, "|---|---|---|---|"]
     for c in TRIM_CORNERS:
