@@ -32,9 +32,9 @@ from afar.cells.static_vth import StaticVthRectifier
 
 REPORTS = Path(__file__).resolve().parents[3] / "reports"
 WORK = BUILD / "comparison"
-REPORT_PINS = (-25.0, -21.0, -18.0, -16.0, -15.0, -14.0, -12.0, -9.0, -6.0, -3.0, 0.0)
+REPORT_PINS = (-25.0, -20.0, -17.0, -16.0, -15.0, -12.0, -8.0, -4.0, 0.0)
 SCREEN_PIN = -15.0
-VIEW_TEXT = {"extracted": "extracted R+C", "extracted-C": "extracted C-only"}
+VIEW_TEXT = {"extracted": "extracted R+C (reduced)", "extracted-C": "extracted C-only"}
 _view = ["extracted"]       # the view of this run (set by main)
 
 
@@ -81,6 +81,21 @@ def reorder_ports(netlist: str, name: str, pins) -> str:
     raise ValueError(f"extracted netlist has no .subckt {name}")
 
 
+def quiet_nets(cell) -> tuple[str, ...]:
+    """The MiM-bypassed DC nets of each cell, whose internal resistor meshes are shorted
+    (views.reduce_small_resistors): output, inter-stage hold nodes, ground and the isolation well.
+    Every net that swings at the carrier keeps its resistors: RFP/RFN, the X/Y nodes of the bridge cells and the
+    pumped nodes N1..N(d-1) of the Dickson (a pumped node is a MiM to an RF pin, not a bypass to a DC net)."""
+    if isinstance(cell, CrossCoupledRectifier):
+        from afar.signoff.rectifier_signoff import QUIET_NETS
+        return QUIET_NETS
+    if isinstance(cell, DicksonRectifier):
+        return ("VOUT", "VSS", "ISO")
+    if isinstance(cell, StaticVthRectifier):
+        return ("VOUT", *(f"V{k}" for k in range(1, cell.stages)), "VSS", "ISO")
+    raise TypeError(f"no quiet nets known for {type(cell).__name__}")
+
+
 @dataclass
 class Topology:
     label: str
@@ -90,6 +105,7 @@ class Topology:
     signoff_text: str = ""
     netlist: str | None = None
     worst: pdk.Corner | None = None
+    reduction: dict | None = None
 
 
 def topologies() -> list[Topology]:
@@ -110,6 +126,14 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
         t.signoff_text = str(res)
     ex = extract(write_gds(block.cell, work / "pex" / f"{t.cell.name}.gds"), t.cell.name, work / "pex", rc=True)
     t.netlist = reorder_ports((ex.rc if pex == "rc" else ex.c).read_text(), t.cell.name, t.cell.PINS)
+    if pex == "rc":
+        from afar.benches.views import reduce_small_resistors
+        from afar.signoff.rectifier_signoff import R_SHORT
+        n_r = sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")
+        t.netlist, t.reduction = reduce_small_resistors(t.netlist, R_SHORT, quiet_nets(t.cell))
+        t.reduction = {**t.reduction, "resistors_extracted": n_r, "r_short": R_SHORT,
+                       "quiet_nets": list(quiet_nets(t.cell)),
+                       "resistors_kept": sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")}
 
 
 # ---------------------------------------------------------------- simulation
@@ -308,16 +332,17 @@ def plots(tops, data, dickson_schem, fit):
 
     # De Vita model vs ngspice (Dickson, schematic, tt)
     cell = DicksonRectifier()
-    rows, src = valid(dickson_schem or []), "ngspice bench (schematic)"
-    if not rows:                       # no schematic sweep in this run: compare with the extracted tt points
-        rows, src = valid(data[cell.name]["tt"]), f"ngspice bench ({VIEW_TEXT[_view[0]]})"
-    if rows and fit is not None:
+    sources = [(valid(dickson_schem or []), "o", "ngspice bench (schematic)"),
+               (valid(data[cell.name]["tt"]), "s", f"ngspice bench ({VIEW_TEXT[_view[0]]})")]
+    sources = [s for s in sources if s[0]]
+    if sources and fit is not None:
         from afar.model import devita
-        amps = np.linspace(0.05, max(r["amplitude"] for r in rows) * 1.05, 60)
+        amps = np.linspace(0.05, max(r["amplitude"] for rows, _, _ in sources for r in rows) * 1.05, 60)
         model = [devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, a), 160e3, fit) for a in amps]
         fig, ax = plt.subplots(figsize=(6.5, 4.2))
         ax.plot(amps, model, "-", label=f"De Vita eq. 5 (Is = {fit.i_s:.3g} A, n = {fit.n:.3f})")
-        ax.plot([r["amplitude"] for r in rows], [r["vout"] for r in rows], "o", label=src)
+        for rows, mk, src in sources:
+            ax.plot([r["amplitude"] for r in rows], [r["vout"] for r in rows], mk, mfc="none", label=src)
         ax.set(xlabel="per-side amplitude A (V); differential 2A", ylabel="Vout (V)",
                title=f"{cell.name}: model vs ngspice, tt_27C, RL = 160 kOhm")
         ax.grid(True, alpha=0.3)
@@ -394,6 +419,42 @@ def verdict(tops, data) -> list[str]:
     return out
 
 
+def devita_table(data, fit) -> list[str]:
+    """Model against ngspice, point by point, at the amplitude the bench settled to."""
+    from afar.model import devita
+    cell = DicksonRectifier()
+    out = ["| view | Pin (dBm) | A per side (V) | Vout ngspice (V) | Vout model (V) | model error (%) |",
+           "|---|---|---|---|---|---|"]
+    for tag, view in (("schem_tt", "schematic"), ("tt", VIEW_TEXT[_view[0]])):
+        for r in valid(data[cell.name].get(tag, [])):
+            m = devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, r["amplitude"]), 160e3, fit)
+            out.append(f"| {view} | {r['pin_dbm']:.2f} | {r['amplitude']:.3f} | {r['vout']:.3f} | {m:.3f} | "
+                       f"{100 * (m / r['vout'] - 1):+.0f} |")
+    return out if len(out) > 2 else ["(no Dickson tt point in this run)"]
+
+
+def recommendation(tops, data) -> str:
+    """Rule, applied to this run's figures: among the topologies with every simulated row passing at tt and at
+    their worst corner, the one with the highest worst-corner PCE at -15 dBm."""
+    rows = {r.name: r for r in spec.load()}
+    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    score = {}
+    for t in tops:
+        ms = [figure_metrics(data[t.cell.name][c], t.area_um2) for c in ("tt", "worst")]
+        complete = all(m[n] == m[n] for m in ms for n in names)
+        passes = all(rows[n].passes(m[n]) for m in ms for n in names if m[n] == m[n])
+        score[t.label] = (complete and passes, ms[1]["pce_m15dbm"], ms[1]["vout_m15dbm"])
+    ok = [k for k, v in score.items() if v[0]]
+    if not ok:
+        return "No topology passes every row at both tt and its worst corner in this run."
+    best = max(ok, key=lambda k: score[k][1])
+    others = "; ".join(f"{k}: {'all rows pass' if v[0] else 'misses a row or a row is missing'}, worst-corner "
+                       f"PCE {_fmt(v[1], 1)} %" for k, v in score.items() if k != best)
+    return (f"By the rule (all rows pass at tt and at the worst corner, then highest worst-corner PCE at -15 dBm): "
+            f"**{best}**, worst-corner PCE {_fmt(score[best][1], 1)} % and Vout {_fmt(score[best][2])} V at -15 dBm. "
+            f"Others: {others}.")
+
+
 def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str = "") -> Path:
     lines = ["# Issue 5: rectifier topologies compared at the same spec", "",
              "Generated by `python -m afar.reports.comparison`; raw points in `build/results/comparison_*.json`.",
@@ -402,6 +463,19 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
              + ("`extresist`" if _view[0] == "extracted" else "`ext2spice cthresh 0`, no series R") + "), "
              f"{settings.cycles} carrier cycles per run, window {settings.window} cycles. "
              "Spec limits from `spec/specification.toml`, unchanged.", ""]
+    if _view[0] == "extracted":
+        lines += ["R+C reduction (`afar.benches.views.reduce_small_resistors`, as in the cross-coupled sign-off): "
+                  "resistors below R_SHORT ohm and every resistor inside a MiM-bypassed DC net are shorted, parallel "
+                  "capacitors merged; every net that swings at the carrier (RFP, RFN, the X/Y nodes, the Dickson's "
+                  "pumped nodes) keeps its resistors. Per cell:", "",
+                  "| cell | quiet (shorted) nets | R_SHORT (ohm) | resistors extracted | shorted | kept | capacitors after merge |",
+                  "|---|---|---|---|---|---|---|"]
+        for t in tops:
+            r = t.reduction or {}
+            lines.append(f"| {t.cell.name} | {', '.join(r.get('quiet_nets', []))} | {r.get('r_short', 'n/a')} | "
+                         f"{r.get('resistors_extracted', 'n/a')} | {r.get('shorted', 'n/a')} | {r.get('resistors_kept', 'n/a')} | "
+                         f"{r.get('capacitors', 'n/a')} |")
+        lines.append("")
     if note:
         lines += ["## Coverage of this run", "", note, ""]
     lines += ["## Topologies", "",
@@ -462,8 +536,8 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
                   "devita2005 section II.A eq. 5 applied diode by diode (end diodes see A, inner diodes 2A) with "
                   "VT -> n VT, eq. 8 summed the same way (`afar.model.devita`). The model has no junction, "
                   "gate or bottom-plate capacitance and no reverse leakage beyond the diode law, so it overestimates "
-                  "Vout at a given amplitude.", "", f"![De Vita model]({figs['devita']})", ""]
-    lines += ["## Verdict", ""] + verdict(tops, data) + [
+                  "Vout at a given amplitude.", "", f"![De Vita model]({figs['devita']})", ""] + devita_table(data, fit) + [""]
+    lines += ["## Verdict", "", recommendation(tops, data), ""] + verdict(tops, data) + [
         "", f"(run time {elapsed_s / 60:.0f} min with AFAR_JOBS={os.environ.get('AFAR_JOBS', '?')})", ""]
     REPORTS.mkdir(parents=True, exist_ok=True)
     path = REPORTS / "comparison.md"
@@ -535,9 +609,12 @@ def main(argv=None):
         for t in tops:
             jobs += [(t.view, pdk.TT, p, t.netlist, view, settings) for p in pins]
             jobs += [(t.view, t.worst, p, t.netlist, view, settings) for p in pins_w]
-        first = {-15.0: 0, -16.0: 1}          # the spec rows first, so a cut-short run still has them
-        jobs.sort(key=lambda j: (first.get(j[2], 2), j[1] is not pdk.TT))
         jobs += [(dk, pdk.TT, p, dk.spice(), "schematic", settings) for p in pins_m]
+        # the spec rows first (tt, then worst), then the tt sweep, the model's schematic sweep and the worst
+        # sweep, so a cut-short run still has the rows and one complete curve per topology
+        first = {-15.0: 0, -16.0: 1}
+        jobs.sort(key=lambda j: (0, first[j[2]], j[1] is not pdk.TT) if j[2] in first and j[4] != "schematic"
+                  else (1, 1 if j[4] == "schematic" else 0 if j[1] is pdk.TT else 2, 0, False))
         run_points(jobs, "sweep")
     logged = [r for r in logged_points() if r.get("tag") == "sweep"]
     data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
