@@ -257,16 +257,29 @@ def main() -> Path:
           "(NPC, 66/13, URPM, PSDM drawn; the extracted name is res_xhigh_po_0p69 with l = 66/13 length), "
           "pnp_05v5_W3p40L3p40 (PNPID), pfet_01v8 (the shared MOS core without LVTN); each DRC-clean in both "
           "decks and LVS-clean (tests/test_limiter_signoff.py).", ""]
+    tm, t27, t85 = (curves[n][code_nom].v_at(dc.I_CLAMP) for n in ("tt_m20C", "tt_27C", "tt_85C"))
+    fails = [r for r in sysrows if r["vout"] > 1.9 or (r["pin_dbm_target"] == -15.0 and
+                                                        (r["vout"] < 1.1 or r["pce"] < 0.25))]
+    missing = [f"{c} {p:+.0f} dBm" for c in system.SYSTEM_CORNERS
+               for p in (system.SYSTEM_PINS if c == "tt_27C" else system.CORNER_PINS)
+               if not any(r["corner"] == c and r["pin_dbm_target"] == p for r in sysrows)]
     L += ["## Open points", "",
-          "- Temperature: the threshold VEB + VGS/k falls about 3 mV/K (both terms CTAT; the xhigh ladder ratio "
-          "cancels its own TC), so at -20 C the 0 dBm clamp is above 1.9 V (ss -20 C 1.98 V, ff -20 C 1.93 V) and at "
-          "85 C the limiter leaks at -15 dBm (ff 85 C still passes, PCE 26.9 %). A PTAT term (e.g. a second pnp at a "
-          "different current density, VT*ln(N) scaled by the ladder) is the fix; not done here.",
-          "- ff 85 C at 0 dBm: the bench point did not converge within the session (the 85 C clamp is lower, so "
-          "Vout <= 1.9 V is expected but not shown).",
-          "- The kit's ngspice `mc` section alone varies almost nothing for these devices (seed-to-seed ~0.3 mV): "
-          "the global process sigmas are switched on explicitly (see above).",
-          "- Trim steps grow with the code (11 to 48 mV): the residual after trim is at most half the local step.", ""]
+          f"- Temperature: the clamp at {1e6 * dc.I_CLAMP:.0f} uA (tt, code {code_nom}) is {tm:.3f} / {t27:.3f} / "
+          f"{t85:.3f} V at -20 / 27 / 85 C: {1e3 * (t85 - tm) / 105:.2f} mV/K over -20..85 C "
+          f"({1e3 * (t27 - tm) / 47:.2f} below 27 C, {1e3 * (t85 - t27) / 58:.2f} above), against -3.2 mV/K for the "
+          "previous pnp-only reference. Not flat: in an operating-point probe (tt, VOUT = 1.8 V, a variant with 26 + 16 ladder units) the foot F = VEB + "
+          "VGS(MD) fell about 3.3 mV/K while the PTAT delta-VGS/k recovers only part of it (likely causes: M1 near "
+          "moderate inversion at the clamp; the needed sense current follows the shunt's CTAT |VGS|). A larger PTAT share needs a "
+          "smaller CTAT foot (e.g. MD alone without the pnp: by hand estimate near 0 mV/K, not simulated, and no "
+          "longer pnp-referenced) or a second resistor type with a different TC in the ladder (res_high_po: about 1000 "
+          "ppm/K against res_xhigh_po, too large in area at these resistances).",
+          "- System rows failing: " + (", ".join(f"{r['corner']} {r['pin_dbm_target']:+.0f} dBm ({r['vout']:.3f} V)"
+                                                for r in fails) or "none") + ".",
+          "- System points missing (did not converge or not run): " + (", ".join(missing) or "none") + ".",
+          "- Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute "
+          "Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die "
+          "within the limit.",
+          "- Trim steps grow with the code: the residual after trim is at most half the local step.", ""]
     path = REPORTS / "limiter.md"
     path.write_text("\n".join(L) + "\n")
     return path
