@@ -4,8 +4,8 @@ DIVIDERCHAR "/" ;
 MACRO cc_rect_n2
   CLASS BLOCK ;
   FOREIGN cc_rect_n2 ;
-  ORIGIN 35.770 0.125 ;
-  SIZE 71.540 BY 129.895 ;
+  ORIGIN 42.070 0.125 ;
+  SIZE 84.140 BY 183.915 ;
   SYMMETRY X Y ;
   PIN ISO
     DIRECTION INOUT ;
@@ -20,7 +20,7 @@ MACRO cc_rect_n2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 70.540 4.115 71.540 6.115 ;
+        RECT 83.140 4.455 84.140 6.455 ;
     END
   END RFN
   PIN RFP
@@ -28,7 +28,7 @@ MACRO cc_rect_n2
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0.000 4.115 1.000 6.115 ;
+        RECT 0.000 4.455 1.000 6.455 ;
     END
   END RFP
   PIN VOUT
@@ -36,7 +36,7 @@ MACRO cc_rect_n2
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 11.770 126.695 13.770 128.695 ;
+        RECT 18.070 180.715 20.070 182.715 ;
     END
   END VOUT
   PIN VSS
@@ -44,170 +44,170 @@ MACRO cc_rect_n2
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 8.070 0.125 10.070 0.535 ;
+        RECT 14.370 0.125 16.370 0.535 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 61.470 0.165 63.470 0.495 ;
-      RECT 8.070 0.165 10.070 0.495 ;
-      POLYGON 24.920 47.915 24.920 41.895 25.250 41.895 25.250 47.585 46.290 47.585 46.290 41.895 25.250 41.895 24.920 41.895 24.920 41.565 46.620 41.565 46.620 47.915 ;
-      RECT 31.710 43.210 31.880 46.600 ;
-      RECT 32.340 43.210 32.510 46.600 ;
-      RECT 36.510 43.210 36.680 46.600 ;
-      RECT 37.140 43.210 37.310 46.600 ;
-      RECT 37.770 43.210 37.940 46.600 ;
-      RECT 38.400 43.210 38.570 46.600 ;
-      RECT 39.030 43.210 39.200 46.600 ;
-      RECT 39.660 43.210 39.830 46.600 ;
-      RECT 40.290 43.210 40.460 46.600 ;
-      RECT 40.920 43.210 41.090 46.600 ;
-      RECT 34.860 43.210 35.030 46.600 ;
-      RECT 34.230 43.210 34.400 46.600 ;
-      RECT 33.600 43.210 33.770 46.600 ;
-      RECT 32.970 43.210 33.140 46.600 ;
-      RECT 30.450 43.210 30.620 46.600 ;
-      RECT 31.080 43.210 31.250 46.600 ;
-      RECT 29.930 42.755 30.280 42.925 ;
-      RECT 41.260 42.755 41.610 42.925 ;
-      POLYGON 30.640 36.230 30.640 28.850 30.970 28.850 30.970 35.900 40.570 35.900 40.570 28.850 30.970 28.850 30.640 28.850 30.640 28.520 40.900 28.520 40.900 36.230 ;
-      POLYGON 32.020 34.850 32.020 30.230 32.350 30.230 32.350 34.520 39.190 34.520 39.190 30.230 32.350 30.230 32.020 30.230 32.020 29.900 39.520 29.900 39.520 34.850 ;
-      RECT 37.710 33.490 38.060 33.660 ;
-      RECT 33.480 33.490 33.830 33.660 ;
-      RECT 34.860 31.195 35.030 33.225 ;
-      RECT 37.370 31.195 37.540 33.225 ;
-      RECT 36.940 31.195 37.110 33.225 ;
-      RECT 36.510 31.195 36.680 33.225 ;
-      RECT 34.430 31.195 34.600 33.225 ;
-      RECT 34.000 31.195 34.170 33.225 ;
-      POLYGON 24.920 23.185 24.920 17.165 25.250 17.165 25.250 22.855 46.290 22.855 46.290 17.165 25.250 17.165 24.920 17.165 24.920 16.835 46.620 16.835 46.620 23.185 ;
-      RECT 36.510 18.480 36.680 21.870 ;
-      RECT 37.770 18.480 37.940 21.870 ;
-      RECT 39.030 18.480 39.200 21.870 ;
-      RECT 30.450 18.480 30.620 21.870 ;
-      RECT 31.080 18.480 31.250 21.870 ;
-      RECT 31.710 18.480 31.880 21.870 ;
-      RECT 32.340 18.480 32.510 21.870 ;
-      RECT 32.970 18.480 33.140 21.870 ;
-      RECT 33.600 18.480 33.770 21.870 ;
-      RECT 34.230 18.480 34.400 21.870 ;
-      RECT 34.860 18.480 35.030 21.870 ;
-      RECT 39.660 18.480 39.830 21.870 ;
-      RECT 40.920 18.480 41.090 21.870 ;
-      RECT 40.290 18.480 40.460 21.870 ;
-      RECT 38.400 18.480 38.570 21.870 ;
-      RECT 37.140 18.480 37.310 21.870 ;
-      RECT 41.260 18.025 41.610 18.195 ;
-      RECT 29.930 18.025 30.280 18.195 ;
-      POLYGON 30.640 11.500 30.640 4.120 30.970 4.120 30.970 11.170 40.570 11.170 40.570 4.120 30.970 4.120 30.640 4.120 30.640 3.790 40.900 3.790 40.900 11.500 ;
-      POLYGON 39.520 5.170 39.520 10.120 32.020 10.120 32.020 9.790 39.190 9.790 39.190 5.500 32.350 5.500 32.350 9.790 32.020 9.790 32.020 5.170 ;
-      RECT 33.480 8.760 33.830 8.930 ;
-      RECT 37.710 8.760 38.060 8.930 ;
-      RECT 36.940 6.465 37.110 8.495 ;
-      RECT 34.000 6.465 34.170 8.495 ;
-      RECT 34.430 6.465 34.600 8.495 ;
-      RECT 34.860 6.465 35.030 8.495 ;
-      RECT 37.370 6.465 37.540 8.495 ;
-      RECT 36.510 6.465 36.680 8.495 ;
+      RECT 67.770 0.165 69.770 0.495 ;
+      RECT 14.370 0.165 16.370 0.495 ;
+      POLYGON 24.920 47.275 24.920 41.915 25.250 41.915 25.250 46.945 58.890 46.945 58.890 41.915 25.250 41.915 24.920 41.915 24.920 41.585 59.220 41.585 59.220 47.275 ;
+      RECT 35.760 43.580 35.930 45.950 ;
+      RECT 36.840 43.580 37.010 45.950 ;
+      RECT 42.810 43.580 42.980 45.950 ;
+      RECT 43.890 43.580 44.060 45.950 ;
+      RECT 44.970 43.580 45.140 45.950 ;
+      RECT 46.050 43.580 46.220 45.950 ;
+      RECT 47.130 43.580 47.300 45.950 ;
+      RECT 48.210 43.580 48.380 45.950 ;
+      RECT 49.290 43.580 49.460 45.950 ;
+      RECT 50.370 43.580 50.540 45.950 ;
+      RECT 41.160 43.580 41.330 45.950 ;
+      RECT 40.080 43.580 40.250 45.950 ;
+      RECT 39.000 43.580 39.170 45.950 ;
+      RECT 37.920 43.580 38.090 45.950 ;
+      RECT 33.600 43.580 33.770 45.950 ;
+      RECT 34.680 43.580 34.850 45.950 ;
+      RECT 32.740 42.775 33.430 43.285 ;
+      RECT 50.710 42.775 51.400 43.285 ;
+      POLYGON 36.940 36.250 36.940 28.530 37.270 28.530 37.270 35.920 46.870 35.920 46.870 28.530 37.270 28.530 36.940 28.530 36.940 28.200 47.200 28.200 47.200 36.250 ;
+      POLYGON 38.320 34.870 38.320 29.910 38.650 29.910 38.650 34.540 45.490 34.540 45.490 29.910 38.650 29.910 38.320 29.910 38.320 29.580 45.820 29.580 45.820 34.870 ;
+      RECT 44.010 33.170 44.700 33.680 ;
+      RECT 39.440 33.170 40.130 33.680 ;
+      RECT 41.160 30.875 41.330 32.905 ;
+      RECT 43.670 30.875 43.840 32.905 ;
+      RECT 43.240 30.875 43.410 32.905 ;
+      RECT 42.810 30.875 42.980 32.905 ;
+      RECT 40.730 30.875 40.900 32.905 ;
+      RECT 40.300 30.875 40.470 32.905 ;
+      POLYGON 24.920 22.865 24.920 17.505 25.250 17.505 25.250 22.535 58.890 22.535 58.890 17.505 25.250 17.505 24.920 17.505 24.920 17.175 59.220 17.175 59.220 22.865 ;
+      RECT 42.810 19.170 42.980 21.540 ;
+      RECT 44.970 19.170 45.140 21.540 ;
+      RECT 47.130 19.170 47.300 21.540 ;
+      RECT 33.600 19.170 33.770 21.540 ;
+      RECT 34.680 19.170 34.850 21.540 ;
+      RECT 35.760 19.170 35.930 21.540 ;
+      RECT 36.840 19.170 37.010 21.540 ;
+      RECT 37.920 19.170 38.090 21.540 ;
+      RECT 39.000 19.170 39.170 21.540 ;
+      RECT 40.080 19.170 40.250 21.540 ;
+      RECT 41.160 19.170 41.330 21.540 ;
+      RECT 48.210 19.170 48.380 21.540 ;
+      RECT 50.370 19.170 50.540 21.540 ;
+      RECT 49.290 19.170 49.460 21.540 ;
+      RECT 46.050 19.170 46.220 21.540 ;
+      RECT 43.890 19.170 44.060 21.540 ;
+      RECT 50.710 18.365 51.400 18.875 ;
+      RECT 32.740 18.365 33.430 18.875 ;
+      POLYGON 36.940 11.840 36.940 4.120 37.270 4.120 37.270 11.510 46.870 11.510 46.870 4.120 37.270 4.120 36.940 4.120 36.940 3.790 47.200 3.790 47.200 11.840 ;
+      POLYGON 45.820 5.170 45.820 10.460 38.320 10.460 38.320 10.130 45.490 10.130 45.490 5.500 38.650 5.500 38.650 10.130 38.320 10.130 38.320 5.170 ;
+      RECT 39.440 8.760 40.130 9.270 ;
+      RECT 44.010 8.760 44.700 9.270 ;
+      RECT 43.240 6.465 43.410 8.495 ;
+      RECT 40.300 6.465 40.470 8.495 ;
+      RECT 40.730 6.465 40.900 8.495 ;
+      RECT 41.160 6.465 41.330 8.495 ;
+      RECT 43.670 6.465 43.840 8.495 ;
+      RECT 42.810 6.465 42.980 8.495 ;
     LAYER met1 ;
-      POLYGON 46.740 41.445 46.740 48.035 24.800 48.035 24.800 47.625 46.330 47.625 46.330 41.855 25.210 41.855 25.210 47.625 24.800 47.625 24.800 41.445 ;
-      POLYGON 37.110 47.625 37.110 43.320 37.340 43.320 37.340 47.005 38.370 47.005 38.370 43.320 38.600 43.320 38.600 47.005 39.630 47.005 39.630 43.320 39.860 43.320 39.860 47.005 40.890 47.005 40.890 43.320 41.120 43.320 41.120 47.625 ;
-      POLYGON 30.420 47.625 30.420 43.320 30.650 43.320 30.650 47.005 31.680 47.005 31.680 43.320 31.910 43.320 31.910 47.005 32.940 47.005 32.940 43.320 33.170 43.320 33.170 47.005 34.200 47.005 34.200 43.320 34.430 43.320 34.430 47.625 ;
-      POLYGON 34.830 46.490 34.830 42.475 33.800 42.475 33.800 46.490 33.570 46.490 33.570 42.475 32.540 42.475 32.540 46.490 32.310 46.490 32.310 42.475 31.280 42.475 31.280 46.490 31.050 46.490 31.050 42.155 35.060 42.155 35.060 46.490 ;
-      POLYGON 40.260 46.490 40.260 42.475 39.230 42.475 39.230 46.490 39.000 46.490 39.000 42.475 37.970 42.475 37.970 46.490 37.740 46.490 37.740 42.475 36.710 42.475 36.710 46.490 36.480 46.490 36.480 42.155 40.490 42.155 40.490 46.490 ;
-      RECT 41.265 42.680 41.585 43.000 ;
-      RECT 29.955 42.680 30.275 43.000 ;
-      POLYGON 41.020 28.400 41.020 36.350 30.520 36.350 30.520 35.940 40.610 35.940 40.610 28.810 30.930 28.810 30.930 35.940 30.520 35.940 30.520 28.400 ;
-      POLYGON 46.740 16.715 46.740 23.305 24.800 23.305 24.800 22.895 46.330 22.895 46.330 17.125 25.210 17.125 25.210 22.895 24.800 22.895 24.800 16.715 ;
-      POLYGON 37.110 22.895 37.110 18.590 37.340 18.590 37.340 22.275 38.370 22.275 38.370 18.590 38.600 18.590 38.600 22.275 39.630 22.275 39.630 18.590 39.860 18.590 39.860 22.275 40.890 22.275 40.890 18.590 41.120 18.590 41.120 22.895 ;
-      POLYGON 30.420 22.895 30.420 18.590 30.650 18.590 30.650 22.275 31.680 22.275 31.680 18.590 31.910 18.590 31.910 22.275 32.940 22.275 32.940 18.590 33.170 18.590 33.170 22.275 34.200 22.275 34.200 18.590 34.430 18.590 34.430 22.895 ;
-      POLYGON 34.830 21.760 34.830 17.745 33.800 17.745 33.800 21.760 33.570 21.760 33.570 17.745 32.540 17.745 32.540 21.760 32.310 21.760 32.310 17.745 31.280 17.745 31.280 21.760 31.050 21.760 31.050 17.425 35.060 17.425 35.060 21.760 ;
-      POLYGON 40.260 21.760 40.260 17.745 39.230 17.745 39.230 21.760 39.000 21.760 39.000 17.745 37.970 17.745 37.970 21.760 37.740 21.760 37.740 17.745 36.710 17.745 36.710 21.760 36.480 21.760 36.480 17.425 40.490 17.425 40.490 21.760 ;
-      RECT 41.265 17.950 41.585 18.270 ;
-      RECT 29.955 17.950 30.275 18.270 ;
-      RECT 61.470 0.125 63.470 0.535 ;
-      POLYGON 31.900 34.970 31.900 30.190 32.310 30.190 32.310 34.560 39.230 34.560 39.230 30.190 37.570 30.190 37.570 33.255 37.340 33.255 37.340 30.810 36.710 30.810 36.710 33.255 36.480 33.255 36.480 30.190 35.060 30.190 35.060 33.255 34.830 33.255 34.830 30.810 34.200 30.810 34.200 33.255 33.970 33.255 33.970 30.190 32.310 30.190 31.900 30.190 31.900 29.780 39.640 29.780 39.640 34.970 ;
-      POLYGON 34.355 33.940 34.400 33.940 34.400 31.165 34.630 31.165 34.630 33.940 34.675 33.940 34.675 34.260 34.355 34.260 ;
-      POLYGON 36.865 33.940 36.910 33.940 36.910 31.165 37.140 31.165 37.140 33.940 37.185 33.940 37.185 34.260 36.865 34.260 ;
-      RECT 37.715 33.415 38.035 33.735 ;
-      RECT 33.505 33.415 33.825 33.735 ;
-      POLYGON 30.520 11.620 30.520 4.080 30.930 4.080 30.930 11.210 40.610 11.210 40.610 4.080 30.930 4.080 30.520 4.080 30.520 3.670 41.020 3.670 41.020 11.620 ;
-      POLYGON 39.640 5.050 39.640 10.240 31.900 10.240 31.900 9.830 39.230 9.830 39.230 5.460 37.570 5.460 37.570 8.525 37.340 8.525 37.340 6.080 36.710 6.080 36.710 8.525 36.480 8.525 36.480 5.460 35.060 5.460 35.060 8.525 34.830 8.525 34.830 6.080 34.200 6.080 34.200 8.525 33.970 8.525 33.970 5.460 32.310 5.460 32.310 9.830 31.900 9.830 31.900 5.050 ;
-      POLYGON 34.355 9.210 34.400 9.210 34.400 6.435 34.630 6.435 34.630 9.210 34.675 9.210 34.675 9.530 34.355 9.530 ;
-      POLYGON 36.865 9.210 36.910 9.210 36.910 6.435 37.140 6.435 37.140 9.210 37.185 9.210 37.185 9.530 36.865 9.530 ;
-      RECT 33.505 8.685 33.825 9.005 ;
-      RECT 37.715 8.685 38.035 9.005 ;
+      POLYGON 33.570 46.985 33.570 43.540 33.800 43.540 33.800 46.365 35.730 46.365 35.730 43.540 35.960 43.540 35.960 46.365 37.890 46.365 37.890 43.540 38.120 43.540 38.120 46.365 40.050 46.365 40.050 43.540 40.280 43.540 40.280 46.985 ;
+      POLYGON 43.860 46.985 43.860 43.540 44.090 43.540 44.090 46.365 46.020 46.365 46.020 43.540 46.250 43.540 46.250 46.365 48.180 46.365 48.180 43.540 48.410 43.540 48.410 46.365 50.340 46.365 50.340 43.540 50.570 43.540 50.570 46.985 ;
+      POLYGON 59.340 41.465 59.340 47.395 24.800 47.395 24.800 46.985 58.930 46.985 58.930 41.875 25.210 41.875 25.210 46.985 24.800 46.985 24.800 41.465 ;
+      POLYGON 49.260 45.990 49.260 42.495 47.330 42.495 47.330 45.990 47.100 45.990 47.100 42.495 45.170 42.495 45.170 45.990 44.940 45.990 44.940 42.495 43.010 42.495 43.010 45.990 42.780 45.990 42.780 42.175 49.490 42.175 49.490 45.990 ;
+      POLYGON 41.130 45.990 41.130 42.495 39.200 42.495 39.200 45.990 38.970 45.990 38.970 42.495 37.040 42.495 37.040 45.990 36.810 45.990 36.810 42.495 34.880 42.495 34.880 45.990 34.650 45.990 34.650 42.175 41.360 42.175 41.360 45.990 ;
+      RECT 32.810 42.745 33.380 43.315 ;
+      RECT 50.760 42.745 51.330 43.315 ;
+      POLYGON 47.320 28.080 47.320 36.370 36.820 36.370 36.820 35.960 46.910 35.960 46.910 28.490 37.230 28.490 37.230 35.960 36.820 35.960 36.820 28.080 ;
+      POLYGON 59.340 17.055 59.340 22.985 24.800 22.985 24.800 22.575 58.930 22.575 58.930 17.465 25.210 17.465 25.210 22.575 24.800 22.575 24.800 17.055 ;
+      POLYGON 43.860 22.575 43.860 19.130 44.090 19.130 44.090 21.955 46.020 21.955 46.020 19.130 46.250 19.130 46.250 21.955 48.180 21.955 48.180 19.130 48.410 19.130 48.410 21.955 50.340 21.955 50.340 19.130 50.570 19.130 50.570 22.575 ;
+      POLYGON 33.570 22.575 33.570 19.130 33.800 19.130 33.800 21.955 35.730 21.955 35.730 19.130 35.960 19.130 35.960 21.955 37.890 21.955 37.890 19.130 38.120 19.130 38.120 21.955 40.050 21.955 40.050 19.130 40.280 19.130 40.280 22.575 ;
+      POLYGON 41.130 21.580 41.130 18.085 39.200 18.085 39.200 21.580 38.970 21.580 38.970 18.085 37.040 18.085 37.040 21.580 36.810 21.580 36.810 18.085 34.880 18.085 34.880 21.580 34.650 21.580 34.650 17.765 41.360 17.765 41.360 21.580 ;
+      POLYGON 49.260 21.580 49.260 18.085 47.330 18.085 47.330 21.580 47.100 21.580 47.100 18.085 45.170 18.085 45.170 21.580 44.940 21.580 44.940 18.085 43.010 18.085 43.010 21.580 42.780 21.580 42.780 17.765 49.490 17.765 49.490 21.580 ;
+      RECT 50.760 18.335 51.330 18.905 ;
+      RECT 32.810 18.335 33.380 18.905 ;
+      RECT 67.770 0.125 69.770 0.535 ;
+      POLYGON 38.200 34.990 38.200 29.870 38.610 29.870 38.610 34.580 45.530 34.580 45.530 29.870 43.870 29.870 43.870 32.935 43.640 32.935 43.640 30.490 43.010 30.490 43.010 32.935 42.780 32.935 42.780 29.870 41.360 29.870 41.360 32.935 41.130 32.935 41.130 30.490 40.500 30.490 40.500 32.935 40.270 32.935 40.270 29.870 38.610 29.870 38.200 29.870 38.200 29.460 45.940 29.460 45.940 34.990 ;
+      POLYGON 43.165 33.960 43.210 33.960 43.210 30.845 43.440 30.845 43.440 33.960 43.485 33.960 43.485 34.280 43.165 34.280 ;
+      POLYGON 40.655 33.960 40.700 33.960 40.700 30.845 40.930 30.845 40.930 33.960 40.975 33.960 40.975 34.280 40.655 34.280 ;
+      RECT 39.510 33.140 40.080 33.710 ;
+      RECT 44.060 33.140 44.630 33.710 ;
+      POLYGON 36.820 11.960 36.820 4.080 37.230 4.080 37.230 11.550 46.910 11.550 46.910 4.080 37.230 4.080 36.820 4.080 36.820 3.670 47.320 3.670 47.320 11.960 ;
+      POLYGON 45.940 5.050 45.940 10.580 38.200 10.580 38.200 10.170 45.530 10.170 45.530 5.460 43.870 5.460 43.870 8.525 43.640 8.525 43.640 6.080 43.010 6.080 43.010 8.525 42.780 8.525 42.780 5.460 41.360 5.460 41.360 8.525 41.130 8.525 41.130 6.080 40.500 6.080 40.500 8.525 40.270 8.525 40.270 5.460 38.610 5.460 38.610 10.170 38.200 10.170 38.200 5.050 ;
+      POLYGON 40.655 9.550 40.700 9.550 40.700 6.435 40.930 6.435 40.930 9.550 40.975 9.550 40.975 9.870 40.655 9.870 ;
+      POLYGON 43.165 9.550 43.210 9.550 43.210 6.435 43.440 6.435 43.440 9.550 43.485 9.550 43.485 9.870 43.165 9.870 ;
+      RECT 39.510 8.730 40.080 9.300 ;
+      RECT 44.060 8.730 44.630 9.300 ;
     LAYER met2 ;
-      POLYGON 9.270 7.055 32.305 7.055 32.305 7.455 9.270 7.455 9.270 78.895 8.870 78.895 8.870 0.125 9.270 0.125 ;
-      POLYGON 62.270 78.895 62.270 7.455 39.235 7.455 39.235 7.055 62.270 7.055 62.270 0.125 62.670 0.125 62.670 78.895 ;
-      RECT 34.070 47.630 34.470 75.745 ;
-      RECT 37.070 47.630 37.470 75.745 ;
-      POLYGON 53.140 51.445 53.140 32.185 39.235 32.185 39.235 31.785 53.540 31.785 53.540 51.445 ;
-      POLYGON 32.305 32.185 18.400 32.185 18.400 51.445 18.000 51.445 18.000 31.785 32.305 31.785 ;
-      RECT 29.930 42.655 30.300 43.025 ;
-      RECT 41.240 42.655 41.610 43.025 ;
-      RECT 34.330 42.130 34.700 42.500 ;
-      RECT 36.840 42.130 37.210 42.500 ;
-      RECT 22.950 39.745 41.625 40.145 ;
-      RECT 29.915 37.945 48.590 38.345 ;
-      RECT 34.330 33.915 34.700 34.285 ;
-      RECT 36.840 33.915 37.210 34.285 ;
-      RECT 33.480 33.390 33.850 33.760 ;
-      RECT 37.690 33.390 38.060 33.760 ;
-      RECT 30.540 30.100 30.910 30.470 ;
-      RECT 40.630 30.100 41.000 30.470 ;
-      RECT 34.070 22.900 34.470 30.185 ;
-      RECT 37.070 22.900 37.470 30.185 ;
-      RECT 41.240 17.925 41.610 18.295 ;
-      RECT 29.930 17.925 30.300 18.295 ;
-      RECT 34.330 17.400 34.700 17.770 ;
-      RECT 36.840 17.400 37.210 17.770 ;
-      RECT 22.950 15.015 41.625 15.415 ;
-      RECT 29.915 13.215 48.590 13.615 ;
-      RECT 36.840 9.185 37.210 9.555 ;
-      RECT 34.330 9.185 34.700 9.555 ;
-      RECT 37.690 8.660 38.060 9.030 ;
-      RECT 33.480 8.660 33.850 9.030 ;
-      RECT 30.540 5.370 30.910 5.740 ;
-      RECT 40.630 5.370 41.000 5.740 ;
+      POLYGON 15.570 7.055 38.605 7.055 38.605 7.455 15.570 7.455 15.570 78.915 15.170 78.915 15.170 0.125 15.570 0.125 ;
+      POLYGON 68.570 78.915 68.570 7.455 45.535 7.455 45.535 7.055 68.570 7.055 68.570 0.125 68.970 0.125 68.970 78.915 ;
+      RECT 40.370 46.990 40.770 75.765 ;
+      RECT 43.370 46.990 43.770 75.765 ;
+      POLYGON 65.740 51.465 65.740 31.865 45.535 31.865 45.535 31.465 66.140 31.465 66.140 51.465 ;
+      POLYGON 38.605 31.865 18.400 31.865 18.400 51.465 18.000 51.465 18.000 31.465 38.605 31.465 ;
+      RECT 32.910 42.845 33.280 43.215 ;
+      RECT 50.860 42.845 51.230 43.215 ;
+      RECT 40.630 42.150 41.000 42.520 ;
+      RECT 43.140 42.150 43.510 42.520 ;
+      RECT 22.950 39.765 51.245 40.165 ;
+      RECT 32.895 37.965 61.190 38.365 ;
+      RECT 40.630 33.935 41.000 34.305 ;
+      RECT 43.140 33.935 43.510 34.305 ;
+      RECT 39.610 33.240 39.980 33.610 ;
+      RECT 44.160 33.240 44.530 33.610 ;
+      RECT 36.840 29.780 37.210 30.150 ;
+      RECT 46.930 29.780 47.300 30.150 ;
+      RECT 40.370 22.580 40.770 29.865 ;
+      RECT 43.370 22.580 43.770 29.865 ;
+      RECT 50.860 18.435 51.230 18.805 ;
+      RECT 32.910 18.435 33.280 18.805 ;
+      RECT 40.630 17.740 41.000 18.110 ;
+      RECT 43.140 17.740 43.510 18.110 ;
+      RECT 22.950 15.355 51.245 15.755 ;
+      RECT 32.895 13.555 61.190 13.955 ;
+      RECT 43.140 9.525 43.510 9.895 ;
+      RECT 40.630 9.525 41.000 9.895 ;
+      RECT 44.160 8.830 44.530 9.200 ;
+      RECT 39.610 8.830 39.980 9.200 ;
+      RECT 36.840 5.370 37.210 5.740 ;
+      RECT 46.930 5.370 47.300 5.740 ;
     LAYER met3 ;
-      POLYGON 36.570 129.895 36.570 104.495 61.970 104.495 61.970 102.895 36.570 102.895 36.570 77.495 62.970 77.495 62.970 129.895 ;
-      POLYGON 34.970 77.495 34.970 102.895 9.570 102.895 9.570 104.495 34.970 104.495 34.970 129.895 8.570 129.895 8.570 77.495 ;
-      RECT 34.020 75.295 34.520 75.795 ;
-      RECT 37.020 75.295 37.520 75.795 ;
-      RECT 41.570 53.195 62.970 73.595 ;
-      RECT 8.570 53.195 29.970 73.595 ;
-      RECT 17.950 50.995 18.450 51.495 ;
-      RECT 53.090 50.995 53.590 51.495 ;
-      POLYGON 50.140 49.245 50.140 28.845 70.540 28.845 70.540 24.515 50.140 24.515 50.140 4.115 70.540 4.115 70.540 6.115 71.540 6.115 71.540 49.245 ;
-      POLYGON 1.000 6.115 1.000 4.115 21.400 4.115 21.400 24.515 1.000 24.515 1.000 28.845 21.400 28.845 21.400 49.245 0.000 49.245 0.000 6.115 ;
-      RECT 29.865 37.895 30.365 43.090 ;
-      RECT 41.175 39.695 41.675 43.090 ;
-      RECT 34.265 33.850 34.765 42.565 ;
-      RECT 36.775 33.850 37.275 42.565 ;
-      RECT 37.625 33.325 38.125 40.195 ;
-      RECT 22.900 39.695 23.400 40.195 ;
-      RECT 48.140 37.895 48.640 38.395 ;
-      RECT 33.415 33.325 33.915 38.395 ;
-      POLYGON 24.400 30.035 30.975 30.035 30.975 30.535 23.900 30.535 23.900 1.375 24.400 1.375 24.400 5.305 30.975 5.305 30.975 5.805 24.400 5.805 ;
-      POLYGON 40.565 30.535 40.565 30.035 47.140 30.035 47.140 5.805 40.565 5.805 40.565 5.305 47.140 5.305 47.140 0.375 47.640 0.375 47.640 30.535 ;
-      RECT 41.175 14.965 41.675 18.360 ;
-      RECT 29.865 13.165 30.365 18.360 ;
-      RECT 34.265 9.120 34.765 17.835 ;
-      RECT 36.775 9.120 37.275 17.835 ;
-      RECT 37.625 8.595 38.125 15.465 ;
-      RECT 22.900 14.965 23.400 15.465 ;
-      RECT 48.140 13.165 48.640 13.665 ;
-      RECT 33.415 8.595 33.915 13.665 ;
+      POLYGON 42.870 183.915 42.870 158.515 68.270 158.515 68.270 156.915 42.870 156.915 42.870 131.515 68.270 131.515 68.270 129.915 42.870 129.915 42.870 104.515 68.270 104.515 68.270 102.915 42.870 102.915 42.870 77.515 69.270 77.515 69.270 183.915 ;
+      POLYGON 41.270 77.515 41.270 102.915 15.870 102.915 15.870 104.515 41.270 104.515 41.270 129.915 15.870 129.915 15.870 131.515 41.270 131.515 41.270 156.915 15.870 156.915 15.870 158.515 41.270 158.515 41.270 183.915 14.870 183.915 14.870 77.515 ;
+      RECT 40.320 75.315 40.820 75.815 ;
+      RECT 43.320 75.315 43.820 75.815 ;
+      RECT 47.870 53.215 69.270 73.615 ;
+      RECT 14.870 53.215 36.270 73.615 ;
+      RECT 17.950 51.015 18.450 51.515 ;
+      RECT 65.690 51.015 66.190 51.515 ;
+      POLYGON 62.740 49.265 62.740 28.865 83.140 28.865 83.140 24.855 62.740 24.855 62.740 4.455 83.140 4.455 83.140 6.455 84.140 6.455 84.140 49.265 ;
+      POLYGON 1.000 6.455 1.000 4.455 21.400 4.455 21.400 24.855 1.000 24.855 1.000 28.865 21.400 28.865 21.400 49.265 0.000 49.265 0.000 6.455 ;
+      RECT 32.845 37.915 33.345 43.280 ;
+      RECT 50.795 39.715 51.295 43.280 ;
+      RECT 40.565 33.870 41.065 42.585 ;
+      RECT 43.075 33.870 43.575 42.585 ;
+      RECT 44.095 33.175 44.595 40.215 ;
+      RECT 22.900 39.715 23.400 40.215 ;
+      RECT 60.740 37.915 61.240 38.415 ;
+      RECT 39.545 33.175 40.045 38.415 ;
+      POLYGON 24.400 29.715 37.275 29.715 37.275 30.215 23.900 30.215 23.900 1.375 24.400 1.375 24.400 5.305 37.275 5.305 37.275 5.805 24.400 5.805 ;
+      POLYGON 46.865 30.215 46.865 29.715 59.740 29.715 59.740 5.805 46.865 5.805 46.865 5.305 59.740 5.305 59.740 0.375 60.240 0.375 60.240 30.215 ;
+      RECT 50.795 15.305 51.295 18.870 ;
+      RECT 32.845 13.505 33.345 18.870 ;
+      RECT 40.565 9.460 41.065 18.175 ;
+      RECT 43.075 9.460 43.575 18.175 ;
+      RECT 44.095 8.765 44.595 15.805 ;
+      RECT 22.900 15.305 23.400 15.805 ;
+      RECT 60.740 13.505 61.240 14.005 ;
+      RECT 39.545 8.765 40.045 14.005 ;
     LAYER met4 ;
-      POLYGON 37.770 77.795 61.670 77.795 61.670 102.595 49.770 102.595 49.770 104.795 61.670 104.795 61.670 129.595 36.870 129.595 36.870 104.795 48.770 104.795 48.770 102.595 36.870 102.595 36.870 80.195 36.770 80.195 36.770 75.045 37.770 75.045 ;
-      POLYGON 34.770 80.195 34.670 80.195 34.670 102.595 22.770 102.595 22.770 104.795 34.670 104.795 34.670 129.595 9.870 129.595 9.870 126.695 11.770 126.695 11.770 128.695 13.770 128.695 13.770 126.695 11.770 126.695 9.870 126.695 9.870 104.795 21.770 104.795 21.770 102.595 9.870 102.595 9.870 77.795 33.770 77.795 33.770 75.045 34.770 75.045 ;
-      POLYGON 18.700 53.495 29.670 53.495 29.670 73.295 9.870 73.295 9.870 53.495 17.700 53.495 17.700 50.745 18.700 50.745 ;
-      POLYGON 53.840 53.495 61.670 53.495 61.670 73.295 41.870 73.295 41.870 53.495 52.840 53.495 52.840 50.745 53.840 50.745 ;
-      POLYGON 70.240 48.945 50.440 48.945 50.440 38.645 47.890 38.645 47.890 37.645 50.440 37.645 50.440 29.145 70.240 29.145 ;
-      POLYGON 21.100 39.445 23.650 39.445 23.650 40.445 21.100 40.445 21.100 48.945 1.300 48.945 1.300 29.145 21.100 29.145 ;
-      POLYGON 21.100 14.715 23.650 14.715 23.650 15.715 21.100 15.715 21.100 24.215 1.300 24.215 1.300 4.415 21.100 4.415 ;
-      POLYGON 70.240 24.215 50.440 24.215 50.440 13.915 47.890 13.915 47.890 12.915 50.440 12.915 50.440 4.415 70.240 4.415 ;
+      POLYGON 41.070 80.215 40.970 80.215 40.970 102.615 29.070 102.615 29.070 104.815 40.970 104.815 40.970 129.615 29.070 129.615 29.070 131.815 40.970 131.815 40.970 156.615 29.070 156.615 29.070 158.815 40.970 158.815 40.970 183.615 16.170 183.615 16.170 180.715 18.070 180.715 18.070 182.715 20.070 182.715 20.070 180.715 18.070 180.715 16.170 180.715 16.170 158.815 28.070 158.815 28.070 156.615 16.170 156.615 16.170 131.815 28.070 131.815 28.070 129.615 16.170 129.615 16.170 104.815 28.070 104.815 28.070 102.615 16.170 102.615 16.170 77.815 40.070 77.815 40.070 75.065 41.070 75.065 ;
+      POLYGON 44.070 77.815 67.970 77.815 67.970 102.615 56.070 102.615 56.070 104.815 67.970 104.815 67.970 129.615 56.070 129.615 56.070 131.815 67.970 131.815 67.970 156.615 56.070 156.615 56.070 158.815 67.970 158.815 67.970 183.615 43.170 183.615 43.170 158.815 55.070 158.815 55.070 156.615 43.170 156.615 43.170 131.815 55.070 131.815 55.070 129.615 43.170 129.615 43.170 104.815 55.070 104.815 55.070 102.615 43.170 102.615 43.170 80.215 43.070 80.215 43.070 75.065 44.070 75.065 ;
+      POLYGON 66.440 53.515 67.970 53.515 67.970 73.315 48.170 73.315 48.170 53.515 65.440 53.515 65.440 50.765 66.440 50.765 ;
+      POLYGON 18.700 53.515 35.970 53.515 35.970 73.315 16.170 73.315 16.170 53.515 17.700 53.515 17.700 50.765 18.700 50.765 ;
+      POLYGON 82.840 48.965 63.040 48.965 63.040 38.665 60.490 38.665 60.490 37.665 63.040 37.665 63.040 29.165 82.840 29.165 ;
+      POLYGON 21.100 39.465 23.650 39.465 23.650 40.465 21.100 40.465 21.100 48.965 1.300 48.965 1.300 29.165 21.100 29.165 ;
+      POLYGON 82.840 24.555 63.040 24.555 63.040 14.255 60.490 14.255 60.490 13.255 63.040 13.255 63.040 4.755 82.840 4.755 ;
+      POLYGON 21.100 15.055 23.650 15.055 23.650 16.055 21.100 16.055 21.100 24.555 1.300 24.555 1.300 4.755 21.100 4.755 ;
   END
 END cc_rect_n2
 END LIBRARY

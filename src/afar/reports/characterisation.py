@@ -32,11 +32,17 @@ def points_table(points: list[dict]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--short", action="store_true", help="CI form: tt, ss -20 C, ff 85 C at -16 and -15 dBm")
+    ap.add_argument("--pins", default=None, help="comma-separated Pin list in dBm (default: the full sweep)")
+    ap.add_argument("--corners", default=None, help="comma-separated corner names, e.g. tt_27C,ff_85C (default: all sign-off corners)")
     args = ap.parse_args(argv)
     pdk.check_tools(("ngspice",))
     cell = CrossCoupledRectifier()
     corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS
     pins = characterise.SHORT_PINS if args.short else characterise.FULL_PINS
+    if args.pins:
+        pins = tuple(float(v) for v in args.pins.split(","))
+    if args.corners:
+        corners = tuple(pdk.Corner.parse(name) for name in args.corners.split(","))
     t0 = time.time()
     records = characterise.sweep_records(cell, corners, pins)
     points = characterise.valid(records)
@@ -63,6 +69,7 @@ def main(argv=None) -> int:
           "measured over the last 10 carrier cycles. Zin is V1/I1 of the differential port at the fundamental; "
           "Req = V0^2/(2 Pin); Q = sqrt(Req/72 - 1).", "",
           f"![Vout and PCE versus Pin]({png.name})", "", points_table(points), "",
+          f"Swept: corners {', '.join(c.name for c in corners)}; Pin {', '.join(f'{p:g}' for p in pins)} dBm.", "",
           "Points that did not settle or converge (reported, not dropped):", "",
           *([f"- {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}" for p in failed] or ["- none"]), ""]
     (REPORTS / f"{cell.name}_characterisation.md").write_text("\n".join(md))

@@ -27,7 +27,10 @@ from afar.signoff.extract import extract
 
 ROOT = Path(__file__).resolve().parents[3]
 REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
-EXTRACTED_PINS = (-22.0, -19.0, -16.0, -15.0, -12.0, -7.0, 0.0)
+# Every corner: the spec-row points and 0 dBm (ripple grows with Pin, so 0 dBm is the ripple row's worst);
+# tt also gets the points of the curves. An extracted point costs 5-30 min of one core.
+EXTRACTED_PINS = (-16.0, -15.0, 0.0)
+EXTRACTED_CURVE_PINS_TT = (-22.0, -19.0, -12.0, -7.0)
 QUIET_NETS = ("VOUT", "V1", "VSS", "ISO")   # MiM-bypassed DC nets (see views.reduce_small_resistors)
 R_SHORT = 1.0                                # ohm
 
@@ -49,7 +52,8 @@ def guess_from(points: list[dict], corner: str, pin: float) -> tuple[float, floa
     return None
 
 
-def simulate_extracted(cell, netlist: str, corners, pins) -> list[dict]:
+def simulate_extracted(cell, netlist: str, jobs) -> list[dict]:
+    """Settle each (corner, Pin) job on the extracted netlist; failures are kept as error records."""
     schem = []
     for name in (f"{cell.name}_schematic", f"{cell.name}_schematic_short"):
         try:
@@ -66,7 +70,7 @@ def simulate_extracted(cell, netlist: str, corners, pins) -> list[dict]:
         except SimulationError as exc:   # reported, not dropped
             return {"cell": cell.name, "corner": corner.name, "view": "extracted", "pin_dbm_target": pin,
                     "error": str(exc)}
-    return run_parallel(one, [(c, p) for c in corners for p in pins])
+    return run_parallel(one, list(jobs))
 
 
 def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
@@ -105,7 +109,10 @@ def main(argv=None) -> int:
     t_layout = time.time() - t0
     corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS[:5]
     pins = characterise.SHORT_PINS if args.short else EXTRACTED_PINS
-    records = simulate_extracted(cell, netlist, corners, pins)
+    jobs = [(c, p) for c in corners for p in pins]
+    if not args.short:
+        jobs += [(pdk.TT, p) for p in EXTRACTED_CURVE_PINS_TT]
+    records = simulate_extracted(cell, netlist, jobs)
     name = f"{cell.name}_extracted" + ("_short" if args.short else "")
     characterise.save_dicts(records, name)
     points = characterise.valid(records)
