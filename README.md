@@ -50,9 +50,11 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   -15 dBm); the X/Y routing carries kilo-ohms of series resistance. CI reports it as an explicit xfail with values.
 - Ripple of the rectifier alone exceeds 20 mV above about -5 dBm (3.2 V out at 0 dBm); the limiter is meant
   to bound that region.
-- Rectifier + limiter exceeds 1.9 V at 0 dBm at -20 C (clamp temperature coefficient about -3 mV/K).
-- Monte Carlo of the limiter adds process sigmas as parameters because the kit's `mc` section barely varies
-  these devices in ngspice (see reports/limiter.md).
+- Limiter clamp (300 uA, tt, trimmed code) still falls 2.2 mV/K over -20..85 C (1.913 V at -20 C), down from
+  -3.2 mV/K with the delta-VGS reference: the 0 dBm row at -20 C is not shown to pass (reports/limiter.md).
+- Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
+  sigmas as parameters: in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0
+  sigmas are commented Spectre `vary` lines (breakdown in reports/limiter.md).
 
 ## Packages
 
