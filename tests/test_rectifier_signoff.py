@@ -30,11 +30,6 @@ def test_extracted_block_signs_off_and_meets_its_rows():
     print(spec_check.table(results, corners))
     assert {p["view"] for p in points} == {"extracted"}
     assert len(points) == len(corners) * len(characterise.SHORT_PINS), "an extracted point failed to settle"
-    failing = {(r.row.name, c) for r in results for c, v in r.values.items() if not r.row.passes(v)}
-    # Known open defect (issue 4 note): with R+C parasitics the hot fast corner loses the -15/-16 dBm rows
-    # (leakage plus RF-path resistance). Anything else failing is a new regression and fails here.
-    known = {(row, "ff_85C") for row in ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm")}
-    assert failing <= known, f"rows failing beyond the known ff_85C defect: {sorted(failing - known)}"
-    if failing:
-        pytest.xfail(f"known open defect, extracted ff_85C fails {sorted(failing)}: "
-                     + "; ".join(f"{r.row.name}={r.values.get('ff_85C'):.3g}" for r in results if r.row.name in dict(failing)))
+    # every owned row at every CI corner, measured and met (the ff 85 C defect of the first layout is closed)
+    not_passing = {r.row.name: (r.status, r.values, r.note) for r in results if r.status != "PASS"}
+    assert not not_passing, f"extracted rows not passing: {not_passing}"
