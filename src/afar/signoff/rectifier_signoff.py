@@ -91,6 +91,8 @@ def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--short", action="store_true", help="CI form: tt, ss -20 C, ff 85 C at -16 and -15 dBm")
+    ap.add_argument("--pins", default=None, help="comma-separated Pin list (dBm) at every corner (default: spec points and 0 dBm)")
+    ap.add_argument("--no-curves", action="store_true", help="skip the extra tt points of the curves")
     args = ap.parse_args(argv)
     pdk.check_tools(("ngspice", "magic", "netgen", "klayout"))
     t0 = time.time()
@@ -109,8 +111,10 @@ def main(argv=None) -> int:
     t_layout = time.time() - t0
     corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS[:5]
     pins = characterise.SHORT_PINS if args.short else EXTRACTED_PINS
+    if args.pins:
+        pins = tuple(float(v) for v in args.pins.split(","))
     jobs = [(c, p) for c in corners for p in pins]
-    if not args.short:
+    if not (args.short or args.no_curves):
         jobs += [(pdk.TT, p) for p in EXTRACTED_CURVE_PINS_TT]
     records = simulate_extracted(cell, netlist, jobs)
     name = f"{cell.name}_extracted" + ("_short" if args.short else "")

@@ -46,10 +46,15 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 
 ## Status (what is known to fall short)
 
-- Extracted R+C cross-coupled block at ff 85 C misses the -16/-15 dBm rows (about 1.00 V and 19.6 % at
-  -15 dBm); the X/Y routing carries kilo-ohms of series resistance. CI reports it as an explicit xfail with values.
-- Ripple of the rectifier alone exceeds 20 mV above about -5 dBm (3.2 V out at 0 dBm); the limiter is meant
-  to bound that region.
+- The first layout's extracted ff 85 C defect is closed by a resize (session 2): PMOS lvt 7 x 2.5 / 0.8 um
+  instead of 7 x 3.5 / 0.35 um (the hot fast corner lost its output to PMOS reverse leakage), 2 x 2 poly contacts
+  on a wider gate bar (the input runs at Q ~ 16, so the reactive current is ~Q times the real one and every ohm
+  of gate, contact and via resistance on X/Y costs real power), and 8 storage plates instead of 4 (ripple at
+  0 dBm was 23 mV with 4). Extracted R+C, -15 dBm: tt 1.447 V / 41.6 %, ss -20 C 1.618 V / 52.2 %,
+  ff 85 C 1.221 V / 29.3 %. The rest of the X/Y series resistance is in the diffusion contacts (185 and
+  585 ohm per licon on n+ and p+).
+- Ripple (rectifier alone, schematic) at 0 dBm is 10.9-12.7 mV over the five spec corners, where the rectifier
+  alone reaches 3.5-3.9 V: the limiter must take that current.
 - Limiter clamp (300 uA, tt, trimmed code) still falls 2.2 mV/K over -20..85 C (1.913 V at -20 C), down from
   -3.2 mV/K with the delta-VGS reference: the 0 dBm row at -20 C is not shown to pass (reports/limiter.md).
 - Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
