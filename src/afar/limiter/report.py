@@ -276,6 +276,17 @@ def main() -> Path:
           "- System rows failing: " + (", ".join(f"{r['corner']} {r['pin_dbm_target']:+.0f} dBm ({r['vout']:.3f} V)"
                                                 for r in fails) or "none") + ".",
           "- System points missing (did not converge or not run): " + (", ".join(missing) or "none") + ".",
+          "- 0 dBm with the limiter: at ss and ff -20 C the bench stopped after 10 amplitude steps (power error "
+          "+5.4 / +5.9 dB). The iterates show why: the bench's pre-charge sets only the rectifier's nodes, and the "
+          "limiter's internal nodes (tap A and shunt gate D behind megohm resistors) settle in microseconds, longer "
+          "than the 300-cycle window. From a low pre-charge the limiter stays off and the output seems settled "
+          "near 3.6-3.8 V. From that pre-charge the limiter's operating point is fully on, the output drops to "
+          "about 1.7 V with a steep slope, and the drive search no longer brackets. Fix (not done): "
+          "RectifierWithLimiter.precharge should also set the limiter's internal nodes to their DC values at the "
+          "pre-charged VOUT. It is in afar.limiter.system, so the rectifier bench stays as it is.",
+          "- The clamp current the trim uses (300 uA) came from the previous rectifier. The rectifier changed during "
+          "this session (commit 60c7158: 8 storage plates, PMOS 7 x 2.5/0.8), and the system points here use the "
+          "new one. The current at 0 dBm still has to be measured with settled points.",
           "- Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute "
           "Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die "
           "within the limit.",
