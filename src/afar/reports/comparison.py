@@ -227,6 +227,8 @@ def sensitivity(rows, v) -> str:
     """Pin for Vout = v as text: interpolated between settled points, or the bound the sweep gives
     ("< lowest Pin" when already reached there, "> highest Pin" when never reached), "n/a" with no points."""
     pts = valid(rows)
+    if len(pts) == 1:
+        return f"< {pts[0]['pin_dbm']:.1f}" if pts[0]["vout"] >= v else f"> {pts[0]['pin_dbm']:.1f}"
     x = crossing(rows, v)
     if x == float("-inf"):
         return f"< {pts[0]['pin_dbm']:.1f}"
@@ -457,10 +459,20 @@ def recommendation(tops, data) -> str:
         ms = [figure_metrics(data[t.cell.name][c], t.area_um2) for c in ("tt", "worst")]
         complete = all(m[n] == m[n] for m in ms for n in names)
         passes = all(rows[n].passes(m[n]) for m in ms for n in names if m[n] == m[n])
-        score[t.label] = (complete and passes, ms[1]["pce_m15dbm"], ms[1]["vout_m15dbm"])
+        score[t.label] = (complete and passes, ms[1]["pce_m15dbm"], ms[1]["vout_m15dbm"], complete, passes)
     ok = [k for k, v in score.items() if v[0]]
     if not ok:
-        return "No topology passes every row at both tt and its worst corner in this run."
+        failing = [k for k, v in score.items() if not v[4]]
+        open_ = [k for k, v in score.items() if v[4] and not v[3]]
+        prov = [k for k in open_ if score[k][1] == score[k][1]]
+        text = ("No topology has every row simulated and passing at tt and its worst corner in this run. "
+                f"Failing a simulated row: {', '.join(failing) or 'none'}. "
+                f"No simulated row failing, but rows missing: {', '.join(open_) or 'none'}.")
+        if prov:
+            best = max(prov, key=lambda k: score[k][1])
+            text += (f" Provisionally (highest worst-corner PCE at -15 dBm among those): **{best}**, "
+                     f"{_fmt(score[best][1], 1)} % and {_fmt(score[best][2])} V.")
+        return text
     best = max(ok, key=lambda k: score[k][1])
     others = "; ".join(f"{k}: {'all rows pass' if v[0] else 'misses a row or a row is missing'}, worst-corner "
                        f"PCE {_fmt(v[1], 1)} %" for k, v in score.items() if k != best)
