@@ -86,6 +86,7 @@ Rectifier schematic (CrossCoupledRectifier()) + limiter view `limiter-extracted`
 
 | corner | Pin (dBm) | Vout (V) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |
 |---|---|---|---|---|---|
+| ff_85C | -15.01 | 1.506 | 44.9 | pass | pass |
 | ff_m20C | -15.01 | 1.661 | 54.7 | pass | pass |
 | ss_m20C | -15.01 | 1.809 | 64.8 | pass | pass |
 | tt_27C | -15.01 | 1.683 | 56.1 | pass | pass |
@@ -103,7 +104,7 @@ Rectifier schematic (CrossCoupledRectifier()) + limiter view `limiter-extracted`
 
 - Temperature: the clamp at 300 uA (tt, code 4) is 1.913 / 1.793 / 1.680 V at -20 / 27 / 85 C: -2.22 mV/K over -20..85 C (-2.56 below 27 C, -1.94 above), against -3.2 mV/K for the previous pnp-only reference. Not flat: in an operating-point probe (tt, VOUT = 1.8 V, a variant with 26 + 16 ladder units) the foot F = VEB + VGS(MD) fell about 3.3 mV/K while the PTAT delta-VGS/k recovers only part of it (likely causes: M1 near moderate inversion at the clamp; the needed sense current follows the shunt's CTAT |VGS|). A larger PTAT share needs a smaller CTAT foot (e.g. MD alone without the pnp: by hand estimate near 0 mV/K, not simulated, and no longer pnp-referenced) or a second resistor type with a different TC in the ladder (res_high_po: about 1000 ppm/K against res_xhigh_po, too large in area at these resistances).
 - System rows failing: none.
-- System points missing (did not converge or not run): tt_27C -10 dBm, tt_27C -5 dBm, tt_27C +0 dBm, ss_m20C +0 dBm, ss_85C -15 dBm, ss_85C +0 dBm, ff_m20C +0 dBm, ff_85C -15 dBm, ff_85C +0 dBm.
+- System points missing (did not converge or not run): tt_27C -10 dBm, tt_27C -5 dBm, tt_27C +0 dBm, ss_m20C +0 dBm, ss_85C -15 dBm, ss_85C +0 dBm, ff_m20C +0 dBm, ff_85C +0 dBm.
 - 0 dBm with the limiter: at ss and ff -20 C the bench stopped after 10 amplitude steps (power error +5.4 / +5.9 dB). The iterates show why: the bench's pre-charge sets only the rectifier's nodes, and the limiter's internal nodes (tap A and shunt gate D behind megohm resistors) settle in microseconds, longer than the 300-cycle window. From a low pre-charge the limiter stays off and the output seems settled near 3.6-3.8 V. From that pre-charge the limiter's operating point is fully on, the output drops to about 1.7 V with a steep slope, and the drive search no longer brackets. Fix (not done): RectifierWithLimiter.precharge should also set the limiter's internal nodes to their DC values at the pre-charged VOUT. It is in afar.limiter.system, so the rectifier bench stays as it is.
 - The clamp current the trim uses (300 uA) came from the previous rectifier. The rectifier changed during this session (commit 60c7158: 8 storage plates, PMOS 7 x 2.5/0.8), and the system points here use the new one. The current at 0 dBm still has to be measured with settled points.
 - Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die within the limit.
