@@ -33,6 +33,7 @@ from afar.cells.static_vth import StaticVthRectifier
 REPORTS = Path(__file__).resolve().parents[3] / "reports"
 WORK = BUILD / "comparison"
 REPORT_PINS = (-25.0, -20.0, -17.0, -16.0, -15.0, -12.0, -8.0, -4.0, 0.0)
+SWEEP_ORDER = (-20.0, -10.0, -25.0, -5.0, 0.0, -17.0, -12.0, -8.0, -4.0)
 SCREEN_PIN = -15.0
 VIEW_TEXT = {"extracted": "extracted R+C (reduced)", "extracted-C": "extracted C-only"}
 _view = ["extracted"]       # the view of this run (set by main)
@@ -124,16 +125,46 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     if not skip_signoff:
         res = signoff(block.cell, t.cell.spice(), work)
         t.signoff_text = str(res)
+    # Magic's R+C extraction is not reproducible text (node suffixes and the order of resistors change from run
+    # to run), so every re-extraction would miss the content-keyed run cache. The simulated netlist is therefore
+    # frozen per layout: keyed by the GDS (written with a fixed timestamp) and the reduction settings, it is
+    # re-extracted only when the layout or the settings change.
+    from afar.benches.views import reduce_small_resistors
+    from afar.signoff.rectifier_signoff import R_SHORT
+    key = layout_key(block.cell, pex, R_SHORT, quiet_nets(t.cell))
+    frozen = work / f"netlist_{pex}.json"
+    if frozen.is_file():
+        saved = json.loads(frozen.read_text())
+        if saved.get("key") == key:
+            t.netlist, t.reduction = saved["netlist"], saved["reduction"]
+            return
     ex = extract(write_gds(block.cell, work / "pex" / f"{t.cell.name}.gds"), t.cell.name, work / "pex", rc=True)
     t.netlist = reorder_ports((ex.rc if pex == "rc" else ex.c).read_text(), t.cell.name, t.cell.PINS)
     if pex == "rc":
-        from afar.benches.views import reduce_small_resistors
-        from afar.signoff.rectifier_signoff import R_SHORT
         n_r = sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")
         t.netlist, t.reduction = reduce_small_resistors(t.netlist, R_SHORT, quiet_nets(t.cell))
         t.reduction = {**t.reduction, "resistors_extracted": n_r, "r_short": R_SHORT,
                        "quiet_nets": list(quiet_nets(t.cell)),
                        "resistors_kept": sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")}
+    tmp = frozen.with_suffix(".tmp")
+    tmp.write_text(json.dumps({"key": key, "netlist": t.netlist, "reduction": t.reduction}))
+    os.replace(tmp, frozen)
+
+
+def layout_key(cell, *settings) -> str:
+    """Content key of a layout: its GDS written with a fixed timestamp, plus the given settings."""
+    import datetime
+    import hashlib
+    import tempfile
+    import gdstk
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell, *cell.dependencies(True))
+    with tempfile.TemporaryDirectory() as d:
+        path = Path(d) / "k.gds"
+        lib.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
+        h = hashlib.sha256(path.read_bytes())
+    h.update(repr(settings).encode())
+    return h.hexdigest()[:20]
 
 
 # ---------------------------------------------------------------- simulation
@@ -659,9 +690,12 @@ def main(argv=None):
         jobs += [(dk, pdk.TT, p, dk.spice(), "schematic", settings) for p in pins_m]
         # the spec rows first (tt, then worst), then the tt sweep, the model's schematic sweep and the worst
         # sweep, so a cut-short run still has the rows and one complete curve per topology
+        # sweep points in a Pin order that brackets the sensitivity first (-20, -10), then the ends; the
+        # (stable) sort keeps the three topologies interleaved at each Pin
         first = {-15.0: 0, -16.0: 1}
+        rank = {p: i for i, p in enumerate(SWEEP_ORDER)}
         jobs.sort(key=lambda j: (0, first[j[2]], j[1] is not pdk.TT) if j[2] in first and j[4] != "schematic"
-                  else (1, 1 if j[4] == "schematic" else 0 if j[1] is pdk.TT else 2, 0, False))
+                  else (1, 1 if j[4] == "schematic" else 0 if j[1] is pdk.TT else 2, rank.get(j[2], len(rank)), False))
         run_points(jobs, "sweep")
     logged = [r for r in logged_points() if r.get("tag") == "sweep"]
     data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
