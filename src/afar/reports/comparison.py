@@ -635,6 +635,7 @@ def main(argv=None):
                     help="extracted view simulated: R+C (default) or C only (the R+C decks can exceed the bench timeout)")
     ap.add_argument("--reuse-screen", action="store_true", help="keep logged corner-screen points, run the rest")
     ap.add_argument("--note", default=None, help="markdown file whose text goes under 'Coverage of this run'")
+    ap.add_argument("--resume", action="store_true", help="skip sweep points already settled in the point log")
     ap.add_argument("--report-only", action="store_true", help="rebuild the report from the logged points")
     args = ap.parse_args(argv)
     pins = [float(p) for p in args.pins.split(",")]
@@ -696,6 +697,10 @@ def main(argv=None):
         rank = {p: i for i, p in enumerate(SWEEP_ORDER)}
         jobs.sort(key=lambda j: (0, first[j[2]], j[1] is not pdk.TT) if j[2] in first and j[4] != "schematic"
                   else (1, 1 if j[4] == "schematic" else 0 if j[1] is pdk.TT else 2, rank.get(j[2], len(rank)), False))
+        if args.resume:     # a point already settled in the log (same cell, corner, view, Pin) is not run again
+            done = {(r["cell"], r["corner"], r["view"], r["pin_dbm_target"]) for r in logged_points()
+                    if r.get("tag") == "sweep" and "error" not in r}
+            jobs = [j for j in jobs if (j[0].name, j[1].name, j[4], j[2]) not in done]
         run_points(jobs, "sweep")
     logged = [r for r in logged_points() if r.get("tag") == "sweep"]
     data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
