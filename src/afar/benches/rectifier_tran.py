@@ -179,6 +179,13 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
                           + " | ".join(errors))
 
 
+def clamped(tau, vout: float) -> bool:
+    """True where something besides RL holds the output: a cell's settle_tau says so by a `clamped(vout)`
+    attribute (afar.limiter.system)."""
+    test = getattr(tau, "clamped", None)
+    return bool(test and test(vout))
+
+
 def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau) -> tuple[dict, float, int, dict]:
     """Find the pre-charge that is its own steady state at this amplitude: secant on v_end - v_ic,
     inner nodes carried over from the previous run's end."""
@@ -188,12 +195,17 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
         state = m["node_end"]
         err_db = measure.dbm(m["p_in"]) - pin_dbm if m["p_in"] > 0 else -99.0
         far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2)   # the drive is wrong: settle later
-        if far or abs(m["slope"] * tau) <= SETTLE_TOL * max(abs(m["vout"]), 0.05):
+        tau_now = tau(m["vout"]) if callable(tau) else tau
+        if far or abs(m["slope"] * tau_now) <= SETTLE_TOL * max(abs(m["vout"]), 0.05):
             return m, v_ic, it, state
         f = m["v_end"] - v_ic
         v_new = m["v_final"]
         if prev is not None and prev[1] != f:
             v_new = v_ic - f * (v_ic - prev[0]) / (f - prev[1])
+        if clamped(tau, v_ic):
+            # the output is held by a loop slower than the output node (a clamp): a pre-charge secant on
+            # Vout alone restarts that loop off its trajectory; continue from the end state instead
+            v_new = m["v_end"]
         prev = (v_ic, f)
         v_ic = v_new   # may be negative: a faulty cell can pump the wrong way
     raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: output not settled after {MAX_SETTLE} "
@@ -209,6 +221,8 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
     netlist = netlist if netlist is not None else cell.spice()
     target_db = pin_dbm
     tau = settings.load_ohms * cell.storage.farads
+    if hasattr(cell, "settle_tau"):     # an output loaded by more than RL (a clamp) settles faster
+        tau = cell.settle_tau(corner, netlist, settings)
     amp, v_ic = guess if guess else (math.sqrt(2 * measure.watts(pin_dbm) * 4e3) / 2, 0.5)
     lo = hi = None   # (log amp, error dB) with error < 0 / > 0
     runs = 0
@@ -236,7 +250,11 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
         else:   # P ~ A^2 from the last point, at most a factor 2 per step
             x_new = x - min(max(err / 20.0, -0.7), 0.7)
         amp_new = math.exp(x_new)
-        v_ic *= amp_new / amp   # the output follows the drive roughly linearly
+        if not clamped(tau, v_ic):
+            v_ic *= amp_new / amp   # the output follows the drive roughly linearly
+        # ... unless something clamps it (a shunt limiter): a pre-charge far above the clamp starts the clamp
+        # fully on and the drive search chases the discharge instead of the steady state
+        v_ic = min(v_ic, getattr(cell, "vout_ceiling", math.inf))
         amp = amp_new
     raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: delivered power not within "
                           f"{POWER_TOL_DB} dB after {MAX_POWER_STEPS} amplitude steps (last error {err:+.3f} dB)")

@@ -9,9 +9,13 @@ Views: 'schematic' (rectifier schematic + limiter schematic, ladder runs merged)
 """
 from __future__ import annotations
 
+import math
 import re
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
@@ -131,11 +135,51 @@ def subckt_pins(netlist: str, name: str) -> list[str]:
     return m.group(1).split()
 
 
+def limiter_nodes(netlist: str, name: str) -> list[str]:
+    """Internal (non-port) nets of the limiter subckt, in order of appearance."""
+    block = _limiter_subckt(netlist, name)
+    ports = {p.lower() for p in subckt_pins(block, name)}
+    seen: list[str] = []
+    for ln in block.splitlines()[1:-1]:
+        tok = ln.split()
+        if not tok or tok[0][0] not in "XxMmQqRrDdCc":
+            continue
+        for t in tok[1:]:
+            if "=" in t or t.startswith("sky130") or (t[0].isdigit() and tok[0][0] in "Cc"):
+                break
+            if t.lower() not in ports and t not in seen and t != "0":
+                seen.append(t)
+    return seen
+
+
+def limiter_node_table(netlist: str, name: str, code: int, corner: pdk.Corner = pdk.TT):
+    """DC sweep of the limiter alone (trim pins as in the system): VOUT grid and every internal node's voltage,
+    the pre-charge of those nodes for the system transient."""
+    from afar.benches.runner import Deck, run_deck
+    nodes = limiter_nodes(netlist, name)
+    pins = subckt_pins(_limiter_subckt(netlist, name), name)
+    conn = {"VOUT": "vout", "VSS": "0"}
+    for b, lv in enumerate(trim_levels(code)):
+        conn[f"TRIM{b}"] = "vout" if lv else "0"
+    text = "\n".join([f"* {name} node table code {code} {corner.name}",
+                      f".lib {pdk.model_lib()} {corner.process}", f".temp {corner.temp_c:g}", netlist,
+                      f"XL {' '.join(conn[p] for p in pins)} {name}", "VO vout 0 dc 1.0", ".control",
+                      "dc VO 0 2.2 0.01", "set wr_singlescale",
+                      "wrdata nodes.txt " + " ".join(f"v(xl.{n})" for n in nodes), ".endc", ".end", ""])
+    folder = run_deck(Deck(f"{name} node table c{code} {corner.name}", text, ("nodes.txt",), 300.0))
+    data = np.loadtxt(folder / "nodes.txt")
+    return data[:, 0], {n: data[:, 1 + k] for k, n in enumerate(nodes)}
+
+
 @dataclass(frozen=True)
 class RectifierWithLimiter:
+    """Rectifier + limiter at VOUT. `limiter_netlist` / `rectifier_netlist` replace the cells' own schematic
+    netlists (e.g. by extracted views); the limiter one is used merged (merge_series_resistors)."""
     rectifier: CrossCoupledRectifier = field(default_factory=CrossCoupledRectifier)
     limiter: Limiter = field(default_factory=Limiter)
     code: int = 3
+    limiter_netlist: str | None = field(default=None, repr=False)
+    rectifier_netlist: str | None = field(default=None, repr=False)
 
     PINS = ("RFP", "RFN", "VOUT", "VSS", "ISO")
 
@@ -150,8 +194,45 @@ class RectifierWithLimiter:
     def storage(self):
         return self.rectifier.storage
 
+    # pre-charge ceiling for the bench's drive search (afar.benches.rectifier_tran.simulate_point): above the
+    # clamp's range at every corner (1.66..1.93 V at 300 uA), so it never hides a steady state; the limiter's own
+    # nodes need no .ic: ngspice's initial operating point solves them at the pre-charged VOUT
+    vout_ceiling = 2.05
+
+    # the slowest node inside the clamp loop: the shunt gate D behind RPU (4 x 252 kOhm) on the shunt's gate
+    # capacitance (48 x 5 x 0.35 um2, ~0.7 pF): ~0.7 us; rounded up
+    TAU_LIMITER_S = 1e-6
+
+    def _limiter_view(self) -> str:
+        return merge_series_resistors(self.limiter_netlist) if self.limiter_netlist else self.limiter.spice(merged=True)
+
     def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:
-        return self.rectifier.precharge(vout, instance + ".xr")
+        """The rectifier's storage nodes and every internal node of the limiter at its DC value for this VOUT
+        (tt table). The limiter's nodes sit behind megohms (shunt gate ~1 us): listing them here makes the
+        bench carry their end state from run to run instead of restarting them at the DC operating point."""
+        ic = self.rectifier.precharge(vout, instance + ".xr")
+        grid, table = limiter_node_table(self._limiter_view(), self.limiter.name, self.code)
+        for node, v in table.items():
+            ic[f"{instance}.xl.{node}"] = float(np.interp(vout, grid, v))
+        return ic
+
+    def settle_tau(self, corner: pdk.Corner, netlist: str, settings) -> "Callable[[float], float]":
+        """Time constant for the bench's settling test at output `vout`: the storage capacitance on RL in
+        parallel with the clamp's incremental resistance (from the DC clamp curve of the same limiter netlist,
+        corner and code), plus the clamp loop's own slowest node (with the clamp off: RL*C + that node).
+        Its `clamped(vout)` tells the bench to settle by continuation (clamp conductance > 10/RL)."""
+        from afar.limiter import dc
+        lim = _limiter_subckt(netlist, self.limiter.name)
+        curve = dc.run(self.limiter, corner=corner, netlist=lim, codes=(self.code,))[self.code]
+        c_store, rl = self.storage.farads, settings.load_ohms
+
+        def g_clamp(vout: float) -> float:
+            return max(float(np.interp(vout, curve.v, np.gradient(curve.i, curve.v))), 0.0)
+
+        def tau(vout: float) -> float:
+            return c_store / (1.0 / rl + g_clamp(vout)) + self.TAU_LIMITER_S
+        tau.clamped = lambda vout: g_clamp(vout) > 10.0 / rl     # the clamp, not RL, holds the output
+        return tau
 
     def _wrapper(self, limiter_pins: list[str]) -> str:
         conn = {"VOUT": "VOUT", "VSS": "VSS"}
@@ -166,11 +247,24 @@ class RectifierWithLimiter:
             f"XL {' '.join(conn[p] for p in limiter_pins)} {self.limiter.name}",
             f".ends {self.name}", ""])
 
-    def spice(self, limiter_netlist: str | None = None) -> str:
-        """Schematic view, or with `limiter_netlist` (e.g. the extracted one) in place of the limiter's own."""
-        lim = merge_series_resistors(limiter_netlist) if limiter_netlist else self.limiter.spice(merged=True)
+    def spice(self) -> str:
+        """Both cells' views (schematic unless replaced) and the wrapper. The rectifier netlist must define
+        its subckt with the cell's pin order."""
+        lim = self._limiter_view()
         pins = subckt_pins(lim, self.limiter.name)
-        return self.rectifier.spice() + "\n" + lim + "\n" + self._wrapper(pins)
+        rect = self.rectifier_netlist or self.rectifier.spice()
+        if subckt_pins(rect, self.rectifier.name) != list(self.rectifier.PINS):
+            raise ValueError(f"rectifier netlist: .subckt {self.rectifier.name} pins "
+                             f"{subckt_pins(rect, self.rectifier.name)} differ from {list(self.rectifier.PINS)}")
+        return rect + "\n" + lim + "\n" + self._wrapper(pins)
+
+
+def _limiter_subckt(netlist: str, name: str) -> str:
+    """The .subckt `name` ... .ends block of a netlist."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", netlist, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"netlist has no .subckt {name}")
+    return m.group(0)
 
 
 def extracted_limiter(workdir: Path | None = None) -> str | None:
@@ -187,28 +281,56 @@ def extracted_limiter(workdir: Path | None = None) -> str | None:
 SYSTEM_PINS = (-15.0, -10.0, -5.0, 0.0)
 SYSTEM_CORNERS = ("tt_27C", "ss_m20C", "ss_85C", "ff_m20C", "ff_85C")
 CORNER_PINS = (-15.0, 0.0)        # other corners: the two ends (Vout rises monotonically with Pin)
-CYCLES = 300                      # NOTES section 9: 300 cycles give PCE within 0.1 point with a good pre-charge
+CYCLES = 1000                     # 1.1 us per run: about the clamp loop's slowest time constant (TAU_LIMITER_S)
 
 
-def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=()):
+def clamped_guess(pin_dbm: float) -> tuple[float, float]:
+    """Drive amplitude and output pre-charge to start from with the clamp attached. The clamp's current loads
+    the input: Req falls from ~15 kOhm (-15 dBm, clamp off) to ~2 kOhm at 0 dBm (tt probe: 1.0 V per side
+    delivered 1.07 mW at Vout 1.79 V), interpolated in log Req over Pin."""
+    frac = min(max((pin_dbm + 15.0) / 15.0, 0.0), 1.0)
+    r_eq = 15e3 * (2e3 / 15e3) ** frac
+    p = 10 ** (pin_dbm / 10) * 1e-3
+    return math.sqrt(2 * p * r_eq) / 2, min(math.sqrt(0.35 * p * 160e3), 1.8)
+
+
+def extracted_rectifier(cell: CrossCoupledRectifier) -> str | None:
+    """The rectifier's R+C extraction from its sign-off (build/signoff/<name>/rc), reduced exactly as the
+    rectifier's own extracted sign-off reduces it; None when the sign-off has not run."""
+    from afar.benches.runner import BUILD
+    from afar.benches.views import extracted_netlist, reduce_small_resistors
+    from afar.signoff.rectifier_signoff import QUIET_NETS, R_SHORT
+    rc = BUILD / "signoff" / cell.name / "rc" / f"{cell.name}_rc.spice"
+    if not rc.is_file():
+        return None
+    return reduce_small_resistors(extracted_netlist(rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)[0]
+
+
+def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=(), pins=None,
+               rectifier_view: str = "schematic"):
     """Rectifier + limiter (trim `code`) on the unchanged rectifier bench; saves results/<name>.json.
-    The output pre-charge guess is capped at 1.85 V (the clamp) instead of the no-limiter hand figure."""
+    rectifier_view 'extracted' uses the rectifier's reduced R+C extraction (its sign-off must have run)."""
     from afar.benches import characterise as ch
     from afar.benches.rectifier_tran import BenchSettings, simulate_point
     from afar.benches.runner import run_parallel
-    cell = RectifierWithLimiter(code=code)
+    if rectifier_view not in ("schematic", "extracted"):
+        raise ValueError(f"rectifier_view={rectifier_view!r}: must be 'schematic' or 'extracted'")
     ex = extracted_limiter()
-    view = "limiter-extracted" if ex else "schematic"
-    netlist = cell.spice(ex)
+    rect = extracted_rectifier(CrossCoupledRectifier()) if rectifier_view == "extracted" else None
+    if rectifier_view == "extracted" and rect is None:
+        raise FileNotFoundError("rectifier_view='extracted': no R+C extraction in build/signoff/; run "
+                                "python -m afar.signoff.rectifier_signoff first")
+    cell = RectifierWithLimiter(code=code, limiter_netlist=ex, rectifier_netlist=rect)
+    view = ("rectifier-extracted+" if rect else "") + ("limiter-extracted" if ex else "limiter-schematic")
+    netlist = cell.spice()
     settings = BenchSettings(cycles=CYCLES)
     jobs = [(c, p) for c in ch.corners_from_names(corners)
-            for p in (SYSTEM_PINS if c == pdk.TT else CORNER_PINS) if (c.name, p) not in skip]
+            for p in (pins or (SYSTEM_PINS if c == pdk.TT else CORNER_PINS)) if (c.name, p) not in skip]
 
     def one(job):
         corner, p = job
-        amp, v = ch.first_guess(p, settings)
         try:
-            return simulate_point(cell, corner, p, settings, netlist, view, (amp, min(v, 1.85)))
+            return simulate_point(cell, corner, p, settings, netlist, view, clamped_guess(p))
         except Exception as exc:          # keep the other points; the failure is reported
             return exc
     results = run_parallel(one, jobs)
@@ -222,13 +344,21 @@ def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", 
     return ch.save(good, name), good
 
 
-if __name__ == "__main__":      # python -m afar.limiter.system [code]
-    import sys
+if __name__ == "__main__":
+    import argparse
 
     from afar.limiter.calibrate import nominal_code
-    code = int(sys.argv[1]) if len(sys.argv) > 1 else nominal_code()
-    skip = [(a.split(":")[0], float(a.split(":")[1])) for a in sys.argv[2:]]     # e.g. ff_85C:0
-    path, res = run_system(code, skip=skip)
+    ap = argparse.ArgumentParser(description="rectifier + limiter system points")
+    ap.add_argument("--code", type=int, default=None, help="trim code (default: the nominal die's tester code)")
+    ap.add_argument("--corners", default=",".join(SYSTEM_CORNERS))
+    ap.add_argument("--pins", default=None, help="comma-separated Pin (dBm) at every corner")
+    ap.add_argument("--rectifier-view", default="schematic", choices=("schematic", "extracted"))
+    ap.add_argument("--name", default="limiter_system")
+    args = ap.parse_args()
+    code = args.code if args.code is not None else nominal_code()
+    pins = tuple(float(v) for v in args.pins.split(",")) if args.pins else None
+    path, res = run_system(code, corners=args.corners.split(","), name=args.name, pins=pins,
+                           rectifier_view=args.rectifier_view)
     for r in res:
         print(f"{r.corner:8s} {r.pin_dbm_target:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({r.view})")
     print(path)
