@@ -8,9 +8,12 @@ import pytest
 
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.cells.limiter import Limiter
 from afar.views import xschem_symbol
 
 CASES = Path(__file__).parent / "cases"
+VIEWS = Path(__file__).resolve().parents[1] / "views"
+BLOCKS = {"cc_rect_n2": CrossCoupledRectifier, "shunt_limiter": Limiter}
 
 
 @pytest.fixture(scope="module")
@@ -18,8 +21,14 @@ def cell():
     return CrossCoupledRectifier()
 
 
+@pytest.fixture(scope="module", params=sorted(BLOCKS))
+def block(request):
+    return BLOCKS[request.param]()
+
+
 @pytest.mark.skipif(not shutil.which("xschem"), reason="xschem not on PATH")
-def test_xschem_instance_pins_match_subckt(cell, build_dir):
+def test_xschem_instance_pins_match_subckt(block, build_dir):
+    cell = block
     files = xschem_symbol.write(cell, build_dir / "xschem")
     spice = xschem_symbol.netlist(files["sch"], build_dir / "xschem").read_text()
     nets = xschem_symbol.instance_pins(spice, "xdut", cell.name)
@@ -38,8 +47,8 @@ def _lef_parse(text: str) -> dict:
             "origin": (float(origin.group(1)), float(origin.group(2))), "pins": pins}
 
 
-def test_lef_agrees_with_gds(cell):
-    block = cell.gds()
+def test_lef_agrees_with_gds(block):
+    cell, block = block, block.gds()
     lef = _lef_parse(cell.lef())
     bb = block.bbox
     assert lef["size"] == pytest.approx((bb.w, bb.h), abs=1e-3)
@@ -60,29 +69,101 @@ def test_lef_agrees_with_gds(cell):
         assert lef_dir[direction] == xschem_symbol.pin_directions(cell)[net]
 
 
-def _va_case():
-    for view in ("extracted", "schematic"):
-        path = CASES / f"cc_rect_n2_va_{view}.json"
-        if path.is_file():
-            return json.loads(path.read_text())
-    pytest.skip("no characterised table: run python -m afar.views.characterise_table")
+def _va_case(cell):
+    """The rectifier's table case: it must be characterised on the EXTRACTED view of the current cell
+    (the case records the sha256 of cell.spice(); a resize without a new characterisation fails here)."""
+    from afar.views.characterise_table import sha256
+    path = CASES / f"{cell.name}_va_extracted.json"
+    assert path.is_file(), "no extracted table: run python -m afar.views.characterise_table --view extracted"
+    case = json.loads(path.read_text())
+    assert case["view"] == "extracted" and case["cell"] == cell.name
+    assert case["cell_spice_sha256"] == sha256(cell.spice()), \
+        "the table belongs to another sizing of the cell: re-run afar.views.characterise_table --view extracted"
+    return case
+
+
+def test_va_case_holds_out_a_grid_near_every_corner_of_the_table(cell):
+    case = _va_case(cell)
+    pins, iloads = case["grid_pin_dbm"], case["grid_iload_a"]
+    grid = [p for p in case["points"] if p["role"] == "grid"]
+    held = [p for p in case["points"] if p["role"] == "held_out"]
+    # the full rectangular table, every point settled on the netlist the case names
+    assert sorted((p["pin_dbm_target"], p["load_amps"]) for p in grid) == sorted((a, b) for a in pins for b in iloads)
+    for p in grid + held:
+        assert abs(p["pin_dbm"] - p["pin_dbm_target"]) <= 0.05 + 1e-9
+    # held-out points lie on no grid line, and each corner cell of the table holds at least one of them
+    for p in held:
+        assert p["pin_dbm_target"] not in pins and p["load_amps"] not in iloads
+        assert pins[0] < p["pin_dbm_target"] < pins[-1] and iloads[0] < p["load_amps"] < iloads[-1]
+    for pin_cell in ((pins[0], pins[1]), (pins[-2], pins[-1])):
+        for i_cell in ((iloads[0], iloads[1]), (iloads[-2], iloads[-1])):
+            assert any(pin_cell[0] < p["pin_dbm_target"] < pin_cell[1] and i_cell[0] < p["load_amps"] < i_cell[1]
+                       for p in held), f"no held-out point in the corner cell Pin {pin_cell} x Iload {i_cell}"
 
 
 @pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="openvaf/ngspice not on PATH")
-def test_veriloga_compiles_and_tracks_held_out_points(cell, build_dir):
+def test_veriloga_compiles_and_tracks_held_out_extracted_points(cell, build_dir):
     from afar.views import veriloga
-    case = _va_case()
+    case = _va_case(cell)
     grid = [p for p in case["points"] if p["role"] == "grid"]
     held = [p for p in case["points"] if p["role"] == "held_out"]
-    assert held, "the characterisation saved no held-out point"
-    table = veriloga.table_from_records(grid, case["grid_pin_dbm"], case["grid_iload_a"])
+    assert len(held) >= 4, "the characterisation saved too few held-out points"
+    table = veriloga.case_table(case)
     va = veriloga.write(cell, table, build_dir / "veriloga")
     osdi = veriloga.compile_va(va)
-    pins, iloads = case["grid_pin_dbm"], case["grid_iload_a"]
-    corners = [p for p in grid if p["pin_dbm_target"] in (pins[0], pins[-1]) and p["load_amps"] in (iloads[0], iloads[-1])]
-    checks = held + corners
-    got = veriloga.ngspice_vout(osdi, f"{cell.name}_va", [(p["pin_dbm_target"], p["load_amps"]) for p in checks],
+    # grid points: the compiled model reproduces its own table (checks the generated interpolation code);
+    # held-out points: evaluated at the Pin the bench actually reached
+    checks = [(p, p["pin_dbm_target"]) for p in grid] + [(p, p["pin_dbm"]) for p in held]
+    got = veriloga.ngspice_vout(osdi, f"{cell.name}_va", [(pin, p["load_amps"]) for p, pin in checks],
                                 build_dir / "veriloga")
-    for p, v in zip(checks, got):
-        assert v == pytest.approx(veriloga.interpolate(table, p["pin_dbm_target"], p["load_amps"]), rel=1e-5)   # ngspice echoes 6 digits
-        assert v == pytest.approx(p["vout"], rel=0.10), f"{p['role']} Pin={p['pin_dbm_target']} Iload={p['load_amps']}"
+    errors = []
+    for (p, pin), v in zip(checks, got):
+        assert v == pytest.approx(veriloga.interpolate(table, pin, p["load_amps"]), rel=1e-5)   # ngspice echoes 6 digits
+        if p["role"] == "grid":
+            assert v == pytest.approx(p["vout"], rel=1e-5)
+        else:
+            errors.append((abs(v / p["vout"] - 1), p["pin_dbm_target"], p["load_amps"]))
+    worst = max(errors)
+    assert worst[0] <= 0.10, f"Verilog-A off the extracted bench by {100 * worst[0]:.1f} % at Pin={worst[1]} dBm, Iload={worst[2]} A"
+
+
+def test_committed_views_are_current(cell):
+    """views/ holds what the generators write from today's cells and cases (one command regenerates them)."""
+    from afar.views import clamp_va, veriloga
+    case = _va_case(cell)
+    va = (VIEWS / f"{cell.name}_va.va").read_text()
+    assert va == veriloga.verilog_a(veriloga.case_table(case), f"{cell.name}_va", veriloga.case_note(case))
+    for name, ctor in BLOCKS.items():
+        c = ctor()
+        assert (VIEWS / f"{name}.lef").read_text() == c.lef(), f"views/{name}.lef is stale"
+        assert (VIEWS / f"{name}.sym").read_text() == xschem_symbol.symbol(c), f"views/{name}.sym is stale"
+        assert (VIEWS / f"{name}.spice").read_text() == c.spice(), f"views/{name}.spice is stale"
+        assert (VIEWS / f"{name}_datasheet.md").is_file()
+    lim = clamp_va.load_case("shunt_limiter")
+    assert (VIEWS / "shunt_limiter_va.va").read_text() == clamp_va.verilog_a(
+        clamp_va.split(lim)[0], "shunt_limiter_va", clamp_va.note(lim))
+
+
+@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="openvaf/ngspice not on PATH")
+def test_clamp_veriloga_tracks_held_out_sweep_points(build_dir):
+    import numpy as np
+
+    from afar.limiter import dc
+    from afar.views import clamp_va, veriloga
+    case = clamp_va.load_case("shunt_limiter")
+    assert case is not None and case["view"] == "extracted", "run python -m afar.views.clamp_va"
+    table, held = clamp_va.split(case)
+    assert len(table["v"]) < len(case["v"]) and held
+    va = clamp_va.write(case, build_dir / "clamp_va")
+    osdi = veriloga.compile_va(va)
+    # forced currents (clamp voltage where the limiter sinks them) against the full bench sweep
+    pts = [(c, a) for c in table["codes"] for a in (1e-6, 1e-5, dc.I_CLAMP, 1e-3)]
+    got = clamp_va.ngspice_v_at(osdi, "shunt_limiter_va", pts, build_dir / "clamp_va")
+    for (c, a), v in zip(pts, got):
+        bench = dc.Curve(c, np.array(case["v"]), np.array(case["i"][str(c)])).v_at(a)
+        assert abs(v - bench) <= 5e-3, f"code {c}, {a} A: model {v:.4f} V, bench {bench:.4f} V"
+        assert clamp_va.current(table, c, v) == pytest.approx(a, rel=2e-3)   # compiled model = its Python twin
+    # held-out voltages (not in the table): current within 10 % wherever it is above 1 nA; the Python twin is
+    # the compiled model's arithmetic (checked at the forced points above through ngspice)
+    errs = [abs(clamp_va.current(table, c, v) / i - 1) for c, v, i in held if i > 1e-9]
+    assert len(errs) > 100 and max(errs) <= 0.10

@@ -3,9 +3,12 @@
 python -m afar.views.all [--out views]
   <cell>.spice, <cell>.sym, <cell>_tb.sch   (xschem; the testbench is netlisted as a check, into build/views/)
   <cell>.lef                                (from cell.lef())
-  <cell>_va.va                              (from tests/cases/<cell>_va_<view>.json; compiled with openvaf as a check)
+  <cell>_va.va                              rectifier: Vout(Pin, Iload) from tests/cases/<cell>_va_<view>.json;
+                                            limiter: clamp I(Vout, code) from tests/cases/<cell>_clamp_<view>.json;
+                                            each compiled with openvaf as a check
   <cell>_datasheet.md + PNGs                (afar.views.datasheet)
-No simulation is run: the Verilog-A table comes from the saved characterisation (afar.views.characterise_table).
+No transient is run: the Verilog-A tables come from the saved characterisations (afar.views.characterise_table,
+afar.views.clamp_va), the datasheet figures from build/results.
 """
 from __future__ import annotations
 
@@ -14,7 +17,8 @@ import shutil
 from pathlib import Path
 
 from afar.benches.runner import BUILD
-from afar.views import datasheet, veriloga, xschem_symbol
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.views import clamp_va, datasheet, veriloga, xschem_symbol
 
 
 def regenerate(cell, out: Path) -> list[Path]:
@@ -26,18 +30,21 @@ def regenerate(cell, out: Path) -> list[Path]:
     lef = out / f"{cell.name}.lef"
     lef.write_text(cell.lef())
     files.append(lef)
-    case = datasheet.va_case(cell)
-    if case:
-        grid = [p for p in case["points"] if p["role"] == "grid"]
-        table = veriloga.table_from_records(grid, case["grid_pin_dbm"], case["grid_iload_a"])
-        va = veriloga.write(cell, table, out, note=f"table: {case['view']} view, {case['corner']}, "
-                                                   f"{case['load_ohms'] / 1e3:g} kOhm reference load inside; "
-                                                   "python -m afar.views.characterise_table")
+    va = None
+    if isinstance(cell, CrossCoupledRectifier):
+        case = datasheet.va_case(cell)
+        if case:
+            va = veriloga.write(cell, veriloga.case_table(case), out, note=veriloga.case_note(case))
+    else:
+        case = clamp_va.load_case(cell.name)
+        if case:
+            va = clamp_va.write(case, out)
+    if va:
         files.append(va)
         if shutil.which("openvaf"):
             print(f"openvaf: {veriloga.compile_va(va, check)}")
     else:
-        print(f"{cell.name}: no Verilog-A table saved; run python -m afar.views.characterise_table")
+        print(f"{cell.name}: no Verilog-A table saved; run python -m afar.views.characterise_table / clamp_va")
     files.append(datasheet.datasheet(cell, out))
     return files
 

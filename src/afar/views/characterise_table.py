@@ -10,6 +10,7 @@ Iload is the EXTRA DC current drawn from VOUT (BenchSettings.load_amps).
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import threading
 from pathlib import Path
@@ -24,7 +25,9 @@ ROOT = Path(__file__).resolve().parents[3]
 CASES = ROOT / "tests" / "cases"
 GRID_PIN_DBM = (-16.0, -12.0, -8.0)
 GRID_ILOAD_A = (0.0, 2.5e-6, 5e-6)
-HELD_OUT = ((-14.0, 1.25e-6), (-10.0, 3.75e-6))
+# held-out points, none on a grid line: two inside the table, and a 2 x 2 grid near the four corners of its
+# range (Pin -15 / -9 dBm x Iload 0.5 / 4.5 uA)
+HELD_OUT = ((-14.0, 1.25e-6), (-10.0, 3.75e-6), (-15.0, 4.5e-6), (-9.0, 0.5e-6), (-15.0, 0.5e-6), (-9.0, 4.5e-6))
 CORNER = pdk.TT
 _lock = threading.Lock()
 
@@ -40,13 +43,20 @@ def netlist_for(cell, view: str) -> str | None:
     return reduce_small_resistors(extracted_netlist(rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)[0]
 
 
+def sha256(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def records_path(cell, view: str) -> Path:
     return characterise.RESULTS / f"{cell.name}_vatable_{view}.jsonl"
 
 
-def read_records(cell, view: str) -> list[dict]:
+def read_records(cell, view: str, netlist_sha: str | None = None) -> list[dict]:
+    """Saved points of this view; with netlist_sha, only those simulated on that exact netlist
+    (points of an earlier layout or sizing are ignored, not mixed in)."""
     path = records_path(cell, view)
-    return [json.loads(l) for l in path.read_text().splitlines() if l.strip()] if path.is_file() else []
+    recs = [json.loads(l) for l in path.read_text().splitlines() if l.strip()] if path.is_file() else []
+    return [r for r in recs if netlist_sha is None or r.get("netlist_sha256") == netlist_sha]
 
 
 def main(argv=None) -> int:
@@ -55,8 +65,9 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     cell = CrossCoupledRectifier()
     netlist = netlist_for(cell, args.view)
+    net_sha = sha256(netlist if netlist is not None else cell.spice())
     characterise.RESULTS.mkdir(parents=True, exist_ok=True)
-    done = {(r["pin_dbm_target"], r["load_amps"]) for r in read_records(cell, args.view)}
+    done = {(r["pin_dbm_target"], r["load_amps"]) for r in read_records(cell, args.view, net_sha)}
     jobs = [(p, i, "grid") for p in GRID_PIN_DBM for i in GRID_ILOAD_A] + [(p, i, "held_out") for p, i in HELD_OUT]
     # held-out points early, so a cut-short run still leaves something to check against
     jobs = jobs[:4] + jobs[-len(HELD_OUT):] + jobs[4:-len(HELD_OUT)]
@@ -69,6 +80,7 @@ def main(argv=None) -> int:
         v_ic = max(0.1, v0 - 0.5 * iload * settings.load_ohms) if iload else v0
         r = simulate_point(cell, CORNER, pin, settings, netlist, args.view, (amp, v_ic)).as_dict()
         r["role"] = role
+        r["netlist_sha256"] = net_sha
         with _lock:
             with records_path(cell, args.view).open("a") as f:
                 f.write(json.dumps(r) + "\n")
@@ -76,9 +88,12 @@ def main(argv=None) -> int:
         return r
 
     run_parallel(one, todo)
-    recs = read_records(cell, args.view)
+    recs = read_records(cell, args.view, net_sha)
     CASES.mkdir(parents=True, exist_ok=True)
     out = {"cell": cell.name, "view": args.view, "corner": CORNER.name, "load_ohms": BenchSettings().load_ohms,
+           # the schematic netlist of the cell the table belongs to (a resize changes it: the test then fails),
+           # and the netlist actually simulated (the reduced R+C extraction for view=extracted)
+           "cell_spice_sha256": sha256(cell.spice()), "netlist_sha256": net_sha,
            "grid_pin_dbm": list(GRID_PIN_DBM), "grid_iload_a": list(GRID_ILOAD_A),
            "points": [{k: r[k] for k in ("role", "pin_dbm_target", "pin_dbm", "load_amps", "vout", "pce")}
                       for r in sorted(recs, key=lambda r: (r["role"], r["pin_dbm_target"], r["load_amps"]))]}

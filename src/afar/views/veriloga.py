@@ -138,6 +138,17 @@ def ngspice_vout(osdi: Path, module: str, points: list[tuple[float, float]], wor
     return [float(found[str(k)]) for k in range(len(points))]
 
 
+def case_table(case: dict) -> dict:
+    """The table of a saved characterisation case (tests/cases/<cell>_va_<view>.json): its grid points only."""
+    grid = [p for p in case["points"] if p["role"] == "grid"]
+    return table_from_records(grid, case["grid_pin_dbm"], case["grid_iload_a"])
+
+
+def case_note(case: dict) -> str:
+    return (f"table: {case['view']} view, {case['corner']}, {case['load_ohms'] / 1e3:g} kOhm reference load inside; "
+            f"netlist sha256 {case.get('netlist_sha256', '?')[:16]}; python -m afar.views.characterise_table")
+
+
 def write(cell, table: dict, folder: Path, note: str = "") -> Path:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

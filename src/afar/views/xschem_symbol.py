@@ -16,7 +16,8 @@ from afar import pdk
 
 XSCHEM_HEAD = "v {xschem version=3.4.5 file_version=1.2}\n"
 # direction of each pin name; unknown names are inout
-DIRECTIONS = {"RFP": "in", "RFN": "in", "VOUT": "out", "VSS": "inout", "ISO": "inout"}
+DIRECTIONS = {"RFP": "in", "RFN": "in", "VOUT": "out", "VSS": "inout", "ISO": "inout",
+              "TRIM0": "in", "TRIM1": "in", "TRIM2": "in"}
 PITCH = 20   # xschem grid: pins every 20 units
 BODY_W = 160
 

@@ -1,0 +1,212 @@
+"""Verilog-A DC model of the shunt limiter's clamp, I(Vout, code), from a characterised table.
+
+python -m afar.views.clamp_va [--view extracted|schematic]
+  -> build/results/shunt_limiter_dc_corners.json: clamp figures per code at the five spec corners, schematic and
+     extracted (for the datasheet)
+  -> tests/cases/shunt_limiter_clamp_<view>.json: the DC clamp sweep of every trim code (afar.limiter.dc, cached
+     ngspice runs), VOUT 1.0..2.2 V in 10 mV steps, tt 27 C. The model's table takes every TABLE_EVERY-th
+     voltage; the points in between are held out and checked (tests/test_views.py).
+
+Model shunt_limiter_va (ports vout, vss; instance parameter `code` = trim code 0..7, i.e. the static
+TRIM2..0 levels; the TRIM pins are not ports of the model): I(vout -> vss) = the current the limiter sinks.
+ln I is interpolated linearly in V between table voltages (the clamp current is near-exponential in V below the
+knee); below the table it is extrapolated log-linearly with the first segment, above it linearly in I with the
+slope of the exponential at the last point. DC only, one corner (the table's).
+Connect it to the same vout node as the rectifier model (<rect>_va): the rectifier model then sees the clamp
+current as its Iload; beyond that model's Iload table the rectifier's output is only linearly extrapolated.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from afar import pdk
+
+ROOT = Path(__file__).resolve().parents[3]
+CASES = ROOT / "tests" / "cases"
+TABLE_EVERY = 2          # table every 20 mV of the 10 mV sweep (every 5th: 53 % error at the knee)
+I_FLOOR = 1e-15          # A: ln() floor for currents at or below zero
+
+
+def characterise(view: str = "extracted") -> dict:
+    from afar.cells.limiter import CODES, Limiter
+    from afar.limiter import dc, system
+    cell = Limiter()
+    netlist = None
+    if view == "extracted":
+        ex = system.extracted_limiter()
+        if ex is None:
+            raise FileNotFoundError("no extracted limiter in build/limiter/block: run python -m afar.layout.limiter "
+                                    "(sign-off) first")
+        netlist = system.merge_series_resistors(ex)
+    curves = dc.run(cell, corner=pdk.TT, netlist=netlist)
+    return {"cell": cell.name, "view": view, "corner": pdk.TT.name,
+            "source": "afar.limiter.dc.run" + (" on merge_series_resistors(extracted_limiter())" if netlist else ""),
+            "v": [round(float(x), 6) for x in curves[CODES[0]].v],
+            "i": {str(c): [float(x) for x in curves[c].i] for c in CODES}}
+
+
+def corner_summary(views=("schematic", "extracted")) -> dict:
+    """Clamp figures of every trim code at the spec corners, per view, from afar.limiter.dc runs (cached):
+    V where the limiter sinks I_CLAMP (and 1 uA, 1 mA), and its current at V_INVISIBLE."""
+    from afar import spec
+    from afar.cells.limiter import CODES, Limiter
+    from afar.limiter import dc, system
+    cell = Limiter()
+    corners = [pdk.Corner.parse(n) for n in spec.meta()["corners"]]
+    out = {"cell": cell.name, "i_clamp": dc.I_CLAMP, "v_invisible": dc.V_INVISIBLE, "views": {}}
+    for view in views:
+        netlist = None
+        if view == "extracted":
+            ex = system.extracted_limiter()
+            if ex is None:
+                continue
+            netlist = system.merge_series_resistors(ex)
+        runs = dc.run_many(cell, corners=corners, netlist=netlist)
+        out["views"][view] = {
+            c.name: {str(k): {"v_clamp": r[k].v_at(dc.I_CLAMP), "v_1ua": r[k].v_at(1e-6), "v_1ma": r[k].v_at(1e-3),
+                              "i_invisible": r[k].i_at(dc.V_INVISIBLE)} for k in CODES}
+            for c, r in zip(corners, runs)}
+    return out
+
+
+def case_path(cell_name: str = "shunt_limiter", view: str = "extracted") -> Path:
+    return CASES / f"{cell_name}_clamp_{view}.json"
+
+
+def load_case(cell_name: str = "shunt_limiter") -> dict | None:
+    for view in ("extracted", "schematic"):
+        p = case_path(cell_name, view)
+        if p.is_file():
+            return json.loads(p.read_text())
+    return None
+
+
+def split(case: dict) -> tuple[dict, list[tuple[int, float, float]]]:
+    """(table, held-out points (code, V, I)) of a case: table voltages every TABLE_EVERY-th sample."""
+    v = case["v"]
+    idx = list(range(0, len(v), TABLE_EVERY))
+    if idx[-1] != len(v) - 1:
+        idx.append(len(v) - 1)
+    codes = sorted(int(c) for c in case["i"])
+    table = {"v": [v[k] for k in idx], "codes": codes,
+             "ln_i": [[math.log(max(case["i"][str(c)][k], I_FLOOR)) for k in idx] for c in codes]}
+    held = [(c, v[k], case["i"][str(c)][k]) for c in codes for k in range(len(v)) if k not in set(idx)]
+    return table, held
+
+
+def current(table: dict, code: int, v: float) -> float:
+    """The model's function in Python (same arithmetic as the generated Verilog-A)."""
+    tv, ln = table["v"], table["ln_i"][table["codes"].index(code)]
+    n = len(tv)
+    if v <= tv[0]:
+        return math.exp(ln[0] + (ln[1] - ln[0]) / (tv[1] - tv[0]) * (v - tv[0]))
+    if v >= tv[-1]:
+        s = (ln[-1] - ln[-2]) / (tv[-1] - tv[-2])
+        return math.exp(ln[-1]) * (1 + s * (v - tv[-1]))
+    k = max(j for j in range(n - 1) if tv[j] <= v)
+    return math.exp(ln[k] + (ln[k + 1] - ln[k]) * (v - tv[k]) / (tv[k + 1] - tv[k]))
+
+
+def verilog_a(table: dict, module: str, note: str = "") -> str:
+    tv, codes, ln = table["v"], table["codes"], table["ln_i"]
+    n, m = len(tv), len(codes)
+    if codes != list(range(m)):
+        raise ValueError("codes must be 0..N-1")
+    if any(b <= a for a, b in zip(tv, tv[1:])):
+        raise ValueError("table voltages must be strictly increasing")
+    fill = [f"    tv[{k}] = {x!r};" for k, x in enumerate(tv)]
+    for c in codes:
+        fill += [f"    tl[{c * n + k}] = {x!r};" for k, x in enumerate(ln[c])]
+    comment = "\n".join(f"// {line}" for line in note.splitlines())
+    body = "\n".join(fill)
+    return f"""// {module}: DC clamp model I(Vout, code) of the shunt limiter, generated by afar.views.clamp_va -- do not edit.
+{comment}
+// I(vout -> vss) = current sunk by the limiter; ln I linear in V inside [{tv[0]:g}, {tv[-1]:g}] V,
+// log-linear below, linear in I above. Parameter code = trim code 0..{m - 1} (static TRIM2..0 levels).
+`include "disciplines.vams"
+
+module {module}(vout, vss);
+  inout vout, vss;
+  electrical vout, vss;
+  parameter integer code = 4 from [0:{m - 1}];
+  branch (vout, vss) out;
+  real tv[0:{n - 1}];
+  real tl[0:{m * n - 1}];
+  real v, s, l;
+  integer k, j;
+  analog begin
+{body}
+    v = V(out);
+    if (v <= tv[0]) begin
+      s = (tl[code * {n} + 1] - tl[code * {n}]) / (tv[1] - tv[0]);
+      I(out) <+ exp(tl[code * {n}] + s * (v - tv[0]));
+    end else if (v >= tv[{n - 1}]) begin
+      s = (tl[code * {n} + {n - 1}] - tl[code * {n} + {n - 2}]) / (tv[{n - 1}] - tv[{n - 2}]);
+      I(out) <+ exp(tl[code * {n} + {n - 1}]) * (1.0 + s * (v - tv[{n - 1}]));
+    end else begin
+      k = 0;
+      for (j = 0; j < {n - 1}; j = j + 1)
+        if (v >= tv[j]) k = j;
+      l = tl[code * {n} + k] + (tl[code * {n} + k + 1] - tl[code * {n} + k]) * (v - tv[k]) / (tv[k + 1] - tv[k]);
+      I(out) <+ exp(l);
+    end
+  end
+endmodule
+"""
+
+
+def note(case: dict) -> str:
+    return (f"table: {case['view']} view, {case['corner']}, every {TABLE_EVERY}th point of the "
+            f"{case['v'][1] - case['v'][0]:.3g} V DC sweep ({case['source']}); python -m afar.views.clamp_va")
+
+
+def write(case: dict, folder: Path) -> Path:
+    table, _ = split(case)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{case['cell']}_va.va"
+    path.write_text(verilog_a(table, f"{case['cell']}_va", note(case)))
+    return path
+
+
+def ngspice_v_at(osdi: Path, module: str, points: list[tuple[int, float]], workdir: Path,
+                 timeout_s: float = 120) -> list[float]:
+    """Vout where one model instance (trim code) sinks the forced current, per (code, amps) point."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {module} forced-current operating points", ".option reltol=1e-6"]
+    for k, (c, amps) in enumerate(points):
+        lines += [f"N{k} o{k} 0 m{k}", f".model m{k} {module} code={c}", f"I{k} 0 o{k} {amps!r}"]
+    lines += [".control", f"pre_osdi {osdi}", "op",
+              "echo " + " ".join(f"V{k}=$&v(o{k})" for k in range(len(points))), ".endc", ".end"]
+    (workdir / "clamp_op.sp").write_text("\n".join(lines) + "\n")
+    proc = subprocess.run(["ngspice", "-b", "clamp_op.sp"], cwd=workdir, capture_output=True, text=True,
+                          timeout=timeout_s)
+    found = dict(re.findall(r"V(\d+)=(\S+)", proc.stdout))
+    if proc.returncode != 0 or len(found) != len(points):
+        raise RuntimeError(f"ngspice failed on {workdir / 'clamp_op.sp'} (exit {proc.returncode}):\n"
+                           f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
+    return [float(found[str(k)]) for k in range(len(points))]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="extracted")
+    args = ap.parse_args(argv)
+    case = characterise(args.view)
+    CASES.mkdir(parents=True, exist_ok=True)
+    path = case_path(case["cell"], args.view)
+    path.write_text(json.dumps(case) + "\n")
+    print(path)
+    from afar.benches.characterise import save_dicts
+    print(save_dicts(corner_summary(), f"{case['cell']}_dc_corners"))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -26,6 +26,7 @@ expected on the machine; the first step stops with a message naming whatever is 
 | benches | `src/afar/benches/` | ngspice decks from Jinja templates, run in parallel and cached by content (`build/runs/`), measured into plain records |
 | sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction, spec check |
 | reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
+| hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
 | spec | `spec/specification.toml` | the frozen specification: brief figure, our limit, conditions, reason |
 | hand analysis | `docs/hand-analysis.md` | milestone-1 analysis behind the limits (`python -m afar.hand_analysis`) |
 
