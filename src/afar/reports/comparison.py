@@ -689,14 +689,20 @@ def main(argv=None):
             jobs += [(t.view, pdk.TT, p, t.netlist, view, settings) for p in pins]
             jobs += [(t.view, t.worst, p, t.netlist, view, settings) for p in pins_w]
         jobs += [(dk, pdk.TT, p, dk.spice(), "schematic", settings) for p in pins_m]
-        # the spec rows first (tt, then worst), then the tt sweep, the model's schematic sweep and the worst
-        # sweep, so a cut-short run still has the rows and one complete curve per topology
+        # the spec rows first (tt, then worst), so a cut-short run still has the rows; then the
         # sweep points in a Pin order that brackets the sensitivity first (-20, -10), then the ends; the
-        # (stable) sort keeps the three topologies interleaved at each Pin
+        # (stable) sort keeps the three topologies interleaved at each Pin. Order: spec rows, tt then worst
+        # at -20/-10, the tt ends, the Dickson schematic sweep (model plot), the worst-corner ends
         first = {-15.0: 0, -16.0: 1}
         rank = {p: i for i, p in enumerate(SWEEP_ORDER)}
-        jobs.sort(key=lambda j: (0, first[j[2]], j[1] is not pdk.TT) if j[2] in first and j[4] != "schematic"
-                  else (1, 1 if j[4] == "schematic" else 0 if j[1] is pdk.TT else 2, rank.get(j[2], len(rank)), False))
+        def order(j):
+            if j[4] == "schematic":
+                return (3, 0, rank.get(j[2], len(rank)), False)
+            if j[2] in first:
+                return (0, first[j[2]], 0, j[1] is not pdk.TT)
+            r = rank.get(j[2], len(rank))
+            return (1 if r < 2 else 2 if j[1] is pdk.TT else 4, j[1] is not pdk.TT, r, False)
+        jobs.sort(key=order)
         if args.resume:     # a point already settled in the log (same cell, corner, view, Pin) is not run again
             done = {(r["cell"], r["corner"], r["view"], r["pin_dbm_target"]) for r in logged_points()
                     if r.get("tag") == "sweep" and "error" not in r}
