@@ -281,6 +281,7 @@ def extracted_limiter(workdir: Path | None = None) -> str | None:
 SYSTEM_PINS = (-15.0, -10.0, -5.0, 0.0)
 SYSTEM_CORNERS = ("tt_27C", "ss_m20C", "ss_85C", "ff_m20C", "ff_85C")
 CORNER_PINS = (-15.0, 0.0)        # other corners: the two ends (Vout rises monotonically with Pin)
+CLAMP_OFF_DBM = -15.0             # at and below: the clamp draws nA (Vout 1.2-1.65 V over the corners)
 CYCLES = 1000                     # 1.1 us per run: about the clamp loop's slowest time constant (TAU_LIMITER_S)
 
 
@@ -306,10 +307,21 @@ def extracted_rectifier(cell: CrossCoupledRectifier) -> str | None:
     return reduce_small_resistors(extracted_netlist(rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)[0]
 
 
-def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=(), pins=None,
+def trimmed_code(corner: pdk.Corner, limiter: Limiter = Limiter()) -> int:
+    """The code the tester routine picks for a die of this corner's process, trimmed at 27 C (the test
+    temperature): the die keeps that code at every temperature."""
+    from afar.benches import characterise as ch
+    from afar.limiter import calibrate, dc
+    at_test = ch.corners_from_names([f"{corner.process}_27C"])[0]
+    v = calibrate.clamp_table(dc.run(limiter, corner=at_test))
+    return calibrate.trim_code(lambda c: v[c])[0]
+
+
+def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=(), pins=None,
                rectifier_view: str = "schematic"):
-    """Rectifier + limiter (trim `code`) on the unchanged rectifier bench; saves results/<name>.json.
-    rectifier_view 'extracted' uses the rectifier's reduced R+C extraction (its sign-off must have run)."""
+    """Rectifier + limiter on the unchanged rectifier bench; saves results/<name>.json. `code` None: each
+    corner's die as trimmed at 27 C (trimmed_code). rectifier_view 'extracted' uses the rectifier's reduced
+    R+C extraction (its sign-off must have run)."""
     from afar.benches import characterise as ch
     from afar.benches.rectifier_tran import BenchSettings, simulate_point
     from afar.benches.runner import run_parallel
@@ -320,17 +332,18 @@ def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", 
     if rectifier_view == "extracted" and rect is None:
         raise FileNotFoundError("rectifier_view='extracted': no R+C extraction in build/signoff/; run "
                                 "python -m afar.signoff.rectifier_signoff first")
-    cell = RectifierWithLimiter(code=code, limiter_netlist=ex, rectifier_netlist=rect)
     view = ("rectifier-extracted+" if rect else "") + ("limiter-extracted" if ex else "limiter-schematic")
-    netlist = cell.spice()
-    settings = BenchSettings(cycles=CYCLES)
     jobs = [(c, p) for c in ch.corners_from_names(corners)
             for p in (pins or (SYSTEM_PINS if c == pdk.TT else CORNER_PINS)) if (c.name, p) not in skip]
+    codes = {c.name: (code if code is not None else trimmed_code(c)) for c, _ in jobs}
 
     def one(job):
         corner, p = job
+        cell = RectifierWithLimiter(code=codes[corner.name], limiter_netlist=ex, rectifier_netlist=rect)
+        # below the clamp's onset the rectifier's own 300 cycles do; with the clamp on, runs of ~ its time constant
+        settings = BenchSettings(cycles=CYCLES if p > CLAMP_OFF_DBM else 300)
         try:
-            return simulate_point(cell, corner, p, settings, netlist, view, clamped_guess(p))
+            return simulate_point(cell, corner, p, settings, cell.spice(), view, clamped_guess(p))
         except Exception as exc:          # keep the other points; the failure is reported
             return exc
     results = run_parallel(one, jobs)
@@ -339,25 +352,31 @@ def run_system(code: int, corners=SYSTEM_CORNERS, name: str = "limiter_system", 
         if isinstance(r, Exception):
             print(f"FAILED {corner.name} {p} dBm: {r}")
         else:
-            r.extra["code"] = code
+            r.extra["code"] = codes[corner.name]
+            r.extra["trim"] = "fixed" if code is not None else "as trimmed at 27 C"
             good.append(r)
-    return ch.save(good, name), good
+    # merge into the result set: a later run of other corners or Pins adds to it, a re-run replaces its points
+    try:
+        kept = [r for r in ch.load(name) if not any(r["corner"] == g.corner and r["pin_dbm_target"] == g.pin_dbm_target
+                                                   for g in good)]
+    except FileNotFoundError:
+        kept = []
+    return ch.save_dicts(kept + [g.as_dict() for g in good], name), good
 
 
 if __name__ == "__main__":
     import argparse
 
-    from afar.limiter.calibrate import nominal_code
     ap = argparse.ArgumentParser(description="rectifier + limiter system points")
-    ap.add_argument("--code", type=int, default=None, help="trim code (default: the nominal die's tester code)")
+    ap.add_argument("--code", type=int, default=None,
+                    help="trim code at every corner (default: each corner's die as the tester trims it at 27 C)")
     ap.add_argument("--corners", default=",".join(SYSTEM_CORNERS))
     ap.add_argument("--pins", default=None, help="comma-separated Pin (dBm) at every corner")
     ap.add_argument("--rectifier-view", default="schematic", choices=("schematic", "extracted"))
     ap.add_argument("--name", default="limiter_system")
     args = ap.parse_args()
-    code = args.code if args.code is not None else nominal_code()
     pins = tuple(float(v) for v in args.pins.split(",")) if args.pins else None
-    path, res = run_system(code, corners=args.corners.split(","), name=args.name, pins=pins,
+    path, res = run_system(args.code, corners=args.corners.split(","), name=args.name, pins=pins,
                            rectifier_view=args.rectifier_view)
     for r in res:
         print(f"{r.corner:8s} {r.pin_dbm_target:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({r.view})")
