@@ -8,6 +8,7 @@ several of these); it runs in a fresh folder under build/benchmarks/ so the deck
 from __future__ import annotations
 
 import argparse
+import json
 import shutil
 import subprocess
 import time
@@ -61,6 +62,12 @@ def main(argv=None) -> None:
     print(f"one settled ngspice transient:        {t_spice:8.2f} s")
     print(f"ratio (transient / warm model point): {t_spice / t_model:8.0f} x")
     print(f"ratio (transient / cold model point): {t_spice / t_cold:8.0f} x")
+    out = BUILD / "model" / "benchmark.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(dict(stages=args.stages, wl=args.wl, rl=args.rl, pin=args.pin, t_model=t_model,
+                                   t_cold=t_cold, t_setup=t_setup, t_spice=t_spice,
+                                   cycles=BenchSettings().cycles), indent=1))
+    print(f"wrote {out} (read by afar.model.validate)")
 
 
 if __name__ == "__main__":

@@ -65,3 +65,20 @@ def test_answers_in_milliseconds():
     for p in np.linspace(-16, -12, 9):
         m.at_pin(p)
     assert (time.perf_counter() - t0) / 9 < 0.1
+
+
+def test_device_figures_follow_the_finger_width(monkeypatch):
+    """The kit's models are binned in W: the model asks for figures at the cell's own finger widths."""
+    import afar.model.region_model as rm
+    from afar.model.sim_grid import cell_for
+    asked = []
+
+    def fake(kind, corner, w=None):
+        asked.append((kind, w))
+        return NMOS if kind == "nfet" else PMOS
+    monkeypatch.setattr(rm, "params", fake)
+    for wl in (30, 100):
+        cell = cell_for(2, wl)
+        rm.Model(Design.from_cell(cell, 160e3))
+        assert ("nfet", cell.stage.nmos.w) in asked and ("pfet", cell.stage.pmos.w) in asked
+    assert len({w for _, w in asked}) == 4      # two sizes, two devices: four different finger widths

@@ -56,3 +56,17 @@ def test_peak_pce_falls_as_wl_rises():
     RL = 160 kOhm, its lower capacitance at X outweighing its higher on-resistance."""
     pk = [peak(2, wl, 160e3)[1] for wl in (30, 50, 70, 100)]
     assert pk[0] > pk[1] > pk[2] > pk[3]
+
+
+@pytest.mark.parametrize("n", [2, 3])
+def test_n_stages_behave_as_one_stage_into_rl_over_n(n):
+    """Why peak PCE does not fall with N here: with every stage's bodies on its own nodes the N stages are
+    alike, each carrying Io at Vo/N (a load RL/N) and taking Pin/N. The computed curves of N stages at
+    (RL, Pin) and one stage at (RL/N, Pin - 10 log N) coincide. In the model this follows from its
+    structure (identical stages, Pin = N x stage power); the report's stage-scaling table holds ngspice to it."""
+    pin1 = PINS - 10 * np.log10(n)
+    one = model_for(1, 70, 240e3 / n).sweep(pin1)
+    many = model_for(n, 70, 240e3).sweep(PINS)
+    pce1, pcen = np.array([p.pce for p in one]), np.array([p.pce for p in many])
+    assert np.max(np.abs(pce1 - pcen)) < 0.02
+    assert np.allclose([p.vout / n for p in many], [p.vout for p in one], rtol=0.03)

@@ -64,6 +64,15 @@ def propose(sensitivity: float, rl: float, vout_min: float, pce_min: float, corn
     raise SystemExit("design flow: no proposal within 6 dB of the requested sensitivity")
 
 
+def model_guess(stages, wl_p, rl, pin, corner) -> tuple[float, float]:
+    """(amplitude, Vout) start for the ngspice point from the model (the hand guess if it has none)."""
+    try:
+        pt = model_for(stages, wl_p, rl, corner).at_pin(pin)
+        return float(pt.amplitude), float(pt.vout)
+    except RuntimeError:
+        return first_guess(pin, BenchSettings(load_ohms=rl))
+
+
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sensitivity-dbm", type=float, required=True)
@@ -74,14 +83,20 @@ def main(argv=None) -> None:
     ap.add_argument("--no-sim", action="store_true", help="skip the ngspice confirmation")
     args = ap.parse_args(argv)
     corner = pdk.Corner.parse(args.corner)
-    prop = propose(args.sensitivity_dbm, args.rl, args.vout_min, args.pce_min, corner)
+    steps: list[str] = []
+
+    def log(line: str) -> None:
+        print(line)
+        steps.append(line)
+    prop = propose(args.sensitivity_dbm, args.rl, args.vout_min, args.pce_min, corner, log=log)
+    prop["steps"] = steps
     cell = cell_for(prop["stages"], prop["wl_p"])
     print(f"proposal: N = {prop['stages']}, PMOS {cell.stage.pmos.fingers} x {cell.stage.pmos.w} / {cell.stage.pmos.l} um "
           f"(W/L {prop['wl_p']}), NMOS {cell.stage.nmos.fingers} x {cell.stage.nmos.w} / {cell.stage.nmos.l} um")
     if not args.no_sim:
         settings = BenchSettings(load_ohms=args.rl)
         r = simulate_point(cell, corner, prop["sensitivity_dbm"], settings,
-                           guess=first_guess(prop["sensitivity_dbm"], settings))
+                           guess=model_guess(prop["stages"], prop["wl_p"], args.rl, prop["sensitivity_dbm"], corner))
         prop.update(vout_sim=r.vout, pce_sim=r.pce, pin_sim_dbm=r.pin_dbm)
         print(f"ngspice at {r.pin_dbm:+.2f} dBm: Vo = {r.vout:.3f} V (model {prop['vout_model']:.3f}), "
               f"PCE = {100 * r.pce:.1f} % (model {100 * prop['pce_model']:.1f})")

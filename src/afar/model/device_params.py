@@ -1,6 +1,6 @@
 """MOS parameters for the region model, extracted from the kit models with ngspice DC/op sweeps.
 
-One deck per (device, corner) (template benches/templates/device_params.sp.j2), run through the cached
+One deck per (device, corner, finger width: the kit's models are binned in W) (template benches/templates/device_params.sp.j2), run through the cached
 runner; the fitted figures are cached as JSON in build/model/device_params/. Nothing is typed in.
 
 All figures are magnitudes (the PMOS deck is mirrored). Fit windows are set by current density Id/(W/L),
@@ -13,8 +13,8 @@ so the same code serves both devices and every corner:
                The paper has no DIBL; at L = 0.15 um the NMOS threshold moves ~0.1 V over the swing, so it is added.
   k1, k2, phi  body effect in the eq. (7) form, least squares over the weak-inversion Vgs shift at
                Vsb = -0.3..1.2 V (phi fixed at 0.8 V).
-  lam          output conductance / Id in saturation (Vds = 0.8..1.6 V) averaged over three gate biases,
-               less the share the DIBL term already models (2 sigma / Vov).
+  lam          output conductance / Id in saturation (Vds = 0.8..1.6 V) averaged over the gate biases of
+               VG_OUT that are in strong inversion (Vgs - vth >= 0.2 V), less the share the DIBL term already models (2 sigma / Vov).
   n, voff      weak inversion fit over Id/(W/L) = 0.1..10 nA at Vds = 0.9 V, written as
                Is0 exp((Vgs - vth - voff)/(n vt)) with Is0 = 2 n kp vt^2 W/L (the EKV specific current
                standing in for eq. (11)); voff carries the fitted offset.
@@ -31,6 +31,7 @@ from __future__ import annotations
 
 import json
 import os
+import threading
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -89,9 +90,9 @@ class MosParams:
         return 2 * self.n * self.kp * self.vt ** 2 * wl
 
 
-def _deck(kind: str, corner: pdk.Corner) -> Deck:
+def _deck(kind: str, corner: pdk.Corner, w: float = None) -> Deck:
     limits, s = DEVICES[kind]
-    mos = Mos(limits, w=W_TEST, l=limits.l_min)
+    mos = Mos(limits, w=w or W_TEST, l=limits.l_min)
     inst = f"m.xm1.m{limits.name}"
     text = _ENV.get_template("device_params.sp.j2").render(
         title=f"{limits.name} {corner.name} parameter extraction", model_lib=pdk.model_lib(), corner=corner,
@@ -119,10 +120,13 @@ def _vg_at(vg, i, current):
     return float(np.interp(np.log(current), np.log(np.maximum(i, 1e-30)), vg))
 
 
-def extract(kind: str, corner: pdk.Corner = pdk.TT) -> MosParams:
+def extract(kind: str, corner: pdk.Corner = pdk.TT, w: float | None = None) -> MosParams:
+    """Fit one finger of width w (um; default W_TEST) at minimum L: the kit's models are binned in W, so
+    the figures belong to the finger width the cell uses."""
     limits, _ = DEVICES[kind]
-    folder = run_deck(_deck(kind, corner))
-    wl = W_TEST / limits.l_min
+    w = w or W_TEST
+    folder = run_deck(_deck(kind, corner, w))
+    wl = w / limits.l_min
     vt = KT_Q * (corner.temp_c + 273.15)
     vg, i = _read(folder, "sat.txt")
     # weak inversion at Vds = 0.9 V
@@ -145,7 +149,10 @@ def extract(kind: str, corner: pdk.Corner = pdk.TT) -> MosParams:
     kp = 2 * slope ** 2 / wl
     vth = -icpt / slope + sigma * VDS_SAT
     lams = []
-    for k in range(len(VG_OUT)):
+    # only gate biases in strong inversion (Vov >= 0.2 V at Vds = 0): near threshold the output conductance
+    # is the exponential DIBL response, not channel-length modulation (an NMOS at Vgs = 0.7 V reads lam ~ 10)
+    strong = [k for k, vg_o in enumerate(VG_OUT) if vg_o - vth >= 0.2] or [len(VG_OUT) - 1]
+    for k in strong:
         vd, io = _read(folder, f"out_{k}.txt")
         m = (vd >= 0.8) & (vd <= 1.6)
         g, i0 = np.polyfit(vd[m], io[m], 1)
@@ -165,20 +172,29 @@ def extract(kind: str, corner: pdk.Corner = pdk.TT) -> MosParams:
     vgc, cgg = _read(folder, "cgg.txt")
     vdc, cj = _read(folder, "cj.txt")
     ac = np.loadtxt(folder / "cgd.txt").reshape(-1)   # freq, Re, Im of i(vd)
-    cgd_w = abs(ac[2]) / (2 * np.pi * FREQ) / W_TEST
+    cgd_w = abs(ac[2]) / (2 * np.pi * FREQ) / w
     return MosParams(device=limits.name, corner=corner.name, l=limits.l_min, vt=vt, vth=float(vth), kp=float(kp),
                      sigma=float(sigma), k1=float(k1), k2=float(k2), phi=PHI, lam=float(np.mean(lams)), n=float(n),
                      voff=float(voff), vth_lin=float(vth_lin), k_lin=k_lin, k_gm=float(gm0 / (wl * VDS_LIN)),
-                     cgg_w=float(np.mean(cgg[vgc <= 1.0])) / W_TEST, cj_w=float(np.mean(cj[vdc <= 1.0])) / W_TEST,
+                     cgg_w=float(np.mean(cgg[vgc <= 1.0])) / w, cj_w=float(np.mean(cj[vdc <= 1.0])) / w,
                      cgd_w=float(cgd_w))
 
 
-def params(kind: str, corner: pdk.Corner = pdk.TT) -> MosParams:
-    """Cached extraction (build/model/device_params/<kind>_<corner>.json)."""
-    path = CACHE / f"{kind}_{corner.name}.json"
+_LOCK = threading.Lock()
+
+
+def params(kind: str, corner: pdk.Corner = pdk.TT, w: float | None = None) -> MosParams:
+    """Cached extraction (build/model/device_params/<kind>_<corner>.json); thread-safe, since the grid
+    runner calls it from several worker threads and two concurrent extractions would share one run folder."""
+    with _LOCK:
+        return _params(kind, corner, w)
+
+
+def _params(kind: str, corner: pdk.Corner, w: float | None) -> MosParams:
+    path = CACHE / (f"{kind}_{corner.name}.json" if w is None else f"{kind}_{corner.name}_w{w:g}.json")
     if path.is_file():
         return MosParams(**json.loads(path.read_text()))
-    p = extract(kind, corner)
+    p = extract(kind, corner, w)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(asdict(p), indent=1))

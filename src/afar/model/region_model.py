@@ -19,6 +19,12 @@ the paper integrates eqs. 5, 8, 9, 12, 14, 15 between crossing times). Where the
   * DIBL shifts the threshold (the paper has none). Short channels: eq. (6) uses the linear-region mu*Cox
     (k_lin) and eq. (4) the saturation fit (kp); the linear law is written k_lin (Vov - a Vds/2) Vds with
     a = k_lin/kp, so it meets saturation at Vdsat = Vov/a (velocity saturation); both carry (1 + lam Vds).
+  * Device figures belong to the finger width the cell uses (afar.model.device_params extracts per width: the
+    kit's models are binned in W and a 3.5 um PMOS finger has ~2-3x the weak-inversion current of a 5 um one
+    per unit W/L). What is left: at Vds = 0.1-0.2 V and Vgs below ~0.4 V the PMOS current (the weak-inversion
+    fit made at Vds = 0.9 V and carried down by DIBL, then the log-linear moderate bridge) runs 20-35 % below
+    the kit's, so the reverse conduction at low drive is still underestimated; this is why the model's Vo is
+    high at the low-power end (reports/model_validation.md).
   * No drain-body diode conduction, no gate leakage, lossless capacitors; X and Y stay sinusoidal (as in
     the paper). Cx is a bias-averaged small-signal figure: at N=2, -19 dBm ngspice shows a node amplitude
     of 0.920 x the source against the model's 0.93 (Vp about 1 % high).
@@ -92,12 +98,14 @@ class Design:
     c_couple: float       # F
     load_ohms: float
     corner: pdk.Corner = pdk.TT
+    finger_w_p: float | None = None   # um per finger: the kit's models are binned in W, so the device
+    finger_w_n: float | None = None   # figures are extracted at the finger width the cell uses
 
     @classmethod
     def from_cell(cls, cell, load_ohms: float, corner: pdk.Corner = pdk.TT) -> "Design":
         n, p = cell.stage.nmos, cell.stage.pmos
         return cls(cell.stages, p.w_total / p.l, n.w_total / n.l, p.w_total, n.w_total,
-                   cell.stage.coupling.farads, load_ohms, corner)
+                   cell.stage.coupling.farads, load_ohms, corner, p.w, n.w)
 
 
 @dataclass
@@ -130,10 +138,11 @@ class Point:
 
 class Model:
     def __init__(self, design: Design, nmos: MosParams | None = None, pmos: MosParams | None = None):
-        """nmos/pmos default to the kit extraction at design.corner (afar.model.device_params, cached)."""
+        """nmos/pmos default to the kit extraction at design.corner and the design's finger widths
+        (afar.model.device_params, cached)."""
         self.d = design
-        self.pn = nmos or params("nfet", design.corner)
-        self.pp = pmos or params("pfet", design.corner)
+        self.pn = nmos or params("nfet", design.corner, design.finger_w_n)
+        self.pp = pmos or params("pfet", design.corner, design.finger_w_p)
         # at X: gates of MN2/MP2, drain junctions of MN1/MP1, and the X-Y gate-drain coupling of all four
         # devices (2 x Cgd each way, seen doubled by the antiphase Y: 4 Cgd, one of them already in Cgg)
         c_x = sum((q.cgg_w + q.cj_w + 3 * q.cgd_w) * w for q, w in ((self.pn, design.w_n), (self.pp, design.w_p)))
@@ -190,9 +199,10 @@ class Model:
     def _joint(self, x, target):
         log_a, vo1, vdc = x
         vp = np.exp(log_a) * self.divider
-        r1, r2 = self._residual((vo1, vdc), vp, False)
-        vx, i_n, _, i_p, _ = self._currents(vp, vo1, vdc)
+        vx, i_n, _, i_p, _ = self._currents(vp, vo1, vdc)   # once: the residuals of _residual, inline
         n = self.d.stages
+        r1 = (2 * i_p.mean() - n * vo1 / self.d.load_ohms) / 1e-6
+        r2 = (i_n.mean() + i_p.mean()) / 1e-6
         p_in = n * 2 * (np.mean(i_n * vx) + np.mean(i_p * vx))   # power into the X and Y nodes of N stages
         return [r1, r2, 10 * (np.log(max(p_in, 1e-30)) - target)]
 

@@ -3,7 +3,10 @@
 Resumable twice over: a finished point is a file under build/model_validation/points/, and every
 transient inside a point is cached by deck content (afar.benches.runner). Run in the background:
 
-    AFAR_JOBS=3 python -m afar.model.sim_grid [--grid star|full]
+    AFAR_JOBS=2 python -m afar.model.sim_grid [--grid star|full] [--pins ...]
+
+On a shared machine a settled point costs several minutes; run the Pins in phases (e.g. --pins -22, then -8,
+then -15 over the full grid, then the star families' remaining Pins), each phase resumable.
 
 The 'star' grid varies one factor at a time around the default cell (N=2, PMOS W/L=70, RL=160 kOhm),
 as in Wei Fig. 3 (wei2011_differential_rf_frontend_gen2.txt, section II.C); 'full' adds the rest of

@@ -76,6 +76,60 @@ def plot(rows: list[dict], corner: pdk.Corner, out: Path) -> list[Path]:
     return paths
 
 
+def coverage(rows: list[dict]) -> str:
+    """Which target Pins each configuration has (ok points), grouped by Pin set."""
+    by_set: dict[tuple, list] = {}
+    for k in sorted({(r["stages"], r["wl_p"], r["load_ohms"]) for r in rows}):
+        pins = tuple(sorted({r["pin_target"] for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == k and r["ok"]}))
+        by_set.setdefault(pins, []).append(k)
+    parts = []
+    for pins, keys in sorted(by_set.items(), key=lambda kv: -len(kv[1])):
+        what = "every other configuration" if len(keys) > 18 else ", ".join(
+            f"N{n} W/L{w:g} RL{r / 1e3:g}k" for n, w, r in keys)
+        parts.append(f"{len(keys)} at Pin = {', '.join(f'{p:g}' for p in pins) or 'none'} dBm ({what})")
+    return "; ".join(parts)
+
+
+def plot_grid(rows: list[dict], corner: pdk.Corner, out: Path) -> list[Path]:
+    """Every configuration: Vo (and PCE) versus Pin, one panel per (N, W/L), one colour per RL."""
+    paths = []
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    curves = {}
+    for n in sim_grid.STAGES:
+        for w in sim_grid.WL_P:
+            for r in sim_grid.LOADS:
+                curves[(n, w, r)] = model_for(n, w, r, corner).sweep(CURVE_PINS)
+    for qty, ylabel, scale in (("vout", "Vo (V)", 1.0), ("pce", "PCE (%)", 100.0)):
+        fig, axes = plt.subplots(len(sim_grid.STAGES), len(sim_grid.WL_P), figsize=(14, 9), sharex=True)
+        for i, n in enumerate(sim_grid.STAGES):
+            for j, w in enumerate(sim_grid.WL_P):
+                ax = axes[i][j]
+                for r, color in zip(sim_grid.LOADS, colors):
+                    k = (n, w, r)
+                    ax.plot(CURVE_PINS, [scale * getattr(p, qty) for p in curves[k]], color=color,
+                            label=f"RL={r / 1e3:g}k model")
+                    sim = [x for x in rows if (x["stages"], x["wl_p"], x["load_ohms"]) == k and x["ok"]]
+                    bad = [x for x in sim if abs(x["err"]) > TOL]
+                    ax.plot([x["pin_dbm"] for x in sim], [scale * x[qty] for x in sim], "o", color=color,
+                            mfc="none", label=f"RL={r / 1e3:g}k ngspice")
+                    if bad:
+                        ax.plot([x["pin_dbm"] for x in bad], [scale * x[qty] for x in bad], "x", color="k", ms=9)
+                ax.set_title(f"N={n}, PMOS W/L={w:g}", fontsize=9)
+                ax.grid(alpha=0.3)
+                if i == len(sim_grid.STAGES) - 1:
+                    ax.set_xlabel("Pin (dBm, delivered)")
+                if j == 0:
+                    ax.set_ylabel(ylabel)
+        axes[0][0].legend(fontsize=6)
+        fig.suptitle(f"Region model (lines) vs ngspice (markers; x = outside {100 * TOL:.0f} % on Vo), {corner.name}")
+        fig.tight_layout()
+        path = out / f"model_validation_grid_{qty}.png"
+        fig.savefig(path, dpi=90)
+        plt.close(fig)
+        paths.append(path)
+    return paths
+
+
 def _peak(pins, pce):
     k = int(np.argmax(pce))
     edge = " (window edge)" if k in (0, len(pins) - 1) else ""
@@ -110,13 +164,32 @@ def trends(rows: list[dict], corner: pdk.Corner) -> list[str]:
         lines += ["", "Peak PCE versus N, ngspice: " + ", ".join(f"N={n} {100 * v:.1f} %" for n, v in sim_peak.items())
                   + ".",
                   ("**Finding:** peak PCE *rises* with N here, where the brief expects it to fall (Wei Fig. 3(b); "
-                   f"the argument is in {REF}, section II.C). This bench defines Pin as the power delivered under an "
-                   "ideal conjugate match, so a lower input resistance of more stages costs no power. Each stage "
-                   "carries the same Io at Vo/N, i.e. works into RL/N, and a lower load gives a higher peak "
-                   "(RL family above). The model shows the same ordering; the tests pin the trend that holds here."
+                   f"the argument is in {REF}, section II.C). Wei gives two causes, and this cell and bench remove both: "
+                   "(1) the N stages' parallel input lowers Vp, but this bench defines Pin as the power delivered under "
+                   "an ideal conjugate match, so a lower input resistance costs no power; (2) the body effect raises "
+                   "the NMOS threshold in the higher stages, but here every stage's NMOS sits in its own deep n-well "
+                   "with the body on its source and every PMOS body on its own stage output, so all stages are alike. "
+                   "What is left is the load: each stage carries the same Io at Vo/N, i.e. works into RL/N, and a lower "
+                   "load gives a higher peak (RL family above; stage-scaling table below). The model shows the same "
+                   "ordering; the tests pin the trend that holds here."
+                   + (" The N = 1 ngspice peak lies below the lowest Pin simulated (window edge), so its figure is a "
+                      "lower bound; the model puts it at the value in the last column."
+                      if any("window edge" in l and "| N | N=1 |" in l for l in lines) else "")
                    if rising else "Peak PCE falls with N, as in Wei's Fig. 3(b).")]
+    lines += ["", "Stage scaling, ngspice (each of N identical stages carries Io at Vo/N, i.e. works into RL/N, and "
+              "takes Pin/N: an N-stage rectifier at (RL, Pin) should match N = 1 at (RL/N, Pin - 10 log N)):", "",
+              "| N, RL, Pin | PCE | N = 1, RL/N, Pin - 10 log N | PCE | Vo/N vs Vo(N=1) |", "|---|---|---|---|---|"]
+    for r in sorted((r for r in rows if r["ok"] and r["stages"] > 1), key=lambda r: (r["stages"], r["wl_p"], r["load_ohms"], r["pin_target"])):
+        pin1 = r["pin_target"] - 10 * np.log10(r["stages"])
+        one = next((x for x in rows if x["ok"] and x["stages"] == 1 and x["wl_p"] == r["wl_p"]
+                    and abs(x["load_ohms"] - r["load_ohms"] / r["stages"]) < 1 and abs(x["pin_target"] - pin1) < 0.05), None)
+        if one:
+            lines.append(f"| N={r['stages']} W/L={r['wl_p']:g}, {r['load_ohms'] / 1e3:g}k, {r['pin_dbm']:.1f} dBm | "
+                         f"{100 * r['pce']:.1f} % | {one['load_ohms'] / 1e3:g}k, {one['pin_dbm']:.1f} dBm | "
+                         f"{100 * one['pce']:.1f} % | {r['vout'] / r['stages']:.3f} V vs {one['vout']:.3f} V |")
     lines += ["", "Vo versus RL at fixed Pin (N = 2, W/L = 70), ngspice:", ""]
-    for pin in sim_grid.PINS:
+    pins_rl = sorted({r["pin_target"] for r in rows if r["ok"] and (r["stages"], r["wl_p"]) == (n0, wl0)})
+    for pin in pins_rl:
         vals = []
         for rl in sim_grid.LOADS:
             r = next((r for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == (n0, wl0, rl)
@@ -140,6 +213,10 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
         f"device figures extracted from the kit by `afar.model.device_params`. Reference: settled ngspice "
         f"transients (`afar.benches.rectifier_tran`, Pin = delivered power) from `afar.model.sim_grid`, corner {corner.name}.",
         "NMOS W/L = PMOS W/L / 2.5 (the default cell's ratio, 70 : 28); L = 0.35 um PMOS, 0.15 um NMOS.",
+        "The device figures are extracted at the finger width each size uses (PMOS 7 fingers, NMOS 2): the kit's "
+        "models are binned in W, and one 5 um extraction for every size left the low-power points up to +17 % high "
+        "(the previous revision of this report): at 3.5 um the PMOS weak-inversion current is ~2-3x what the 5 um "
+        "fit gives, so the reverse conduction at low drive was underestimated.",
         "",
         f"Generated by `python -m afar.model.validate`. {len(ok)} points compared over {len(cfgs)} configurations"
         + (f"; {len(failed)} ngspice points failed (listed below)." if failed else "."),
@@ -157,9 +234,8 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             + (" (" + "; ".join(f"N={r['stages']} W/L={r['wl_p']:g} RL={r['load_ohms'] / 1e3:g}k "
                                 f"{r['pin_dbm']:.1f} dBm {100 * r['err']:+.1f} %" for r in outside) + ")." if outside else "."),
             f"- Coverage: {len(cfgs)} of {len(sim_grid.STAGES) * len(sim_grid.WL_P) * len(sim_grid.LOADS)} "
-            "N x W/L x RL configurations have points; the one-factor families of Fig. 3 (N=2, W/L=70, RL=160k "
-            "centre) at -22..-8 dBm (N family also -25, -28 dBm), the other configurations at -22..-10 dBm "
-            "as far as the background run got (`afar.model.sim_grid --grid full`, resumable).",
+            "N x W/L x RL configurations have points (`afar.model.sim_grid --grid full`, resumable); "
+            + coverage(rows) + ".",
             f"- With the paper's fixed X/Y offset Vo1/2 instead of the solved one (`paper_offset=True`): Vo error "
             f"median {100 * np.median([abs(r['err_paper']) for r in ok]):.1f} %, worst "
             f"{100 * max(abs(r['err_paper']) for r in ok):.0f} %.",
@@ -177,7 +253,22 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             sim = (f"{d['vout_sim']:.3f} | ", f"{100 * d['pce_sim']:.1f}") if "vout_sim" in d else ("- | ", "-")
             lines.append(f"| {d['sensitivity_dbm']:+.0f} | {d['load_ohms'] / 1e3:g} | {d['stages']} | {d['wl_p']:g} | "
                          f"{d['vout_model']:.3f} | {sim[0]}{100 * d['pce_model']:.1f} | {sim[1]} |")
+        for f in flows:
+            d = json.loads(f.read_text())
+            if d.get("steps"):
+                lines += ["", f"Steps for {d['sensitivity_dbm']:+.0f} dBm, {d['load_ohms'] / 1e3:g} kOhm "
+                          "(W/L candidates in step 4; NMOS at W/L / 2.5):", "", "```"] + d["steps"] + ["```"]
         lines.append("")
+    bench = BUILD / "model" / "benchmark.json"
+    if bench.is_file():
+        d = json.loads(bench.read_text())
+        lines += ["## Benchmark (`python benchmarks/model_vs_spice.py`, one run)", "",
+                  f"Cell N={d['stages']}, W/L={d['wl']:g}, RL={d['rl'] / 1e3:g} kOhm at {d['pin']:g} dBm. "
+                  f"Model point, warm (sweep neighbour): {1e3 * d['t_model']:.2f} ms; cold (first of a sweep): "
+                  f"{1e3 * d['t_cold']:.2f} ms. One settled ngspice transient ({d['cycles']} cycles, pre-charged "
+                  f"to the settled output): {d['t_spice']:.1f} s. Ratio: **{d['t_spice'] / d['t_model']:.0f}x** warm, "
+                  f"{d['t_spice'] / d['t_cold']:.0f}x cold (target >= 1000x). A full bench point needs "
+                  "several such transients (power search and settling), so the real ratio is larger.", ""]
     lines += ["", "## Figures (model lines, ngspice markers; cf. Wei Fig. 3(a)-(f))", ""]
     lines += [f"![{p.stem}]({p.name})" for p in pngs]
     lines += ["", "## All points", "",
@@ -209,7 +300,7 @@ def main(argv=None) -> None:
         raise SystemExit("no ngspice points yet: run `AFAR_JOBS=3 python -m afar.model.sim_grid` first")
     rows = compare(points, corner)
     REPORTS.mkdir(exist_ok=True)
-    pngs = plot(rows, corner, REPORTS)
+    pngs = plot(rows, corner, REPORTS) + plot_grid(rows, corner, REPORTS)
     (REPORTS / "model_validation.md").write_text(report(rows, pngs, corner))
     print(f"wrote {REPORTS / 'model_validation.md'} ({len(rows)} points)")
 
