@@ -5,9 +5,10 @@
 PY      := .venv/bin/python
 VENV_OK := .venv/.installed
 
-.PHONY: all test venv tools characterise signoff check clean
+.PHONY: all test venv tools characterise signoff check limiter model comparison views clean
 
-all: characterise signoff check
+# hours of simulation on two cores; every step is cached by deck content (build/runs) and resumable
+all: characterise signoff check limiter model comparison views
 
 $(VENV_OK): pyproject.toml
 	python3 -m venv .venv
@@ -31,6 +32,24 @@ check: tools
 		--area build/results/cc_rect_n2_area.json --out reports/spec_check_schematic.md
 	$(PY) -m afar.signoff.spec_check --title "cc_rect_n2, extracted (R+C)" --rectifier cc_rect_n2_extracted \
 		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md
+
+limiter: tools signoff
+	$(PY) -m afar.layout.limiter
+	$(PY) -m afar.limiter.calibrate
+	$(PY) -m afar.limiter.system --rectifier-view extracted --pins=0,-5,-10,-15
+	$(PY) -m afar.limiter.report
+
+model: tools
+	$(PY) -m afar.model.sim_grid --grid full
+	$(PY) -m afar.model.validate
+
+comparison: tools signoff
+	$(PY) -m afar.reports.comparison
+
+views: tools signoff limiter
+	$(PY) -m afar.views.characterise_table --view extracted
+	$(PY) -m afar.views.clamp_va
+	$(PY) -m afar.views.all
 
 test: tools
 	$(PY) -m pytest -q -ra --durations=15 --junitxml=build/junit.xml

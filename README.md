@@ -8,7 +8,9 @@ ideal conjugate match), laid out by our own code, extracted and compared.
 
 ```
 make all     # main job: set up, characterise (schematic, corners), sign off (DRC, LVS, R+C extraction,
-             # extracted corners), hold every figure against spec/specification.toml, write reports/
+             # extracted corners), hold every figure against spec/specification.toml, then the limiter
+             # (layout sign-off, Monte Carlo trim, rectifier + limiter system), the region model grid, the
+             # rival comparison and the hand-over views; writes reports/ and views/ (hours; cached, resumable)
 make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults)
 ```
 
