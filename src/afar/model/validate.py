@@ -76,6 +76,10 @@ def plot(rows: list[dict], corner: pdk.Corner, out: Path) -> list[Path]:
     return paths
 
 
+def pins_of(rows: list[dict], key) -> set:
+    return {r["pin_target"] for r in rows if (r["stages"], r["wl_p"], r["load_ohms"]) == tuple(key) and r["ok"]}
+
+
 def coverage(rows: list[dict]) -> str:
     """Which target Pins each configuration has (ok points), grouped by Pin set."""
     by_set: dict[tuple, list] = {}
@@ -206,6 +210,7 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
     worst = ok[int(np.argmax(errs))] if ok else None
     outside = [r for r in ok if abs(r["err"]) > TOL]
     cfgs = sorted({(r["stages"], r["wl_p"], r["load_ohms"]) for r in rows})
+    all_cfgs = [(n, w, r) for n in sim_grid.STAGES for w in sim_grid.WL_P for r in sim_grid.LOADS]
     lines = [
         "# Region model vs ngspice (cross-coupled rectifier)",
         "",
@@ -236,6 +241,11 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             f"- Coverage: {len(cfgs)} of {len(sim_grid.STAGES) * len(sim_grid.WL_P) * len(sim_grid.LOADS)} "
             "N x W/L x RL configurations have points (`afar.model.sim_grid --grid full`, resumable); "
             + coverage(rows) + ".",
+            f"- Short of the acceptance (several Pins from -22 to -8 dBm for every configuration): "
+            f"{sum(1 for k in all_cfgs if len(pins_of(rows, k)) < 3)} of {len(all_cfgs)} configurations have fewer "
+            "than three settled ngspice Pins (the machine was shared; the grid ran in phases -22, -8, -15 dBm and "
+            "stopped during -15). Resume: `AFAR_JOBS=2 python -m afar.model.sim_grid --grid full --pins -15`, "
+            "then `--grid star --pins -19 -16 -13 -10`.",
             f"- With the paper's fixed X/Y offset Vo1/2 instead of the solved one (`paper_offset=True`): Vo error "
             f"median {100 * np.median([abs(r['err_paper']) for r in ok]):.1f} %, worst "
             f"{100 * max(abs(r['err_paper']) for r in ok):.0f} %.",
@@ -268,7 +278,9 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
                   f"{1e3 * d['t_cold']:.2f} ms. One settled ngspice transient ({d['cycles']} cycles, pre-charged "
                   f"to the settled output): {d['t_spice']:.1f} s. Ratio: **{d['t_spice'] / d['t_model']:.0f}x** warm, "
                   f"{d['t_spice'] / d['t_cold']:.0f}x cold (target >= 1000x). A full bench point needs "
-                  "several such transients (power search and settling), so the real ratio is larger.", ""]
+                  "several such transients (power search and settling), so the real ratio is larger. Measured on a shared "
+                  "8-core machine under load (load average ~16): both figures are slower than on an idle machine, the "
+                  "ngspice one probably more.", ""]
     lines += ["", "## Figures (model lines, ngspice markers; cf. Wei Fig. 3(a)-(f))", ""]
     lines += [f"![{p.stem}]({p.name})" for p in pngs]
     lines += ["", "## All points", "",
