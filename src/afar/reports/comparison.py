@@ -358,7 +358,7 @@ def plots(tops, data, dickson_schem, fit):
     out["req_q"] = _savefig(fig, "comparison_req_q.png")
 
     # Smith charts: reference 72 Ohm (the antenna; the high-Q input sits near the rim) and 2 kOhm (spread visible)
-    fig, axes = plt.subplots(1, 2, figsize=(12, 6.2))
+    fig, axes = plt.subplots(1, 2, figsize=(12, 7.4))
     for ax, z0 in zip(axes, (measure.ANTENNA_OHMS, 2e3)):
         for t, col in zip(tops, colors):
             for corner, ls in (("tt", "-"), ("worst", "--")):
@@ -370,9 +370,10 @@ def plots(tops, data, dickson_schem, fit):
                 net = skrf.Network(frequency=freq, z=z.reshape(-1, 1, 1), z0=z0,
                                    name=f"{t.label} {rows[0]['corner']}")
                 net.plot_s_smith(ax=ax, color=col, linestyle=ls, marker="o", markersize=3, draw_labels=False)
-                ax.plot(net.s_re[0, 0, 0], net.s_im[0, 0, 0], "k^", ms=5)            # -25 dBm end
+                ax.plot(net.s_re[0, 0, 0], net.s_im[0, 0, 0], "k^", ms=5)            # lowest-Pin end
         ax.set_title(f"Zin vs Pin (differential), Z0 = {z0:g} Ohm; triangle = lowest Pin")
-        ax.legend(fontsize=6, loc="lower left")
+        # below the chart: inside, it hid the low-resistance traces in the lower half of the 2 kOhm chart
+        ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.02), ncol=2)
     out["smith"] = _savefig(fig, "comparison_smith.png")
 
     # De Vita model vs ngspice (Dickson, schematic, tt)

@@ -17,33 +17,46 @@ Settled points per topology and corner (from the point log of the run):
 
 | topology | corner | Pin planned (dBm) | settled | failed (logged error) | not run |
 |---|---|---|---|---|---|
-| cross-coupled (dynamic Vth comp.) | tt_27C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -16, -15 | none | -25, -20, -17, -12, -8, -4, 0 |
-| cross-coupled (dynamic Vth comp.) | ff_85C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -16, -15 | none | -25, -20, -17, -12, -8, -4, 0 |
-| Dickson (diode-connected lvt) | tt_27C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -15 | none | -25, -20, -17, -16, -12, -8, -4, 0 |
-| Dickson (diode-connected lvt) | ss_m20C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -15 | none | -25, -20, -17, -16, -12, -8, -4, 0 |
-| static Vth-compensated | tt_27C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -15 | none | -25, -20, -17, -16, -12, -8, -4, 0 |
-| static Vth-compensated | ff_85C | -25, -20, -17, -16, -15, -12, -8, -4, 0 | -15 | none | -25, -20, -17, -16, -12, -8, -4, 0 |
+| cross-coupled (dynamic Vth comp.) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10 | none | -25, -5, 0 |
+| cross-coupled (dynamic Vth comp.) | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15 | none | -25, -10, -5, 0 |
+| Dickson (diode-connected lvt) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10 | none | -25, -5, 0 |
+| Dickson (diode-connected lvt) | ss_m20C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15 | none | -25, -10, -5, 0 |
+| static Vth-compensated | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -15, -10 | -20, -16 | -25, -5, 0 |
+| static Vth-compensated | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -16, -15 | none | -25, -20, -10, -5, 0 |
 
-**The Pin sweep is partial; read the tables with that in mind.** Only the spec-row points ran within the
-session: each reduced R+C point took about 20 min (several ngspice decks of 2-5 min each, for the amplitude
-secant and the settling iterations, with AFAR_JOBS=3 on a shared machine). Points ran in this order: -15 dBm
-(tt, then the worst corner), -16 dBm (tt, then the worst corner), then the tt sweep. The run was stopped at the
-time budget while three -16 dBm points were still running: Dickson at tt and at ss_m20C, and static at tt. They
-are not in the table. The table above lists exactly what settled. No point failed. The curves therefore have
-one or two points per series. Sensitivity is given only as a bound ("< x dBm"), and the Q > 30 flag covers only
-the points that ran. Full run: `AFAR_JOBS=3 python -m afar.reports.comparison --screen-corners
-ss_m20C,ss_85C,ff_m20C,ff_85C --reuse-screen` (about 60 points, roughly 6-7 h at this load).
+**Pin set and budget.** The brief's -25..0 dBm sweep could not finish: on this shared machine (load 10-16 on 8
+cores, AFAR_JOBS=2) an extracted R+C point took 10-40 min. The coarser set -25, -20, -16, -15, -10, -5, 0 dBm
+was planned at tt and at the worst corner. Points ran in this order: the spec rows (-15 dBm, then -16 dBm, tt
+before the worst corner); then -20 and -10 dBm at tt; then -20 and -10 dBm at the worst corner; then the ends
+(-25, -5, 0 dBm) and the schematic Dickson sweep for the model. The run was stopped at the time budget. The
+table above lists exactly what settled. Not run: -25, -5 and 0 dBm everywhere, -10 dBm at every worst corner,
+the -20 dBm worst-corner points that the table shows as not run, and the schematic Dickson model sweep.
+Consequences:
+- The curves have 3-4 points per series.
+- Sensitivity is interpolated where -20 dBm and a higher point both settled. Elsewhere it is a bound.
+- The Vout @ 0 dBm column is n/a.
+- The Q > 30 flag covers only the points that ran.
+Same command as before:
+`AFAR_JOBS=2 python -m afar.reports.comparison --screen-corners ss_m20C,ss_85C,ff_m20C,ff_85C --reuse-screen
+--resume --pins=-25,-20,-16,-15,-10,-5,0`. With `--resume` it runs only the missing points. This report was
+rebuilt from the point log with `--report-only`.
 
-- **Worst-corner screen.** Schematic, -15 dBm, 300 cycles, over the four non-tt spec corners. The tt column is
-  left out of the screen, because tt is simulated in any case.
-- **Static cell bistability.** All static-cell figures are for the upper state, reached by pre-charge. The
-  low start-up state is checked by `tests/test_rivals_sim.py::test_static_cell_upper_state_is_the_one_measured`.
-  Whether a real start-up reaches the upper state is not shown.
-- **R+C reduction.** VSS is a quiet net. In the Dickson and bridge cells, however, VSS also carries the first
-  device's RF current, so shorting its mesh can only flatter all three cells alike. The RF nets keep every
-  resistor.
-- **De Vita model.** Only the extracted tt point at -15 dBm is available, because the schematic model sweep was
-  queued after the extracted sweeps and did not run.
+- **Netlist frozen per layout.** Magic's R+C extraction does not give reproducible text: node suffixes and
+  resistor order change between runs. So every re-extraction missed the content-keyed run cache and re-ran
+  every point. The reduced netlist is now frozen, keyed by the GDS (fixed timestamp) and the reduction
+  settings, in `build/comparison/<cell>/netlist_rc.json`. Re-extractions with different text gave -15 dBm
+  results equal to the previous session's to the printed digits. The cross-coupled -16 dBm points are the
+  previous session's, from an earlier extraction of the same layout.
+- **Static cell, points that did not settle.** At tt, -16 dBm and -20 dBm did not settle: after 10 pre-charge
+  iterations the output was still moving. At -16 dBm it fell from 1.12 V to about 1.02 V across the
+  iterations, with a late slope of -3.4e4 V/s. At -20 dBm the last slope was +3.7e4 V/s. The bench therefore
+  gives no -16 dBm row value for the static cell at tt. This is a logged error, not a value. Whether the upper
+  state still exists at tt -16 dBm is not shown either way.
+- **Worst-corner screen.** Schematic, -15 dBm, 300 cycles, over the four non-tt spec corners.
+- **Static cell bistability.** Figures are for the upper state, reached by pre-charge. The low state is shown
+  by `tests/test_rivals_sim.py::test_static_cell_upper_state_is_the_one_measured`.
+- **R+C reduction.** VSS is a quiet net. In the Dickson and bridge cells, however, it also carries the first
+  device's RF current, so shorting its mesh can only flatter those cells.
 
 
 ## Topologies
@@ -91,12 +104,12 @@ Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fai
 
 | topology | corner | Vout at -16 dBm (V, >= 0.9) | Vout at -15 dBm (V, >= 1.1) | PCE at -15 dBm (%, >= 25) | ripple (mV, <= 20) | area per rectifier (mm2, <= 0.04) | L-match Q at -15 dBm (added) (-, <= 30) | Pin @ 0.9 V (dBm) | Pin @ 1.1 V (dBm) | Vout @ 0 dBm (V, info) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cross-coupled (dynamic Vth comp.) | tt_27C | 1.34 PASS | 1.45 PASS | 41.60 PASS | 0.38 PASS | 0.0155 PASS | 15.46 PASS | < -16.0 | < -16.0 | n/a |
-| cross-coupled (dynamic Vth comp.) | ff_85C | 1.12 PASS | 1.22 PASS | 29.32 PASS | 0.45 PASS | 0.0155 PASS | 13.78 PASS | < -16.0 | < -16.0 | n/a |
-| Dickson (diode-connected lvt) | tt_27C | not run | 1.38 PASS | 37.82 PASS | 4.47 PASS | 0.0076 PASS | 26.96 PASS | < -15.0 | < -15.0 | n/a |
-| Dickson (diode-connected lvt) | ss_m20C | not run | 1.33 PASS | 35.06 PASS | 4.72 PASS | 0.0076 PASS | 27.59 PASS | < -15.0 | < -15.0 | n/a |
-| static Vth-compensated | tt_27C | not run | 1.18 PASS | 27.29 PASS | 0.97 PASS | 0.0113 PASS | 19.36 PASS | < -15.0 | < -15.0 | n/a |
-| static Vth-compensated | ff_85C | not run | 1.00 FAIL (-0.0959) | 19.93 FAIL (-5.07) | 0.92 PASS | 0.0113 PASS | 17.87 PASS | < -15.0 | > -15.0 | n/a |
+| cross-coupled (dynamic Vth comp.) | tt_27C | 1.34 PASS | 1.45 PASS | 41.60 PASS | 0.96 PASS | 0.0155 PASS | 15.46 PASS | -18.97 | -17.64 | n/a |
+| cross-coupled (dynamic Vth comp.) | ff_85C | 1.12 PASS | 1.22 PASS | 29.32 PASS | 0.45 PASS | 0.0155 PASS | 13.78 PASS | -17.69 | -16.14 | n/a |
+| Dickson (diode-connected lvt) | tt_27C | 1.17 PASS | 1.38 PASS | 37.82 PASS | 7.21 PASS | 0.0076 PASS | 26.96 PASS | -17.83 | -16.50 | n/a |
+| Dickson (diode-connected lvt) | ss_m20C | 1.13 PASS | 1.33 PASS | 35.06 PASS | 4.72 PASS | 0.0076 PASS | 27.59 PASS | -17.51 | -16.17 | n/a |
+| static Vth-compensated | tt_27C (missing points: [-20.0, -16.0]) | no result (did not settle) | 1.18 PASS | 27.29 PASS | 1.27 PASS | 0.0113 PASS | 19.36 PASS | < -15.0 | < -15.0 | n/a |
+| static Vth-compensated | ff_85C | 0.93 PASS | 1.00 FAIL (-0.0959) | 19.93 FAIL (-5.07) | 0.92 PASS | 0.0113 PASS | 17.87 PASS | < -16.0 | > -15.0 | n/a |
 
 ## Figures
 
@@ -116,7 +129,7 @@ Req = V0^2 / (2 Pin) and the L-match Q to a 72 Ohm antenna (devita2005 section I
 
 Zin vs Pin on Smith charts (scikit-rf) normalised to 72 Ohm (left) and to 2 kOhm (right, to separate the traces); each marker is one Pin point.
 
-Q > 30 flags: none
+Q > 30 flags: dickson_d3 tt_27C: Q > 30 at Pin = -20 dBm; dickson_d3 ss_m20C: Q > 30 at Pin = -20 dBm
 
 ## De Vita model vs ngspice (Dickson)
 
@@ -126,14 +139,50 @@ Is = 3.26e-12 A, n = 1.209 fitted to an ngspice DC sweep of the diode-connected 
 
 | view | Pin (dBm) | A per side (V) | Vout ngspice (V) | Vout model (V) | model error (%) |
 |---|---|---|---|---|---|
+| extracted R+C (reduced) | -19.96 | 0.636 | 0.579 | 0.953 | +65 |
+| extracted R+C (reduced) | -16.05 | 0.837 | 1.168 | 1.693 | +45 |
 | extracted R+C (reduced) | -15.05 | 0.906 | 1.376 | 1.949 | +42 |
+| extracted R+C (reduced) | -9.96 | 1.407 | 2.960 | 3.871 | +31 |
 
 ## Verdict
 
-By the rule (all rows pass at tt and at the worst corner, then highest worst-corner PCE at -15 dBm): **cross-coupled (dynamic Vth comp.)**, worst-corner PCE 29.3 % and Vout 1.22 V at -15 dBm. Others: Dickson (diode-connected lvt): misses a row or a row is missing, worst-corner PCE 35.1 %; static Vth-compensated: misses a row or a row is missing, worst-corner PCE 19.9 %.
+**Written verdict (from the figures above).**
+
+- **Static Vth-compensated: not a candidate.** It fails two -15 dBm rows at its worst corner, ff 85 C:
+  - Vout 1.00 V against 1.1 V (margin -0.096 V);
+  - PCE 19.9 % against 25 % (margin -5.07 points).
+
+  At tt, the -16 and -20 dBm points did not settle. By -10 dBm its PCE is already down to 12.9 %.
+- **Dickson versus cross-coupled.** Both pass every spec row simulated at tt and at their worst corner.
+  - **Rule winner: the Dickson.** Its worst-corner PCE at -15 dBm is 35.1 % (ss -20 C) against 29.3 % for the
+    cross-coupled cell (ff 85 C), and it uses half the area (0.0076 against 0.0155 mm2). Its tt PCE keeps
+    rising with Pin (54.3 % at -10 dBm). The cross-coupled cell peaks near -16 dBm (45.1 %) and falls to
+    23.7 % at -10 dBm.
+  - **Where the cross-coupled cell is better.**
+    - Sensitivity at tt: 0.9 V at -18.97 dBm against -17.83 dBm, and 1.1 V at -17.64 against -16.50 dBm. That
+      is about 1.1 dB.
+    - At the worst corners the sensitivities are nearly equal: 0.9 V at -17.69 (cross-coupled) against -17.51
+      dBm (Dickson); 1.1 V at -16.14 against -16.17 dBm.
+    - Matching: its L-match Q is 13.8-20.0 over -20..-15 dBm. The Dickson's is 27-29 at -16/-15 dBm: the -15 dBm
+      Q row passes, with margins of 3.0 (tt) and 2.4 (ss -20 C). At -20 dBm the Dickson's Q is above 30 at
+      both corners (33.3 and 35.0, flagged), so its sensitivity end is not matchable with on-board parts.
+      Interpolating linearly between -20 and -16 dBm, Q crosses 30 between those two points, near the
+      Dickson's own 0.9 V sensitivity.
+    - Ripple: 0.1-1.0 mV against 3.0-7.2 mV. Both are within the 20 mV row.
+- **Recommendation, provisional.** Sign off the **Dickson** on the frozen rows: it wins the rule, and every
+  row passes. The dynamic compensation is not worth its complexity at this specification's -15 dBm operating
+  point. What it buys is about 1 dB of tt sensitivity and a matching network well inside Q = 30.
+  - **Keep the cross-coupled cell as the fallback** if the board cannot realise the Dickson's Q of about 28
+    at -16/-15 dBm.
+  - **What keeps this provisional.** The -25, -5 and 0 dBm points, and -10 dBm at the worst corners, did not
+    run (see Coverage). The Dickson's advantage at its worst corner rests on one Pin (-15 dBm). The quiet-VSS
+    reduction can only flatter the Dickson and static cells.
+
+
+By the rule (all rows pass at tt and at the worst corner, then highest worst-corner PCE at -15 dBm): **Dickson (diode-connected lvt)**, worst-corner PCE 35.1 % and Vout 1.33 V at -15 dBm. Others: cross-coupled (dynamic Vth comp.): all rows pass, worst-corner PCE 29.3 %; static Vth-compensated: misses a row or a row is missing, worst-corner PCE 19.9 %.
 
 - **cross-coupled (dynamic Vth comp.)** (`cc_rect_n2`): PCE 41.6 % and Vout 1.45 V at -15 dBm (tt, extracted R+C (reduced)); no simulated row fails.
-- **Dickson (diode-connected lvt)** (`dickson_d3`): PCE 37.8 % and Vout 1.38 V at -15 dBm (tt, extracted R+C (reduced)); no simulated row fails; not simulated in this run: vout_m16dbm at tt_27C, vout_m16dbm at ss_m20C.
-- **static Vth-compensated** (`svc_rect_n2`): PCE 27.3 % and Vout 1.18 V at -15 dBm (tt, extracted R+C (reduced)); misses vout_m15dbm at ff_85C (1.00, margin -0.0959 V); pce_m15dbm at ff_85C (19.93, margin -5.07 %); not simulated in this run: vout_m16dbm at tt_27C, vout_m16dbm at ff_85C.
+- **Dickson (diode-connected lvt)** (`dickson_d3`): PCE 37.8 % and Vout 1.38 V at -15 dBm (tt, extracted R+C (reduced)); no simulated row fails.
+- **static Vth-compensated** (`svc_rect_n2`): PCE 27.3 % and Vout 1.18 V at -15 dBm (tt, extracted R+C (reduced)); misses vout_m15dbm at ff_85C (1.00, margin -0.0959 V); pce_m15dbm at ff_85C (19.93, margin -5.07 %); no result, the point did not settle (logged error): vout_m16dbm at tt_27C.
 
 (report rebuilt with --report-only from the point log of the sweep run)
