@@ -269,15 +269,26 @@ def main() -> Path:
               "| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | "
               "-15 dBm: Vout >= 1.1, PCE >= 25 % |", "|---|---|---|---|---|---|---|---|"]
         lim_net = system.merge_series_resistors(ex) if ex else None
-        for r in sorted(sysrows, key=lambda r: (r["corner"], r["pin_dbm_target"])):
-            row15 = ""
-            if r["pin_dbm_target"] == -15.0:
-                row15 = "pass" if (r["vout"] >= 1.1 and r["pce"] >= 0.25) else "**FAIL**"
-            corner = next(c for c in corners if c.name == r["corner"])
-            k = r["extra"].get("code")
-            i_cl = dc.run(cell, corner=corner, netlist=lim_net, codes=(k,))[k].i_at(r["vout"])
-            L.append(f"| {r['corner']} | {k} | {r['pin_dbm']:+.2f} | {r['vout']:.3f} | {1e6 * i_cl:.1f} | "
-                     f"{100 * r['pce']:.1f} | {'pass' if r['vout'] <= 1.9 else '**FAIL**'} | {row15} |")
+        ext_path = BUILD / "results" / "limiter_system_extracted.json"
+        ext_rows = json.loads(ext_path.read_text()) if ext_path.is_file() else []
+        for title, rows in (("", sysrows), ("Both cells extracted (rectifier reduced R+C as in its sign-off, limiter "
+                                           "+C), the points run so far:", ext_rows)):
+            if not rows:
+                continue
+            if title:
+                L += ["", title + f" view `{rows[0]['view']}`.", "",
+                      "| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | "
+                      "-15 dBm: Vout >= 1.1, PCE >= 25 % |", "|---|---|---|---|---|---|---|---|"]
+            for r in sorted(rows, key=lambda r: (r["corner"], r["pin_dbm_target"])):
+                row15 = ""
+                if r["pin_dbm_target"] == -15.0:
+                    row15 = "pass" if (r["vout"] >= 1.1 and r["pce"] >= 0.25) else "**FAIL**"
+                corner = next(c for c in corners if c.name == r["corner"])
+                k = r["extra"].get("code")
+                i_cl = dc.run(cell, corner=corner, netlist=lim_net, codes=(k,))[k].i_at(r["vout"])
+                L.append(f"| {r['corner']} | {k} | {r['pin_dbm']:+.2f} | {r['vout']:.3f} | {1e6 * i_cl:.1f} | "
+                         f"{100 * r['pce']:.1f} | {'pass' if r['vout'] <= 1.9 else '**FAIL**'} | {row15} |")
+        sysrows = sysrows + ext_rows
     L += ["", "## Layout and sign-off", "", "![layout](limiter_layout.png)", ""]
     if so:
         L += [f"- Magic DRC drc(full): {so.get('magic')} errors; KLayout sky130A_mr.drc (feol, beol, offgrid): "
@@ -300,7 +311,7 @@ def main() -> Path:
           f"{t85:.3f} V at -20 / 27 / 85 C: {1e3 * (t85 - tm) / 105:.2f} mV/K over -20..85 C "
           f"({1e3 * (t27 - tm) / 47:.2f} below 27 C, {1e3 * (t85 - t27) / 58:.2f} above), against -3.2 mV/K for the "
           "previous pnp-only reference.",
-          "- System rows failing: " + (", ".join(f"{r['corner']} {r['pin_dbm_target']:+.0f} dBm ({r['vout']:.3f} V)"
+          "- System rows failing: " + (", ".join(f"{r['corner']} {r['pin_dbm_target']:+.0f} dBm ({r['vout']:.3f} V, {r['view']})"
                                                 for r in fails) or "none") + ".",
           "- System points missing (did not converge or not run): " + (", ".join(missing) or "none") + ".",
           "- Why the cold corner fails, by hand: the threshold is F + dVGS/k with dVGS PTAT, so its slope is about "

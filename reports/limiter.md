@@ -47,6 +47,10 @@ Temperature and process, code 4 (schematic):
 | ff_27C | 1.682 | 1.723 | 1.773 | 1.833 | 25.5 | 0.21 |
 | sf_27C | 1.693 | 1.733 | 1.809 | 1.896 | 26.5 | 0.22 |
 | fs_27C | 1.709 | 1.750 | 1.796 | 1.828 | 20.2 | 0.17 |
+| sf_m20C | 1.791 | 1.830 | 1.953 | 2.043 | 11.0 | 0.11 |
+| sf_85C | 1.567 | 1.615 | 1.673 | 1.726 | 58.9 | 0.44 |
+| fs_m20C | 1.811 | 1.846 | 1.889 | 1.951 | 6.7 | 0.08 |
+| fs_85C | 1.573 | 1.625 | 1.686 | 1.713 | 47.9 | 0.36 |
 
 ## Monte Carlo calibration
 
@@ -78,18 +82,43 @@ Trim at the process corners (27 C; the kit's corners are wider than its statisti
 | sf_27C | 1.8090 | 3 | 1.7970 |
 | fs_27C | 1.7956 | 4 | 1.7956 |
 
+A die as trimmed: the tester routine picks the code at 27 C (300 uA); the die keeps it. Clamp at 300 uA and the current at 1.1 V over temperature (schematic):
+
+| process | code picked at 27 C | Vclamp 27 C | Vclamp -20 C | Vclamp 85 C | I(1.1 V) -20 C (nA) | I(1.1 V) 85 C (nA) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 1.793 | 1.913 | 1.680 | 8.7 | 53.0 |
+| ss | 3 | 1.790 | 1.926 | 1.663 | 7.5 | 53.0 |
+| ff | 5 | 1.801 | 1.904 | 1.696 | 9.9 | 53.1 |
+| sf | 3 | 1.797 | 1.948 | 1.639 | 11.3 | 64.0 |
+| fs | 4 | 1.796 | 1.889 | 1.686 | 6.7 | 47.9 |
+
+As trimmed, the current at 1.1 V stays within 68.75 nA (worst 64.0 nA, sf 85 C, code 3); an untrimmed code 0 die would draw 82.9 nA at ff 85 C. The clamp of every trimmed die rises above 1.9 V at -20 C (worst 1.948 V, sf, code 3) at 300 uA.
+
 ## System: rectifier + limiter
 
 ![system](limiter_system.png)
 
-Rectifier schematic (CrossCoupledRectifier()) + limiter view `limiter-extracted` at code 4, TRIM pins tied to VOUT/VSS, on the unchanged rectifier bench (`simulate_point`). PCE counts the 160 kOhm load only (the limiter current is loss).
+Views: `limiter-extracted` (rectifier schematic unless the view says extracted; the limiter's Magic extraction with +C, series chains merged). Trim: as trimmed at 27 C; TRIM pins tied to VOUT/VSS. Unchanged rectifier bench (`simulate_point`); the limiter's internal nodes are pre-charged from its DC node table and carried from run to run, and where the clamp holds the output the point settles by continuation with the clamp's own time constant (afar.limiter.system). PCE counts the 160 kOhm load only (the clamp current is loss). Clamp current: the limiter's DC current at the settled Vout (same corner, code and netlist).
 
-| corner | Pin (dBm) | Vout (V) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |
-|---|---|---|---|---|---|
-| ff_85C | -15.01 | 1.506 | 44.9 | pass | pass |
-| ff_m20C | -15.01 | 1.661 | 54.7 | pass | pass |
-| ss_m20C | -15.01 | 1.809 | 64.8 | pass | pass |
-| tt_27C | -15.01 | 1.683 | 56.1 | pass | pass |
+| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |
+|---|---|---|---|---|---|---|---|
+| ff_85C | 5 | -15.02 | 1.507 | 0.4 | 45.1 | pass | pass |
+| ff_85C | 5 | -0.00 | 1.692 | 246.6 | 1.8 | pass |  |
+| ff_m20C | 5 | -15.00 | 1.663 | 0.3 | 54.7 | pass | pass |
+| ff_m20C | 5 | +0.00 | 1.903 | 291.7 | 2.3 | **FAIL** |  |
+| ss_85C | 3 | -0.03 | 1.663 | 293.2 | 1.7 | pass |  |
+| ss_m20C | 3 | -15.01 | 1.796 | 1.1 | 63.8 | pass | pass |
+| ss_m20C | 3 | +0.04 | 1.924 | 290.5 | 2.3 | **FAIL** |  |
+| tt_27C | 4 | -15.01 | 1.681 | 0.6 | 56.0 | pass | pass |
+| tt_27C | 4 | +0.03 | 1.793 | 306.7 | 2.0 | pass |  |
+
+Both cells extracted (rectifier reduced R+C as in its sign-off, limiter +C), the points run so far: view `rectifier-extracted+limiter-extracted`.
+
+| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |
+|---|---|---|---|---|---|---|---|
+| ff_m20C | 5 | -0.03 | 1.898 | 258.7 | 2.3 | pass |  |
+| ss_m20C | 3 | -0.01 | 1.918 | 261.6 | 2.3 | **FAIL** |  |
+| tt_27C | 4 | -0.01 | 1.788 | 256.8 | 2.0 | pass |  |
 
 ## Layout and sign-off
 
@@ -102,11 +131,11 @@ Rectifier schematic (CrossCoupledRectifier()) + limiter view `limiter-extracted`
 
 ## Open points
 
-- Temperature: the clamp at 300 uA (tt, code 4) is 1.913 / 1.793 / 1.680 V at -20 / 27 / 85 C: -2.22 mV/K over -20..85 C (-2.56 below 27 C, -1.94 above), against -3.2 mV/K for the previous pnp-only reference. Not flat: in an operating-point probe (tt, VOUT = 1.8 V, a variant with 26 + 16 ladder units) the foot F = VEB + VGS(MD) fell about 3.3 mV/K while the PTAT delta-VGS/k recovers only part of it (likely causes: M1 near moderate inversion at the clamp; the needed sense current follows the shunt's CTAT |VGS|). A larger PTAT share needs a smaller CTAT foot (e.g. MD alone without the pnp: by hand estimate near 0 mV/K, not simulated, and no longer pnp-referenced) or a second resistor type with a different TC in the ladder (res_high_po: about 1000 ppm/K against res_xhigh_po, too large in area at these resistances).
-- System rows failing: none.
-- System points missing (did not converge or not run): tt_27C -10 dBm, tt_27C -5 dBm, tt_27C +0 dBm, ss_m20C +0 dBm, ss_85C -15 dBm, ss_85C +0 dBm, ff_m20C +0 dBm, ff_85C +0 dBm.
-- 0 dBm with the limiter: at ss and ff -20 C the bench stopped after 10 amplitude steps (power error +5.4 / +5.9 dB). The iterates show why: the bench's pre-charge sets only the rectifier's nodes, and the limiter's internal nodes (tap A and shunt gate D behind megohm resistors) settle in microseconds, longer than the 300-cycle window. From a low pre-charge the limiter stays off and the output seems settled near 3.6-3.8 V. From that pre-charge the limiter's operating point is fully on, the output drops to about 1.7 V with a steep slope, and the drive search no longer brackets. Fix (not done): RectifierWithLimiter.precharge should also set the limiter's internal nodes to their DC values at the pre-charged VOUT. It is in afar.limiter.system, so the rectifier bench stays as it is.
-- The clamp current the trim uses (300 uA) came from the previous rectifier. The rectifier changed during this session (commit 60c7158: 8 storage plates, PMOS 7 x 2.5/0.8), and the system points here use the new one. The current at 0 dBm still has to be measured with settled points.
+- Temperature: the clamp at 300 uA (tt, code 4) is 1.913 / 1.793 / 1.680 V at -20 / 27 / 85 C: -2.22 mV/K over -20..85 C (-2.56 below 27 C, -1.94 above), against -3.2 mV/K for the previous pnp-only reference.
+- System rows failing: ss_m20C +0 dBm (1.924 V, limiter-extracted), ff_m20C +0 dBm (1.903 V, limiter-extracted), ss_m20C +0 dBm (1.918 V, rectifier-extracted+limiter-extracted).
+- System points missing (did not converge or not run): tt_27C -10 dBm, tt_27C -5 dBm, ss_85C -15 dBm.
+- Why the cold corner fails, by hand: the threshold is F + dVGS/k with dVGS PTAT, so its slope is about (VOUT - Vx)/T, where Vx (about 2.3 V) is the 0 K extrapolation of F = VEB + VGS(MD); at a 1.8 V clamp no choice of k or of the dVGS ratio makes it flat (checked: sense device and ladder split variants, a body-tied pair, a wider shunt and a larger RPU all stay at -1.8..-2.3 mV/K at 300 uA). A flat clamp needs a reference without the MOS threshold in it: docs/limiter-tempco-study.md (a bandgap-style comparator, DC only: 9.4 mV spread over tt/ss/ff x -20..85 C at code 4, but 159 mV untrimmed Monte Carlo sigma, beyond the trim range) is the next step, not yet a cell.
+- The clamp current the trim uses (300 uA) is confirmed by the settled system points above (the clamp current column at 0 dBm).
 - Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die within the limit.
 - Trim steps grow with the code: the residual after trim is at most half the local step.
 
