@@ -39,7 +39,7 @@ Bounding box 84.140 x 183.915 um = 0.01547 mm2 (drawn GDS of the cell object, th
 | Vout at -16 dBm | Pin = -16 dBm, RL = 160 kOhm, settled mean over 10 late cycles | V | >= 0.9 | >= 0.9 | 1.603 | 1.424 (ff_85C) | 1.348 | 1.122 (ff_85C) | +0.222 | **PASS** |
 | Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.701 | 1.517 (ff_85C) | 1.452 | 1.221 (ff_85C) | +0.121 | **PASS** |
 | PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 57.6 | 45.68 (ff_85C) | 41.45 | 29.31 (ff_85C) | +4.31 | **PASS** |
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier + limiter: no settled 0 dBm point at tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C; highest Pin settled there: tt_27C -15 dBm, ss_m20C -15 dBm, ff_m20C -15 dBm, ff_85C -15 dBm; max Vout seen 1.809 V (ss_m20C, -15 dBm, view limiter-extracted); system row: see shunt_limiter_datasheet.md) |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier schematic + limiter-extracted: tt 1.793, worst 1.924 (ss_m20C) V; system row: see shunt_limiter_datasheet.md) |
 | ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.73 | 12.72 (ff_m20C) | 7.557 | 8.38 (ff_m20C) | +7.28 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
 | area per rectifier | layout bounding box of the whole block incl. storage capacitor | mm2 | <= 0.04 | <= 0.04 | — | — | 0.01547 | 0.01547 (layout) | +0.0245 | **PASS** |
 | L-match Q at -15 dBm (added) | Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin), 72 Ohm antenna, Pin = -15 dBm | - | (not in brief) | <= 30 | 17.02 | 17.64 (ss_m20C) | 15.43 | 16.75 (ss_m20C) | +12.4 | **PASS** |

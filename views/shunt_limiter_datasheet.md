@@ -37,9 +37,9 @@ Rows of spec/specification.toml that apply to the block (system rows, rectifier 
 
 | parameter | conditions | unit | brief | our limit | tt rectifier schematic + limiter-extracted | worst rectifier schematic + limiter-extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | **OPEN** (rectifier + limiter: no settled 0 dBm point at tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C; highest Pin settled there: tt_27C -15 dBm, ss_m20C -15 dBm, ff_m20C -15 dBm, ff_85C -15 dBm; max Vout seen 1.809 V (ss_m20C, -15 dBm, view limiter-extracted)) |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.683 | 1.506 (ff_85C) | +0.406 | **OPEN** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 56.08 | 44.92 (ff_85C) | +19.9 | **OPEN** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.793 | 1.924 (ss_m20C) | -0.0238 | **FAIL** |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.681 | 1.507 (ff_85C) | +0.407 | **OPEN** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 55.98 | 45.06 (ff_85C) | +20.1 | **OPEN** |
 
 Block targets from issue 6 (not rows of spec/specification.toml; our limit for the current is 1 % of the load current at 1.1 V: 0.01 x 1.1 V / 160 kOhm):
 
