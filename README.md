@@ -58,8 +58,13 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   585 ohm per licon on n+ and p+).
 - Ripple (rectifier alone, schematic) at 0 dBm is 10.9-12.7 mV over the five spec corners, where the rectifier
   alone reaches 3.5-3.9 V: the limiter must take that current.
-- Limiter clamp (300 uA, tt, trimmed code) still falls 2.2 mV/K over -20..85 C (1.913 V at -20 C), down from
-  -3.2 mV/K with the delta-VGS reference: the 0 dBm row at -20 C is not shown to pass (reports/limiter.md).
+- The system row "Vout <= 1.9 V up to 0 dBm" FAILS cold: rectifier + limiter settled at 0 dBm (die trimmed at
+  27 C), both extracted: tt 1.788 V, ff -20 C 1.898 V, ss -20 C 1.918 V (limit 1.9). The clamp falls 2.2 mV/K
+  (F = VEB + VGS(MD) carries a MOS threshold; by hand no ladder or delta-VGS choice makes a 1.8 V clamp flat);
+  a bandgap-style candidate is studied in docs/limiter-tempco-study.md (flat over corners, but its untrimmed
+  Monte Carlo sigma exceeds the trim range). Hot and tt 0 dBm and all -15 dBm system rows pass (reports/limiter.md).
+- Rival comparison (reports/comparison.md) and the region-model grid (reports/model_validation.md) are partial
+  sweeps: the missing points are listed in each report with the command that resumes them.
 - Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
   sigmas as parameters: in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0
   sigmas are commented Spectre `vary` lines (breakdown in reports/limiter.md).
