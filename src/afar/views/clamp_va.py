@@ -20,8 +20,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import re
-import subprocess
 from pathlib import Path
 
 from afar import pdk
@@ -177,21 +175,11 @@ def write(case: dict, folder: Path) -> Path:
 def ngspice_v_at(osdi: Path, module: str, points: list[tuple[int, float]], workdir: Path,
                  timeout_s: float = 120) -> list[float]:
     """Vout where one model instance (trim code) sinks the forced current, per (code, amps) point."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {module} forced-current operating points", ".option reltol=1e-6"]
-    for k, (c, amps) in enumerate(points):
-        lines += [f"N{k} o{k} 0 m{k}", f".model m{k} {module} code={c}", f"I{k} 0 o{k} {amps!r}"]
-    lines += [".control", f"pre_osdi {osdi}", "op",
-              "echo " + " ".join(f"V{k}=$&v(o{k})" for k in range(len(points))), ".endc", ".end"]
-    (workdir / "clamp_op.sp").write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["ngspice", "-b", "clamp_op.sp"], cwd=workdir, capture_output=True, text=True,
-                          timeout=timeout_s)
-    found = dict(re.findall(r"V(\d+)=(\S+)", proc.stdout))
-    if proc.returncode != 0 or len(found) != len(points):
-        raise RuntimeError(f"ngspice failed on {workdir / 'clamp_op.sp'} (exit {proc.returncode}):\n"
-                           f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
-    return [float(found[str(k)]) for k in range(len(points))]
+    from afar.views.veriloga import osdi_operating_points
+    inst = [[f"N{k} o{k} 0 m{k}", f".model m{k} {module} code={c}", f"I{k} 0 o{k} {amps!r}"]
+            for k, (c, amps) in enumerate(points)]
+    return osdi_operating_points(osdi, f"{module} forced-current operating points", inst, workdir, "clamp_op.sp",
+                                 timeout_s)
 
 
 def main(argv=None) -> int:

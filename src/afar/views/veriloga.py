@@ -117,25 +117,31 @@ def compile_va(va: Path, outdir: Path | None = None, timeout_s: float = 120) -> 
     return osdi
 
 
+def osdi_operating_points(osdi: Path, title: str, instances: list[list[str]], workdir: Path, deck: str,
+                          timeout_s: float = 120) -> list[float]:
+    """One ngspice `op` over independent model instances (instance k drives node o{k}); returns v(o{k}) per
+    instance. The .osdi is loaded with pre_osdi inside .control (NOTES section 7)."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {title}", ".option reltol=1e-6"] + [ln for inst in instances for ln in inst]
+    lines += [".control", f"pre_osdi {osdi}", "op",
+              "echo " + " ".join(f"V{k}=$&v(o{k})" for k in range(len(instances))), ".endc", ".end"]
+    (workdir / deck).write_text("\n".join(lines) + "\n")
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True, timeout=timeout_s)
+    found = dict(re.findall(r"V(\d+)=(\S+)", proc.stdout))
+    if proc.returncode != 0 or len(found) != len(instances):
+        raise RuntimeError(f"ngspice failed on {workdir / deck} (exit {proc.returncode}):\n"
+                           f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
+    return [float(found[str(k)]) for k in range(len(instances))]
+
+
 def ngspice_vout(osdi: Path, module: str, points: list[tuple[float, float]], workdir: Path,
                  timeout_s: float = 120) -> list[float]:
     """Operating point of one model instance per (pin_dbm, iload) point, each loaded by its own DC current
-    source; returns Vout per point. The .osdi is loaded with pre_osdi inside .control (NOTES section 7)."""
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    lines = [f"* {module} operating points", ".option reltol=1e-6"]
-    for k, (p, i) in enumerate(points):
-        lines += [f"N{k} o{k} 0 m{k}", f".model m{k} {module} pin_dbm={p!r}", f"I{k} o{k} 0 {i!r}"]
-    lines += [".control", f"pre_osdi {osdi}", "op",
-              "echo " + " ".join(f"V{k}=$&v(o{k})" for k in range(len(points))), ".endc", ".end"]
-    (workdir / "va_op.sp").write_text("\n".join(lines) + "\n")
-    proc = subprocess.run(["ngspice", "-b", "va_op.sp"], cwd=workdir, capture_output=True, text=True,
-                          timeout=timeout_s)
-    found = dict(re.findall(r"V(\d+)=(\S+)", proc.stdout))
-    if proc.returncode != 0 or len(found) != len(points):
-        raise RuntimeError(f"ngspice failed on {workdir / 'va_op.sp'} (exit {proc.returncode}):\n"
-                           f"{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
-    return [float(found[str(k)]) for k in range(len(points))]
+    source; returns Vout per point."""
+    inst = [[f"N{k} o{k} 0 m{k}", f".model m{k} {module} pin_dbm={p!r}", f"I{k} o{k} 0 {i!r}"]
+            for k, (p, i) in enumerate(points)]
+    return osdi_operating_points(osdi, f"{module} operating points", inst, workdir, "va_op.sp", timeout_s)
 
 
 def case_table(case: dict) -> dict:
