@@ -110,6 +110,8 @@ Views: `limiter-extracted` (rectifier schematic unless the view says extracted; 
 | ss_m20C | 3 | -15.01 | 1.796 | 1.1 | 63.8 | pass | pass |
 | ss_m20C | 3 | +0.04 | 1.924 | 290.5 | 2.3 | **FAIL** |  |
 | tt_27C | 4 | -15.01 | 1.681 | 0.6 | 56.0 | pass | pass |
+| tt_27C | 4 | -9.98 | 1.755 | 27.4 | 19.2 | pass |  |
+| tt_27C | 4 | -5.00 | 1.773 | 107.8 | 6.2 | pass |  |
 | tt_27C | 4 | +0.03 | 1.793 | 306.7 | 2.0 | pass |  |
 
 Both cells extracted (rectifier reduced R+C as in its sign-off, limiter +C), the points run so far: view `rectifier-extracted+limiter-extracted`.
@@ -133,7 +135,7 @@ Both cells extracted (rectifier reduced R+C as in its sign-off, limiter +C), the
 
 - Temperature: the clamp at 300 uA (tt, code 4) is 1.913 / 1.793 / 1.680 V at -20 / 27 / 85 C: -2.22 mV/K over -20..85 C (-2.56 below 27 C, -1.94 above), against -3.2 mV/K for the previous pnp-only reference.
 - System rows failing: ss_m20C +0 dBm (1.924 V, limiter-extracted), ff_m20C +0 dBm (1.903 V, limiter-extracted), ss_m20C +0 dBm (1.918 V, rectifier-extracted+limiter-extracted).
-- System points missing (did not converge or not run): tt_27C -10 dBm, tt_27C -5 dBm, ss_85C -15 dBm.
+- System points missing (did not converge or not run): ss_85C -15 dBm.
 - Why the cold corner fails, by hand: the threshold is F + dVGS/k with dVGS PTAT, so its slope is about (VOUT - Vx)/T, where Vx (about 2.3 V) is the 0 K extrapolation of F = VEB + VGS(MD); at a 1.8 V clamp no choice of k or of the dVGS ratio makes it flat (checked: sense device and ladder split variants, a body-tied pair, a wider shunt and a larger RPU all stay at -1.8..-2.3 mV/K at 300 uA). A flat clamp needs a reference without the MOS threshold in it: docs/limiter-tempco-study.md (a bandgap-style comparator, DC only: 9.4 mV spread over tt/ss/ff x -20..85 C at code 4, but 159 mV untrimmed Monte Carlo sigma, beyond the trim range) is the next step, not yet a cell.
 - The clamp current the trim uses (300 uA) is confirmed by the settled system points above (the clamp current column at 0 dBm).
 - Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die within the limit.
