@@ -245,7 +245,7 @@ def main() -> Path:
     die_rows = []
     for proc in DIE_PROCESSES:
         v27 = calibrate.clamp_table(curves[f"{proc}_27C"])
-        k = calibrate.trim_code(lambda x: v27[x])[0]
+        k = system.trimmed_code(pdk.Corner(proc, 27.0), cell)     # the code the system points use
         cold, hot = curves[f"{proc}_m20C"][k], curves[f"{proc}_85C"][k]
         die_rows.append((proc, k, v27[k], cold.v_at(dc.I_CLAMP), hot.v_at(dc.I_CLAMP), cold.i_at(1.1), hot.i_at(1.1)))
         L.append("| %s | %d | %.3f | %.3f | %.3f | %.1f | %.1f |" % (die_rows[-1][:5] + (1e9 * cold.i_at(1.1),
