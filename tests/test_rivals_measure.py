@@ -65,3 +65,17 @@ def test_q_flag_marks_only_points_above_30():
     rows = [dict(pin_dbm_target=p, q_lmatch=q) for p, q in ((-25, 41.0), (-20, 30.0), (-15, 29.9), (-10, 12.0))]
     assert q_flagged(rows) == [-25]
     assert measure.Q_REALISABLE == 30.0
+
+
+def test_point_log_reads_committed_and_build_logs_once(tmp_path):
+    """--resume reads the committed point log as well as build/ (a fresh machine has only the former);
+    a record present in both counts once, and build records come after the committed ones."""
+    import json
+    from afar.reports.comparison import logged_points
+    a = {"cell": "x", "corner": "tt_27C", "view": "extracted", "pin_dbm_target": -15.0, "vout": 1.2, "tag": "sweep"}
+    b = {**a, "pin_dbm_target": -20.0, "error": "did not settle"}
+    kept, build = tmp_path / "kept.jsonl", tmp_path / "build.jsonl"
+    kept.write_text(json.dumps(a) + "\n")
+    build.write_text(json.dumps(dict(reversed(list(a.items())))) + "\n" + json.dumps(b) + "\n")
+    assert logged_points((kept, build)) == [a, b]
+    assert logged_points((tmp_path / "none.jsonl", kept)) == [a]
