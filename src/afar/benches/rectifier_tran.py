@@ -214,8 +214,9 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
 
 def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSettings = BenchSettings(),
                    netlist: str | None = None, view: str = "schematic",
-                   guess: tuple[float, float] | None = None) -> PointResult:
+                   guess: tuple[float, float] | None = None, settle_fn=None) -> PointResult:
     """Settle `cell` at available power pin_dbm. `netlist` overrides cell.spice() (e.g. an extracted view).
+    `settle_fn` replaces `settle` (same signature and settling criterion; afar.model.grid_settle).
 
     Outer loop: bracketed secant on log(P) versus log(amplitude), each P from a settled output."""
     netlist = netlist if netlist is not None else cell.spice()
@@ -228,7 +229,7 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
     runs = 0
     state = None
     for _ in range(MAX_POWER_STEPS):
-        m, v_ic, n, state = settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
+        m, v_ic, n, state = (settle_fn or settle)(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
         runs += n
         err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else -99.0
         if abs(err) <= POWER_TOL_DB:

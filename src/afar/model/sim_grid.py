@@ -1,7 +1,9 @@
 """The ngspice reference grid for the model validation: one settled transient point per JSON file.
 
-Resumable twice over: a finished point is a file under build/model_validation/points/, and every
-transient inside a point is cached by deck content (afar.benches.runner). Run in the background:
+Resumable three times over: every settled point is appended to the committed ledger LEDGER
+(reports/model_grid_points.jsonl, one plain record a line, keyed by the cell netlist's hash so a changed cell
+is re-run), every finished or failed point is a file under build/model_validation/points/, and every transient
+inside a point is cached by deck content (afar.benches.runner). Run in the background:
 
     AFAR_JOBS=2 python -m afar.model.sim_grid [--grid star|full] [--pins ...]
 
@@ -18,7 +20,9 @@ import argparse
 import hashlib
 import json
 import os
+import threading
 from dataclasses import dataclass
+from pathlib import Path
 
 from afar import pdk
 from afar.benches.characterise import first_guess
@@ -28,6 +32,8 @@ from afar.cells.cross_coupled import CrossCoupledRectifier, CrossCoupledStage
 from afar.cells.devices import Mos
 
 POINTS = BUILD / "model_validation" / "points"
+LEDGER = Path(__file__).resolve().parents[3] / "reports" / "model_grid_points.jsonl"
+_LEDGER_LOCK = threading.Lock()
 PINS = (-22.0, -19.0, -16.0, -13.0, -10.0, -8.0)
 STAGES = (1, 2, 3)
 WL_P = (30, 50, 70, 100)
@@ -76,6 +82,34 @@ def _path(cfg: Config, pin: float, corner: pdk.Corner):
     return POINTS / f"{cfg.label}_{pin:+.0f}dBm_{corner.name}_{key}.json"
 
 
+def cell_key(cfg: Config, corner: pdk.Corner) -> str:
+    """What a settled point depends on besides Pin: the cell netlist, load and corner (the bench is shared)."""
+    text = f"{cell_for(cfg.stages, cfg.wl_p).spice()}|{cfg.load_ohms:g}|{corner.name}"
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def _ledger() -> dict:
+    """Settled points of the committed ledger: (cell_key, pin_target) -> record."""
+    out = {}
+    if LEDGER.is_file():
+        for line in LEDGER.read_text().splitlines():
+            if line.strip():
+                rec = json.loads(line)
+                out[(rec["cell_key"], float(rec["pin_target"]))] = rec
+    return out
+
+
+def ledger_record(cfg: Config, pin: float, corner: pdk.Corner) -> dict | None:
+    return _ledger().get((cell_key(cfg, corner), float(pin)))
+
+
+def _append_ledger(rec: dict) -> None:
+    with _LEDGER_LOCK:
+        LEDGER.parent.mkdir(parents=True, exist_ok=True)
+        with LEDGER.open("a") as f:
+            f.write(json.dumps(rec, sort_keys=True) + "\n")
+
+
 def model_guess(cfg: Config, pin: float, corner: pdk.Corner) -> tuple[float, float]:
     """(amplitude, Vout) from the region model: a start a few per cent from the settled point."""
     from afar.model.region_model import model_for
@@ -83,8 +117,20 @@ def model_guess(cfg: Config, pin: float, corner: pdk.Corner) -> tuple[float, flo
     return float(pt.amplitude), float(pt.vout)
 
 
+def settle_fn(cfg: Config, pin: float):
+    """The pre-charge iteration: the bench's, except at low drive with N >= 3, where the X/Y and inner-stage
+    levels relax as slowly as Vout and every node is projected to its steady state (afar.model.grid_settle)."""
+    if cfg.stages >= 3 and pin <= -19.0:
+        from afar.model import grid_settle
+        return grid_settle.settle
+    return None
+
+
 def run_point(cfg: Config, pin: float, corner: pdk.Corner = pdk.TT, retry_failed: bool = False) -> dict:
     """Settle one point; the start comes from the region model (from the hand guess if the model has none)."""
+    kept = ledger_record(cfg, pin, corner)
+    if kept:
+        return kept
     path = _path(cfg, pin, corner)
     if path.is_file():
         rec = json.loads(path.read_text())
@@ -99,11 +145,13 @@ def run_point(cfg: Config, pin: float, corner: pdk.Corner = pdk.TT, retry_failed
         guess = first_guess(pin, settings)
     rec["guess"] = [float(g) for g in guess]
     try:
-        r = simulate_point(cell, corner, pin, settings, guess=guess)
+        r = simulate_point(cell, corner, pin, settings, guess=guess, settle_fn=settle_fn(cfg, pin))
         rec.update(ok=True, pin_dbm=r.pin_dbm, vout=r.vout, pce=r.pce, p_in=r.p_in, amplitude=r.amplitude,
                    z_in_re=r.z_in_re, z_in_im=r.z_in_im, iterations=r.iterations)
     except SimulationError as exc:
         rec.update(ok=False, error=str(exc)[:500])
+    if rec["ok"]:
+        _append_ledger(dict(rec, cell_key=cell_key(cfg, corner)))
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(rec, indent=1))
@@ -112,11 +160,26 @@ def run_point(cfg: Config, pin: float, corner: pdk.Corner = pdk.TT, retry_failed
 
 
 def load_points(corner: pdk.Corner = pdk.TT) -> list[dict]:
-    """Every finished point of the corner (any grid)."""
-    if not POINTS.is_dir():
-        return []
-    recs = [json.loads(p.read_text()) for p in sorted(POINTS.glob("*.json"))]
-    return [r for r in recs if r["corner"] == corner.name]
+    """Every finished point of the corner (any grid): the ledger's settled points whose cell is unchanged,
+    then build/ points (failed ones, or settled ones not yet in the ledger)."""
+    recs, seen = [], set()
+    keys = {}
+    for rec in _ledger().values():
+        if rec["corner"] != corner.name:
+            continue
+        cfg = Config(rec["stages"], rec["wl_p"], rec["load_ohms"])
+        if keys.setdefault(cfg, cell_key(cfg, corner)) != rec["cell_key"]:
+            continue   # the cell changed since: stale
+        recs.append(rec)
+        seen.add((cfg, float(rec["pin_target"])))
+    if POINTS.is_dir():
+        for p in sorted(POINTS.glob("*.json")):
+            r = json.loads(p.read_text())
+            if r["corner"] == corner.name and (Config(r["stages"], r["wl_p"], r["load_ohms"]),
+                                               float(r["pin_target"])) not in seen:
+                recs.append(r)
+    recs.sort(key=lambda r: (r["stages"], r["wl_p"], r["load_ohms"], r["pin_target"]))
+    return recs
 
 
 def main(argv=None) -> None:
@@ -127,8 +190,9 @@ def main(argv=None) -> None:
     ap.add_argument("--retry-failed", action="store_true", help="run failed points again (model start)")
     args = ap.parse_args(argv)
     jobs = [(c, p) for c in configs(args.grid) for p in args.pins if not args.only or c.label in args.only]
-    todo = [j for j in jobs if not _path(j[0], j[1], pdk.TT).is_file()
-            or (args.retry_failed and not json.loads(_path(j[0], j[1], pdk.TT).read_text())["ok"])]
+    todo = [j for j in jobs if not ledger_record(j[0], j[1], pdk.TT) and (
+            not _path(j[0], j[1], pdk.TT).is_file()
+            or (args.retry_failed and not json.loads(_path(j[0], j[1], pdk.TT).read_text())["ok"]))]
     print(f"{len(jobs)} points, {len(todo)} to run", flush=True)
 
     def one(job):
