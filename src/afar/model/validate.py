@@ -243,10 +243,13 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             + coverage(rows) + ".",
             f"- Short of the acceptance (several Pins from -22 to -8 dBm for every configuration): "
             f"{sum(1 for k in all_cfgs if len(pins_of(rows, k)) < 3)} of {len(all_cfgs)} configurations have fewer "
-            "than three settled ngspice Pins: those missing -22 dBm are N = 3 cells, where the bench's pre-charge "
-            "secant did not settle within 10 runs (listed below) or the point was not run. Resume: "
-            "`AFAR_JOBS=2 python -m afar.model.sim_grid --grid full --pins -22`, then "
-            "`--grid star --pins -19 -16 -13 -10` for the families' middle points.",
+            "than three settled ngspice Pins (not yet run, or failed: listed below). Settled points are kept in "
+            "`reports/model_grid_points.jsonl` (committed; sim_grid skips them), so a fresh machine resumes with "
+            "`AFAR_JOBS=2 python -m afar.model.sim_grid --grid full --pins -22 -15 -8`, then "
+            "`--grid star --pins -19 -16 -13 -10` for the families' middle points. N = 3 points at <= -19 dBm are "
+            "settled by projecting every storage node to its steady state (`afar.model.grid_settle`; the bench's "
+            "Vout secant did not settle the -22 dBm ones within 10 runs: the X/Y and inner-stage levels relax as "
+            "slowly as Vout); the settling criterion is the bench's.",
             f"- With the paper's fixed X/Y offset Vo1/2 instead of the solved one (`paper_offset=True`): Vo error "
             f"median {100 * np.median([abs(r['err_paper']) for r in ok]):.1f} %, worst "
             f"{100 * max(abs(r['err_paper']) for r in ok):.0f} %.",
