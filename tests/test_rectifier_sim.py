@@ -53,16 +53,18 @@ def test_fault_gates_rewired_as_diodes_fails_pce():
     assert results["pce_m15dbm"].status == "FAIL", results["pce_m15dbm"].values
 
 
-def test_fault_coupling_tenth_is_seen_in_the_input_impedance(short_form):
-    """Planted fault 2 (coupling MiM cut to a tenth). Finding: under the ideal-conjugate-match definition of
-    Pin the source absorbs the extra series reactance, so Vout at -15 dBm barely moves; the fault shows as a
-    much higher Req and L-match Q. The test asserts what is true (see the issue note)."""
+def test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q(short_form):
+    """Planted fault 2 (coupling MiM cut to a tenth): the spec check must fail. It fails on the L-match Q row
+    (seen: Q 35.1 > 30 at tt -15 dBm, nominal about 16). Finding: under the ideal-conjugate-match definition
+    of Pin the source absorbs the extra series reactance, so Vout at -15 dBm does not fall (it rose, 1.72 V);
+    the fault shows as a much higher Req and L-match Q, which the spec's Q row rejects."""
     cell = faults.coupling_tenth(CrossCoupledRectifier())
     assert cell.stage.coupling.farads == pytest.approx(CrossCoupledRectifier().stage.coupling.farads / 10, rel=0.02)
     p = simulate_point(cell, pdk.TT, -15.0, view="fault_coupling").as_dict()
     nominal = next(q for q in short_form if q["corner"] == "tt_27C" and q["pin_dbm_target"] == -15.0)
     assert p["r_eq"] > 2.5 * nominal["r_eq"]
-    assert p["q_lmatch"] > 1.5 * nominal["q_lmatch"]
+    results = evaluate([p])
+    assert results["q_lmatch_m15dbm"].status == "FAIL", results["q_lmatch_m15dbm"].values
 
 
 def test_a_failing_deck_is_an_error_naming_it():

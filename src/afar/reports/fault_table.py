@@ -16,9 +16,9 @@ BEGIN, END = "<!-- FAULTS:BEGIN -->", "<!-- FAULTS:END -->"
 FAULTS = [
     ("1. cross-coupled gates rewired as diodes", "spec check: PCE at -15 dBm",
      "test_fault_gates_rewired_as_diodes_fails_pce"),
-    ("2. coupling MiM cut to one tenth", "NOT caught by the Vout row (finding: under ideal-match Pin the "
-     "source absorbs the reactance); the test asserts the Req/Q rise it does cause",
-     "test_fault_coupling_tenth_is_seen_in_the_input_impedance"),
+    ("2. coupling MiM cut to one tenth", "spec check: L-match Q at -15 dBm (Q rises above 30; finding: the "
+     "Vout row does not fail, under ideal-match Pin the source absorbs the series reactance)",
+     "test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q"),
     ("3. trim resistor shorted in the layout", "netgen LVS mismatch + clamp out of range",
      "test_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
     ("4. MiM-to-MiM spacing cut", "Magic and KLayout DRC: capm.2a", "test_reduced_mim_spacing_names_the_rule"),
@@ -44,9 +44,7 @@ def verdicts(junit: Path) -> dict[str, str]:
 
 def table(v: dict[str, str]) -> str:
     rows = ["| planted fault | check that catches it | last run |", "|---|---|---|"]
-    # fault 2 is a finding: its passing test confirms the finding, not a catch
-    rows += [f"| {f} | {c} | {v.get(t, 'not run').replace('caught', 'finding holds') if f.startswith('2.') else v.get(t, 'not run')} |"
-             for f, c, t in FAULTS]
+    rows += [f"| {f} | {c} | {v.get(t, 'not run')} |" for f, c, t in FAULTS]
     return "\n".join(rows)
 
 
