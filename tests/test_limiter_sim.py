@@ -1,6 +1,8 @@
 """Limiter DC benches in ngspice: monotonic trim, low-power invisibility, Monte Carlo seeds (short CI form)."""
 import shutil
 
+import numpy as np
+
 import pytest
 
 from afar import pdk
@@ -33,6 +35,27 @@ def test_monte_carlo_seeds_fixed_and_different():
     a, b, a2 = (calibrate.clamp_table(dc.run(cell, seed=s, codes=(2,))) for s in (11, 12, 11))
     assert a == a2                         # same seed, same die
     assert abs(a[2] - b[2]) > 1e-4         # different seeds, different dies
+
+
+def test_param_agauss_is_drawn_per_instance(tmp_path):
+    """Why dc.process_params writes numbers: ngspice evaluates `.param x={AGAUSS(..)}` anew at each instance that
+    uses it, so an AGAUSS .param is a per-device draw, not one global process value."""
+    import subprocess
+    deck = tmp_path / "p.sp"
+    deck.write_text("* per-instance\n.param x={AGAUSS(0,1,1)}\n.subckt rr a b\nR1 a b {1k*(1+0.1*x)}\n.ends\n"
+                    "X1 1 0 rr\nX2 2 0 rr\nV1 1 0 1\nV2 2 0 1\n.control\nsetseed 7\nop\nprint 1/i(V1)\n"
+                    "print 1/i(V2)\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+    vals = [abs(float(ln.split("=")[1])) for ln in out.splitlines() if "1/i(v" in ln]
+    assert len(vals) == 2 and abs(vals[0] - vals[1]) > 1.0      # two instances, two different draws
+
+
+def test_process_params_are_one_draw_per_die():
+    a, b, c = dc.process_params(1001), dc.process_params(1001), dc.process_params(1002)
+    assert a == b and a != c
+    assert all("AGAUSS" not in ln.upper() and "GAUSS" not in ln.upper() for ln in a)
+    draws = [dc.process_draws(s)["sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc"] for s in range(1001, 1401)]
+    assert 0.0045 < float(np.std(draws)) < 0.0075        # the kit's 6 mV sigma
 
 
 def test_kit_relative_gauss_is_zero_in_ngspice(tmp_path):

@@ -87,8 +87,8 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
         n=n, seeds=seeds, i_clamp=dc.I_CLAMP, target=dc.V_TARGET, temp_c=27.0,
         switches=("`.lib <kit> mc` (kit sets MC_PR_SWITCH=1: in ngspice only its AGAUSS terms vary, its "
                   "GAUSS(0,rel,1) terms are 0) + `.param MC_MM_SWITCH=1` (the kit's own mismatch) + the kit's "
-                  "global process sigmas that ngspice drops, switched on as AGAUSS .params: "
-                  + ", ".join(f"{n}={v}" for n, v in dc.KIT_PROCESS_VARY)
+                  "global process sigmas that ngspice drops, drawn once per die from its seed (numpy) and written "
+                  "as plain .params: " + ", ".join(f"{n} sigma {s:g}" for n, _nom, s in dc.KIT_PROCESS_VARY)
                   + "; seed in .control: `set rndseed=N`, `setseed N`, `mc_source`"),
         nominal=nom, nominal_code=ncode,
         untrimmed=dict(code=ncode, mean=float(untrimmed.mean()), std=float(untrimmed.std(ddof=1)),
@@ -116,7 +116,7 @@ def variation_breakdown(cell: Limiter = Limiter(), code: int = 4, seeds=range(10
         text = dc.deck_text(cell, seed=seed, codes=(code,), mismatch=variant in ("mm", "both", "kit_mm"),
                             process=variant in ("both", "kit_pr", "kit_mm"))
         if variant.startswith("kit"):
-            for ln in dc.process_params():
+            for ln in dc.process_params(seed):
                 text = text.replace(ln + "\n", "")
         d = run_deck(Deck(f"{cell.name} mc breakdown {variant} {seed}", text, dc.outputs((code,)), 600.0))
         a = np.loadtxt(d / f"code{code}.txt")

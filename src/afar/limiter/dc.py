@@ -3,7 +3,7 @@
 One deck per (corner or Monte Carlo seed): the model library is loaded once, then the three TRIM sources are
 re-set with `alter` for each code, so in a Monte Carlo run all 8 codes see the same random die.
 Monte Carlo: `.lib <kit> mc` (the kit section sets MC_PR_SWITCH=1, MC_MM_SWITCH=0), mismatch switched on by
-`.param MC_MM_SWITCH=1` after the .lib line, global process by KIT_PROCESS_VARY (below); the seed is fixed in .control by `set rndseed=N`, `setseed N` and
+`.param MC_MM_SWITCH=1` after the .lib line, global process by KIT_PROCESS_VARY (below, one draw per die from its seed); the seed is fixed in .control by `set rndseed=N`, `setseed N` and
 `mc_source` (re-parse with the new random numbers). The same seed gives the same die (tested).
 """
 from __future__ import annotations
@@ -55,20 +55,27 @@ class Curve:
 #   nwell rs) vary. The fets' global Vth sigmas (sw_vth0_*_mc) exist only as commented Spectre `vary` lines in
 #   continuous/models_global.spice and stay 0.
 # So the global process part is switched on here with the kit's own numbers (process_mc_factor = 1): the Vth0
-# sigmas from those `vary` lines as AGAUSS, and the xhigh rs 4 % read as the relative sigma it is meant to be.
+# sigmas from those `vary` lines and the xhigh rs 4 % read as the relative sigma it is meant to be.
+# A global term must be ONE draw per die: ngspice re-evaluates `.param x={AGAUSS(..)}` at every instance that uses
+# it (tests/test_limiter_sim.py::test_param_agauss_is_drawn_per_instance), which would turn a process sigma into an
+# unscaled per-device mismatch. So the draws are made here from the die's seed and written as plain numbers.
 KIT_PROCESS_VARY = (
-    ("sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", "0.006"),           # V
-    ("sw_vth0_sky130_fd_pr__pfet_01v8_mc", "0.009"),               # V
-    ("sw_sky130_fd_pr__res_xhigh_po_rs", "2000*(1+0.04*AGAUSS(0,1,1))"),   # ohm/sq, 4.0 % (percent=yes)
+    # (parameter, nominal, sigma)
+    ("sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc", 0.0, 0.006),            # V
+    ("sw_vth0_sky130_fd_pr__pfet_01v8_mc", 0.0, 0.009),                # V
+    ("sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc", 0.0, 0.023),            # V
+    ("sw_sky130_fd_pr__res_xhigh_po_rs", 2000.0, 2000.0 * 0.04),      # ohm/sq, 4.0 % (percent=yes)
 )
 
 
-def process_params() -> list[str]:
-    out = []
-    for name, std in KIT_PROCESS_VARY:
-        expr = std if "AGAUSS" in std else f"AGAUSS(0,{std},1)"
-        out.append(f".param {name}={{{expr}}}")
-    return out
+def process_draws(seed: int) -> dict[str, float]:
+    """The die's global process values: one Gaussian draw per parameter from the die's seed (reproducible)."""
+    rng = np.random.default_rng(seed)
+    return {name: nom + sigma * float(rng.standard_normal()) for name, nom, sigma in KIT_PROCESS_VARY}
+
+
+def process_params(seed: int) -> list[str]:
+    return [f".param {name}={value:.6g}" for name, value in process_draws(seed).items()]
 
 
 def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
@@ -78,7 +85,7 @@ def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None 
     if seed is not None:
         lines += [f".lib {pdk.model_lib()} {pdk.MC_SECTION}",
                   f".param MC_MM_SWITCH={1 if mismatch else 0}", f".param MC_PR_SWITCH={1 if process else 0}",
-                  ".temp 27"] + (process_params() if process else [])
+                  ".temp 27"] + (process_params(seed) if process else [])
     else:
         lines += [f".lib {pdk.model_lib()} {corner.process}", f".temp {corner.temp_c:g}"]
     from afar.limiter.system import subckt_pins
