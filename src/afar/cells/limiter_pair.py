@@ -52,6 +52,11 @@ class PairClampLimiter:
 
     PINS = ("VOUT", "VSS", "TRIM0", "TRIM1", "TRIM2")
 
+    # the clamp loop's slowest node is the OTA output O: about 46 MOhm (gds of M2 + MN2, 21.7 nS) on the shunt's
+    # 0.56 pF (tt 27 C operating point at 1.82 V, code 4): 26 us open loop; the loop gain around VOUT (about
+    # 0.13 V/V to the pair x 46 V/V x gm(MS) 0.38 mS x ~6 kOhm) is about 14, so it closes to about 2 us; rounded up
+    LOOP_TAU_S = 3e-6
+
     def __post_init__(self):
         for name in ("lsb_units", "n_top", "n_mid", "n_x", "n_bot", "rg_units", "pair_ratio"):
             v = getattr(self, name)

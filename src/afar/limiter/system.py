@@ -20,6 +20,9 @@ import numpy as np
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter, trim_levels
+from afar.cells.limiter_pair import PairClampLimiter
+
+LIMITERS = {"first": Limiter, "pair": PairClampLimiter}
 
 
 def merge_series_resistors(netlist: str, model: str = pdk.RES_XHIGH_PO) -> str:
@@ -176,7 +179,7 @@ class RectifierWithLimiter:
     """Rectifier + limiter at VOUT. `limiter_netlist` / `rectifier_netlist` replace the cells' own schematic
     netlists (e.g. by extracted views); the limiter one is used merged (merge_series_resistors)."""
     rectifier: CrossCoupledRectifier = field(default_factory=CrossCoupledRectifier)
-    limiter: Limiter = field(default_factory=Limiter)
+    limiter: Limiter | PairClampLimiter = field(default_factory=Limiter)
     code: int = 3
     limiter_netlist: str | None = field(default=None, repr=False)
     rectifier_netlist: str | None = field(default=None, repr=False)
@@ -188,7 +191,8 @@ class RectifierWithLimiter:
 
     @property
     def name(self) -> str:
-        return f"{self.rectifier.name}_lim_c{self.code}"
+        tag = self.limiter.name.removeprefix("shunt_limiter").replace("_", "")
+        return f"{self.rectifier.name}_lim{tag and '_' + tag}_c{self.code}"
 
     @property
     def storage(self):
@@ -230,7 +234,7 @@ class RectifierWithLimiter:
             return max(float(np.interp(vout, curve.v, np.gradient(curve.i, curve.v))), 0.0)
 
         def tau(vout: float) -> float:
-            return c_store / (1.0 / rl + g_clamp(vout)) + self.TAU_LIMITER_S
+            return c_store / (1.0 / rl + g_clamp(vout)) + getattr(self.limiter, "LOOP_TAU_S", self.TAU_LIMITER_S)
         tau.clamped = lambda vout: g_clamp(vout) > 10.0 / rl     # the clamp, not RL, holds the output
         return tau
 
@@ -267,11 +271,12 @@ def _limiter_subckt(netlist: str, name: str) -> str:
     return m.group(0)
 
 
-def extracted_limiter(workdir: Path | None = None) -> str | None:
-    """The limiter's extracted netlist (+C), when the layout has been signed off into build/limiter/block."""
+def extracted_limiter(workdir: Path | None = None, cell: str = "shunt_limiter") -> str | None:
+    """The limiter's extracted netlist (+C), when the layout has been signed off into build/limiter/block
+    (build/limiter/<cell> for other limiter cells)."""
     from afar.benches.runner import BUILD
-    d = workdir or BUILD / "limiter" / "block"
-    for name in ("shunt_limiter_c.spice", "shunt_limiter.spice"):
+    d = workdir or BUILD / "limiter" / ("block" if cell == "shunt_limiter" else cell)
+    for name in (f"{cell}_c.spice", f"{cell}.spice"):
         p = d / name
         if p.is_file():
             return p.read_text()
@@ -318,7 +323,8 @@ def trimmed_code(corner: pdk.Corner, limiter: Limiter = Limiter()) -> int:
 
 
 def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=(), pins=None,
-               rectifier_view: str = "schematic"):
+               rectifier_view: str = "schematic", limiter: Limiter | PairClampLimiter = Limiter(),
+               limiter_view: str = "extracted"):
     """Rectifier + limiter on the unchanged rectifier bench; saves results/<name>.json. `code` None: each
     corner's die as trimmed at 27 C (trimmed_code). rectifier_view 'extracted' uses the rectifier's reduced
     R+C extraction (its sign-off must have run)."""
@@ -327,7 +333,9 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
     from afar.benches.runner import run_parallel
     if rectifier_view not in ("schematic", "extracted"):
         raise ValueError(f"rectifier_view={rectifier_view!r}: must be 'schematic' or 'extracted'")
-    ex = extracted_limiter()
+    if limiter_view not in ("schematic", "extracted"):
+        raise ValueError(f"limiter_view={limiter_view!r}: must be 'schematic' or 'extracted'")
+    ex = extracted_limiter(cell=limiter.name) if limiter_view == "extracted" else None
     rect = extracted_rectifier(CrossCoupledRectifier()) if rectifier_view == "extracted" else None
     if rectifier_view == "extracted" and rect is None:
         raise FileNotFoundError("rectifier_view='extracted': no R+C extraction in build/signoff/; run "
@@ -335,11 +343,12 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
     view = ("rectifier-extracted+" if rect else "") + ("limiter-extracted" if ex else "limiter-schematic")
     jobs = [(c, p) for c in ch.corners_from_names(corners)
             for p in (pins or (SYSTEM_PINS if c == pdk.TT else CORNER_PINS)) if (c.name, p) not in skip]
-    codes = {c.name: (code if code is not None else trimmed_code(c)) for c, _ in jobs}
+    codes = {c.name: (code if code is not None else trimmed_code(c, limiter)) for c, _ in jobs}
 
     def one(job):
         corner, p = job
-        cell = RectifierWithLimiter(code=codes[corner.name], limiter_netlist=ex, rectifier_netlist=rect)
+        cell = RectifierWithLimiter(limiter=limiter, code=codes[corner.name], limiter_netlist=ex,
+                                    rectifier_netlist=rect)
         # below the clamp's onset the rectifier's own 300 cycles do; with the clamp on, runs of ~ its time constant
         settings = BenchSettings(cycles=CYCLES if p > CLAMP_OFF_DBM else 300)
         try:
@@ -374,10 +383,14 @@ if __name__ == "__main__":
     ap.add_argument("--pins", default=None, help="comma-separated Pin (dBm) at every corner")
     ap.add_argument("--rectifier-view", default="schematic", choices=("schematic", "extracted"))
     ap.add_argument("--name", default="limiter_system")
+    ap.add_argument("--cell", default="first", choices=sorted(LIMITERS), help="limiter topology")
+    ap.add_argument("--limiter-view", default="extracted", choices=("schematic", "extracted"),
+                    help="extracted: the limiter's Magic extraction when its layout sign-off has run")
     args = ap.parse_args()
     pins = tuple(float(v) for v in args.pins.split(",")) if args.pins else None
     path, res = run_system(args.code, corners=args.corners.split(","), name=args.name, pins=pins,
-                           rectifier_view=args.rectifier_view)
+                           rectifier_view=args.rectifier_view, limiter=LIMITERS[args.cell](),
+                           limiter_view=args.limiter_view)
     for r in res:
         print(f"{r.corner:8s} {r.pin_dbm_target:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({r.view})")
     print(path)
