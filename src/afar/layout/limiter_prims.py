@@ -140,9 +140,9 @@ def pnp_w3p40(name: str = "pnp_05v5_w3p40") -> gdstk.Cell:
     return cell
 
 
-def pfet_01v8(w: float, l: float, fingers: int = 1, name: str | None = None) -> gdstk.Cell:
+def pfet_01v8(w: float, l: float, fingers: int = 1, name: str | None = None, fit_ring: bool = False) -> gdstk.Cell:
     """pfet_01v8 (regular VT) in its own n-well with an n-tap ring (pin B): the shared MOS core without LVTN."""
     name = name or f"pfet_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
-    cell = P.pfet_01v8_lvt(w, l, fingers, name=name)
+    cell = P.pfet_01v8_lvt(w, l, fingers, name=name, fit_ring=fit_ring)
     cell.filter([pdk.LAYERS["lvtn"]], remove=True)
     return cell

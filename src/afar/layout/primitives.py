@@ -9,7 +9,7 @@ from __future__ import annotations
 import gdstk
 
 from afar import pdk
-from afar.layout.geom import R, Box, cuts, pin, rect, snap
+from afar.layout.geom import GRID, R, Box, cuts, pin, rect, snap
 
 LIC = R["licon.1"]
 GATE_GAP = R["licon.11"]                        # diff licon to gate
@@ -112,25 +112,50 @@ def tap_ring(cell: gdstk.Cell, inner: Box, implant: str, net: str) -> Box:
     return outer
 
 
+def _fit_side(side: float) -> float:
+    """Smallest growth (per side, on grid) of a tap ring's inner side length that leaves both the licon and the mcon
+    rows >= 0.06 / 0.08 um from the corners (a row ending flush with the corner column breaks licon.2 / mcon.2)."""
+    for k in range(200):
+        e = round(k * GRID, 3)
+        s = side + 2 * e
+        lic = ((s - LIC) % (LIC + R["licon.2"])) / 2
+        mc = ((s - R["ct.1"]) % (R["ct.1"] + R["ct.2"])) / 2
+        if lic >= 0.06 and mc >= 0.08:
+            return e
+    raise ValueError(f"no tap ring fit for side {side}")
+
+
+def ring_inner(content: Box, fit: bool = False) -> Box:
+    """Inner edge of a device's tap ring: content + RING_GAP; with `fit`, grown per axis so the ring's cut rows
+    clear its corners (the unfitted ring is what the existing cells were signed off with)."""
+    b = content.grow(RING_GAP)
+    if fit:
+        b = b.grow(_fit_side(b.w), _fit_side(b.h))
+    return b
+
+
 def _wrap(name: str, core: gdstk.Cell) -> tuple[gdstk.Cell, Box]:
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(core))
     return cell, Box.of(core)
 
 
-def nfet_01v8_lvt(w: float, l: float, fingers: int = 1, name: str | None = None) -> gdstk.Cell:
-    """nfet_01v8_lvt on the substrate, with a p-tap ring (pin B)."""
+def nfet_01v8_lvt(w: float, l: float, fingers: int = 1, name: str | None = None,
+                  fit_ring: bool = False) -> gdstk.Cell:
+    """nfet_01v8_lvt on the substrate, with a p-tap ring (pin B); `fit_ring`: see ring_inner."""
     name = name or f"nfet_lvt_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
     cell, bb = _wrap(name, mos_core(name + "_core", w, l, fingers, "nsdm"))
-    tap_ring(cell, bb.grow(RING_GAP), "psdm", "B")
+    tap_ring(cell, ring_inner(bb, fit_ring), "psdm", "B")
     return cell.flatten()
 
 
-def pfet_01v8_lvt(w: float, l: float, fingers: int = 1, name: str | None = None) -> gdstk.Cell:
-    """pfet_01v8_lvt in its own n-well with an n-tap ring (pin B)."""
+def pfet_01v8_lvt(w: float, l: float, fingers: int = 1, name: str | None = None,
+                  fit_ring: bool = False) -> gdstk.Cell:
+    """pfet_01v8_lvt in its own n-well with an n-tap ring (pin B, routed to any net: the well is the body);
+    `fit_ring`: see ring_inner."""
     name = name or f"pfet_lvt_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
     cell, bb = _wrap(name, mos_core(name + "_core", w, l, fingers, "psdm"))
-    outer = tap_ring(cell, bb.grow(RING_GAP), "nsdm", "B")
+    outer = tap_ring(cell, ring_inner(bb, fit_ring), "nsdm", "B")
     rect(cell, "nwell", outer.grow(R["difftap.10"] + 0.07))
     return cell.flatten()
 
