@@ -126,30 +126,6 @@ def draw_limiter_pair(cell: PairClampLimiter, name: str | None = None) -> BlockL
     return BlockLayout(top, pins)
 
 
-def fig_layout(cell: gdstk.Cell, path) -> None:
-    """PNG of the drawn block (as afar.limiter.report.fig_layout): reports/limiter_pair_layout.png."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    from afar import pdk
-    colors = {"nwell": "#cfe8cf", "pnpid": "#f4e3b5", "urpm": "#f2d0e6", "diff": "#66bb66", "tap": "#99cc99",
-              "poly": "#d33", "li": "#9b59b6", "met1": "#3a7bd5", "met2": "#e67e22", "met3": "#16a085"}
-    fig, ax = plt.subplots(figsize=(14, 8))
-    for lname, col in colors.items():
-        lay, dt = pdk.LAYERS[lname]
-        for poly in cell.get_polygons(layer=lay, datatype=dt):
-            ax.fill(*poly.points.T, color=col, alpha=0.55 if lname.startswith("met") else 0.8, lw=0)
-    for lab in cell.labels:
-        ax.text(lab.origin[0] - 8, lab.origin[1], lab.text, fontsize=7, va="center")
-    ax.set_aspect("equal")
-    ax.set(xlabel="um", ylabel="um",
-           title=f"{cell.name} layout (poly red, li purple, met1 blue, met2 orange, met3 teal)")
-    fig.tight_layout()
-    fig.savefig(path, dpi=130)
-    plt.close(fig)
-
-
 if __name__ == "__main__":      # python -m afar.layout.limiter_pair [outdir]: GDS + LEF + sign-off summary
     import sys
     from pathlib import Path
@@ -166,6 +142,5 @@ if __name__ == "__main__":      # python -m afar.layout.limiter_pair [outdir]: G
     views = Path(__file__).resolve().parents[3] / "views"
     views.mkdir(exist_ok=True)
     (views / f"{block.cell.name}.lef").write_text(text)
-    fig_layout(block.cell, views.parent / "reports" / "limiter_pair_layout.png")
     print(res)
     print(f"area {block.bbox.w:.3f} x {block.bbox.h:.3f} um = {block.area_um2 / 1e6:.5f} mm2")

@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import json
 import os
-import sys
 from collections.abc import Callable
 
 import numpy as np
@@ -138,11 +137,19 @@ def load(name: str = "limiter_mc") -> dict:
 
 
 if __name__ == "__main__":
-    n = int(sys.argv[1]) if len(sys.argv) > 1 else N_DIES
-    s = run_mc(n)
-    path = save(s)
-    bd = variation_breakdown()
-    save(bd, "limiter_mc_breakdown")
+    import argparse
+
+    from afar.cells.limiter_pair import PairClampLimiter
+    ap = argparse.ArgumentParser(description="limiter Monte Carlo trim calibration")
+    ap.add_argument("n", nargs="?", type=int, default=N_DIES)
+    ap.add_argument("--cell", default="first", choices=("first", "pair"), help="limiter topology")
+    args = ap.parse_args()
+    n = args.n
+    cell, prefix = (Limiter(), "limiter") if args.cell == "first" else (PairClampLimiter(), "limiter_pair")
+    s = run_mc(n, cell)
+    path = save(s, f"{prefix}_mc")
+    bd = variation_breakdown(cell, code=s["nominal_code"])
+    save(bd, f"{prefix}_mc_breakdown")
     for k, r in bd.items():
         print(f"{k:7s} sigma {1e3 * r['std']:.2f} mV  ({r['what']})")
     u, t = s["untrimmed"], s["trimmed"]

@@ -273,9 +273,9 @@ def _limiter_subckt(netlist: str, name: str) -> str:
 
 def extracted_limiter(workdir: Path | None = None, cell: str = "shunt_limiter") -> str | None:
     """The limiter's extracted netlist (+C), when the layout has been signed off into build/limiter/block
-    (build/limiter/<cell> for other limiter cells)."""
+    (build/limiter_pair/block for the pair cell)."""
     from afar.benches.runner import BUILD
-    d = workdir or BUILD / "limiter" / ("block" if cell == "shunt_limiter" else cell)
+    d = workdir or BUILD / ("limiter" if cell == "shunt_limiter" else cell.removeprefix("shunt_")) / "block"
     for name in (f"{cell}_c.spice", f"{cell}.spice"):
         p = d / name
         if p.is_file():
