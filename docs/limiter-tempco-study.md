@@ -5,6 +5,19 @@ Scratch work: `build/tmp/tempco/` (generators `gen.py`/`genB.py`, bench `sim.py`
 TRIM high = 1.8 V, VOUT swept 1.0..2.2 V in 5 mV steps, sink current read with the `Curve` log interpolation.
 Every figure below comes from these runs. The only exceptions are the hand estimates, which are labelled as such.
 
+## Outcome (session 4)
+
+- The cell that came out of this study is `afar.cells.limiter_pair.PairClampLimiter` (reports/limiter_pair.md): the
+  same alpha x VEB idea (RG from a ladder node to VSS), but the PTAT term is the delta-VGS of a 64 : 1 pfet_01v8_lvt
+  pair, which is also the comparator's input. The comparator then sees about 0.15 V instead of a 55 mV delta-VEB,
+  and an input offset reaches VOUT times about 8 instead of 50.
+- **The Monte Carlo figures below are inflated.** They were made with the process sigmas written as
+  `.param x={AGAUSS(..)}`. ngspice draws such a parameter anew at every instance that uses it
+  (tests/test_limiter_sim.py::test_param_agauss_is_drawn_per_instance), so each device got its own unscaled
+  "process" shift: 4 % on every resistor, 6-9 mV on every fet. afar.limiter.dc now draws the global values once per
+  die. Re-run that way, the pair cell gives 23 mV untrimmed sigma (27.6 mV of it is the kit's own mismatch); this
+  candidate was not re-run.
+
 ## Result in one paragraph
 
 Candidate **`limiter_bgc`** works like a bandgap. A ΔVEB core (pnp 1 : 8) sits under a res_xhigh_po ladder that has a resistor
