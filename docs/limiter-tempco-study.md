@@ -15,7 +15,7 @@ Every figure below comes from these runs. The only exceptions are the hand estim
   `.param x={AGAUSS(..)}`. ngspice draws such a parameter anew at every instance that uses it
   (tests/test_limiter_sim.py::test_param_agauss_is_drawn_per_instance), so each device got its own unscaled
   "process" shift: 4 % on every resistor, 6-9 mV on every fet. afar.limiter.dc now draws the global values once per
-  die. Re-run that way, the pair cell gives 23 mV untrimmed sigma (27.6 mV of it is the kit's own mismatch); this
+  die. Re-run that way, the pair cell gives 23.3 mV untrimmed sigma on 40 dies (the kit's mismatch alone: 27.6 mV on 12); this
   candidate was not re-run.
 
 ## Result in one paragraph
