@@ -183,6 +183,7 @@ class RectifierWithLimiter:
     code: int = 3
     limiter_netlist: str | None = field(default=None, repr=False)
     rectifier_netlist: str | None = field(default=None, repr=False)
+    corner: pdk.Corner = pdk.TT       # corner of the limiter's DC node table (the pre-charge of its nodes)
 
     PINS = ("RFP", "RFN", "VOUT", "VSS", "ISO")
 
@@ -212,10 +213,10 @@ class RectifierWithLimiter:
 
     def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:
         """The rectifier's storage nodes and every internal node of the limiter at its DC value for this VOUT
-        (tt table). The limiter's nodes sit behind megohms (shunt gate ~1 us): listing them here makes the
+        (table at self.corner). The limiter's nodes sit behind megohms (shunt gate ~1 us): listing them here makes the
         bench carry their end state from run to run instead of restarting them at the DC operating point."""
         ic = self.rectifier.precharge(vout, instance + ".xr")
-        grid, table = limiter_node_table(self._limiter_view(), self.limiter.name, self.code)
+        grid, table = limiter_node_table(self._limiter_view(), self.limiter.name, self.code, self.corner)
         for node, v in table.items():
             ic[f"{instance}.xl.{node}"] = float(np.interp(vout, grid, v))
         return ic
@@ -290,6 +291,18 @@ CLAMP_OFF_DBM = -15.0             # at and below: the clamp draws nA (Vout 1.2-1
 CYCLES = 1000                     # 1.1 us per run: about the clamp loop's slowest time constant (TAU_LIMITER_S)
 
 
+def clamp_precharge(cell: "RectifierWithLimiter", corner: pdk.Corner, pin_dbm: float, v_guess: float) -> float:
+    """Output pre-charge with the clamp on: no higher than the DC clamp voltage at the current the clamp takes
+    at this power (about half of Pin over 1.8 V: first cell's settled points, 0 / -5 / -10 dBm). A steep clamp
+    pre-charged above that starts fully on, and its slow loop (the pair cell's comparator output, ~26 us) then
+    pulls the output far below the steady state before it recovers."""
+    from afar.limiter import dc
+    curve = dc.run(cell.limiter, corner=corner, netlist=_limiter_subckt(cell._limiter_view(), cell.limiter.name),
+                   codes=(cell.code,))[cell.code]
+    v_clamp = curve.v_at(0.5 * 10 ** (pin_dbm / 10) * 1e-3 / 1.8)
+    return min(v_guess, v_clamp) if math.isfinite(v_clamp) else v_guess
+
+
 def clamped_guess(pin_dbm: float) -> tuple[float, float]:
     """Drive amplitude and output pre-charge to start from with the clamp attached. The clamp's current loads
     the input: Req falls from ~15 kOhm (-15 dBm, clamp off) to ~2 kOhm at 0 dBm (tt probe: 1.0 V per side
@@ -348,11 +361,14 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
     def one(job):
         corner, p = job
         cell = RectifierWithLimiter(limiter=limiter, code=codes[corner.name], limiter_netlist=ex,
-                                    rectifier_netlist=rect)
+                                    rectifier_netlist=rect, corner=corner)
         # below the clamp's onset the rectifier's own 300 cycles do; with the clamp on, runs of ~ its time constant
         settings = BenchSettings(cycles=CYCLES if p > CLAMP_OFF_DBM else 300)
+        amp, v_ic = clamped_guess(p)
+        if p > CLAMP_OFF_DBM:
+            v_ic = clamp_precharge(cell, corner, p, v_ic)
         try:
-            return simulate_point(cell, corner, p, settings, cell.spice(), view, clamped_guess(p))
+            return simulate_point(cell, corner, p, settings, cell.spice(), view, (amp, v_ic))
         except Exception as exc:          # keep the other points; the failure is reported
             return exc
     results = run_parallel(one, jobs)
