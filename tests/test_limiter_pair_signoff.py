@@ -1,20 +1,28 @@
 """Pair-reference limiter layout sign-off: the drawn block (afar.layout.limiter_pair) is DRC-clean in Magic and
 KLayout, matches its unmerged schematic uniquely in netgen with no property errors, and extracts the same device list.
-One sign-off run (a few minutes at most)."""
+One sign-off run of the good block (a few minutes at most); a planted short over most of the RX run (A .. A2) in a
+copy of it fails LVS and pushes the clamp out of the trim range at every code."""
 import shutil
 
 import pytest
 
-from afar.cells.limiter_pair import PairClampLimiter
+from afar import pdk
+from afar.cells.limiter_pair import CODES, PairClampLimiter
+from afar.layout import limiter_prims as LP
+from afar.layout.geom import Box, rect
 from afar.signoff.check import signoff
 
 pytestmark = [pytest.mark.signoff,
               pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
 
 
-def test_pair_block_clean(build_dir):
+@pytest.fixture(scope="module")
+def block():
+    return PairClampLimiter().gds()
+
+
+def test_pair_block_clean(block, build_dir):
     lim = PairClampLimiter()
-    block = lim.gds()
     res = signoff(block.cell, lim.spice(), build_dir / "t_limiter_pair", schematic_cell=lim.name)
     assert res.magic.count == 0 and res.klayout.count == 0, str(res)
     assert res.lvs.clean and res.devices_match, str(res)
@@ -22,3 +30,39 @@ def test_pair_block_clean(build_dir):
     assert "Final result: Circuits match uniquely." in res.lvs.report.read_text()
     assert res.npc_missing == 0, str(res)
     assert set(block.pins) == set(lim.PINS)
+
+
+def ladder_bottom_li_strips(cell):
+    """li heads of the ladder serpentine's lower ends, left to right (0.35 um wide, the lowest row; the RG row
+    sits above it). Strip i is the lower head of segment i; node 2k (counted from VOUT) is at the bottom."""
+    lay, dt = pdk.LAYERS["li"]
+    strips = [Box.of(p) for p in cell.get_polygons(layer=lay, datatype=dt)]
+    strips = [b for b in strips if abs(b.w - LP.LI_W) < 1e-6 and b.h > 2.0]
+    y0 = min(b.y0 for b in strips)
+    return sorted((b for b in strips if abs(b.y0 - y0) < 1e-6), key=lambda b: b.x0)
+
+
+@pytest.mark.sim
+def test_pair_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
+    """Short 22 of the 24 RX units (node A to the node two units above A2): R1a/R_x grows 12x, so the PTAT term
+    (R1a/R_x) * X moves the threshold far above the trim range (the cell no longer clamps in the sweep)."""
+    from afar.limiter import calibrate, dc
+    from afar.limiter.system import merge_series_resistors
+    lim = PairClampLimiter()
+    cell = block.cell.copy("f_limpair_short")
+    strips = ladder_bottom_li_strips(cell)
+    assert len(strips) == lim.ladder_units(max(CODES))
+    n_a = sum(n for inst, _p, _m, n in lim.runs() if inst not in ("RX", "RBOT", "RG"))   # node index of A
+    assert n_a % 2 == 0 and lim.n_x % 2 == 0                      # both ends of the short are lower heads
+    a, b = strips[n_a], strips[n_a + lim.n_x - 2]                  # nodes A and A2 - 2 units
+    rect(cell, "li", Box(a.x0, a.y0 + 0.6, b.x1, a.y0 + 0.9))
+    res = signoff(cell, lim.spice().replace(lim.name, "f_limpair_short"), build_dir / "f_limpair_short",
+                  schematic_cell="f_limpair_short", drc=False)
+    assert not res.lvs.clean and not res.lvs.match, str(res)
+    assert "Circuits match uniquely" not in res.lvs.report.read_text()
+    net = merge_series_resistors(res.extraction.lvs.read_text()).replace("f_limpair_short", lim.name)
+    v = calibrate.clamp_table(dc.run(lim, corner=pdk.TT, netlist=net))
+    print("faulty clamp at 300 uA, tt 27 C:", v)
+    # every code outside 1.8 V +- 30 mV (NaN: never reaches 300 uA below 2.2 V) -- the trim cannot bring it back
+    assert not any(abs(v[c] - dc.V_TARGET) <= 0.03 for c in CODES), v
+    assert all(not (v[c] < 1.9) for c in CODES), v                 # no longer clamps below 1.9 V at any code

@@ -21,6 +21,9 @@ FAULTS = [
      "test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q"),
     ("3. trim resistor shorted in the layout", "netgen LVS mismatch + clamp out of range",
      "test_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
+    ("3b. trim/ladder resistor shorted in the pair limiter's layout", "netgen LVS mismatch + clamp out of range "
+     "(22 of 24 RX units shorted: no clamp below 2.2 V at any trim code)",
+     "test_pair_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
     ("4. MiM-to-MiM spacing cut", "Magic and KLayout DRC: capm.2a", "test_reduced_mim_spacing_names_the_rule"),
     ("4b. via3 spacing cut", "KLayout DRC: via3.2", "test_reduced_via3_spacing_names_the_rule"),
     ("5. device mis-sized in the layout", "netgen LVS property error (w)", "test_missized_device_is_a_property_error"),
