@@ -58,16 +58,21 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   585 ohm per licon on n+ and p+).
 - Ripple (rectifier alone, schematic) at 0 dBm is 10.9-12.7 mV over the five spec corners, where the rectifier
   alone reaches 3.5-3.9 V: the limiter must take that current.
-- The system row "Vout <= 1.9 V up to 0 dBm" FAILS cold: rectifier + limiter settled at 0 dBm (die trimmed at
-  27 C), both extracted: tt 1.788 V, ff -20 C 1.898 V, ss -20 C 1.918 V (limit 1.9). The clamp falls 2.2 mV/K
-  (F = VEB + VGS(MD) carries a MOS threshold; by hand no ladder or delta-VGS choice makes a 1.8 V clamp flat);
-  a bandgap-style candidate is studied in docs/limiter-tempco-study.md (flat over corners, but its untrimmed
-  Monte Carlo sigma exceeds the trim range). Hot and tt 0 dBm and all -15 dBm system rows pass (reports/limiter.md).
+- Limiter, two topologies. The first cell (`shunt_limiter`, reports/limiter.md) FAILS the system row "Vout <= 1.9 V
+  up to 0 dBm" cold: both extracted, 0 dBm, ss -20 C 1.918 V (its clamp falls 2.2 mV/K; F = VEB + VGS(MD)
+  extrapolates to 2.3 V at 0 K). The second cell (`shunt_limiter_pair`, reports/limiter_pair.md) multiplies VEB
+  by 1 + R1a/RG (about 1.36) and takes its PTAT term from a 64 : 1 pfet pair's delta-VGS, which is also the
+  comparator input: flat near 1.8 V (tt, 300 uA: 1.759 / 1.788 / 1.800 V at -20 / 27 / 85 C), trimmed dies
+  1.759..1.830 V over the five processes and -20..85 C (DC, schematic), 40-die MC untrimmed sigma 23.3 mV,
+  trimmed worst 14.1 mV from 1.8 V, 1.1 V current as trimmed <= 62.4 nA. Layout DRC 0 / 0, LVS unique match.
+  Its views (symbol, datasheet, clamp Verilog-A) are not made yet; views/ still describe the first cell.
 - Rival comparison (reports/comparison.md) and the region-model grid (reports/model_validation.md) are partial
   sweeps: the missing points are listed in each report with the command that resumes them.
 - Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
-  sigmas as parameters: in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0
-  sigmas are commented Spectre `vary` lines (breakdown in reports/limiter.md).
+  sigmas (in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0 sigmas are
+  commented Spectre `vary` lines). They are drawn once per die from its seed and written as numbers: an
+  AGAUSS `.param` is drawn anew at every instance in ngspice (tested), which had made earlier "process" sigmas
+  per-device and inflated (breakdown in the limiter reports).
 
 ## Packages
 
