@@ -72,7 +72,10 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   sigmas (in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0 sigmas are
   commented Spectre `vary` lines). They are drawn once per die from its seed and written as numbers: an
   AGAUSS `.param` is drawn anew at every instance in ngspice (tested), which had made earlier "process" sigmas
-  per-device and inflated (breakdown in the limiter reports).
+  per-device and inflated (breakdown in the limiter reports). Re-run with one draw per die (session 4, 40 dies):
+  the first cell's untrimmed sigma is 8.7 mV (trimmed worst 13.6 mV), not the 26.1 mV that reports/limiter.md
+  still shows; that report was not regenerated because its system points (hours of transients) are not in this
+  machine's build/.
 
 ## Packages
 
