@@ -333,10 +333,16 @@ def plots(tops, data, dickson_schem, fit):
     ax[1].plot([-16, -15], [0.9, 1.1], "kv", ms=9, label="spec: Vout >= 0.9 / 1.1 V")
     ax[0].set(xlabel="Pin (dBm)", ylabel="PCE (%)", title=f"PCE vs Pin ({VIEW_TEXT[_view[0]]})")
     ax[1].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title="Vout vs Pin, RL = 160 kOhm", yscale="log")
+    from matplotlib.ticker import FormatStrFormatter, ScalarFormatter
+    ax[1].yaxis.set_major_formatter(ScalarFormatter())
+    ax[1].yaxis.set_minor_formatter(FormatStrFormatter("%.1f"))
     for a in ax:
         a.grid(True, alpha=0.3)
-    ax[0].legend(fontsize=6)
-    fig.tight_layout()
+    # below the axes: inside, the legend hid the high-Pin end of the curves
+    h, l = ax[0].get_legend_handles_labels()
+    h2, l2 = ax[1].get_legend_handles_labels()
+    fig.legend(h + h2[-1:], l + l2[-1:], fontsize=7, ncol=3, loc="lower center", handlelength=3)
+    fig.tight_layout(rect=(0, 0.16, 1, 1))
     out["pce_vout"] = _savefig(fig, "comparison_pce_vout.png")
 
     # Zin: R || C and series R + jX
@@ -379,7 +385,7 @@ def plots(tops, data, dickson_schem, fit):
     out["req_q"] = _savefig(fig, "comparison_req_q.png")
 
     # Smith charts: reference 72 Ohm (the antenna; the high-Q input sits near the rim) and 2 kOhm (spread visible)
-    fig, axes = plt.subplots(1, 2, figsize=(12, 7.4))
+    fig, axes = plt.subplots(1, 2, figsize=(12, 6.4))
     for ax, z0 in zip(axes, (measure.ANTENNA_OHMS, 2e3)):
         for t, col in zip(tops, colors):
             for corner, ls in (("tt", "-"), ("worst", "--")):
@@ -392,7 +398,7 @@ def plots(tops, data, dickson_schem, fit):
                                    name=f"{t.label} {rows[0]['corner']}")
                 net.plot_s_smith(ax=ax, color=col, linestyle=ls, marker="o", markersize=3, draw_labels=False)
                 ax.plot(net.s_re[0, 0, 0], net.s_im[0, 0, 0], "k^", ms=5)            # lowest-Pin end
-        ax.set_title(f"Zin vs Pin (differential), Z0 = {z0:g} Ohm; triangle = lowest Pin")
+        ax.set_title(f"Zin vs Pin (differential), Z0 = {z0:g} Ohm\ntriangle = lowest Pin", fontsize=10)
         # below the chart: inside, it hid the low-resistance traces in the lower half of the 2 kOhm chart
         ax.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.02), ncol=2)
     out["smith"] = _savefig(fig, "comparison_smith.png")
@@ -422,7 +428,7 @@ def plots(tops, data, dickson_schem, fit):
 def _savefig(fig, name):
     import matplotlib.pyplot as plt
     REPORTS.mkdir(parents=True, exist_ok=True)
-    fig.savefig(REPORTS / name, dpi=110)
+    fig.savefig(REPORTS / name, dpi=110, bbox_inches="tight")
     plt.close(fig)
     return name
 
