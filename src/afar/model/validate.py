@@ -283,8 +283,8 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
                   f"to the settled output): {d['t_spice']:.1f} s. Ratio: **{d['t_spice'] / d['t_model']:.0f}x** warm, "
                   f"{d['t_spice'] / d['t_cold']:.0f}x cold (target >= 1000x). A full bench point needs "
                   "several such transients (power search and settling), so the real ratio is larger. Measured on a shared "
-                  "8-core machine under load (load average ~16): both figures are slower than on an idle machine, the "
-                  "ngspice one probably more.", ""]
+                  "8-core machine under heavy load (other sessions' ngspice runs): both figures are slower than on an "
+                  "idle machine, the ngspice one much more (an earlier run measured 55 s for the same transient).", ""]
     lines += ["", "## Figures (model lines, ngspice markers; cf. Wei Fig. 3(a)-(f))", ""]
     lines += [f"![{p.stem}]({p.name})" for p in pngs]
     lines += ["", "## All points", "",
