@@ -1,4 +1,6 @@
-**Written verdict (from the figures above).**
+**Written verdict (from the figures above).** Every figure below was re-run in this session on a fresh machine
+(empty `build/`, layouts re-extracted). Each point that the earlier session also ran agrees with it to the
+printed digits.
 
 - **Static Vth-compensated: not a candidate.** It fails two -15 dBm rows at its worst corner, ff 85 C:
   - Vout 1.00 V against 1.1 V (margin -0.096 V);
@@ -26,6 +28,8 @@
   point. What it buys is about 1 dB of tt sensitivity and a matching network well inside Q = 30.
   - **Keep the cross-coupled cell as the fallback** if the board cannot realise the Dickson's Q of about 28
     at -16/-15 dBm.
-  - **What keeps this provisional.** The -25, -5 and 0 dBm points, and -10 dBm at the worst corners, did not
-    run (see Coverage). The Dickson's advantage at its worst corner rests on one Pin (-15 dBm). The quiet-VSS
-    reduction can only flatter the Dickson and static cells.
+  - **What keeps this provisional.** Some points did not run (see Coverage): -25, -5 and 0 dBm everywhere,
+    -10 dBm at the worst corners, and the static cell's ff 85 C -20 dBm point. The Dickson's
+    worst-corner PCE lead is only shown at -15 and -16 dBm. At -20 dBm the cross-coupled cell is ahead at both
+    corners (22.8 % at ff 85 C against 17.5 % at ss -20 C). The quiet-VSS reduction can only flatter the
+    Dickson and static cells.
