@@ -56,3 +56,31 @@ def test_clamp_is_flat_over_temperature_and_trim_is_monotonic():
         assert curves[4].i_at(dc.V_INVISIBLE) < 68.75e-9
     assert max(at_code4) - min(at_code4) < 0.060, at_code4
     assert 1.70 < at_code4[1] < 1.90        # 27 C: the trim range (about +-100 mV) is centred near 1.8 V
+
+
+N_CI_DIES = 6
+
+
+@pytest.mark.sim
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+def test_short_monte_carlo_trims_every_die_into_the_window(spec_report):
+    """CI's short form of the trim calibration: the first 6 of the report's 40 fixed seeds (1001..1006), kit
+    mismatch + per-die process draws; the tester routine trims each die at 300 uA, 27 C. Every trimmed die must sit
+    within 1.8 V +- 30 mV (issue 6), the dies must differ (variation is on), and each die's trim stays monotonic."""
+    s = calibrate.run_mc(N_CI_DIES, PairClampLimiter())
+    u, t = s["untrimmed"], s["trimmed"]
+    worst_i = max(r["i_1v1"][str(r["code"])] for r in s["rows"])
+    spec_report(f"shunt_limiter_pair, short Monte Carlo ({N_CI_DIES} dies, seeds {s['seeds'][0]}..{s['seeds'][-1]}, "
+                "tt mc models, 27 C)", "\n".join([
+                    "| figure | issue 6 | ours | verdict |", "|---|---|---|---|",
+                    f"| untrimmed clamp (code {u['code']}) | (report) | mean {u['mean']:.4f} V, sigma "
+                    f"{1e3 * u['std']:.1f} mV | - |",
+                    f"| trimmed worst abs(V - 1.8 V) | <= 30 mV | {1e3 * t['worst_dev']:.1f} mV | "
+                    f"{'PASS' if t['worst_dev'] <= 0.030 else 'FAIL'} |",
+                    f"| current at 1.1 V as trimmed, worst die | <= 68.75 nA | {1e9 * worst_i:.1f} nA | "
+                    f"{'PASS' if worst_i <= 68.75e-9 else 'FAIL'} |"]))
+    assert s["distinct_dies"] == N_CI_DIES
+    assert u["std"] > 2e-3, u                       # mismatch really is switched on (40 dies: 23 mV)
+    assert s["all_monotonic"]
+    assert t["worst_dev"] <= 0.030, t
+    assert worst_i <= 68.75e-9, worst_i

@@ -17,7 +17,7 @@ pytestmark = [pytest.mark.signoff, pytest.mark.sim,
 ROWS = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple", "area")
 
 
-def test_extracted_block_signs_off_and_meets_its_rows():
+def test_extracted_block_signs_off_and_meets_its_rows(spec_report):
     # the schematic short form warm-starts the extracted points (its decks are cached for the sim tests)
     cell = CrossCoupledRectifier()
     characterise.save(characterise.sweep(cell, pdk.CI_CORNERS, characterise.SHORT_PINS), f"{cell.name}_schematic_short")
@@ -27,7 +27,7 @@ def test_extracted_block_signs_off_and_meets_its_rows():
     corners = [c.name for c in pdk.CI_CORNERS]
     rows = [r for r in spec.load() if r.name in ROWS]
     results = spec_check.evaluate(rows, {"rectifier": points}, area, corners)
-    print(spec_check.table(results, corners))
+    spec_report("cc_rect_n2 extracted R+C, short form", spec_check.table(results, corners))
     assert {p["view"] for p in points} == {"extracted"}
     assert len(points) == len(corners) * len(characterise.SHORT_PINS), "an extracted point failed to settle"
     # every owned row at every CI corner, measured and met (the ff 85 C defect of the first layout is closed)

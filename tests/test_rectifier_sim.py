@@ -32,9 +32,9 @@ def short_form():
     return points
 
 
-def test_short_form_meets_the_rows_it_owns(short_form):
+def test_short_form_meets_the_rows_it_owns(short_form, spec_report):
     results = evaluate(short_form)
-    print(spec_check.table(list(results.values()), CORNERS))
+    spec_report("cc_rect_n2 schematic, short form", spec_check.table(list(results.values()), CORNERS))
     for name in ROWS_OWNED:
         assert results[name].status == "PASS", (name, results[name].values)
 
@@ -79,6 +79,22 @@ def test_a_deck_over_its_time_is_an_error_naming_it():
                                           "tran 1f 1u\nwrdata out.txt v(a)\n.endc\n.end\n", timeout_s=2.0)
     with pytest.raises(SimulationError, match="deliberately slow deck.*exceeded"):
         run_deck(slow)
+
+
+def test_the_same_deck_run_twice_at_once_lands_one_cached_run():
+    """Two benches (threads or processes) may run the same deck at the same time: each runs in a private folder
+    renamed into the cache when it ends, so neither deletes the other's files and no private folder is left."""
+    import uuid
+    from concurrent.futures import ThreadPoolExecutor
+
+    from afar.benches.runner import RUNS
+    deck = Deck("twin deck", f"* twin {uuid.uuid4()}\nV1 a 0 sin(0 1 1g)\nR1 a 0 1k\n.control\ntran 10p 20n\n"
+                             "wrdata out.txt v(a)\n.endc\n.end\n")
+    with ThreadPoolExecutor(4) as pool:
+        folders = list(pool.map(lambda _: run_deck(deck), range(4)))
+    assert len(set(folders)) == 1 and (folders[0] / "done.json").is_file()
+    assert (folders[0] / "out.txt").stat().st_size > 0
+    assert not list(RUNS.glob(f"{deck.key}.run*"))
 
 
 def test_bench_settings_validation():

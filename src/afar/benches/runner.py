@@ -11,6 +11,7 @@ import os
 import shutil
 import signal
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,38 +46,57 @@ def _write_atomic(path: Path, text: str) -> None:
 
 
 def run_deck(deck: Deck) -> Path:
-    """Run one deck (or reuse its cached run); return its run folder."""
+    """Run one deck (or reuse its cached run); return its run folder. The run happens in a private folder that
+    is renamed into place when it ends, so two processes (or threads) running the same deck never share one."""
     folder = RUNS / deck.key
     if (folder / "done.json").is_file():
         return folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk.spinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck.text)
+    work = RUNS / f"{deck.key}.run{os.getpid()}_{threading.get_ident()}"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    shutil.copy(pdk.spinit(), work / ".spiceinit")
+    (work / "deck.sp").write_text(deck.text)
     # one thread per run: the runs themselves are the parallelism (ngspice's OpenMP would oversubscribe)
     env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("AFAR_OMP_THREADS", "1")}
-    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, start_new_session=True, env=env)
     try:
         log, _ = proc.communicate(timeout=deck.timeout_s)
     except subprocess.TimeoutExpired:
         os.killpg(proc.pid, signal.SIGKILL)  # only this run's own process group
         proc.communicate()
+        _settle(work, folder)
         raise SimulationError(f"deck '{deck.name}' ({folder}): ngspice exceeded {deck.timeout_s:.0f} s")
-    (folder / "ngspice.log").write_text(log)
+    (work / "ngspice.log").write_text(log)
     low = log.lower()
     bad = [m for m in FAIL_MARKERS if m in low]
-    missing = [o for o in deck.outputs if not (folder / o).is_file() or (folder / o).stat().st_size == 0]
+    missing = [o for o in deck.outputs if not (work / o).is_file() or (work / o).stat().st_size == 0]
     if proc.returncode != 0 or bad or missing:
+        _settle(work, folder)
         raise SimulationError(f"deck '{deck.name}' ({folder}): ngspice failed "
                               f"(exit {proc.returncode}, markers {bad}, missing {missing}); see ngspice.log")
-    _write_atomic(folder / "done.json", json.dumps({"name": deck.name, "key": deck.key}))
+    _write_atomic(work / "done.json", json.dumps({"name": deck.name, "key": deck.key}))
+    _settle(work, folder)
     return folder
 
 
+def _settle(work: Path, folder: Path) -> None:
+    """Move a finished run into its cache folder; a finished run already there (another process) is kept."""
+    if (folder / "done.json").is_file():
+        shutil.rmtree(work, ignore_errors=True)
+        return
+    if folder.exists():
+        shutil.rmtree(folder, ignore_errors=True)      # an earlier failed or interrupted run
+    try:
+        os.rename(work, folder)
+    except OSError:                                    # another run landed in between
+        shutil.rmtree(work, ignore_errors=True)
+
+
 def workers() -> int:
-    return max(1, int(os.environ.get("AFAR_JOBS", os.cpu_count() or 1)))
+    # the cores this process may run on (taskset, cgroup cpusets), not the machine's count
+    return max(1, int(os.environ.get("AFAR_JOBS", len(os.sched_getaffinity(0)))))
 
 
 def run_parallel(func, items, jobs: int | None = None):
