@@ -52,7 +52,8 @@ comparison: tools signoff
 
 views: tools signoff limiter
 	$(PY) -m afar.views.characterise_table --view extracted
-	$(PY) -m afar.views.clamp_va
+	$(PY) -m afar.views.clamp_va --cell first
+	$(PY) -m afar.views.clamp_va --cell pair
 	$(PY) -m afar.views.all
 
 test: tools

@@ -21,9 +21,15 @@ def block():
     return PairClampLimiter().gds()
 
 
-def test_pair_block_clean(block, build_dir):
+@pytest.fixture(scope="module")
+def signed(block, build_dir):
     lim = PairClampLimiter()
-    res = signoff(block.cell, lim.spice(), build_dir / "t_limiter_pair", schematic_cell=lim.name)
+    return signoff(block.cell, lim.spice(), build_dir / "t_limiter_pair", schematic_cell=lim.name)
+
+
+def test_pair_block_clean(block, signed):
+    lim = PairClampLimiter()
+    res = signed
     assert res.magic.count == 0 and res.klayout.count == 0, str(res)
     assert res.lvs.clean and res.devices_match, str(res)
     assert res.lvs.match and not res.lvs.property_errors, str(res)
@@ -66,3 +72,33 @@ def test_pair_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
     # every code outside 1.8 V +- 30 mV (NaN: never reaches 300 uA below 2.2 V) -- the trim cannot bring it back
     assert not any(abs(v[c] - dc.V_TARGET) <= 0.03 for c in CODES), v
     assert all(not (v[c] < 1.9) for c in CODES), v                 # no longer clamps below 1.9 V at any code
+
+
+@pytest.mark.sim
+def test_extracted_pair_meets_its_figures_at_the_ci_corners(signed, spec_report):
+    """The signed-off layout's own extraction (+C, series resistor chains merged; DC), at tt 27 C, ss -20 C and
+    ff 85 C, each die at the code the tester routine picks for its process at 27 C: clamp at 300 uA within the
+    system row's 1.9 V, 1.1 V current within 1 % of the load current (68.75 nA), trim monotonic; at tt 27 C the
+    trimmed clamp within 1.8 V +- 30 mV."""
+    from afar.limiter import calibrate, dc
+    from afar.limiter.system import merge_series_resistors
+    lim = PairClampLimiter()
+    net = merge_series_resistors(signed.extraction.c.read_text())
+    rows = ["| corner | code (picked at 27 C) | V at 300 uA (V) | limit | I at 1.1 V (nA) | limit | verdict |",
+            "|---|---|---|---|---|---|---|"]
+    failures = []
+    for corner in pdk.CI_CORNERS:
+        at_test = dc.run(lim, corner=pdk.Corner(corner.process, 27.0), netlist=net)
+        code = calibrate.trim_code(lambda c: calibrate.clamp_table(at_test)[c])[0]
+        curves = dc.run(lim, corner=corner, netlist=net)
+        v = calibrate.clamp_table(curves)
+        i11 = curves[code].i_at(dc.V_INVISIBLE)
+        ok = calibrate.is_monotonic([v[c] for c in CODES]) and v[code] <= 1.9 and i11 <= 68.75e-9
+        if corner == pdk.TT:
+            ok = ok and abs(v[code] - dc.V_TARGET) <= 0.030
+        rows.append(f"| {corner.name} | {code} | {v[code]:.4f} | {'1.8 +- 0.03' if corner == pdk.TT else '<= 1.9'} | "
+                    f"{1e9 * i11:.1f} | <= 68.75 | {'PASS' if ok else 'FAIL'} |")
+        if not ok:
+            failures.append((corner.name, code, v, i11))
+    spec_report("shunt_limiter_pair extracted (+C), DC clamp at the CI corners", "\n".join(rows))
+    assert not failures, failures

@@ -9,11 +9,13 @@ import pytest
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter
+from afar.cells.limiter_pair import PairClampLimiter
 from afar.views import xschem_symbol
 
 CASES = Path(__file__).parent / "cases"
 VIEWS = Path(__file__).resolve().parents[1] / "views"
-BLOCKS = {"cc_rect_n2": CrossCoupledRectifier, "shunt_limiter": Limiter}
+BLOCKS = {"cc_rect_n2": CrossCoupledRectifier, "shunt_limiter": Limiter, "shunt_limiter_pair": PairClampLimiter}
+LIMITERS = ("shunt_limiter", "shunt_limiter_pair")
 
 
 @pytest.fixture(scope="module")
@@ -139,26 +141,30 @@ def test_committed_views_are_current(cell):
         assert (VIEWS / f"{name}.sym").read_text() == xschem_symbol.symbol(c), f"views/{name}.sym is stale"
         assert (VIEWS / f"{name}.spice").read_text() == c.spice(), f"views/{name}.spice is stale"
         assert (VIEWS / f"{name}_datasheet.md").is_file()
-    lim = clamp_va.load_case("shunt_limiter")
-    assert (VIEWS / "shunt_limiter_va.va").read_text() == clamp_va.verilog_a(
-        clamp_va.split(lim)[0], "shunt_limiter_va", clamp_va.note(lim))
+    for name in LIMITERS:
+        lim = clamp_va.load_case(name)
+        assert lim is not None, f"no clamp case for {name}: run python -m afar.views.clamp_va"
+        assert (VIEWS / f"{name}_va.va").read_text() == clamp_va.verilog_a(
+            clamp_va.split(lim)[0], f"{name}_va", clamp_va.note(lim)), f"views/{name}_va.va is stale"
 
 
 @pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="openvaf/ngspice not on PATH")
-def test_clamp_veriloga_tracks_held_out_sweep_points(build_dir):
+@pytest.mark.parametrize("name", LIMITERS)
+def test_clamp_veriloga_tracks_held_out_sweep_points(name, build_dir):
     import numpy as np
 
     from afar.limiter import dc
     from afar.views import clamp_va, veriloga
-    case = clamp_va.load_case("shunt_limiter")
+    case = clamp_va.load_case(name)
     assert case is not None and case["view"] == "extracted", "run python -m afar.views.clamp_va"
     table, held = clamp_va.split(case)
     assert len(table["v"]) < len(case["v"]) and held
     va = clamp_va.write(case, build_dir / "clamp_va")
     osdi = veriloga.compile_va(va)
+    module = f"{name}_va"
     # forced currents (clamp voltage where the limiter sinks them) against the full bench sweep
     pts = [(c, a) for c in table["codes"] for a in (1e-6, 1e-5, dc.I_CLAMP, 1e-3)]
-    got = clamp_va.ngspice_v_at(osdi, "shunt_limiter_va", pts, build_dir / "clamp_va")
+    got = clamp_va.ngspice_v_at(osdi, module, pts, build_dir / "clamp_va" / name)
     for (c, a), v in zip(pts, got):
         bench = dc.Curve(c, np.array(case["v"]), np.array(case["i"][str(c)])).v_at(a)
         assert abs(v - bench) <= 5e-3, f"code {c}, {a} A: model {v:.4f} V, bench {bench:.4f} V"

@@ -79,7 +79,7 @@ def process_params(seed: int) -> list[str]:
 
 
 def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
-              codes=CODES, mismatch: bool = True, process: bool = True) -> str:
+              codes=CODES, mismatch: bool = True, process: bool = True, v_step: float = V_STEP) -> str:
     netlist = netlist if netlist is not None else cell.spice(merged=True)
     lines = [f"* {cell.name} DC clamp {'seed %d' % seed if seed is not None else corner.name}"]
     if seed is not None:
@@ -99,7 +99,7 @@ def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None 
     for c in codes:
         for b, lv in enumerate(trim_levels(c)):
             lines.append(f"alter VT{b} dc={TRIM_HIGH if lv else 0}")
-        lines += [f"dc VO {V_START} {V_STOP} {V_STEP}", "let isink = -i(VO)", f"wrdata code{c}.txt isink"]
+        lines += [f"dc VO {V_START} {V_STOP} {v_step:g}", "let isink = -i(VO)", f"wrdata code{c}.txt isink"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -109,9 +109,11 @@ def outputs(codes=CODES) -> tuple[str, ...]:
 
 
 def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
-        codes=CODES, mismatch: bool = True, process: bool = True) -> dict[int, Curve]:
+        codes=CODES, mismatch: bool = True, process: bool = True, v_step: float = V_STEP) -> dict[int, Curve]:
+    if not 0.001 <= v_step <= 0.05:
+        raise ValueError(f"dc.v_step={v_step}: must lie in 1..50 mV")
     label = f"{cell.name} dc " + (f"seed {seed}" if seed is not None else corner.name)
-    deck = Deck(label, deck_text(cell, corner, seed, netlist, codes, mismatch, process), outputs(codes), 600.0)
+    deck = Deck(label, deck_text(cell, corner, seed, netlist, codes, mismatch, process, v_step), outputs(codes), 600.0)
     folder = run_deck(deck)
     out = {}
     for c in codes:

@@ -364,10 +364,10 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
                                     rectifier_netlist=rect, corner=corner)
         # below the clamp's onset the rectifier's own 300 cycles do; with the clamp on, runs of ~ its time constant
         settings = BenchSettings(cycles=CYCLES if p > CLAMP_OFF_DBM else 300)
-        amp, v_ic = clamped_guess(p)
-        if p > CLAMP_OFF_DBM:
-            v_ic = clamp_precharge(cell, corner, p, v_ic)
         try:
+            amp, v_ic = clamped_guess(p)
+            if p > CLAMP_OFF_DBM:
+                v_ic = clamp_precharge(cell, corner, p, v_ic)
             return simulate_point(cell, corner, p, settings, cell.spice(), view, (amp, v_ic))
         except Exception as exc:          # keep the other points; the failure is reported
             return exc

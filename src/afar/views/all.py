@@ -1,6 +1,6 @@
 """Regenerate every hand-over view of every block into views/ (issue 7).
 
-python -m afar.views.all [--out views]
+python -m afar.views.all [--out views] [--cells NAME ...]
   <cell>.spice, <cell>.sym, <cell>_tb.sch   (xschem; the testbench is netlisted as a check, into build/views/)
   <cell>.lef                                (from cell.lef())
   <cell>_va.va                              rectifier: Vout(Pin, Iload) from tests/cases/<cell>_va_<view>.json;
@@ -52,8 +52,15 @@ def regenerate(cell, out: Path) -> list[Path]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", type=Path, default=datasheet.VIEWS)
+    ap.add_argument("--cells", nargs="*", help="regenerate only these blocks (default: every block)")
     args = ap.parse_args(argv)
-    for cell in datasheet.blocks():
+    cells = datasheet.blocks()
+    unknown = set(args.cells or ()) - {c.name for c in cells}
+    if unknown:
+        ap.error(f"--cells: unknown block(s) {sorted(unknown)}; known: {[c.name for c in cells]}")
+    for cell in cells:
+        if args.cells and cell.name not in args.cells:
+            continue
         for f in regenerate(cell, args.out):
             print(f)
     return 0

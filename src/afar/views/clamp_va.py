@@ -1,13 +1,13 @@
 """Verilog-A DC model of the shunt limiter's clamp, I(Vout, code), from a characterised table.
 
-python -m afar.views.clamp_va [--view extracted|schematic]
-  -> build/results/shunt_limiter_dc_corners.json: clamp figures per code at the five spec corners, schematic and
+python -m afar.views.clamp_va [--view extracted|schematic] [--cell first|pair]
+  -> build/results/<cell>_dc_corners.json: clamp figures per code at the five spec corners, schematic and
      extracted (for the datasheet)
-  -> tests/cases/shunt_limiter_clamp_<view>.json: the DC clamp sweep of every trim code (afar.limiter.dc, cached
-     ngspice runs), VOUT 1.0..2.2 V in 10 mV steps, tt 27 C. The model's table takes every TABLE_EVERY-th
+  -> tests/cases/<cell>_clamp_<view>.json: the DC clamp sweep of every trim code (afar.limiter.dc, cached
+     ngspice runs), VOUT 1.0..2.2 V in CASE_V_STEP steps, tt 27 C. The model's table takes every TABLE_EVERY-th
      voltage; the points in between are held out and checked (tests/test_views.py).
 
-Model shunt_limiter_va (ports vout, vss; instance parameter `code` = trim code 0..7, i.e. the static
+Model <cell>_va (ports vout, vss; instance parameter `code` = trim code 0..7, i.e. the static
 TRIM2..0 levels; the TRIM pins are not ports of the model): I(vout -> vss) = the current the limiter sinks.
 ln I is interpolated linearly in V between table voltages (the clamp current is near-exponential in V below the
 knee); below the table it is extrapolated log-linearly with the first segment, above it linearly in I with the
@@ -26,41 +26,40 @@ from afar import pdk
 
 ROOT = Path(__file__).resolve().parents[3]
 CASES = ROOT / "tests" / "cases"
-TABLE_EVERY = 2          # table every 20 mV of the 10 mV sweep (every 5th: 53 % error at the knee)
+CASE_V_STEP = 0.005      # V: the pair clamp's knee bends ln I within ~30 mV (a 20 mV table: 30 % error there)
+TABLE_EVERY = 2          # table every 10 mV of the 5 mV sweep (every 5th of a 10 mV sweep: 53 % error at the knee)
 I_FLOOR = 1e-15          # A: ln() floor for currents at or below zero
 
 
-def characterise(view: str = "extracted") -> dict:
-    from afar.cells.limiter import CODES, Limiter
+def characterise(cell, view: str = "extracted") -> dict:
+    from afar.cells.limiter import CODES
     from afar.limiter import dc, system
-    cell = Limiter()
     netlist = None
     if view == "extracted":
-        ex = system.extracted_limiter()
+        ex = system.extracted_limiter(cell=cell.name)
         if ex is None:
-            raise FileNotFoundError("no extracted limiter in build/limiter/block: run python -m afar.layout.limiter "
-                                    "(sign-off) first")
+            raise FileNotFoundError(f"no extracted {cell.name} in build/: run its layout sign-off "
+                                    "(python -m afar.layout.limiter or afar.layout.limiter_pair) first")
         netlist = system.merge_series_resistors(ex)
-    curves = dc.run(cell, corner=pdk.TT, netlist=netlist)
+    curves = dc.run(cell, corner=pdk.TT, netlist=netlist, v_step=CASE_V_STEP)
     return {"cell": cell.name, "view": view, "corner": pdk.TT.name,
             "source": "afar.limiter.dc.run" + (" on merge_series_resistors(extracted_limiter())" if netlist else ""),
             "v": [round(float(x), 6) for x in curves[CODES[0]].v],
             "i": {str(c): [float(x) for x in curves[c].i] for c in CODES}}
 
 
-def corner_summary(views=("schematic", "extracted")) -> dict:
+def corner_summary(cell, views=("schematic", "extracted")) -> dict:
     """Clamp figures of every trim code at the spec corners, per view, from afar.limiter.dc runs (cached):
     V where the limiter sinks I_CLAMP (and 1 uA, 1 mA), and its current at V_INVISIBLE."""
     from afar import spec
-    from afar.cells.limiter import CODES, Limiter
+    from afar.cells.limiter import CODES
     from afar.limiter import dc, system
-    cell = Limiter()
     corners = [pdk.Corner.parse(n) for n in spec.meta()["corners"]]
     out = {"cell": cell.name, "i_clamp": dc.I_CLAMP, "v_invisible": dc.V_INVISIBLE, "views": {}}
     for view in views:
         netlist = None
         if view == "extracted":
-            ex = system.extracted_limiter()
+            ex = system.extracted_limiter(cell=cell.name)
             if ex is None:
                 continue
             netlist = system.merge_series_resistors(ex)
@@ -185,14 +184,17 @@ def ngspice_v_at(osdi: Path, module: str, points: list[tuple[int, float]], workd
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--view", choices=("schematic", "extracted"), default="extracted")
+    ap.add_argument("--cell", choices=("first", "pair"), default="pair", help="limiter topology")
     args = ap.parse_args(argv)
-    case = characterise(args.view)
+    from afar.limiter.system import LIMITERS
+    cell = LIMITERS[args.cell]()
+    case = characterise(cell, args.view)
     CASES.mkdir(parents=True, exist_ok=True)
     path = case_path(case["cell"], args.view)
     path.write_text(json.dumps(case) + "\n")
     print(path)
     from afar.benches.characterise import save_dicts
-    print(save_dicts(corner_summary(), f"{case['cell']}_dc_corners"))
+    print(save_dicts(corner_summary(cell), f"{case['cell']}_dc_corners"))
     return 0
 
 

@@ -40,13 +40,24 @@ LIMITER_PIN_TEXT = {"VOUT": "clamped node: connect to the rectifier's VOUT (shun
                     "TRIM0": "trim bit 0 (LSB), static CMOS level: 1.8 V = 1 (group in the ladder), 0 V = 0",
                     "TRIM1": "trim bit 1, static CMOS level",
                     "TRIM2": "trim bit 2 (MSB), static CMOS level"}
-LAYOUT_PNG = {"shunt_limiter": "limiter_layout.png"}
+PAIR_PIN_TEXT = {**LIMITER_PIN_TEXT,
+                 "VOUT": "clamped node: connect to the rectifier's VOUT (shunt nfet drain, ladder top, comparator tail)",
+                 "VSS": "ground (shunt source, pnp base and collector, mirror, p-substrate)"}
+LAYOUT_PNG = {"shunt_limiter": "limiter_layout.png", "shunt_limiter_pair": "limiter_pair_layout.png"}
+# the limiter that signs off with the rectifier: its rectifier + limiter result set holds the system row
+SIGNOFF_LIMITER = "shunt_limiter_pair"
 VIEW_SETS = (("schematic", "{name}_schematic"), ("extracted", "{name}_extracted"))
 
 
 def blocks():
     from afar.cells.limiter import Limiter
-    return [CrossCoupledRectifier(), Limiter()]
+    from afar.cells.limiter_pair import PairClampLimiter
+    return [CrossCoupledRectifier(), Limiter(), PairClampLimiter()]
+
+
+def results_prefix(limiter_name: str) -> str:
+    """Result sets and report figures of a limiter: shunt_limiter -> limiter_*, shunt_limiter_pair -> limiter_pair_*."""
+    return limiter_name.removeprefix("shunt_")
 
 
 def symbol_png(cell, path: Path) -> Path:
@@ -288,8 +299,8 @@ def va_table_png(case: dict, path: Path) -> Path:
     return path
 
 
-def _system_points() -> list[dict]:
-    return _points("limiter_system") or []
+def _system_points(limiter_name: str = SIGNOFF_LIMITER) -> list[dict]:
+    return _points(f"{results_prefix(limiter_name)}_system") or []
 
 
 def system_row(points: list[dict], corners: list[str]) -> tuple[dict[str, float], str]:
@@ -299,7 +310,7 @@ def system_row(points: list[dict], corners: list[str]) -> tuple[dict[str, float]
     vals = {c: max(p["vout"] for p in by[c] if p["pin_dbm_target"] >= -15.0 - spec_check.PIN_TOL_DB)
             for c in corners if c in by and any(p["pin_dbm_target"] >= -spec_check.PIN_TOL_DB for p in by[c])}
     if not points:
-        return vals, "no rectifier + limiter result set (build/results/limiter_system.json)"
+        return vals, "no rectifier + limiter result set (build/results/<limiter>_system.json)"
     reached = {c: max(p["pin_dbm_target"] for p in pp) for c, pp in by.items()}
     missing = [c for c in corners if c not in vals]
     note = ""
@@ -316,7 +327,9 @@ def system_label(points: list[dict]) -> str:
     """The views of a rectifier + limiter result set (afar.limiter.system: the rectifier's schematic with the
     limiter view recorded in each point)."""
     views = sorted({p.get("view", "?") for p in points})
-    return "rectifier schematic + " + "/".join(views) if views else "rectifier + limiter"
+    if not views:
+        return "rectifier + limiter"
+    return "/".join(v if v.startswith("rectifier-") else "rectifier schematic + " + v for v in views)
 
 
 def rectifier_datasheet(cell, out: Path) -> Path:
@@ -459,9 +472,34 @@ def clamp_iv_png(case: dict, path: Path) -> Path:
     return path
 
 
+def limiter_description(cell) -> str:
+    from afar.cells.limiter_pair import PairClampLimiter
+    if isinstance(cell, PairClampLimiter):
+        return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
+                f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to taps N, A, A2 and the emitter E "
+                f"of a pnp_05v5 (base and collector on VSS), with RG ({cell.rg_units} units) from N to VSS: the ladder "
+                "multiplies VEB by 1 + R1a/RG. A pfet_01v8_lvt pair "
+                f"({cell.pair_ratio} x {cell.pair.w:g}/{cell.pair.l:g} at A against 1 x at A2) with an nfet_01v8_lvt "
+                f"mirror ({cell.mirror.w:g}/{cell.mirror.l:g}) and a pfet_01v8 tail ({cell.tail.w:g}/{cell.tail.l:g}, "
+                "gate at E) forces V(A) - V(A2) to the pair's PTAT delta-VGS and drives the gate of the shunt "
+                f"nfet_01v8_lvt ({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}): a VEB x alpha + PTAT "
+                "threshold, flat near 1.8 V over temperature.")
+    return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
+            f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to a tap A and a foot F = VEB(pnp_05v5) + "
+            f"VGS(MD, nfet_01v8_lvt {cell.foot.fingers} x {cell.foot.w:g}/{cell.foot.l:g}); a sense nfet_01v8_lvt "
+            f"(W={cell.sense.w_total:g} L={cell.sense.l:g}) at A pulls the gate of the shunt pfet_01v8 "
+            f"({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}) against a {cell.rpu_units}-unit pull-up.")
+
+
+def _codes_text(points: list[dict]) -> str:
+    codes = sorted({(p["corner"], p.get("extra", {}).get("code")) for p in points})
+    return ", ".join(f"{c} {k}" for c, k in codes) or "none"
+
+
 def limiter_datasheet(cell, out: Path) -> Path:
     from afar.cells.limiter import CODES
-    from afar.limiter import dc
+    from afar.limiter import calibrate, dc
+    pre = results_prefix(cell.name)
     block = cell.gds()
     corners = spec.meta()["corners"]
     summary = None
@@ -469,16 +507,17 @@ def limiter_datasheet(cell, out: Path) -> Path:
     if p.is_file():
         summary = json.loads(p.read_text())
     mc = None
-    p = characterise.RESULTS / "limiter_mc.json"
+    p = characterise.RESULTS / f"{pre}_mc.json"
     if p.is_file():
         mc = json.loads(p.read_text())
-    sysp = _system_points()
+    sysp = _system_points(cell.name)
+    code_nom = mc["nominal_code"] if mc else calibrate.nominal_code(cell)
     targets = _limiter_targets(cell)
     per_view: dict[str, dict[str, dict[str, float]]] = {}
     if summary:
         for v, by_corner in summary["views"].items():
             per_view[v] = {
-                "v_clamp_nominal": {c: k["4"]["v_clamp"] for c, k in by_corner.items()},
+                "v_clamp_nominal": {c: k[str(code_nom)]["v_clamp"] for c, k in by_corner.items()},
                 "i_invisible": {c: 1e9 * max(x["i_invisible"] for x in k.values()) for c, k in by_corner.items()}}
     if mc:
         per_view.setdefault("schematic", {})["trim_spread"] = {"tt_27C": 1e3 * mc["trimmed"]["worst_dev"]}
@@ -493,15 +532,11 @@ def limiter_datasheet(cell, out: Path) -> Path:
             m15["pce_m15dbm"][q["corner"]] = 100 * q["pce"]
     per_sys[sys_view].update(m15)
     sys_rows = rows + [r for r in spec.load() if r.name in m15]
-    md = _head(cell, "trimmable shunt limiter (clamp) for the rectifier output", block, out, LIMITER_PIN_TEXT)
-    md += ["## Description", "",
-           f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
-           f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to a tap A and a foot F = VEB(pnp_05v5) + "
-           f"VGS(MD, nfet_01v8_lvt {cell.foot.fingers} x {cell.foot.w:g}/{cell.foot.l:g}); a sense nfet_01v8_lvt "
-           f"(W={cell.sense.w_total:g} L={cell.sense.l:g}) at A pulls the gate of the shunt pfet_01v8 "
-           f"({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}) against a {cell.rpu_units}-unit pull-up. "
-           "Trim code c = 4 TRIM2 + 2 TRIM1 + TRIM0; a higher code raises the clamp voltage monotonically. "
-           "Design notes and the full characterisation: reports/limiter.md.", "",
+    md = _head(cell, "trimmable shunt limiter (clamp) for the rectifier output", block, out,
+               PAIR_PIN_TEXT if cell.name == "shunt_limiter_pair" else LIMITER_PIN_TEXT)
+    md += ["## Description", "", limiter_description(cell) + " Trim code c = 4 TRIM2 + 2 TRIM1 + TRIM0; a higher "
+           f"code raises the clamp voltage monotonically. Design notes and the full characterisation: reports/{pre}.md.",
+           "",
            "## Conditions (every figure below)", "",
            "- DC clamp: VOUT swept 1.0..2.2 V in 10 mV steps by an ideal source, TRIM pins at 0 / 1.8 V, current "
            "sunk read from the source (afar.limiter.dc); clamp voltage = VOUT where the sunk current reaches "
@@ -509,10 +544,11 @@ def limiter_datasheet(cell, out: Path) -> Path:
            f"- Corners: {', '.join(corners)}; views: schematic = cell.spice(merged=True); extracted = Magic +C "
            "extraction of the signed-off layout, series resistor chains merged (DC: capacitance plays no part).",
            "- Monte Carlo (trim spread): " + (f"{mc['n']} dies, seeds {mc['seeds'][0]}..{mc['seeds'][-1]}; "
-                                             f"{mc['switches']}; schematic view, {mc['temp_c']:g} C." if mc else "no result set (build/results/limiter_mc.json)."),
-           f"- System rows: rectifier cc_rect_n2 + limiter at code 4 on the rectifier bench ({FREQ / 1e6:g} MHz "
-           f"differential, RL {LOAD_OHMS / 1e3:g} kOhm, settled points); views as recorded in "
-           "build/results/limiter_system.json" + (f" ('{sysp[0]['view']}')." if sysp else " (not found)."), "",
+                                             f"{mc['switches']}; schematic view, {mc['temp_c']:g} C." if mc else f"no result set (build/results/{pre}_mc.json)."),
+           f"- System rows: rectifier cc_rect_n2 + limiter on the rectifier bench ({FREQ / 1e6:g} MHz "
+           f"differential, RL {LOAD_OHMS / 1e3:g} kOhm, settled points), each corner's die at the code the tester "
+           f"routine picks at 27 C (codes: {_codes_text(sysp)}); views as recorded in "
+           f"build/results/{pre}_system.json" + (f" ('{sysp[0]['view']}')." if sysp else " (not found)."), "",
            "## Specification", "",
            "Rows of spec/specification.toml that apply to the block (system rows, rectifier + limiter):", "",
            spec_table(sys_rows, per_sys, {"vout_max_0dbm": sys_note}, views=(sys_view,), required=corners), "",
@@ -541,9 +577,9 @@ def limiter_datasheet(cell, out: Path) -> Path:
     if case:
         png = clamp_iv_png(case, out / f"{cell.name}_clamp_iv.png")
         md += [f"![clamp I-V]({_rel(png, out)})", ""]
-    if (REPORTS / "limiter_system.png").is_file():
-        md += ["Rectifier + limiter, Vout and PCE versus Pin (from reports/limiter.md):", "",
-               f"![system]({_rel(REPORTS / 'limiter_system.png', out)})", ""]
+    if (REPORTS / f"{pre}_system.png").is_file():
+        md += [f"Rectifier + limiter, Vout and PCE versus Pin (from reports/{pre}.md):", "",
+               f"![system]({_rel(REPORTS / f'{pre}_system.png', out)})", ""]
     md += ["## Behavioural model (Verilog-A)", ""]
     if case:
         table, held = clamp_va.split(case)
@@ -551,7 +587,8 @@ def limiter_datasheet(cell, out: Path) -> Path:
         worst = max(errs)
         md += [f"`{cell.name}_va.va` (module `{cell.name}_va`, ports `vout vss`, instance parameter `code` = trim "
                f"code 0..7): DC current sunk, I(Vout), from a table of the **{case['view']}** view at "
-               f"{case['corner']}: every {clamp_va.TABLE_EVERY}nd point of the 10 mV sweep, ln I interpolated "
+               f"{case['corner']}: every {clamp_va.TABLE_EVERY}nd point of the {1e3 * (case['v'][1] - case['v'][0]):.0f} mV "
+               "sweep, ln I interpolated "
                "linearly in V. The TRIM pins are not model ports (static code).",
                f"- Held-out sweep points (the ones in between, I > 1 nA, {len(errs)} points over 8 codes): worst current "
                f"error {100 * worst[0]:.1f} % (code {worst[1]}, {worst[2]:.2f} V, {worst[3]:.3g} A), in the model's "
