@@ -36,11 +36,11 @@ check: tools
 limiter: tools signoff
 	$(PY) -m afar.layout.limiter
 	$(PY) -m afar.limiter.calibrate
-	$(PY) -m afar.limiter.system --rectifier-view extracted --pins=0,-5,-10,-15
+	$(PY) -m afar.limiter.system --rectifier-view extracted
 	$(PY) -m afar.limiter.report
 	$(PY) -m afar.layout.limiter_pair
 	$(PY) -m afar.limiter.calibrate --cell pair
-	$(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --pins=0,-5,-10,-15 --name limiter_pair_system
+	$(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --name limiter_pair_system
 	$(PY) -m afar.limiter.report pair
 
 model: tools

@@ -17,7 +17,9 @@ make test    # the tests: set up, then pytest (CI's short forms of benches, sign
 Both create or refresh `.venv` (Python 3.11, the packages in `pyproject.toml`) and install the package.
 The EDA tools (ngspice, magic, netgen, klayout, openvaf, xschem) and the kit (`$PDK_ROOT/sky130A`) are
 expected on the machine; the first step stops with a message naming whatever is missing.
-`.ci/run` calls `make test`. Set `AFAR_JOBS` to bound parallel ngspice runs (default: all cores).
+`.ci/run` calls `make test`. Set `AFAR_JOBS` to bound parallel ngspice runs (default: the cores the process may
+use, so `taskset` bounds it too). The test run ends with every spec table a test held figures against (ours
+beside the brief) and the time per stage (test module).
 
 ## Flow (folders)
 
