@@ -41,6 +41,7 @@ limiter: tools signoff
 	$(PY) -m afar.layout.limiter_pair
 	$(PY) -m afar.limiter.calibrate --cell pair
 	$(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --name limiter_pair_system
+	$(PY) -m afar.limiter.stability --cell pair --candidates
 	$(PY) -m afar.limiter.report pair
 
 model: tools

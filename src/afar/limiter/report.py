@@ -190,8 +190,10 @@ def open_points_text(cell) -> list[str]:
     if isinstance(cell, PairClampLimiter):
         return ["- Trim steps are nearly equal (the trim groups sit in R1a): the residual after trim is at most half "
                 "a step, about 15 mV.",
-                "- The comparator's output O is the clamp loop's slowest node (about 26 us open loop, about 2 us "
-                "closed; PairClampLimiter.LOOP_TAU_S): no AC loop-gain or load-step run has been made yet."]
+                "- The clamp loop is under-damped at clamp onset (load-step table above): a 2 pF Miller capacitor from the "
+                "comparator output O to VOUT (across the shunt) removes the ringing and cuts the first excursion about "
+                "fivefold in the schematic study; it is not in the cell or the layout yet (next revision, then the "
+                "system points again)."]
     return [
           "- Temperature history: the pnp-only reference before this one fell 3.2 mV/K.",
           "- Trim steps grow with the code: the residual after trim is at most half the local step.",
@@ -205,6 +207,36 @@ def open_points_text(cell) -> list[str]:
           "- Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute "
           "Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die "
           "within the limit."]
+
+
+def stability_section(pre: str) -> list[str]:
+    """The clamp-loop step runs of afar.limiter.stability, when they have been made (build/results)."""
+    from afar.limiter import stability
+    path = BUILD / "results" / f"{pre}_step.json"
+    if not path.is_file():
+        return []
+    rows = [stability.StepResult(**{k: r[k] for k in stability.StepResult.__dataclass_fields__})
+            for r in json.loads(path.read_text())]
+    worst = min(rows, key=lambda r: r.zeta)
+    L = ["", "## Clamp loop: load step", "",
+         "`python -m afar.limiter.stability --candidates` (schematic view, each corner's die at its 27 C trim code): the "
+         "limiter alone on the rectifier's storage capacitor and RL, fed by an ideal current source (no source "
+         "conductance: the least damping the rectifier could leave), starts at its DC operating point; the current "
+         f"then steps up by {100 * stability.STEP_FRACTION:g} % and back. Damping is read from the swing ratio of "
+         "successive extrema of the ringing (second-order equivalent; phase margin of that loop beside it).", "",
+         stability.table(rows), "",
+         f"Worst damping: zeta {worst.zeta:.2f} (phase-margin equivalent {worst.phase_margin_deg:.0f} deg) at "
+         f"{worst.corner}, {1e6 * worst.i0:g} uA: the loop is stable at every point (the ringing decays), but under-"
+         "damped at clamp onset, where the comparator output O and the ladder/pair-gate node A give two slow poles."]
+    cand = BUILD / "results" / f"{pre}_step_candidates.json"
+    if cand.is_file():
+        cc = json.loads(cand.read_text())
+        L += ["", f"Compensation candidates at that point (ideal capacitor added to the schematic; a sizing study for "
+              "the next revision, not a signed-off view):", "",
+              "| added element | first excursion (mV) | half-cycle decay | zeta | settling 5 % (us) |", "|---|---|---|---|---|"]
+        L += [f"| {c['what']} (`{c['element']}`) | {1e3 * c['peak']:+.1f} | {c['decay']:.2f} | {c['zeta']:.2f} | "
+              f"{1e6 * c['settle_s']:.1f} |" for c in cc]
+    return L
 
 
 def main(key: str = "first") -> Path:
@@ -347,6 +379,7 @@ def main(key: str = "first") -> Path:
                 L.append(f"| {r['corner']} | {k} | {r['pin_dbm']:+.2f} | {r['vout']:.3f} | {1e6 * i_cl:.1f} | "
                          f"{100 * r['pce']:.1f} | {'pass' if r['vout'] <= 1.9 else '**FAIL**'} | {row15} |")
         sysrows = sysrows + ext_rows
+    L += stability_section(pre)
     L += ["", "## Layout and sign-off", "", f"![layout]({pre}_layout.png)", ""]
     if so:
         L += [f"- Magic DRC drc(full): {so.get('magic')} errors; KLayout sky130A_mr.drc (feol, beol, offgrid): "
