@@ -9,8 +9,10 @@ Views: 'schematic' (rectifier schematic + limiter schematic, ladder runs merged)
 """
 from __future__ import annotations
 
+import fcntl
 import math
 import re
+import threading
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -358,6 +360,22 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
             for p in (pins or (SYSTEM_PINS if c == pdk.TT else CORNER_PINS)) if (c.name, p) not in skip]
     codes = {c.name: (code if code is not None else trimmed_code(c, limiter)) for c, _ in jobs}
 
+    lock = threading.Lock()
+
+    def keep(r):
+        """Merge one settled point into the result set as soon as it settles (a stopped run keeps what it
+        finished; a re-run replaces the corner's point at that Pin). The file lock covers other processes
+        writing the same set (e.g. one run per corner group)."""
+        ch.RESULTS.mkdir(parents=True, exist_ok=True)
+        with lock, open(ch.RESULTS / f"{name}.lock", "w") as fh:
+            fcntl.flock(fh, fcntl.LOCK_EX)
+            try:
+                kept = [x for x in ch.load(name) if not (x["corner"] == r.corner
+                                                          and x["pin_dbm_target"] == r.pin_dbm_target)]
+            except FileNotFoundError:
+                kept = []
+            return ch.save_dicts(kept + [r.as_dict()], name)
+
     def one(job):
         corner, p = job
         cell = RectifierWithLimiter(limiter=limiter, code=codes[corner.name], limiter_netlist=ex,
@@ -368,25 +386,17 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
             amp, v_ic = clamped_guess(p)
             if p > CLAMP_OFF_DBM:
                 v_ic = clamp_precharge(cell, corner, p, v_ic)
-            return simulate_point(cell, corner, p, settings, cell.spice(), view, (amp, v_ic))
+            r = simulate_point(cell, corner, p, settings, cell.spice(), view, (amp, v_ic))
         except Exception as exc:          # keep the other points; the failure is reported
+            print(f"FAILED {corner.name} {p} dBm: {exc}", flush=True)
             return exc
+        r.extra["code"] = codes[corner.name]
+        r.extra["trim"] = "fixed" if code is not None else "as trimmed at 27 C"
+        keep(r)
+        print(f"{corner.name:8s} {p:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({view})", flush=True)
+        return r
     results = run_parallel(one, jobs)
-    good = []
-    for (corner, p), r in zip(jobs, results):
-        if isinstance(r, Exception):
-            print(f"FAILED {corner.name} {p} dBm: {r}")
-        else:
-            r.extra["code"] = codes[corner.name]
-            r.extra["trim"] = "fixed" if code is not None else "as trimmed at 27 C"
-            good.append(r)
-    # merge into the result set: a later run of other corners or Pins adds to it, a re-run replaces its points
-    try:
-        kept = [r for r in ch.load(name) if not any(r["corner"] == g.corner and r["pin_dbm_target"] == g.pin_dbm_target
-                                                   for g in good)]
-    except FileNotFoundError:
-        kept = []
-    return ch.save_dicts(kept + [g.as_dict() for g in good], name), good
+    return ch.RESULTS / f"{name}.json", [r for r in results if not isinstance(r, Exception)]
 
 
 if __name__ == "__main__":
