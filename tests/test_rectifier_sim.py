@@ -97,6 +97,15 @@ def test_the_same_deck_run_twice_at_once_lands_one_cached_run():
     assert not list(RUNS.glob(f"{deck.key}.run*"))
 
 
+def test_a_run_uses_one_openmp_thread():
+    """ngspice takes its OpenMP team size from `num_threads` (2 when unset), not from OMP_NUM_THREADS: parallel runs
+    must each get one thread, or they spin against each other on a 2-core machine."""
+    import uuid
+    folder = run_deck(Deck("thread count", f"* threads {uuid.uuid4()}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+                                           "echo threads=$num_threads\nwrdata out.txt v(a)\n.endc\n.end\n"))
+    assert "threads=1" in (folder / "ngspice.log").read_text()
+
+
 def test_bench_settings_validation():
     with pytest.raises(ValueError, match="bench.window=3"):
         BenchSettings(window=3)

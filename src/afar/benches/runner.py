@@ -45,6 +45,17 @@ def _write_atomic(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
+def omp_threads() -> str:
+    return os.environ.get("AFAR_OMP_THREADS", "1")
+
+
+def spiceinit() -> str:
+    """The kit's spinit plus the run's thread count. One thread per run: the runs themselves are the parallelism.
+    ngspice sets its own OpenMP team size from `num_threads` (2 when unset) and ignores OMP_NUM_THREADS; two such
+    runs spinning on a 2-core machine ran a 15 s deck for over 20 min (seen here), so the count is set here."""
+    return pdk.spinit().read_text() + f"\nset num_threads={omp_threads()}\n"
+
+
 def run_deck(deck: Deck) -> Path:
     """Run one deck (or reuse its cached run); return its run folder. The run happens in a private folder that
     is renamed into place when it ends, so two processes (or threads) running the same deck never share one."""
@@ -55,10 +66,9 @@ def run_deck(deck: Deck) -> Path:
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    shutil.copy(pdk.spinit(), work / ".spiceinit")
+    (work / ".spiceinit").write_text(spiceinit())
     (work / "deck.sp").write_text(deck.text)
-    # one thread per run: the runs themselves are the parallelism (ngspice's OpenMP would oversubscribe)
-    env = {**os.environ, "OMP_NUM_THREADS": os.environ.get("AFAR_OMP_THREADS", "1")}
+    env = {**os.environ, "OMP_NUM_THREADS": omp_threads()}
     proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, start_new_session=True, env=env)
     try:
