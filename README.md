@@ -62,12 +62,19 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   alone reaches 3.5-3.9 V: the limiter must take that current.
 - Limiter, two topologies. The first cell (`shunt_limiter`, reports/limiter.md) FAILS the system row "Vout <= 1.9 V
   up to 0 dBm" cold: both extracted, 0 dBm, ss -20 C 1.918 V (its clamp falls 2.2 mV/K; F = VEB + VGS(MD)
-  extrapolates to 2.3 V at 0 K). The second cell (`shunt_limiter_pair`, reports/limiter_pair.md) multiplies VEB
-  by 1 + R1a/RG (about 1.36) and takes its PTAT term from a 64 : 1 pfet pair's delta-VGS, which is also the
-  comparator input: flat near 1.8 V (tt, 300 uA: 1.759 / 1.788 / 1.800 V at -20 / 27 / 85 C), trimmed dies
-  1.759..1.830 V over the five processes and -20..85 C (DC, schematic), 40-die MC untrimmed sigma 23.3 mV,
-  trimmed worst 14.1 mV from 1.8 V, 1.1 V current as trimmed <= 62.4 nA. Layout DRC 0 / 0, LVS unique match.
-  Its views (symbol, datasheet, clamp Verilog-A) are not made yet; views/ still describe the first cell.
+  extrapolates to 2.3 V at 0 K). The second cell (`shunt_limiter_pair`, reports/limiter_pair.md) is the one to
+  sign off: it multiplies VEB by 1 + R1a/RG (about 1.36) and takes its PTAT term from a 64 : 1 pfet pair's
+  delta-VGS, which is also the comparator input: flat near 1.8 V (tt, 300 uA: 1.759 / 1.788 / 1.800 V at
+  -20 / 27 / 85 C), trimmed dies 1.759..1.830 V over the five processes and -20..85 C (DC, schematic), 40-die MC
+  untrimmed sigma 23.3 mV, trimmed worst 14.1 mV from 1.8 V, 1.1 V current as trimmed <= 62.4 nA. Layout DRC 0 / 0,
+  LVS unique match. System row, rectifier (reduced R+C) + limiter (+C) both extracted, each die at its 27 C trim
+  code (session 5): 0 dBm tt 1.792 V, ss -20 C 1.765 V, ss 85 C 1.814 V, ff -20 C 1.757 V, ff 85 C 1.812 V (all
+  <= 1.9 V); -15 dBm with the limiter attached tt 1.446 V / 41.5 %, ss -20 C 1.615 V / 52.0 %, ss 85 C 1.417 V /
+  39.9 %, ff -20 C 1.447 V / 41.5 %, ff 85 C 1.219 V / 29.2 % (all pass). Still short: the clamp loop is
+  under-damped at clamp onset (load step, schematic: zeta 0.12 at ff 85 C 20 uA, 0.23 at tt); a 2 pF Miller
+  capacitor from the comparator output to VOUT removes the ringing in a schematic study, but is not in the cell or
+  its layout yet. Its hand-over views (symbol, testbench, LEF, clamp Verilog-A from the extracted view, datasheet)
+  are in views/; the rectifier's datasheet was not regenerated (its result sets are not on this machine).
 - Rival comparison (reports/comparison.md) and the region-model grid (reports/model_validation.md) are partial
   sweeps: the missing points are listed in each report with the command that resumes them.
 - Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
@@ -93,8 +100,9 @@ test run by `make test` (`python -m afar.reports.fault_table`).
 | planted fault | check that catches it | last run |
 |---|---|---|
 | 1. cross-coupled gates rewired as diodes | spec check: PCE at -15 dBm | caught |
-| 2. coupling MiM cut to one tenth | NOT caught by the Vout row (finding: under ideal-match Pin the source absorbs the reactance); the test asserts the Req/Q rise it does cause | finding holds |
+| 2. coupling MiM cut to one tenth | spec check: L-match Q at -15 dBm (Q rises above 30; finding: the Vout row does not fail, under ideal-match Pin the source absorbs the series reactance) | caught |
 | 3. trim resistor shorted in the layout | netgen LVS mismatch + clamp out of range | caught |
+| 3b. trim/ladder resistor shorted in the pair limiter's layout | netgen LVS mismatch + clamp out of range (22 of 24 RX units shorted: no clamp below 2.2 V at any trim code) | caught |
 | 4. MiM-to-MiM spacing cut | Magic and KLayout DRC: capm.2a | caught |
 | 4b. via3 spacing cut | KLayout DRC: via3.2 | caught |
 | 5. device mis-sized in the layout | netgen LVS property error (w) | caught |
