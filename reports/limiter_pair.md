@@ -94,6 +94,53 @@ A die as trimmed: the tester routine picks the code at 27 C (300 uA); the die ke
 
 As trimmed, the current at 1.1 V stays within 68.75 nA (worst 62.4 nA, sf 85 C, code 5); an untrimmed code 0 die would draw 65.0 nA at ff 85 C. Highest clamp of a trimmed die over -20..85 C: 1.830 V at 300 uA (cold worst 1.785 V, ss, code 4; limit of the system row 1.9 V).
 
+## System: rectifier + limiter
+
+![system](limiter_pair_system.png)
+
+Views: `rectifier-extracted+limiter-extracted` (rectifier schematic unless the view says extracted; the limiter's Magic extraction with +C, series chains merged). Trim: as trimmed at 27 C; TRIM pins tied to VOUT/VSS. Unchanged rectifier bench (`simulate_point`); the limiter's internal nodes are pre-charged from its DC node table and carried from run to run, and where the clamp holds the output the point settles by continuation with the clamp's own time constant (afar.limiter.system). PCE counts the 160 kOhm load only (the clamp current is loss). Clamp current: the limiter's DC current at the settled Vout (same corner, code and netlist).
+
+| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | -15 dBm: Vout >= 1.1, PCE >= 25 % |
+|---|---|---|---|---|---|---|---|
+| ff_85C | 3 | -14.98 | 1.219 | 0.1 | 29.2 | pass | pass |
+| ff_85C | 3 | -0.01 | 1.812 | 233.9 | 2.1 | pass |  |
+| ff_m20C | 3 | -15.01 | 1.447 | 0.1 | 41.5 | pass | pass |
+| ff_m20C | 3 | +0.00 | 1.757 | 173.0 | 1.9 | pass |  |
+| ss_85C | 4 | -15.03 | 1.417 | 0.1 | 39.9 | pass | pass |
+| ss_85C | 4 | -0.05 | 1.814 | 296.5 | 2.1 | pass |  |
+| ss_m20C | 4 | -15.04 | 1.615 | 0.1 | 52.0 | pass | pass |
+| ss_m20C | 4 | +0.01 | 1.765 | 30.6 | 1.9 | pass |  |
+| tt_27C | 3 | -15.02 | 1.446 | 0.1 | 41.5 | pass | pass |
+| tt_27C | 3 | -4.97 | 1.772 | 62.8 | 6.2 | pass |  |
+| tt_27C | 3 | -0.04 | 1.792 | 439.7 | 2.0 | pass |  |
+
+## Clamp loop: load step
+
+`python -m afar.limiter.stability --candidates` (schematic view, each corner's die at its 27 C trim code): the limiter alone on the rectifier's storage capacitor and RL, fed by an ideal current source (no source conductance: the least damping the rectifier could leave), starts at its DC operating point; the current then steps up by 10 % and back. Damping is read from the swing ratio of successive extrema of the ringing (second-order equivalent; phase margin of that loop beside it).
+
+| corner | code | I0 (uA) | VOUT (V) | static dV (mV) | first excursion (mV) | half-cycle decay | damping zeta | phase margin, 2nd-order equivalent (deg) | settling 5 % (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C | 3 | 20 | 1.7565 | 1.66 | +45.3 | 0.47 | 0.23 | 26 | 12.6 |
+| tt_27C | 3 | 300 | 1.7875 | 1.15 | +49.4 | 0.31 | 0.35 | 39 | 7.1 |
+| tt_27C | 3 | 1000 | 1.8026 | 1.48 | +67.3 | 0.29 | 0.36 | 40 | 6.5 |
+| ss_m20C | 4 | 20 | 1.7582 | 1.32 | +44.5 | 0.33 | 0.34 | 37 | 21.0 |
+| ss_m20C | 4 | 300 | 1.7849 | 1.82 | +46.5 | 0.27 | 0.39 | 42 | 15.1 |
+| ss_m20C | 4 | 1000 | 1.7985 | 1.84 | +64.3 | 0.27 | 0.39 | 42 | 13.7 |
+| ff_85C | 3 | 20 | 1.7778 | 1.94 | +46.2 | 0.69 | 0.12 | 13 | 14.0 |
+| ff_85C | 3 | 300 | 1.8159 | 1.37 | +53.1 | 0.36 | 0.31 | 35 | 3.3 |
+| ff_85C | 3 | 1000 | 1.8367 | 2.16 | +70.6 | 0.33 | 0.33 | 36 | 3.0 |
+
+Worst damping: zeta 0.12 (phase-margin equivalent 13 deg) at ff_85C, 20 uA: the loop is stable at every point (the ringing decays), but under-damped at clamp onset, where the comparator output O and the ladder/pair-gate node A give two slow poles.
+
+Compensation candidates at that point (ideal capacitor added to the schematic; a sizing study for the next revision, not a signed-off view):
+
+| added element | first excursion (mV) | half-cycle decay | zeta | settling 5 % (us) |
+|---|---|---|---|---|
+| 5 pF from the comparator output O to VSS (`CCMP O VSS 5p`) | +113.9 | 0.46 | 0.24 | 13.7 |
+| 20 pF from O to VSS (`CCMP O VSS 20p`) | +152.0 | 0.00 | 1.00 | 6.5 |
+| 2 pF Miller capacitor across the shunt (O to VOUT) (`CCMP O VOUT 2p`) | +9.3 | 0.00 | 1.00 | 21.7 |
+| 5 pF phase lead across the upper ladder (VOUT to A) (`CCMP VOUT A 5p`) | +29.8 | 0.75 | 0.09 | 14.1 |
+
 ## Layout and sign-off
 
 ![layout](limiter_pair_layout.png)
@@ -107,8 +154,8 @@ As trimmed, the current at 1.1 V stays within 68.75 nA (worst 62.4 nA, sf 85 C, 
 
 - Temperature: the clamp at 300 uA (tt, code 3) is 1.759 / 1.788 / 1.800 V at -20 / 27 / 85 C: 0.40 mV/K over -20..85 C (0.62 below 27 C, 0.22 above).
 - System rows failing: none.
-- System points missing (did not converge or not run): tt_27C -15 dBm, tt_27C -10 dBm, tt_27C -5 dBm, tt_27C +0 dBm, ss_m20C -15 dBm, ss_m20C +0 dBm, ss_85C -15 dBm, ss_85C +0 dBm, ff_m20C -15 dBm, ff_m20C +0 dBm, ff_85C -15 dBm, ff_85C +0 dBm.
+- System points missing (did not converge or not run): tt_27C -10 dBm.
 - The clamp current the trim uses (300 uA) is checked by the settled 0 dBm system points (the clamp current column), where they have run.
 - Trim steps are nearly equal (the trim groups sit in R1a): the residual after trim is at most half a step, about 15 mV.
-- The comparator's output O is the clamp loop's slowest node (about 26 us open loop, about 2 us closed; PairClampLimiter.LOOP_TAU_S): no AC loop-gain or load-step run has been made yet.
+- The clamp loop is under-damped at clamp onset (load-step table above): a 2 pF Miller capacitor from the comparator output O to VOUT (across the shunt) removes the ringing and cuts the first excursion about fivefold in the schematic study; it is not in the cell or the layout yet (next revision, then the system points again).
 

@@ -29,17 +29,17 @@ Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder (114 units of L = 4
 - DC clamp: VOUT swept 1.0..2.2 V in 10 mV steps by an ideal source, TRIM pins at 0 / 1.8 V, current sunk read from the source (afar.limiter.dc); clamp voltage = VOUT where the sunk current reaches the stated current.
 - Corners: tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C; views: schematic = cell.spice(merged=True); extracted = Magic +C extraction of the signed-off layout, series resistor chains merged (DC: capacitance plays no part).
 - Monte Carlo (trim spread): 40 dies, seeds 1001..1040; `.lib <kit> mc` (kit sets MC_PR_SWITCH=1: in ngspice only its AGAUSS terms vary, its GAUSS(0,rel,1) terms are 0) + `.param MC_MM_SWITCH=1` (the kit's own mismatch) + the kit's global process sigmas that ngspice drops, drawn once per die from its seed (numpy) and written as plain .params: sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc sigma 0.006, sw_vth0_sky130_fd_pr__pfet_01v8_mc sigma 0.009, sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc sigma 0.023, sw_sky130_fd_pr__res_xhigh_po_rs sigma 80; seed in .control: `set rndseed=N`, `setseed N`, `mc_source`; schematic view, 27 C.
-- System rows: rectifier cc_rect_n2 + limiter on the rectifier bench (900 MHz differential, RL 160 kOhm, settled points), each corner's die at the code the tester routine picks at 27 C (codes: none); views as recorded in build/results/limiter_pair_system.json (not found).
+- System rows: rectifier cc_rect_n2 + limiter on the rectifier bench (900 MHz differential, RL 160 kOhm, settled points), each corner's die at the code the tester routine picks at 27 C (codes: ff_85C 3, ff_m20C 3, ss_85C 4, ss_m20C 4, tt_27C 3); views as recorded in build/results/limiter_pair_system.json ('rectifier-extracted+limiter-extracted').
 
 ## Specification
 
 Rows of spec/specification.toml that apply to the block (system rows, rectifier + limiter):
 
-| parameter | conditions | unit | brief | our limit | tt rectifier + limiter | worst rectifier + limiter (corner) | worst margin | verdict |
+| parameter | conditions | unit | brief | our limit | tt rectifier-extracted+limiter-extracted | worst rectifier-extracted+limiter-extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | **OPEN** (no rectifier + limiter result set (build/results/<limiter>_system.json)) |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | — | — | — | **OPEN** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | — | — | — | **OPEN** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.792 | 1.814 (ss_85C) | +0.0861 | **PASS** |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.446 | 1.219 (ff_85C) | +0.119 | **PASS** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.49 | 29.22 (ff_85C) | +4.22 | **PASS** |
 
 Block targets from issue 6 (not rows of spec/specification.toml; our limit for the current is 1 % of the load current at 1.1 V: 0.01 x 1.1 V / 160 kOhm):
 
@@ -68,6 +68,10 @@ Monte Carlo (40 dies, tt 27 C, schematic, at 300 uA): untrimmed code 3: mean 1.7
 ## Curves
 
 ![clamp I-V](shunt_limiter_pair_clamp_iv.png)
+
+Rectifier + limiter, Vout and PCE versus Pin (from reports/limiter_pair.md):
+
+![system](../reports/limiter_pair_system.png)
 
 ## Behavioural model (Verilog-A)
 
