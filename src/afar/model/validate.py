@@ -282,9 +282,10 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
                   f"{1e3 * d['t_cold']:.2f} ms. One settled ngspice transient ({d['cycles']} cycles, pre-charged "
                   f"to the settled output): {d['t_spice']:.1f} s. Ratio: **{d['t_spice'] / d['t_model']:.0f}x** warm, "
                   f"{d['t_spice'] / d['t_cold']:.0f}x cold (target >= 1000x). A full bench point needs "
-                  "several such transients (power search and settling), so the real ratio is larger. Measured on a shared "
-                  "8-core machine under heavy load (other sessions' ngspice runs): both figures are slower than on an "
-                  "idle machine, the ngspice one much more (an earlier run measured 55 s for the same transient).", ""]
+                  "several such transients (power search and settling), so the real ratio is larger. One run, on the machine "
+                  "that wrote this report, with other simulations running beside it; ngspice runs one OpenMP thread "
+                  "(num_threads in its .spiceinit: with ngspice's default of two threads, parallel runs spun against "
+                  "each other and an earlier report measured 55 s for this transient, which inflated the ratio).", ""]
     lines += ["", "## Figures (model lines, ngspice markers; cf. Wei Fig. 3(a)-(f))", ""]
     lines += [f"![{p.stem}]({p.name})" for p in pngs]
     lines += ["", "## All points", "",
