@@ -17,26 +17,25 @@ Settled points per topology and corner (from the point log of the run):
 
 | topology | corner | Pin planned (dBm) | settled | failed (logged error) | not run |
 |---|---|---|---|---|---|
-| cross-coupled (dynamic Vth comp.) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10 | none | -25, -5, 0 |
-| cross-coupled (dynamic Vth comp.) | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15 | none | -25, -10, -5, 0 |
-| Dickson (diode-connected lvt) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10 | none | -25, -5, 0 |
-| Dickson (diode-connected lvt) | ss_m20C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15 | none | -25, -10, -5, 0 |
-| static Vth-compensated | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -15, -10 | -20, -16 | -25, -5, 0 |
-| static Vth-compensated | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -16, -15 | none | -25, -20, -10, -5, 0 |
+| cross-coupled (dynamic Vth comp.) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10, -5 | -25 | 0 |
+| cross-coupled (dynamic Vth comp.) | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -20, -16, -15, -10, -5 | -25 | 0 |
+| Dickson (diode-connected lvt) | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -25, -20, -16, -15, -10, -5, 0 | none | none |
+| Dickson (diode-connected lvt) | ss_m20C | -25, -20, -16, -15, -10, -5, 0 | -25, -20, -16, -15, -10, -5 | none | 0 |
+| static Vth-compensated | tt_27C | -25, -20, -16, -15, -10, -5, 0 | -15, -10, -5, 0 | -25, -20, -16 | none |
+| static Vth-compensated | ff_85C | -25, -20, -16, -15, -10, -5, 0 | -16, -15, -10, -5 | -25, -20 | 0 |
 
-**Pin set and budget.** The brief's -25..0 dBm sweep could not finish. This session started from an empty
-`build/`, so every point was re-run: the corner screen, then the extracted R+C sweep, AFAR_JOBS=4 on a shared
-8-core machine (load 15-27). An extracted R+C point took about 5-45 min there. The set -25, -20, -16, -15, -10,
--5, 0 dBm is planned at tt and at the worst corner. Points run in this order: the spec rows (-15, then
--16 dBm, tt before the worst corner); then -20 and -10 dBm at tt; then -20 and -10 dBm at the worst corner; then
-the tt ends (-25, -5, 0 dBm); then the schematic Dickson sweep for the model; then the worst-corner ends. The run
-was stopped at the session's time budget, with these points running: cross-coupled ff 85 C -10 dBm, Dickson
-ss -20 C -10 dBm and static ff 85 C -20 dBm. The table above lists exactly what settled. Not run: -25, -5 and
-0 dBm everywhere; -10 dBm at every worst corner; static ff 85 C -20 dBm; and the schematic Dickson model sweep.
-Consequences:
-- The curves have 3-4 points per series.
-- Sensitivity is interpolated where -20 dBm and a higher point both settled. Elsewhere it is a bound.
-- The Vout @ 0 dBm column is n/a.
+**Pin set and budget.** The set -25, -20, -16, -15, -10, -5, 0 dBm is planned at tt and at the worst corner, on
+the extracted R+C views. Session 5 resumed the sweep from the point log (`--resume`) after ngspice was limited to
+one OpenMP thread per run (its default of two made parallel runs spin against each other; an extracted point went
+from 5-45 min to a few minutes). The table above lists exactly what settled. Still not run when the session's time
+budget ended: 0 dBm at tt for the cross-coupled cell and 0 dBm at every worst corner. Points that run but do not
+settle within the bench's 10 pre-charge runs are logged errors, not values: the static cell at tt -25/-20/-16 dBm
+and at ff 85 C -25/-20 dBm, and the cross-coupled cell at -25 dBm (tt and ff 85 C), where the output is still
+moving after 10 runs. The schematic Dickson sweep for the De Vita model is complete but for -25 dBm (power search
+did not converge). Consequences:
+- The Vout @ 0 dBm column is n/a where 0 dBm did not run (the rectifier alone is far above 1.9 V there anyway:
+  the limiter closes that row, reports/limiter_pair.md).
+- Sensitivity is interpolated where the bracketing points settled; elsewhere it is a bound.
 - The Q > 30 flag covers only the points that ran.
 
 **Point log.** Every finished point, settled or failed, is also in the committed `reports/comparison_points.jsonl`.
@@ -105,12 +104,12 @@ Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fai
 
 | topology | corner | Vout at -16 dBm (V, >= 0.9) | Vout at -15 dBm (V, >= 1.1) | PCE at -15 dBm (%, >= 25) | ripple (mV, <= 20) | area per rectifier (mm2, <= 0.04) | L-match Q at -15 dBm (added) (-, <= 30) | Pin @ 0.9 V (dBm) | Pin @ 1.1 V (dBm) | Vout @ 0 dBm (V, info) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| cross-coupled (dynamic Vth comp.) | tt_27C | 1.34 PASS | 1.45 PASS | 41.60 PASS | 0.96 PASS | 0.0155 PASS | 15.46 PASS | -18.97 | -17.64 | n/a |
-| cross-coupled (dynamic Vth comp.) | ff_85C | 1.12 PASS | 1.22 PASS | 29.32 PASS | 0.45 PASS | 0.0155 PASS | 13.78 PASS | -17.69 | -16.14 | n/a |
-| Dickson (diode-connected lvt) | tt_27C | 1.17 PASS | 1.38 PASS | 37.82 PASS | 7.21 PASS | 0.0076 PASS | 26.96 PASS | -17.83 | -16.50 | n/a |
-| Dickson (diode-connected lvt) | ss_m20C | 1.13 PASS | 1.33 PASS | 35.06 PASS | 4.72 PASS | 0.0076 PASS | 27.59 PASS | -17.51 | -16.17 | n/a |
-| static Vth-compensated | tt_27C (missing points: [-20.0, -16.0]) | no result (did not settle) | 1.18 PASS | 27.29 PASS | 1.27 PASS | 0.0113 PASS | 19.36 PASS | < -15.0 | < -15.0 | n/a |
-| static Vth-compensated | ff_85C | 0.93 PASS | 1.00 FAIL (-0.0959) | 19.93 FAIL (-5.07) | 0.92 PASS | 0.0113 PASS | 17.87 PASS | < -16.0 | > -15.0 | n/a |
+| cross-coupled (dynamic Vth comp.) | tt_27C (missing points: [-25.0]) | 1.34 PASS | 1.45 PASS | 41.60 PASS | 2.88 PASS | 0.0155 PASS | 15.46 PASS | -18.97 | -17.64 | n/a |
+| cross-coupled (dynamic Vth comp.) | ff_85C (missing points: [-25.0]) | 1.12 PASS | 1.22 PASS | 29.32 PASS | 2.92 PASS | 0.0155 PASS | 13.78 PASS | -17.69 | -16.14 | n/a |
+| Dickson (diode-connected lvt) | tt_27C | 1.17 PASS | 1.38 PASS | 37.82 PASS | 13.02 PASS | 0.0076 PASS | 26.96 PASS | -17.83 | -16.50 | 6.35 |
+| Dickson (diode-connected lvt) | ss_m20C | 1.13 PASS | 1.33 PASS | 35.06 PASS | 12.34 PASS | 0.0076 PASS | 27.59 PASS | -17.51 | -16.17 | n/a |
+| static Vth-compensated | tt_27C (missing points: [-25.0, -20.0, -16.0]) | no result (did not settle) | 1.18 PASS | 27.29 PASS | 2.60 PASS | 0.0113 PASS | 19.36 PASS | < -15.0 | < -15.0 | 2.05 |
+| static Vth-compensated | ff_85C (missing points: [-25.0, -20.0]) | 0.93 PASS | 1.00 FAIL (-0.0959) | 19.93 FAIL (-5.07) | 1.70 PASS | 0.0113 PASS | 17.87 PASS | < -16.0 | -13.17 | n/a |
 
 ## Figures
 
@@ -130,7 +129,7 @@ Req = V0^2 / (2 Pin) and the L-match Q to a 72 Ohm antenna (devita2005 section I
 
 Zin vs Pin on Smith charts (scikit-rf) normalised to 72 Ohm (left) and to 2 kOhm (right, to separate the traces); each marker is one Pin point.
 
-Q > 30 flags: dickson_d3 tt_27C: Q > 30 at Pin = -20 dBm; dickson_d3 ss_m20C: Q > 30 at Pin = -20 dBm
+Q > 30 flags: dickson_d3 tt_27C: Q > 30 at Pin = -25, -20 dBm; dickson_d3 ss_m20C: Q > 30 at Pin = -25, -20 dBm
 
 ## De Vita model vs ngspice (Dickson)
 
@@ -140,16 +139,25 @@ Is = 3.26e-12 A, n = 1.209 fitted to an ngspice DC sweep of the diode-connected 
 
 | view | Pin (dBm) | A per side (V) | Vout ngspice (V) | Vout model (V) | model error (%) |
 |---|---|---|---|---|---|
+| schematic | -20.00 | 0.612 | 0.687 | 0.869 | +26 |
+| schematic | -16.02 | 0.800 | 1.306 | 1.554 | +19 |
+| schematic | -15.04 | 0.863 | 1.519 | 1.787 | +18 |
+| schematic | -9.97 | 1.327 | 3.154 | 3.558 | +13 |
+| schematic | -5.01 | 1.962 | 5.425 | 6.033 | +11 |
+| schematic | -0.00 | 2.277 | 6.467 | 7.266 | +12 |
+| extracted R+C (reduced) | -25.00 | 0.478 | 0.188 | 0.415 | +121 |
 | extracted R+C (reduced) | -19.96 | 0.636 | 0.579 | 0.953 | +65 |
 | extracted R+C (reduced) | -16.05 | 0.837 | 1.168 | 1.693 | +45 |
 | extracted R+C (reduced) | -15.05 | 0.906 | 1.376 | 1.949 | +42 |
 | extracted R+C (reduced) | -9.96 | 1.407 | 2.960 | 3.871 | +31 |
+| extracted R+C (reduced) | -5.01 | 2.137 | 5.293 | 6.716 | +27 |
+| extracted R+C (reduced) | 0.01 | 2.521 | 6.352 | 8.228 | +30 |
 
 ## Verdict
 
-**Written verdict (from the figures above).** Every figure below was re-run in this session on a fresh machine
-(empty `build/`, layouts re-extracted). Each point that the earlier session also ran agrees with it to the
-printed digits.
+**Written verdict (session 4, from the points it had).** Its figures were re-run on a fresh machine (empty
+`build/`, layouts re-extracted) and agreed with the earlier session's to the printed digits. Session 5 added the
+tt -25/-5/0 dBm and worst-corner -25/-10/-5 dBm points (tables above) and has not re-read this verdict against them.
 
 - **Static Vth-compensated: not a candidate.** It fails two -15 dBm rows at its worst corner, ff 85 C:
   - Vout 1.00 V against 1.1 V (margin -0.096 V);

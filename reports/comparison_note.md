@@ -1,16 +1,15 @@
-**Pin set and budget.** The brief's -25..0 dBm sweep could not finish. This session started from an empty
-`build/`, so every point was re-run: the corner screen, then the extracted R+C sweep, AFAR_JOBS=4 on a shared
-8-core machine (load 15-27). An extracted R+C point took about 5-45 min there. The set -25, -20, -16, -15, -10,
--5, 0 dBm is planned at tt and at the worst corner. Points run in this order: the spec rows (-15, then
--16 dBm, tt before the worst corner); then -20 and -10 dBm at tt; then -20 and -10 dBm at the worst corner; then
-the tt ends (-25, -5, 0 dBm); then the schematic Dickson sweep for the model; then the worst-corner ends. The run
-was stopped at the session's time budget, with these points running: cross-coupled ff 85 C -10 dBm, Dickson
-ss -20 C -10 dBm and static ff 85 C -20 dBm. The table above lists exactly what settled. Not run: -25, -5 and
-0 dBm everywhere; -10 dBm at every worst corner; static ff 85 C -20 dBm; and the schematic Dickson model sweep.
-Consequences:
-- The curves have 3-4 points per series.
-- Sensitivity is interpolated where -20 dBm and a higher point both settled. Elsewhere it is a bound.
-- The Vout @ 0 dBm column is n/a.
+**Pin set and budget.** The set -25, -20, -16, -15, -10, -5, 0 dBm is planned at tt and at the worst corner, on
+the extracted R+C views. Session 5 resumed the sweep from the point log (`--resume`) after ngspice was limited to
+one OpenMP thread per run (its default of two made parallel runs spin against each other; an extracted point went
+from 5-45 min to a few minutes). The table above lists exactly what settled. Still not run when the session's time
+budget ended: 0 dBm at tt for the cross-coupled cell and 0 dBm at every worst corner. Points that run but do not
+settle within the bench's 10 pre-charge runs are logged errors, not values: the static cell at tt -25/-20/-16 dBm
+and at ff 85 C -25/-20 dBm, and the cross-coupled cell at -25 dBm (tt and ff 85 C), where the output is still
+moving after 10 runs. The schematic Dickson sweep for the De Vita model is complete but for -25 dBm (power search
+did not converge). Consequences:
+- The Vout @ 0 dBm column is n/a where 0 dBm did not run (the rectifier alone is far above 1.9 V there anyway:
+  the limiter closes that row, reports/limiter_pair.md).
+- Sensitivity is interpolated where the bracketing points settled; elsewhere it is a bound.
 - The Q > 30 flag covers only the points that ran.
 
 **Point log.** Every finished point, settled or failed, is also in the committed `reports/comparison_points.jsonl`.

@@ -1,6 +1,6 @@
-**Written verdict (from the figures above).** Every figure below was re-run in this session on a fresh machine
-(empty `build/`, layouts re-extracted). Each point that the earlier session also ran agrees with it to the
-printed digits.
+**Written verdict (session 4, from the points it had).** Its figures were re-run on a fresh machine (empty
+`build/`, layouts re-extracted) and agreed with the earlier session's to the printed digits. Session 5 added the
+tt -25/-5/0 dBm and worst-corner -25/-10/-5 dBm points (tables above) and has not re-read this verdict against them.
 
 - **Static Vth-compensated: not a candidate.** It fails two -15 dBm rows at its worst corner, ff 85 C:
   - Vout 1.00 V against 1.1 V (margin -0.096 V);
