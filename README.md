@@ -75,8 +75,10 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   capacitor from the comparator output to VOUT removes the ringing in a schematic study, but is not in the cell or
   its layout yet. Its hand-over views (symbol, testbench, LEF, clamp Verilog-A from the extracted view, datasheet)
   are in views/; the rectifier's datasheet was not regenerated (its result sets are not on this machine).
-- Rival comparison (reports/comparison.md) and the region-model grid (reports/model_validation.md) are partial
-  sweeps: the missing points are listed in each report with the command that resumes them.
+- Region model (reports/model_validation.md): the grid is complete, 140 ngspice points over all 36 configurations,
+  worst +10.1 %, none outside 15 %; benchmark one run 1369x warm, 484x cold (the cold point misses 1000x).
+- Rival comparison (reports/comparison.md) is still a partial sweep: 0 dBm at the worst corners (and the
+  cross-coupled cell's tt 0 dBm) did not run; the report lists the missing points and the command that resumes them.
 - Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
   sigmas (in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0 sigmas are
   commented Spectre `vary` lines). They are drawn once per die from its seed and written as numbers: an
