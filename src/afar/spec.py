@@ -1,11 +1,26 @@
-"""The machine-readable specification: rows with conditions, brief figure, our limit and the reason."""
+"""The machine-readable specification (spec/specification.toml): rows with conditions, brief figure, our limit and
+the reason; the bench constants, corner lists, views, sign-off counts and model limits the code reads.
+
+No other module types a limit, a corner list, a row's Pin or an extraction setting: they come from here, and
+tests/test_spec_ties.py holds every user of them to this file.
+"""
 from __future__ import annotations
 
+import functools
+import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from afar import pdk
+
 SPEC_FILE = Path(__file__).resolve().parents[2] / "spec" / "specification.toml"
+SCOPES = ("rectifier", "rectifier+limiter", "layout", "limiter")
+VIEWS = ("schematic", "extracted", "layout")
+
+
+class SpecError(ValueError):
+    """The specification file is malformed: names the field and what is wrong."""
 
 
 @dataclass(frozen=True)
@@ -19,10 +34,34 @@ class SpecRow:
     reason: str
     min: float | None = None
     max: float | None = None
+    pin_dbm: float | None = None                       # a point row: read at this Pin
+    pin_range_dbm: tuple[float, float] | None = None   # a sweep row: worst over this Pin range
+    views: tuple[str, ...] = ()
+    target: float | None = None                        # limiter: the value the trim aims at
+    current_a: float | None = None                     # limiter: the clamp current the row is read at
+    voltage_v: float | None = None                     # limiter: the VOUT the row is read at
 
     def __post_init__(self):
         if self.min is None and self.max is None:
-            raise ValueError(f"spec row '{self.name}': needs min or max")
+            raise SpecError(f"spec row '{self.name}': needs min or max")
+        if self.min is not None and self.max is not None and self.min > self.max:
+            raise SpecError(f"spec row '{self.name}': min {self.min} above max {self.max}")
+        if self.applies_to not in SCOPES:
+            raise SpecError(f"spec row '{self.name}': applies_to '{self.applies_to}' not one of {SCOPES}")
+        if self.pin_dbm is not None and self.pin_range_dbm is not None:
+            raise SpecError(f"spec row '{self.name}': pin_dbm and pin_range_dbm both set")
+        if self.pin_range_dbm is not None:
+            lo, hi = self.pin_range_dbm
+            if not lo < hi:
+                raise SpecError(f"spec row '{self.name}': pin_range_dbm {self.pin_range_dbm} is not rising")
+        bad = [v for v in self.views if v not in VIEWS]
+        if bad:
+            raise SpecError(f"spec row '{self.name}': unknown view(s) {bad} (known: {VIEWS})")
+
+    @property
+    def sense(self) -> str:
+        """'min' (a >= row: its worst case is the smallest value), 'max' (a <= row) or 'window' (both)."""
+        return "window" if self.min is not None and self.max is not None else ("min" if self.min is not None else "max")
 
     @property
     def limit_text(self) -> str:
@@ -41,11 +80,140 @@ class SpecRow:
     def passes(self, value: float) -> bool:
         return value == value and self.margin(value) >= 0   # NaN fails
 
+    def worst(self, values) -> float:
+        """The value that decides the row over its conditions: the one with the least margin."""
+        values = list(values)
+        if not values:
+            raise ValueError(f"spec row '{self.name}': no value to take the worst of")
+        if any(v != v for v in values):
+            return math.nan
+        return min(values, key=self.margin)
 
-def load(path: Path = SPEC_FILE) -> list[SpecRow]:
-    data = tomllib.loads(path.read_text())
-    return [SpecRow(**row) for row in data["row"]]
+
+@dataclass(frozen=True)
+class Bench:
+    frequency_hz: float
+    load_ohms: float
+    antenna_ohms: float
+    power_tolerance_db: float
+    settle_tolerance: float
+    pin_match_db: float
+
+    def __post_init__(self):
+        for name in ("frequency_hz", "load_ohms", "antenna_ohms", "power_tolerance_db", "settle_tolerance",
+                     "pin_match_db"):
+            if not getattr(self, name) > 0:
+                raise SpecError(f"spec [bench].{name} = {getattr(self, name)} must be > 0")
+
+
+@dataclass(frozen=True)
+class WorstPoint:
+    """Where CI reads a sweep row: the corner and Pin of its worst case in the full run."""
+    row: str
+    corner: pdk.Corner
+    pin_dbm: float
+    why: str
+
+
+@dataclass(frozen=True)
+class Extraction:
+    extresist_tolerance: float
+    cthresh_ff: float
+    r_short_ohms: float
+    quiet_nets: tuple[str, ...] = field(default_factory=tuple)
+
+    def __post_init__(self):
+        if self.r_short_ohms < 0 or self.cthresh_ff < 0 or self.extresist_tolerance <= 0:
+            raise SpecError(f"spec [views.extracted]: negative or zero setting in {self}")
+
+
+@dataclass(frozen=True)
+class Signoff:
+    magic_drc_errors_max: int
+    klayout_drc_items_max: int
+    klayout_switches: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class ModelLimits:
+    region_model_vout_error: float
+    veriloga_vout_error: float
+    clamp_va_voltage_error_v: float
+    clamp_va_current_error: float
+
+
+@functools.lru_cache(maxsize=8)
+def _data(path: Path = SPEC_FILE) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise SpecError(f"{path}: {exc}") from None
+
+
+def _row(d: dict) -> SpecRow:
+    d = dict(d)
+    if "pin_range_dbm" in d:
+        d["pin_range_dbm"] = tuple(d["pin_range_dbm"])
+    d["views"] = tuple(d.get("views", ()))
+    try:
+        return SpecRow(**d)
+    except TypeError as exc:
+        raise SpecError(f"spec row '{d.get('name', '?')}': {exc}") from None
+
+
+def load(path: Path = SPEC_FILE, applies_to: tuple[str, ...] | None = None) -> list[SpecRow]:
+    rows = [_row(r) for r in _data(path)["row"]]
+    return [r for r in rows if applies_to is None or r.applies_to in applies_to]
+
+
+def rectifier_rows(path: Path = SPEC_FILE) -> list[SpecRow]:
+    """The rows of the rectifier's table (alone, with the limiter, and its layout)."""
+    return load(path, ("rectifier", "rectifier+limiter", "layout"))
+
+
+def row(name: str, path: Path = SPEC_FILE) -> SpecRow:
+    for r in load(path):
+        if r.name == name:
+            return r
+    raise KeyError(f"spec has no row '{name}'")
 
 
 def meta(path: Path = SPEC_FILE) -> dict:
-    return tomllib.loads(path.read_text())["meta"]
+    return _data(path)["meta"]
+
+
+def bench(path: Path = SPEC_FILE) -> Bench:
+    return Bench(**_data(path)["bench"])
+
+
+def corners(which: str = "spec", path: Path = SPEC_FILE) -> tuple[pdk.Corner, ...]:
+    """A named corner list of the spec as kit corners ('spec', 'characterisation', 'ci')."""
+    table = _data(path)["corners"]
+    if which not in table:
+        raise KeyError(f"spec [corners] has no list '{which}' (known: {', '.join(table)})")
+    return tuple(pdk.Corner(proc, float(temp)) for proc, temp in table[which])
+
+
+def corner_names(which: str = "spec", path: Path = SPEC_FILE) -> list[str]:
+    return [c.name for c in corners(which, path)]
+
+
+def ci_worst(row_name: str, path: Path = SPEC_FILE) -> WorstPoint:
+    w = _data(path)["ci"]["worst"][row_name]
+    return WorstPoint(row_name, pdk.Corner(w["process"], float(w["temp_c"])), float(w["pin_dbm"]), w["why"])
+
+
+def extraction(cell=None, path: Path = SPEC_FILE) -> Extraction:
+    """The extracted view's settings; with a cell, its quiet nets are the spec's plus the cell's hold nets."""
+    e = _data(path)["views"]["extracted"]
+    nets = tuple(e["quiet_nets"]) + tuple(getattr(cell, "hold_nets", ()) if cell is not None else ())
+    return Extraction(float(e["extresist_tolerance"]), float(e["cthresh_ff"]), float(e["r_short_ohms"]), nets)
+
+
+def signoff(path: Path = SPEC_FILE) -> Signoff:
+    s = _data(path)["signoff"]
+    return Signoff(int(s["magic_drc_errors_max"]), int(s["klayout_drc_items_max"]), tuple(s["klayout_switches"]))
+
+
+def models(path: Path = SPEC_FILE) -> ModelLimits:
+    return ModelLimits(**_data(path)["models"])

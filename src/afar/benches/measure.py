@@ -5,8 +5,10 @@ import math
 
 import numpy as np
 
-ANTENNA_OHMS = 72.0
-Q_REALISABLE = 30.0
+from afar import spec
+
+ANTENNA_OHMS = spec.bench().antenna_ohms
+Q_REALISABLE = spec.row("q_lmatch_m15dbm").max     # an L-match above this Q is not realisable (the spec row)
 
 
 def cycle_means(signal: np.ndarray, samples_per_cycle: int) -> np.ndarray:

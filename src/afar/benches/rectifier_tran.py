@@ -15,15 +15,17 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches import measure
 from afar.benches.runner import Deck, SimulationError, run_deck
 
-FREQ = 900e6
-LOAD_OHMS = 160e3
+_BENCH = spec.bench()
+FREQ = _BENCH.frequency_hz
+LOAD_OHMS = _BENCH.load_ohms
 SAMPLES_PER_CYCLE = 100
-POWER_TOL_DB = 0.05
-SETTLE_TOL = 2e-3      # remaining drift (slope x tau) relative to Vout
+POWER_TOL_DB = _BENCH.power_tolerance_db
+SETTLE_TOL = _BENCH.settle_tolerance      # remaining drift (slope x tau) relative to Vout
+SETTLE_FLOOR_V = 0.05                     # Vout below this is judged as if it were this (a 0 V start has no scale)
 MAX_SETTLE = 10
 MAX_POWER_STEPS = 10
 OPTION_SETS = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=gear reltol=1e-4 itl4=200")
@@ -179,6 +181,16 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
                           + " | ".join(errors))
 
 
+def settled(slope_v_per_s: float, tau_s: float, vout: float) -> bool:
+    """The settling gate: the output's remaining drift over one time constant is within SETTLE_TOL of Vout."""
+    return abs(slope_v_per_s * tau_s) <= SETTLE_TOL * max(abs(vout), SETTLE_FLOOR_V)
+
+
+def power_converged(p_in_w: float, pin_dbm: float) -> bool:
+    """The power gate: the drive delivers the requested available power within POWER_TOL_DB."""
+    return p_in_w > 0 and abs(measure.dbm(p_in_w) - pin_dbm) <= POWER_TOL_DB
+
+
 def clamped(tau, vout: float) -> bool:
     """True where something besides RL holds the output: a cell's settle_tau says so by a `clamped(vout)`
     attribute (afar.limiter.system)."""
@@ -196,7 +208,7 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
         err_db = measure.dbm(m["p_in"]) - pin_dbm if m["p_in"] > 0 else -99.0
         far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2)   # the drive is wrong: settle later
         tau_now = tau(m["vout"]) if callable(tau) else tau
-        if far or abs(m["slope"] * tau_now) <= SETTLE_TOL * max(abs(m["vout"]), 0.05):
+        if far or settled(m["slope"], tau_now, m["vout"]):
             return m, v_ic, it, state
         f = m["v_end"] - v_ic
         v_new = m["v_final"]
@@ -232,7 +244,7 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
         m, v_ic, n, state = (settle_fn or settle)(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
         runs += n
         err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else -99.0
-        if abs(err) <= POWER_TOL_DB:
+        if power_converged(m["p_in"], target_db):
             return PointResult(
                 cell=cell.name, corner=corner.name, view=view, pin_dbm_target=pin_dbm, pin_dbm=measure.dbm(m["p_in"]),
                 amplitude=amp, vout=m["vout"], ripple=m["ripple"], pce=m["pce"], p_in=m["p_in"],

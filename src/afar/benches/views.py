@@ -122,3 +122,11 @@ def _farads(text: str) -> float | None:
         return float(text[:-1]) * scale[text[-1].lower()] if text[-1].lower() in scale else float(text)
     except ValueError:
         return None
+
+
+def reduced_extraction(rc_path: Path, cell) -> tuple[str, dict]:
+    """The spec's extracted view of `cell` from its Magic R+C netlist: the subckt renamed to the cell, then reduced
+    with the spec's r_short_ohms and the cell's quiet nets (spec [views.extracted])."""
+    from afar import spec
+    ex = spec.extraction(cell)
+    return reduce_small_resistors(extracted_netlist(rc_path, cell.name, cell.PINS), ex.r_short_ohms, ex.quiet_nets)

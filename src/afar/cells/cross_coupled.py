@@ -60,6 +60,11 @@ class CrossCoupledRectifier:
         """Node at the output of stage k (k = 0 is VSS, k = N is VOUT)."""
         return ["VSS"] + [f"V{k}" for k in range(1, self.stages)] + ["VOUT"]
 
+    @property
+    def hold_nets(self) -> tuple[str, ...]:
+        """The inter-stage outputs V1..V(N-1): DC nets bypassed by a hold MiM (quiet in the extracted view)."""
+        return tuple(self.stage_nodes()[1:-1])
+
     def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:
         """Steady-state DC guess for every storage node, for .ic: stage outputs share Vout evenly,
         X and Y of a stage sit half a stage above its input."""

@@ -49,6 +49,11 @@ class StaticVthRectifier:
     def stage_nodes(self) -> list[str]:
         return ["VSS"] + [f"V{k}" for k in range(1, self.stages)] + ["VOUT"]
 
+    @property
+    def hold_nets(self) -> tuple[str, ...]:
+        """The inter-stage outputs V1..V(N-1): DC nets bypassed by a hold MiM (quiet in the extracted view)."""
+        return tuple(self.stage_nodes()[1:-1])
+
     def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:
         """Upper-state guess: stage outputs share Vout evenly, X and Y half a stage above the stage input."""
         step = vout / self.stages
