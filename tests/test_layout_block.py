@@ -1,6 +1,4 @@
 """The whole two-stage cross-coupled rectifier: sign-off, area, pins, mirror symmetry, LEF, parasitic netlist."""
-import shutil
-
 import pytest
 
 from afar.cells.cross_coupled import CrossCoupledRectifier
@@ -8,7 +6,6 @@ from afar.layout.rectifier import mirror_mismatch
 from afar.signoff.check import signoff, write_gds
 from afar.signoff.extract import extract
 
-TOOLS = all(shutil.which(t) for t in ("magic", "netgen", "klayout"))
 RECT = CrossCoupledRectifier()
 
 
@@ -41,18 +38,16 @@ def test_lef(block):
 
 
 @pytest.mark.signoff
-@pytest.mark.skipif(not TOOLS, reason="tools missing")
 def test_block_signoff(block, build_dir):
     res = signoff(block.cell, RECT.spice(), build_dir / "block", schematic_cell=RECT.name)
-    assert res.magic.count == 0, str(res.magic)
-    assert res.klayout.count == 0, str(res.klayout)
+    assert res.magic.clean, str(res.magic)           # counts within spec [signoff]
+    assert res.klayout.clean, str(res.klayout)
     assert res.lvs.clean, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
     assert res.devices_match, str(res)
     assert res.npc_missing == 0
 
 
 @pytest.mark.signoff
-@pytest.mark.skipif(not TOOLS, reason="tools missing")
 def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
     gds = write_gds(block.cell, build_dir / "block_pex" / f"{block.cell.name}.gds")
     ex = extract(gds, block.cell.name, build_dir / "block_pex", rc=True)

@@ -1,6 +1,4 @@
 """Planted faults, made by code on copies of clean cells: each must be caught by the named check."""
-import shutil
-
 import gdstk
 import pytest
 
@@ -10,8 +8,7 @@ from afar.layout import primitives as P
 from afar.layout.geom import Box, ports, rect
 from afar.signoff.check import signoff
 
-pytestmark = [pytest.mark.signoff,
-              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+pytestmark = pytest.mark.signoff
 
 NMOS = Mos(pdk.NFET_LVT, w=2.1, l=0.15, fingers=2)
 

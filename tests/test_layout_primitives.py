@@ -1,6 +1,4 @@
 """Drawn primitives: DRC-clean in Magic and KLayout, LVS-clean against their own SPICE lines, right kit names."""
-import shutil
-
 import pytest
 
 from afar import pdk
@@ -8,8 +6,7 @@ from afar.cells.devices import MimCap, Mos
 from afar.layout import primitives as P
 from afar.signoff.check import signoff
 
-pytestmark = [pytest.mark.signoff,
-              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+pytestmark = pytest.mark.signoff
 
 NMOS = Mos(pdk.NFET_LVT, w=2.1, l=0.15, fingers=2)
 PMOS = Mos(pdk.PFET_LVT, w=3.5, l=0.35, fingers=7)
@@ -36,8 +33,8 @@ CASES = {
 def test_primitive_signoff(name, build_dir):
     draw, schem = CASES[name]
     res = signoff(draw(), schem(), build_dir / name)
-    assert res.magic.count == 0, str(res.magic)
-    assert res.klayout.count == 0, str(res.klayout)
+    assert res.magic.clean, str(res.magic)           # counts within spec [signoff]
+    assert res.klayout.clean, str(res.klayout)
     assert res.lvs.clean, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
     assert res.devices_match, str(res)          # kit names (lvt, not plain) and counts
     assert res.npc_missing == 0
@@ -45,4 +42,4 @@ def test_primitive_signoff(name, build_dir):
 
 def test_ptap_drc_clean(build_dir):
     res = signoff(P.ptap(name="p_ptap"), None, build_dir / "p_ptap")
-    assert res.magic.count == 0 and res.klayout.count == 0, str(res)
+    assert res.magic.clean and res.klayout.clean, str(res)

@@ -1,48 +1,58 @@
 """The cross-coupled rectifier's short-form benches in ngspice, held against the spec; planted faults.
 
-Short form: tt 27 C, ss -20 C and ff 85 C at -16 and -15 dBm (the rows that the rectifier alone owns).
+Short form: the point rows (-16 and -15 dBm) at the spec's CI corners, and the ripple row at its worst case
+(spec [ci.worst]: 0 dBm at the corner where the full run peaks). Rows that do not pass must be on
+spec/shortfalls.toml; listed rows that pass fail the test.
 """
-import shutil
-
 import pytest
 
-from afar import pdk, spec
+from afar import pdk, shortfalls, spec
 from afar.benches import characterise
-from afar.benches.rectifier_tran import BenchSettings, simulate_point
+from afar.benches.rectifier_tran import BenchSettings, power_converged, settled, simulate_point
 from afar.benches.runner import Deck, SimulationError, run_deck
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.signoff import faults, spec_check
 
-pytestmark = [pytest.mark.sim, pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")]
+pytestmark = [pytest.mark.sim]
 
-CORNERS = [c.name for c in pdk.CI_CORNERS]
+CORNERS = spec.corner_names("ci")
 ROWS_OWNED = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple")
 
 
-def evaluate(points):
+def row_corners() -> dict[str, list[str]]:
+    """Each sweep row at its CI worst corner; the point rows at every CI corner."""
+    return {"ripple": [spec.ci_worst("ripple").corner.name]}
+
+
+def evaluate(points, corners=CORNERS):
     rows = [r for r in spec.load() if r.name in ROWS_OWNED]
-    return {r.row.name: r for r in spec_check.evaluate(rows, {"rectifier": points}, None, CORNERS)}
+    return {r.row.name: r for r in spec_check.evaluate(rows, {"rectifier": points}, None, corners, row_corners())}
 
 
 @pytest.fixture(scope="module")
 def short_form():
     cell = CrossCoupledRectifier()
-    points = [r.as_dict() for r in characterise.sweep(cell, pdk.CI_CORNERS, characterise.SHORT_PINS)]
+    points = [r.as_dict() for r in characterise.sweep(cell, (), (), jobs=characterise.ci_jobs())]
     characterise.save_dicts(points, f"{cell.name}_schematic_short")
     return points
 
 
 def test_short_form_meets_the_rows_it_owns(short_form, spec_report):
     results = evaluate(short_form)
-    spec_report("cc_rect_n2 schematic, short form", spec_check.table(list(results.values()), CORNERS))
-    for name in ROWS_OWNED:
-        assert results[name].status == "PASS", (name, results[name].values)
+    spec_report("cc_rect_n2 schematic, short form (ripple at its worst point: "
+                f"{spec.ci_worst('ripple').corner.name}, {spec.ci_worst('ripple').pin_dbm:g} dBm)",
+                spec_check.table(list(results.values()), CORNERS))
+    assert set(results) == set(ROWS_OWNED)
+    assert not shortfalls.unlisted(results.values(), "cc_rect_n2", "schematic")
+    # the ripple row was read at its worst case, not at the point rows' Pins
+    assert list(results["ripple"].values) == [spec.ci_worst("ripple").corner.name]
 
 
 def test_points_hit_the_requested_power_and_settled(short_form):
+    tau = spec.bench().load_ohms * CrossCoupledRectifier().storage.farads
     for p in short_form:
-        assert abs(p["pin_dbm"] - p["pin_dbm_target"]) <= 0.05
-        assert abs(p["slope_v_per_s"]) * 160e3 * CrossCoupledRectifier().storage.farads <= 2e-3 * p["vout"]
+        assert power_converged(p["p_in"], p["pin_dbm_target"])
+        assert settled(p["slope_v_per_s"], tau, p["vout"])
 
 
 def test_fault_gates_rewired_as_diodes_fails_pce():

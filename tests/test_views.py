@@ -1,7 +1,6 @@
 """Hand-over views (issue 7): xschem symbol, LEF versus GDS, Verilog-A behavioural model."""
 import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -28,7 +27,6 @@ def block(request):
     return BLOCKS[request.param]()
 
 
-@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem not on PATH")
 def test_xschem_instance_pins_match_subckt(block, build_dir):
     cell = block
     files = xschem_symbol.write(cell, build_dir / "xschem")
@@ -103,7 +101,6 @@ def test_va_case_holds_out_a_grid_near_every_corner_of_the_table(cell):
                        for p in held), f"no held-out point in the corner cell Pin {pin_cell} x Iload {i_cell}"
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="openvaf/ngspice not on PATH")
 def test_veriloga_compiles_and_tracks_held_out_extracted_points(cell, build_dir):
     from afar.views import veriloga
     case = _va_case(cell)
@@ -124,9 +121,10 @@ def test_veriloga_compiles_and_tracks_held_out_extracted_points(cell, build_dir)
         if p["role"] == "grid":
             assert v == pytest.approx(p["vout"], rel=1e-5)
         else:
-            errors.append((abs(v / p["vout"] - 1), p["pin_dbm_target"], p["load_amps"]))
+            errors.append((abs(veriloga.vout_error(v, p["vout"])), p["pin_dbm_target"], p["load_amps"]))
     worst = max(errors)
-    assert worst[0] <= 0.10, f"Verilog-A off the extracted bench by {100 * worst[0]:.1f} % at Pin={worst[1]} dBm, Iload={worst[2]} A"
+    assert veriloga.within_vout_error(worst[0]), \
+        f"Verilog-A off the extracted bench by {100 * worst[0]:.1f} % at Pin={worst[1]} dBm, Iload={worst[2]} A"
 
 
 def test_committed_views_are_current(cell):
@@ -148,7 +146,6 @@ def test_committed_views_are_current(cell):
             clamp_va.split(lim)[0], f"{name}_va", clamp_va.note(lim)), f"views/{name}_va.va is stale"
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="openvaf/ngspice not on PATH")
 @pytest.mark.parametrize("name", LIMITERS)
 def test_clamp_veriloga_tracks_held_out_sweep_points(name, build_dir):
     import numpy as np
@@ -167,9 +164,9 @@ def test_clamp_veriloga_tracks_held_out_sweep_points(name, build_dir):
     got = clamp_va.ngspice_v_at(osdi, module, pts, build_dir / "clamp_va" / name)
     for (c, a), v in zip(pts, got):
         bench = dc.Curve(c, np.array(case["v"]), np.array(case["i"][str(c)])).v_at(a)
-        assert abs(v - bench) <= 5e-3, f"code {c}, {a} A: model {v:.4f} V, bench {bench:.4f} V"
+        assert clamp_va.within_voltage_error(v - bench), f"code {c}, {a} A: model {v:.4f} V, bench {bench:.4f} V"
         assert clamp_va.current(table, c, v) == pytest.approx(a, rel=2e-3)   # compiled model = its Python twin
-    # held-out voltages (not in the table): current within 10 % wherever it is above 1 nA; the Python twin is
-    # the compiled model's arithmetic (checked at the forced points above through ngspice)
+    # held-out voltages (not in the table): current within the spec's error wherever it is above 1 nA; the Python
+    # twin is the compiled model's arithmetic (checked at the forced points above through ngspice)
     errs = [abs(clamp_va.current(table, c, v) / i - 1) for c, v, i in held if i > 1e-9]
-    assert len(errs) > 100 and max(errs) <= 0.10
+    assert len(errs) > 100 and clamp_va.within_current_error(max(errs)), f"worst current error {100 * max(errs):.1f} %"

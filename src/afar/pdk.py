@@ -106,10 +106,7 @@ class Corner:
         return cls(proc, value)
 
 
-TT = Corner("tt", 27.0)
-SIGNOFF_CORNERS = (TT, Corner("ss", -20.0), Corner("ss", 85.0), Corner("ff", -20.0), Corner("ff", 85.0),
-                   Corner("sf", 27.0), Corner("fs", 27.0))
-CI_CORNERS = (TT, Corner("ss", -20.0), Corner("ff", 85.0))
+TT = Corner("tt", 27.0)      # the kit's nominal; the corner lists a flow runs are the spec's (afar.spec.corners)
 
 
 # ---------------------------------------------------------------- devices

@@ -36,6 +36,7 @@ class SpecRow:
     max: float | None = None
     pin_dbm: float | None = None                       # a point row: read at this Pin
     pin_range_dbm: tuple[float, float] | None = None   # a sweep row: worst over this Pin range
+    worst_pin_dbm: float | None = None                 # a sweep row: the Pin of its worst case (must be measured)
     views: tuple[str, ...] = ()
     target: float | None = None                        # limiter: the value the trim aims at
     current_a: float | None = None                     # limiter: the clamp current the row is read at
@@ -54,6 +55,10 @@ class SpecRow:
             lo, hi = self.pin_range_dbm
             if not lo < hi:
                 raise SpecError(f"spec row '{self.name}': pin_range_dbm {self.pin_range_dbm} is not rising")
+        if (self.pin_range_dbm is None) != (self.worst_pin_dbm is None):
+            raise SpecError(f"spec row '{self.name}': a Pin range needs worst_pin_dbm and vice versa")
+        if self.pin_range_dbm is not None and not self.pin_range_dbm[0] <= self.worst_pin_dbm <= self.pin_range_dbm[1]:
+            raise SpecError(f"spec row '{self.name}': worst_pin_dbm {self.worst_pin_dbm} outside {self.pin_range_dbm}")
         bad = [v for v in self.views if v not in VIEWS]
         if bad:
             raise SpecError(f"spec row '{self.name}': unknown view(s) {bad} (known: {VIEWS})")
@@ -200,7 +205,10 @@ def corner_names(which: str = "spec", path: Path = SPEC_FILE) -> list[str]:
 
 def ci_worst(row_name: str, path: Path = SPEC_FILE) -> WorstPoint:
     w = _data(path)["ci"]["worst"][row_name]
-    return WorstPoint(row_name, pdk.Corner(w["process"], float(w["temp_c"])), float(w["pin_dbm"]), w["why"])
+    r = row(row_name, path)
+    if r.worst_pin_dbm is None:
+        raise SpecError(f"spec [ci.worst].{row_name}: the row has no worst_pin_dbm")
+    return WorstPoint(row_name, pdk.Corner(w["process"], float(w["temp_c"])), r.worst_pin_dbm, w["why"])
 
 
 def extraction(cell=None, path: Path = SPEC_FILE) -> Extraction:
@@ -217,3 +225,14 @@ def signoff(path: Path = SPEC_FILE) -> Signoff:
 
 def models(path: Path = SPEC_FILE) -> ModelLimits:
     return ModelLimits(**_data(path)["models"])
+
+
+def row_pins(applies_to: tuple[str, ...] = ("rectifier",), worst: bool = True, path: Path = SPEC_FILE) -> tuple[float, ...]:
+    """The Pins (dBm) the rows read: every point row's Pin and (with worst) every sweep row's worst-case Pin."""
+    pins = set()
+    for r in load(path, applies_to):
+        if r.pin_dbm is not None:
+            pins.add(r.pin_dbm)
+        if worst and r.worst_pin_dbm is not None:
+            pins.add(r.worst_pin_dbm)
+    return tuple(sorted(pins))

@@ -6,13 +6,13 @@ import math
 import os
 from pathlib import Path
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches import measure
 from afar.benches.rectifier_tran import BenchSettings, PointResult, simulate_point
 from afar.benches.runner import BUILD, SimulationError, run_parallel
 
 FULL_PINS = (-25.0, -22.0, -19.0, -17.0, -16.0, -15.0, -14.0, -12.0, -10.0, -7.0, -4.0, -2.0, 0.0)
-SHORT_PINS = (-16.0, -15.0)
+SHORT_PINS = spec.row_pins(worst=False)      # the point rows' Pins (-16, -15 dBm): CI's short form
 RESULTS = BUILD / "results"
 
 
@@ -22,10 +22,18 @@ def first_guess(pin_dbm: float, settings: BenchSettings) -> tuple[float, float]:
     return math.sqrt(2 * p * 15e3) / 2, math.sqrt(0.35 * p * settings.load_ohms)
 
 
+def ci_jobs() -> list[tuple[pdk.Corner, float]]:
+    """CI's short form of the rectifier's own rows: the point rows at the spec's CI corners, and the ripple row at
+    its worst case (spec [ci.worst])."""
+    w = spec.ci_worst("ripple")
+    return [(c, p) for c in spec.corners("ci") for p in SHORT_PINS] + [(w.corner, w.pin_dbm)]
+
+
 def sweep(cell, corners, pins, netlist: str | None = None, view: str = "schematic",
-          settings: BenchSettings = BenchSettings()) -> list[PointResult]:
-    """All points, or SimulationError naming every point that failed."""
-    points = sweep_records(cell, corners, pins, netlist, view, settings)
+          settings: BenchSettings = BenchSettings(), jobs=None) -> list[PointResult]:
+    """All points, or SimulationError naming every point that failed. `jobs` ((corner, Pin) pairs) replaces
+    corners x pins."""
+    points = sweep_records(cell, corners, pins, netlist, view, settings, jobs)
     failed = [p["error"] for p in points if "error" in p]
     if failed:
         raise SimulationError(f"{len(failed)} point(s) failed: " + " | ".join(failed))
@@ -33,7 +41,7 @@ def sweep(cell, corners, pins, netlist: str | None = None, view: str = "schemati
 
 
 def sweep_records(cell, corners, pins, netlist: str | None = None, view: str = "schematic",
-                  settings: BenchSettings = BenchSettings()) -> list[dict]:
+                  settings: BenchSettings = BenchSettings(), jobs=None) -> list[dict]:
     """Plain records; a point that did not settle or converge is kept as {corner, pin, view, error}
     so a report lists it instead of dropping it."""
     def one(job):
@@ -42,7 +50,7 @@ def sweep_records(cell, corners, pins, netlist: str | None = None, view: str = "
             return simulate_point(cell, corner, pin, settings, netlist, view, first_guess(pin, settings)).as_dict()
         except SimulationError as exc:
             return {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)}
-    return run_parallel(one, [(c, p) for c in corners for p in pins])
+    return run_parallel(one, list(jobs) if jobs is not None else [(c, p) for c in corners for p in pins])
 
 
 def valid(points: list[dict]) -> list[dict]:

@@ -181,6 +181,14 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
                           + " | ".join(errors))
 
 
+def bench_text() -> str:
+    """The bench in one paragraph for reports, its figures read from the spec and this module."""
+    return (f"Bench: two antiphase ideal sources at {FREQ / 1e6:g} MHz, RL = {LOAD_OHMS / 1e3:g} kohm, Pin = delivered "
+            f"power (ideal conjugate match) found to within {POWER_TOL_DB:g} dB, output settled (late-cycle slope x "
+            f"RL*C below {100 * SETTLE_TOL:g} % of Vout); measured over the last 10 carrier cycles. Zin is V1/I1 of the "
+            f"differential port at the fundamental; Req = V0^2/(2 Pin); Q = sqrt(Req/{measure.ANTENNA_OHMS:g} - 1).")
+
+
 def settled(slope_v_per_s: float, tau_s: float, vout: float) -> bool:
     """The settling gate: the output's remaining drift over one time constant is within SETTLE_TOL of Vout."""
     return abs(slope_v_per_s * tau_s) <= SETTLE_TOL * max(abs(vout), SETTLE_FLOOR_V)

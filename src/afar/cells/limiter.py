@@ -23,7 +23,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.devices import Mos
 from afar.cells.limiter_devices import Pnp, XhighRes
 
@@ -63,9 +63,10 @@ class Limiter:
         for name in ("shunt", "switch"):
             if getattr(self, name).limits not in (pdk.PFET, pdk.PFET_LVT):
                 raise ValueError(f"limiter.{name} must be a pfet_01v8 device")
-        if self.ladder_units(0) * self.seg.ohms_nominal < (1.1 - 0.55) / 69e-9:
+        leak = spec.row("i_1v1")      # low-power invisibility: the ladder alone (0.55 V across it) within budget
+        if self.ladder_units(0) * self.seg.ohms_nominal < (leak.voltage_v - 0.55) / (leak.max * 1e-9):
             raise ValueError(f"limiter: ladder {self.ladder_units(0)} x {self.seg.ohms_nominal:.0f} ohm draws more "
-                             f"than 69 nA at 1.1 V (low-power invisibility)")
+                             f"than {leak.max:g} nA at {leak.voltage_v:g} V (low-power invisibility)")
 
     @property
     def name(self) -> str:

@@ -25,10 +25,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.devices import Mos
 from afar.cells.limiter import CODES, TRIM_BITS, trim_levels
 from afar.cells.limiter_devices import Pnp, XhighRes
+
+RESISTOR_PATH_MAX_A = 60e-9   # our sizing floor for the R1a + RG path, below the spec's i_1v1 budget
 
 __all__ = ["PairClampLimiter", "CODES", "trim_levels"]
 
@@ -69,12 +71,14 @@ class PairClampLimiter:
         for name, lim in (("mirror", pdk.NFET_LVT), ("shunt", pdk.NFET_LVT), ("tail", pdk.PFET), ("switch", pdk.PFET)):
             if getattr(self, name).limits is not lim:
                 raise ValueError(f"limiter_pair.{name} must be {lim.name}")
-        # low-power invisibility floor: the VOUT..VSS path through R1a and RG alone must stay under 60 nA at 1.1 V
-        # (budget 68.75 nA = 1 % of 1.1 V / 160 kOhm; the benches measure the real figure with the devices)
+        # low-power invisibility floor: the VOUT..VSS path through R1a and RG alone must stay under 60 nA at the
+        # spec's 1.1 V, leaving the rest of the i_1v1 budget to the devices (the benches measure the real figure)
+        leak = spec.row("i_1v1")
         r = (self.n_top + self.rg_units) * self.seg.ohms_nominal
-        if 1.1 / r > 60e-9:
+        if leak.voltage_v / r > RESISTOR_PATH_MAX_A:
             raise ValueError(f"limiter_pair: n_top + rg_units = {self.n_top + self.rg_units} units draw "
-                             f"{1.1 / r * 1e9:.0f} nA at 1.1 V, above 60 nA (budget 68.75 nA)")
+                             f"{leak.voltage_v / r * 1e9:.0f} nA at {leak.voltage_v:g} V, above "
+                             f"{RESISTOR_PATH_MAX_A * 1e9:.0f} nA (budget {leak.max:g} nA)")
 
     @property
     def name(self) -> str:

@@ -2,8 +2,9 @@
 
     python -m afar.model.validate [--corner tt_27C]
 
-Uses whatever points afar.model.sim_grid has finished (run that first, in the background); points
-outside TOL are listed, none dropped. The model is evaluated at each point's measured delivered power.
+Uses whatever points afar.model.sim_grid has finished (run that first, in the background); points outside
+spec [models].region_model_vout_error are listed (outside()), none dropped. The model is evaluated at each point's
+measured delivered power.
 """
 from __future__ import annotations
 
@@ -16,13 +17,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt   # noqa: E402
 import numpy as np                 # noqa: E402
 
-from afar import pdk                                    # noqa: E402
+from afar import pdk, spec                              # noqa: E402
 from afar.benches.runner import BUILD                  # noqa: E402
 from afar.model import sim_grid                         # noqa: E402
 from afar.model.region_model import model_for           # noqa: E402
 
 REPORTS = Path(__file__).resolve().parents[3] / "reports"
-TOL = 0.15
+TOL = spec.models().region_model_vout_error     # |model / ngspice - 1| a grid point may have
 CURVE_PINS = np.arange(-24.0, -6.0 + 1e-9, 0.5)
 REF = "wei2011_differential_rf_frontend_gen2.txt"
 
@@ -40,6 +41,12 @@ def compare(points: list[dict], corner: pdk.Corner) -> list[dict]:
         rows.append(dict(r, vo_model=pt.vout, pce_model=pt.pce, err=pt.vout / r["vout"] - 1,
                          err_paper=paper.vout / r["vout"] - 1))
     return rows
+
+
+def outside(points: list[dict]) -> list[dict]:
+    """The gate: compared points (compare()) whose Vout error |model / ngspice - 1| exceeds spec
+    [models].region_model_vout_error; a NaN error (a compared point without a number) is outside too."""
+    return [r for r in points if r["ok"] and not abs(r["err"]) <= TOL]
 
 
 def _families():
@@ -113,7 +120,7 @@ def plot_grid(rows: list[dict], corner: pdk.Corner, out: Path) -> list[Path]:
                     ax.plot(CURVE_PINS, [scale * getattr(p, qty) for p in curves[k]], color=color,
                             label=f"RL={r / 1e3:g}k model")
                     sim = [x for x in rows if (x["stages"], x["wl_p"], x["load_ohms"]) == k and x["ok"]]
-                    bad = [x for x in sim if abs(x["err"]) > TOL]
+                    bad = outside(sim)
                     ax.plot([x["pin_dbm"] for x in sim], [scale * x[qty] for x in sim], "o", color=color,
                             mfc="none", label=f"RL={r / 1e3:g}k ngspice")
                     if bad:
@@ -208,7 +215,7 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
     failed = [r for r in rows if not r["ok"]]
     errs = np.array([abs(r["err"]) for r in ok])
     worst = ok[int(np.argmax(errs))] if ok else None
-    outside = [r for r in ok if abs(r["err"]) > TOL]
+    out = outside(ok)
     cfgs = sorted({(r["stages"], r["wl_p"], r["load_ohms"]) for r in rows})
     all_cfgs = [(n, w, r) for n in sim_grid.STAGES for w in sim_grid.WL_P for r in sim_grid.LOADS]
     lines = [
@@ -235,9 +242,9 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             f"{100 * np.percentile(errs, 90):.1f} %, worst {100 * worst['err']:+.1f} % at N={worst['stages']}, "
             f"W/L={worst['wl_p']:g}, RL={worst['load_ohms'] / 1e3:g} kOhm, Pin={worst['pin_dbm']:.1f} dBm "
             f"(sim {worst['vout']:.3f} V, model {worst['vo_model']:.3f} V).",
-            f"- Points outside {100 * TOL:.0f} %: {len(outside)} of {len(ok)}"
+            f"- Points outside {100 * TOL:.0f} %: {len(out)} of {len(ok)}"
             + (" (" + "; ".join(f"N={r['stages']} W/L={r['wl_p']:g} RL={r['load_ohms'] / 1e3:g}k "
-                                f"{r['pin_dbm']:.1f} dBm {100 * r['err']:+.1f} %" for r in outside) + ")." if outside else "."),
+                                f"{r['pin_dbm']:.1f} dBm {100 * r['err']:+.1f} %" for r in out) + ")." if out else "."),
             f"- Coverage: {len(cfgs)} of {len(sim_grid.STAGES) * len(sim_grid.WL_P) * len(sim_grid.LOADS)} "
             "N x W/L x RL configurations have points (`afar.model.sim_grid --grid full`, resumable); "
             + coverage(rows) + ".",
@@ -296,7 +303,7 @@ def report(rows: list[dict], pngs: list[Path], corner: pdk.Corner) -> str:
             lines.append(f"| {r['stages']} | {r['wl_p']:g} | {r['load_ohms'] / 1e3:g} | {r['pin_target']:.0f} | "
                          f"failed | | | | |")
             continue
-        flag = " **>15 %**" if abs(r["err"]) > TOL else ""
+        flag = f" **>{100 * TOL:.0f} %**" if outside([r]) else ""
         lines.append(f"| {r['stages']} | {r['wl_p']:g} | {r['load_ohms'] / 1e3:g} | {r['pin_dbm']:.1f} | "
                      f"{r['vout']:.3f} | {r['vo_model']:.3f} | {100 * r['err']:+.1f} %{flag} | "
                      f"{100 * r['pce']:.1f} | {100 * r['pce_model']:.1f} |")

@@ -1,9 +1,12 @@
-"""The README's planted-fault table, generated from the last test run's JUnit XML (build/junit.xml).
+"""The planted-fault verdicts of the last test run, from its JUnit XML (build/junit.xml).
 
-python -m afar.reports.fault_table  rewrites the section between the FAULTS markers in README.md.
+python -m afar.reports.fault_table                 prints the table; exits 1 unless every fault was caught
+python -m afar.reports.fault_table --write-readme  also rewrites the section between the FAULTS markers in README.md
+A fault whose test failed, errored, was skipped or did not run is not caught: CI fails.
 """
 from __future__ import annotations
 
+import argparse
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -39,7 +42,7 @@ def verdicts(junit: Path) -> dict[str, str]:
         if case.find("failure") is not None or case.find("error") is not None:
             out[name] = "FAULT NOT CAUGHT (test failed)"
         elif case.find("skipped") is not None:
-            out[name] = "skipped"
+            out[name] = "FAULT NOT RUN (skipped)"
         else:
             out.setdefault(name, "caught")
     return out
@@ -51,19 +54,35 @@ def table(v: dict[str, str]) -> str:
     return "\n".join(rows)
 
 
-def main() -> int:
-    if not JUNIT.is_file():
-        print(f"fault table: {JUNIT} missing; run the tests first", file=sys.stderr)
+def not_caught(v: dict[str, str]) -> list[str]:
+    """The planted faults whose test did not run and pass."""
+    return [f for f, _c, test in FAULTS if v.get(test, "not run") != "caught"]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--junit", type=Path, default=JUNIT)
+    ap.add_argument("--write-readme", action="store_true")
+    args = ap.parse_args(argv)
+    if not args.junit.is_file():
+        print(f"fault table: {args.junit} missing; run the tests first", file=sys.stderr)
         return 1
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print("fault table: README has no FAULTS markers", file=sys.stderr)
+    v = verdicts(args.junit)
+    print("== planted faults ==")
+    print(table(v))
+    if args.write_readme:
+        readme = ROOT / "README.md"
+        text = readme.read_text()
+        if BEGIN not in text or END not in text:
+            print("fault table: README has no FAULTS markers", file=sys.stderr)
+            return 1
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        readme.write_text(f"{head}{BEGIN}\n{table(v)}\n{END}{tail}")
+    missed = not_caught(v)
+    if missed:
+        print(f"PLANTED FAULTS NOT CAUGHT: {'; '.join(missed)}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{table(verdicts(JUNIT))}\n{END}{tail}")
-    print(table(verdicts(JUNIT)))
     return 0
 
 

@@ -1,4 +1,4 @@
-"""DRC with Magic (drc(full)) and KLayout (sky130A_mr.drc, feol+beol+offgrid)."""
+"""DRC with Magic (drc(full)) and KLayout (sky130A_mr.drc with the spec's switches); clean = within the spec's count."""
 from __future__ import annotations
 
 import re
@@ -7,7 +7,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from afar import pdk
+from afar import pdk, spec
 from afar.signoff._run import SignoffError, magic, need, run
 
 
@@ -20,11 +20,20 @@ class DrcResult:
 
     @property
     def clean(self) -> bool:
-        return self.count == 0
+        return self.count <= allowed(self.tool)
 
     def __str__(self) -> str:
         rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.by_rule.items()))
         return f"{self.tool} DRC {self.cell}: {self.count} errors" + (f" ({rules})" if rules else "")
+
+
+def allowed(tool: str) -> int:
+    """The gate: how many errors (Magic) / items (KLayout) a clean block may have, from spec [signoff]."""
+    s = spec.signoff()
+    limits = {"magic": s.magic_drc_errors_max, "klayout": s.klayout_drc_items_max}
+    if tool not in limits:
+        raise ValueError(f"DRC tool '{tool}' has no count in spec [signoff] (known: {', '.join(limits)})")
+    return limits[tool]
 
 
 _RULE = re.compile(r"\(([^()]*)\)\s*$")
@@ -56,7 +65,9 @@ def klayout_drc(gds: Path, cell: str, workdir: Path, threads: int = 2) -> DrcRes
     report = workdir / f"{cell}.lyrdb"
     report.unlink(missing_ok=True)
     cmd = ["klayout", "-b", "-r", str(pdk.klayout_drc_deck()), "-rd", f"input={gds}", "-rd", f"report={report}",
-           "-rd", f"top_cell={cell}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
+           "-rd", f"top_cell={cell}", "-rd", f"thr={threads}"]
+    for switch in spec.signoff().klayout_switches:     # the deck checks almost nothing with its switches off
+        cmd += ["-rd", f"{switch}=1"]
     proc = run(cmd, workdir)
     need(report, cell, "KLayout DRC", proc)
     by_rule = Counter()

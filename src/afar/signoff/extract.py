@@ -5,6 +5,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from afar import spec
 from afar.signoff._run import magic, need
 
 
@@ -16,13 +17,21 @@ class Extraction:
     rc: Path | None      # + parasitic resistance (when asked for)
 
 
+def magic_env(gds: Path, cell: str, workdir: Path, rc: bool = False) -> dict[str, str]:
+    """The environment magic_extract.tcl reads: files, and the spec's extracted-view settings (extresist tolerance,
+    coupling-capacitance threshold in fF)."""
+    ex = spec.extraction()
+    return {"GDS": str(gds), "CELL": cell, "DIR": str(workdir), "RC": "1" if rc else "0",
+            "EXTRESIST_TOLERANCE": f"{ex.extresist_tolerance:g}", "CTHRESH": f"{ex.cthresh_ff:g}"}
+
+
 def extract(gds: Path, cell: str, workdir: Path, rc: bool = False) -> Extraction:
     gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     outs = [workdir / f"{cell}{s}.spice" for s in ("", "_c", "_rc")]
     for p in outs:
         p.unlink(missing_ok=True)
-    proc = magic("magic_extract.tcl", workdir, {"GDS": str(gds), "CELL": cell, "DIR": str(workdir), "RC": "1" if rc else "0"})
+    proc = magic("magic_extract.tcl", workdir, magic_env(gds, cell, workdir, rc))
     need(outs[0], cell, "Magic extraction", proc)
     need(outs[1], cell, "Magic extraction (C)", proc)
     if rc:

@@ -18,7 +18,7 @@ from afar import pdk, spec
 from afar.benches import characterise
 from afar.benches.rectifier_tran import BenchSettings, simulate_point
 from afar.benches.runner import BUILD, SimulationError, run_parallel
-from afar.benches.views import extracted_netlist, reduce_small_resistors
+from afar.benches.views import reduced_extraction
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
 from afar.signoff import spec_check
@@ -27,12 +27,10 @@ from afar.signoff.extract import extract
 
 ROOT = Path(__file__).resolve().parents[3]
 REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
-# Every corner: the spec-row points and 0 dBm (ripple grows with Pin, so 0 dBm is the ripple row's worst);
+# Every spec corner at the rows' Pins (the point rows and each sweep row's worst-case Pin, 0 dBm for ripple);
 # tt also gets the points of the curves. An extracted point costs 5-30 min of one core.
-EXTRACTED_PINS = (-16.0, -15.0, 0.0)
+EXTRACTED_PINS = spec.row_pins()
 EXTRACTED_CURVE_PINS_TT = (-22.0, -19.0, -12.0, -7.0)
-QUIET_NETS = ("VOUT", "V1", "VSS", "ISO")   # MiM-bypassed DC nets (see views.reduce_small_resistors)
-R_SHORT = 1.0                                # ohm
 
 
 def layout_png(gds: Path, png: Path) -> Path:
@@ -90,7 +88,8 @@ def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--short", action="store_true", help="CI form: tt, ss -20 C, ff 85 C at -16 and -15 dBm")
+    ap.add_argument("--short", action="store_true", help="CI form: the spec's CI corners at the point rows' Pins, "
+                    "and the ripple row at its CI worst point")
     ap.add_argument("--pins", default=None, help="comma-separated Pin list (dBm) at every corner (default: spec points and 0 dBm)")
     ap.add_argument("--no-curves", action="store_true", help="skip the extra tt points of the curves")
     args = ap.parse_args(argv)
@@ -107,13 +106,14 @@ def main(argv=None) -> int:
     characterise.RESULTS.mkdir(parents=True, exist_ok=True)
     (characterise.RESULTS / f"{cell.name}_area.json").write_text(json.dumps({"area_mm2": area_mm2}))
     ext = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
-    netlist, counts = reduce_small_resistors(extracted_netlist(ext.rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)
+    netlist, counts = reduced_extraction(ext.rc, cell)
+    ex = spec.extraction(cell)
     t_layout = time.time() - t0
-    corners = pdk.CI_CORNERS if args.short else pdk.SIGNOFF_CORNERS[:5]
+    corners = spec.corners("ci") if args.short else spec.corners("spec")
     pins = characterise.SHORT_PINS if args.short else EXTRACTED_PINS
     if args.pins:
         pins = tuple(float(v) for v in args.pins.split(","))
-    jobs = [(c, p) for c in corners for p in pins]
+    jobs = characterise.ci_jobs() if args.short and not args.pins else [(c, p) for c in corners for p in pins]
     if not (args.short or args.no_curves):
         jobs += [(pdk.TT, p) for p in EXTRACTED_CURVE_PINS_TT]
     records = simulate_extracted(cell, netlist, jobs)
@@ -130,7 +130,7 @@ def main(argv=None) -> int:
             schem = characterise.valid(characterise.load(f"{cell.name}_schematic"))
         except FileNotFoundError:
             schem = []
-        table = spec_check.table(spec_check.evaluate(spec.load(), {"rectifier": points}, area_mm2, corner_names),
+        table = spec_check.table(spec_check.evaluate(spec.rectifier_rows(), {"rectifier": points}, area_mm2, corner_names),
                                  corner_names)
         png = layout_png(work / f"{cell.name}.gds", REPORTS / f"{cell.name}_layout.png")
         series = {}
@@ -149,8 +149,9 @@ def main(argv=None) -> int:
               f"| extracted device list = schematic | {res.devices_match} ({sum(res.devices_layout.values())} devices) |",
               f"| poly contacts without NPC | {res.npc_missing} |",
               f"| area (bounding box) | {block.bbox.w:.2f} x {block.bbox.h:.2f} um = {area_mm2:.5f} mm2 |", "",
-              f"Extraction: Magic R+C (extresist), then {counts['shorted']} resistors below {R_SHORT} ohm or inside "
-              f"the MiM-bypassed DC nets {', '.join(QUIET_NETS)} shorted, parallel capacitors merged "
+              f"Extraction: Magic R+C (extresist tolerance {ex.extresist_tolerance:g}, cthresh {ex.cthresh_ff:g} fF), "
+              f"then {counts['shorted']} resistors below {ex.r_short_ohms:g} ohm or inside "
+              f"the MiM-bypassed DC nets {', '.join(ex.quiet_nets)} shorted, parallel capacitors merged "
               f"({counts['capacitors']} left); the RF nets RFP, RFN, X1, Y1, X2, Y2 keep their resistance.", "",
               f"![layout]({png.name})", "",
               "## Spec table, extracted R+C view", "", table, "",

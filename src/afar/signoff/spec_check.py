@@ -14,39 +14,38 @@ from pathlib import Path
 from afar import spec
 from afar.benches.characterise import RESULTS
 
-PIN_TOL_DB = 0.1
+PIN_TOL_DB = spec.bench().pin_match_db
 
-
-def _at(points: list[dict], pin_dbm: float) -> dict | None:
-    near = [p for p in points if abs(p["pin_dbm_target"] - pin_dbm) < PIN_TOL_DB]
-    return near[0] if near else None
-
-
-def _value_at(field: str, pin: float, scale: float = 1.0):
-    def f(points):
-        p = _at(points, pin)
-        return None if p is None else p[field] * scale
-    return f
-
-
-def _ripple_mv(points):
-    return max(p["ripple"] for p in points) * 1e3 if points else None
-
-
-def _vout_max_from_m15(points):
-    hi = [p["vout"] for p in points if p["pin_dbm_target"] >= -15.0 - PIN_TOL_DB]
-    return max(hi) if hi else None
-
-
-# row name -> measurement on one corner's points
-MEASURES = {
-    "vout_m16dbm": _value_at("vout", -16.0),
-    "vout_m15dbm": _value_at("vout", -15.0),
-    "pce_m15dbm": _value_at("pce", -15.0, 100.0),
-    "q_lmatch_m15dbm": _value_at("q_lmatch", -15.0),
-    "ripple": _ripple_mv,
-    "vout_max_0dbm": _vout_max_from_m15,
+# row name -> (field of a result record, scale to the row's unit). The row's Pin (or Pin range) is the spec's.
+FIELDS = {
+    "vout_m16dbm": ("vout", 1.0),
+    "vout_m15dbm": ("vout", 1.0),
+    "pce_m15dbm": ("pce", 100.0),
+    "q_lmatch_m15dbm": ("q_lmatch", 1.0),
+    "ripple": ("ripple", 1e3),
+    "vout_max_0dbm": ("vout", 1.0),
 }
+
+
+def _near(pin: float, target: float) -> bool:
+    return abs(pin - target) < PIN_TOL_DB
+
+
+def measure_row(row: spec.SpecRow, points: list[dict]) -> float | None:
+    """The row's figure on one corner's points, at the row's own condition, or None when that condition was not
+    measured. A point row reads its Pin; a sweep row takes the worst (by the row's sense) over the points inside
+    its Pin range, and counts only when its worst-case Pin is among them (a best case is never reported)."""
+    if row.name not in FIELDS:
+        raise KeyError(f"spec row '{row.name}' has no measurement in spec_check.FIELDS")
+    field, scale = FIELDS[row.name]
+    if row.pin_dbm is not None:
+        near = [p for p in points if _near(p["pin_dbm_target"], row.pin_dbm)]
+        return near[0][field] * scale if near else None
+    lo, hi = row.pin_range_dbm
+    inside = [p for p in points if lo - PIN_TOL_DB < p["pin_dbm_target"] < hi + PIN_TOL_DB]
+    if not any(_near(p["pin_dbm_target"], row.worst_pin_dbm) for p in inside):
+        return None
+    return row.worst(p[field] * scale for p in inside)
 
 
 @dataclass
@@ -55,6 +54,7 @@ class RowResult:
     values: dict[str, float]       # corner -> value
     status: str                    # PASS / FAIL / OPEN
     note: str = ""
+    missing: tuple[str, ...] = ()  # corners where the row's condition was not measured
 
     @property
     def worst_margin(self) -> float | None:
@@ -69,30 +69,43 @@ def group_by_corner(points: list[dict]) -> dict[str, list[dict]]:
 
 
 def evaluate(rows: list[spec.SpecRow], by_scope: dict[str, list[dict]], area_mm2: float | None,
-             corners: list[str]) -> list[RowResult]:
-    """by_scope: 'rectifier' and 'rectifier+limiter' -> points. Missing corners make a row OPEN."""
+             corners: list[str], row_corners: dict[str, list[str]] | None = None) -> list[RowResult]:
+    """by_scope: 'rectifier' and 'rectifier+limiter' -> points. A row is held at `corners` (or at
+    row_corners[row.name]); a corner where its condition was not measured makes it OPEN, a value past the limit
+    FAIL."""
     out = []
     for row in rows:
         if row.name == "area":
             vals = {} if area_mm2 is None else {"layout": area_mm2}
             status = "OPEN" if not vals else ("PASS" if row.passes(area_mm2) else "FAIL")
-            out.append(RowResult(row, vals, status, "" if vals else "no layout result"))
+            out.append(RowResult(row, vals, status, "" if vals else "no layout result", () if vals else ("layout",)))
             continue
-        measure = MEASURES.get(row.name)
-        if measure is None:
-            raise KeyError(f"spec row '{row.name}' has no measurement in spec_check.MEASURES")
-        points = by_scope.get(row.applies_to, [])
-        grouped = group_by_corner(points)
-        vals = {c: v for c in corners if c in grouped and (v := measure(grouped[c])) is not None}
-        missing = [c for c in corners if c not in vals]
-        if any(not row.passes(v) for v in vals.values()):
-            status = "FAIL"
-        elif missing:
-            status = "OPEN"
-        else:
-            status = "PASS"
-        out.append(RowResult(row, vals, status, f"not measured at {', '.join(missing)}" if missing else ""))
+        grouped = group_by_corner(by_scope.get(row.applies_to, []))
+        want = (row_corners or {}).get(row.name, corners)
+        vals = {c: v for c in want if c in grouped and (v := measure_row(row, grouped[c])) is not None}
+        missing = [c for c in want if c not in vals]
+        out.append(RowResult(row, vals, status_of(row, vals, missing), _missing_note(row, missing), tuple(missing)))
     return out
+
+
+def _missing_note(row: spec.SpecRow, missing: list[str]) -> str:
+    if not missing:
+        return ""
+    at = f"{row.pin_dbm:g} dBm" if row.pin_dbm is not None else (
+        f"{row.worst_pin_dbm:g} dBm (the worst case of {row.pin_range_dbm[0]:g}..{row.pin_range_dbm[1]:g} dBm)")
+    return f"not measured at {at} at {', '.join(missing)}"
+
+
+def status_of(row: spec.SpecRow, values: dict[str, float], missing: list[str]) -> str:
+    """FAIL if any value misses the limit (NaN included), else OPEN while a corner is unmeasured, else PASS."""
+    if any(not row.passes(v) for v in values.values()):
+        return "FAIL"
+    return "OPEN" if missing or not values else "PASS"
+
+
+def failing(results: list[RowResult], strict: bool) -> list[str]:
+    """The rows that fail the check: FAIL always, OPEN too in strict mode."""
+    return [r.row.name for r in results if r.status == "FAIL" or (strict and r.status == "OPEN")]
 
 
 def table(results: list[RowResult], corners: list[str]) -> str:
@@ -126,20 +139,20 @@ def main(argv=None) -> int:
     ap.add_argument("--rectifier", nargs="+", required=True, help="result sets (build/results/NAME.json) of the rectifier")
     ap.add_argument("--system", nargs="*", default=[], help="result sets of rectifier + limiter")
     ap.add_argument("--area", type=Path, help="JSON with {'area_mm2': ...} from the layout")
-    ap.add_argument("--corners", nargs="+", default=spec.meta()["corners"])
+    ap.add_argument("--corners", nargs="+", default=spec.corner_names("spec"))
     ap.add_argument("--title", default="Specification check")
     ap.add_argument("--out", type=Path, help="write the table as markdown here too")
     ap.add_argument("--strict", action="store_true", help="OPEN rows fail too")
     args = ap.parse_args(argv)
     area = json.loads(args.area.read_text())["area_mm2"] if args.area and args.area.is_file() else None
     by_scope = {"rectifier": load_points(args.rectifier), "rectifier+limiter": load_points(args.system)}
-    res = evaluate(spec.load(), by_scope, area, args.corners)
+    res = evaluate(spec.rectifier_rows(), by_scope, area, args.corners)
     text = f"## {args.title}\n\nResult sets: {', '.join(args.rectifier + args.system)}\n\n" + table(res, args.corners) + "\n"
     print(text)
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text)
-    failed = [r.row.name for r in res if r.status == "FAIL" or (args.strict and r.status == "OPEN")]
+    failed = failing(res, args.strict)
     if failed:
         print(f"SPEC CHECK FAILED: {', '.join(failed)}", file=sys.stderr)
         return 1

@@ -35,12 +35,11 @@ _lock = threading.Lock()
 def netlist_for(cell, view: str) -> str | None:
     if view == "schematic":
         return None
-    from afar.benches.views import extracted_netlist, reduce_small_resistors
-    from afar.signoff.rectifier_signoff import QUIET_NETS, R_SHORT
+    from afar.benches.views import reduced_extraction
     rc = characterise.BUILD / "signoff" / cell.name / "rc" / f"{cell.name}_rc.spice"
     if not rc.is_file():
         raise FileNotFoundError(f"{rc}: run python -m afar.signoff.rectifier_signoff first")
-    return reduce_small_resistors(extracted_netlist(rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)[0]
+    return reduced_extraction(rc, cell)[0]
 
 
 def sha256(text: str) -> str:

@@ -22,7 +22,7 @@ import json
 import math
 from pathlib import Path
 
-from afar import pdk
+from afar import pdk, spec
 
 ROOT = Path(__file__).resolve().parents[3]
 CASES = ROOT / "tests" / "cases"
@@ -51,10 +51,9 @@ def characterise(cell, view: str = "extracted") -> dict:
 def corner_summary(cell, views=("schematic", "extracted")) -> dict:
     """Clamp figures of every trim code at the spec corners, per view, from afar.limiter.dc runs (cached):
     V where the limiter sinks I_CLAMP (and 1 uA, 1 mA), and its current at V_INVISIBLE."""
-    from afar import spec
     from afar.cells.limiter import CODES
     from afar.limiter import dc, system
-    corners = [pdk.Corner.parse(n) for n in spec.meta()["corners"]]
+    corners = list(spec.corners("spec"))
     out = {"cell": cell.name, "i_clamp": dc.I_CLAMP, "v_invisible": dc.V_INVISIBLE, "views": {}}
     for view in views:
         netlist = None
@@ -69,6 +68,18 @@ def corner_summary(cell, views=("schematic", "extracted")) -> dict:
                               "i_invisible": r[k].i_at(dc.V_INVISIBLE)} for k in CODES}
             for c, r in zip(corners, runs)}
     return out
+
+
+def within_voltage_error(error_v: float) -> bool:
+    """Gate: the model's clamp voltage at a forced current within spec [models].clamp_va_voltage_error_v of the
+    bench's (model - bench, V; NaN fails)."""
+    return abs(error_v) <= spec.models().clamp_va_voltage_error_v
+
+
+def within_current_error(error: float) -> bool:
+    """Gate: the model's current at a held-out voltage within spec [models].clamp_va_current_error of the bench's
+    (model / bench - 1; NaN fails)."""
+    return abs(error) <= spec.models().clamp_va_current_error
 
 
 def case_path(cell_name: str = "shunt_limiter", view: str = "extracted") -> Path:

@@ -20,6 +20,18 @@ import re
 import subprocess
 from pathlib import Path
 
+from afar import spec
+
+
+def vout_error(model: float, bench: float) -> float:
+    """Relative error of the model's Vout against the bench point it stands for."""
+    return model / bench - 1
+
+
+def within_vout_error(error: float) -> bool:
+    """The hand-over gate: |model / bench - 1| within spec [models].veriloga_vout_error (NaN fails)."""
+    return abs(error) <= spec.models().veriloga_vout_error
+
 
 def table_from_records(records: list[dict], pins: list[float], iloads: list[float]) -> dict:
     """Rectangular table vout[i_pin][j_iload] from settled bench points (the grid role)."""

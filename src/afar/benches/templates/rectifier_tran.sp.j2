@@ -1,5 +1,5 @@
 * {{ title }}
-* Differential 900 MHz drive from two antiphase ideal sources; input power = delivered power
+* Differential drive at {{ freq }} Hz from two antiphase ideal sources; input power = delivered power
 * (ideal conjugate match). Load RL, DC pre-charge on every storage node, late integer cycles saved.
 .lib {{ model_lib }} {{ corner.process }}
 .temp {{ corner.temp_c }}

@@ -1,4 +1,5 @@
-# Magic extraction of one GDS cell. Env: GDS, CELL, DIR (output folder), RC (1 = also write the R+C netlist).
+# Magic extraction of one GDS cell. Env: GDS, CELL, DIR (output folder), RC (1 = also write the R+C netlist),
+# EXTRESIST_TOLERANCE (extresist tolerance) and CTHRESH (ext2spice cthresh, fF), both from spec [views.extracted].
 gds read $env(GDS)
 load $env(CELL)
 select top cell
@@ -8,17 +9,17 @@ extract all
 ext2spice lvs
 ext2spice -o $env(CELL).spice
 ext2spice lvs
-ext2spice cthresh 0
+ext2spice cthresh $env(CTHRESH)
 ext2spice -o $env(CELL)_c.spice
 if {$env(RC) == 1} {
     extract do resistance
     extract all
     ext2sim labels on
     ext2sim
-    extresist tolerance 10
+    extresist tolerance $env(EXTRESIST_TOLERANCE)
     extresist all
     ext2spice lvs
-    ext2spice cthresh 0
+    ext2spice cthresh $env(CTHRESH)
     ext2spice extresist on
     ext2spice -o $env(CELL)_rc.spice
 }
