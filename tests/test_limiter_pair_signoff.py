@@ -2,18 +2,15 @@
 KLayout, matches its unmerged schematic uniquely in netgen with no property errors, and extracts the same device list.
 One sign-off run of the good block (a few minutes at most); a planted short over most of the RX run (A .. A2) in a
 copy of it fails LVS and pushes the clamp out of the trim range at every code."""
-import shutil
-
 import pytest
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.limiter_pair import CODES, PairClampLimiter
 from afar.layout import limiter_prims as LP
 from afar.layout.geom import Box, rect
 from afar.signoff.check import signoff
 
-pytestmark = [pytest.mark.signoff,
-              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+pytestmark = [pytest.mark.signoff]
 
 
 @pytest.fixture(scope="module")
@@ -68,36 +65,39 @@ def test_pair_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
     assert "Circuits match uniquely" not in res.lvs.report.read_text()
     net = merge_series_resistors(res.extraction.lvs.read_text()).replace("f_limpair_short", lim.name)
     v = calibrate.clamp_table(dc.run(lim, corner=pdk.TT, netlist=net))
-    print("faulty clamp at 300 uA, tt 27 C:", v)
-    # every code outside 1.8 V +- 30 mV (NaN: never reaches 300 uA below 2.2 V) -- the trim cannot bring it back
-    assert not any(abs(v[c] - dc.V_TARGET) <= 0.03 for c in CODES), v
-    assert all(not (v[c] < 1.9) for c in CODES), v                 # no longer clamps below 1.9 V at any code
+    print(f"faulty clamp at {1e6 * dc.I_CLAMP:g} uA, tt 27 C:", v)
+    # every code outside the clamp_trimmed window (NaN: never reaches the trim current below 2.2 V) -- the trim
+    # cannot bring it back
+    assert not any(spec.row("clamp_trimmed").passes(v[c]) for c in CODES), v
+    assert not any(spec.row("vout_max_0dbm").passes(v[c]) for c in CODES), v   # no longer clamps below the system row
 
 
 @pytest.mark.sim
 def test_extracted_pair_meets_its_figures_at_the_ci_corners(signed, spec_report):
-    """The signed-off layout's own extraction (+C, series resistor chains merged; DC), at tt 27 C, ss -20 C and
-    ff 85 C, each die at the code the tester routine picks for its process at 27 C: clamp at 300 uA within the
-    system row's 1.9 V, 1.1 V current within 1 % of the load current (68.75 nA), trim monotonic; at tt 27 C the
-    trimmed clamp within 1.8 V +- 30 mV."""
+    """The signed-off layout's own extraction (+C, series resistor chains merged; DC), at the spec's CI corners,
+    each die at the code the tester routine picks for its process at 27 C: clamp at the trim current within the
+    system row vout_max_0dbm, the current at the i_1v1 voltage within that row, trim monotonic; at tt 27 C the
+    trimmed clamp within the row clamp_trimmed."""
     from afar.limiter import calibrate, dc
     from afar.limiter.system import merge_series_resistors
     lim = PairClampLimiter()
     net = merge_series_resistors(signed.extraction.c.read_text())
-    rows = ["| corner | code (picked at 27 C) | V at 300 uA (V) | limit | I at 1.1 V (nA) | limit | verdict |",
-            "|---|---|---|---|---|---|---|"]
+    window, system_row, leak = spec.row("clamp_trimmed"), spec.row("vout_max_0dbm"), spec.row("i_1v1")
+    rows = [f"| corner | code (picked at 27 C) | V at {1e6 * dc.I_CLAMP:g} uA (V) | limit | I at {leak.voltage_v:g} V "
+            "(nA) | limit | verdict |", "|---|---|---|---|---|---|---|"]
     failures = []
-    for corner in pdk.CI_CORNERS:
+    for corner in spec.corners("ci"):
         at_test = dc.run(lim, corner=pdk.Corner(corner.process, 27.0), netlist=net)
         code = calibrate.trim_code(lambda c: calibrate.clamp_table(at_test)[c])[0]
         curves = dc.run(lim, corner=corner, netlist=net)
         v = calibrate.clamp_table(curves)
         i11 = curves[code].i_at(dc.V_INVISIBLE)
-        ok = calibrate.is_monotonic([v[c] for c in CODES]) and v[code] <= 1.9 and i11 <= 68.75e-9
+        ok = calibrate.is_monotonic([v[c] for c in CODES]) and system_row.passes(v[code]) and calibrate.i_1v1_passes(i11)
         if corner == pdk.TT:
-            ok = ok and abs(v[code] - dc.V_TARGET) <= 0.030
-        rows.append(f"| {corner.name} | {code} | {v[code]:.4f} | {'1.8 +- 0.03' if corner == pdk.TT else '<= 1.9'} | "
-                    f"{1e9 * i11:.1f} | <= 68.75 | {'PASS' if ok else 'FAIL'} |")
+            ok = ok and window.passes(v[code])
+        rows.append(f"| {corner.name} | {code} | {v[code]:.4f} | "
+                    f"{window.limit_text if corner == pdk.TT else system_row.limit_text} | "
+                    f"{1e9 * i11:.1f} | {leak.limit_text} | {'PASS' if ok else 'FAIL'} |")
         if not ok:
             failures.append((corner.name, code, v, i11))
     spec_report("shunt_limiter_pair extracted (+C), DC clamp at the CI corners", "\n".join(rows))

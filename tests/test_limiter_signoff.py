@@ -1,19 +1,16 @@
 """Limiter layout sign-off: primitives and the block clean; a planted ladder short fails LVS and moves the clamp
 out of the trim range (fault drawn by code on a copy of the clean block)."""
-import shutil
-
 import gdstk
 import pytest
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.limiter import CODES, Limiter
 from afar.cells.limiter_devices import Pnp, XhighRes
 from afar.layout import limiter_prims as LP
 from afar.layout.geom import Box, rect
 from afar.signoff.check import signoff
 
-pytestmark = [pytest.mark.signoff,
-              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+pytestmark = [pytest.mark.signoff]
 
 
 def layers_present(cell, *names):
@@ -74,4 +71,5 @@ def test_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
     assert not res.lvs.clean
     net = merge_series_resistors(res.extraction.lvs.read_text()).replace("f_lim_short", lim.name)
     v = calibrate.clamp_table(dc.run(lim, corner=pdk.TT, netlist=net))
-    assert not any(abs(v[c] - dc.V_TARGET) <= 0.03 for c in CODES), v     # NaN: never reaches the clamp current
+    # no code can be trimmed into the clamp_trimmed window (NaN: never reaches the clamp current)
+    assert not any(spec.row("clamp_trimmed").passes(v[c]) for c in CODES), v

@@ -1,15 +1,13 @@
 """Limiter DC benches in ngspice: monotonic trim, low-power invisibility, Monte Carlo seeds (short CI form)."""
-import shutil
-
 import numpy as np
 
 import pytest
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.limiter import CODES, Limiter
 from afar.limiter import calibrate, dc
 
-pytestmark = [pytest.mark.sim, pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")]
+pytestmark = [pytest.mark.sim]
 
 
 @pytest.fixture(scope="module")
@@ -21,13 +19,14 @@ def test_clamp_monotonic_in_code(tt_curves):
     v = calibrate.clamp_table(tt_curves)
     assert calibrate.is_monotonic([v[c] for c in CODES]), v
     steps = [v[c + 1] - v[c] for c in CODES[:-1]]
-    assert min(steps) > 0.005 and max(steps) < 0.06, steps          # trim resolution keeps +/-30 mV reachable
+    window = spec.row("clamp_trimmed")
+    assert min(steps) > 0.005 and max(steps) < window.max - window.min, steps   # a step fits inside the window
     assert v[0] < dc.V_TARGET < v[7]
 
 
 def test_invisible_at_1v1(tt_curves):
-    worst = max(tt_curves[c].i_at(1.1) for c in CODES)
-    assert worst < 0.01 * 1.1 / 160e3, f"{worst * 1e9:.1f} nA at 1.1 V"
+    worst = max(tt_curves[c].i_at(dc.V_INVISIBLE) for c in CODES)
+    assert calibrate.i_1v1_passes(worst), f"{worst * 1e9:.1f} nA at {dc.V_INVISIBLE:g} V"
 
 
 def test_monte_carlo_seeds_fixed_and_different():

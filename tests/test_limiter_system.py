@@ -1,14 +1,13 @@
 """Rectifier + limiter system bench pieces: the limiter's node pre-charge, the clamp-aware settling time constant
 and the drive guess (the full system points take minutes each and run in `python -m afar.limiter.system`)."""
-import shutil
-
 import pytest
 
 from afar import pdk
 from afar.benches.rectifier_tran import BenchSettings, clamped
+from afar.limiter import dc
 from afar.limiter.system import RectifierWithLimiter, clamped_guess, limiter_nodes
 
-pytestmark = [pytest.mark.sim, pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")]
+pytestmark = [pytest.mark.sim]
 
 
 def test_limiter_nodes_are_the_internal_nets():
@@ -42,5 +41,5 @@ def test_settle_tau_short_only_when_the_clamp_conducts():
 def test_clamped_guess_drive_falls_with_req():
     a15, v15 = clamped_guess(-15.0)
     a0, v0 = clamped_guess(0.0)
-    assert a0 > a15 and v0 <= 1.8
+    assert a0 > a15 and v0 <= dc.V_TARGET                  # never pre-charged above the clamp's target
     assert a0 == pytest.approx(1.0, rel=0.01)               # 1 mW into ~2 kOhm differential

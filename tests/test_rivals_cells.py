@@ -1,7 +1,7 @@
 """The two rivals (issue 5): validation, netlists, layout plan, LEF. Fast: no external tools."""
 import pytest
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.devices import MimCap, Mos
 from afar.cells.dickson import DicksonRectifier
 from afar.cells.static_vth import StaticVthRectifier
@@ -83,7 +83,7 @@ def drawn(request):
 
 def test_layout_area_pins_and_devices(drawn):
     cell, block = drawn
-    assert block.area_um2 <= 0.04e6, f"{block.bbox.w} x {block.bbox.h} um"
+    assert spec.row("area").passes(block.area_um2 / 1e6), f"{block.bbox.w} x {block.bbox.h} um"
     assert set(block.pins) == set(cell.PINS)
     assert block.cell.name == cell.name                 # extracted subckt name = cell.name (bench's XDUT)
 

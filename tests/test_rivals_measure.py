@@ -1,12 +1,11 @@
 """The bench's impedance and matching measurements: a linear R || C load simulated in ngspice must come back as
 the same R and C through measure.fundamental_impedance / parallel_rc; lmatch_q and the Q > 30 flag."""
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from afar import pdk
+from afar import spec
 from afar.benches import measure
 from afar.benches.rectifier_tran import FREQ, SAMPLES_PER_CYCLE
 from afar.benches.runner import Deck, run_deck
@@ -24,7 +23,6 @@ def rc_deck(r, c, amplitude=0.3, cycles=40):
 
 
 @pytest.mark.sim
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 @pytest.mark.parametrize("r, c", [(15e3, 60e-15), (2e3, 300e-15), (100e3, 5e-15)])
 def test_fundamental_impedance_of_linear_rc(r, c):
     folder = run_deck(Deck(f"rc check {r} {c}", rc_deck(r, c)))
@@ -61,10 +59,11 @@ def test_lmatch_q_rejects_a_low_resistance():
         measure.lmatch_q(50.0)
 
 
-def test_q_flag_marks_only_points_above_30():
-    rows = [dict(pin_dbm_target=p, q_lmatch=q) for p, q in ((-25, 41.0), (-20, 30.0), (-15, 29.9), (-10, 12.0))]
+def test_q_flag_marks_only_points_above_the_limit():
+    q = spec.row("q_lmatch_m15dbm").max
+    assert measure.Q_REALISABLE == q
+    rows = [dict(pin_dbm_target=p, q_lmatch=x) for p, x in ((-25, q + 11), (-20, q), (-15, q - 0.1), (-10, 12.0))]
     assert q_flagged(rows) == [-25]
-    assert measure.Q_REALISABLE == 30.0
 
 
 def test_point_log_reads_committed_and_build_logs_once(tmp_path):

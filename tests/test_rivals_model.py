@@ -1,6 +1,5 @@
 """De Vita eq. 5 and 8 (afar.model.devita): algebra against the paper's form, diode fit from ngspice."""
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -45,7 +44,6 @@ def test_fit_recovers_a_synthetic_diode():
 
 
 @pytest.mark.sim
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 def test_fit_to_the_lvt_diode():
     v, i = D.diode_sweep(DicksonRectifier().diode)
     fit = D.fit_diode(v, i, 27.0)

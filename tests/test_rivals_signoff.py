@@ -1,7 +1,5 @@
 """The two rivals laid out whole: DRC clean in Magic and KLayout, LVS unique match without property errors,
 the extraction's device list equal to the schematic's, and R+C netlists with the substrate as VSS."""
-import shutil
-
 import pytest
 
 from afar.cells.dickson import DicksonRectifier
@@ -9,8 +7,7 @@ from afar.cells.static_vth import StaticVthRectifier
 from afar.signoff.check import signoff, write_gds
 from afar.signoff.extract import extract
 
-pytestmark = [pytest.mark.signoff,
-              pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")), reason="tools missing")]
+pytestmark = [pytest.mark.signoff]
 
 CELLS = [DicksonRectifier(), StaticVthRectifier()]
 

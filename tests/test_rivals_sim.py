@@ -1,31 +1,30 @@
 """Schematic transient checks of the rivals at tt, -15 dBm (short form: 300 cycles), and the static cell's
 two states. The full sweeps and the extracted views are in reports/comparison.md."""
-import shutil
-
 import pytest
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches.characterise import first_guess
-from afar.benches.rectifier_tran import BenchSettings, simulate_point
+from afar.benches.rectifier_tran import BenchSettings, power_converged, simulate_point
 from afar.cells.dickson import DicksonRectifier
 from afar.cells.static_vth import StaticVthRectifier
 
-pytestmark = [pytest.mark.sim, pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")]
+pytestmark = [pytest.mark.sim]
 SHORT = BenchSettings(cycles=300, window=20)
+PIN = spec.row("vout_m15dbm").pin_dbm      # the -15 dBm rows' Pin
 
 
 @pytest.mark.parametrize("cell", [DicksonRectifier(), StaticVthRectifier()], ids=lambda c: c.name)
 def test_settles_at_m15dbm(cell):
-    r = simulate_point(cell, pdk.TT, -15.0, SHORT, guess=first_guess(-15.0, SHORT))
-    assert abs(r.pin_dbm + 15.0) <= 0.05
+    r = simulate_point(cell, pdk.TT, PIN, SHORT, guess=first_guess(PIN, SHORT))
+    assert power_converged(r.p_in, PIN)
     assert r.vout > 0.3 and 0 < r.pce < 1
     assert r.ripple < 0.05
     assert r.r_par > 0 and r.c_par > 0
 
 
 def test_dickson_meets_the_m15dbm_rows_at_tt():
-    r = simulate_point(DicksonRectifier(), pdk.TT, -15.0, SHORT, guess=first_guess(-15.0, SHORT))
-    assert r.vout >= 1.1 and r.pce >= 0.25
+    r = simulate_point(DicksonRectifier(), pdk.TT, PIN, SHORT, guess=first_guess(PIN, SHORT))
+    assert spec.row("vout_m15dbm").passes(r.vout) and spec.row("pce_m15dbm").passes(100 * r.pce)
 
 
 class _FromZero:
@@ -46,6 +45,6 @@ def test_static_cell_upper_state_is_the_one_measured():
     rises far more slowly (low start-up state). The bench figures are the upper state's."""
     from afar.benches.rectifier_tran import _run
     cell = StaticVthRectifier()
-    up = simulate_point(cell, pdk.TT, -15.0, SHORT, guess=first_guess(-15.0, SHORT))
-    low = _run(_FromZero(cell), pdk.TT, cell.spice(), "schematic", -15.0, up.amplitude, 0.0, None, SHORT, "from zero")
+    up = simulate_point(cell, pdk.TT, PIN, SHORT, guess=first_guess(PIN, SHORT))
+    low = _run(_FromZero(cell), pdk.TT, cell.spice(), "schematic", PIN, up.amplitude, 0.0, None, SHORT, "from zero")
     assert low["vout"] < 0.8 * up.vout

@@ -19,7 +19,7 @@ from collections.abc import Callable
 
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches.characterise import save_dicts
 from afar.benches.runner import BUILD
 from afar.cells.limiter import CODES, Limiter
@@ -53,6 +53,22 @@ def trim_code(measure: Callable[[int], float], target: float = dc.V_TARGET, code
 
 def is_monotonic(values: list[float]) -> bool:
     return all(b > a for a, b in zip(values, values[1:]))
+
+
+def i_1v1_passes(amps: float) -> bool:
+    """The spec row i_1v1 on a current in A (the row's unit is nA); NaN fails."""
+    return spec.row("i_1v1").passes(1e9 * amps)
+
+
+def trim_window_failures(rows: list[dict]) -> list[dict]:
+    """The dies (run_mc rows) whose clamp voltage as trimmed misses the spec row clamp_trimmed; NaN fails."""
+    row = spec.row("clamp_trimmed")
+    return [r for r in rows if not row.passes(r["v_trimmed"])]
+
+
+def i_1v1_failures(rows: list[dict]) -> list[dict]:
+    """The dies (run_mc rows) whose current at the i_1v1 voltage, at their trimmed code, misses the spec row i_1v1."""
+    return [r for r in rows if not i_1v1_passes(r["i_1v1"][str(r["code"])])]
 
 
 def clamp_table(curves: dict[int, dc.Curve], i_clamp: float = dc.I_CLAMP) -> dict[int, float]:
@@ -95,6 +111,9 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
         trimmed=dict(mean=float(trimmed.mean()), std=float(trimmed.std(ddof=1)), min=float(trimmed.min()),
                      max=float(trimmed.max()), worst_dev=float(np.max(np.abs(trimmed - dc.V_TARGET)))),
         all_monotonic=all(r["monotonic"] for r in rows),
+        # the dies that miss a limiter row (seeds), judged by the same gates as the tests
+        trim_failures=[r["seed"] for r in trim_window_failures(rows)],
+        i_1v1_failures=[r["seed"] for r in i_1v1_failures(rows)],
         distinct_dies=len({round(r["v_clamp"]["0"], 6) for r in rows}),
         rows=rows)
     return summary
@@ -160,4 +179,6 @@ if __name__ == "__main__":
           f"range {u['min']:.4f}..{u['max']:.4f}")
     print(f"trimmed: mean {t['mean']:.4f} V, sigma {1e3 * t['std']:.1f} mV, range {t['min']:.4f}..{t['max']:.4f}, "
           f"worst |V-{s['target']}| {1e3 * t['worst_dev']:.1f} mV; all monotonic: {s['all_monotonic']}")
+    print(f"outside clamp_trimmed ({spec.row('clamp_trimmed').limit_text} V): {s['trim_failures'] or 'none'}; "
+          f"over i_1v1 ({spec.row('i_1v1').limit_text} nA): {s['i_1v1_failures'] or 'none'}")
     print(path)

@@ -12,15 +12,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches.runner import Deck, run_deck, run_parallel
 from afar.cells.limiter import CODES, Limiter, trim_levels
 
 TRIM_HIGH = 1.8          # V, static logic level of a TRIM pin at 1
 V_START, V_STOP, V_STEP = 1.0, 2.2, 0.01
-I_CLAMP = 300e-6         # A, the clamp current the trim targets (NOTES section 9: ~0.3 mA holds 0 dBm)
-V_TARGET = 1.8
-V_INVISIBLE = 1.1
+_CLAMP_ROW = spec.row("clamp_trimmed")
+I_CLAMP = _CLAMP_ROW.current_a                  # A, the clamp current the trim targets (spec row clamp_trimmed)
+V_TARGET = _CLAMP_ROW.target                    # V, the clamp voltage the trim aims at
+V_INVISIBLE = spec.row("i_1v1").voltage_v       # V, where the limiter must draw (almost) nothing
 
 
 @dataclass

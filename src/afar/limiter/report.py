@@ -15,7 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from afar import pdk  # noqa: E402
+from afar import pdk, spec  # noqa: E402
+from afar.benches.rectifier_tran import LOAD_OHMS  # noqa: E402
 from afar.benches.runner import BUILD  # noqa: E402
 from afar.cells.limiter import CODES, Limiter  # noqa: E402
 from afar.cells.limiter_pair import PairClampLimiter  # noqa: E402
@@ -26,12 +27,13 @@ REPORTS = Path(__file__).resolve().parents[3] / "reports"
 NAMES = {"first": dict(cls=Limiter, prefix="limiter", block=BUILD / "limiter" / "block", layout="afar.layout.limiter"),
          "pair": dict(cls=PairClampLimiter, prefix="limiter_pair", block=BUILD / "limiter_pair" / "block",
                       layout="afar.layout.limiter_pair")}
-TEMP_CORNERS = (pdk.Corner("tt", -20.0), pdk.TT, pdk.Corner("tt", 85.0))
-PROCESS_CORNERS = (pdk.Corner("ss", -20.0), pdk.Corner("ss", 85.0), pdk.Corner("ff", -20.0), pdk.Corner("ff", 85.0))
-TRIM_CORNERS = tuple(pdk.Corner(p, 27.0) for p in ("ss", "ff", "sf", "fs"))
+# the spec's corners: tt over the spec temperatures, the other spec corners, and every characterised process at 27 C
+TEMP_CORNERS = tuple(pdk.Corner("tt", t) for t in sorted({c.temp_c for c in spec.corners("spec")}))
+PROCESS_CORNERS = tuple(c for c in spec.corners("spec") if c != pdk.TT)
 # a die is trimmed once at 27 C and keeps its code: its clamp and its low-power current over temperature
-DIE_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-DIE_TEMPS = (-20.0, 85.0)
+DIE_PROCESSES = tuple(dict.fromkeys(c.process for c in spec.corners("characterisation")))
+DIE_TEMPS = tuple(t for t in sorted({c.temp_c for c in spec.corners("spec")}) if t != pdk.TT.temp_c)
+TRIM_CORNERS = tuple(pdk.Corner(p, pdk.TT.temp_c) for p in DIE_PROCESSES if p != pdk.TT.process)
 
 
 def _signoff_summary(block: Path, cell: str) -> dict:
@@ -63,7 +65,9 @@ def fig_iv(curves_by_corner: dict, path: Path, code_nom: int) -> None:
         axes[0].semilogy(cu.v, np.maximum(cu.i, 1e-10), label=f"code {c}")
     axes[0].axhline(dc.I_CLAMP, color="k", ls=":", lw=0.8)
     axes[0].axvline(dc.V_TARGET, color="k", ls=":", lw=0.8)
-    axes[0].axhline(0.01 * 1.1 / 160e3, color="r", ls="--", lw=0.8, label="69 nA (1% of 1.1V/160k)")
+    i_row = spec.row("i_1v1")
+    axes[0].axhline(1e-9 * i_row.max, color="r", ls="--", lw=0.8,
+                    label=f"{i_row.max:g} nA at {i_row.voltage_v:g} V (spec row i_1v1)")
     axes[0].set(xlabel="VOUT (V)", ylabel="limiter current (A)", title="clamp I-V per trim code, tt 27 C (schematic)",
                 ylim=(1e-9, 3e-3), xlim=(1.0, 2.2))
     axes[0].legend(fontsize=7, ncol=2)
@@ -72,7 +76,7 @@ def fig_iv(curves_by_corner: dict, path: Path, code_nom: int) -> None:
         cu = curves[code_nom]
         axes[1].semilogy(cu.v, np.maximum(cu.i, 1e-10), label=name)
     axes[1].axhline(dc.I_CLAMP, color="k", ls=":", lw=0.8)
-    axes[1].axvline(1.9, color="r", ls="--", lw=0.8)
+    axes[1].axvline(spec.row("vout_max_0dbm").max, color="r", ls="--", lw=0.8)
     axes[1].set(xlabel="VOUT (V)", title=f"code {code_nom} over corners", ylim=(1e-9, 3e-3), xlim=(1.0, 2.2))
     axes[1].legend(fontsize=7)
     axes[1].grid(True, which="both", alpha=0.3)
@@ -93,7 +97,7 @@ def fig_hist(mc: dict, path: Path) -> None:
     axes[1].set(title="after trim", xlabel=f"clamp VOUT at {1e6 * mc['i_clamp']:.0f} uA (V)")
     for ax in axes:
         ax.axvline(mc["target"], color="k", lw=0.8)
-        ax.axvspan(mc["target"] - 0.03, mc["target"] + 0.03, color="g", alpha=0.12)
+        ax.axvspan(spec.row("clamp_trimmed").min, spec.row("clamp_trimmed").max, color="g", alpha=0.12)
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
@@ -107,11 +111,12 @@ def fig_system(rows: list[dict], path: Path) -> None:
         axes[1].plot([r["pin_dbm"] for r in rr], [100 * r["pce"] for r in rr], "o-", label=corner)
     probe = BUILD / "results" / "probe_tt.json"
     if probe.is_file():
-        rr = [r for r in json.loads(probe.read_text()) if -15.5 <= r["pin_dbm_target"] <= 0.5]
+        lo, hi = spec.row("vout_max_0dbm").pin_range_dbm
+        rr = [r for r in json.loads(probe.read_text()) if lo - 0.5 <= r["pin_dbm_target"] <= hi + 0.5]
         axes[0].plot([r["pin_dbm"] for r in rr], [r["vout"] for r in rr], "k--", lw=0.8, label="tt, no limiter")
-    axes[0].axhline(1.9, color="r", ls="--", lw=0.8)
-    axes[0].axhline(1.1, color="r", ls=":", lw=0.8)
-    axes[1].axhline(25, color="r", ls=":", lw=0.8)
+    axes[0].axhline(spec.row("vout_max_0dbm").max, color="r", ls="--", lw=0.8)
+    axes[0].axhline(spec.row("vout_m15dbm").min, color="r", ls=":", lw=0.8)
+    axes[1].axhline(spec.row("pce_m15dbm").min, color="r", ls=":", lw=0.8)
     axes[0].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title="rectifier + limiter: Vout")
     axes[1].set(xlabel="Pin (dBm)", ylabel="PCE (%)", title="rectifier + limiter: PCE (load RL only)")
     for ax in axes:
@@ -154,14 +159,14 @@ def circuit_text(cell) -> list[str]:
             "N/RG through the upper ladder R1a, which multiplies VEB by alpha = 1 + R1a/RG (%.2f at code 4). "
             "Threshold, by hand: VOUT = alpha N + (R1a/R_x) X with N = E + X (R_mid + R_x + R_bot)/R_x, where the "
             "comparator forces X = V(A) - V(A2) = n VT ln(%d), a PTAT delta-VGS. A VEB multiplied by about 1.4 "
-            "extrapolates to about 1.8 V at 0 K, so the clamp is flat near the 1.8 V target (the first cell's F "
-            "extrapolates to 2.3 V and falls 2.2 mV/K)." % (cell.alpha(4), cell.pair_ratio),
+            "extrapolates to about 1.8 V at 0 K, so the clamp is flat near the %g V target (the first cell's F "
+            "extrapolates to 2.3 V and falls 2.2 mV/K)." % (cell.alpha(4), cell.pair_ratio, dc.V_TARGET),
             "- Comparator: pfet_01v8_lvt pair, M1 %d x %g/%g (gate A) and M2 1 x %g/%g (gate A2), bodies on their "
             "common source S; nfet_01v8_lvt mirror %g/%g (diode on M1's side); pfet_01v8 tail %g/%g from VOUT with its "
-            "gate at E (nearly off at 1.1 V). Its input signal is the full delta-VGS (about 0.15 V), so an offset "
+            "gate at E (nearly off at %g V). Its input signal is the full delta-VGS (about 0.15 V), so an offset "
             "reaches VOUT times about 8, not times 50 as in the delta-VEB comparator of docs/limiter-tempco-study.md."
             % (cell.pair_ratio, cell.pair.w, cell.pair.l, cell.pair.w, cell.pair.l, cell.mirror.w, cell.mirror.l,
-               cell.tail.w, cell.tail.l),
+               cell.tail.w, cell.tail.l, dc.V_INVISIBLE),
             "- Shunt: nfet_01v8_lvt %d x %g/%g (drain VOUT, gate O = M2's drain): fail-safe, with VOUT too low for "
             "the tail or the mirror, M2 and MN2 leave O low and the shunt off." % (cell.shunt.fingers, cell.shunt.w,
                                                                                  cell.shunt.l),
@@ -183,7 +188,7 @@ def circuit_text(cell) -> list[str]:
          "- M1 pulls the shunt gate D down against RPU (%d units, VOUT..D); the shunt is pfet_01v8 %d x %g/%g "
          "(source VOUT, drain VSS)." % (cell.rpu_units, cell.shunt.fingers, cell.shunt.w, cell.shunt.l),
          "- Voltage stress: every device sits between VOUT and VSS, so no terminal pair exceeds VOUT "
-         "(<= 1.9 V once clamped; 1.8 V devices)."]
+         f"(<= {spec.row('vout_max_0dbm').max:g} V once clamped; 1.8 V devices)."]
 
 
 def open_points_text(cell) -> list[str]:
@@ -198,7 +203,8 @@ def open_points_text(cell) -> list[str]:
           "- Temperature history: the pnp-only reference before this one fell 3.2 mV/K.",
           "- Trim steps grow with the code: the residual after trim is at most half the local step.",
           "- Why the cold corner fails, by hand: the threshold is F + dVGS/k with dVGS PTAT, so its slope is about "
-          "(VOUT - Vx)/T, where Vx (about 2.3 V) is the 0 K extrapolation of F = VEB + VGS(MD); at a 1.8 V clamp "
+          "(VOUT - Vx)/T, where Vx (about 2.3 V) is the 0 K extrapolation of F = VEB + VGS(MD); at a "
+          f"{dc.V_TARGET:g} V clamp "
           "no choice of k or of the dVGS ratio makes it flat (checked: sense device and ladder split variants, a "
           "body-tied pair, a wider shunt and a larger RPU all stay at -1.8..-2.3 mV/K at 300 uA). A flat clamp "
           "needs a reference without the MOS threshold in it: docs/limiter-tempco-study.md (a bandgap-style "
@@ -207,6 +213,14 @@ def open_points_text(cell) -> list[str]:
           "- Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute "
           "Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die "
           "within the limit."]
+
+
+def _damping_verdict(rows) -> str:
+    from afar.limiter import stability
+    row, fails = spec.row("clamp_damping"), stability.damping_failures(rows)
+    return (f"Spec row clamp_damping (zeta {row.limit_text}): " + ("PASS at every point." if not fails else
+            f"**FAIL** at {len(fails)} of {len(rows)} points: "
+            + ", ".join(f"{r.corner} {1e6 * r.i0:g} uA (zeta {r.zeta:.2f})" for r in fails) + "."))
 
 
 def stability_section(pre: str) -> list[str]:
@@ -227,7 +241,8 @@ def stability_section(pre: str) -> list[str]:
          stability.table(rows), "",
          f"Worst damping: zeta {worst.zeta:.2f} (phase-margin equivalent {worst.phase_margin_deg:.0f} deg) at "
          f"{worst.corner}, {1e6 * worst.i0:g} uA: the loop is stable at every point (the ringing decays), but under-"
-         "damped at clamp onset, where the comparator output O and the ladder/pair-gate node A give two slow poles."]
+         "damped at clamp onset, where the comparator output O and the ladder/pair-gate node A give two slow poles.",
+         "", _damping_verdict(rows)]
     cand = BUILD / "results" / f"{pre}_step_candidates.json"
     if cand.is_file():
         cc = json.loads(cand.read_text())
@@ -269,31 +284,34 @@ def main(key: str = "first") -> Path:
          f"`{cfg['layout']}`; LEF `views/{cell.name}.lef`.", "",
          "## Circuit", ""] + circuit_text(cell) + ["",
          "## Clamp I-V and trim (tt 27 C, schematic view)", "", f"![I-V]({pre}_iv.png)", "",
-         f"Clamp voltage = VOUT where the limiter sinks {1e6 * dc.I_CLAMP:.0f} uA (NOTES section 9: about 0.3 mA "
-         "holds 0 dBm).", "",
-         "| code | TRIM2..0 | Vclamp (V) | step to next (mV) | I at 1.1 V (nA) |", "|---|---|---|---|---|"]
+         f"Clamp voltage = VOUT where the limiter sinks {1e6 * dc.I_CLAMP:.0f} uA (spec row clamp_trimmed; NOTES "
+         "section 9: about the current that holds 0 dBm).", "",
+         f"| code | TRIM2..0 | Vclamp (V) | step to next (mV) | I at {dc.V_INVISIBLE:g} V (nA) |", "|---|---|---|---|---|"]
     for c in CODES:
         step = f"{1e3 * (nom[c + 1] - nom[c]):.1f}" if c < 7 else ""
-        L.append(f"| {c} | {c:03b} | {nom[c]:.4f} | {step} | {1e9 * curves[pdk.TT.name][c].i_at(1.1):.1f} |")
-    worst_i = max(curves[pdk.TT.name][c].i_at(1.1) for c in CODES)
+        L.append(f"| {c} | {c:03b} | {nom[c]:.4f} | {step} | {1e9 * curves[pdk.TT.name][c].i_at(dc.V_INVISIBLE):.1f} |")
+    worst_i = max(curves[pdk.TT.name][c].i_at(dc.V_INVISIBLE) for c in CODES)
+    i_row = spec.row("i_1v1")
     L += ["", f"Trim range {nom[0]:.3f} .. {nom[7]:.3f} V ({1e3 * (nom[7] - nom[0]):.0f} mV), steps "
           f"{1e3 * min(nom[c + 1] - nom[c] for c in CODES[:-1]):.0f} .. "
           f"{1e3 * max(nom[c + 1] - nom[c] for c in CODES[:-1]):.0f} mV, monotonic: "
           f"{calibrate.is_monotonic([nom[c] for c in CODES])}. Nominal code {code_nom}.", "",
-          f"**Low-power invisibility:** worst code at VOUT = 1.1 V, tt 27 C: {1e9 * worst_i:.1f} nA "
-          f"(limit 68.75 nA = 1 % of 1.1 V / 160 kOhm)."]
+          f"**Low-power invisibility:** worst code at VOUT = {dc.V_INVISIBLE:g} V, tt 27 C: {1e9 * worst_i:.1f} nA "
+          f"(spec row i_1v1: {i_row.limit_text} nA, {i_row.brief}): "
+          f"{'PASS' if calibrate.i_1v1_passes(worst_i) else '**FAIL**'}."]
     if ext_curves:
         ev = calibrate.clamp_table(ext_curves)
         L += [f"Extracted view (Magic, +C, series chains merged), tt 27 C: code {code_nom} clamps at "
-              f"{ev[code_nom]:.4f} V (schematic {nom[code_nom]:.4f} V); I(1.1 V) worst "
-              f"{1e9 * max(ext_curves[c].i_at(1.1) for c in CODES):.1f} nA."]
+              f"{ev[code_nom]:.4f} V (schematic {nom[code_nom]:.4f} V); I({dc.V_INVISIBLE:g} V) worst "
+              f"{1e9 * max(ext_curves[c].i_at(dc.V_INVISIBLE) for c in CODES):.1f} nA."]
     L += ["", "Temperature and process, code %d (schematic):" % code_nom, "",
-          "| corner | V at 1 uA | V at 10 uA | V at 300 uA | V at 1 mA | I at 1.1 V (nA) | I at 1.5 V (uA) |",
+          f"| corner | V at 1 uA | V at 10 uA | V at {1e6 * dc.I_CLAMP:g} uA | V at 1 mA | I at {dc.V_INVISIBLE:g} V (nA) "
+          "| I at 1.5 V (uA) |",
           "|---|---|---|---|---|---|---|"]
     for name, cu in curves.items():
         k = cu[code_nom]
-        L.append(f"| {name} | {k.v_at(1e-6):.3f} | {k.v_at(1e-5):.3f} | {k.v_at(3e-4):.3f} | {k.v_at(1e-3):.3f} | "
-                 f"{1e9 * k.i_at(1.1):.1f} | {1e6 * k.i_at(1.5):.2f} |")
+        L.append(f"| {name} | {k.v_at(1e-6):.3f} | {k.v_at(1e-5):.3f} | {k.v_at(dc.I_CLAMP):.3f} | {k.v_at(1e-3):.3f} | "
+                 f"{1e9 * k.i_at(dc.V_INVISIBLE):.1f} | {1e6 * k.i_at(1.5):.2f} |")
     if mc:
         u, t = mc["untrimmed"], mc["trimmed"]
         L += ["", "## Monte Carlo calibration", "", f"![MC]({pre}_mc_hist.png)", "",
@@ -303,8 +321,10 @@ def main(key: str = "first") -> Path:
               f"range {u['min']:.4f} .. {u['max']:.4f} V.",
               f"- Trimmed (tester routine: force {1e6 * mc['i_clamp']:.0f} uA, binary search over the monotonic "
               f"codes, keep the closer bracketing code, <= 4 measurements): mean {t['mean']:.4f} V, sigma "
-              f"{1e3 * t['std']:.1f} mV, range {t['min']:.4f} .. {t['max']:.4f} V, worst |V - 1.8| "
-              f"{1e3 * t['worst_dev']:.1f} mV (limit 30 mV).",
+              f"{1e3 * t['std']:.1f} mV, range {t['min']:.4f} .. {t['max']:.4f} V, worst |V - {mc['target']:g}| "
+              f"{1e3 * t['worst_dev']:.1f} mV. Spec row clamp_trimmed ({spec.row('clamp_trimmed').limit_text} V): "
+              + (f"**FAIL**, seeds {', '.join(str(r['seed']) for r in calibrate.trim_window_failures(mc['rows']))}."
+                 if calibrate.trim_window_failures(mc["rows"]) else "every die passes."),
               f"- Every die monotonic over the 8 codes: {mc['all_monotonic']}.",
               "- Code histogram: " + ", ".join(f"{c}: {sum(r['code'] == c for r in mc['rows'])}" for c in CODES)]
     bd_path = BUILD / "results" / f"{pre}_mc_breakdown.json"
@@ -327,25 +347,41 @@ def main(key: str = "first") -> Path:
         v = calibrate.clamp_table(curves[c.name])
         k = calibrate.trim_code(lambda x: v[x])[0]
         L.append(f"| {c.name} | {v[code_nom]:.4f} | {k} | {v[k]:.4f} |")
-    L += ["", "A die as trimmed: the tester routine picks the code at 27 C (300 uA); the die keeps it. Clamp at "
-          f"{1e6 * dc.I_CLAMP:.0f} uA and the current at 1.1 V over temperature (schematic):", "",
-          "| process | code picked at 27 C | Vclamp 27 C | Vclamp -20 C | Vclamp 85 C | I(1.1 V) -20 C (nA) | "
-          "I(1.1 V) 85 C (nA) |", "|---|---|---|---|---|---|---|"]
+    cold_t, hot_t = DIE_TEMPS[0], DIE_TEMPS[-1]
+    vi = f"{dc.V_INVISIBLE:g} V"
+    L += ["", f"A die as trimmed: the tester routine picks the code at 27 C ({1e6 * dc.I_CLAMP:.0f} uA); the die keeps "
+          f"it. Clamp at {1e6 * dc.I_CLAMP:.0f} uA and the current at {vi} over temperature (schematic):", "",
+          f"| process | code picked at 27 C | Vclamp 27 C | Vclamp {cold_t:g} C | Vclamp {hot_t:g} C | I({vi}) {cold_t:g} C "
+          f"(nA) | I({vi}) {hot_t:g} C (nA) |", "|---|---|---|---|---|---|---|"]
     die_rows = []
     for proc in DIE_PROCESSES:
-        v27 = calibrate.clamp_table(curves[f"{proc}_27C"])
-        k = system.trimmed_code(pdk.Corner(proc, 27.0), cell)     # the code the system points use
-        cold, hot = curves[f"{proc}_m20C"][k], curves[f"{proc}_85C"][k]
-        die_rows.append((proc, k, v27[k], cold.v_at(dc.I_CLAMP), hot.v_at(dc.I_CLAMP), cold.i_at(1.1), hot.i_at(1.1)))
-        L.append("| %s | %d | %.3f | %.3f | %.3f | %.1f | %.1f |" % (die_rows[-1][:5] + (1e9 * cold.i_at(1.1),
-                                                                                    1e9 * hot.i_at(1.1))))
+        v27 = calibrate.clamp_table(curves[pdk.Corner(proc, pdk.TT.temp_c).name])
+        k = system.trimmed_code(pdk.Corner(proc, pdk.TT.temp_c), cell)     # the code the system points use
+        cold, hot = curves[pdk.Corner(proc, cold_t).name][k], curves[pdk.Corner(proc, hot_t).name][k]
+        die_rows.append((proc, k, v27[k], cold.v_at(dc.I_CLAMP), hot.v_at(dc.I_CLAMP), cold.i_at(dc.V_INVISIBLE),
+                         hot.i_at(dc.V_INVISIBLE)))
+        L.append("| %s | %d | %.3f | %.3f | %.3f | %.1f | %.1f |" % (die_rows[-1][:5] + (1e9 * die_rows[-1][5],
+                                                                                    1e9 * die_rows[-1][6])))
     worst_hot = max(die_rows, key=lambda r: r[6])
     worst_cold = max(die_rows, key=lambda r: r[3])
-    L += ["", f"As trimmed, the current at 1.1 V stays within 68.75 nA (worst {1e9 * worst_hot[6]:.1f} nA, "
-          f"{worst_hot[0]} 85 C, code {worst_hot[1]}); an untrimmed code 0 die would draw "
-          f"{1e9 * curves['ff_85C'][0].i_at(1.1):.1f} nA at ff 85 C. Highest clamp of a trimmed die over -20..85 C: "
+    ff_hot = pdk.Corner("ff", hot_t)
+    L += ["", f"As trimmed, the current at {vi} "
+          + ("stays within" if calibrate.i_1v1_passes(worst_hot[6]) else "**exceeds**")
+          + f" the spec row i_1v1 ({i_row.limit_text} nA; worst {1e9 * worst_hot[6]:.1f} nA, "
+          f"{worst_hot[0]} {hot_t:g} C, code {worst_hot[1]}); an untrimmed code 0 die would draw "
+          f"{1e9 * curves[ff_hot.name][0].i_at(dc.V_INVISIBLE):.1f} nA at ff {hot_t:g} C. Highest clamp of a trimmed "
+          f"die over {cold_t:g}..{hot_t:g} C: "
           f"{max(worst_cold[3], max(r[4] for r in die_rows)):.3f} V at {1e6 * dc.I_CLAMP:.0f} uA (cold worst "
-          f"{worst_cold[3]:.3f} V, {worst_cold[0]}, code {worst_cold[1]}; limit of the system row 1.9 V)."]
+          f"{worst_cold[3]:.3f} V, {worst_cold[0]}, code {worst_cold[1]}; limit of the system row "
+          f"{spec.row('vout_max_0dbm').limit_text} V)."]
+    sys_row, v15_row, pce15_row = (spec.row(n) for n in ("vout_max_0dbm", "vout_m15dbm", "pce_m15dbm"))
+    pin15 = v15_row.pin_dbm
+
+    def fails_15(r) -> bool:
+        """The -15 dBm rows (Vout, PCE) on a system point at their Pin."""
+        return not (v15_row.passes(r["vout"]) and pce15_row.passes(100 * r["pce"]))
+    sys_head = (f"| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout {sys_row.limit_text} | "
+                f"{pin15:g} dBm: Vout {v15_row.limit_text}, PCE {pce15_row.limit_text} % |")
     if sysrows:
         trim = sysrows[0]["extra"].get("trim", "fixed")
         L += ["", "## System: rectifier + limiter", "", f"![system]({pre}_system.png)", "",
@@ -353,11 +389,10 @@ def main(key: str = "first") -> Path:
               f"Magic extraction with +C, series chains merged). Trim: {trim}; TRIM pins tied to VOUT/VSS. "
               "Unchanged rectifier bench (`simulate_point`); the limiter's internal nodes are pre-charged from its "
               "DC node table and carried from run to run, and where the clamp holds the output the point settles "
-              "by continuation with the clamp's own time constant (afar.limiter.system). PCE counts the 160 kOhm "
-              "load only (the clamp current is loss). Clamp current: the limiter's DC current at the settled Vout "
-              "(same corner, code and netlist).", "",
-              "| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | "
-              "-15 dBm: Vout >= 1.1, PCE >= 25 % |", "|---|---|---|---|---|---|---|---|"]
+              "by continuation with the clamp's own time constant (afar.limiter.system). PCE counts the "
+              f"{LOAD_OHMS / 1e3:g} kOhm load only (the clamp current is loss). Clamp current: the limiter's DC "
+              "current at the settled Vout (same corner, code and netlist).", "",
+              sys_head, "|---|---|---|---|---|---|---|---|"]
         lim_net = system.merge_series_resistors(ex) if ex else None
         ext_path = BUILD / "results" / f"{pre}_system_extracted.json"
         ext_rows = json.loads(ext_path.read_text()) if ext_path.is_file() else []
@@ -366,18 +401,16 @@ def main(key: str = "first") -> Path:
             if not rows:
                 continue
             if title:
-                L += ["", title + f" view `{rows[0]['view']}`.", "",
-                      "| corner | code | Pin (dBm) | Vout (V) | clamp current (uA) | PCE (%) | Vout <= 1.9 | "
-                      "-15 dBm: Vout >= 1.1, PCE >= 25 % |", "|---|---|---|---|---|---|---|---|"]
+                L += ["", title + f" view `{rows[0]['view']}`.", "", sys_head, "|---|---|---|---|---|---|---|---|"]
             for r in sorted(rows, key=lambda r: (r["corner"], r["pin_dbm_target"])):
                 row15 = ""
-                if r["pin_dbm_target"] == -15.0:
-                    row15 = "pass" if (r["vout"] >= 1.1 and r["pce"] >= 0.25) else "**FAIL**"
+                if r["pin_dbm_target"] == pin15:
+                    row15 = "**FAIL**" if fails_15(r) else "pass"
                 corner = next(c for c in corners if c.name == r["corner"])
                 k = r["extra"].get("code")
                 i_cl = dc.run(cell, corner=corner, netlist=lim_net, codes=(k,))[k].i_at(r["vout"])
                 L.append(f"| {r['corner']} | {k} | {r['pin_dbm']:+.2f} | {r['vout']:.3f} | {1e6 * i_cl:.1f} | "
-                         f"{100 * r['pce']:.1f} | {'pass' if r['vout'] <= 1.9 else '**FAIL**'} | {row15} |")
+                         f"{100 * r['pce']:.1f} | {'pass' if sys_row.passes(r['vout']) else '**FAIL**'} | {row15} |")
         sysrows = sysrows + ext_rows
     L += stability_section(pre)
     L += ["", "## Layout and sign-off", "", f"![layout]({pre}_layout.png)", ""]
@@ -391,21 +424,21 @@ def main(key: str = "first") -> Path:
           "(NPC, 66/13, URPM, PSDM drawn; the extracted name is res_xhigh_po_0p69 with l = 66/13 length), "
           "pnp_05v5_W3p40L3p40 (PNPID), pfet_01v8 (the shared MOS core without LVTN); each DRC-clean in both "
           "decks and LVS-clean (tests/test_limiter_signoff.py).", ""]
-    tm, t27, t85 = (curves[n][code_nom].v_at(dc.I_CLAMP) for n in ("tt_m20C", "tt_27C", "tt_85C"))
-    fails = [r for r in sysrows if r["vout"] > 1.9 or (r["pin_dbm_target"] == -15.0 and
-                                                        (r["vout"] < 1.1 or r["pce"] < 0.25))]
+    (t_lo, tm), (t_mid, t27), (t_hi, t85) = ((c.temp_c, curves[c.name][code_nom].v_at(dc.I_CLAMP)) for c in TEMP_CORNERS)
+    fails = [r for r in sysrows if not sys_row.passes(r["vout"]) or (r["pin_dbm_target"] == pin15 and fails_15(r))]
     missing = [f"{c} {p:+.0f} dBm" for c in system.SYSTEM_CORNERS
-               for p in (system.SYSTEM_PINS if c == "tt_27C" else system.CORNER_PINS)
+               for p in (system.SYSTEM_PINS if c == pdk.TT.name else system.CORNER_PINS)
                if not any(r["corner"] == c and r["pin_dbm_target"] == p for r in sysrows)]
     L += ["## Open points", "",
           f"- Temperature: the clamp at {1e6 * dc.I_CLAMP:.0f} uA (tt, code {code_nom}) is {tm:.3f} / {t27:.3f} / "
-          f"{t85:.3f} V at -20 / 27 / 85 C: {1e3 * (t85 - tm) / 105:.2f} mV/K over -20..85 C "
-          f"({1e3 * (t27 - tm) / 47:.2f} below 27 C, {1e3 * (t85 - t27) / 58:.2f} above).",
+          f"{t85:.3f} V at {t_lo:g} / {t_mid:g} / {t_hi:g} C: {1e3 * (t85 - tm) / (t_hi - t_lo):.2f} mV/K over "
+          f"{t_lo:g}..{t_hi:g} C ({1e3 * (t27 - tm) / (t_mid - t_lo):.2f} below {t_mid:g} C, "
+          f"{1e3 * (t85 - t27) / (t_hi - t_mid):.2f} above).",
           "- System rows failing: " + (", ".join(f"{r['corner']} {r['pin_dbm_target']:+.0f} dBm ({r['vout']:.3f} V, {r['view']})"
                                                 for r in fails) or "none") + ".",
           "- System points missing (did not converge or not run): " + (", ".join(missing) or "none") + ".",
-          "- The clamp current the trim uses (300 uA) is checked by the settled 0 dBm system points (the clamp "
-          "current column), where they have run."]
+          f"- The clamp current the trim uses ({1e6 * dc.I_CLAMP:.0f} uA) is checked by the settled "
+          f"{sys_row.pin_range_dbm[1]:g} dBm system points (the clamp current column), where they have run."]
     L += open_points_text(cell) + [""]
     path = REPORTS / f"{pre}.md"
     path.write_text("\n".join(L) + "\n")

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches.rectifier_tran import LOAD_OHMS
 from afar.benches.runner import Deck, run_deck, run_parallel
 from afar.cells.limiter import trim_levels
@@ -27,7 +27,7 @@ from afar.limiter import dc
 T_UP, T_DOWN, T_STOP = 20e-6, 50e-6, 80e-6     # s: each edge gets 30 us (about 10x the closed-loop tau)
 T_EDGE, T_STEP = 1e-9, 2e-9
 STEP_FRACTION = 0.1                             # the step is 10 % of the operating current
-CURRENTS = (20e-6, 300e-6, 1e-3)                # A: clamp onset, the 0 dBm trim current, heavy clamp
+CURRENTS = (20e-6, dc.I_CLAMP, 1e-3)            # A: clamp onset, the 0 dBm trim current, heavy clamp
 # (element line added inside the limiter's subckt, what it is)
 CANDIDATES = (("CCMP O VSS 5p", "5 pF from the comparator output O to VSS"),
               ("CCMP O VSS 20p", "20 pF from O to VSS"),
@@ -105,7 +105,13 @@ def measure(t: np.ndarray, v: np.ndarray, corner: str, code: int, i0: float) -> 
     return StepResult(corner, code, i0, before, after - before, peak, decay, len(ext), settle)
 
 
-def run(cell, corners=pdk.CI_CORNERS, code: int | None = None, currents=CURRENTS, netlist: str | None = None,
+def damping_failures(results: list[StepResult]) -> list[StepResult]:
+    """The step points whose damping misses the spec row clamp_damping."""
+    row = spec.row("clamp_damping")
+    return [r for r in results if not row.passes(r.zeta)]
+
+
+def run(cell, corners=spec.corners("ci"), code: int | None = None, currents=CURRENTS, netlist: str | None = None,
         c_store: float | None = None) -> list[StepResult]:
     """Every corner x operating current; code None: each corner's die at the code its process trims to at 27 C."""
     from afar.limiter.system import trimmed_code
@@ -137,7 +143,7 @@ if __name__ == "__main__":
     from afar.limiter.system import LIMITERS
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", default="pair", choices=sorted(LIMITERS))
-    ap.add_argument("--corners", default=",".join(c.name for c in pdk.CI_CORNERS))
+    ap.add_argument("--corners", default=",".join(spec.corner_names("ci")))
     ap.add_argument("--candidates", action="store_true", help="re-run the worst point with each of CANDIDATES")
     args = ap.parse_args()
     from afar.benches import characterise as ch
@@ -145,6 +151,8 @@ if __name__ == "__main__":
     pre = cell.name.removeprefix("shunt_")
     res = run(cell, ch.corners_from_names(args.corners.split(",")))
     print(table(res))
+    print(f"clamp_damping ({spec.row('clamp_damping').limit_text}): "
+          + (", ".join(f"{r.corner} {1e6 * r.i0:g} uA zeta {r.zeta:.2f}" for r in damping_failures(res)) or "every point passes"))
     print(save_dicts([dict(r.__dict__, zeta=r.zeta, phase_margin_deg=r.phase_margin_deg) for r in res], f"{pre}_step"))
     if args.candidates:
         worst = min(res, key=lambda r: r.zeta)

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter, trim_levels
 from afar.cells.limiter_pair import PairClampLimiter
@@ -286,9 +286,10 @@ def extracted_limiter(workdir: Path | None = None, cell: str = "shunt_limiter") 
     return None
 
 
-SYSTEM_PINS = (-15.0, -10.0, -5.0, 0.0)
-SYSTEM_CORNERS = ("tt_27C", "ss_m20C", "ss_85C", "ff_m20C", "ff_85C")
-CORNER_PINS = (-15.0, 0.0)        # other corners: the two ends (Vout rises monotonically with Pin)
+_SYSTEM_ROW = spec.row("vout_max_0dbm")
+CORNER_PINS = _SYSTEM_ROW.pin_range_dbm   # other corners: the two ends (Vout rises monotonically with Pin)
+SYSTEM_PINS = tuple(float(p) for p in np.arange(CORNER_PINS[0], CORNER_PINS[1] + 1.0, 5.0))   # tt: every 5 dB
+SYSTEM_CORNERS = tuple(spec.corner_names("spec"))
 CLAMP_OFF_DBM = -15.0             # at and below: the clamp draws nA (Vout 1.2-1.65 V over the corners)
 CYCLES = 1000                     # 1.1 us per run: about the clamp loop's slowest time constant (TAU_LIMITER_S)
 
@@ -301,7 +302,7 @@ def clamp_precharge(cell: "RectifierWithLimiter", corner: pdk.Corner, pin_dbm: f
     from afar.limiter import dc
     curve = dc.run(cell.limiter, corner=corner, netlist=_limiter_subckt(cell._limiter_view(), cell.limiter.name),
                    codes=(cell.code,))[cell.code]
-    v_clamp = curve.v_at(0.5 * 10 ** (pin_dbm / 10) * 1e-3 / 1.8)
+    v_clamp = curve.v_at(0.5 * 10 ** (pin_dbm / 10) * 1e-3 / dc.V_TARGET)
     return min(v_guess, v_clamp) if math.isfinite(v_clamp) else v_guess
 
 
@@ -312,19 +313,19 @@ def clamped_guess(pin_dbm: float) -> tuple[float, float]:
     frac = min(max((pin_dbm + 15.0) / 15.0, 0.0), 1.0)
     r_eq = 15e3 * (2e3 / 15e3) ** frac
     p = 10 ** (pin_dbm / 10) * 1e-3
-    return math.sqrt(2 * p * r_eq) / 2, min(math.sqrt(0.35 * p * 160e3), 1.8)
+    from afar.limiter import dc
+    return math.sqrt(2 * p * r_eq) / 2, min(math.sqrt(0.35 * p * spec.bench().load_ohms), dc.V_TARGET)
 
 
 def extracted_rectifier(cell: CrossCoupledRectifier) -> str | None:
     """The rectifier's R+C extraction from its sign-off (build/signoff/<name>/rc), reduced exactly as the
     rectifier's own extracted sign-off reduces it; None when the sign-off has not run."""
     from afar.benches.runner import BUILD
-    from afar.benches.views import extracted_netlist, reduce_small_resistors
-    from afar.signoff.rectifier_signoff import QUIET_NETS, R_SHORT
+    from afar.benches.views import reduced_extraction
     rc = BUILD / "signoff" / cell.name / "rc" / f"{cell.name}_rc.spice"
     if not rc.is_file():
         return None
-    return reduce_small_resistors(extracted_netlist(rc, cell.name, cell.PINS), R_SHORT, QUIET_NETS)[0]
+    return reduced_extraction(rc, cell)[0]
 
 
 def trimmed_code(corner: pdk.Corner, limiter: Limiter = Limiter()) -> int:

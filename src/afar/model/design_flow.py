@@ -1,12 +1,12 @@
 """Wei's five-step rectifier design flow (wei2011_differential_rf_frontend_gen2.txt, section II.C) on the
 region model, confirmed with one settled ngspice point.
 
-    AFAR_JOBS=3 python -m afar.model.design_flow --sensitivity-dbm -18 --rl 160e3 [--vout-min 0.9] [--pce-min 0.25]
+    AFAR_JOBS=3 python -m afar.model.design_flow --sensitivity-dbm -18 --rl <ohms> [--vout-min V] [--pce-min fraction]
 
 Steps: (1) sensitivity Pin; (2) load RL; (3) the smallest N whose Vo at the sensitivity reaches
---vout-min (default 0.9 V: spec row vout_m16dbm); (4) the PMOS W/L (NMOS at W/L / 2.5, as
+--vout-min (default: the limit of spec row vout_m16dbm); (4) the PMOS W/L (NMOS at W/L / 2.5, as
 afar.model.sim_grid) with the highest PCE at the sensitivity among those meeting Vo, and where its PCE
-peak sits; (5) if PCE at the sensitivity is below --pce-min (default 25 %, spec row pce_m15dbm) the
+peak sits; (5) if PCE at the sensitivity is below --pce-min (default: the limit of spec row pce_m15dbm) the
 sensitivity is relaxed by 1 dB and steps 3-5 repeat. The proposal is then simulated in ngspice.
 """
 from __future__ import annotations
@@ -16,7 +16,7 @@ import json
 
 import numpy as np
 
-from afar import pdk
+from afar import pdk, spec
 from afar.benches.characterise import first_guess
 from afar.benches.rectifier_tran import BenchSettings, simulate_point
 from afar.benches.runner import BUILD
@@ -77,8 +77,8 @@ def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--sensitivity-dbm", type=float, required=True)
     ap.add_argument("--rl", type=float, required=True)
-    ap.add_argument("--vout-min", type=float, default=0.9)
-    ap.add_argument("--pce-min", type=float, default=0.25)
+    ap.add_argument("--vout-min", type=float, default=spec.row("vout_m16dbm").min)
+    ap.add_argument("--pce-min", type=float, default=spec.row("pce_m15dbm").min / 100)   # the row is in %
     ap.add_argument("--corner", default="tt_27C")
     ap.add_argument("--no-sim", action="store_true", help="skip the ngspice confirmation")
     args = ap.parse_args(argv)

@@ -26,7 +26,7 @@ from pathlib import Path
 
 from afar import pdk
 from afar.benches.characterise import first_guess
-from afar.benches.rectifier_tran import BenchSettings, simulate_point
+from afar.benches.rectifier_tran import LOAD_OHMS, BenchSettings, simulate_point
 from afar.benches.runner import BUILD, SimulationError, run_parallel
 from afar.cells.cross_coupled import CrossCoupledRectifier, CrossCoupledStage
 from afar.cells.devices import Mos
@@ -37,8 +37,8 @@ _LEDGER_LOCK = threading.Lock()
 PINS = (-22.0, -19.0, -16.0, -13.0, -10.0, -8.0)
 STAGES = (1, 2, 3)
 WL_P = (30, 50, 70, 100)
-LOADS = (80e3, 160e3, 320e3)
-DEFAULT = (2, 70, 160e3)
+LOADS = (LOAD_OHMS / 2, LOAD_OHMS, 2 * LOAD_OHMS)     # around the spec's load
+DEFAULT = (2, 70, LOAD_OHMS)
 # NMOS W/L = PMOS W/L / 2.5: the default cell's ratio (24.5/0.35 = 70 against 4.2/0.15 = 28), close to the
 # paper's 2.3 "charging balance" (section III.B); it makes up for the ~2.5-3x lower hole mobility.
 NP_RATIO = 2.5

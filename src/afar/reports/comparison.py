@@ -24,7 +24,7 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches import measure
 from afar.benches.characterise import RESULTS, first_guess
-from afar.benches.rectifier_tran import FREQ, BenchSettings, simulate_point
+from afar.benches.rectifier_tran import FREQ, LOAD_OHMS, BenchSettings, simulate_point
 from afar.benches.runner import BUILD, run_parallel
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.dickson import DicksonRectifier
@@ -34,13 +34,17 @@ REPORTS = Path(__file__).resolve().parents[3] / "reports"
 WORK = BUILD / "comparison"
 REPORT_PINS = (-25.0, -20.0, -17.0, -16.0, -15.0, -12.0, -8.0, -4.0, 0.0)
 SWEEP_ORDER = (-20.0, -10.0, -25.0, -5.0, 0.0, -17.0, -12.0, -8.0, -4.0)
-SCREEN_PIN = -15.0
+SCREEN_PIN = spec.row("vout_m15dbm").pin_dbm       # the -15 dBm rows' Pin
+# the rectifier-alone rows compared (the system row needs the limiter), and the Pin of each point row
+ROWS = [r.name for r in spec.rectifier_rows() if r.applies_to != "rectifier+limiter"]
+ROW_PIN = {r.name: r.pin_dbm for r in spec.rectifier_rows() if r.pin_dbm is not None}
+TOP_PIN = spec.row("vout_max_0dbm").pin_range_dbm[1]    # where Vout is reported for information (the system row's end)
 VIEW_TEXT = {"extracted": "extracted R+C (reduced)", "extracted-C": "extracted C-only"}
 _view = ["extracted"]       # the view of this run (set by main)
 
 
 def q_flagged(rows) -> list[float]:
-    """Pin values (dBm) whose L-match Q exceeds the realisable limit (measure.Q_REALISABLE = 30)."""
+    """Pin values (dBm) whose L-match Q exceeds the realisable limit (measure.Q_REALISABLE, the spec row)."""
     return [r["pin_dbm_target"] for r in rows if r.get("q_lmatch") is not None and r["q_lmatch"] > measure.Q_REALISABLE]
 
 
@@ -83,18 +87,10 @@ def reorder_ports(netlist: str, name: str, pins) -> str:
 
 
 def quiet_nets(cell) -> tuple[str, ...]:
-    """The MiM-bypassed DC nets of each cell, whose internal resistor meshes are shorted
-    (views.reduce_small_resistors): output, inter-stage hold nodes, ground and the isolation well.
-    Every net that swings at the carrier keeps its resistors: RFP/RFN, the X/Y nodes of the bridge cells and the
-    pumped nodes N1..N(d-1) of the Dickson (a pumped node is a MiM to an RF pin, not a bypass to a DC net)."""
-    if isinstance(cell, CrossCoupledRectifier):
-        from afar.signoff.rectifier_signoff import QUIET_NETS
-        return QUIET_NETS
-    if isinstance(cell, DicksonRectifier):
-        return ("VOUT", "VSS", "ISO")
-    if isinstance(cell, StaticVthRectifier):
-        return ("VOUT", *(f"V{k}" for k in range(1, cell.stages)), "VSS", "ISO")
-    raise TypeError(f"no quiet nets known for {type(cell).__name__}")
+    """The MiM-bypassed DC nets of a cell whose resistor meshes the extracted view shorts: the spec's (output,
+    ground, well) plus each bridge cell's hold nets. Every net that swings at the carrier keeps its resistors:
+    RFP/RFN, the X/Y nodes of the bridge cells and the Dickson's pumped nodes (a MiM to an RF pin, not a bypass)."""
+    return spec.extraction(cell).quiet_nets
 
 
 @dataclass
@@ -130,8 +126,8 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     # frozen per layout: keyed by the GDS (written with a fixed timestamp) and the reduction settings, it is
     # re-extracted only when the layout or the settings change.
     from afar.benches.views import reduce_small_resistors
-    from afar.signoff.rectifier_signoff import R_SHORT
-    key = layout_key(block.cell, pex, R_SHORT, quiet_nets(t.cell))
+    ex_set = spec.extraction(t.cell)
+    key = layout_key(block.cell, pex, ex_set.r_short_ohms, ex_set.quiet_nets)
     frozen = work / f"netlist_{pex}.json"
     if frozen.is_file():
         saved = json.loads(frozen.read_text())
@@ -142,9 +138,9 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     t.netlist = reorder_ports((ex.rc if pex == "rc" else ex.c).read_text(), t.cell.name, t.cell.PINS)
     if pex == "rc":
         n_r = sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")
-        t.netlist, t.reduction = reduce_small_resistors(t.netlist, R_SHORT, quiet_nets(t.cell))
-        t.reduction = {**t.reduction, "resistors_extracted": n_r, "r_short": R_SHORT,
-                       "quiet_nets": list(quiet_nets(t.cell)),
+        t.netlist, t.reduction = reduce_small_resistors(t.netlist, ex_set.r_short_ohms, ex_set.quiet_nets)
+        t.reduction = {**t.reduction, "resistors_extracted": n_r, "r_short": ex_set.r_short_ohms,
+                       "quiet_nets": list(ex_set.quiet_nets),
                        "resistors_kept": sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")}
     tmp = frozen.with_suffix(".tmp")
     tmp.write_text(json.dumps({"key": key, "netlist": t.netlist, "reduction": t.reduction}))
@@ -244,7 +240,7 @@ def _save(name, rows):
 
 
 def screen_corners(tops, settings, corners=None) -> dict:
-    corners = [pdk.Corner.parse(c) for c in (corners or spec.meta()["corners"])]
+    corners = [pdk.Corner.parse(c) for c in (corners or spec.corner_names("spec"))]
     jobs = [(t.view, c, SCREEN_PIN, t.cell.spice(), "schematic", settings) for t in tops for c in corners]
     rows = run_points(jobs, "screen")
     _save("comparison_screen", rows)
@@ -299,12 +295,13 @@ def at(rows, pin, key):
 def figure_metrics(rows, area_um2) -> dict:
     v = valid(rows)
     return {
-        "vout_m16dbm": at(rows, -16.0, "vout"), "vout_m15dbm": at(rows, -15.0, "vout"),
-        "pce_m15dbm": 100 * at(rows, -15.0, "pce"),
+        "vout_m16dbm": at(rows, ROW_PIN["vout_m16dbm"], "vout"), "vout_m15dbm": at(rows, ROW_PIN["vout_m15dbm"], "vout"),
+        "pce_m15dbm": 100 * at(rows, ROW_PIN["pce_m15dbm"], "pce"),
         "ripple": 1e3 * max((r["ripple"] for r in v), default=float("nan")),
-        "area": area_um2 / 1e6, "q_lmatch_m15dbm": at(rows, -15.0, "q_lmatch"),
-        "sens_0p9": sensitivity(rows, 0.9), "sens_1p1": sensitivity(rows, 1.1),
-        "vout_0dbm": at(rows, 0.0, "vout"),
+        "area": area_um2 / 1e6, "q_lmatch_m15dbm": at(rows, ROW_PIN["q_lmatch_m15dbm"], "q_lmatch"),
+        # sensitivity: the Pin where Vout reaches each Vout row's limit
+        "sens_m16": sensitivity(rows, spec.row("vout_m16dbm").min), "sens_m15": sensitivity(rows, spec.row("vout_m15dbm").min),
+        "vout_top": at(rows, TOP_PIN, "vout"),
         "missing": [r["pin_dbm_target"] for r in rows if "error" in r],
     }
 
@@ -329,10 +326,13 @@ def plots(tops, data, dickson_schem, fit):
             cname = rows[0]["corner"] if rows else corner
             ax[0].plot(*series(rows, "pce", 100), ls, color=col, marker="o", ms=3, label=f"{t.label} {cname}")
             ax[1].plot(*series(rows, "vout"), ls, color=col, marker="o", ms=3, label=f"{t.label} {cname}")
-    ax[0].plot([-15], [25], "kv", ms=9, label="spec: PCE >= 25 % at -15 dBm")
-    ax[1].plot([-16, -15], [0.9, 1.1], "kv", ms=9, label="spec: Vout >= 0.9 / 1.1 V")
+    pce_row, v16, v15 = spec.row("pce_m15dbm"), spec.row("vout_m16dbm"), spec.row("vout_m15dbm")
+    ax[0].plot([pce_row.pin_dbm], [pce_row.min], "kv", ms=9,
+               label=f"spec: PCE {pce_row.limit_text} % at {pce_row.pin_dbm:g} dBm")
+    ax[1].plot([v16.pin_dbm, v15.pin_dbm], [v16.min, v15.min], "kv", ms=9,
+               label=f"spec: Vout >= {v16.min:g} / {v15.min:g} V")
     ax[0].set(xlabel="Pin (dBm)", ylabel="PCE (%)", title=f"PCE vs Pin ({VIEW_TEXT[_view[0]]})")
-    ax[1].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title="Vout vs Pin, RL = 160 kOhm", yscale="log")
+    ax[1].set(xlabel="Pin (dBm)", ylabel="Vout (V)", title=f"Vout vs Pin, RL = {LOAD_OHMS / 1e3:g} kOhm", yscale="log")
     from matplotlib.ticker import FormatStrFormatter, ScalarFormatter
     ax[1].yaxis.set_major_formatter(ScalarFormatter())
     ax[1].yaxis.set_minor_formatter(FormatStrFormatter("%.1f"))
@@ -365,7 +365,7 @@ def plots(tops, data, dickson_schem, fit):
     fig.tight_layout()
     out["zin"] = _savefig(fig, "comparison_zin.png")
 
-    # Req and Q, flagged where Q > 30
+    # Req and Q, flagged where Q exceeds the spec row
     fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
     for t, col in zip(tops, colors):
         for corner, ls in (("tt", "-"), ("worst", "--")):
@@ -375,16 +375,16 @@ def plots(tops, data, dickson_schem, fit):
             ax[1].plot(*series(rows, "q_lmatch"), ls, color=col, marker="o", ms=3, label=lab)
             bad = [r for r in valid(rows) if r["q_lmatch"] > measure.Q_REALISABLE]
             ax[1].plot([r["pin_dbm"] for r in bad], [r["q_lmatch"] for r in bad], "rx", ms=10, mew=2)
-    ax[1].axhline(measure.Q_REALISABLE, color="r", lw=1, label="Q = 30 (red x: flagged)")
+    ax[1].axhline(measure.Q_REALISABLE, color="r", lw=1, label=f"Q = {measure.Q_REALISABLE:g} (red x: flagged)")
     ax[0].set(xlabel="Pin (dBm)", ylabel="Req = V0^2 / 2Pin (kOhm)", title="Equivalent input resistance")
-    ax[1].set(xlabel="Pin (dBm)", ylabel="L-match Q to 72 Ohm", title="L-match Q vs Pin")
+    ax[1].set(xlabel="Pin (dBm)", ylabel=f"L-match Q to {measure.ANTENNA_OHMS:g} Ohm", title="L-match Q vs Pin")
     for a in ax:
         a.grid(True, alpha=0.3)
     ax[1].legend(fontsize=6)
     fig.tight_layout()
     out["req_q"] = _savefig(fig, "comparison_req_q.png")
 
-    # Smith charts: reference 72 Ohm (the antenna; the high-Q input sits near the rim) and 2 kOhm (spread visible)
+    # Smith charts: reference the antenna's resistance ( the high-Q input sits near the rim) and 2 kOhm (spread visible)
     fig, axes = plt.subplots(1, 2, figsize=(12, 6.4))
     for ax, z0 in zip(axes, (measure.ANTENNA_OHMS, 2e3)):
         for t, col in zip(tops, colors):
@@ -411,13 +411,13 @@ def plots(tops, data, dickson_schem, fit):
     if sources and fit is not None:
         from afar.model import devita
         amps = np.linspace(0.05, max(r["amplitude"] for rows, _, _ in sources for r in rows) * 1.05, 60)
-        model = [devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, a), 160e3, fit) for a in amps]
+        model = [devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, a), LOAD_OHMS, fit) for a in amps]
         fig, ax = plt.subplots(figsize=(6.5, 4.2))
         ax.plot(amps, model, "-", label=f"De Vita eq. 5 (Is = {fit.i_s:.3g} A, n = {fit.n:.3f})")
         for rows, mk, src in sources:
             ax.plot([r["amplitude"] for r in rows], [r["vout"] for r in rows], mk, mfc="none", label=src)
         ax.set(xlabel="per-side amplitude A (V); differential 2A", ylabel="Vout (V)",
-               title=f"{cell.name}: model vs ngspice, tt_27C, RL = 160 kOhm")
+               title=f"{cell.name}: model vs ngspice, tt_27C, RL = {LOAD_OHMS / 1e3:g} kOhm")
         ax.grid(True, alpha=0.3)
         ax.legend(fontsize=7)
         fig.tight_layout()
@@ -440,11 +440,8 @@ def _fmt(v, nd=2):
     if isinstance(v, float) and math.isnan(v):
         return "n/a"
     if v == float("-inf"):
-        return "< -25"
+        return f"< {min(REPORT_PINS):g}"
     return f"{v:.{nd}f}"
-
-
-ROW_PIN = {"vout_m16dbm": -16.0, "vout_m15dbm": -15.0, "pce_m15dbm": -15.0, "q_lmatch_m15dbm": -15.0}
 
 
 def unsettled(rows, name) -> bool:
@@ -454,10 +451,12 @@ def unsettled(rows, name) -> bool:
 
 
 def spec_table(tops, data) -> list[str]:
-    rows = {r.name: r for r in spec.load()}
-    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    rows = {r.name: r for r in spec.rectifier_rows()}
+    names = ROWS
     head = ("| topology | corner | " + " | ".join(f"{rows[n].parameter} ({rows[n].unit}, {rows[n].limit_text})"
-                                               for n in names) + " | Pin @ 0.9 V (dBm) | Pin @ 1.1 V (dBm) | Vout @ 0 dBm (V, info) |")
+                                               for n in names)
+            + f" | Pin @ {rows['vout_m16dbm'].min:g} V (dBm) | Pin @ {rows['vout_m15dbm'].min:g} V (dBm) | "
+            f"Vout @ {TOP_PIN:g} dBm (V, info) |")
     out = [head, "|" + "---|" * (len(names) + 5)]
     for t in tops:
         for corner in ("tt", "worst"):
@@ -475,13 +474,13 @@ def spec_table(tops, data) -> list[str]:
             cname = rs[0]["corner"] if rs else (t.worst.name if corner == "worst" else "tt_27C")
             miss = f" (missing points: {m['missing']})" if m["missing"] else ""
             out.append(f"| {t.label} | {cname}{miss} | " + " | ".join(cells)
-                       + f" | {_fmt(m['sens_0p9'])} | {_fmt(m['sens_1p1'])} | {_fmt(m['vout_0dbm'])} |")
+                       + f" | {_fmt(m['sens_m16'])} | {_fmt(m['sens_m15'])} | {_fmt(m['vout_top'])} |")
     return out
 
 
 def verdict(tops, data) -> list[str]:
-    rows = {r.name: r for r in spec.load()}
-    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    rows = {r.name: r for r in spec.rectifier_rows()}
+    names = ROWS
     out = []
     for t in tops:
         fails, missing, failed_pts = [], [], []
@@ -499,7 +498,7 @@ def verdict(tops, data) -> list[str]:
                                  else f"{n} at {rs[0]['corner'] if rs else corner} (no result)")
         tt = figure_metrics(data[t.cell.name]["tt"], t.area_um2)
         out.append(f"- **{t.label}** (`{t.cell.name}`): PCE {_fmt(tt['pce_m15dbm'], 1)} % and Vout "
-                   f"{_fmt(tt['vout_m15dbm'])} V at -15 dBm (tt, {VIEW_TEXT[_view[0]]}); "
+                   f"{_fmt(tt['vout_m15dbm'])} V at {SCREEN_PIN:g} dBm (tt, {VIEW_TEXT[_view[0]]}); "
                    + ("no simulated row fails" if not fails else "misses " + "; ".join(fails))
                    + ("; no result, the point did not settle (logged error): " + ", ".join(failed_pts)
                       if failed_pts else "")
@@ -515,7 +514,7 @@ def devita_table(data, fit) -> list[str]:
            "|---|---|---|---|---|---|"]
     for tag, view in (("schem_tt", "schematic"), ("tt", VIEW_TEXT[_view[0]])):
         for r in valid(data[cell.name].get(tag, [])):
-            m = devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, r["amplitude"]), 160e3, fit)
+            m = devita.vout_resistive_load(devita.dickson_amplitudes(cell.diodes, r["amplitude"]), LOAD_OHMS, fit)
             out.append(f"| {view} | {r['pin_dbm']:.2f} | {r['amplitude']:.3f} | {r['vout']:.3f} | {m:.3f} | "
                        f"{100 * (m / r['vout'] - 1):+.0f} |")
     return out if len(out) > 2 else ["(no Dickson tt point in this run)"]
@@ -523,9 +522,9 @@ def devita_table(data, fit) -> list[str]:
 
 def recommendation(tops, data) -> str:
     """Rule, applied to this run's figures: among the topologies with every simulated row passing at tt and at
-    their worst corner, the one with the highest worst-corner PCE at -15 dBm."""
-    rows = {r.name: r for r in spec.load()}
-    names = ["vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "ripple", "area", "q_lmatch_m15dbm"]
+    their worst corner, the one with the highest worst-corner PCE at the PCE row's Pin."""
+    rows = {r.name: r for r in spec.rectifier_rows()}
+    names = ROWS
     score = {}
     for t in tops:
         ms = [figure_metrics(data[t.cell.name][c], t.area_um2) for c in ("tt", "worst")]
@@ -542,14 +541,15 @@ def recommendation(tops, data) -> str:
                 f"No simulated row failing, but rows missing: {', '.join(open_) or 'none'}.")
         if prov:
             best = max(prov, key=lambda k: score[k][1])
-            text += (f" Provisionally (highest worst-corner PCE at -15 dBm among those): **{best}**, "
+            text += (f" Provisionally (highest worst-corner PCE at {SCREEN_PIN:g} dBm among those): **{best}**, "
                      f"{_fmt(score[best][1], 1)} % and {_fmt(score[best][2])} V.")
         return text
     best = max(ok, key=lambda k: score[k][1])
     others = "; ".join(f"{k}: {'all rows pass' if v[0] else 'misses a row or a row is missing'}, worst-corner "
                        f"PCE {_fmt(v[1], 1)} %" for k, v in score.items() if k != best)
-    return (f"By the rule (all rows pass at tt and at the worst corner, then highest worst-corner PCE at -15 dBm): "
-            f"**{best}**, worst-corner PCE {_fmt(score[best][1], 1)} % and Vout {_fmt(score[best][2])} V at -15 dBm. "
+    return (f"By the rule (all rows pass at tt and at the worst corner, then highest worst-corner PCE at {SCREEN_PIN:g} "
+            f"dBm): **{best}**, worst-corner PCE {_fmt(score[best][1], 1)} % and Vout {_fmt(score[best][2])} V at "
+            f"{SCREEN_PIN:g} dBm. "
             f"Others: {others}.")
 
 
@@ -572,17 +572,19 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
                  verdict_text: str = "") -> Path:
     lines = ["# Issue 5: rectifier topologies compared at the same spec", "",
              "Generated by `python -m afar.reports.comparison`; raw points in `build/results/comparison_*.json`; every finished point (plain measured record) is also appended to the committed `reports/comparison_points.jsonl`, which `--resume`, `--reuse-screen` and `--report-only` read, so a settled point is never re-run on a fresh machine.",
-             "Same bench for all three (`afar.benches.rectifier_tran`: 900 MHz differential drive, RL = 160 kOhm, "
-             "Pin = delivered power, settled output) on the **" + VIEW_TEXT[_view[0]] + " netlists** (Magic; "
-             + ("`extresist`" if _view[0] == "extracted" else "`ext2spice cthresh 0`, no series R") + "), "
+             f"Same bench for all three (`afar.benches.rectifier_tran`: {FREQ / 1e6:g} MHz differential drive, RL = "
+             f"{LOAD_OHMS / 1e3:g} kOhm, Pin = delivered power, settled output) on the **" + VIEW_TEXT[_view[0]]
+             + " netlists** (Magic; " + ("`extresist`" if _view[0] == "extracted"
+                                         else f"`ext2spice cthresh {spec.extraction().cthresh_ff:g}`, no series R") + "), "
              f"{settings.cycles} carrier cycles per run, window {settings.window} cycles. "
              "Spec limits from `spec/specification.toml`, unchanged.", ""]
     if _view[0] == "extracted":
-        lines += ["R+C reduction (`afar.benches.views.reduce_small_resistors`, as in the cross-coupled sign-off): "
-                  "resistors below R_SHORT ohm and every resistor inside a MiM-bypassed DC net are shorted, parallel "
+        lines += ["R+C reduction (`afar.benches.views.reduce_small_resistors` with the spec's [views.extracted], as "
+                  f"in the cross-coupled sign-off): resistors below {spec.extraction().r_short_ohms:g} ohm and every "
+                  "resistor inside a MiM-bypassed DC net are shorted, parallel "
                   "capacitors merged; every net that swings at the carrier (RFP, RFN, the X/Y nodes, the Dickson's "
                   "pumped nodes) keeps its resistors. Per cell:", "",
-                  "| cell | quiet (shorted) nets | R_SHORT (ohm) | resistors extracted | shorted | kept | capacitors after merge |",
+                  "| cell | quiet (shorted) nets | R short (ohm) | resistors extracted | shorted | kept | capacitors after merge |",
                   "|---|---|---|---|---|---|---|"]
         for t in tops:
             r = t.reduction or {}
@@ -616,18 +618,21 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
     lines += ["```", "", "## Worst corner", "",
               f"Chosen per topology from a schematic screen at {SCREEN_PIN:g} dBm over the spec corners "
               "(lowest Vout, which at fixed RL is also lowest PCE):", "",
-              "| topology | " + " | ".join(spec.meta()["corners"]) + " | worst |", "|" + "---|" * (len(spec.meta()["corners"]) + 2)]
+              "| topology | " + " | ".join(spec.corner_names("spec")) + " | worst |",
+              "|" + "---|" * (len(spec.corner_names("spec")) + 2)]
     for t in tops:
         vals = []
-        for c in spec.meta()["corners"]:
+        for c in spec.corner_names("spec"):
             mine = [r for r in screen if r["cell"] == t.cell.name and r["corner"] == c]
             r = next((r for r in mine if "error" not in r), mine[0] if mine else None)
             vals.append("not screened" if r is None else "no conv." if "error" in r else f"{r['vout']:.3f} V / {100 * r['pce']:.1f} %")
         lines.append(f"| {t.label} | " + " | ".join(vals) + f" | {t.worst.name} |")
     lines += ["", f"## Spec rows per topology and corner ({VIEW_TEXT[_view[0]]})", "",
               "Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fails. "
-              "Sensitivity = Pin at which Vout reaches 0.9 V and 1.1 V (interpolated between sweep points). "
-              "The 1.9 V row is a rectifier+limiter row (issue 6): Vout at 0 dBm is given for information only.", ""]
+              f"Sensitivity = Pin at which Vout reaches {spec.row('vout_m16dbm').min:g} V and "
+              f"{spec.row('vout_m15dbm').min:g} V (interpolated between sweep points). The Vout "
+              f"{spec.row('vout_max_0dbm').limit_text} V row is a rectifier+limiter row (issue 6): Vout at {TOP_PIN:g} dBm "
+              "is given for information only.", ""]
     lines += spec_table(tops, data)
     lines += ["", "## Figures", "",
               f"![PCE and Vout vs Pin]({figs['pce_vout']})", "",
@@ -636,18 +641,21 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
               "Large-signal differential input impedance at the fundamental (bench `measure.fundamental_impedance`), "
               "as R || C (top) and series R + jX (bottom).", "",
               f"![Req and Q]({figs['req_q']})", "",
-              "Req = V0^2 / (2 Pin) and the L-match Q to a 72 Ohm antenna (devita2005 section II.A eq. 9-10); red x "
-              "marks points with Q > 30 (not realisable with on-board parts, spec row q_lmatch).", "",
+              f"Req = V0^2 / (2 Pin) and the L-match Q to a {measure.ANTENNA_OHMS:g} Ohm antenna (devita2005 section "
+              f"II.A eq. 9-10); red x marks points with Q > {measure.Q_REALISABLE:g} (not realisable with on-board "
+              "parts, spec row q_lmatch_m15dbm).", "",
               f"![Smith chart]({figs['smith']})", "",
-              "Zin vs Pin on Smith charts (scikit-rf) normalised to 72 Ohm (left) and to 2 kOhm (right, to separate the traces); each marker is one Pin point.", ""]
+              f"Zin vs Pin on Smith charts (scikit-rf) normalised to {measure.ANTENNA_OHMS:g} Ohm (left) and to 2 kOhm "
+              "(right, to separate the traces); each marker is one Pin point.", ""]
     flagged = []
     for t in tops:
         for corner in ("tt", "worst"):
             rs = data[t.cell.name][corner]
             f = q_flagged(valid(rs))
             if f:
-                flagged.append(f"{t.cell.name} {rs[0]['corner']}: Q > 30 at Pin = {', '.join(f'{p:g}' for p in f)} dBm")
-    lines += ["Q > 30 flags: " + ("; ".join(flagged) if flagged else "none"), ""]
+                flagged.append(f"{t.cell.name} {rs[0]['corner']}: Q > {measure.Q_REALISABLE:g} at Pin = "
+                               f"{', '.join(f'{p:g}' for p in f)} dBm")
+    lines += [f"Q > {measure.Q_REALISABLE:g} flags: " + ("; ".join(flagged) if flagged else "none"), ""]
     if fit is not None and "devita" in figs:
         lines += ["## De Vita model vs ngspice (Dickson)", "",
                   f"Is = {fit.i_s:.3g} A, n = {fit.n:.3f} fitted to an ngspice DC sweep of the diode-connected lvt NMOS "
@@ -710,7 +718,7 @@ def main(argv=None):
     elif args.reuse_screen:
         screen = [r for r in logged_points() if r.get("tag") == "screen"]
         done = {(r["cell"], r["corner"]) for r in screen if "error" not in r}
-        corners = screen_c or spec.meta()["corners"]
+        corners = screen_c or spec.corner_names("spec")
         todo = [t for t in tops if any((t.cell.name, c) not in done for c in corners)]
         for t in todo:
             screen += run_points([(t.view, pdk.Corner.parse(c), SCREEN_PIN, t.cell.spice(), "schematic", settings)
@@ -737,7 +745,7 @@ def main(argv=None):
         # sweep points in a Pin order that brackets the sensitivity first (-20, -10), then the ends; the
         # (stable) sort keeps the three topologies interleaved at each Pin. Order: spec rows, tt then worst
         # at -20/-10, the tt ends, the Dickson schematic sweep (model plot), the worst-corner ends
-        first = {-15.0: 0, -16.0: 1}
+        first = {ROW_PIN["vout_m15dbm"]: 0, ROW_PIN["vout_m16dbm"]: 1}
         rank = {p: i for i, p in enumerate(SWEEP_ORDER)}
         def order(j):
             if j[4] == "schematic":

@@ -109,7 +109,8 @@ def failing(results: list[RowResult], strict: bool) -> list[str]:
 
 
 def table(results: list[RowResult], corners: list[str]) -> str:
-    cols = corners + (["layout"] if any("layout" in r.values for r in results) else [])
+    extra = [c for r in results for c in r.values if c not in corners and c != "layout"]   # a row's own corners
+    cols = list(corners) + list(dict.fromkeys(extra)) + (["layout"] if any("layout" in r.values for r in results) else [])
     head = "| parameter | unit | brief | our limit | " + " | ".join(cols) + " | worst margin | verdict |"
     lines = [head, "|" + "---|" * (head.count("|") - 1)]
     for r in results:

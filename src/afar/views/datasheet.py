@@ -19,8 +19,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from afar import spec  # noqa: E402
-from afar.benches import characterise  # noqa: E402
+from afar import pdk, spec  # noqa: E402
+from afar.benches import characterise, measure  # noqa: E402
 from afar.benches.rectifier_tran import FREQ, LOAD_OHMS  # noqa: E402
 from afar.benches.runner import BUILD  # noqa: E402
 from afar.cells.cross_coupled import CrossCoupledRectifier  # noqa: E402
@@ -224,8 +224,8 @@ def zin_q_png(sets: dict[str, list[dict]], path: Path, title: str) -> Path:
             axes[2].plot(x, [p["q_lmatch"] for p in pp], style, marker="o", ms=3, color=line.get_color())
     axes[0].set(xlabel="Pin (dBm)", ylabel="Rp (kOhm)", title="differential input, parallel R")
     axes[1].set(xlabel="Pin (dBm)", ylabel="Cp (fF)", title="differential input, parallel C")
-    axes[2].set(xlabel="Pin (dBm)", ylabel="Q", title="L-match Q = sqrt(Req/72 - 1)")
-    axes[2].axhline(30, color="k", lw=0.6, ls=":")
+    axes[2].set(xlabel="Pin (dBm)", ylabel="Q", title=f"L-match Q = sqrt(Req/{measure.ANTENNA_OHMS:g} - 1)")
+    axes[2].axhline(measure.Q_REALISABLE, color="k", lw=0.6, ls=":")
     for ax in axes:
         ax.grid(True, alpha=0.3)
     axes[0].legend(fontsize=6)
@@ -304,11 +304,12 @@ def _system_points(limiter_name: str = SIGNOFF_LIMITER) -> list[dict]:
 
 
 def system_row(points: list[dict], corners: list[str]) -> tuple[dict[str, float], str]:
-    """The spec's system row (Vout up to 0 dBm, rectifier + limiter): a corner counts only when it has a settled
-    point at 0 dBm (a maximum over -15 dBm alone is not the row's figure)."""
+    """The spec's system row vout_max_0dbm (rectifier + limiter): a corner counts only when it has a settled point
+    at the top of the row's Pin range (a maximum over its lower end alone is not the row's figure)."""
     by = spec_check.group_by_corner(points)
-    vals = {c: max(p["vout"] for p in by[c] if p["pin_dbm_target"] >= -15.0 - spec_check.PIN_TOL_DB)
-            for c in corners if c in by and any(p["pin_dbm_target"] >= -spec_check.PIN_TOL_DB for p in by[c])}
+    pin_lo, pin_hi = spec.row("vout_max_0dbm").pin_range_dbm
+    vals = {c: max(p["vout"] for p in by[c] if p["pin_dbm_target"] >= pin_lo - spec_check.PIN_TOL_DB)
+            for c in corners if c in by and any(p["pin_dbm_target"] >= pin_hi - spec_check.PIN_TOL_DB for p in by[c])}
     if not points:
         return vals, "no rectifier + limiter result set (build/results/<limiter>_system.json)"
     reached = {c: max(p["pin_dbm_target"] for p in pp) for c, pp in by.items()}
@@ -316,7 +317,7 @@ def system_row(points: list[dict], corners: list[str]) -> tuple[dict[str, float]
     note = ""
     if missing:
         hi = max((p for p in points if p["corner"] in missing), key=lambda p: p["vout"], default=None)
-        note = (f"rectifier + limiter: no settled 0 dBm point at {', '.join(missing)}"
+        note = (f"rectifier + limiter: no settled {pin_hi:g} dBm point at {', '.join(missing)}"
                 + (f"; highest Pin settled there: " + ", ".join(f"{c} {reached[c]:g} dBm" for c in missing if c in reached)
                    + f"; max Vout seen {hi['vout']:.3f} V ({hi['corner']}, {hi['pin_dbm_target']:g} dBm, "
                    f"view {hi['view']})" if hi else ""))
@@ -335,9 +336,9 @@ def system_label(points: list[dict]) -> str:
 def rectifier_datasheet(cell, out: Path) -> Path:
     block = cell.gds()
     area_mm2 = block.area_um2 / 1e6
-    corners = spec.meta()["corners"]
+    corners = spec.corner_names("spec")
     sets = load_sets(cell)
-    rows = spec.load()
+    rows = spec.rectifier_rows()
     per_view, notes = {}, {}
     for v, pts in sets.items():
         res = spec_check.evaluate(rows, {"rectifier": pts}, area_mm2, corners)
@@ -352,7 +353,9 @@ def rectifier_datasheet(cell, out: Path) -> Path:
         sys_note = (f"{system_label(sysp)}: tt {_fmt(sys_vals.get('tt_27C'))}, worst {wv:.4g} ({wc}) V"
                     + (f"; {sys_note}" if sys_note else ""))
     notes["vout_max_0dbm"] = (sys_note + "; " if sys_note else "") + "system row: see shunt_limiter_datasheet.md"
-    notes["ripple"] = "worst over the Pin targets measured (table below), not the full -25..0 dBm sweep"
+    lo, hi = spec.row("ripple").pin_range_dbm
+    notes["ripple"] = f"worst over the Pin targets measured (table below), not the full {lo:g}..{hi:g} dBm sweep"
+    ex = spec.extraction(cell)
     s = cell.stage
     md = _head(cell, f"{cell.stages}-stage cross-coupled differential RF rectifier", block, out, PIN_TEXT)
     md += ["## Description", "",
@@ -365,15 +368,15 @@ def rectifier_datasheet(cell, out: Path) -> Path:
            "## Conditions (every figure below)", "",
            f"- Drive: {FREQ / 1e6:g} MHz differential sine from two ideal antiphase sources; Pin is the power they "
            "deliver (time average of v*i), equal to the available power under an ideal conjugate match. The drive "
-           "amplitude is searched until Pin is within 0.05 dB of its target.",
+           f"amplitude is searched until Pin is within {spec.bench().power_tolerance_db:g} dB of its target.",
            f"- Load: {LOAD_OHMS / 1e3:g} kOhm from VOUT to VSS; ISO tied to VOUT; no limiter unless stated.",
            "- Settled points: storage nodes pre-charged and iterated to their own steady state; measured over the "
            "last 10 carrier cycles: Vout = mean, ripple = peak-to-peak, PCE = Vout^2/RL / Pin, input impedance from "
-           "the fundamental (parallel Rp, Cp), Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin).",
+           f"the fundamental (parallel Rp, Cp), Q = sqrt(Req/{measure.ANTENNA_OHMS:g} - 1), Req = V0^2/(2 Pin).",
            f"- Corners: {', '.join(corners)} (spec/specification.toml); tt = tt_27C; worst = the corner of least margin.",
            "- Views: schematic = cell.spice() with explicit junction areas; extracted = Magic R+C extraction of the "
-           "signed-off layout, resistors below the sign-off's R_SHORT merged on quiet nets "
-           "(afar.signoff.rectifier_signoff).", "",
+           f"signed-off layout, resistors below {ex.r_short_ohms:g} ohm and every resistor inside the quiet nets "
+           f"{', '.join(ex.quiet_nets)} shorted (spec [views.extracted], afar.benches.views.reduced_extraction).", "",
            "## Specification", ""]
     missing = [v for v, _ in VIEW_SETS if v not in sets]
     if missing:
@@ -416,13 +419,14 @@ def rectifier_datasheet(cell, out: Path) -> Path:
                "kOhm reference load, which is inside the model; beyond the table Iload is extrapolated linearly.",
                "- DC only (no ripple, settling or input impedance); one corner. Compile with `openvaf`, load with "
                "`pre_osdi <file>.osdi` inside `.control`; instance `N1 vout 0 m1` with `.model m1 "
-               f"{cell.name}_va pin_dbm=-15`.",
+               f"{cell.name}_va pin_dbm={spec.row('vout_m15dbm').pin_dbm:g}`.",
                "- The shunt limiter's clamp is a separate model, `shunt_limiter_va.va` (see its datasheet): put both "
                "on the same vout node; the clamp current then is this model's Iload (beyond this table's Iload range "
                "the result is an extrapolation).", "",
                f"![model table]({_rel(png, out)})", "",
                "Held-out points (not in the table; the model evaluated at the Pin each bench point reached; "
-               "tests/test_views.py runs the compiled model in ngspice on the same points and holds it within 10 %):", "",
+               "tests/test_views.py runs the compiled model in ngspice on the same points and holds it within "
+               f"{100 * spec.models().veriloga_vout_error:g} %, spec [models]):", "",
                "| Pin target (dBm) | Pin reached (dBm) | Iload (uA) | Vout bench (V) | Vout model (V) | error |",
                "|---|---|---|---|---|---|"]
         for p, m, e in sorted(va_check_rows(case), key=lambda r: (r[0]["pin_dbm_target"], r[0]["load_amps"])):
@@ -440,15 +444,8 @@ def rectifier_datasheet(cell, out: Path) -> Path:
 # ---------------------------------------------------------------------------------------------- limiter
 
 def _limiter_targets(cell) -> list[spec.SpecRow]:
-    from afar.limiter import dc
-    i_max = 0.01 * dc.V_INVISIBLE / LOAD_OHMS
-    return [
-        spec.SpecRow("i_invisible", f"current at Vout = {dc.V_INVISIBLE:g} V", "nA",
-                     "worst of the 8 codes", "<= 1 % of load current",
-                     "limiter", "issue 6", max=i_max * 1e9),
-        spec.SpecRow("trim_spread", "trimmed clamp error abs(V - 1.8 V)", "mV",
-                     f"40 Monte Carlo dies, tt 27 C, at {dc.I_CLAMP * 1e6:g} uA, code picked by the tester routine",
-                     "+/- 30 mV", "limiter", "issue 6", max=30.0)]
+    """The limiter's own rows of the spec: the current at the low-power voltage and the clamp voltage as trimmed."""
+    return [spec.row("i_1v1"), spec.row("clamp_trimmed")]
 
 
 def clamp_iv_png(case: dict, path: Path) -> Path:
@@ -461,7 +458,7 @@ def clamp_iv_png(case: dict, path: Path) -> Path:
         ax.semilogy(table["v"], np.exp(table["ln_i"][c]), ".", ms=3, color=line.get_color())
     from afar.limiter import dc
     ax.axhline(dc.I_CLAMP, color="k", ls=":", lw=0.7)
-    ax.axhline(0.01 * dc.V_INVISIBLE / LOAD_OHMS, color="r", ls="--", lw=0.7)
+    ax.axhline(1e-9 * spec.row("i_1v1").max, color="r", ls="--", lw=0.7)     # the row's unit is nA
     ax.set(xlabel="VOUT (V)", ylabel="current sunk (A)",
            title=f"{case['cell']} clamp I-V, {case['view']}, {case['corner']} (dots: model table)")
     ax.grid(True, which="both", alpha=0.3)
@@ -474,6 +471,7 @@ def clamp_iv_png(case: dict, path: Path) -> Path:
 
 def limiter_description(cell) -> str:
     from afar.cells.limiter_pair import PairClampLimiter
+    from afar.limiter import dc
     if isinstance(cell, PairClampLimiter):
         return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
                 f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to taps N, A, A2 and the emitter E "
@@ -483,7 +481,7 @@ def limiter_description(cell) -> str:
                 f"mirror ({cell.mirror.w:g}/{cell.mirror.l:g}) and a pfet_01v8 tail ({cell.tail.w:g}/{cell.tail.l:g}, "
                 "gate at E) forces V(A) - V(A2) to the pair's PTAT delta-VGS and drives the gate of the shunt "
                 f"nfet_01v8_lvt ({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}): a VEB x alpha + PTAT "
-                "threshold, flat near 1.8 V over temperature.")
+                f"threshold, flat near {dc.V_TARGET:g} V over temperature.")
     return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
             f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to a tap A and a foot F = VEB(pnp_05v5) + "
             f"VGS(MD, nfet_01v8_lvt {cell.foot.fingers} x {cell.foot.w:g}/{cell.foot.l:g}); a sense nfet_01v8_lvt "
@@ -501,7 +499,7 @@ def limiter_datasheet(cell, out: Path) -> Path:
     from afar.limiter import calibrate, dc
     pre = results_prefix(cell.name)
     block = cell.gds()
-    corners = spec.meta()["corners"]
+    corners = spec.corner_names("spec")
     summary = None
     p = characterise.RESULTS / f"{cell.name}_dc_corners.json"
     if p.is_file():
@@ -518,16 +516,18 @@ def limiter_datasheet(cell, out: Path) -> Path:
         for v, by_corner in summary["views"].items():
             per_view[v] = {
                 "v_clamp_nominal": {c: k[str(code_nom)]["v_clamp"] for c, k in by_corner.items()},
-                "i_invisible": {c: 1e9 * max(x["i_invisible"] for x in k.values()) for c, k in by_corner.items()}}
-    if mc:
-        per_view.setdefault("schematic", {})["trim_spread"] = {"tt_27C": 1e3 * mc["trimmed"]["worst_dev"]}
+                "i_1v1": {c: 1e9 * max(x["i_invisible"] for x in k.values()) for c, k in by_corner.items()}}
+    clamp_row = spec.row("clamp_trimmed")
+    if mc:       # the Monte Carlo's worst trimmed die (least margin to the window)
+        per_view.setdefault("schematic", {})["clamp_trimmed"] = {
+            pdk.TT.name: clamp_row.worst(r["v_trimmed"] for r in mc["rows"])}
     rows = [r for r in spec.load() if r.applies_to == "rectifier+limiter"]
     sys_vals, sys_note = system_row(sysp, corners)
     sys_view = system_label(sysp)
     per_sys = {sys_view: {"vout_max_0dbm": sys_vals}}
     m15 = {r.name: {} for r in spec.load() if r.name in ("vout_m15dbm", "pce_m15dbm")}
     for q in sysp:
-        if abs(q["pin_dbm_target"] + 15) < spec_check.PIN_TOL_DB:
+        if abs(q["pin_dbm_target"] - spec.row("vout_m15dbm").pin_dbm) < spec_check.PIN_TOL_DB:
             m15["vout_m15dbm"][q["corner"]] = q["vout"]
             m15["pce_m15dbm"][q["corner"]] = 100 * q["pce"]
     per_sys[sys_view].update(m15)
@@ -538,7 +538,8 @@ def limiter_datasheet(cell, out: Path) -> Path:
            f"code raises the clamp voltage monotonically. Design notes and the full characterisation: reports/{pre}.md.",
            "",
            "## Conditions (every figure below)", "",
-           "- DC clamp: VOUT swept 1.0..2.2 V in 10 mV steps by an ideal source, TRIM pins at 0 / 1.8 V, current "
+           f"- DC clamp: VOUT swept {dc.V_START:.1f}..{dc.V_STOP:.1f} V in {1e3 * dc.V_STEP:g} mV steps by an ideal source, "
+           f"TRIM pins at 0 / {dc.TRIM_HIGH:g} V, current "
            "sunk read from the source (afar.limiter.dc); clamp voltage = VOUT where the sunk current reaches "
            f"the stated current.",
            f"- Corners: {', '.join(corners)}; views: schematic = cell.spice(merged=True); extracted = Magic +C "
@@ -552,11 +553,11 @@ def limiter_datasheet(cell, out: Path) -> Path:
            "## Specification", "",
            "Rows of spec/specification.toml that apply to the block (system rows, rectifier + limiter):", "",
            spec_table(sys_rows, per_sys, {"vout_max_0dbm": sys_note}, views=(sys_view,), required=corners), "",
-           "Block targets from issue 6 (not rows of spec/specification.toml; our limit for the current is "
-           f"1 % of the load current at {dc.V_INVISIBLE:g} V: 0.01 x {dc.V_INVISIBLE:g} V / {LOAD_OHMS / 1e3:g} kOhm):", "",
-           spec_table(targets, per_view, {"trim_spread": "Monte Carlo at tt 27 C, schematic view only"},
-                      required=corners, required_for={"trim_spread": ["tt_27C"]},
-                      views_for={"trim_spread": ("schematic",)}), ""]
+           "The block's own rows of spec/specification.toml (limiter, issue 6):", "",
+           spec_table(targets, per_view, {"clamp_trimmed": f"worst of the Monte Carlo dies as trimmed at "
+                                                           f"{pdk.TT.name}, schematic view only"},
+                      required=corners, required_for={"clamp_trimmed": [pdk.TT.name]},
+                      views_for={"clamp_trimmed": ("schematic",)}), ""]
     if summary:
         md += [f"Clamp voltage (V) at {summary['i_clamp'] * 1e6:g} uA per trim code and corner:", "",
                "| view | corner | " + " | ".join(f"code {c}" for c in CODES) + " |",
@@ -593,7 +594,8 @@ def limiter_datasheet(cell, out: Path) -> Path:
                f"- Held-out sweep points (the ones in between, I > 1 nA, {len(errs)} points over 8 codes): worst current "
                f"error {100 * worst[0]:.1f} % (code {worst[1]}, {worst[2]:.2f} V, {worst[3]:.3g} A), in the model's "
                "Python twin; tests/test_views.py checks the compiled model in ngspice (current at held-out voltages "
-               "within 10 %, clamp voltage at forced currents within 5 mV).", ""]
+               f"within {100 * spec.models().clamp_va_current_error:g} %, clamp voltage at forced currents within "
+               f"{1e3 * spec.models().clamp_va_voltage_error_v:g} mV; spec [models]).", ""]
     else:
         md += ["_No characterised clamp table (python -m afar.views.clamp_va)._", ""]
     md += _views_table(cell, [("Verilog-A", f"{cell.name}_va.va")])

@@ -11,13 +11,17 @@ make all     # main job: set up, characterise (schematic, corners), sign off (DR
              # extracted corners), hold every figure against spec/specification.toml, then the limiter
              # (layout sign-off, Monte Carlo trim, rectifier + limiter system), the region model grid, the
              # rival comparison and the hand-over views; writes reports/ and views/ (hours; cached, resumable)
-make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults)
+make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults), then
+             # the planted-fault verdicts and the list of figures not yet met (spec/shortfalls.toml)
 ```
+
+`make release` refuses while spec/shortfalls.toml holds a row; `make readme` rewrites the fault table below from
+the last test run (`make test` writes no tracked file).
 
 Both create or refresh `.venv` (Python 3.11, the packages in `pyproject.toml`) and install the package.
 The EDA tools (ngspice, magic, netgen, klayout, openvaf, xschem) and the kit (`$PDK_ROOT/sky130A`) are
 expected on the machine; the first step stops with a message naming whatever is missing.
-`.ci/run` calls `make test`. Set `AFAR_JOBS` to bound parallel ngspice runs (default: the cores the process may
+`.ci/run` calls `make test` with a fresh, empty HOME. Set `AFAR_JOBS` to bound parallel ngspice runs (default: the cores the process may
 use, so `taskset` bounds it too). The test run ends with every spec table a test held figures against (ours
 beside the brief) and the time per stage (test module).
 
@@ -31,7 +35,8 @@ beside the brief) and the time per stage (test module).
 | sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction, spec check |
 | reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
 | hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
-| spec | `spec/specification.toml` | the frozen specification: brief figure, our limit, conditions, reason |
+| spec | `spec/specification.toml` | the one source of limits: each row's brief figure, our limit, its Pin (or Pin range and worst-case Pin), views and reason; the bench constants, corner lists (process, temperature), CI's worst points, the extracted view's settings, sign-off counts, model limits, the limiter's targets (`afar.spec` reads it; `tests/test_spec_ties.py` holds every user to it) |
+| not yet met | `spec/shortfalls.toml` | the one list of figures not yet met (block, figure, view, corners, measured, limit, why, owning issue); every test that holds spec rows fails on a non-passing row that is not listed and on a listed row that passes |
 | hand analysis | `docs/hand-analysis.md` | milestone-1 analysis behind the limits (`python -m afar.hand_analysis`) |
 
 Generated views (GDS, extraction output, waveforms, runs) live in `build/` and are never committed; LEF
@@ -51,42 +56,17 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 
 ## Status (what is known to fall short)
 
-- The first layout's extracted ff 85 C defect is closed by a resize (session 2): PMOS lvt 7 x 2.5 / 0.8 um
-  instead of 7 x 3.5 / 0.35 um (the hot fast corner lost its output to PMOS reverse leakage), 2 x 2 poly contacts
-  on a wider gate bar (the input runs at Q ~ 16, so the reactive current is ~Q times the real one and every ohm
-  of gate, contact and via resistance on X/Y costs real power), and 8 storage plates instead of 4 (ripple at
-  0 dBm was 23 mV with 4). Extracted R+C, -15 dBm: tt 1.447 V / 41.6 %, ss -20 C 1.618 V / 52.2 %,
-  ff 85 C 1.221 V / 29.3 %. The rest of the X/Y series resistance is in the diffusion contacts (185 and
-  585 ohm per licon on n+ and p+).
-- Ripple (rectifier alone, schematic) at 0 dBm is 10.9-12.7 mV over the five spec corners, where the rectifier
-  alone reaches 3.5-3.9 V: the limiter must take that current.
-- Limiter, two topologies. The first cell (`shunt_limiter`, reports/limiter.md) FAILS the system row "Vout <= 1.9 V
-  up to 0 dBm" cold: both extracted, 0 dBm, ss -20 C 1.918 V (its clamp falls 2.2 mV/K; F = VEB + VGS(MD)
-  extrapolates to 2.3 V at 0 K). The second cell (`shunt_limiter_pair`, reports/limiter_pair.md) is the one to
-  sign off: it multiplies VEB by 1 + R1a/RG (about 1.36) and takes its PTAT term from a 64 : 1 pfet pair's
-  delta-VGS, which is also the comparator input: flat near 1.8 V (tt, 300 uA: 1.759 / 1.788 / 1.800 V at
-  -20 / 27 / 85 C), trimmed dies 1.759..1.830 V over the five processes and -20..85 C (DC, schematic), 40-die MC
-  untrimmed sigma 23.3 mV, trimmed worst 14.1 mV from 1.8 V, 1.1 V current as trimmed <= 62.4 nA. Layout DRC 0 / 0,
-  LVS unique match. System row, rectifier (reduced R+C) + limiter (+C) both extracted, each die at its 27 C trim
-  code (session 5): 0 dBm tt 1.792 V, ss -20 C 1.765 V, ss 85 C 1.814 V, ff -20 C 1.757 V, ff 85 C 1.812 V (all
-  <= 1.9 V); -15 dBm with the limiter attached tt 1.446 V / 41.5 %, ss -20 C 1.615 V / 52.0 %, ss 85 C 1.417 V /
-  39.9 %, ff -20 C 1.447 V / 41.5 %, ff 85 C 1.219 V / 29.2 % (all pass). Still short: the clamp loop is
-  under-damped at clamp onset (load step, schematic: zeta 0.12 at ff 85 C 20 uA, 0.23 at tt); a 2 pF Miller
-  capacitor from the comparator output to VOUT removes the ringing in a schematic study, but is not in the cell or
-  its layout yet. Its hand-over views (symbol, testbench, LEF, clamp Verilog-A from the extracted view, datasheet)
-  are in views/; the rectifier's datasheet was not regenerated (its result sets are not on this machine).
-- Region model (reports/model_validation.md): the grid is complete, 140 ngspice points over all 36 configurations,
-  worst +10.1 %, none outside 15 %; benchmark one run 1369x warm, 484x cold (the cold point misses 1000x).
-- Rival comparison (reports/comparison.md) is still a partial sweep: 0 dBm at the worst corners (and the
-  cross-coupled cell's tt 0 dBm) did not run; the report lists the missing points and the command that resumes them.
-- Monte Carlo of the limiter uses the kit's mismatch (MC_MM_SWITCH=1) as is, and adds the kit's global process
-  sigmas (in ngspice the `mc` section's GAUSS(0, rel) process terms are exactly 0 and the Vth0 sigmas are
-  commented Spectre `vary` lines). They are drawn once per die from its seed and written as numbers: an
-  AGAUSS `.param` is drawn anew at every instance in ngspice (tested), which had made earlier "process" sigmas
-  per-device and inflated (breakdown in the limiter reports). Re-run with one draw per die (session 4, 40 dies):
-  the first cell's untrimmed sigma is 8.7 mV (trimmed worst 13.6 mV), not the 26.1 mV that reports/limiter.md
-  still shows; that report was not regenerated because its system points (hours of transients) are not in this
-  machine's build/.
+Every figure not yet met is a row of `spec/shortfalls.toml`, printed at the end of every test run; nothing else
+is skipped (no skipif or xfail: a missing tool is an error from `make tools`). What the tests hold, and where:
+
+- Rectifier rows (`tests/test_rectifier_sim.py`, schematic; `tests/test_rectifier_signoff.py`, extracted R+C): the
+  point rows at the spec's CI corners, and the ripple row at its worst case (spec `[ci.worst]`: 0 dBm at ff -20 C).
+- The system row (Vout up to 0 dBm with the limiter, `tests/test_limiter_power_bound.py`): held at every spec corner
+  by power conservation on the pair limiter's DC curve (Vout * (I_lim + Vout/RL) <= Pin for any passive rectifier);
+  the transient system points of `make limiter` give the figures themselves (reports/limiter_pair.md).
+- Gates at their edges: `tests/test_gates_spec.py` (rows, spec_check, settling, power convergence),
+  `tests/test_gates_signoff.py` (DRC counts in both decks, LVS verdicts, device lists), `tests/test_gates_models.py`
+  (region model, Verilog-A, clamp model), the limiter's trim window, 1.1 V current and loop damping.
 
 ## Packages
 
@@ -95,8 +75,8 @@ All named packages are served by PyPI (numpy, scipy, sympy, scikit-rf, gdstk, ji
 ## Planted faults
 
 Each fault is applied by code to a copy of a generated view (schematic netlist, generator parameters or
-GDS) and must be caught by the named check; CI fails if one passes. The table is regenerated from the last
-test run by `make test` (`python -m afar.reports.fault_table`).
+GDS) and must be caught by the named check; CI fails if one passes, is skipped or does not run. The table is
+regenerated from the last test run by `make readme` (`python -m afar.reports.fault_table --write-readme`).
 
 <!-- FAULTS:BEGIN -->
 | planted fault | check that catches it | last run |
