@@ -39,3 +39,27 @@ def test_a_step_that_moves_nothing_is_an_error():
     t, v = waveform(lambda x: 0.0 * x - 1e-3)
     with pytest.raises(ValueError, match="nothing to read"):
         st.measure(t, v, "synthetic", 3, 300e-6)
+
+
+def test_damping_row_takes_the_least_damped_current_per_corner():
+    def result(corner, decay):
+        return st.StepResult(corner, 3, 20e-6, 1.8, 1e-3, 0.01, decay, 3, 1e-6)
+    row = st.damping_row([result("tt_27C", 0.1), result("tt_27C", 0.6), result("ff_85C", 0.0)])
+    assert row.values["tt_27C"] == pytest.approx(result("tt_27C", 0.6).zeta)      # decay 0.6 rings longest
+    assert row.values["ff_85C"] == 1.0 and row.status == "FAIL"
+
+
+@pytest.mark.sim
+def test_pair_clamp_damping_at_every_spec_corner(spec_report):
+    """CI measures the damping row where it lives: every spec corner at the row's operating currents (a corner's
+    worst current decides). Corners that miss it must be on spec/shortfalls.toml."""
+    from afar import shortfalls, spec
+    from afar.cells.limiter_pair import PairClampLimiter
+    from afar.signoff import spec_check
+    res = st.run(PairClampLimiter(), corners=spec.corners("spec"))
+    assert len(res) == len(spec.corners("spec")) * len(spec.row("clamp_damping").currents_a)
+    row = st.damping_row(res)
+    spec_report("shunt_limiter_pair clamp loop, load step (schematic; per corner the least damped current)",
+                st.table(res) + "\n\n" + spec_check.table([row], spec.corner_names("spec")))
+    problems = shortfalls.unlisted([row], "shunt_limiter_pair", "schematic")
+    assert not problems, problems

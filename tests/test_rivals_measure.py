@@ -62,8 +62,10 @@ def test_lmatch_q_rejects_a_low_resistance():
 def test_q_flag_marks_only_points_above_the_limit():
     q = spec.row("q_lmatch_m15dbm").max
     assert measure.Q_REALISABLE == q
-    rows = [dict(pin_dbm_target=p, q_lmatch=x) for p, x in ((-25, q + 11), (-20, q), (-15, q - 0.1), (-10, 12.0))]
-    assert q_flagged(rows) == [-25]
+    # just past the limit (q + 0.1) is flagged, at and just inside it is not
+    rows = [dict(pin_dbm_target=p, q_lmatch=x) for p, x in ((-25, q + 11), (-22, q + 0.1), (-20, q), (-15, q - 0.1),
+                                                             (-10, 12.0))]
+    assert q_flagged(rows) == [-25, -22]
 
 
 def test_point_log_reads_committed_and_build_logs_once(tmp_path):

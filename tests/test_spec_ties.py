@@ -82,6 +82,10 @@ def test_limiter_targets():
     # the 1.1 V budget is 1 % of the load current at 1.1 V (issue 6), in the row's unit
     assert leak.max == pytest.approx(0.01 * leak.voltage_v / spec.bench().load_ohms * 1e9)
     assert trimmed.min == pytest.approx(trimmed.target - 0.03) and trimmed.max == pytest.approx(trimmed.target + 0.03)
+    from afar.limiter import stability
+    damping = spec.row("clamp_damping")
+    assert stability.CURRENTS == damping.currents_a and stability.STEP_FRACTION == damping.step_fraction
+    assert trimmed.current_a in damping.currents_a          # the loop is stepped at the trim current too
 
 
 def test_datasheet_limiter_rows_are_the_spec_rows():

@@ -41,6 +41,8 @@ class SpecRow:
     target: float | None = None                        # limiter: the value the trim aims at
     current_a: float | None = None                     # limiter: the clamp current the row is read at
     voltage_v: float | None = None                     # limiter: the VOUT the row is read at
+    currents_a: tuple[float, ...] = ()                 # limiter: the operating currents the row is read at
+    step_fraction: float | None = None                 # limiter: a load step, as a fraction of the current
 
     def __post_init__(self):
         if self.min is None and self.max is None:
@@ -160,6 +162,7 @@ def _row(d: dict) -> SpecRow:
     if "pin_range_dbm" in d:
         d["pin_range_dbm"] = tuple(d["pin_range_dbm"])
     d["views"] = tuple(d.get("views", ()))
+    d["currents_a"] = tuple(float(x) for x in d.get("currents_a", ()))
     try:
         return SpecRow(**d)
     except TypeError as exc:

@@ -26,8 +26,8 @@ from afar.limiter import dc
 
 T_UP, T_DOWN, T_STOP = 20e-6, 50e-6, 80e-6     # s: each edge gets 30 us (about 10x the closed-loop tau)
 T_EDGE, T_STEP = 1e-9, 2e-9
-STEP_FRACTION = 0.1                             # the step is 10 % of the operating current
-CURRENTS = (20e-6, dc.I_CLAMP, 1e-3)            # A: clamp onset, the 0 dBm trim current, heavy clamp
+STEP_FRACTION = spec.row("clamp_damping").step_fraction   # the load step, a fraction of the operating current
+CURRENTS = spec.row("clamp_damping").currents_a           # A: clamp onset, the 0 dBm trim current, heavy clamp
 # (element line added inside the limiter's subckt, what it is)
 CANDIDATES = (("CCMP O VSS 5p", "5 pF from the comparator output O to VSS"),
               ("CCMP O VSS 20p", "20 pF from O to VSS"),
@@ -103,6 +103,16 @@ def measure(t: np.ndarray, v: np.ndarray, corner: str, code: int, i0: float) -> 
     outside = np.nonzero(np.abs(err) > 0.05 * abs(peak))[0]
     settle = float(tw[outside[-1]] - T_UP) if len(outside) else 0.0
     return StepResult(corner, code, i0, before, after - before, peak, decay, len(ext), settle)
+
+
+def damping_row(results: list[StepResult]):
+    """The spec row clamp_damping over these step points: per corner the worst (least damped) operating current."""
+    from afar.signoff.spec_check import RowResult, status_of
+    row = spec.row("clamp_damping")
+    values = {}
+    for r in results:
+        values[r.corner] = row.worst([values[r.corner], r.zeta]) if r.corner in values else r.zeta
+    return RowResult(row, values, status_of(row, values, []))
 
 
 def damping_failures(results: list[StepResult]) -> list[StepResult]:
