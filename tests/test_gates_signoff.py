@@ -27,7 +27,7 @@ def _signoff(magic: int, klayout: int, lvs_result: LvsResult | None = None, devi
 
 
 # ---------------------------------------------------------------- DRC counts (Signoff.clean, DrcResult.clean)
-def test_drc_count_limits_are_the_spec_s():
+def test_drc_count_limits_are_the_spec_values():
     s = spec.signoff()
     assert (allowed("magic"), allowed("klayout")) == (s.magic_drc_errors_max, s.klayout_drc_items_max)
     with pytest.raises(ValueError, match="no count in spec"):

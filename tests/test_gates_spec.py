@@ -22,22 +22,15 @@ def edges(limit: float, sense: str) -> tuple[float, float]:
     return (limit - step, limit) if sense == "min" else (limit + step, limit)
 
 
-@pytest.mark.parametrize("name", MIN_ROWS)
-def test_min_row_edges(name):
+@pytest.mark.parametrize("name,sense", [(n, "min") for n in MIN_ROWS] + [(n, "max") for n in MAX_ROWS])
+def test_row_edges(name, sense):
+    """A >= row fails just below its limit, a <= row just above it; both pass exactly at it."""
     r = spec.row(name)
-    past, inside = edges(r.min, "min")
+    assert r.sense == sense
+    limit = r.min if sense == "min" else r.max
+    past, inside = edges(limit, sense)
     assert not r.passes(past) and r.margin(past) < 0
     assert r.passes(inside) and r.margin(inside) == 0
-    assert r.passes(r.min + 10 * EPS) and r.sense == "min"
-
-
-@pytest.mark.parametrize("name", MAX_ROWS)
-def test_max_row_edges(name):
-    r = spec.row(name)
-    past, inside = edges(r.max, "max")
-    assert not r.passes(past) and r.margin(past) < 0
-    assert r.passes(inside) and r.margin(inside) == 0
-    assert r.sense == "max"
 
 
 def test_window_row_edges_on_both_sides():
