@@ -189,3 +189,9 @@ def test_power_gate_edges(pin):
         assert power_converged(measure.watts(pin + sign * POWER_TOL_DB * (1 - 1e-3)), pin)
         assert not power_converged(measure.watts(pin + sign * POWER_TOL_DB * (1 + 1e-3)), pin)
     assert not power_converged(0.0, pin) and not power_converged(-1e-6, pin)
+
+
+def test_spec_check_names_a_missing_result_set(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spec_check, "RESULTS", tmp_path)
+    assert spec_check.main(["--rectifier", "nothing_here"]) == 1
+    assert "nothing_here" in capsys.readouterr().err

@@ -146,7 +146,11 @@ def main(argv=None) -> int:
     ap.add_argument("--strict", action="store_true", help="OPEN rows fail too")
     args = ap.parse_args(argv)
     area = json.loads(args.area.read_text())["area_mm2"] if args.area and args.area.is_file() else None
-    by_scope = {"rectifier": load_points(args.rectifier), "rectifier+limiter": load_points(args.system)}
+    try:
+        by_scope = {"rectifier": load_points(args.rectifier), "rectifier+limiter": load_points(args.system)}
+    except FileNotFoundError as exc:
+        print(f"SPEC CHECK FAILED: {exc}", file=sys.stderr)
+        return 1
     res = evaluate(spec.rectifier_rows(), by_scope, area, args.corners)
     text = f"## {args.title}\n\nResult sets: {', '.join(args.rectifier + args.system)}\n\n" + table(res, args.corners) + "\n"
     print(text)
