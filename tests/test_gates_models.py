@@ -34,12 +34,22 @@ def test_region_model_point_without_an_error_is_outside():
     assert validate.outside([_row(math.nan, ok=False)]) == []      # failed ngspice points are listed apart
 
 
-# ---------------------------------------------------------------- rectifier Verilog-A (views/veriloga.py)
+# ---------------------------------------------------------------- hand-over Verilog-A gates (views/veriloga.py,
+# views/clamp_va.py): each passes at its limit and fails one step past it, on either side; NaN fails
+ERROR_GATES = {
+    "veriloga_vout": (veriloga.within_vout_error, LIM.veriloga_vout_error, REL_STEP),
+    "clamp_voltage": (clamp_va.within_voltage_error, LIM.clamp_va_voltage_error_v, VOLT_STEP),
+    "clamp_current": (clamp_va.within_current_error, LIM.clamp_va_current_error, REL_STEP),
+}
+
+
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
-def test_veriloga_vout_error_at_and_just_past_its_limit(sign):
-    lim = LIM.veriloga_vout_error
-    assert veriloga.within_vout_error(sign * lim)
-    assert not veriloga.within_vout_error(sign * (lim + REL_STEP))
+@pytest.mark.parametrize("gate", sorted(ERROR_GATES))
+def test_model_error_gate_at_and_just_past_its_limit(gate, sign):
+    within, lim, step = ERROR_GATES[gate]
+    assert within(sign * lim)
+    assert not within(sign * (lim + step))
+    assert not within(math.nan)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
@@ -48,20 +58,3 @@ def test_veriloga_vout_error_from_model_and_bench(sign):
     assert veriloga.within_vout_error(veriloga.vout_error(bench * (1 + sign * (lim - REL_STEP)), bench))
     assert not veriloga.within_vout_error(veriloga.vout_error(bench * (1 + sign * (lim + REL_STEP)), bench))
     assert not veriloga.within_vout_error(veriloga.vout_error(math.nan, bench))
-
-
-# ---------------------------------------------------------------- limiter clamp Verilog-A (views/clamp_va.py)
-@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
-def test_clamp_voltage_error_at_and_just_past_its_limit(sign):
-    lim = LIM.clamp_va_voltage_error_v
-    assert clamp_va.within_voltage_error(sign * lim)
-    assert not clamp_va.within_voltage_error(sign * (lim + VOLT_STEP))
-    assert not clamp_va.within_voltage_error(math.nan)
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
-def test_clamp_current_error_at_and_just_past_its_limit(sign):
-    lim = LIM.clamp_va_current_error
-    assert clamp_va.within_current_error(sign * lim)
-    assert not clamp_va.within_current_error(sign * (lim + REL_STEP))
-    assert not clamp_va.within_current_error(math.nan)

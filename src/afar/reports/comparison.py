@@ -292,13 +292,20 @@ def at(rows, pin, key):
     return float("nan")
 
 
+def row_figure(points, name: str) -> float:
+    """A point row's figure on one corner's settled points, by spec_check's measurement; NaN when not measured."""
+    from afar.signoff.spec_check import measure_row
+    value = measure_row(spec.row(name), points)
+    return float("nan") if value is None else value
+
+
 def figure_metrics(rows, area_um2) -> dict:
     v = valid(rows)
     return {
-        "vout_m16dbm": at(rows, ROW_PIN["vout_m16dbm"], "vout"), "vout_m15dbm": at(rows, ROW_PIN["vout_m15dbm"], "vout"),
-        "pce_m15dbm": 100 * at(rows, ROW_PIN["pce_m15dbm"], "pce"),
+        # the point rows read as the spec check reads them (the row's Pin, its field and unit)
+        **{name: row_figure(v, name) for name in ROW_PIN},
         "ripple": 1e3 * max((r["ripple"] for r in v), default=float("nan")),
-        "area": area_um2 / 1e6, "q_lmatch_m15dbm": at(rows, ROW_PIN["q_lmatch_m15dbm"], "q_lmatch"),
+        "area": area_um2 / 1e6,
         # sensitivity: the Pin where Vout reaches each Vout row's limit
         "sens_m16": sensitivity(rows, spec.row("vout_m16dbm").min), "sens_m15": sensitivity(rows, spec.row("vout_m15dbm").min),
         "vout_top": at(rows, TOP_PIN, "vout"),

@@ -307,9 +307,9 @@ def system_row(points: list[dict], corners: list[str]) -> tuple[dict[str, float]
     """The spec's system row vout_max_0dbm (rectifier + limiter): a corner counts only when it has a settled point
     at the top of the row's Pin range (a maximum over its lower end alone is not the row's figure)."""
     by = spec_check.group_by_corner(points)
-    pin_lo, pin_hi = spec.row("vout_max_0dbm").pin_range_dbm
-    vals = {c: max(p["vout"] for p in by[c] if p["pin_dbm_target"] >= pin_lo - spec_check.PIN_TOL_DB)
-            for c in corners if c in by and any(p["pin_dbm_target"] >= pin_hi - spec_check.PIN_TOL_DB for p in by[c])}
+    row = spec.row("vout_max_0dbm")
+    pin_hi = row.worst_pin_dbm
+    vals = {c: v for c in corners if c in by and (v := spec_check.measure_row(row, by[c])) is not None}
     if not points:
         return vals, "no rectifier + limiter result set (build/results/<limiter>_system.json)"
     reached = {c: max(p["pin_dbm_target"] for p in pp) for c, pp in by.items()}
