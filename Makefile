@@ -1,16 +1,38 @@
 # afar-rectifier-study: generate, simulate, sign off, report.
 #   make all    - the main job: characterise (schematic, corners), sign off the layout (DRC, LVS, extraction,
-#                 extracted corners), hold everything against spec/specification.toml, write reports/
+#                 extracted corners), the limiters, the spec check, the model grid, the comparison, the views;
+#                 every step to its end, then one summary (afar.mainjob); exit 1 if anything failed
 #   make test   - the test suite (CI's short forms of every bench, sign-off and planted faults), then the planted-fault
 #                 verdicts and the list of figures not yet met (spec/shortfalls.toml)
 #   make release - refuses while spec/shortfalls.toml holds a row
 PY      := .venv/bin/python
 VENV_OK := .venv/.installed
 
-.PHONY: all test release readme venv tools characterise signoff check limiter model comparison views clean
+.PHONY: all summary test release readme venv tools characterise signoff check limiter model comparison views clean
 
-# hours of simulation on two cores; every step is cached by deck content (build/runs) and resumable
-all: characterise signoff limiter check model comparison views
+# Files one step makes for a later one. Run alone, a step makes what it lacks; inside `make all` (afar.mainjob)
+# they are passed as `make -o`, so a later step never re-runs an earlier one (it fails, naming the file).
+SIGNOFF_RC   := build/signoff/cc_rect_n2/rc/cc_rect_n2_rc.spice
+PAIR_SYSTEM  := build/results/limiter_pair_system.json
+
+# The main job: every step below in order, each to its end even after a failure, with progress lines; then one
+# summary (per step: time, ngspice runs, points planned/settled/failed and why; spec rows; spec/shortfalls.toml)
+# and exit 1 if anything failed. Hours of simulation; every step is cached by deck content (build/runs), resumable.
+all: tools
+	$(PY) -m afar.mainjob --assume-made $(SIGNOFF_RC) $(PAIR_SYSTEM)
+
+# the main job's summary of its last run (build/job/)
+summary: venv
+	$(PY) -m afar.mainjob --summary
+
+$(SIGNOFF_RC): | tools
+	$(MAKE) --no-print-directory signoff
+
+$(PAIR_SYSTEM): | tools
+	$(MAKE) --no-print-directory limiter
+
+# a step of several commands runs each of them, goes on after a failure and fails at its end
+RUN_ALL := s=0; run() { echo "+ $$*"; "$$@" || { echo "FAILED (exit $$?): $$*"; s=1; }; }
 
 $(VENV_OK): pyproject.toml
 	python3 -m venv .venv
@@ -31,36 +53,45 @@ signoff: tools
 
 # strict: a row not measured at every spec corner fails too; the system row is read from the limiter's system run
 check: tools
-	$(PY) -m afar.signoff.spec_check --strict --title "cc_rect_n2, schematic (system row: rectifier + limiter, both extracted)" \
-		--rectifier cc_rect_n2_schematic --system limiter_pair_system \
-		--area build/results/cc_rect_n2_area.json --out reports/spec_check_schematic.md
-	$(PY) -m afar.signoff.spec_check --strict --title "cc_rect_n2, extracted (R+C)" \
-		--rectifier cc_rect_n2_extracted --system limiter_pair_system \
-		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md
+	@$(RUN_ALL); \
+	run $(PY) -m afar.signoff.spec_check --strict --title "cc_rect_n2, schematic (system row: rectifier + limiter, both extracted)" \
+		--rectifier cc_rect_n2_schematic --system limiter_pair_system --block cc_rect_n2 --view schematic \
+		--area build/results/cc_rect_n2_area.json --out reports/spec_check_schematic.md; \
+	run $(PY) -m afar.signoff.spec_check --strict --title "cc_rect_n2, extracted (R+C)" \
+		--rectifier cc_rect_n2_extracted --system limiter_pair_system --block cc_rect_n2 --view extracted \
+		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md; \
+	exit $$s
 
-limiter: tools signoff
-	$(PY) -m afar.layout.limiter
-	$(PY) -m afar.limiter.calibrate
-	$(PY) -m afar.limiter.system --rectifier-view extracted
-	$(PY) -m afar.limiter.report
-	$(PY) -m afar.layout.limiter_pair
-	$(PY) -m afar.limiter.calibrate --cell pair
-	$(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --name limiter_pair_system
-	$(PY) -m afar.limiter.stability --cell pair --candidates
-	$(PY) -m afar.limiter.report pair
+limiter: tools $(SIGNOFF_RC)
+	@$(RUN_ALL); \
+	run $(PY) -m afar.layout.limiter; \
+	run $(PY) -m afar.limiter.calibrate; \
+	run $(PY) -m afar.limiter.system --rectifier-view extracted; \
+	run $(PY) -m afar.limiter.report; \
+	run $(PY) -m afar.layout.limiter_pair; \
+	run $(PY) -m afar.limiter.calibrate --cell pair; \
+	run $(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --name limiter_pair_system; \
+	run $(PY) -m afar.limiter.stability --cell pair --candidates; \
+	run $(PY) -m afar.limiter.report pair; \
+	exit $$s
 
 model: tools
-	$(PY) -m afar.model.sim_grid --grid full
-	$(PY) -m afar.model.validate
+	@$(RUN_ALL); \
+	run $(PY) -m afar.model.sim_grid --grid full; \
+	run $(PY) -m afar.model.validate; \
+	exit $$s
 
-comparison: tools signoff
-	$(PY) -m afar.reports.comparison
+# settled points of the committed log are not run again (--resume, --reuse-screen)
+comparison: tools
+	$(PY) -m afar.reports.comparison --resume --reuse-screen
 
-views: tools signoff limiter
-	$(PY) -m afar.views.characterise_table --view extracted
-	$(PY) -m afar.views.clamp_va --cell first
-	$(PY) -m afar.views.clamp_va --cell pair
-	$(PY) -m afar.views.all
+views: tools $(SIGNOFF_RC) $(PAIR_SYSTEM)
+	@$(RUN_ALL); \
+	run $(PY) -m afar.views.characterise_table --view extracted; \
+	run $(PY) -m afar.views.clamp_va --cell first; \
+	run $(PY) -m afar.views.clamp_va --cell pair; \
+	run $(PY) -m afar.views.all; \
+	exit $$s
 
 # pytest, then (whatever it returned) the planted-fault verdicts and the shortfalls list; fails if either failed
 test: tools

@@ -29,6 +29,8 @@ def test_bench_constants():
     assert inspect.signature(measure.lmatch_q).parameters["r_low"].default == b.antenna_ohms
     assert measure.Q_REALISABLE == spec.row("q_lmatch_m15dbm").max
     assert spec_check.PIN_TOL_DB == b.pin_match_db
+    assert rectifier_tran.MAX_POWER_STEPS == b.max_drive_probes
+    assert rectifier_tran.MAX_SETTLE == b.max_settle_runs
 
 
 def test_the_bench_deck_runs_at_the_spec_frequency_and_load():

@@ -105,12 +105,17 @@ class Bench:
     power_tolerance_db: float
     settle_tolerance: float
     pin_match_db: float
+    max_drive_probes: int
+    max_settle_runs: int
 
     def __post_init__(self):
         for name in ("frequency_hz", "load_ohms", "antenna_ohms", "power_tolerance_db", "settle_tolerance",
                      "pin_match_db"):
             if not getattr(self, name) > 0:
                 raise SpecError(f"spec [bench].{name} = {getattr(self, name)} must be > 0")
+        for name in ("max_drive_probes", "max_settle_runs"):
+            if not (isinstance(getattr(self, name), int) and getattr(self, name) >= 1):
+                raise SpecError(f"spec [bench].{name} = {getattr(self, name)!r} must be a whole count >= 1")
 
 
 @dataclass(frozen=True)

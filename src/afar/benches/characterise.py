@@ -50,7 +50,8 @@ def sweep_records(cell, corners, pins, netlist: str | None = None, view: str = "
             return simulate_point(cell, corner, pin, settings, netlist, view, first_guess(pin, settings)).as_dict()
         except SimulationError as exc:
             return {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)}
-    return run_parallel(one, list(jobs) if jobs is not None else [(c, p) for c in corners for p in pins])
+    return run_parallel(one, list(jobs) if jobs is not None else [(c, p) for c in corners for p in pins],
+                        what=f"{cell.name} {view} points", label=lambda j: f"{j[0].name} {j[1]:+g} dBm")
 
 
 def valid(points: list[dict]) -> list[dict]:

@@ -26,8 +26,8 @@ SAMPLES_PER_CYCLE = 100
 POWER_TOL_DB = _BENCH.power_tolerance_db
 SETTLE_TOL = _BENCH.settle_tolerance      # remaining drift (slope x tau) relative to Vout
 SETTLE_FLOOR_V = 0.05                     # Vout below this is judged as if it were this (a 0 V start has no scale)
-MAX_SETTLE = 10
-MAX_POWER_STEPS = 10
+MAX_SETTLE = _BENCH.max_settle_runs
+MAX_POWER_STEPS = _BENCH.max_drive_probes   # bracketing, then at worst a bisection every third probe
 OPTION_SETS = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=gear reltol=1e-4 itl4=200")
 
 _ENV = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
@@ -71,6 +71,7 @@ class PointResult:
     iterations: int
     load_ohms: float
     load_amps: float
+    power_steps: int = 0      # drive probes the power search used (0: a record from before this field)
     extra: dict = field(default_factory=dict)
 
     def as_dict(self) -> dict:
@@ -232,23 +233,101 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
                           f"runs at amplitude {amp:.4g} V (last slope {m['slope']:.3g} V/s)")
 
 
+@dataclass(frozen=True)
+class DriveProbe:
+    """One settle at a drive: log amplitude, delivered-power error (dB) and whether the output had settled.
+    An unsettled probe (the settle stopped early because the drive was far off) bounds the search by its sign
+    but never steers an interpolation step."""
+    x: float
+    err_db: float
+    settled: bool
+
+
+# the drive search (bracket, then secant/bisection on log amplitude): counts, not times
+DEFAULT_SLOPE_DB_PER_NEPER = 20.0      # dP(dB)/d ln(A) before two probes give one (P ~ A^2.3)
+SLOPE_BOUNDS_DB_PER_NEPER = (4.0, 200.0)
+MAX_STEP_NEPER = 0.7                   # a factor 2 in amplitude per step while bracketing
+BISECT_AFTER = 2                       # bisect when the bracket has not halved in this many steps
+
+
+def bracket(probes: list[DriveProbe]) -> tuple[DriveProbe | None, DriveProbe | None]:
+    """The tightest (below, above) pair around the target: P rises with the drive. An unsettled probe that a
+    settled one contradicts (same side of the target, the other side in x) is dropped: its error was the
+    settling's, not the drive's."""
+    settled = [p for p in probes if p.settled]
+
+    def trusted(p: DriveProbe) -> bool:
+        if p.settled:
+            return True
+        if p.err_db < 0:
+            return not any(q.err_db > 0 and q.x <= p.x for q in settled)
+        return not any(q.err_db < 0 and q.x >= p.x for q in settled)
+    usable = [p for p in probes if trusted(p)]
+    below = max((p for p in usable if p.err_db < 0), key=lambda p: (p.x, p.settled), default=None)
+    above = min((p for p in usable if p.err_db > 0), key=lambda p: (p.x, not p.settled), default=None)
+    return below, above
+
+
+def _slope(a: DriveProbe, b: DriveProbe) -> float | None:
+    if a.x == b.x or (b.err_db - a.err_db) / (b.x - a.x) <= 0:
+        return None
+    return (b.err_db - a.err_db) / (b.x - a.x)
+
+
+def next_drive(probes: list[DriveProbe], widths: list[float]) -> float:
+    """The next log amplitude. Without a bracket: a step along the local slope (the two latest probes, settled
+    ones first), at most MAX_STEP_NEPER. With one: the secant of the two latest settled probes (the two latest
+    probes while fewer have settled) when it lands inside the bracket, else bisection; bisection too when the
+    bracket has not halved in BISECT_AFTER steps (`widths`: the bracket width after each step). So the bracket
+    at least halves every BISECT_AFTER + 1 steps, and the search ends in a count set by the bracket and the
+    tolerance, whatever the curve's shape."""
+    last = probes[-1]
+    below, above = bracket(probes)
+    settled = [p for p in probes if p.settled]
+    pair = (settled[-2:] if len(settled) >= 2 else probes[-2:]) if len(probes) >= 2 else []
+    slope = _slope(*pair) if len(pair) == 2 else None
+    if below is None or above is None:
+        s = min(max(slope or DEFAULT_SLOPE_DB_PER_NEPER, SLOPE_BOUNDS_DB_PER_NEPER[0]), SLOPE_BOUNDS_DB_PER_NEPER[1])
+        ref = settled[-1] if settled and abs(settled[-1].err_db) <= abs(last.err_db) else last
+        return ref.x + min(max(-ref.err_db / s, -MAX_STEP_NEPER), MAX_STEP_NEPER)
+    lo, hi = below.x, above.x
+    mid = 0.5 * (lo + hi)
+    stalled = len(widths) > BISECT_AFTER and widths[-1] > 0.5 * widths[-1 - BISECT_AFTER]
+    if stalled or slope is None:
+        if not stalled and below.settled and above.settled:   # false position between two settled ends
+            return below.x - below.err_db * (hi - lo) / (above.err_db - below.err_db)
+        return mid
+    a = settled[-1] if settled else last
+    x = a.x - a.err_db / slope
+    margin = 0.01 * (hi - lo)
+    return x if lo + margin < x < hi - margin else mid
+
+
+def _bracket_text(probes: list[DriveProbe]) -> str:
+    below, above = bracket(probes)
+    show = lambda p: "none" if p is None else f"A={math.exp(p.x):.6g} V ({p.err_db:+.3f} dB{'' if p.settled else ', unsettled'})"
+    return f"last bracket: below {show(below)}, above {show(above)}"
+
+
 def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSettings = BenchSettings(),
                    netlist: str | None = None, view: str = "schematic",
                    guess: tuple[float, float] | None = None, settle_fn=None) -> PointResult:
     """Settle `cell` at available power pin_dbm. `netlist` overrides cell.spice() (e.g. an extracted view).
     `settle_fn` replaces `settle` (same signature and settling criterion; afar.model.grid_settle).
 
-    Outer loop: bracketed secant on log(P) versus log(amplitude), each P from a settled output."""
+    Outer loop: the drive search of `next_drive` on log amplitude, each probe from a settle at that drive;
+    at most MAX_POWER_STEPS probes, else an error naming the last bracket."""
     netlist = netlist if netlist is not None else cell.spice()
     target_db = pin_dbm
     tau = settings.load_ohms * cell.storage.farads
     if hasattr(cell, "settle_tau"):     # an output loaded by more than RL (a clamp) settles faster
         tau = cell.settle_tau(corner, netlist, settings)
     amp, v_ic = guess if guess else (math.sqrt(2 * measure.watts(pin_dbm) * 4e3) / 2, 0.5)
-    lo = hi = None   # (log amp, error dB) with error < 0 / > 0
+    probes: list[DriveProbe] = []
+    widths: list[float] = []
     runs = 0
     state = None
-    for _ in range(MAX_POWER_STEPS):
+    for step in range(1, MAX_POWER_STEPS + 1):
         m, v_ic, n, state = (settle_fn or settle)(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
         runs += n
         err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else -99.0
@@ -258,19 +337,13 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
                 amplitude=amp, vout=m["vout"], ripple=m["ripple"], pce=m["pce"], p_in=m["p_in"],
                 z_in_re=m["z"].real, z_in_im=m["z"].imag, r_par=m["r_par"], c_par=m["c_par"], r_eq=m["r_eq"],
                 q_lmatch=m["q"], slope_v_per_s=m["slope"], iterations=runs, load_ohms=settings.load_ohms,
-                load_amps=settings.load_amps)
-        x = math.log(amp)
-        if err < 0:
-            lo = (x, err)
-        else:
-            hi = (x, err)
-        if lo and hi:
-            x_new = lo[0] - lo[1] * (hi[0] - lo[0]) / (hi[1] - lo[1])
-            # keep the step inside the bracket, away from its ends
-            x_new = min(max(x_new, lo[0] + 0.1 * (hi[0] - lo[0])), hi[0] - 0.1 * (hi[0] - lo[0]))
-        else:   # P ~ A^2 from the last point, at most a factor 2 per step
-            x_new = x - min(max(err / 20.0, -0.7), 0.7)
-        amp_new = math.exp(x_new)
+                load_amps=settings.load_amps, power_steps=step)
+        tau_now = tau(m["vout"]) if callable(tau) else tau
+        probes.append(DriveProbe(math.log(amp), err, settled(m["slope"], tau_now, m["vout"])))
+        below, above = bracket(probes)
+        if below is not None and above is not None:
+            widths.append(above.x - below.x)
+        amp_new = math.exp(next_drive(probes, widths))
         if not clamped(tau, v_ic):
             v_ic *= amp_new / amp   # the output follows the drive roughly linearly
         # ... unless something clamps it (a shunt limiter): a pre-charge far above the clamp starts the clamp
@@ -278,4 +351,5 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
         v_ic = min(v_ic, getattr(cell, "vout_ceiling", math.inf))
         amp = amp_new
     raise SimulationError(f"{cell.name} {view} {corner.name} {pin_dbm} dBm: delivered power not within "
-                          f"{POWER_TOL_DB} dB after {MAX_POWER_STEPS} amplitude steps (last error {err:+.3f} dB)")
+                          f"{POWER_TOL_DB} dB after {MAX_POWER_STEPS} amplitude steps (last error {err:+.3f} dB; "
+                          f"{_bracket_text(probes)})")

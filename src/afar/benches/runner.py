@@ -2,17 +2,25 @@
 
 A deck is a complete text; its hash names its run folder under build/runs/. A finished run leaves
 `done.json` (written atomically); a failed or non-converged run raises SimulationError naming the deck.
+
+Progress and the main job's record: `run_parallel(..., what=...)` prints one line per finished item
+(done / planned, failed ones with their reason) and, inside a step of the main job (AFAR_STEP set by
+afar.mainjob), appends the tally to build/job/<step>.jsonl; each process appends its count of ngspice runs
+(run and reused from the cache) there when it exits.
 """
 from __future__ import annotations
 
+import atexit
+import fcntl
 import hashlib
 import json
 import os
 import shutil
 import signal
 import subprocess
+import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +28,7 @@ from afar import pdk
 
 BUILD = Path(os.environ.get("AFAR_BUILD", Path(__file__).resolve().parents[3] / "build"))
 RUNS = BUILD / "runs"
+JOB = BUILD / "job"            # the main job's step records (afar.mainjob)
 FAIL_MARKERS = ("timestep too small", "simulation interrupted", "singular matrix", "no such vector", "error:")
 
 
@@ -61,7 +70,9 @@ def run_deck(deck: Deck) -> Path:
     is renamed into place when it ends, so two processes (or threads) running the same deck never share one."""
     folder = RUNS / deck.key
     if (folder / "done.json").is_file():
+        _count("reused")
         return folder
+    _count("run")
     work = RUNS / f"{deck.key}.run{os.getpid()}_{threading.get_ident()}"
     if work.exists():
         shutil.rmtree(work)
@@ -104,13 +115,108 @@ def _settle(work: Path, folder: Path) -> None:
         shutil.rmtree(work, ignore_errors=True)
 
 
+# ---------------------------------------------------------------- progress and the main job's record
+_COUNTS = {"run": 0, "reused": 0}
+_COUNT_LOCK = threading.Lock()
+
+
+def _count(kind: str) -> None:
+    with _COUNT_LOCK:
+        _COUNTS[kind] += 1
+
+
+def ngspice_counts() -> dict[str, int]:
+    """ngspice runs of this process so far: started, and reused from the cache."""
+    with _COUNT_LOCK:
+        return dict(_COUNTS)
+
+
+def job_step() -> str | None:
+    """The main job's step this process runs in (afar.mainjob sets AFAR_STEP), or None outside the job."""
+    return os.environ.get("AFAR_STEP") or None
+
+
+def record(kind: str, **fields) -> None:
+    """Append one record to the running step's file build/job/<step>.jsonl (nothing outside the main job).
+    The file lock keeps the lines of parallel processes whole."""
+    step = job_step()
+    if step is None:
+        return
+    JOB.mkdir(parents=True, exist_ok=True)
+    line = json.dumps({"kind": kind, "command": " ".join(sys.argv), **fields}) + "\n"
+    with open(JOB / f"{step}.jsonl", "a") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        fh.write(line)
+
+
+@atexit.register
+def _record_counts() -> None:
+    counts = ngspice_counts()
+    if counts["run"] or counts["reused"]:
+        record("ngspice", runs=counts["run"], reused=counts["reused"])
+
+
+def item_label(item) -> str:
+    """A short name for a work item: corners by name, numbers as they are, tuples joined; long texts dropped."""
+    if isinstance(item, (tuple, list)):
+        return " ".join(t for t in (item_label(x) for x in item) if t)
+    if isinstance(item, float):
+        return f"{item:g}"
+    if isinstance(item, (int, str)) and len(str(item)) <= 40:
+        return str(item)
+    for attr in ("label", "name"):
+        v = getattr(item, attr, None)
+        if isinstance(v, str) and len(v) <= 40:
+            return v
+    return ""
+
+
+def failure_of(result) -> str | None:
+    """Why an item failed, or None: an exception, a record with 'error', or one with ok false."""
+    if isinstance(result, BaseException):
+        return f"{type(result).__name__}: {result}"
+    if isinstance(result, dict):
+        if "error" in result:
+            return str(result["error"])
+        if result.get("ok") is False:
+            return str(result.get("error", "not ok"))
+    return None
+
+
 def workers() -> int:
     # the cores this process may run on (taskset, cgroup cpusets), not the machine's count
     return max(1, int(os.environ.get("AFAR_JOBS", len(os.sched_getaffinity(0)))))
 
 
-def run_parallel(func, items, jobs: int | None = None):
-    """Map func over items on a thread pool (each call spawns ngspice processes); keeps order."""
+def run_parallel(func, items, jobs: int | None = None, what: str | None = None, label=item_label):
+    """Map func over items on a thread pool (each call spawns ngspice processes); keeps order. An exception of
+    one item is raised after every item has finished.
+
+    `what` names the work ("cc_rect_n2 schematic points"): then each finished item prints a line
+    `[what] k/n label: ok | FAILED reason` as it finishes, and the tally (planned, settled, failed with reasons)
+    goes to the main job's record."""
     items = list(items)
+    results: list = [None] * len(items)
+    errors: dict[int, BaseException] = {}
+    failed: list[dict] = []
+    if what:
+        print(f"[{what}] {len(items)} planned", flush=True)
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        return list(pool.map(func, items))
+        futures = {pool.submit(func, item): k for k, item in enumerate(items)}
+        for done, fut in enumerate(as_completed(futures), 1):
+            k = futures[fut]
+            try:
+                results[k] = fut.result()
+            except Exception as exc:        # raised below, after the rest have finished
+                errors[k] = exc
+            why = failure_of(errors.get(k, results[k]))
+            if why is not None:
+                failed.append({"item": label(items[k]), "reason": why[:400]})
+            if what:
+                print(f"[{what}] {done}/{len(items)} {label(items[k])}: "
+                      + ("ok" if why is None else "FAILED " + why[:200]), flush=True)
+    if what:
+        record("points", what=what, planned=len(items), settled=len(items) - len(failed), failed=failed)
+    if errors:
+        raise errors[min(errors)]
+    return results

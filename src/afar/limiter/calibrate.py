@@ -119,6 +119,18 @@ def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> di
     return summary
 
 
+def mc_rows(summary: dict):
+    """The limiter rows over the Monte Carlo dies (the worst die by each row's sense), as spec-check rows."""
+    from afar.signoff.spec_check import RowResult, status_of
+    out = []
+    for name, values in (("clamp_trimmed", [r["v_trimmed"] for r in summary["rows"]]),
+                         ("i_1v1", [1e9 * r["i_1v1"][str(r["code"])] for r in summary["rows"]])):
+        row = spec.row(name)
+        vals = {"mc": row.worst(values)} if values else {}
+        out.append(RowResult(row, vals, status_of(row, vals, [] if vals else ["mc"]), missing=() if vals else ("mc",)))
+    return out
+
+
 BREAKDOWN = {"kit_pr": "kit mc section only (MC_PR_SWITCH=1, MC_MM_SWITCH=0)",
              "kit_mm": "kit mc section + MC_MM_SWITCH=1 (kit mismatch)",
              "mm": "MC_PR_SWITCH=0 + MC_MM_SWITCH=1 (kit mismatch alone)",
@@ -182,3 +194,5 @@ if __name__ == "__main__":
     print(f"outside clamp_trimmed ({spec.row('clamp_trimmed').limit_text} V): {s['trim_failures'] or 'none'}; "
           f"over i_1v1 ({spec.row('i_1v1').limit_text} nA): {s['i_1v1_failures'] or 'none'}")
     print(path)
+    from afar.signoff.spec_check import record_rows
+    record_rows(f"{cell.name} Monte Carlo trim ({n} dies, schematic)", mc_rows(s), {"limiter": (cell.name, "schematic")})

@@ -130,4 +130,4 @@ def run_many(cell: Limiter, corners=(), seeds=(), netlist: str | None = None, co
         kind, x = job
         return run(cell, corner=x if kind == "corner" else None, seed=x if kind == "seed" else None,
                    netlist=netlist, codes=codes)
-    return run_parallel(one, jobs)
+    return run_parallel(one, jobs, what=f"{cell.name} dc runs")

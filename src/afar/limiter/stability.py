@@ -133,7 +133,7 @@ def run(cell, corners=spec.corners("ci"), code: int | None = None, currents=CURR
         folder = run_deck(deck(cell, corner, codes[corner.name], i0, netlist, c_store))
         a = np.loadtxt(folder / "step.txt")
         return measure(a[:, 0], a[:, 1], corner.name, codes[corner.name], i0)
-    return run_parallel(one, jobs)
+    return run_parallel(one, jobs, what=f"{cell.name} load steps", label=lambda j: f"{j[0].name} {1e6 * j[1]:g} uA")
 
 
 def table(results: list[StepResult]) -> str:
@@ -164,6 +164,8 @@ if __name__ == "__main__":
     print(f"clamp_damping ({spec.row('clamp_damping').limit_text}): "
           + (", ".join(f"{r.corner} {1e6 * r.i0:g} uA zeta {r.zeta:.2f}" for r in damping_failures(res)) or "every point passes"))
     print(save_dicts([dict(r.__dict__, zeta=r.zeta, phase_margin_deg=r.phase_margin_deg) for r in res], f"{pre}_step"))
+    from afar.signoff.spec_check import record_rows
+    record_rows(f"{cell.name} load steps (schematic)", [damping_row(res)], {"limiter": (cell.name, "schematic")})
     if args.candidates:
         worst = min(res, key=lambda r: r.zeta)
         corner = ch.corners_from_names([worst.corner])[0]

@@ -396,7 +396,7 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
         keep(r)
         print(f"{corner.name:8s} {p:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({view})", flush=True)
         return r
-    results = run_parallel(one, jobs)
+    results = run_parallel(one, jobs, what=f"{name} points", label=lambda j: f"{j[0].name} {j[1]:+g} dBm")
     return ch.RESULTS / f"{name}.json", [r for r in results if not isinstance(r, Exception)]
 
 

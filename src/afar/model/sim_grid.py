@@ -200,7 +200,7 @@ def main(argv=None) -> None:
         print(f"{job[0].label} {job[1]:+.0f} dBm: " + (f"Vo={rec['vout']:.3f} PCE={rec['pce']:.3f}"
               if rec["ok"] else "FAILED " + rec["error"][:120]), flush=True)
         return rec
-    run_parallel(one, todo)
+    run_parallel(one, todo, what="model grid points", label=lambda j: f"{j[0].label} {j[1]:+g} dBm")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from afar import pdk, spec
 from afar.benches import characterise
-from afar.benches.rectifier_tran import FREQ, LOAD_OHMS, bench_text
+from afar.benches.rectifier_tran import FREQ, LOAD_OHMS, MAX_POWER_STEPS, bench_text
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
 
@@ -20,14 +20,24 @@ REPORTS = Path(__file__).resolve().parents[3] / "reports"
 
 
 def points_table(points: list[dict]) -> str:
-    lines = ["| corner | Pin (dBm) | Vout (V) | PCE (%) | ripple (mV) | Zin (ohm) | R‖C (kohm, fF) | Req (kohm) | Q | runs |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | Pin (dBm) | Vout (V) | PCE (%) | ripple (mV) | Zin (ohm) | R‖C (kohm, fF) | Req (kohm) | Q | runs | drive probes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for p in sorted(points, key=lambda p: (p["corner"], p["pin_dbm"])):
         lines.append(f"| {p['corner']} | {p['pin_dbm']:.2f} | {p['vout']:.3f} | {100 * p['pce']:.1f} | "
                      f"{1e3 * p['ripple']:.2f} | {p['z_in_re']:.0f}{p['z_in_im']:+.0f}j | "
                      f"{p['r_par'] / 1e3:.1f}, {p['c_par'] * 1e15:.0f} | {p['r_eq'] / 1e3:.1f} | {p['q_lmatch']:.1f} | "
-                     f"{p['iterations']} |")
+                     f"{p['iterations']} | {p.get('power_steps', 0) or '—'} |")
     return "\n".join(lines)
+
+
+def search_text(points: list[dict]) -> str:
+    """The drive search's worst count over the settled points (probes of at most MAX_POWER_STEPS allowed)."""
+    counted = [p for p in points if p.get("power_steps")]
+    if not counted:
+        return "Drive search: no point records its probe count."
+    w = max(counted, key=lambda p: p["power_steps"])
+    return (f"Drive search: at most {w['power_steps']} drive probes per point (of {MAX_POWER_STEPS} allowed; "
+            f"{w['corner']} {w['pin_dbm_target']:g} dBm), {max(p['iterations'] for p in counted)} ngspice runs for the costliest point.")
 
 
 def main(argv=None) -> int:
@@ -68,6 +78,7 @@ def main(argv=None) -> int:
           bench_text(), "",
           f"![Vout and PCE versus Pin]({png.name})", "", points_table(points), "",
           f"Swept: corners {', '.join(c.name for c in corners)}; Pin {', '.join(f'{p:g}' for p in pins)} dBm.", "",
+          search_text(points), "",
           "Points that did not settle or converge (reported, not dropped):", "",
           *([f"- {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}" for p in failed] or ["- none"]), ""]
     (REPORTS / f"{cell.name}_characterisation.md").write_text("\n".join(md))

@@ -210,7 +210,8 @@ def _logged_point(args):
 def run_points(jobs, tag="") -> list[dict]:
     """Every finished point is appended to build/results/comparison_points.jsonl and to the committed
     reports/comparison_points.jsonl as it completes."""
-    return run_parallel(_logged_point, [j + (tag,) for j in jobs])
+    return run_parallel(_logged_point, [j + (tag,) for j in jobs], what=f"comparison {tag} points",
+                        label=lambda j: f"{j[0].name} {j[4]} {j[1].name} {j[2]:+g} dBm")
 
 
 def logged_points(paths=None) -> list[dict]:

@@ -68,7 +68,7 @@ def simulate_extracted(cell, netlist: str, jobs) -> list[dict]:
         except SimulationError as exc:   # reported, not dropped
             return {"cell": cell.name, "corner": corner.name, "view": "extracted", "pin_dbm_target": pin,
                     "error": str(exc)}
-    return run_parallel(one, list(jobs))
+    return run_parallel(one, list(jobs), what=f"{cell.name} extracted points", label=lambda j: f"{j[0].name} {j[1]:+g} dBm")
 
 
 def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:

@@ -135,6 +135,17 @@ def load_points(names: list[str]) -> list[dict]:
     return [p for p in points if "error" not in p]
 
 
+def record_rows(title: str, results: list[RowResult], owners: dict[str, tuple[str, str]]) -> None:
+    """The rows' verdicts into the main job's record (afar.mainjob's summary); owners: scope -> (block, view)."""
+    from afar.benches.runner import record
+    rows = []
+    for r in results:
+        block, view = owners.get(r.row.applies_to, owners["rectifier"])
+        rows.append({"row": r.row.name, "status": r.status, "values": r.values, "missing": list(r.missing),
+                     "block": block, "view": view})
+    record("rows", title=title, rows=rows)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Hold results against spec/specification.toml")
     ap.add_argument("--rectifier", nargs="+", required=True, help="result sets (build/results/NAME.json) of the rectifier")
@@ -144,14 +155,22 @@ def main(argv=None) -> int:
     ap.add_argument("--title", default="Specification check")
     ap.add_argument("--out", type=Path, help="write the table as markdown here too")
     ap.add_argument("--strict", action="store_true", help="OPEN rows fail too")
+    ap.add_argument("--block", default="cc_rect_n2", help="the block the rectifier rows belong to")
+    ap.add_argument("--view", default="schematic", help="the view of the rectifier result sets (a spec view)")
+    ap.add_argument("--system-block", default="shunt_limiter_pair", help="the block of the rectifier+limiter rows")
+    ap.add_argument("--system-view", default="extracted", help="the view of the system result sets")
     args = ap.parse_args(argv)
     area = json.loads(args.area.read_text())["area_mm2"] if args.area and args.area.is_file() else None
     try:
         by_scope = {"rectifier": load_points(args.rectifier), "rectifier+limiter": load_points(args.system)}
     except FileNotFoundError as exc:
         print(f"SPEC CHECK FAILED: {exc}", file=sys.stderr)
+        from afar.benches.runner import record
+        record("error", reason=f"{args.title}: {exc}")
         return 1
     res = evaluate(spec.rectifier_rows(), by_scope, area, args.corners)
+    record_rows(args.title, res, {"rectifier": (args.block, args.view),
+                                  "rectifier+limiter": (args.system_block, args.system_view)})
     text = f"## {args.title}\n\nResult sets: {', '.join(args.rectifier + args.system)}\n\n" + table(res, args.corners) + "\n"
     print(text)
     if args.out:

@@ -86,7 +86,8 @@ def main(argv=None) -> int:
         print(f"{role} Pin={pin} Iload={iload:g} -> Vout={r['vout']:.4f} V ({r['iterations']} runs)", flush=True)
         return r
 
-    run_parallel(one, todo)
+    run_parallel(one, todo, what=f"{cell.name} {args.view} table points",
+                 label=lambda j: f"{j[2]} {j[0]:+g} dBm {1e6 * j[1]:g} uA")
     recs = read_records(cell, args.view, net_sha)
     CASES.mkdir(parents=True, exist_ok=True)
     out = {"cell": cell.name, "view": args.view, "corner": CORNER.name, "load_ohms": BenchSettings().load_ohms,

@@ -1,0 +1,140 @@
+"""The main job (issue 26): every step runs to its end, progress lines as items finish, one summary that names what
+failed, exit 1 when anything failed. The driver is run for real on stand-in steps (a stand-in `make` on PATH); the
+Makefile's own wiring is read with `make -n`."""
+import json
+import os
+import stat
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from afar import mainjob
+from afar.benches import runner
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture()
+def job_dir(tmp_path, monkeypatch):
+    d = tmp_path / "job"
+    monkeypatch.setattr(runner, "JOB", d)
+    monkeypatch.setattr(mainjob, "JOB", d)
+    return d
+
+
+def test_progress_lines_and_the_step_record(job_dir, monkeypatch, capsys):
+    """Each finished item prints `[what] k/n label: ok | FAILED reason`; the tally with every failure's reason goes to
+    the step's record; an item's exception is raised after the others have finished."""
+    monkeypatch.setenv("AFAR_STEP", "characterise")
+
+    def one(x):
+        if x == 2:
+            return {"error": "not settled after 10 runs"}
+        if x == 3:
+            raise runner.SimulationError("ngspice failed")
+        return {"vout": x}
+    with pytest.raises(runner.SimulationError, match="ngspice failed"):
+        runner.run_parallel(one, [1, 2, 3, 4], jobs=2, what="demo points", label=lambda x: f"point {x}")
+    out = capsys.readouterr().out
+    assert "[demo points] 4 planned" in out
+    assert sum(f"/4 point {k}: ok" in out for k in (1, 4)) == 2
+    assert "point 2: FAILED not settled after 10 runs" in out and "point 3: FAILED SimulationError: ngspice failed" in out
+    recs = mainjob.read_records("characterise")
+    pts = [r for r in recs if r["kind"] == "points"]
+    assert len(pts) == 1 and pts[0]["planned"] == 4 and pts[0]["settled"] == 2
+    assert sorted(f["item"] for f in pts[0]["failed"]) == ["point 2", "point 3"]
+
+
+def test_no_record_outside_the_job(job_dir, monkeypatch):
+    monkeypatch.delenv("AFAR_STEP", raising=False)
+    assert runner.run_parallel(lambda x: x + 1, [1, 2], what="demo") == [2, 3]
+    assert not job_dir.exists()
+
+
+def _summary(**kw):
+    records = [{"kind": "step", "exit": kw.get("exit", 0), "wall_s": 12.0},
+               {"kind": "ngspice", "runs": 7, "reused": 3},
+               {"kind": "points", "what": "w", "planned": 5, "settled": 5 - len(kw.get("failed", [])),
+                "failed": kw.get("failed", [])}]
+    if "rows" in kw:
+        records.append({"kind": "rows", "title": "t", "rows": kw["rows"]})
+    return mainjob.summarise("signoff", records)
+
+
+def _row(status):
+    return {"row": "ripple", "status": status, "values": {"tt_27C": 8.4}, "missing": [], "block": "cc_rect_n2",
+            "view": "extracted"}
+
+
+def test_the_summary_names_each_kind_of_failure_and_passes_when_none():
+    ok = _summary(rows=[_row("PASS")])
+    assert (ok.runs, ok.reused, ok.planned, ok.settled, ok.wall_s) == (7, 3, 5, 5, 12.0)
+    assert mainjob.problems([ok]) == []
+    cases = {"a step's exit": _summary(exit=2),
+             "a point not measured": _summary(failed=[{"item": "ff_m20C -25 dBm", "reason": "bracket"}]),
+             "a FAIL row": _summary(rows=[_row("FAIL")]),
+             "an OPEN row": _summary(rows=[_row("OPEN")]),
+             "a step not run": mainjob.summarise("views", [])}
+    for what, s in cases.items():
+        found = mainjob.problems([ok, s])
+        assert len(found) == 1, (what, found)
+    assert "ff_m20C -25 dBm: bracket" in mainjob.problems([cases["a point not measured"]])[0]
+    assert "did not run" in mainjob.problems([cases["a step not run"]])[0]
+    text = mainjob.summary_text([ok, cases["a FAIL row"]])
+    assert "| signoff | 0 | 12 | 7 + 3 | 5 | 5 | 0 |" in text
+    assert "Figures not yet met (spec/shortfalls.toml)" in text and "Verdict: FAILED (1)" in text
+
+
+def test_an_unknown_step_is_a_clear_error(capsys):
+    assert mainjob.main(["--steps", "characterise,nokit", "--summary"]) == 2
+    assert "unknown step(s) ['nokit']" in capsys.readouterr().err
+
+
+def test_the_job_runs_every_step_after_a_failure_and_fails_at_the_end(job_dir, tmp_path, monkeypatch, capsys):
+    """A stand-in `make`: step signoff exits 2, the others succeed; every step still runs, in order, and the summary
+    names the failed step; without a failure the job exits 0."""
+    fake = tmp_path / "bin" / "make"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n"
+                    'echo "$AFAR_STEP" >> "$STEPS_LOG"\n'
+                    'case "$*" in *"-o made.spice"*) ;; *) exit 9;; esac\n'
+                    '[ "$AFAR_STEP" = "$FAIL_STEP" ] && exit 2\nexit 0\n')
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("STEPS_LOG", str(tmp_path / "steps.txt"))
+    monkeypatch.setenv("FAIL_STEP", "signoff")
+    assert mainjob.main(["--assume-made", "made.spice"]) == 1
+    assert (tmp_path / "steps.txt").read_text().split() == list(mainjob.STEP_NAMES)
+    out = capsys.readouterr().out
+    assert "- step signoff: exit 2" in out and "resumable state:" in out
+    assert [mainjob.summarise(n, mainjob.read_records(n)).exit for n in mainjob.STEP_NAMES] == \
+        [2 if n == "signoff" else 0 for n in mainjob.STEP_NAMES]
+    monkeypatch.setenv("FAIL_STEP", "none")
+    (tmp_path / "steps.txt").unlink()
+    assert mainjob.main(["--assume-made", "made.spice", "--steps", "check,views"]) == 0
+    assert (tmp_path / "steps.txt").read_text().split() == ["check", "views"]
+
+
+def _make_n(*args):
+    return subprocess.run(["make", "-n", "--no-print-directory", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_the_makefile_runs_the_job_and_every_step_is_a_target():
+    r = _make_n("all")
+    assert r.returncode == 0 and "-m afar.mainjob --assume-made" in r.stdout, r.stdout + r.stderr
+    made = r.stdout.split("--assume-made", 1)[1].split("\n")[0].split()
+    assert made, "the job passes the files one step makes for another"
+    for step in mainjob.STEP_NAMES:
+        r = _make_n(*[a for f in made for a in ("-o", f)], step)
+        assert r.returncode == 0, (step, r.stderr)
+        # inside the job a step never re-runs another one
+        others = [s for s in mainjob.STEP_NAMES if s != step]
+        assert not any(f"make --no-print-directory {o}" in r.stdout for o in others), (step, r.stdout)
+
+
+def test_a_step_run_alone_makes_what_it_lacks():
+    """Outside the job, `make views` with its inputs out of date (-B) first makes the sign-off and the limiter."""
+    r = _make_n("-B", "views")
+    assert r.returncode == 0, r.stderr
+    assert "make --no-print-directory signoff" in r.stdout and "make --no-print-directory limiter" in r.stdout
