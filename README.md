@@ -8,12 +8,24 @@ ideal conjugate match), laid out by our own code, extracted and compared.
 
 ```
 make all     # main job: set up, characterise (schematic, corners), sign off (DRC, LVS, R+C extraction,
-             # extracted corners), hold every figure against spec/specification.toml, then the limiter
-             # (layout sign-off, Monte Carlo trim, rectifier + limiter system), the region model grid, the
-             # rival comparison and the hand-over views; writes reports/ and views/ (hours; cached, resumable)
+             # extracted corners), the limiters (layout sign-off, Monte Carlo trim, rectifier + limiter system,
+             # load steps), hold every figure against spec/specification.toml, the region model grid, the rival
+             # comparison and the hand-over views; writes reports/ and views/ (hours; cached, resumable)
 make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults), then
              # the planted-fault verdicts and the list of figures not yet met (spec/shortfalls.toml)
 ```
+
+`make all` (`python -m afar.mainjob`) runs the steps `characterise signoff limiter check model comparison views` in
+order, each to its end even when an earlier one failed (a step of several commands runs all of them). It prints
+where each step keeps its resumable state, one line per finished point (`[what] done/planned point: ok` or
+`FAILED reason`), and ends with one summary: per step the exit status, wall time, ngspice runs (run and reused
+from the cache), points planned / settled / failed with the reason; the spec rows the job held (PASS / FAIL /
+OPEN, and whether the shortfalls list holds them); the shortfalls list; and every reason the job failed. It exits
+1 when a step failed, a point could not be measured or a held row is not PASS. `make summary` prints the summary
+of the last run again (from `build/job/`). A step also runs alone (`make limiter`); it then first makes what it
+reads from an earlier step (the rectifier's extraction, the pair limiter's system points) if that is missing,
+while inside `make all` a step never re-runs another. `python benchmarks/main_job.py --cores N` times the whole
+job on a clean clone (reports/main_job_benchmark.md).
 
 `make release` refuses while spec/shortfalls.toml holds a row; `make readme` rewrites the fault table below from
 the last test run (`make test` writes no tracked file).
@@ -46,7 +58,11 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 
 - Differential drive: two antiphase ideal sine sources at 900 MHz; the input power is the power they
   deliver (time average of v*i), which under an ideal conjugate match equals the available power. The drive
-  amplitude is found by a bracketed secant on log P versus log amplitude to within 0.05 dB.
+  amplitude is searched on log amplitude (`rectifier_tran.next_drive`): steps along the local slope until the
+  requested power is bracketed, then the secant of the settled probes inside the bracket, bisection when the
+  bracket has not halved in two steps; a probe whose output had not settled bounds the bracket (dropped when a
+  settled probe contradicts it) and steers a step only while fewer than two probes have settled. The power tolerance and the count of probes
+  (spec `[bench]`) are the spec's; a point that needs more probes is an error naming its last bracket.
 - Each point is settled: the storage nodes are pre-charged (`.ic`) and the pre-charge is iterated until it
   is its own steady state and the late-cycle slope of Vout times RL*C is below 0.2 % of Vout. A point that
   does not settle or converge is an error naming the deck, never a result.
