@@ -59,6 +59,8 @@ def _summary(**kw):
                 "failed": kw.get("failed", [])}]
     if "rows" in kw:
         records.append({"kind": "rows", "title": "t", "rows": kw["rows"]})
+    if "clean" in kw:
+        records.append({"kind": "signoff", "cell": "cc_rect_n2", "clean": kw["clean"], "text": "magic 1 error\nLVS ok"})
     return mainjob.summarise("signoff", records)
 
 
@@ -68,19 +70,21 @@ def _row(status):
 
 
 def test_the_summary_names_each_kind_of_failure_and_passes_when_none():
-    ok = _summary(rows=[_row("PASS")])
+    ok = _summary(rows=[_row("PASS")], clean=True)
     assert (ok.runs, ok.reused, ok.planned, ok.settled, ok.wall_s) == (7, 3, 5, 5, 12.0)
     assert mainjob.problems([ok]) == []
     cases = {"a step's exit": _summary(exit=2),
              "a point not measured": _summary(failed=[{"item": "ff_m20C -25 dBm", "reason": "bracket"}]),
              "a FAIL row": _summary(rows=[_row("FAIL")]),
              "an OPEN row": _summary(rows=[_row("OPEN")]),
+             "a sign-off not clean": _summary(clean=False),
              "a step not run": mainjob.summarise("views", [])}
     for what, s in cases.items():
         found = mainjob.problems([ok, s])
         assert len(found) == 1, (what, found)
     assert "ff_m20C -25 dBm: bracket" in mainjob.problems([cases["a point not measured"]])[0]
     assert "did not run" in mainjob.problems([cases["a step not run"]])[0]
+    assert "sign-off of cc_rect_n2 not clean: magic 1 error | LVS ok" in mainjob.problems([cases["a sign-off not clean"]])[0]
     text = mainjob.summary_text([ok, cases["a FAIL row"]])
     assert "| signoff | 0 | 12 | 7 + 3 | 5 | 5 | 0 |" in text
     assert "Figures not yet met (spec/shortfalls.toml)" in text and "Verdict: FAILED (1)" in text

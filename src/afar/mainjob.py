@@ -65,6 +65,7 @@ class StepSummary:
     failed: list[dict] = field(default_factory=list)     # {item, reason, what}
     rows: list[dict] = field(default_factory=list)       # spec rows held in this step: {title, row, status, ...}
     errors: list[str] = field(default_factory=list)      # what a command of the step said when it gave up
+    signoffs: list[dict] = field(default_factory=list)   # physical sign-offs run in this step: {cell, clean, text}
 
 
 def read_records(name: str, folder: Path | None = None) -> list[dict]:
@@ -92,6 +93,8 @@ def summarise(name: str, records: list[dict]) -> StepSummary:
             s.rows += [dict(x, title=r["title"]) for x in r["rows"]]
         elif kind == "error":
             s.errors.append(r["reason"])
+        elif kind == "signoff":
+            s.signoffs.append({k: r[k] for k in ("cell", "clean", "text")})
     return s
 
 
@@ -104,6 +107,8 @@ def problems(summaries: list[StepSummary]) -> list[str]:
             out.append(f"step {s.name}: did not run")
         elif s.exit != 0:
             out.append(f"step {s.name}: exit {s.exit}" + "".join(f"; {e[:200]}" for e in s.errors))
+        out += [f"step {s.name}: sign-off of {x['cell']} not clean: {' | '.join(x['text'].splitlines())[:300]}"
+                for x in s.signoffs if not x["clean"]]
         out += [f"step {s.name}: point not measured: {f['what']} {f['item']}: {f['reason'][:160]}" for f in s.failed]
         out += [f"step {s.name}: spec row {r['row']} {r['status']} ({r['title']})" for r in s.rows
                 if r["status"] != "PASS"]
@@ -145,7 +150,9 @@ def summary_text(summaries: list[StepSummary]) -> str:
     from afar import shortfalls
     failed = [f"- {s.name}: {f['what']} {f['item']}: {f['reason'][:300]}" for s in summaries for f in s.failed]
     rows = shortfalls.load()
+    signed = [f"- {s.name}: {x['cell']}: {'clean' if x['clean'] else 'NOT CLEAN'}" for s in summaries for x in s.signoffs]
     out = ["== main job: summary ==", "", steps_table(summaries), "",
+           "Physical sign-off (Magic and KLayout DRC, netgen LVS, device list):", *(signed or ["- none run"]), "",
            "Points not measured (each with its reason):", *(failed or ["- none"]), "",
            "Spec rows held by the job:", rows_table(summaries) if any(s.rows for s in summaries) else "- none held", "",
            f"Figures not yet met (spec/shortfalls.toml): {len(rows)}", shortfalls.table(rows) if rows else "(none)", ""]

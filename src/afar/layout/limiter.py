@@ -192,3 +192,4 @@ if __name__ == "__main__":      # python -m afar.layout.limiter [outdir]: GDS + 
     (views / f"{block.cell.name}.lef").write_text(text)
     print(res)
     print(f"area {block.bbox.w:.3f} x {block.bbox.h:.3f} um = {block.area_um2 / 1e6:.5f} mm2")
+    sys.exit(0 if res.clean else 1)          # a block that is not clean fails its step

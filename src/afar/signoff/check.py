@@ -66,4 +66,6 @@ def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_ce
         res.lvs = lvs(res.extraction.lvs, cell.name, schem, schematic_cell or cell.name, workdir)
         res.devices_layout = device_list(res.extraction.lvs.read_text(), cell.name)
         res.devices_schematic = device_list(schematic, schematic_cell or cell.name)
+    from afar.benches.runner import record
+    record("signoff", cell=cell.name, clean=res.clean, text=str(res))      # the main job's summary
     return res
