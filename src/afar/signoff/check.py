@@ -55,11 +55,15 @@ def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_ce
     workdir = Path(workdir).resolve()
     gds = write_gds(cell, workdir / f"{cell.name}.gds")
     res = Signoff(cell.name, npc_missing=npc_missing(cell))
+    say = lambda what: print(f"[sign-off {cell.name}] {what} ({workdir})", flush=True)   # progress of a long step
     if drc:
+        say("Magic drc(full)")
         res.magic = magic_drc(gds, cell.name, workdir)
         if klayout:
+            say("KLayout DRC")
             res.klayout = klayout_drc(gds, cell.name, workdir)
     if schematic is not None:
+        say("extraction and netgen LVS")
         res.extraction = extract(gds, cell.name, workdir)
         schem = workdir / f"{cell.name}.schematic.spice"
         schem.write_text(schematic)
