@@ -142,3 +142,45 @@ def test_a_step_run_alone_makes_what_it_lacks():
     r = _make_n("-B", "views")
     assert r.returncode == 0, r.stderr
     assert "make --no-print-directory signoff" in r.stdout and "make --no-print-directory limiter" in r.stdout
+
+
+def test_results_keep_the_order_of_the_items_when_they_finish_out_of_order():
+    import threading
+    gate = threading.Event()
+
+    def one(x):
+        if x == 0:
+            gate.wait(5)          # the first item finishes last
+        elif x == 3:
+            gate.set()
+        return x * 10
+    assert runner.run_parallel(one, [0, 1, 2, 3], jobs=4, what="order") == [0, 10, 20, 30]
+
+
+def test_a_label_that_raises_loses_no_result(job_dir, monkeypatch):
+    monkeypatch.setenv("AFAR_STEP", "model")
+    assert runner.run_parallel(lambda x: {"error": "e"} if x else x, [0, 1], what="w", label=lambda x: 1 / 0) == \
+        [0, {"error": "e"}]
+    pts = [r for r in mainjob.read_records("model") if r["kind"] == "points"]
+    assert pts[0]["settled"] == 1 and "ZeroDivisionError in its label" in pts[0]["failed"][0]["item"]
+
+
+def test_a_torn_record_line_is_named_not_fatal(job_dir):
+    job_dir.mkdir()
+    (job_dir / "views.jsonl").write_text('{"kind": "step", "exit": 0, "wall_s": 1}\n{"kind": "poi\n')
+    s = mainjob.summarise("views", mainjob.read_records("views"))
+    assert s.exit == 0 and s.errors == ["views.jsonl line 2 unreadable"]
+
+
+def test_a_step_of_several_commands_runs_each_and_fails_at_its_end(tmp_path):
+    """The Makefile's RUN_ALL under make's own shell: a failing command is named, the next still runs, the step
+    fails; with every command passing it passes."""
+    mk = tmp_path / "steps.mk"
+    mk.write_text("bad:\n\t@$(RUN_ALL); run false; run sh -c 'echo second ran'; exit $$s\n"
+                  "good:\n\t@$(RUN_ALL); run true; run true; exit $$s\n")
+    r = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-f", str(mk), "bad"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0 and "FAILED (exit 1): false" in r.stdout and "second ran" in r.stdout, r.stdout
+    r = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-f", str(mk), "good"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr

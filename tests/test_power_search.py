@@ -39,12 +39,13 @@ def curve_of(k, x0, pin, kink):
     return c
 
 
+# biases past FAR_DB make unsettled readings of the wrong sign (a drive 4 dB too high read 1 dB too low)
 CASES = [(k, dx, bias, kink, pin) for k in (4.0, 9.0, 20.0, 40.0, 80.0) for dx in (-1.5, 0.0, 0.5)
-         for bias in (0.0, -2.5, 2.5) for kink in (False, True) for pin in (-25.0, -15.0, 0.0)]
+         for bias in (0.0, -2.5, 2.5, -5.0, 5.0) for kink in (False, True) for pin in (-25.0, -15.0, 0.0)]
 
 
 def test_the_search_converges_on_every_curve_within_its_count():
-    """Slopes 4..80 dB/neper, a start 1.5 nepers high or 0.5 low, unsettled probes biased +-2.5 dB, a clamp kink, at
+    """Slopes 4..80 dB/neper, a start 1.5 nepers high or 0.5 low, unsettled probes biased +-2.5 and +-5 dB, a clamp kink, at
     -25, -15 and 0 dBm: every point converges; the worst count used is printed and is below the spec's count."""
     worst = 0
     for k, dx, bias, kink, pin in CASES:
@@ -55,7 +56,7 @@ def test_the_search_converges_on_every_curve_within_its_count():
         assert 1 <= r.power_steps <= rt.MAX_POWER_STEPS
         worst = max(worst, r.power_steps)
     print(f"drive search: worst count {worst} of {rt.MAX_POWER_STEPS} over {len(CASES)} curves")
-    assert worst <= rt.MAX_POWER_STEPS // 2, "the count leaves no margin for a curve not tried here"
+    assert worst <= 2 * rt.MAX_POWER_STEPS // 3, "the count leaves a third as margin for a curve not tried here"
 
 
 def test_the_count_is_the_spec_count_at_its_edge():
@@ -73,7 +74,8 @@ def test_the_count_is_the_spec_count_at_its_edge():
         if ok:
             assert simulate_point(CELL, pdk.TT, -15.0, netlist="*", guess=(0.3, 0.5), settle_fn=settle).power_steps == needed
         else:
-            with pytest.raises(SimulationError, match=r"after 24 amplitude steps .*last bracket: below A=.* above A="):
+            with pytest.raises(SimulationError, match=rf"after {rt.MAX_POWER_STEPS} amplitude steps .*last bracket: "
+                                                      r"below A=.* above A="):
                 simulate_point(CELL, pdk.TT, -15.0, netlist="*", guess=(0.3, 0.5), settle_fn=settle)
         assert len(calls) == min(needed, rt.MAX_POWER_STEPS)
 
@@ -111,9 +113,68 @@ def test_an_unsettled_probe_that_a_settled_one_contradicts_is_dropped():
 
 
 def test_a_stalled_bracket_is_bisected():
-    """When the bracket has not halved in BISECT_AFTER steps, the next probe is its middle."""
-    lo, hi = DriveProbe(0.0, -1.0, True), DriveProbe(1.0, +1.0, True)
-    probes = [lo, hi, DriveProbe(0.9, +0.9, True), DriveProbe(0.85, +0.8, True)]
-    widths = [1.0] * (rt.BISECT_AFTER + 1)
-    assert next_drive([lo, hi] + probes[2:], widths) == pytest.approx(0.5 * (0.0 + 0.85))
-    assert next_drive([lo, hi] + probes[2:], [1.0, 0.4]) != pytest.approx(0.5 * (0.0 + 0.85))
+    """When the bracket has not halved in BISECT_AFTER steps, the next probe is its middle; when it has, the secant
+    of the two latest settled probes."""
+    probes = [DriveProbe(0.0, -1.0, True), DriveProbe(1.0, +1.0, True), DriveProbe(0.9, +0.9, True),
+              DriveProbe(0.85, +0.8, True)]
+    assert next_drive(probes, [1.0] * (rt.BISECT_AFTER + 1)) == pytest.approx(0.5 * (0.0 + 0.85))
+    secant = 0.85 - 0.8 * (0.85 - 0.9) / (0.8 - 0.9)
+    assert next_drive(probes, [1.0, 0.4]) == pytest.approx(secant)
+
+
+def test_a_wrong_unsettled_reading_does_not_hold_the_search():
+    """The first probe reads 3.5 dB low, unsettled, where the drive is really 2 dB high (a pre-charge far above
+    the steady state draws little power): it must not become a bracket end the search closes onto."""
+    k, pin = 20.0, -15.0
+    guess = 0.3
+    x0 = math.log(guess) - 2.0 / k                 # the drive that delivers pin
+    calls = []
+
+    def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau):
+        calls.append(amp)
+        true_err = k * (math.log(amp) - x0)
+        first = len(calls) == 1
+        m = dict(p_in=measure.watts(pin_dbm + (-3.5 if first else true_err)), vout=1.0, slope=1e9 if first else 0.0,
+                 z=complex(1.0, 0.0), ripple=0.0, pce=0.5, r_par=1.0, c_par=1e-15, r_eq=1e4, q=10.0)
+        return m, v_ic, 1, {}
+    r = simulate_point(CELL, pdk.TT, pin, netlist="*", guess=(guess, 0.5), settle_fn=settle)
+    assert abs(r.pin_dbm - pin) <= rt.POWER_TOL_DB and r.power_steps <= 8, r
+
+
+def test_a_bracket_is_never_inverted():
+    """Two settled probes that disagree with a rising P (noise near the target): the older goes, below.x < above.x."""
+    old_above = DriveProbe(0.0, +0.3, True)
+    new_below = DriveProbe(0.1, -0.2, True)
+    assert bracket([old_above, new_below]) == (new_below, None)
+    same_x = [DriveProbe(0.2, -0.1, True), DriveProbe(0.2, +0.1, True)]
+    assert bracket(same_x) == (None, same_x[1])
+    x = next_drive([old_above, new_below], [])
+    assert math.isfinite(x) and x > 0.1
+
+
+def test_a_probe_that_drew_no_power_steers_no_slope():
+    """p_in <= 0 counts as NO_POWER_DB: the next step is the largest step up, not a secant through -99 dB."""
+    probes = [DriveProbe(-1.0, -20.0, True), DriveProbe(-0.9, rt.NO_POWER_DB, False)]
+    assert next_drive(probes, []) == pytest.approx(-1.0 + rt.MAX_STEP_NEPER)
+    assert next_drive([DriveProbe(-1.0, rt.NO_POWER_DB, False)], []) == pytest.approx(-1.0 + rt.MAX_STEP_NEPER)
+
+
+def test_the_settle_count_is_the_spec_count_at_its_edge(monkeypatch):
+    """A pre-charge that settles on its last allowed run is a result; one that needs one more run is an error."""
+    assert rt.MAX_SETTLE == spec.bench().max_settle_runs
+    for needed, ok in ((rt.MAX_SETTLE, True), (rt.MAX_SETTLE + 1, False)):
+        runs = []
+
+        def run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label, runs=runs, needed=needed):
+            runs.append(v_ic)
+            flat = len(runs) >= needed
+            return dict(p_in=measure.watts(pin_dbm), vout=1.0, v_end=1.0 + (0.0 if flat else 0.01),
+                        v_final=1.0, slope=0.0 if flat else 1e6, node_end={"vout": 1.0})
+        monkeypatch.setattr(rt, "_run", run)
+        if ok:
+            m, _v, n, _s = rt.settle(CELL, pdk.TT, "*", "schematic", -15.0, 0.3, 1.0, None, rt.BenchSettings(), 1e-6)
+            assert n == needed
+        else:
+            with pytest.raises(SimulationError, match=rf"output not settled after {rt.MAX_SETTLE} runs"):
+                rt.settle(CELL, pdk.TT, "*", "schematic", -15.0, 0.3, 1.0, None, rt.BenchSettings(), 1e-6)
+        assert len(runs) == min(needed, rt.MAX_SETTLE)

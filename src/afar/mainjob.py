@@ -72,7 +72,14 @@ def read_records(name: str, folder: Path | None = None) -> list[dict]:
     path = (folder or JOB) / f"{name}.jsonl"
     if not path.is_file():
         return []
-    return [json.loads(line) for line in path.read_text().splitlines() if line.strip()]
+    out = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if line.strip():
+            try:
+                out.append(json.loads(line))
+            except json.JSONDecodeError:     # a process killed mid-line: said, not fatal
+                out.append({"kind": "error", "reason": f"{path.name} line {n} unreadable"})
+    return out
 
 
 def summarise(name: str, records: list[dict]) -> StepSummary:

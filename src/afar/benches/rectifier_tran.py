@@ -248,57 +248,84 @@ DEFAULT_SLOPE_DB_PER_NEPER = 20.0      # dP(dB)/d ln(A) before two probes give o
 SLOPE_BOUNDS_DB_PER_NEPER = (4.0, 200.0)
 MAX_STEP_NEPER = 0.7                   # a factor 2 in amplitude per step while bracketing
 BISECT_AFTER = 2                       # bisect when the bracket has not halved in this many steps
+RESOLVE_NEPER = 1e-4                   # a bracket this narrow holds no other answer: an unsettled end is probed again
+NO_POWER_DB = -99.0                    # the error a probe that drew no power counts as
 
 
-def bracket(probes: list[DriveProbe]) -> tuple[DriveProbe | None, DriveProbe | None]:
-    """The tightest (below, above) pair around the target: P rises with the drive. An unsettled probe that a
-    settled one contradicts (same side of the target, the other side in x) is dropped: its error was the
-    settling's, not the drive's."""
+def trusted(probes: list[DriveProbe]) -> list[DriveProbe]:
+    """The probes that may bound the search, in probe order. An unsettled probe that a settled one contradicts
+    (same side of the target, the other side in x, or the same x) is dropped: its error was the settling's, not
+    the drive's."""
     settled = [p for p in probes if p.settled]
 
-    def trusted(p: DriveProbe) -> bool:
+    def ok(p: DriveProbe) -> bool:
         if p.settled:
             return True
         if p.err_db < 0:
             return not any(q.err_db > 0 and q.x <= p.x for q in settled)
         return not any(q.err_db < 0 and q.x >= p.x for q in settled)
-    usable = [p for p in probes if trusted(p)]
-    below = max((p for p in usable if p.err_db < 0), key=lambda p: (p.x, p.settled), default=None)
-    above = min((p for p in usable if p.err_db > 0), key=lambda p: (p.x, not p.settled), default=None)
-    return below, above
+    return [p for p in probes if ok(p)]
+
+
+def bracket(probes: list[DriveProbe]) -> tuple[DriveProbe | None, DriveProbe | None]:
+    """The tightest (below, above) pair of trusted probes around the target: P rises with the drive. Where two
+    probes disagree with that (the one below the target at a drive no lower than the one above: noise, or an
+    unsettled reading), the older of the two goes, so a bracket always has below.x < above.x."""
+    usable = trusted(probes)
+    while True:
+        below = max((p for p in usable if p.err_db < 0), key=lambda p: (p.x, p.settled), default=None)
+        above = min((p for p in usable if p.err_db > 0), key=lambda p: (p.x, not p.settled), default=None)
+        if below is None or above is None or below.x < above.x:
+            return below, above
+        usable.remove(below if usable.index(below) < usable.index(above) else above)
 
 
 def _slope(a: DriveProbe, b: DriveProbe) -> float | None:
-    if a.x == b.x or (b.err_db - a.err_db) / (b.x - a.x) <= 0:
+    """dP(dB)/d ln A between two probes, None unless finite and rising."""
+    if a.x == b.x:
         return None
-    return (b.err_db - a.err_db) / (b.x - a.x)
+    k = (b.err_db - a.err_db) / (b.x - a.x)
+    return k if math.isfinite(k) and k > 0 else None
 
 
 def next_drive(probes: list[DriveProbe], widths: list[float]) -> float:
-    """The next log amplitude. Without a bracket: a step along the local slope (the two latest probes, settled
-    ones first), at most MAX_STEP_NEPER. With one: the secant of the two latest settled probes (the two latest
-    probes while fewer have settled) when it lands inside the bracket, else bisection; bisection too when the
-    bracket has not halved in BISECT_AFTER steps (`widths`: the bracket width after each step). So the bracket
-    at least halves every BISECT_AFTER + 1 steps, and the search ends in a count set by the bracket and the
-    tolerance, whatever the curve's shape."""
-    last = probes[-1]
-    below, above = bracket(probes)
-    settled = [p for p in probes if p.settled]
-    pair = (settled[-2:] if len(settled) >= 2 else probes[-2:]) if len(probes) >= 2 else []
+    """The next log amplitude, from the trusted probes (a probe that drew no power steers no slope).
+
+    Without a bracket: a step along the local slope (the two latest settled probes, else the two latest), at most
+    MAX_STEP_NEPER. With one: the secant of those two probes when it lands inside the bracket, else bisection;
+    bisection too when the bracket has not halved in BISECT_AFTER steps (`widths`: the bracket width after each
+    step), so a bracket at least halves every BISECT_AFTER + 1 steps. An unsettled end that the secant of two
+    settled probes points past, or that the bracket has closed onto (narrower than RESOLVE_NEPER or than the
+    power tolerance over the slope), is probed once more first: settled there, it either holds or is dropped,
+    so a wrong unsettled reading cannot hold the search."""
+    usable = trusted(probes)
+    steer = [p for p in usable if p.err_db > NO_POWER_DB]
+    settled = [p for p in steer if p.settled]
+    pair = settled[-2:] if len(settled) >= 2 else steer[-2:]
     slope = _slope(*pair) if len(pair) == 2 else None
+    below, above = bracket(probes)
     if below is None or above is None:
         s = min(max(slope or DEFAULT_SLOPE_DB_PER_NEPER, SLOPE_BOUNDS_DB_PER_NEPER[0]), SLOPE_BOUNDS_DB_PER_NEPER[1])
-        ref = settled[-1] if settled and abs(settled[-1].err_db) <= abs(last.err_db) else last
+        if settled and (not steer or abs(settled[-1].err_db) <= abs(steer[-1].err_db)):
+            ref = settled[-1]
+        else:
+            ref = steer[-1] if steer else probes[-1]
         return ref.x + min(max(-ref.err_db / s, -MAX_STEP_NEPER), MAX_STEP_NEPER)
     lo, hi = below.x, above.x
     mid = 0.5 * (lo + hi)
+    x = pair[-1].x - pair[-1].err_db / slope if slope else None
+    # an unsettled end that the settled probes' secant points past, or that the bracket has closed onto, is
+    # probed again (once): settled there it holds or is dropped, so a wrong unsettled reading cannot hold the search
+    both_settled = len(pair) == 2 and pair[0].settled and pair[1].settled
+    for end, past in ((below, x is not None and x <= lo), (above, x is not None and x >= hi)):
+        closed = hi - lo < RESOLVE_NEPER or (slope is not None and (hi - lo) * slope < POWER_TOL_DB)
+        if not end.settled and ((both_settled and past) or closed) and sum(p.x == end.x for p in probes) == 1:
+            return end.x
     stalled = len(widths) > BISECT_AFTER and widths[-1] > 0.5 * widths[-1 - BISECT_AFTER]
-    if stalled or slope is None:
+    if stalled or x is None:
         if not stalled and below.settled and above.settled:   # false position between two settled ends
             return below.x - below.err_db * (hi - lo) / (above.err_db - below.err_db)
         return mid
-    a = settled[-1] if settled else last
-    x = a.x - a.err_db / slope
     margin = 0.01 * (hi - lo)
     return x if lo + margin < x < hi - margin else mid
 
@@ -330,7 +357,7 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
     for step in range(1, MAX_POWER_STEPS + 1):
         m, v_ic, n, state = (settle_fn or settle)(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
         runs += n
-        err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else -99.0
+        err = measure.dbm(m["p_in"]) - target_db if m["p_in"] > 0 else NO_POWER_DB
         if power_converged(m["p_in"], target_db):
             return PointResult(
                 cell=cell.name, corner=corner.name, view=view, pin_dbm_target=pin_dbm, pin_dbm=measure.dbm(m["p_in"]),

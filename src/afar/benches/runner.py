@@ -210,11 +210,15 @@ def run_parallel(func, items, jobs: int | None = None, what: str | None = None, 
             except Exception as exc:        # raised below, after the rest have finished
                 errors[k] = exc
             why = failure_of(errors.get(k, results[k]))
+            try:
+                name = label(items[k])
+            except Exception as exc:         # a label is for people: it never loses a result
+                name = f"item {k} ({type(exc).__name__} in its label)"
             if why is not None:
-                failed.append({"item": label(items[k]), "reason": why[:400]})
+                failed.append({"item": name, "reason": why[:400]})
             if what:
-                print(f"[{what}] {done}/{len(items)} {label(items[k])}: "
-                      + ("ok" if why is None else "FAILED " + why[:200]), flush=True)
+                print(f"[{what}] {done}/{len(items)} {name}: " + ("ok" if why is None else "FAILED " + why[:200]),
+                      flush=True)
     if what:
         record("points", what=what, planned=len(items), settled=len(items) - len(failed), failed=failed)
     if errors:

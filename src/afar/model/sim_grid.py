@@ -190,10 +190,10 @@ def main(argv=None) -> None:
     ap.add_argument("--retry-failed", action="store_true", help="run failed points again (model start)")
     args = ap.parse_args(argv)
     jobs = [(c, p) for c in configs(args.grid) for p in args.pins if not args.only or c.label in args.only]
-    todo = [j for j in jobs if not ledger_record(j[0], j[1], pdk.TT) and (
-            not _path(j[0], j[1], pdk.TT).is_file()
-            or (args.retry_failed and not json.loads(_path(j[0], j[1], pdk.TT).read_text())["ok"]))]
-    print(f"{len(jobs)} points, {len(todo)} to run", flush=True)
+    # every point not settled in the ledger; one that failed before is read back as failed (its reason counted
+    # in the main job's tally) unless --retry-failed runs it again
+    todo = [j for j in jobs if not ledger_record(j[0], j[1], pdk.TT)]
+    print(f"{len(jobs)} points, {len(todo)} not in the ledger (settled points are kept in {LEDGER})", flush=True)
 
     def one(job):
         rec = run_point(*job, retry_failed=args.retry_failed)
