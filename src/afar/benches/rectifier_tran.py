@@ -245,7 +245,9 @@ class DriveProbe:
 
 # the drive search (bracket, then secant/bisection on log amplitude): counts, not times
 DEFAULT_SLOPE_DB_PER_NEPER = 20.0      # dP(dB)/d ln(A) before two probes give one (P ~ A^2.3)
-SLOPE_BOUNDS_DB_PER_NEPER = (4.0, 200.0)
+# a load whose conductance does not fall with the drive takes at least P ~ A^2 (20/ln 10 dB per neper); a flatter
+# pair of probes is an unsettled reading, not the load, and must not make a step longer than the square law's
+SLOPE_BOUNDS_DB_PER_NEPER = (20.0 / math.log(10.0), 200.0)
 MAX_STEP_NEPER = 0.7                   # a factor 2 in amplitude per step while bracketing
 BISECT_AFTER = 2                       # bisect when the bracket has not halved in this many steps
 RESOLVE_NEPER = 1e-4                   # a bracket this narrow holds no other answer: an unsettled end is probed again
