@@ -184,3 +184,36 @@ def test_a_step_of_several_commands_runs_each_and_fails_at_its_end(tmp_path):
     r = subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-f", str(mk), "good"],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
+
+
+def test_each_row_holder_records_its_rows_inside_the_job(job_dir, tmp_path, monkeypatch):
+    """spec_check's main (rectifier, layout and system rows), and the limiter's Monte Carlo and load-step rows, go
+    to the step's record with their block and view; a row whose owner is not given is a named error."""
+    from afar import spec
+    from afar.limiter import calibrate, stability
+    from afar.signoff import spec_check
+    monkeypatch.setenv("AFAR_STEP", "check")
+    monkeypatch.setattr(spec_check, "RESULTS", tmp_path)
+    point = {"cell": "cc_rect_n2", "corner": "tt_27C", "view": "schematic", "pin_dbm_target": -15.0, "pin_dbm": -15.0,
+             "vout": 1.4, "pce": 0.4, "q_lmatch": 14.0, "ripple": 0.005}
+    (tmp_path / "rect.json").write_text(json.dumps([point, dict(point, pin_dbm_target=-16.0)]))
+    (tmp_path / "sys.json").write_text(json.dumps([dict(point, pin_dbm_target=0.0, vout=1.8)]))
+    area = tmp_path / "area.json"
+    area.write_text(json.dumps({"area_mm2": 0.015}))
+    assert spec_check.main(["--rectifier", "rect", "--system", "sys", "--area", str(area), "--corners", "tt_27C",
+                            "--title", "demo", "--view", "extracted"]) == 0
+    mc = {"rows": [{"v_trimmed": 1.80, "code": 3, "i_1v1": {"3": 40e-9}}]}
+    spec_check.record_rows("mc", calibrate.mc_rows(mc), {"limiter": ("shunt_limiter_pair", "schematic")})
+    step = stability.StepResult("tt_27C", 3, 20e-6, 1.7, 1e-3, 2e-3, 0.1, 3, 1e-6)
+    spec_check.record_rows("steps", [stability.damping_row([step])], {"limiter": ("shunt_limiter_pair", "schematic")})
+    rows = mainjob.summarise("check", mainjob.read_records("check")).rows
+    got = {(r["title"], r["row"]): (r["block"], r["view"], r["status"]) for r in rows}
+    assert {n for t, n in got if t == "demo"} == {r.name for r in spec.rectifier_rows()}
+    assert got[("demo", "area")][:2] == ("cc_rect_n2", "layout")
+    assert got[("demo", "vout_max_0dbm")][:2] == ("shunt_limiter_pair", "extracted")
+    assert got[("demo", "vout_m15dbm")] == ("cc_rect_n2", "extracted", "PASS")
+    assert got[("mc", "clamp_trimmed")] == ("shunt_limiter_pair", "schematic", "PASS")
+    assert got[("mc", "i_1v1")][2] == "PASS"
+    assert got[("steps", "clamp_damping")][2] in ("PASS", "FAIL")
+    with pytest.raises(KeyError, match="no \\(block, view\\) for rows that apply to 'limiter'"):
+        spec_check.record_rows("x", calibrate.mc_rows(mc), {"rectifier": ("cc_rect_n2", "schematic")})

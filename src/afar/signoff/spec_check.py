@@ -140,7 +140,10 @@ def record_rows(title: str, results: list[RowResult], owners: dict[str, tuple[st
     from afar.benches.runner import record
     rows = []
     for r in results:
-        block, view = owners.get(r.row.applies_to, owners["rectifier"])
+        if r.row.applies_to not in owners:
+            raise KeyError(f"record_rows: no (block, view) for rows that apply to '{r.row.applies_to}' "
+                           f"(given: {', '.join(owners)})")
+        block, view = owners[r.row.applies_to]
         rows.append({"row": r.row.name, "status": r.status, "values": r.values, "missing": list(r.missing),
                      "block": block, "view": view})
     record("rows", title=title, rows=rows)
@@ -169,7 +172,7 @@ def main(argv=None) -> int:
         record("error", reason=f"{args.title}: {exc}")
         return 1
     res = evaluate(spec.rectifier_rows(), by_scope, area, args.corners)
-    record_rows(args.title, res, {"rectifier": (args.block, args.view),
+    record_rows(args.title, res, {"rectifier": (args.block, args.view), "layout": (args.block, "layout"),
                                   "rectifier+limiter": (args.system_block, args.system_view)})
     text = f"## {args.title}\n\nResult sets: {', '.join(args.rectifier + args.system)}\n\n" + table(res, args.corners) + "\n"
     print(text)
