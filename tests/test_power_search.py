@@ -178,27 +178,3 @@ def test_the_settle_count_is_the_spec_count_at_its_edge(monkeypatch):
             with pytest.raises(SimulationError, match=rf"output not settled after {rt.MAX_SETTLE} runs"):
                 rt.settle(CELL, pdk.TT, "*", "schematic", -15.0, 0.3, 1.0, None, rt.BenchSettings(), 1e-6)
         assert len(runs) == min(needed, rt.MAX_SETTLE)
-
-
-def test_a_clamped_cell_settles_before_its_power_is_judged(monkeypatch):
-    """Off by 1.5 dB on its second run: a plain cell returns the probe unsettled (the drive is wrong, settle later);
-    a cell with a clamp (its tau has `clamped`) keeps settling, because its clamp loop's state, not the drive,
-    sets the power it draws until it has settled. Both return at once when 3 dB off."""
-    def stand_in(err_db):
-        runs = []
-
-        def run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label):
-            runs.append(v_ic)
-            flat = len(runs) >= 4
-            return dict(p_in=measure.watts(pin_dbm + err_db), vout=1.0, v_end=1.0 + (0.0 if flat else 0.01),
-                        v_final=1.0, slope=0.0 if flat else 1e6, node_end={"vout": 1.0})
-        return run, runs
-
-    def clamp_tau(vout):
-        return 1e-6
-    clamp_tau.clamped = lambda vout: True
-    for tau, err, expect in ((1e-6, 1.5, 2), (clamp_tau, 1.5, 4), (1e-6, 3.5, 1), (clamp_tau, 3.5, 1)):
-        run, runs = stand_in(err)
-        monkeypatch.setattr(rt, "_run", run)
-        _m, _v, n, _s = rt.settle(CELL, pdk.TT, "*", "schematic", -10.0, 0.6, 1.7, None, rt.BenchSettings(), tau)
-        assert n == expect == len(runs), (tau, err, n)

@@ -215,10 +215,7 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
         m = _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, f"A={amp:.5g} ic={v_ic:.5g}")
         state = m["node_end"]
         err_db = measure.dbm(m["p_in"]) - pin_dbm if m["p_in"] > 0 else -99.0
-        # the drive is wrong: settle later. Not so on a cell with a clamp (a limiter on the output): the clamp's loop
-        # is slower than a run, and until it has settled the power drawn says more about the loop's state (fully
-        # on after a higher drive, pulling the output below the clamp) than about the drive
-        far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2 and getattr(tau, "clamped", None) is None)
+        far = abs(err_db) > 3.0 or (abs(err_db) > 1.0 and it >= 2)   # the drive is wrong: settle later
         tau_now = tau(m["vout"]) if callable(tau) else tau
         if far or settled(m["slope"], tau_now, m["vout"]):
             return m, v_ic, it, state
