@@ -75,15 +75,18 @@ limiter: tools $(SIGNOFF_RC)
 	run $(PY) -m afar.limiter.report pair; \
 	exit $$s
 
+# the two design-flow cases of the validation report (Wei section II.C): its sensitivity and load, then twice the load
 model: tools
 	@$(RUN_ALL); \
 	run $(PY) -m afar.model.sim_grid --grid full; \
+	run $(PY) -m afar.model.design_flow --sensitivity-dbm -18 --rl 160e3; \
+	run $(PY) -m afar.model.design_flow --sensitivity-dbm -22 --rl 320e3; \
 	run $(PY) -m afar.model.validate; \
 	exit $$s
 
-# settled points of the committed log are not run again (--resume, --reuse-screen)
+# settled points of the committed log are not run again (--resume, --reuse-screen); the written verdict is kept
 comparison: tools
-	$(PY) -m afar.reports.comparison --resume --reuse-screen
+	$(PY) -m afar.reports.comparison --resume --reuse-screen --verdict reports/comparison_verdict.md
 
 views: tools $(SIGNOFF_RC) $(PAIR_SYSTEM)
 	@$(RUN_ALL); \

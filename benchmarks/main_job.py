@@ -76,6 +76,7 @@ def report(r: dict) -> str:
              "read from that run.", "",
              f"Commit {r['commit'][:10]}, {r['date']}; `make all` on {r['cores']} of the machine's {r['machine_cores']} "
              f"cores ({r['cpu']}), AFAR_JOBS={r['cores']}, fresh HOME, empty build/. Exit status {r['exit']}.", "",
+             *([f"Note: {r['note']}", ""] if r.get("note") else []),
              "| step | exit | wall (s) | wall (min) | ngspice runs | reused from cache | points planned | settled | failed |",
              "|---|---|---|---|---|---|---|---|---|"]
     for s in r["steps"]:
@@ -100,6 +101,7 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--workdir", type=Path, default=None, help="an empty folder for the clone (default: a new temp one)")
     ap.add_argument("--report-only", action="store_true")
+    ap.add_argument("--note", default=None, help="a remark kept with the result (e.g. what differed from the commit)")
     args = ap.parse_args(argv)
     if not args.report_only:
         if args.cores < 1:
@@ -107,6 +109,9 @@ def main(argv=None) -> int:
         r = run(args.cores, args.workdir or Path(tempfile.mkdtemp(prefix="afar-main-job-")))
         RESULT.write_text(json.dumps(r, indent=1) + "\n")
     r = json.loads(RESULT.read_text())
+    if args.note:
+        r["note"] = args.note
+        RESULT.write_text(json.dumps(r, indent=1) + "\n")
     REPORT.write_text(report(r))
     print(REPORT.read_text())
     return 0

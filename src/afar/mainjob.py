@@ -146,10 +146,10 @@ def rows_table(summaries: list[StepSummary]) -> str:
             vals = ", ".join(f"{c} {v:.4g}" for c, v in r["values"].items()) or "—"
             if r.get("missing"):
                 vals += "; not measured: " + ", ".join(r["missing"])
-            entry = next((x for x in listed if x.block == r["block"] and x.figure == r["row"]
-                          and x.view == r["view"]), None)
+            corners = list(r["values"]) + list(r.get("missing", []))
+            entries = [x for x in listed if any(x.covers(r["block"], r["row"], r["view"], c) for c in corners)]
             lines.append(f"| {r['title']} | {r['row']} | {vals} | {r['status']} | "
-                         f"{'issue #' + str(entry.issue) if entry else 'no'} |")
+                         f"{', '.join(f'issue #{x.issue}' for x in entries) or 'no'} |")
     return "\n".join(lines)
 
 

@@ -1,13 +1,13 @@
-## cc_rect_n2, schematic
+## cc_rect_n2, schematic (system row: rectifier + limiter, both extracted)
 
-Result sets: cc_rect_n2_schematic
+Result sets: cc_rect_n2_schematic, limiter_pair_system
 
 | parameter | unit | brief | our limit | tt_27C | ss_m20C | ss_85C | ff_m20C | ff_85C | layout | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Vout at -16 dBm | V | >= 0.9 | >= 0.9 | 1.603 | 1.719 | 1.61 | 1.578 | 1.424 | — | +0.524 | PASS |
-| Vout at -15 dBm | V | >= 1.1 | >= 1.1 | 1.701 | 1.838 | 1.72 | 1.669 | 1.517 | — | +0.417 | PASS |
-| PCE at -15 dBm | % | >= 25 | >= 25 | 57.6 | 67.01 | 58.66 | 55.25 | 45.68 | — | +20.7 | PASS |
-| Vout up to 0 dBm | V | <= 1.9 | <= 1.9 | — | — | — | — | — | — | — | OPEN (not measured at tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C) |
-| ripple | mV | <= 20 | <= 20 | 11.73 | 11.25 | 10.88 | 12.72 | 11.79 | — | +7.28 | PASS |
+| Vout at -16 dBm | V | >= 0.9 | >= 0.9 | 1.605 | 1.717 | 1.613 | 1.581 | 1.432 | — | +0.532 | PASS |
+| Vout at -15 dBm | V | >= 1.1 | >= 1.1 | 1.704 | 1.839 | 1.721 | 1.674 | 1.52 | — | +0.42 | PASS |
+| PCE at -15 dBm | % | >= 25 | >= 25 | 57.39 | 66.93 | 58.58 | 54.9 | 45.49 | — | +20.5 | PASS |
+| Vout up to 0 dBm | V | <= 1.9 | <= 1.9 | 1.792 | 1.765 | 1.815 | 1.757 | 1.812 | — | +0.0852 | PASS |
+| ripple | mV | <= 20 | <= 20 | 11.74 | 11.26 | 10.88 | 12.76 | 11.8 | — | +7.24 | PASS |
 | area per rectifier | mm2 | <= 0.04 | <= 0.04 | — | — | — | — | — | 0.01547 | +0.0245 | PASS |
-| L-match Q at -15 dBm (added) | - | (not in brief) | <= 30 | 17.02 | 17.64 | 17.47 | 16.5 | 16.08 | — | +12.4 | PASS |
+| L-match Q at -15 dBm (added) | - | (not in brief) | <= 30 | 17 | 17.63 | 17.46 | 16.45 | 16.05 | — | +12.4 | PASS |

@@ -30,36 +30,38 @@ Bounding box 84.140 x 183.915 um = 0.01547 mm2 (drawn GDS of the cell object, th
 - Load: 160 kOhm from VOUT to VSS; ISO tied to VOUT; no limiter unless stated.
 - Settled points: storage nodes pre-charged and iterated to their own steady state; measured over the last 10 carrier cycles: Vout = mean, ripple = peak-to-peak, PCE = Vout^2/RL / Pin, input impedance from the fundamental (parallel Rp, Cp), Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin).
 - Corners: tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C (spec/specification.toml); tt = tt_27C; worst = the corner of least margin.
-- Views: schematic = cell.spice() with explicit junction areas; extracted = Magic R+C extraction of the signed-off layout, resistors below the sign-off's R_SHORT merged on quiet nets (afar.signoff.rectifier_signoff).
+- Views: schematic = cell.spice() with explicit junction areas; extracted = Magic R+C extraction of the signed-off layout, resistors below 1 ohm and every resistor inside the quiet nets VOUT, VSS, ISO, V1 shorted (spec [views.extracted], afar.benches.views.reduced_extraction).
 
 ## Specification
 
 | parameter | conditions | unit | brief | our limit | tt schematic | worst schematic (corner) | tt extracted | worst extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Vout at -16 dBm | Pin = -16 dBm, RL = 160 kOhm, settled mean over 10 late cycles | V | >= 0.9 | >= 0.9 | 1.603 | 1.424 (ff_85C) | 1.348 | 1.122 (ff_85C) | +0.222 | **PASS** |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.701 | 1.517 (ff_85C) | 1.452 | 1.221 (ff_85C) | +0.121 | **PASS** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 57.6 | 45.68 (ff_85C) | 41.45 | 29.31 (ff_85C) | +4.31 | **PASS** |
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier schematic + limiter-extracted: tt 1.793, worst 1.924 (ss_m20C) V; system row: see shunt_limiter_datasheet.md) |
-| ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.73 | 12.72 (ff_m20C) | 7.557 | 8.38 (ff_m20C) | +7.28 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
+| Vout at -16 dBm | Pin = -16 dBm, RL = 160 kOhm, settled mean over 10 late cycles | V | >= 0.9 | >= 0.9 | 1.605 | 1.432 (ff_85C) | 1.345 | 1.12 (ff_85C) | +0.22 | **PASS** |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.704 | 1.52 (ff_85C) | 1.45 | 1.22 (ff_85C) | +0.12 | **PASS** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 57.39 | 45.49 (ff_85C) | 41.52 | 29.34 (ff_85C) | +4.34 | **PASS** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier-extracted+limiter-extracted: tt 1.792, worst 1.815 (ss_85C) V; system row: see shunt_limiter_datasheet.md) |
+| ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.74 | 12.76 (ff_m20C) | 7.503 | 8.352 (ff_m20C) | +7.24 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
 | area per rectifier | layout bounding box of the whole block incl. storage capacitor | mm2 | <= 0.04 | <= 0.04 | — | — | 0.01547 | 0.01547 (layout) | +0.0245 | **PASS** |
-| L-match Q at -15 dBm (added) | Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin), 72 Ohm antenna, Pin = -15 dBm | - | (not in brief) | <= 30 | 17.02 | 17.64 (ss_m20C) | 15.43 | 16.75 (ss_m20C) | +12.4 | **PASS** |
+| L-match Q at -15 dBm (added) | Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin), 72 Ohm antenna, Pin = -15 dBm | - | (not in brief) | <= 30 | 17 | 17.63 (ss_m20C) | 15.44 | 16.78 (ss_m20C) | +12.4 | **PASS** |
 
-For information (no limit): rectifier alone, Vout at 0 dBm — schematic: ff_85C 3.506 V, ff_m20C 3.519 V, ss_85C 3.889 V, ss_m20C 3.882 V, tt_27C 3.705 V; extracted: ff_85C 3.216 V, ff_m20C 3.277 V, ss_85C 3.541 V, ss_m20C 3.603 V, tt_27C 3.421 V.
+For information (no limit): rectifier alone, Vout at 0 dBm — schematic: ff_85C 3.507 V, ff_m20C 3.524 V, fs_27C 3.676 V, sf_27C 3.738 V, ss_85C 3.889 V, ss_m20C 3.884 V, tt_27C 3.707 V; extracted: ff_85C 3.205 V, ff_m20C 3.274 V, ss_85C 3.535 V, ss_m20C 3.596 V, tt_27C 3.412 V.
 
 Points behind the figures:
 
 | view | result set | corner | Pin targets (dBm) | Pin reached (dBm, range) |
 |---|---|---|---|---|
-| schematic | cc_rect_n2_schematic.json | ff_85C | -16, -15, -10, 0 | -16.05 .. 0.02 |
-| schematic | cc_rect_n2_schematic.json | ff_m20C | -16, -15, -10, 0 | -16.04 .. 0.02 |
-| schematic | cc_rect_n2_schematic.json | ss_85C | -16, -15, -10, 0 | -16.03 .. 0.02 |
-| schematic | cc_rect_n2_schematic.json | ss_m20C | -16, -15, -10, 0 | -16.03 .. 0.02 |
-| schematic | cc_rect_n2_schematic.json | tt_27C | -16, -15, -10, 0 | -16.02 .. 0.02 |
-| extracted | cc_rect_n2_extracted.json | ff_85C | -16, -15, 0 | -15.97 .. 0.05 |
-| extracted | cc_rect_n2_extracted.json | ff_m20C | -16, -15, 0 | -15.98 .. 0.02 |
-| extracted | cc_rect_n2_extracted.json | ss_85C | -16, -15, 0 | -15.96 .. 0.03 |
-| extracted | cc_rect_n2_extracted.json | ss_m20C | -16, -15, 0 | -15.95 .. 0.03 |
-| extracted | cc_rect_n2_extracted.json | tt_27C | -16, -15, 0 | -15.97 .. 0.04 |
+| schematic | cc_rect_n2_schematic.json | ff_85C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -25.00 .. 0.03 |
+| schematic | cc_rect_n2_schematic.json | ff_m20C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.99 .. 0.04 |
+| schematic | cc_rect_n2_schematic.json | fs_27C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -25.03 .. 0.04 |
+| schematic | cc_rect_n2_schematic.json | sf_27C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -25.01 .. 0.02 |
+| schematic | cc_rect_n2_schematic.json | ss_85C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.99 .. 0.02 |
+| schematic | cc_rect_n2_schematic.json | ss_m20C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.98 .. 0.03 |
+| schematic | cc_rect_n2_schematic.json | tt_27C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.99 .. 0.03 |
+| extracted | cc_rect_n2_extracted.json | ff_85C | -16, -15, 0 | -15.99 .. -0.00 |
+| extracted | cc_rect_n2_extracted.json | ff_m20C | -16, -15, 0 | -16.00 .. -0.00 |
+| extracted | cc_rect_n2_extracted.json | ss_85C | -16, -15, 0 | -16.00 .. -0.00 |
+| extracted | cc_rect_n2_extracted.json | ss_m20C | -16, -15, 0 | -16.00 .. -0.00 |
+| extracted | cc_rect_n2_extracted.json | tt_27C | -22, -19, -16, -15, -12, -7, 0 | -22.00 .. -0.00 |
 
 ## Curves
 
@@ -77,16 +79,16 @@ Points behind the figures:
 
 ![model table](cc_rect_n2_va_table.png)
 
-Held-out points (not in the table; the model evaluated at the Pin each bench point reached; tests/test_views.py runs the compiled model in ngspice on the same points and holds it within 10 %):
+Held-out points (not in the table; the model evaluated at the Pin each bench point reached; tests/test_views.py runs the compiled model in ngspice on the same points and holds it within 10 %, spec [models]):
 
 | Pin target (dBm) | Pin reached (dBm) | Iload (uA) | Vout bench (V) | Vout model (V) | error |
 |---|---|---|---|---|---|
-| -15 | -15.020 | 0.5 | 1.4319 | 1.4036 | -1.98 % |
-| -15 | -15.047 | 4.5 | 1.2809 | 1.2241 | -4.43 % |
-| -14 | -14.038 | 1.25 | 1.5139 | 1.4755 | -2.54 % |
-| -10 | -9.986 | 3.75 | 1.9014 | 1.8841 | -0.91 % |
-| -9 | -8.953 | 0.5 | 2.0583 | 2.0482 | -0.49 % |
-| -9 | -8.982 | 4.5 | 2.0079 | 1.9952 | -0.63 % |
+| -15 | -14.997 | 0.5 | 1.4345 | 1.4087 | -1.80 % |
+| -15 | -15.047 | 4.5 | 1.2809 | 1.2263 | -4.26 % |
+| -14 | -14.038 | 1.25 | 1.5139 | 1.4771 | -2.43 % |
+| -10 | -10.000 | 3.75 | 1.8999 | 1.8781 | -1.15 % |
+| -9 | -9.019 | 0.5 | 2.0509 | 2.0355 | -0.75 % |
+| -9 | -9.010 | 4.5 | 2.0046 | 1.9860 | -0.92 % |
 
 ## Views
 

@@ -28,25 +28,25 @@ Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder (38 units of L = 80
 
 - DC clamp: VOUT swept 1.0..2.2 V in 10 mV steps by an ideal source, TRIM pins at 0 / 1.8 V, current sunk read from the source (afar.limiter.dc); clamp voltage = VOUT where the sunk current reaches the stated current.
 - Corners: tt_27C, ss_m20C, ss_85C, ff_m20C, ff_85C; views: schematic = cell.spice(merged=True); extracted = Magic +C extraction of the signed-off layout, series resistor chains merged (DC: capacitance plays no part).
-- Monte Carlo (trim spread): 40 dies, seeds 1001..1040; `.lib <kit> mc` (kit sets MC_PR_SWITCH=1) + `.param MC_MM_SWITCH=1` (mismatch) + the kit's commented global process sigmas switched on as AGAUSS .params: sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc=0.006, sw_vth0_sky130_fd_pr__pfet_01v8_mc=0.009, sw_sky130_fd_pr__res_xhigh_po_rs=2000*(1+0.04*AGAUSS(0,1,1)); seed in .control: `set rndseed=N`, `setseed N`, `mc_source`; schematic view, 27 C.
-- System rows: rectifier cc_rect_n2 + limiter at code 4 on the rectifier bench (900 MHz differential, RL 160 kOhm, settled points); views as recorded in build/results/limiter_system.json ('limiter-extracted').
+- Monte Carlo (trim spread): 40 dies, seeds 1001..1040; `.lib <kit> mc` (kit sets MC_PR_SWITCH=1: in ngspice only its AGAUSS terms vary, its GAUSS(0,rel,1) terms are 0) + `.param MC_MM_SWITCH=1` (the kit's own mismatch) + the kit's global process sigmas that ngspice drops, drawn once per die from its seed (numpy) and written as plain .params: sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc sigma 0.006, sw_vth0_sky130_fd_pr__pfet_01v8_mc sigma 0.009, sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc sigma 0.023, sw_sky130_fd_pr__res_xhigh_po_rs sigma 80; seed in .control: `set rndseed=N`, `setseed N`, `mc_source`; schematic view, 27 C.
+- System rows: rectifier cc_rect_n2 + limiter on the rectifier bench (900 MHz differential, RL 160 kOhm, settled points), each corner's die at the code the tester routine picks at 27 C (codes: ff_85C 5, ff_m20C 5, ss_85C 3, ss_m20C 3, tt_27C 4); views as recorded in build/results/limiter_system.json ('rectifier-extracted+limiter-extracted').
 
 ## Specification
 
 Rows of spec/specification.toml that apply to the block (system rows, rectifier + limiter):
 
-| parameter | conditions | unit | brief | our limit | tt rectifier schematic + limiter-extracted | worst rectifier schematic + limiter-extracted (corner) | worst margin | verdict |
+| parameter | conditions | unit | brief | our limit | tt rectifier-extracted+limiter-extracted | worst rectifier-extracted+limiter-extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.793 | 1.924 (ss_m20C) | -0.0238 | **FAIL** |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.681 | 1.507 (ff_85C) | +0.407 | **OPEN** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 55.98 | 45.06 (ff_85C) | +20.1 | **OPEN** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.788 | 1.918 (ss_m20C) | -0.0184 | **FAIL** |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.445 | 1.217 (ff_85C) | +0.117 | **PASS** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.24 | 29.24 (ff_85C) | +4.24 | **PASS** |
 
-Block targets from issue 6 (not rows of spec/specification.toml; our limit for the current is 1 % of the load current at 1.1 V: 0.01 x 1.1 V / 160 kOhm):
+The block's own rows of spec/specification.toml (limiter, issue 6):
 
 | parameter | conditions | unit | brief | our limit | tt schematic | worst schematic (corner) | tt extracted | worst extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| current at Vout = 1.1 V | worst of the 8 codes | nA | <= 1 % of load current | <= 68.75 | 28.38 | 82.89 (ff_85C) | 28.38 | 82.81 (ff_85C) | -14.1 | **FAIL** |
-| trimmed clamp error abs(V - 1.8 V) | 40 Monte Carlo dies, tt 27 C, at 300 uA, code picked by the tester routine | mV | +/- 30 mV | <= 30 | 16.82 | 16.82 (tt_27C) | — | — | +13.2 | **PASS** (Monte Carlo at tt 27 C, schematic view only) |
+| limiter current at Vout = 1.1 V | DC, VOUT at voltage_v, every trim code | nA | <= 1 % of the load current at 1.1 V (issue 6) | <= 68.75 | 28.38 | 82.89 (ff_85C) | 28.38 | 82.81 (ff_85C) | -14.1 | **FAIL** |
+| clamp voltage as trimmed | DC, the limiter sinking current_a from VOUT, each die at the code the tester routine picks at 27 C | V | 1.8 V +- 30 mV (issue 6) | >= 1.77 <= 1.83 | 1.786 | 1.786 (tt_27C) | — | — | +0.0164 | **PASS** (worst of the Monte Carlo dies as trimmed at tt_27C, schematic view only) |
 
 Clamp voltage (V) at 300 uA per trim code and corner:
 
@@ -63,7 +63,7 @@ Clamp voltage (V) at 300 uA per trim code and corner:
 | extracted | ff_m20C | 1.8661 | 1.8702 | 1.8757 | 1.8825 | 1.8916 | 1.9040 | 1.9211 | 1.9438 |
 | extracted | ff_85C | 1.5291 | 1.5558 | 1.5884 | 1.6236 | 1.6601 | 1.6964 | 1.7329 | 1.7688 |
 
-Monte Carlo (40 dies, tt 27 C, schematic, at 300 uA): untrimmed code 4: mean 1.7934 V, sigma 26.1 mV, range 1.7469 .. 1.8633 V; trimmed: mean 1.7989 V, sigma 7.7 mV, range 1.7871 .. 1.8168 V; every die monotonic in code: True.
+Monte Carlo (40 dies, tt 27 C, schematic, at 300 uA): untrimmed code 4: mean 1.7947 V, sigma 8.7 mV, range 1.7781 .. 1.8141 V; trimmed: mean 1.7972 V, sigma 6.7 mV, range 1.7864 .. 1.8117 V; every die monotonic in code: True.
 
 ## Curves
 
@@ -75,8 +75,8 @@ Rectifier + limiter, Vout and PCE versus Pin (from reports/limiter.md):
 
 ## Behavioural model (Verilog-A)
 
-`shunt_limiter_va.va` (module `shunt_limiter_va`, ports `vout vss`, instance parameter `code` = trim code 0..7): DC current sunk, I(Vout), from a table of the **extracted** view at tt_27C: every 2nd point of the 10 mV sweep, ln I interpolated linearly in V. The TRIM pins are not model ports (static code).
-- Held-out sweep points (the ones in between, I > 1 nA, 480 points over 8 codes): worst current error 9.6 % (code 0, 1.59 V, 1.32e-06 A), in the model's Python twin; tests/test_views.py checks the compiled model in ngspice (current at held-out voltages within 10 %, clamp voltage at forced currents within 5 mV).
+`shunt_limiter_va.va` (module `shunt_limiter_va`, ports `vout vss`, instance parameter `code` = trim code 0..7): DC current sunk, I(Vout), from a table of the **extracted** view at tt_27C: every 2nd point of the 5 mV sweep, ln I interpolated linearly in V. The TRIM pins are not model ports (static code).
+- Held-out sweep points (the ones in between, I > 1 nA, 960 points over 8 codes): worst current error 2.5 % (code 3, 1.75 V, 0.00012 A), in the model's Python twin; tests/test_views.py checks the compiled model in ngspice (current at held-out voltages within 10 %, clamp voltage at forced currents within 5 mV; spec [models]).
 
 ## Views
 

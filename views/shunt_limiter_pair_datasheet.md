@@ -37,16 +37,16 @@ Rows of spec/specification.toml that apply to the block (system rows, rectifier 
 
 | parameter | conditions | unit | brief | our limit | tt rectifier-extracted+limiter-extracted | worst rectifier-extracted+limiter-extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.792 | 1.814 (ss_85C) | +0.0861 | **PASS** |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.446 | 1.219 (ff_85C) | +0.119 | **PASS** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.49 | 29.22 (ff_85C) | +4.22 | **PASS** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.792 | 1.815 (ss_85C) | +0.0852 | **PASS** |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.448 | 1.217 (ff_85C) | +0.117 | **PASS** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.41 | 29.27 (ff_85C) | +4.27 | **PASS** |
 
-Block targets from issue 6 (not rows of spec/specification.toml; our limit for the current is 1 % of the load current at 1.1 V: 0.01 x 1.1 V / 160 kOhm):
+The block's own rows of spec/specification.toml (limiter, issue 6):
 
 | parameter | conditions | unit | brief | our limit | tt schematic | worst schematic (corner) | tt extracted | worst extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| current at Vout = 1.1 V | worst of the 8 codes | nA | <= 1 % of load current | <= 68.75 | 47.16 | 64.99 (ff_85C) | 47.16 | 65.1 (ff_85C) | +3.65 | **PASS** |
-| trimmed clamp error abs(V - 1.8 V) | 40 Monte Carlo dies, tt 27 C, at 300 uA, code picked by the tester routine | mV | +/- 30 mV | <= 30 | 14.15 | 14.15 (tt_27C) | — | — | +15.9 | **PASS** (Monte Carlo at tt 27 C, schematic view only) |
+| limiter current at Vout = 1.1 V | DC, VOUT at voltage_v, every trim code | nA | <= 1 % of the load current at 1.1 V (issue 6) | <= 68.75 | 47.16 | 64.99 (ff_85C) | 47.16 | 65.1 (ff_85C) | +3.65 | **PASS** |
+| clamp voltage as trimmed | DC, the limiter sinking current_a from VOUT, each die at the code the tester routine picks at 27 C | V | 1.8 V +- 30 mV (issue 6) | >= 1.77 <= 1.83 | 1.814 | 1.814 (tt_27C) | — | — | +0.0159 | **PASS** (worst of the Monte Carlo dies as trimmed at tt_27C, schematic view only) |
 
 Clamp voltage (V) at 300 uA per trim code and corner:
 
@@ -76,7 +76,7 @@ Rectifier + limiter, Vout and PCE versus Pin (from reports/limiter_pair.md):
 ## Behavioural model (Verilog-A)
 
 `shunt_limiter_pair_va.va` (module `shunt_limiter_pair_va`, ports `vout vss`, instance parameter `code` = trim code 0..7): DC current sunk, I(Vout), from a table of the **extracted** view at tt_27C: every 2nd point of the 5 mV sweep, ln I interpolated linearly in V. The TRIM pins are not model ports (static code).
-- Held-out sweep points (the ones in between, I > 1 nA, 960 points over 8 codes): worst current error 7.6 % (code 0, 1.65 V, 2.53e-07 A), in the model's Python twin; tests/test_views.py checks the compiled model in ngspice (current at held-out voltages within 10 %, clamp voltage at forced currents within 5 mV).
+- Held-out sweep points (the ones in between, I > 1 nA, 960 points over 8 codes): worst current error 7.6 % (code 0, 1.65 V, 2.53e-07 A), in the model's Python twin; tests/test_views.py checks the compiled model in ngspice (current at held-out voltages within 10 %, clamp voltage at forced currents within 5 mV; spec [models]).
 
 ## Views
 
