@@ -75,12 +75,14 @@ limiter: tools $(SIGNOFF_RC)
 	run $(PY) -m afar.limiter.report pair; \
 	exit $$s
 
-# the two design-flow cases of the validation report (Wei section II.C): its sensitivity and load, then twice the load
+# the validation report's two design-flow cases (Wei section II.C: its sensitivity and load, then twice the load)
+# and its speed benchmark (one run, after the grid's parallel runs have ended)
 model: tools
 	@$(RUN_ALL); \
 	run $(PY) -m afar.model.sim_grid --grid full; \
 	run $(PY) -m afar.model.design_flow --sensitivity-dbm -18 --rl 160e3; \
 	run $(PY) -m afar.model.design_flow --sensitivity-dbm -22 --rl 320e3; \
+	run $(PY) benchmarks/model_vs_spice.py; \
 	run $(PY) -m afar.model.validate; \
 	exit $$s
 

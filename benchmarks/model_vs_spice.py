@@ -15,7 +15,7 @@ import time
 
 from afar import pdk
 from afar.benches.rectifier_tran import OPTION_SETS, BenchSettings, render
-from afar.benches.runner import BUILD
+from afar.benches.runner import BUILD, spiceinit
 from afar.model.region_model import model_for
 from afar.model.sim_grid import cell_for
 
@@ -48,7 +48,7 @@ def main(argv=None) -> None:
                   BenchSettings(load_ohms=args.rl), OPTION_SETS[0], "benchmark")
     folder = BUILD / "benchmarks" / f"model_vs_spice_{time.time_ns()}"
     folder.mkdir(parents=True)
-    shutil.copy(pdk.spinit(), folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit())      # the kit's spinit and one thread, as every bench run
     (folder / "deck.sp").write_text(deck)
     t0 = time.perf_counter()
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, check=True, capture_output=True)
