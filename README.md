@@ -82,7 +82,10 @@ is skipped (no skipif or xfail: a missing tool is an error from `make tools`). W
   the transient system points of `make limiter` give the figures themselves (reports/limiter_pair.md).
 - Gates at their edges: `tests/test_gates_spec.py` (rows, spec_check, settling, power convergence),
   `tests/test_gates_signoff.py` (DRC counts in both decks, LVS verdicts, device lists), `tests/test_gates_models.py`
-  (region model, Verilog-A, clamp model), the limiter's trim window, 1.1 V current and loop damping.
+  (region model, Verilog-A, clamp model), the limiter's trim window, 1.1 V current and loop damping; the drive
+  search's probe count and the settle-run count (`tests/test_power_search.py`).
+- The main job itself (`tests/test_mainjob.py`): every step runs after a failed one, progress lines and step records,
+  a summary that names each kind of failure; its last clean-clone run, per step, is reports/main_job_benchmark.md.
 
 ## Packages
 
