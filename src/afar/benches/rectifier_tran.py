@@ -237,7 +237,7 @@ def settle(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau
 class DriveProbe:
     """One settle at a drive: log amplitude, delivered-power error (dB) and whether the output had settled.
     An unsettled probe (the settle stopped early because the drive was far off) bounds the search by its sign
-    but never steers an interpolation step."""
+    and steers a step only while fewer than two probes have settled (next_drive)."""
     x: float
     err_db: float
     settled: bool
