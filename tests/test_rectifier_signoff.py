@@ -1,14 +1,19 @@
 """Sign-off of the laid-out cross-coupled rectifier, short form: DRC both decks, LVS, R+C extraction, and the
 extracted netlist held against the rows it owns at the spec's CI corners (the point rows) and at the ripple row's
-worst case (spec [ci.worst]). Rows that do not pass must be on spec/shortfalls.toml."""
+worst case (spec [ci.worst]); the extracted view's reduction measured against the full R+C netlist there, and a
+planted netlist that lost its ground straps caught by that measurement. Rows that do not pass must be on
+spec/shortfalls.toml."""
 import json
+import re
 
 import pytest
 
 from afar import shortfalls, spec
 from afar.benches import characterise
+from afar.benches.runner import BUILD
+from afar.benches.views import extracted_netlist, reduced_extraction
 from afar.cells.cross_coupled import CrossCoupledRectifier
-from afar.signoff import rectifier_signoff, spec_check
+from afar.signoff import reduction, rectifier_signoff, spec_check
 
 pytestmark = [pytest.mark.signoff, pytest.mark.sim]
 
@@ -34,3 +39,28 @@ def test_extracted_block_signs_off_and_meets_its_rows(spec_report):
     # every owned row at every CI corner measured and met, or listed as not yet met
     problems = shortfalls.unlisted(results, "cc_rect_n2", "extracted")
     assert not problems, problems
+    # the reduction, measured at the ripple row's worst case: reduced and full R+C agree within the spec's limit
+    replays = json.loads((characterise.RESULTS / "cc_rect_n2_reduction_short.json").read_text())
+    assert [(r["corner"], r["pin_dbm_target"]) for r in replays] == [(worst.corner.name, worst.pin_dbm)]
+    assert reduction.problems(replays) == []
+    spec_report("cc_rect_n2: the extracted view's reduction against the full R+C netlist (CI form)",
+                reduction.table(replays, spec.extraction(cell).max_reduction_error))
+
+
+def test_reduction_check_catches_a_netlist_that_lost_its_ground_straps():
+    """Planted: the reduced view with every VSS resistance x 1000 (the wide VSS sheet and straps as thin wire),
+    replayed at the CI ripple point against the full netlist, must be beyond the limit, while the signed view
+    (same point, same deck as the sign-off's, reused) is within it."""
+    cell = CrossCoupledRectifier()
+    rc = BUILD / "signoff" / cell.name / "rc" / f"{cell.name}_rc.spice"      # written by the test above
+    netlist, _ = reduced_extraction(rc, cell)
+    planted = re.sub(r"^(R\S+ VSS\S* VSS\S* )(\S+)$", lambda m: m.group(1) + f"{float(m.group(2)) * 1e3:.6g}",
+                     netlist, flags=re.MULTILINE)
+    assert planted != netlist
+    worst = spec.ci_worst("ripple")
+    point = next(p for p in characterise.valid(characterise.load("cc_rect_n2_extracted_short"))
+                 if p["corner"] == worst.corner.name and p["pin_dbm_target"] == worst.pin_dbm)
+    full = extracted_netlist(rc, cell.name, cell.PINS)
+    recs = reduction.check(cell, [point], {"extracted": planted, "extracted_full": full})
+    assert reduction.problems(recs), recs
+    assert reduction.problems(reduction.check(cell, [point], {"extracted": netlist, "extracted_full": full})) == []

@@ -98,15 +98,15 @@ def test_lef(drawn):
 
 
 @pytest.mark.parametrize("cell", [DicksonRectifier(), StaticVthRectifier()], ids=lambda c: c.name)
-def test_quiet_nets_are_dc_nets_only(cell):
-    """The comparison shorts resistors only inside MiM-bypassed DC nets: every quiet net is a node of the cell,
+def test_reduced_nets_are_dc_nets_only(cell):
+    """The extracted view reduces resistor meshes only inside DC nets: every reduced net is a node of the cell,
     and no net that swings at the carrier (RF pins, X/Y, the Dickson's pumped nodes) is among them."""
-    from afar.reports.comparison import quiet_nets
-    quiet = set(quiet_nets(cell))
+    from afar.reports.comparison import reduced_nets
+    reduced = set(reduced_nets(cell))
     nodes = {tok for line in cell.spice().splitlines()[1:] for tok in line.split()[1:]}
-    assert quiet <= nodes | {"ISO"}
+    assert reduced <= nodes | {"ISO"}
     rf = {"RFP", "RFN"} | {n for n in nodes if n[:1] in "XY" and n[1:].isdigit()}
     if isinstance(cell, DicksonRectifier):
         rf |= {f"N{k}" for k in range(1, cell.diodes)}
-    assert not quiet & rf
-    assert {"VOUT", "VSS"} <= quiet
+    assert not reduced & rf
+    assert {"VOUT", "VSS"} <= reduced

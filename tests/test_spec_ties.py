@@ -25,6 +25,7 @@ def test_bench_constants():
     assert rectifier_tran.LOAD_OHMS == b.load_ohms == rectifier_tran.BenchSettings().load_ohms
     assert rectifier_tran.POWER_TOL_DB == b.power_tolerance_db
     assert rectifier_tran.SETTLE_TOL == b.settle_tolerance
+    assert rectifier_tran.SETTLE_FLOOR_V == b.settle_floor_v
     assert measure.ANTENNA_OHMS == b.antenna_ohms
     assert inspect.signature(measure.lmatch_q).parameters["r_low"].default == b.antenna_ohms
     assert measure.Q_REALISABLE == spec.row("q_lmatch_m15dbm").max
@@ -112,8 +113,41 @@ def test_extraction_settings():
     env = extract.magic_env(Path("a.gds"), "c", Path("."), rc=True)
     assert float(env["EXTRESIST_TOLERANCE"]) == e.extresist_tolerance and float(env["CTHRESH"]) == e.cthresh_ff
     for cell in (CrossCoupledRectifier(), DicksonRectifier(), StaticVthRectifier()):
-        assert comparison.quiet_nets(cell) == spec.extraction(cell).quiet_nets
-    assert set(spec.extraction(CrossCoupledRectifier()).quiet_nets) == {"VOUT", "V1", "VSS", "ISO"}
+        assert comparison.reduced_nets(cell) == spec.extraction(cell).reduced_nets
+    assert set(spec.extraction(CrossCoupledRectifier()).reduced_nets) == {"VOUT", "V1", "VSS", "ISO"}
+    from afar.signoff import reduction
+    assert reduction.replay_settings().cycles == e.replay_cycles
+    assert e.max_reduction_error == spec.ReductionError(**{k: float(v) for k, v in
+                                                           spec._data()["views"]["extracted"]["max_reduction_error"].items()})
+
+
+def test_every_row_names_the_view_that_signs_it():
+    rows = spec.load()
+    assert all(r.signed_on in r.views for r in rows)
+    assert {r.signed_on for r in rows if r.applies_to != "layout"} == {"extracted"}
+    assert {r.signed_on for r in rows if r.applies_to == "layout"} == {"layout"}
+    d = dict(spec._data()["row"][0])
+    for wrong in ("schematic_only", None, "layout"):      # not one of the row's views (or missing) is an error
+        with pytest.raises(spec.SpecError, match="signed_on"):
+            spec._row({**d, "signed_on": wrong})
+    assert spec._row(d).signed_on == "extracted"
+
+
+def test_comparison_settings():
+    from afar.reports import comparison
+    c = spec.comparison()
+    assert c.sensitivity_bracket_db == spec._data()["comparison"]["sensitivity_bracket_db"]
+    # a bracket just wider than the spec's is not interpolated; one just inside is
+    v = 1.0
+    for width, interpolated in ((c.sensitivity_bracket_db * 0.99, True), (c.sensitivity_bracket_db + 0.1, False)):
+        rows = [{"pin_dbm_target": -18.0, "pin_dbm": -18.0, "vout": 0.8},
+                {"pin_dbm_target": -18.0 + width, "pin_dbm": -18.0 + width, "vout": 1.2}]
+        x = comparison.crossing(rows, v)
+        assert (x == x) is interpolated
+        if interpolated:
+            assert x == pytest.approx(-18.0 + width / 2)
+        else:
+            assert comparison.refine_pins(rows, (v,)) == [p for p in (-17.0, -16.0) if p < -18.0 + width]
 
 
 def test_signoff_and_model_limits():

@@ -38,6 +38,7 @@ class SpecRow:
     pin_range_dbm: tuple[float, float] | None = None   # a sweep row: worst over this Pin range
     worst_pin_dbm: float | None = None                 # a sweep row: the Pin of its worst case (must be measured)
     views: tuple[str, ...] = ()
+    signed_on: str | None = None                       # the view whose figure signs the row off (one of views)
     target: float | None = None                        # limiter: the value the trim aims at
     current_a: float | None = None                     # limiter: the clamp current the row is read at
     voltage_v: float | None = None                     # limiter: the VOUT the row is read at
@@ -64,6 +65,8 @@ class SpecRow:
         bad = [v for v in self.views if v not in VIEWS]
         if bad:
             raise SpecError(f"spec row '{self.name}': unknown view(s) {bad} (known: {VIEWS})")
+        if self.views and self.signed_on not in self.views:
+            raise SpecError(f"spec row '{self.name}': signed_on {self.signed_on!r} is not one of its views {self.views}")
 
     @property
     def sense(self) -> str:
@@ -104,13 +107,14 @@ class Bench:
     antenna_ohms: float
     power_tolerance_db: float
     settle_tolerance: float
+    settle_floor_v: float
     pin_match_db: float
     max_drive_probes: int
     max_settle_runs: int
 
     def __post_init__(self):
         for name in ("frequency_hz", "load_ohms", "antenna_ohms", "power_tolerance_db", "settle_tolerance",
-                     "pin_match_db"):
+                     "settle_floor_v", "pin_match_db"):
             if not getattr(self, name) > 0:
                 raise SpecError(f"spec [bench].{name} = {getattr(self, name)} must be > 0")
         for name in ("max_drive_probes", "max_settle_runs"):
@@ -128,15 +132,40 @@ class WorstPoint:
 
 
 @dataclass(frozen=True)
+class ReductionError:
+    """|reduced - full| of one replayed point (or the largest allowed: spec [views.extracted.max_reduction_error])."""
+    vout_v: float
+    ripple_v: float
+    pce: float
+    pin_db: float
+
+    def over(self, limit: "ReductionError") -> list[str]:
+        """The figures of this error beyond `limit` ('vout_v 1.2e-03 > 1e-03'); empty when within it. A NaN counts
+        as beyond (a figure that was not measured)."""
+        out = []
+        for name in ("vout_v", "ripple_v", "pce", "pin_db"):
+            v, lim = getattr(self, name), getattr(limit, name)
+            if not abs(v) <= lim:
+                out.append(f"{name} {abs(v):.3g} > {lim:g}")
+        return out
+
+
+@dataclass(frozen=True)
 class Extraction:
     extresist_tolerance: float
     cthresh_ff: float
-    r_short_ohms: float
-    quiet_nets: tuple[str, ...] = field(default_factory=tuple)
+    reduced_nets: tuple[str, ...] = field(default_factory=tuple)
+    replay_cycles: int = 0
+    max_reduction_error: ReductionError | None = None
 
     def __post_init__(self):
-        if self.r_short_ohms < 0 or self.cthresh_ff < 0 or self.extresist_tolerance <= 0:
+        if self.cthresh_ff < 0 or self.extresist_tolerance <= 0:
             raise SpecError(f"spec [views.extracted]: negative or zero setting in {self}")
+        if not (isinstance(self.replay_cycles, int) and self.replay_cycles >= 20):
+            raise SpecError(f"spec [views.extracted].replay_cycles = {self.replay_cycles!r} must be a whole count >= 20")
+        lim = self.max_reduction_error
+        if lim is None or not all(getattr(lim, n) > 0 for n in ("vout_v", "ripple_v", "pce", "pin_db")):
+            raise SpecError(f"spec [views.extracted.max_reduction_error]: every limit must be > 0, got {lim}")
 
 
 @dataclass(frozen=True)
@@ -220,10 +249,24 @@ def ci_worst(row_name: str, path: Path = SPEC_FILE) -> WorstPoint:
 
 
 def extraction(cell=None, path: Path = SPEC_FILE) -> Extraction:
-    """The extracted view's settings; with a cell, its quiet nets are the spec's plus the cell's hold nets."""
+    """The extracted view's settings; with a cell, its reduced nets are the spec's plus the cell's hold nets."""
     e = _data(path)["views"]["extracted"]
-    nets = tuple(e["quiet_nets"]) + tuple(getattr(cell, "hold_nets", ()) if cell is not None else ())
-    return Extraction(float(e["extresist_tolerance"]), float(e["cthresh_ff"]), float(e["r_short_ohms"]), nets)
+    nets = tuple(e["reduced_nets"]) + tuple(getattr(cell, "hold_nets", ()) if cell is not None else ())
+    return Extraction(float(e["extresist_tolerance"]), float(e["cthresh_ff"]), nets, e["replay_cycles"],
+                      ReductionError(**{k: float(v) for k, v in e["max_reduction_error"].items()}))
+
+
+@dataclass(frozen=True)
+class Comparison:
+    sensitivity_bracket_db: float
+
+    def __post_init__(self):
+        if not 0 < self.sensitivity_bracket_db <= 5:
+            raise SpecError(f"spec [comparison].sensitivity_bracket_db = {self.sensitivity_bracket_db} must be in (0, 5] dB")
+
+
+def comparison(path: Path = SPEC_FILE) -> Comparison:
+    return Comparison(**{k: float(v) for k, v in _data(path)["comparison"].items()})
 
 
 def signoff(path: Path = SPEC_FILE) -> Signoff:

@@ -25,7 +25,7 @@ LOAD_OHMS = _BENCH.load_ohms
 SAMPLES_PER_CYCLE = 100
 POWER_TOL_DB = _BENCH.power_tolerance_db
 SETTLE_TOL = _BENCH.settle_tolerance      # remaining drift (slope x tau) relative to Vout
-SETTLE_FLOOR_V = 0.05                     # Vout below this is judged as if it were this (a 0 V start has no scale)
+SETTLE_FLOOR_V = _BENCH.settle_floor_v   # Vout below this is judged as if it were this (spec [meta].settle_floor)
 MAX_SETTLE = _BENCH.max_settle_runs
 MAX_POWER_STEPS = _BENCH.max_drive_probes   # bracketing, then at worst a bisection every third probe
 OPTION_SETS = ("method=trap reltol=1e-4", "method=gear reltol=1e-4", "method=gear reltol=1e-4 itl4=200")
@@ -182,11 +182,24 @@ def _run(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, label
                           + " | ".join(errors))
 
 
+def replay(cell, corner: pdk.Corner, point: dict, netlist: str, view: str, settings: BenchSettings) -> dict:
+    """One run of `netlist` at a settled point's drive, started from that point's end state (no search, no
+    settling loop): two netlists of one layout compared on the same deck (issue 15). Returns the measurements of
+    the last 10 cycles (vout, ripple, p_in, pce, q) and the run's late slope."""
+    state = (point.get("extra") or {}).get("end_state")
+    if not state or "vout" not in state:
+        raise SimulationError(f"{cell.name} {corner.name} {point.get('pin_dbm_target')} dBm: the point has no end "
+                              "state to replay from (a record from before issue 15)")
+    m = _run(cell, corner, netlist, view, point["pin_dbm_target"], point["amplitude"], state["vout"], state, settings,
+             "replay")
+    return {k: m[k] for k in ("vout", "ripple", "p_in", "pce", "q", "slope")}
+
+
 def bench_text() -> str:
     """The bench in one paragraph for reports, its figures read from the spec and this module."""
     return (f"Bench: two antiphase ideal sources at {FREQ / 1e6:g} MHz, RL = {LOAD_OHMS / 1e3:g} kohm, Pin = delivered "
             f"power (ideal conjugate match) found to within {POWER_TOL_DB:g} dB, output settled (late-cycle slope x "
-            f"RL*C below {100 * SETTLE_TOL:g} % of Vout); measured over the last 10 carrier cycles. Zin is V1/I1 of the "
+            f"RL*C below {100 * SETTLE_TOL:g} % of Vout, or of {SETTLE_FLOOR_V:g} V below it); measured over the last 10 carrier cycles. Zin is V1/I1 of the "
             f"differential port at the fundamental; Req = V0^2/(2 Pin); Q = sqrt(Req/{measure.ANTENNA_OHMS:g} - 1).")
 
 
@@ -366,7 +379,7 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
                 amplitude=amp, vout=m["vout"], ripple=m["ripple"], pce=m["pce"], p_in=m["p_in"],
                 z_in_re=m["z"].real, z_in_im=m["z"].imag, r_par=m["r_par"], c_par=m["c_par"], r_eq=m["r_eq"],
                 q_lmatch=m["q"], slope_v_per_s=m["slope"], iterations=runs, load_ohms=settings.load_ohms,
-                load_amps=settings.load_amps, power_steps=step)
+                load_amps=settings.load_amps, power_steps=step, extra={"end_state": state})
         tau_now = tau(m["vout"]) if callable(tau) else tau
         probes.append(DriveProbe(math.log(amp), err, settled(m["slope"], tau_now, m["vout"])))
         below, above = bracket(probes)

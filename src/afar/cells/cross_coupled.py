@@ -62,7 +62,7 @@ class CrossCoupledRectifier:
 
     @property
     def hold_nets(self) -> tuple[str, ...]:
-        """The inter-stage outputs V1..V(N-1): DC nets bypassed by a hold MiM (quiet in the extracted view)."""
+        """The inter-stage outputs V1..V(N-1): DC nets bypassed by a hold MiM (reduced onto their terminals in the extracted view)."""
         return tuple(self.stage_nodes()[1:-1])
 
     def precharge(self, vout: float, instance: str = "xdut") -> dict[str, float]:

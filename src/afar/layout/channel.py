@@ -6,7 +6,8 @@ Floorplan, bottom to top:
   capacitor row: MiM plates side by side (top plate met4, bottom plate met3 with its tab on the left)
 Every device pin gets a via stack met1 -> met3 and a vertical met3 riser up to its net's track (via2 there);
 a capacitor's bottom plate gets a met3 riser down from its tab to its track, its top plate a met4 riser down to a
-met2 -> met4 stack on its track. Riser columns are allocated so that risers of different nets that overlap in y
+met2 -> met4 stack on its track. The storage capacitor is one bank (`ChannelBlock.bank`): its plates share one met3
+and one met4 sheet, and the output and ground pins sit on those sheets, where the storage current returns (issue 15). Riser columns are allocated so that risers of different nets that overlap in y
 are at least COL_PITCH apart. Pins are met2 boxes at the left end of the tracks; internal nets get text labels
 on their tracks, so extracted node names equal the schematic's.
 """
@@ -18,7 +19,7 @@ import gdstk
 
 from afar.layout import primitives as P
 from afar.layout.geom import R, Box, net_label, pin, ports, rect, snap, strip_pins, via_stack
-from afar.layout.rectifier import CAP_CLEAR, BlockLayout
+from afar.layout.rectifier import CAP_CLEAR, PIN_STRIP, BlockLayout
 
 W2 = 0.4            # met2 track width
 W3 = 0.5            # met3 riser width (= via2/via3 met3 pad)
@@ -28,6 +29,7 @@ COL_PITCH = 0.9     # met3 riser/pad 0.5 + met3.2 0.3, plus margin
 DEV_GAP = 4.0       # deep-n-well spacing (dnwell.3) and dnwell to n-well (nwell.7) with the rings included
 CAP_GAP = 3.0       # met3 plate to plate > capm.2b, riser to unrelated capm > capm.11
 EDGE = 1.0
+BANK_GAP = 2.0      # capm to capm inside a bank (> capm.2a); the met3 between them is the shared bottom plate
 
 
 @dataclass
@@ -45,6 +47,27 @@ class _Cap:
     top: str
     bot: str
     dx: float = 0.0
+    pins: dict | None = None     # a bank's pins: net -> (metal, box in the bank cell)
+
+
+def mim_bank(w: float, l: float, count: int, name: str, top: str, bot: str) -> tuple[gdstk.Cell, float, dict]:
+    """`count` w x l MiMs side by side on one met3 bottom sheet under one met4 top sheet; the met3 sheet runs
+    PIN_STRIP above the plates for the bottom net's pin, the top net's pin is on the met4 sheet below it.
+    The left met3 tab is where a single mim_cap has it. Returns (cell, width of the plates' span, pins)."""
+    if count < 1:
+        raise ValueError(f"{name}: a bank needs at least one plate, got {count}")
+    cell = gdstk.Cell(name)
+    one = strip_pins(P.mim_cap(w, l, f"{name}_plate"))
+    for i in range(count):
+        cell.add(gdstk.Reference(one, (snap(i * (w + BANK_GAP)), 0)))
+    span = snap(count * w + (count - 1) * BANK_GAP)
+    enc = R["capm.3"] + 0.06
+    rect(cell, "met3", Box(-enc - 1.0, -enc, span + enc, l + enc + PIN_STRIP))
+    rect(cell, "met4", Box(0.1, 0.1, span - 0.1, l - 0.1))
+    mid = snap(span / 2)
+    pins = {bot: ("met3", Box(mid - 3.0, l + enc + 0.1, mid + 3.0, l + enc + PIN_STRIP - 0.1)),
+            top: ("met4", Box(mid - 3.0, l - 2.1, mid + 3.0, l - 0.1))}
+    return cell.flatten(), span, pins
 
 
 class ChannelBlock:
@@ -76,6 +99,12 @@ class ChannelBlock:
             self._cap_cells[key] = strip_pins(P.mim_cap(w, l, f"{self.name}_mim_{w:g}x{l:g}".replace(".", "p")))
         self.caps.append(_Cap(self._cap_cells[key], w, top, bot, snap(self._cx + 1.2)))
         self._cx = snap(self._cx + 1.2 + w + 0.2 + CAP_GAP)
+
+    def bank(self, w: float, l: float, count: int, top: str, bot: str) -> None:
+        """The storage capacitor: `count` plates on shared sheets (mim_bank), with the pins of `top` and `bot`."""
+        cell, span, pins = mim_bank(w, l, count, f"{self.name}_bank_{w:g}x{l:g}".replace(".", "p"), top, bot)
+        self.caps.append(_Cap(cell, span, top, bot, snap(self._cx + 1.2), pins))
+        self._cx = snap(self._cx + 1.2 + span + 0.2 + CAP_GAP)
 
     def build(self, nets: list[str], pins: list[str]) -> BlockLayout:
         top = gdstk.Cell(self.name)
@@ -187,14 +216,16 @@ class ChannelBlock:
         # tracks and pins
         x_left = min(Box.of(d.cell).x0 + d.dx for d in self.devs)
         x_left = min(x_left, min((c.dx - 1.2 for c in self.caps), default=x_left))
-        out_pins = {}
+        out_pins = {net: (metal, box.shift(c.dx, y_cap)) for c in self.caps if c.pins
+                    for net, (metal, box) in c.pins.items() if net in pins}
         for net in nets:
             xs = ends[net]
             if not xs:
                 raise ValueError(f"{self.name}: net {net} has a track but nothing on it")
-            lo = min(xs) if net not in pins else min(min(xs), x_left)
+            on_track = net in pins and net not in out_pins
+            lo = min(min(xs), x_left) if on_track else min(xs)
             rect(top, "met2", Box(lo - W3 / 2, ty[net] - W2 / 2, max(xs) + W3 / 2, ty[net] + W2 / 2))
-            if net in pins:
+            if on_track:
                 out_pins[net] = ("met2", Box(lo - W3 / 2, ty[net] - W2 / 2, lo - W3 / 2 + 1.0, ty[net] + W2 / 2))
         missing = set(pins) - set(out_pins)
         if missing:

@@ -23,7 +23,6 @@ def draw_dickson(cell: DicksonRectifier, name: str | None = None) -> BlockLayout
         blk.device(prim, {"D": a, "G": a, "B": a, "S": c, "NW": "ISO", "SUB": "VSS"})
     for k in range(1, cell.diodes):
         blk.cap(cell.pump.w, cell.pump.l, top=nodes[k], bot=cell.phase(k))
-    for _ in range(cell.storage.count):
-        blk.cap(cell.storage.w, cell.storage.l, top="VOUT", bot="VSS")
+    blk.bank(cell.storage.w, cell.storage.l, cell.storage.count, top="VOUT", bot="VSS")
     nets = ["VSS", "RFP", "RFN"] + nodes[1:-1] + ["VOUT", "ISO"]
     return blk.build(nets, pins=list(cell.PINS))

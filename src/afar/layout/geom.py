@@ -20,6 +20,10 @@ def snap_down(v: float) -> float:
     return round(math.floor(v / GRID + 1e-6) * GRID, 3)
 
 
+def snap_up(v: float) -> float:
+    return round(math.ceil(v / GRID - 1e-6) * GRID, 3)
+
+
 @dataclass(frozen=True)
 class Box:
     x0: float
@@ -127,6 +131,25 @@ def via_stack(cell: gdstk.Cell, x: float, y: float, lower: str, upper: str) -> d
     for metal, b in pads.items():
         rect(cell, metal, b)
     return pads
+
+
+# one-direction enclosure of each cut by its lower and upper metal (the larger is kept on every side of an array)
+_ARRAY_ENCLOSURE = {"via1": ("via.5a", "met2.5"), "via2": ("via2.4a", "met3.4"), "via3": ("via3.5", "met4.3")}
+
+
+def via_array(cell: gdstk.Cell, box: Box, lower: str, upper: str) -> Box:
+    """Every metal from `lower` to `upper` over `box`, and between each pair as many cuts as fit inside it with the
+    cut's one-direction enclosure on every side: a low-resistance joint of wide straps. Returns box."""
+    i0, i1 = METALS.index(lower), METALS.index(upper)
+    if i0 < METALS.index("met1") or i1 <= i0:
+        raise ValueError(f"via_array: {lower} -> {upper} is not a met1..met4 stack")
+    for m in METALS[i0:i1 + 1]:
+        rect(cell, m, box)
+    for m in METALS[i0 + 1:i1 + 1]:
+        cut, _lo, _hi, size, space, _, _ = _VIAS[_CUT_BELOW[m]]
+        inset = snap_up(max(R[r] for r in _ARRAY_ENCLOSURE[cut]))
+        cuts(cell, cut, box.grow(-inset), size, space)
+    return box
 
 
 def ports(cell: gdstk.Cell) -> dict[str, tuple[str, Box]]:

@@ -20,11 +20,18 @@ import gdstk
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.devices import Mos
 from afar.layout import primitives as P
-from afar.layout.geom import R, Box, net_label, pin, ports, rect, snap, strip_pins, via_stack
+from afar.layout.geom import R, Box, net_label, pin, ports, rect, snap, strip_pins, via_array, via_stack
 
 W2 = 0.4          # met2 route width
 W3 = 0.5          # met3 riser width
 W4 = 1.0          # met4 strap width
+# The DC nets carry the pumped current at twice the carrier (issue 15): wide straps, via arrays, shared plates.
+W_DC = 1.5        # met2 width of the body stubs, the V1 straps and trunk, the VOUT straps (via1 row on the ring)
+W_VSS = 3.0       # VSS trunk (met1 + met2 with a via1 array) from the substrate tap and stage 1 to the plate sheet
+W4_FEED = 3.0     # met4 strap from a V1 stack into the hold top plate
+W4_VOUT = 5.0     # met4 strap from the VOUT stack into the storage top sheet (between the hold caps)
+PAD = 2.0         # met2..met4 via-array pad where a DC strap climbs to met4
+PIN_STRIP = 2.0   # met3 strip of the VSS sheet above the storage array that carries the VSS pin
 CAP_CLEAR = 1.7   # unrelated met3 (via pads) to a MiM's met3 plate: capm.11 (1.34 from capm) + capm.2b_a (1.2)
 CORE_GAP = 1.0    # between the two cores of a pair
 GATE_CUTS = (2, 2)  # poly contacts per gate: the RF gate current is Q times the real input current
@@ -143,10 +150,11 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
     tile_h = nb.h + gap + pb.h + gap
     cap_h = st.coupling.l + 2 * (R["capm.3"] + 0.06)
     y = 0.0
-    subcell = strip_pins(P.ptap(2.0, net="VSS", name=name + "_sub"))
+    subcell = strip_pins(P.ptap(W_VSS, net="VSS", name=name + "_sub"))
+    x_tap = x_vss - (W_VSS / 2 - 0.5)                            # under the VSS trunk (x_tr below)
     for sgn in (1, -1):
-        place(top, subcell, sgn * x_vss - 1.0, y)
-    pins = {"VSS": ("met1", Box(x_vss - 1.0, 0, x_vss + 1.0, P.TAP_W))}
+        place(top, subcell, sgn * x_tap - W_VSS / 2, y)
+    pins = {}
     y += 3.0
     stages = []
     for k in range(2):
@@ -212,6 +220,14 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
     def ring_stack(x, y, upper="met2"):
         via_stack(top, x, y, "met1", upper)
 
+    def ring_tap_h(x, y):
+        """via1 row along a horizontal ring side (centre line y), W_DC long, centred at x."""
+        via_array(top, Box(x - W_DC / 2, y - P.TAP_W / 2, x + W_DC / 2, y + P.TAP_W / 2), "met1", "met2")
+
+    def ring_tap_v(x, y):
+        """via1 column along a vertical ring side (centre line x), W_DC long, centred at y."""
+        via_array(top, Box(x - P.TAP_W / 2, y - W_DC / 2, x + P.TAP_W / 2, y + W_DC / 2), "met1", "met2")
+
     nodes = rect_cell.stage_nodes()          # ['VSS', 'V1', 'VOUT']
     iso_x = []
     for k, s in enumerate(stages):
@@ -231,8 +247,8 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
         y_stub = snap(nbody["bottom"] + 2.0)
         x_trunk = x_vss if k == 0 else x_v1
         for sgn in (1, -1):
-            ring_stack(sgn * nbody["left"], y_stub)
-            _route_h(top, "met2", y_stub, sgn * nbody["left"], sgn * x_trunk, W2)
+            ring_tap_v(sgn * nbody["left"], y_stub)
+            _route_h(top, "met2", y_stub, sgn * nbody["left"], sgn * x_trunk, W_DC)
         s["y_stub"] = y_stub
     # ISO met3 verticals: from the bottom edge to the stage-2 isolation ring
     for x in iso_x:
@@ -241,54 +257,60 @@ def draw_rectifier(rect_cell: CrossCoupledRectifier, name: str | None = None) ->
     # V1 straps: stage-1 PMOS ring top -> stage-2 body ring bottom
     for sgn in (1, -1):
         y0, y1 = stages[0]["pbody"]["top"], stages[1]["nbody"]["bottom"]
-        ring_stack(sgn * e, y0)
-        ring_stack(sgn * e, y1)
-        _route_v(top, "met2", sgn * e, y0, y1, W2)
+        ring_tap_h(sgn * e, y0)
+        ring_tap_h(sgn * e, y1)
+        _route_v(top, "met2", sgn * e, y0, y1, W_DC)
 
-    # ---- hold caps (V1 -> VSS) and storage caps (VOUT -> VSS)
+    # ---- hold caps (V1 -> VSS) and storage caps (VOUT -> VSS) on one met3 VSS sheet (issue 15)
+    # Every bottom plate is part of one met3 rectangle; the storage top plates are one met4 sheet; VOUT and VSS
+    # pins sit side by side at the sheet's far edge, where the storage current returns. VOUT and V1 climb to met4
+    # on via arrays below the hold caps, so no unrelated met3 lies inside the sheet.
     hold = rect_cell.inner_hold
     if hold.count != 2 or storage.count < 2 or storage.count % 2:
         raise ValueError(f"{name}: layout expects 2 hold plates and an even number of storage plates (2 per row)")
+    enc = R["capm.3"] + 0.06                                                # met3 around a capm (mim_cap)
     y_cap_top_tiles = max(s["ccp"].bbox.y1 for s in stages)
-    y_hs = snap(max(y_tiles_top, y_cap_top_tiles) + CAP_CLEAR + 0.3)      # V1 stack row
-    y_hold = snap(y_hs + 0.25 + CAP_CLEAR + 0.2)                           # hold capm bottom
+    y_hs = snap(max(y_tiles_top, y_cap_top_tiles) + CAP_CLEAR + PAD / 2)   # V1 / VOUT stack row
+    y_hold = snap(y_hs + PAD / 2 + CAP_CLEAR + enc)                         # hold capm bottom
     hcell = strip_pins(P.mim_cap(hold.w, hold.l, name + "_hold"))
-    x_hold = snap(x_vss + tab_off)                                          # tab centred on the VSS trunk
+    x_hold = snap(x_vss + tab_off)                                          # tab centred on the old VSS line
     place(top, hcell, x_hold, y_hold)
     place(top, hcell, -x_hold, y_hold, mx=True)
-    y_vs = snap(y_hold + hold.l + 0.2 + CAP_CLEAR + 0.25)                  # VOUT stack row
-    y_st = [snap(y_vs + 0.25 + CAP_CLEAR + 0.2)]
+    y_st = [snap(y_hold + hold.l + 2 * enc + 1.6)]
     for _row in range(storage.count // 2 - 1):
-        y_st.append(snap(y_st[-1] + storage.l + 2 * 0.2 + 1.6))
+        y_st.append(snap(y_st[-1] + storage.l + 2 * enc + 1.6))
     scell = strip_pins(P.mim_cap(storage.w, storage.l, name + "_store"))
     x_st = snap(x_vss + tab_off)
     for ys in y_st:
         place(top, scell, x_st, ys)
         place(top, scell, -x_st, ys, mx=True)
+    x_tr = x_vss - (W_VSS / 2 - 0.5)                                       # VSS trunk centre, outside the plates
+    y_top = y_st[-1] + storage.l                                            # top edge of the storage capms
+    sheet = rect(top, "met3", Box(x_tr - W_VSS / 2, y_hold - enc, -(x_tr - W_VSS / 2), y_top + enc + PIN_STRIP))
+    rect(top, "met4", Box(x_st + 0.1, y_st[0] + 0.1, -(x_st + 0.1), y_top - 0.1))      # storage top sheet
+    if not W4_VOUT / 2 + R["met4.5b"] < -(x_hold + hold.w) - 0.1:
+        raise ValueError(f"{name}: the VOUT met4 strap does not fit between the hold caps")
+    # VOUT: stage-2 PMOS ring top -> met2 straps -> via-array pad -> met4 strap into the storage top sheet
+    y0 = stages[1]["pbody"]["top"]
     for sgn in (1, -1):
-        # V1 trunk: stage-2 stub up to the stack below the hold cap, met4 strap into the hold top plate
-        _route_v(top, "met2", sgn * x_v1, stages[1]["y_stub"], y_hs, W2)
-        via_stack(top, sgn * x_v1, y_hs, "met2", "met4")
-        _route_v(top, "met4", sgn * x_v1, y_hs, y_hold + 2.0, W4)
-        # VSS trunk: substrate tap .. stage-1 stub .. hold tab .. storage tabs
-        _route_v(top, "met2", sgn * x_vss, 0.2, y_st[0] + 1.0, W2)
-        via_stack(top, sgn * x_vss, 0.2, "met1", "met2")
-        for yy in (y_hold + 1.0, y_st[0] + 1.0):
-            via_stack(top, sgn * x_vss, yy, "met2", "met3")
-        rect(top, "met3", Box(sgn * x_vss - 0.5, y_st[0], sgn * x_vss + 0.5, y_st[-1] + storage.l))
-        # VOUT: stage-2 PMOS ring top straight up to the stack below the storage caps
-        y0 = stages[1]["pbody"]["top"]
-        ring_stack(sgn * e, y0)
-        _route_v(top, "met2", sgn * e, y0, y_vs, W2)
-        via_stack(top, sgn * e, y_vs, "met2", "met4")
-        _route_v(top, "met4", sgn * e, y_vs, y_st[0] + 2.0, W4)
-        # storage top plates, row to row
-        xs4 = sgn * (x_st + storage.w / 2) if sgn > 0 else -(x_st + storage.w / 2)
-        _route_v(top, "met4", xs4, y_st[0] + storage.l - 1.0, y_st[-1] + 1.0, W4)
+        ring_tap_h(sgn * e, y0)
+        _route_v(top, "met2", sgn * e, y0, y_hs, W_DC)
+    via_array(top, Box(-e - W_DC / 2, y_hs - PAD / 2, e + W_DC / 2, y_hs + PAD / 2), "met2", "met4")
+    rect(top, "met4", Box(-W4_VOUT / 2, y_hs - PAD / 2, W4_VOUT / 2, y_st[0] + 1.0))
+    for sgn in (1, -1):
+        # V1 trunk: stage-2 stub up to a via-array pad below the hold cap, met4 strap into the hold top plate
+        _route_v(top, "met2", sgn * x_v1, stages[1]["y_stub"], y_hs, W_DC)
+        xv = sgn * x_v1
+        via_array(top, Box(xv - PAD / 2, y_hs - PAD / 2, xv + PAD / 2, y_hs + PAD / 2), "met2", "met4")
+        rect(top, "met4", Box(xv - W4_FEED / 2, y_hs - PAD / 2, xv + W4_FEED / 2, y_hold + 2.0))
+        # VSS trunk: met1 + met2 from the substrate tap past the stage-1 stub, via2 array into the plate sheet
+        xt = sgn * x_tr
+        via_array(top, Box(xt - W_VSS / 2, 0.0, xt + W_VSS / 2, y_hold + 2.0), "met1", "met2")
+        via_array(top, Box(xt - W_VSS / 2, sheet.y0, xt + W_VSS / 2, y_hold + 2.0), "met2", "met3")
 
-    # ---- pins on the block
-    yt = y_st[-1] + storage.l
-    pins["VOUT"] = ("met4", Box(x_st + 2.0, yt - 3.0, x_st + 4.0, yt - 1.0))
+    # ---- pins on the block: DC pins side by side at the top of the plate sheets, RF and ISO at the bottom
+    pins["VSS"] = ("met3", Box(-3.0, y_top + enc + 0.1, 3.0, y_top + enc + PIN_STRIP - 0.1))
+    pins["VOUT"] = ("met4", Box(-3.0, y_top - 2.1, 3.0, y_top - 0.1))
     strip_pins(top.flatten())
     for net, (metal, box) in pins.items():
         pin(top, metal, box, net)

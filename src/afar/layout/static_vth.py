@@ -31,8 +31,7 @@ def draw_static_vth(cell: StaticVthRectifier, name: str | None = None) -> BlockL
         if k < cell.stages:
             for _ in range(cell.inner_hold.count):
                 blk.cap(cell.inner_hold.w, cell.inner_hold.l, top=nodes[k], bot="VSS")
-    for _ in range(cell.storage.count):
-        blk.cap(cell.storage.w, cell.storage.l, top="VOUT", bot="VSS")
+    blk.bank(cell.storage.w, cell.storage.l, cell.storage.count, top="VOUT", bot="VSS")
     nets = ["VSS", "RFP", "RFN"]
     for k in range(1, cell.stages + 1):
         nets += [f"X{k}", f"Y{k}"] + ([nodes[k]] if k < cell.stages else [])

@@ -86,11 +86,12 @@ def reorder_ports(netlist: str, name: str, pins) -> str:
     raise ValueError(f"extracted netlist has no .subckt {name}")
 
 
-def quiet_nets(cell) -> tuple[str, ...]:
-    """The MiM-bypassed DC nets of a cell whose resistor meshes the extracted view shorts: the spec's (output,
-    ground, well) plus each bridge cell's hold nets. Every net that swings at the carrier keeps its resistors:
-    RFP/RFN, the X/Y nodes of the bridge cells and the Dickson's pumped nodes (a MiM to an RF pin, not a bypass)."""
-    return spec.extraction(cell).quiet_nets
+def reduced_nets(cell) -> tuple[str, ...]:
+    """The DC nets of a cell whose resistor meshes the extracted view reduces onto their terminals (every
+    resistance between terminals kept): the spec's (output, ground, well) plus each bridge cell's hold nets. Every
+    net that swings at the carrier keeps every resistor: RFP/RFN, the X/Y nodes of the bridge cells and the
+    Dickson's pumped nodes (a MiM to an RF pin, not a bypass)."""
+    return spec.extraction(cell).reduced_nets
 
 
 @dataclass
@@ -103,6 +104,7 @@ class Topology:
     netlist: str | None = None
     worst: pdk.Corner | None = None
     reduction: dict | None = None
+    full_netlist: str | None = None      # the R+C netlist before the reduction (the reduction check's reference)
 
 
 def topologies() -> list[Topology]:
@@ -125,25 +127,26 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     # to run), so every re-extraction would miss the content-keyed run cache. The simulated netlist is therefore
     # frozen per layout: keyed by the GDS (written with a fixed timestamp) and the reduction settings, it is
     # re-extracted only when the layout or the settings change.
-    from afar.benches.views import reduce_small_resistors
+    from afar.benches.views import reduce_dc_nets
     ex_set = spec.extraction(t.cell)
-    key = layout_key(block.cell, pex, ex_set.r_short_ohms, ex_set.quiet_nets)
+    key = layout_key(block.cell, pex, "kron", ex_set.reduced_nets)
     frozen = work / f"netlist_{pex}.json"
     if frozen.is_file():
         saved = json.loads(frozen.read_text())
         if saved.get("key") == key:
-            t.netlist, t.reduction = saved["netlist"], saved["reduction"]
+            t.netlist, t.reduction, t.full_netlist = saved["netlist"], saved["reduction"], saved.get("full_netlist")
             return
     ex = extract(write_gds(block.cell, work / "pex" / f"{t.cell.name}.gds"), t.cell.name, work / "pex", rc=True)
     t.netlist = reorder_ports((ex.rc if pex == "rc" else ex.c).read_text(), t.cell.name, t.cell.PINS)
     if pex == "rc":
         n_r = sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")
-        t.netlist, t.reduction = reduce_small_resistors(t.netlist, ex_set.r_short_ohms, ex_set.quiet_nets)
-        t.reduction = {**t.reduction, "resistors_extracted": n_r, "r_short": ex_set.r_short_ohms,
-                       "quiet_nets": list(ex_set.quiet_nets),
+        t.full_netlist = t.netlist
+        t.netlist, t.reduction = reduce_dc_nets(t.netlist, ex_set.reduced_nets)
+        t.reduction = {**t.reduction, "resistors_extracted": n_r,
                        "resistors_kept": sum(1 for l in t.netlist.splitlines() if l[:1] in "Rr")}
     tmp = frozen.with_suffix(".tmp")
-    tmp.write_text(json.dumps({"key": key, "netlist": t.netlist, "reduction": t.reduction}))
+    tmp.write_text(json.dumps({"key": key, "netlist": t.netlist, "reduction": t.reduction,
+                               "full_netlist": getattr(t, "full_netlist", None)}))
     os.replace(tmp, frozen)
 
 
@@ -177,12 +180,20 @@ def guess(cell_name: str, pin_dbm: float, settings) -> tuple[float, float]:
     return first_guess(pin_dbm, settings)
 
 
+def netlist_sha(netlist: str) -> str:
+    """The key a logged point carries of the netlist it was simulated on: a record counts only for that netlist."""
+    import hashlib
+    return hashlib.sha256(netlist.encode()).hexdigest()[:16]
+
+
 def _point(args):
     cell, corner, pin, netlist, view, settings = args
     try:
-        return simulate_point(cell, corner, pin, settings, netlist, view, guess(cell.name, pin, settings)).as_dict()
+        row = simulate_point(cell, corner, pin, settings, netlist, view, guess(cell.name, pin, settings)).as_dict()
     except Exception as exc:       # a point that does not converge is reported as missing, not as a number
-        return {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)[:300]}
+        row = {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)[:300]}
+    row["netlist_sha"] = netlist_sha(netlist)
+    return row
 
 
 _LOCK = threading.Lock()
@@ -259,22 +270,55 @@ def valid(rows):
     return sorted((r for r in rows if "error" not in r), key=lambda r: r["pin_dbm_target"])
 
 
+def sensitivity_targets() -> tuple[float, ...]:
+    """The Vout levels whose Pin the comparison reports: each Vout row's limit."""
+    return (spec.row("vout_m16dbm").min, spec.row("vout_m15dbm").min)
+
+
+def bracket_of(rows, v) -> tuple[dict, dict] | None:
+    """The adjacent settled sweep points between which Vout first reaches v; None when no pair does."""
+    pts = valid(rows)
+    for a, b in zip(pts, pts[1:]):
+        if a["vout"] < v <= b["vout"]:
+            return a, b
+    return None
+
+
 def crossing(rows, v) -> float:
-    """Pin (dBm) where Vout first reaches v, linear interpolation between sweep points; nan if never."""
+    """Pin (dBm) where Vout first reaches v, linear interpolation between the two settled points around it when
+    they lie within the spec's sensitivity bracket ([comparison].sensitivity_bracket_db, issue 15); nan when the
+    bracket is wider or there is none, -inf when the lowest point already reaches v."""
     pts = valid(rows)
     if len(pts) < 2:
         return float("nan")
-    for a, b in zip(pts, pts[1:]):
-        if a["vout"] < v <= b["vout"]:
-            return a["pin_dbm"] + (v - a["vout"]) * (b["pin_dbm"] - a["pin_dbm"]) / (b["vout"] - a["vout"])
-    if pts and pts[0]["vout"] >= v:
+    pair = bracket_of(rows, v)
+    if pair:
+        a, b = pair
+        if b["pin_dbm"] - a["pin_dbm"] > spec.comparison().sensitivity_bracket_db + spec.bench().power_tolerance_db:
+            return float("nan")
+        return a["pin_dbm"] + (v - a["vout"]) * (b["pin_dbm"] - a["pin_dbm"]) / (b["vout"] - a["vout"])
+    if pts[0]["vout"] >= v:
         return float("-inf")
     return float("nan")
 
 
+def refine_pins(rows, targets) -> list[float]:
+    """Whole-dBm Pins strictly inside every bracket of a target that is wider than the spec's sensitivity bracket:
+    with them the target is bracketed within 1 dB (one round; the grid is whole dBm)."""
+    width = spec.comparison().sensitivity_bracket_db
+    out = set()
+    for v in targets:
+        pair = bracket_of(rows, v)
+        if pair and pair[1]["pin_dbm_target"] - pair[0]["pin_dbm_target"] > width:
+            lo, hi = pair[0]["pin_dbm_target"], pair[1]["pin_dbm_target"]
+            out.update(float(p) for p in range(math.floor(lo) + 1, math.ceil(hi)) if lo < p < hi)
+    return sorted(out)
+
+
 def sensitivity(rows, v) -> str:
-    """Pin for Vout = v as text: interpolated between settled points, or the bound the sweep gives
-    ("< lowest Pin" when already reached there, "> highest Pin" when never reached), "n/a" with no points."""
+    """Pin for Vout = v as text: interpolated between settled points within the spec's bracket, or the bound the
+    sweep gives ("< lowest Pin" when already reached there, "> highest Pin" when never reached, "a..b" when the
+    settled points around it are further apart than the bracket), "n/a" with no points."""
     pts = valid(rows)
     if len(pts) == 1:
         return f"< {pts[0]['pin_dbm']:.1f}" if pts[0]["vout"] >= v else f"> {pts[0]['pin_dbm']:.1f}"
@@ -283,6 +327,9 @@ def sensitivity(rows, v) -> str:
         return f"< {pts[0]['pin_dbm']:.1f}"
     if x == x:
         return f"{x:.2f}"
+    pair = bracket_of(rows, v)
+    if pair:
+        return f"{pair[0]['pin_dbm']:.1f}..{pair[1]['pin_dbm']:.1f}"
     return f"> {pts[-1]['pin_dbm']:.1f}" if pts else "n/a"
 
 
@@ -305,10 +352,12 @@ def figure_metrics(rows, area_um2) -> dict:
     return {
         # the point rows read as the spec check reads them (the row's Pin, its field and unit)
         **{name: row_figure(v, name) for name in ROW_PIN},
-        "ripple": 1e3 * max((r["ripple"] for r in v), default=float("nan")),
+        # the ripple row's worst case is its top Pin: without that point settled the figure is not measured
+        "ripple": (1e3 * max(r["ripple"] for r in v)
+                   if any(r["pin_dbm_target"] == spec.row("ripple").worst_pin_dbm for r in v) else float("nan")),
         "area": area_um2 / 1e6,
         # sensitivity: the Pin where Vout reaches each Vout row's limit
-        "sens_m16": sensitivity(rows, spec.row("vout_m16dbm").min), "sens_m15": sensitivity(rows, spec.row("vout_m15dbm").min),
+        "sens_m16": sensitivity(rows, sensitivity_targets()[0]), "sens_m15": sensitivity(rows, sensitivity_targets()[1]),
         "vout_top": at(rows, TOP_PIN, "vout"),
         "missing": [r["pin_dbm_target"] for r in rows if "error" in r],
     }
@@ -576,8 +625,53 @@ def coverage(tops, data, planned) -> list[str]:
     return out
 
 
+REDUCTION_LOG = REPORTS / "comparison_reduction.json"
+
+
+def reduction_check(tops, logged, shas, view, run: bool) -> list[dict]:
+    """The extracted view's reduction measured for each cell at the ripple row's worst Pin, tt and the cell's
+    worst corner (afar.signoff.reduction: the settled point replayed on the reduced and the full R+C netlist).
+    Kept in the committed reports/comparison_reduction.json with the netlist keys, so --report-only reads it."""
+    from afar.signoff import reduction
+    pin = spec.row("ripple").worst_pin_dbm
+    saved = json.loads(REDUCTION_LOG.read_text()) if REDUCTION_LOG.is_file() else []
+    out = []
+    for t in tops:
+        key = shas[(t.cell.name, view)]
+        kept = [r for r in saved if r.get("cell") == t.cell.name and r.get("netlist_sha") == key]
+        if kept or not run or view != "extracted":
+            out += kept
+            continue
+        if not t.full_netlist:
+            raise RuntimeError(f"{t.cell.name}: no full R+C netlist kept beside the reduced one; delete "
+                               f"{WORK / t.cell.name}/netlist_rc.json and run again")
+        pts = [r for r in logged if r["cell"] == t.cell.name and r["view"] == view and r.get("tag") == "sweep"
+               and "error" not in r and r["pin_dbm_target"] == pin and r["corner"] in ("tt_27C", t.worst.name)]
+        recs = reduction.check(t.view, pts, {"extracted": t.netlist, "extracted_full": t.full_netlist})
+        out += [{**r, "netlist_sha": key} for r in recs]
+    if run:
+        REDUCTION_LOG.write_text(json.dumps(out, indent=1) + "\n")
+    return out
+
+
+def reduction_lines(tops, reductions) -> list[str]:
+    from afar.signoff import reduction
+    lines = ["## The reduction, measured", "",
+             f"Each cell's settled {spec.row('ripple').worst_pin_dbm:g} dBm points (tt and its worst corner; the ripple "
+             f"row's worst Pin) replayed for {spec.extraction().replay_cycles} cycles from their end state on the "
+             "reduced and on the full R+C netlist (`afar.signoff.reduction`), against spec "
+             "[views.extracted.max_reduction_error].", ""]
+    for t in tops:
+        mine = [r for r in reductions if r["cell"] == t.cell.name]
+        lines += [f"**{t.label}** ({t.cell.name}):", ""]
+        lines += [reduction.table(mine, spec.extraction(t.cell).max_reduction_error) if mine
+                  else "_not measured: no settled point at that Pin in this run_", ""]
+        lines += [f"- NOT WITHIN: {p}" for p in reduction.problems(mine)] + ([""] if reduction.problems(mine) else [])
+    return lines
+
+
 def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str = "", planned=None,
-                 verdict_text: str = "") -> Path:
+                 verdict_text: str = "", reductions=()) -> Path:
     lines = ["# Issue 5: rectifier topologies compared at the same spec", "",
              "Generated by `python -m afar.reports.comparison`; raw points in `build/results/comparison_*.json`; every finished point (plain measured record) is also appended to the committed `reports/comparison_points.jsonl`, which `--resume`, `--reuse-screen` and `--report-only` read, so a settled point is never re-run on a fresh machine.",
              f"Same bench for all three (`afar.benches.rectifier_tran`: {FREQ / 1e6:g} MHz differential drive, RL = "
@@ -587,18 +681,18 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
              f"{settings.cycles} carrier cycles per run, window {settings.window} cycles. "
              "Spec limits from `spec/specification.toml`, unchanged.", ""]
     if _view[0] == "extracted":
-        lines += ["R+C reduction (`afar.benches.views.reduce_small_resistors` with the spec's [views.extracted], as "
-                  f"in the cross-coupled sign-off): resistors below {spec.extraction().r_short_ohms:g} ohm and every "
-                  "resistor inside a MiM-bypassed DC net are shorted, parallel "
-                  "capacitors merged; every net that swings at the carrier (RFP, RFN, the X/Y nodes, the Dickson's "
-                  "pumped nodes) keeps its resistors. Per cell:", "",
-                  "| cell | quiet (shorted) nets | R short (ohm) | resistors extracted | shorted | kept | capacitors after merge |",
+        lines += ["R+C reduction (`afar.benches.views.reduce_dc_nets` with the spec's [views.extracted], as "
+                  "in the cross-coupled sign-off): the resistor meshes of the DC nets are reduced onto their pins "
+                  "and device terminals (every resistance between them exact), parallel capacitors merged; every "
+                  "net that swings at the carrier (RFP, RFN, the X/Y nodes, the Dickson's pumped nodes) keeps every "
+                  "resistor. Per cell:", "",
+                  "| cell | reduced nets | resistors extracted | in reduced nets | after reduction | capacitors | after merge |",
                   "|---|---|---|---|---|---|---|"]
         for t in tops:
             r = t.reduction or {}
-            lines.append(f"| {t.cell.name} | {', '.join(r.get('quiet_nets', []))} | {r.get('r_short', 'n/a')} | "
-                         f"{r.get('resistors_extracted', 'n/a')} | {r.get('shorted', 'n/a')} | {r.get('resistors_kept', 'n/a')} | "
-                         f"{r.get('capacitors', 'n/a')} |")
+            lines.append(f"| {t.cell.name} | {', '.join(r.get('nets', []))} | {r.get('resistors_extracted', 'n/a')} | "
+                         f"{r.get('resistors_in', 'n/a')} | {r.get('resistors_out', 'n/a')} | "
+                         f"{r.get('capacitors_in', 'n/a')} | {r.get('capacitors_out', 'n/a')} |")
         lines.append("")
     if note or planned:
         lines += ["## Coverage of this run", ""]
@@ -607,6 +701,8 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
                 + coverage(tops, data, planned) + [""]
         if note:
             lines += [note, ""]
+    if _view[0] == "extracted":
+        lines += reduction_lines(tops, list(reductions))
     lines += ["## Topologies", "",
              "- Cross-coupled: `CrossCoupledRectifier()` (two stages, wei2011 Fig. 1), its existing layout "
              "(`afar.layout.rectifier`).",
@@ -715,8 +811,15 @@ def main(argv=None):
         t.signoff_text = saved.get(t.cell.name, "")
     (WORK / "signoff.json").write_text(json.dumps(saved))
     screen_c = args.screen_corners.split(",") if args.screen_corners else None
+    # a logged point counts only for the netlist it was simulated on (a changed layout or view runs again)
+    shas = {(t.cell.name, "schematic"): netlist_sha(t.cell.spice()) for t in tops}
+    shas.update({(t.cell.name, "extracted" if args.pex == "rc" else "extracted-C"): netlist_sha(t.netlist) for t in tops})
+    shas[(DicksonRectifier().name, "schematic")] = netlist_sha(DicksonRectifier().spice())
+
+    def current_points():
+        return [r for r in logged_points() if r.get("netlist_sha") == shas.get((r["cell"], r["view"]))]
     if args.report_only:
-        logged = logged_points()
+        logged = current_points()
         screen = [r for r in logged if r.get("tag") == "screen"]
         for t in tops:
             mine = [r for r in screen if r["cell"] == t.cell.name and r["corner"] != "tt_27C"]
@@ -724,7 +827,7 @@ def main(argv=None):
             t.worst = pdk.Corner.parse(bad[0]["corner"] if bad else min((r for r in mine if "error" not in r),
                                                                           key=lambda r: r["vout"])["corner"])
     elif args.reuse_screen:
-        screen = [r for r in logged_points() if r.get("tag") == "screen"]
+        screen = [r for r in current_points() if r.get("tag") == "screen"]
         done = {(r["cell"], r["corner"]) for r in screen if "error" not in r}
         corners = screen_c or spec.corner_names("spec")
         todo = [t for t in tops if any((t.cell.name, c) not in done for c in corners)]
@@ -764,11 +867,25 @@ def main(argv=None):
             return (1 if r < 2 else 2 if j[1] is pdk.TT else 4, j[1] is not pdk.TT, r, False)
         jobs.sort(key=order)
         if args.resume:     # a point already settled in the log (same cell, corner, view, Pin) is not run again
-            done = {(r["cell"], r["corner"], r["view"], r["pin_dbm_target"]) for r in logged_points()
+            done = {(r["cell"], r["corner"], r["view"], r["pin_dbm_target"]) for r in current_points()
                     if r.get("tag") == "sweep" and "error" not in r}
             jobs = [j for j in jobs if (j[0].name, j[1].name, j[4], j[2]) not in done]
         run_points(jobs, "sweep")
-    logged = [r for r in logged_points() if r.get("tag") == "sweep"]
+        # one refinement round: whole-dBm points wherever a sensitivity's bracket is wider than the spec's
+        latest = {}
+        for r in current_points():
+            if r.get("tag") == "sweep":
+                latest[(r["cell"], r["corner"], r["view"], r["pin_dbm_target"])] = r
+        refine = []
+        for t in tops:
+            for corner in (pdk.TT, t.worst):
+                rows = [r for (c, k, v, _p), r in latest.items() if c == t.cell.name and k == corner.name and v == view]
+                refine += [(t.view, corner, p, t.netlist, view, settings)
+                           for p in refine_pins(rows, sensitivity_targets())]
+        if refine:
+            run_points(refine, "sweep")
+    reductions = reduction_check(tops, current_points(), shas, sel_view, run=not args.report_only)
+    logged = [r for r in current_points() if r.get("tag") == "sweep"]
     data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
     data[dk.name]["schem_tt"] = []
     latest = {}
@@ -792,7 +909,8 @@ def main(argv=None):
     figs = plots(tops, data, data[dk.name]["schem_tt"], fit)
     note = Path(args.note).read_text() if args.note else ""
     path = write_report(tops, data, screen, fit, figs, settings, None if args.report_only else time.time() - t0, note,
-                        {"tt": pins, "worst": pins_w}, Path(args.verdict).read_text() if args.verdict else "")
+                        {"tt": pins, "worst": pins_w}, Path(args.verdict).read_text() if args.verdict else "",
+                        reductions)
     print(f"wrote {path}")
 
 

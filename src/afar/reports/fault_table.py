@@ -32,6 +32,9 @@ FAULTS = [
     ("5. device mis-sized in the layout", "netgen LVS property error (w)", "test_missized_device_is_a_property_error"),
     ("6a. net shorted in the layout", "netgen LVS mismatch", "test_shorted_net_is_a_mismatch"),
     ("6b. net opened in the layout", "netgen LVS mismatch", "test_opened_net_is_a_mismatch"),
+    ("7. extracted view whose ground straps are lost (VSS resistances x 1000)", "the reduction replayed against "
+     "the full R+C netlist at the ripple row's worst point: beyond [views.extracted.max_reduction_error]",
+     "test_reduction_check_catches_a_netlist_that_lost_its_ground_straps"),
 ]
 
 

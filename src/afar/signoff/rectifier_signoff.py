@@ -18,10 +18,12 @@ from afar import pdk, spec
 from afar.benches import characterise
 from afar.benches.rectifier_tran import BenchSettings, simulate_point
 from afar.benches.runner import BUILD, SimulationError, run_parallel
-from afar.benches.views import reduced_extraction
+from afar.benches.views import extracted_netlist, reduced_extraction
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
-from afar.signoff import spec_check
+from afar.signoff import reduction, spec_check
+from afar.signoff.plate_resistance import summary as resistance_summary
+from afar.signoff.plate_resistance import terminal_resistances
 from afar.signoff.check import signoff
 from afar.signoff.extract import extract
 
@@ -31,6 +33,8 @@ REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
 # tt also gets the points of the curves. An extracted point costs 5-30 min of one core.
 EXTRACTED_PINS = spec.row_pins()
 EXTRACTED_CURVE_PINS_TT = (-22.0, -19.0, -12.0, -7.0)
+DC_NETS = ("VSS", "V1", "VOUT")          # nets whose plates and device terminals the report gives resistances of
+RESISTANCE_BEFORE = REPORTS / "cc_rect_n2_plate_resistance_before.json"   # the layout before issue 15, measured
 
 
 def layout_png(gds: Path, png: Path) -> Path:
@@ -71,6 +75,27 @@ def simulate_extracted(cell, netlist: str, jobs) -> list[dict]:
     return run_parallel(one, list(jobs), what=f"{cell.name} extracted points", label=lambda j: f"{j[0].name} {j[1]:+g} dBm")
 
 
+def resistance_table(after: list[dict], before: list[dict]) -> str:
+    """Plate and device-terminal resistance to the pin (or the internal net's label), this layout beside the
+    layout before issue 15."""
+    old = {(r["group"], r["terminal"], r["net"]): r for r in before}
+    rows = ["| device (nets) | terminal | net | count | ohm to pin, before | ohm to pin, now |", "|---|---|---|---|---|---|"]
+    for r in after:
+        b = old.get((r["group"], r["terminal"], r["net"]))
+        span = lambda x: f"{x['min_ohms']:.2f} .. {x['max_ohms']:.2f}"
+        rows.append(f"| {r['group']} | {r['terminal']} | {r['net']} | {r['count']} | {span(b) if b else '—'} | {span(r)} |")
+    return "\n".join(rows)
+
+
+def replay_points(points: list[dict], short: bool) -> list[dict]:
+    """The settled points the reduction is measured at: every point at a row Pin (every spec corner), or in the CI
+    form the ripple row's worst case (spec [ci.worst])."""
+    if short:
+        w = spec.ci_worst("ripple")
+        return [p for p in points if p["corner"] == w.corner.name and abs(p["pin_dbm_target"] - w.pin_dbm) < 0.01]
+    return [p for p in points if any(abs(p["pin_dbm_target"] - pin) < 0.01 for pin in EXTRACTED_PINS)]
+
+
 def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
     rows = ["| corner | Pin (dBm) | Vout sch (V) | Vout ext (V) | loss (mV) | PCE sch (%) | PCE ext (%) | loss (points) | ripple ext (mV) | Q ext |",
             "|---|---|---|---|---|---|---|---|---|---|"]
@@ -107,6 +132,9 @@ def main(argv=None) -> int:
     (characterise.RESULTS / f"{cell.name}_area.json").write_text(json.dumps({"area_mm2": area_mm2}))
     ext = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
     netlist, counts = reduced_extraction(ext.rc, cell)
+    full = extracted_netlist(ext.rc, cell.name, cell.PINS)
+    resistances = resistance_summary(terminal_resistances(full, cell.name, DC_NETS))
+    (characterise.RESULTS / f"{cell.name}_terminal_resistance.json").write_text(json.dumps(resistances, indent=1))
     ex = spec.extraction(cell)
     t_layout = time.time() - t0
     corners = spec.corners("ci") if args.short else spec.corners("spec")
@@ -124,6 +152,14 @@ def main(argv=None) -> int:
         if "error" in p:
             print(f"FAILED POINT {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}")
     print(f"layout + sign-off {t_layout:.0f} s; extracted corners {time.time() - t0 - t_layout:.0f} s")
+    # the reduction, measured where rows are read: the same settled point on the reduced and the full netlist
+    replays = reduction.check(cell, replay_points(points, args.short), {"extracted": netlist, "extracted_full": full})
+    characterise.save_dicts(replays, f"{cell.name}_reduction" + ("_short" if args.short else ""))
+    wrong = reduction.problems(replays)
+    if not replays:
+        wrong.append("no settled point to measure the reduction at")
+    for w in wrong:
+        print(f"REDUCTION: {w}")
     if not args.short:
         corner_names = [c.name for c in corners]
         try:
@@ -149,16 +185,28 @@ def main(argv=None) -> int:
               f"| extracted device list = schematic | {res.devices_match} ({sum(res.devices_layout.values())} devices) |",
               f"| poly contacts without NPC | {res.npc_missing} |",
               f"| area (bounding box) | {block.bbox.w:.2f} x {block.bbox.h:.2f} um = {area_mm2:.5f} mm2 |", "",
-              f"Extraction: Magic R+C (extresist tolerance {ex.extresist_tolerance:g}, cthresh {ex.cthresh_ff:g} fF), "
-              f"then {counts['shorted']} resistors below {ex.r_short_ohms:g} ohm or inside "
-              f"the MiM-bypassed DC nets {', '.join(ex.quiet_nets)} shorted, parallel capacitors merged "
-              f"({counts['capacitors']} left); the RF nets RFP, RFN, X1, Y1, X2, Y2 keep their resistance.", "",
+              f"Extraction: Magic R+C (extresist tolerance {ex.extresist_tolerance:g}, cthresh {ex.cthresh_ff:g} fF). "
+              f"The rows are read on its reduced form: the resistor meshes of the DC nets {', '.join(ex.reduced_nets)} "
+              f"({counts['resistors_in']} resistors, {counts['nodes_eliminated']} nodes) reduced onto their pins and "
+              f"device terminals ({counts['resistors_out']} resistors, every resistance between them exact), the RF "
+              f"nets keep every resistor, {counts['capacitors_in']} capacitors merged to {counts['capacitors_out']}.", "",
               f"![layout]({png.name})", "",
+              "## Plate and terminal resistance to the pins", "",
+              "From the full R+C netlist (`afar.signoff.plate_resistance`): each MiM plate's and each device terminal's "
+              "resistance to its net's pin (V1: to its label at the left V1 stack). The storage and hold plates share "
+              "one met3 VSS sheet, the storage top plates one met4 sheet, and the VOUT and VSS pins sit on those "
+              "sheets. Before: " + json.loads(RESISTANCE_BEFORE.read_text())["layout"] + ".", "",
+              resistance_table(resistances, json.loads(RESISTANCE_BEFORE.read_text())["rows"]), "",
+              "## The reduction, measured", "",
+              f"Each settled point at a row Pin, run once more for {ex.replay_cycles} cycles from its end state on the "
+              "reduced and on the full R+C netlist (every resistor and capacitor as extracted): the difference of the "
+              "last 10 cycles against spec [views.extracted.max_reduction_error].", "",
+              reduction.table(replays, ex.max_reduction_error), "",
               "## Spec table, extracted R+C view", "", table, "",
               "## Schematic versus extracted", "", f"![curves]({curves.name})", "",
               side_by_side(schem, points, corner_names), ""]
         (REPORTS / f"{cell.name}_signoff.md").write_text("\n".join(md))
-    return 0 if res.clean and len(points) == len(records) else 1
+    return 0 if res.clean and len(points) == len(records) and not wrong else 1
 
 
 if __name__ == "__main__":

@@ -375,8 +375,10 @@ def rectifier_datasheet(cell, out: Path) -> Path:
            f"the fundamental (parallel Rp, Cp), Q = sqrt(Req/{measure.ANTENNA_OHMS:g} - 1), Req = V0^2/(2 Pin).",
            f"- Corners: {', '.join(corners)} (spec/specification.toml); tt = tt_27C; worst = the corner of least margin.",
            "- Views: schematic = cell.spice() with explicit junction areas; extracted = Magic R+C extraction of the "
-           f"signed-off layout, resistors below {ex.r_short_ohms:g} ohm and every resistor inside the quiet nets "
-           f"{', '.join(ex.quiet_nets)} shorted (spec [views.extracted], afar.benches.views.reduced_extraction).", "",
+           f"signed-off layout, the resistor meshes of the DC nets {', '.join(ex.reduced_nets)} reduced onto their "
+           "pins and device terminals, every resistance between them exact (spec [views.extracted], "
+           "afar.benches.views.reduced_extraction; its difference from the full netlist is measured at the sign-off's "
+           "row points).", "",
            "## Specification", ""]
     missing = [v for v, _ in VIEW_SETS if v not in sets]
     if missing:
