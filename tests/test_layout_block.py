@@ -5,6 +5,7 @@ from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.layout.rectifier import mirror_mismatch
 from afar.signoff.check import signoff, write_gds
 from afar.signoff.extract import extract
+from afar.signoff.plate_resistance import storage_problems, terminal_resistances
 
 RECT = CrossCoupledRectifier()
 
@@ -58,3 +59,7 @@ def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
         assert "VSUBS" not in text, path                 # the labelled tap makes the substrate VSS
         assert any(l.startswith("C") for l in text.splitlines())
     assert any(l.startswith("R") for l in ex.rc.read_text().splitlines())
+    # the storage plates' wiring (issue 15): every plate within the spec's resistance of its pin
+    rows = terminal_resistances(ex.rc.read_text(), block.cell.name)
+    assert storage_problems(rows) == [], storage_problems(rows)
+    assert sum(r.group == "VOUT-VSS" for r in rows) == 2 * RECT.storage.count

@@ -8,7 +8,7 @@ import pytest
 from afar import spec
 from afar.benches.views import reduce_dc_nets
 from afar.signoff import reduction
-from afar.signoff.plate_resistance import resistance_to_pin, terminal_resistances
+from afar.signoff.plate_resistance import TerminalResistance, resistance_to_pin, storage_problems, terminal_resistances
 
 # A small R+C netlist in Magic's naming: a VSS mesh (pin VSS, a ladder and a loop) carrying two MiM bottom plates
 # and a MOS source, an RF net that must keep its resistors, parasitic capacitors on mesh nodes.
@@ -143,3 +143,17 @@ def test_error_of_two_replays_and_its_problems():
     assert "ripple_v" in reduction.problems([rec(far)])[0]
     failed = {"corner": "ff_m20C", "pin_dbm_target": 0.0, "failed": "extracted_full: no convergence"}
     assert "replay failed" in reduction.problems([failed])[0]
+
+
+# ---------------------------------------------------------------- the storage plates' wiring gate
+def test_storage_plate_gate_edges():
+    limit = spec.signoff().storage_plate_max_ohms
+    plate = lambda terminal, ohms, group="VOUT-VSS": TerminalResistance("X1", "mim", terminal, "n", ohms, group)
+    for terminal in ("top", "bottom"):
+        assert storage_problems([plate(terminal, limit * (1 - EPS)), plate("top", 0.0)]) == []
+        assert len(storage_problems([plate(terminal, limit * (1 + EPS)), plate("top", 0.0)])) == 1
+        assert storage_problems([plate(terminal, math.nan)])                 # not measured is not within
+    assert storage_problems([plate("top", 50.0, "V1-VSS")]) == ["no VOUT-VSS capacitor plate in the netlist"]
+    # the test netlist's storage plates: within a 5 ohm limit, not within 1 ohm (the ladder puts them 3-4 ohm out)
+    rows = terminal_resistances(NETLIST, "blk")
+    assert storage_problems(rows, 5.0) == [] and len(storage_problems(rows, 1.0)) == 2

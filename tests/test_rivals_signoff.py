@@ -6,6 +6,7 @@ from afar.cells.dickson import DicksonRectifier
 from afar.cells.static_vth import StaticVthRectifier
 from afar.signoff.check import signoff, write_gds
 from afar.signoff.extract import extract
+from afar.signoff.plate_resistance import storage_problems, terminal_resistances
 
 pytestmark = [pytest.mark.signoff]
 
@@ -32,6 +33,9 @@ def test_rc_extraction(cell, build_dir):
     header = next(l for l in text.splitlines() if l.startswith(".subckt"))
     assert header.split()[1] == cell.name and set(cell.PINS) <= set(header.split()[2:])
     assert "VSUBS" not in text
+    rows = terminal_resistances(text, cell.name)          # the storage bank's plates within reach of its pins
+    assert storage_problems(rows) == [], storage_problems(rows)
+    assert sum(r.group == "VOUT-VSS" for r in rows) == 2 * cell.storage.count
     assert any(l.startswith("R") for l in text.splitlines()) and any(l.startswith("C") for l in text.splitlines())
     # internal nets keep their schematic names, so the bench's .ic pre-charge applies to the extracted view
     low = text.lower()

@@ -155,6 +155,9 @@ def test_signoff_and_model_limits():
     from afar.signoff import drc
     s, m = spec.signoff(), spec.models()
     assert drc.allowed("magic") == s.magic_drc_errors_max and drc.allowed("klayout") == s.klayout_drc_items_max
+    from afar.signoff import plate_resistance
+    assert s.storage_plate_max_ohms == spec._data()["signoff"]["storage_plate_max_ohms"]
+    assert "storage_plate_max_ohms" in inspect.getsource(plate_resistance.storage_problems)
     assert validate.TOL == m.region_model_vout_error
 
 

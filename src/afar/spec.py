@@ -173,6 +173,11 @@ class Signoff:
     magic_drc_errors_max: int
     klayout_drc_items_max: int
     klayout_switches: tuple[str, ...]
+    storage_plate_max_ohms: float
+
+    def __post_init__(self):
+        if not self.storage_plate_max_ohms > 0:
+            raise SpecError(f"spec [signoff].storage_plate_max_ohms = {self.storage_plate_max_ohms} must be > 0")
 
 
 @dataclass(frozen=True)
@@ -271,7 +276,8 @@ def comparison(path: Path = SPEC_FILE) -> Comparison:
 
 def signoff(path: Path = SPEC_FILE) -> Signoff:
     s = _data(path)["signoff"]
-    return Signoff(int(s["magic_drc_errors_max"]), int(s["klayout_drc_items_max"]), tuple(s["klayout_switches"]))
+    return Signoff(int(s["magic_drc_errors_max"]), int(s["klayout_drc_items_max"]), tuple(s["klayout_switches"]),
+                   float(s["storage_plate_max_ohms"]))
 
 
 def models(path: Path = SPEC_FILE) -> ModelLimits:

@@ -159,6 +159,19 @@ def summary(rows: list[TerminalResistance]) -> list[dict]:
             for (g, t, n), v in sorted(groups.items())]
 
 
+def storage_problems(rows: list[TerminalResistance], limit_ohms: float | None = None,
+                     storage: tuple[str, str] = ("VOUT", "VSS")) -> list[str]:
+    """Every storage-capacitor plate (a MiM between the output and the ground pin) further than the spec's
+    [signoff].storage_plate_max_ohms from its pin; an error when the netlist has no storage plate."""
+    from afar import spec
+    limit = spec.signoff().storage_plate_max_ohms if limit_ohms is None else limit_ohms
+    plates = [r for r in rows if r.group == f"{storage[0]}-{storage[1]}"]
+    if not plates:
+        return [f"no {storage[0]}-{storage[1]} capacitor plate in the netlist"]
+    return [f"{r.instance} {r.terminal} plate ({r.net}) {r.ohms:.3g} ohm > {limit:g} ohm" for r in plates
+            if not r.ohms <= limit]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("netlist", type=Path)

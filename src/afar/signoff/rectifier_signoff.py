@@ -23,7 +23,7 @@ from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
 from afar.signoff import reduction, spec_check
 from afar.signoff.plate_resistance import summary as resistance_summary
-from afar.signoff.plate_resistance import terminal_resistances
+from afar.signoff.plate_resistance import storage_problems, terminal_resistances
 from afar.signoff.check import signoff
 from afar.signoff.extract import extract
 
@@ -125,15 +125,17 @@ def main(argv=None) -> int:
     block = cell.gds()
     res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
     print(res)
-    VIEWS.mkdir(exist_ok=True)
-    (VIEWS / f"{cell.name}.lef").write_text(cell.lef())
+    if not args.short:                   # CI's short form writes no tracked file
+        VIEWS.mkdir(exist_ok=True)
+        (VIEWS / f"{cell.name}.lef").write_text(cell.lef())
     area_mm2 = block.area_um2 / 1e6
     characterise.RESULTS.mkdir(parents=True, exist_ok=True)
     (characterise.RESULTS / f"{cell.name}_area.json").write_text(json.dumps({"area_mm2": area_mm2}))
     ext = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
     netlist, counts = reduced_extraction(ext.rc, cell)
     full = extracted_netlist(ext.rc, cell.name, cell.PINS)
-    resistances = resistance_summary(terminal_resistances(full, cell.name, DC_NETS))
+    terminals = terminal_resistances(full, cell.name, DC_NETS)
+    resistances = resistance_summary(terminals)
     (characterise.RESULTS / f"{cell.name}_terminal_resistance.json").write_text(json.dumps(resistances, indent=1))
     ex = spec.extraction(cell)
     t_layout = time.time() - t0
@@ -155,11 +157,11 @@ def main(argv=None) -> int:
     # the reduction, measured where rows are read: the same settled point on the reduced and the full netlist
     replays = reduction.check(cell, replay_points(points, args.short), {"extracted": netlist, "extracted_full": full})
     characterise.save_dicts(replays, f"{cell.name}_reduction" + ("_short" if args.short else ""))
-    wrong = reduction.problems(replays)
+    wrong = reduction.problems(replays) + storage_problems(terminals)
     if not replays:
         wrong.append("no settled point to measure the reduction at")
     for w in wrong:
-        print(f"REDUCTION: {w}")
+        print(f"NOT SIGNED: {w}")
     if not args.short:
         corner_names = [c.name for c in corners]
         try:

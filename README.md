@@ -44,7 +44,7 @@ beside the brief) and the time per stage (test module).
 | kit | `src/afar/pdk.py` | model library, corners, device names and limits, layers, rules: the only place for kit facts |
 | cells | `src/afar/cells/` | one frozen dataclass per cell; validates in `__post_init__`; emits SPICE (and GDS/LEF via `src/afar/layout/`) |
 | benches | `src/afar/benches/` | ngspice decks from Jinja templates, run in parallel and cached by content (`build/runs/`), measured into plain records |
-| sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction, spec check |
+| sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction and its reduction measured against the full netlist (`reduction.py`), plate and terminal resistance to the pins (`plate_resistance.py`), spec check |
 | reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
 | hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
 | spec | `spec/specification.toml` | the one source of limits: each row's brief figure, our limit, its Pin (or Pin range and worst-case Pin), views and reason; the bench constants, corner lists (process, temperature), CI's worst points, the extracted view's settings, sign-off counts, model limits, the limiter's targets (`afar.spec` reads it; `tests/test_spec_ties.py` holds every user to it) |
@@ -64,8 +64,15 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   settled probe contradicts it) and steers a step only while fewer than two probes have settled. The power tolerance and the count of probes
   (spec `[bench]`) are the spec's; a point that needs more probes is an error naming its last bracket.
 - Each point is settled: the storage nodes are pre-charged (`.ic`) and the pre-charge is iterated until it
-  is its own steady state and the late-cycle slope of Vout times RL*C is below 0.2 % of Vout. A point that
+  is its own steady state and the late-cycle slope of Vout times RL*C is below the spec's settle tolerance of Vout
+  (of the spec's floor voltage where Vout is below it; `[bench]`, reason in `[meta]`). A point that
   does not settle or converge is an error naming the deck, never a result.
+- Views (spec `[views]`; each row names the one that signs it off in `signed_on`): the schematic; the extracted
+  view = the Magic R+C extraction with each DC net's resistor mesh (VOUT, VSS, the hold nets, ISO) reduced onto its
+  pin and device terminals, every resistance between them exact (`afar.benches.views.reduce_dc_nets`); and the
+  full R+C netlist as extracted. At every spec corner and row Pin the sign-off replays each settled point on the
+  extracted and the full netlist from the same end state and holds their difference to
+  `[views.extracted.max_reduction_error]` (`afar.signoff.reduction`).
 - Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
@@ -76,7 +83,9 @@ Every figure not yet met is a row of `spec/shortfalls.toml`, printed at the end 
 is skipped (no skipif or xfail: a missing tool is an error from `make tools`). What the tests hold, and where:
 
 - Rectifier rows (`tests/test_rectifier_sim.py`, schematic; `tests/test_rectifier_signoff.py`, extracted R+C): the
-  point rows at the spec's CI corners, and the ripple row at its worst case (spec `[ci.worst]`: 0 dBm at ff -20 C).
+  point rows at the spec's CI corners, and the ripple row at its worst case (spec `[ci.worst]`), where the extracted
+  view's reduction is also replayed against the full R+C netlist; a planted netlist with its ground straps lost
+  must fail that check (`tests/test_reduction.py` holds the reduction and its gate at the limit's edges).
 - The system row (Vout up to 0 dBm with the limiter, `tests/test_limiter_power_bound.py`): held at every spec corner
   by power conservation on the pair limiter's DC curve (Vout * (I_lim + Vout/RL) <= Pin for any passive rectifier);
   the transient system points of `make limiter` give the figures themselves (reports/limiter_pair.md).
