@@ -63,3 +63,16 @@ def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
     rows = terminal_resistances(ex.rc.read_text(), block.cell.name)
     assert storage_problems(rows) == [], storage_problems(rows)
     assert sum(r.group == "VOUT-VSS" for r in rows) == 2 * RECT.storage.count
+
+
+@pytest.mark.signoff
+@pytest.mark.sim
+def test_storage_plate_resistance_agrees_with_an_ngspice_op(block, build_dir, ngspice_ohms):
+    """The reported plate-to-pin figures (sign-off report) against a plain ngspice .op of the extracted resistors:
+    the furthest storage plate on each side, and the furthest hold plate."""
+    gds = write_gds(block.cell, build_dir / "block_pex_r" / f"{block.cell.name}.gds")
+    text = extract(gds, block.cell.name, build_dir / "block_pex_r", rc=True).rc.read_text()
+    rows = terminal_resistances(text, block.cell.name)
+    for group, terminal in (("VOUT-VSS", "top"), ("VOUT-VSS", "bottom"), ("V1-VSS", "top")):
+        r = max((x for x in rows if (x.group, x.terminal) == (group, terminal)), key=lambda x: x.ohms)
+        assert ngspice_ohms(text, r.net, r.node) == pytest.approx(r.ohms, rel=1e-4, abs=1e-6), r

@@ -157,3 +157,12 @@ def test_storage_plate_gate_edges():
     # the test netlist's storage plates: within a 5 ohm limit, not within 1 ohm (the ladder puts them 3-4 ohm out)
     rows = terminal_resistances(NETLIST, "blk")
     assert storage_problems(rows, 5.0) == [] and len(storage_problems(rows, 1.0)) == 2
+
+
+@pytest.mark.sim
+def test_plate_resistance_agrees_with_an_ngspice_op(ngspice_ohms):
+    """The scipy solve against a plain ngspice .op of the same resistors, on every terminal of the test mesh."""
+    rows = terminal_resistances(NETLIST, "blk", ("VSS",))
+    assert len(rows) == 6
+    for r in rows:
+        assert ngspice_ohms(NETLIST, r.net, r.node) == pytest.approx(r.ohms, rel=1e-6, abs=1e-9), r

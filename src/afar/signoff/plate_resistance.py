@@ -31,6 +31,7 @@ class TerminalResistance:
     net: str
     ohms: float
     group: str          # a MiM's role by its nets top-bottom ('VOUT-VSS'), else the model
+    node: str = ""      # the terminal's node in the netlist
 
 
 TERMINALS = {2: ("top", "bottom"), 4: ("d", "g", "s", "b")}
@@ -146,7 +147,7 @@ def terminal_resistances(text: str, cell: str | None = None, nets: tuple[str, ..
             ohms.update({n: 0.0 for n in nodes})
             continue
         ohms.update(resistance_to_pin(resistors.get(net, []), net, nodes))
-    return [TerminalResistance(inst, model, role, _net_of(node), ohms[node], group)
+    return [TerminalResistance(inst, model, role, _net_of(node), ohms[node], group, node)
             for (inst, model, _, group), role, node in wanted]
 
 
