@@ -117,6 +117,8 @@ def main(argv=None) -> int:
                     "and the ripple row at its CI worst point")
     ap.add_argument("--pins", default=None, help="comma-separated Pin list (dBm) at every corner (default: spec points and 0 dBm)")
     ap.add_argument("--no-curves", action="store_true", help="skip the extra tt points of the curves")
+    ap.add_argument("--report-only", action="store_true", help="sign off the layout again (DRC, LVS, extraction) "
+                    "but read the extracted points and the reduction replays of the last run instead of simulating")
     args = ap.parse_args(argv)
     pdk.check_tools(("ngspice", "magic", "netgen", "klayout"))
     t0 = time.time()
@@ -146,17 +148,24 @@ def main(argv=None) -> int:
     jobs = characterise.ci_jobs() if args.short and not args.pins else [(c, p) for c in corners for p in pins]
     if not (args.short or args.no_curves):
         jobs += [(pdk.TT, p) for p in EXTRACTED_CURVE_PINS_TT]
-    records = simulate_extracted(cell, netlist, jobs)
     name = f"{cell.name}_extracted" + ("_short" if args.short else "")
-    characterise.save_dicts(records, name)
+    if args.report_only:
+        records = characterise.load(name)
+    else:
+        records = simulate_extracted(cell, netlist, jobs)
+        characterise.save_dicts(records, name)
     points = characterise.valid(records)
     for p in records:
         if "error" in p:
             print(f"FAILED POINT {p['corner']} {p['pin_dbm_target']} dBm: {p['error'][:300]}")
     print(f"layout + sign-off {t_layout:.0f} s; extracted corners {time.time() - t0 - t_layout:.0f} s")
     # the reduction, measured where rows are read: the same settled point on the reduced and the full netlist
-    replays = reduction.check(cell, replay_points(points, args.short), {"extracted": netlist, "extracted_full": full})
-    characterise.save_dicts(replays, f"{cell.name}_reduction" + ("_short" if args.short else ""))
+    replay_name = f"{cell.name}_reduction" + ("_short" if args.short else "")
+    if args.report_only:
+        replays = characterise.load(replay_name)
+    else:
+        replays = reduction.check(cell, replay_points(points, args.short), {"extracted": netlist, "extracted_full": full})
+        characterise.save_dicts(replays, replay_name)
     wrong = reduction.problems(replays) + storage_problems(terminals)
     if not replays:
         wrong.append("no settled point to measure the reduction at")

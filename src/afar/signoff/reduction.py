@@ -83,16 +83,16 @@ def problems(records: list[dict], view: str = "extracted") -> list[str]:
 
 
 def table(records: list[dict], limit: spec.ReductionError, view: str = "extracted") -> str:
-    rows = ["| corner | Pin (dBm) | Vout full (V) | dVout (mV) | ripple full (mV) | d ripple (mV) | PCE full (%) | "
+    rows = ["| corner | Pin (dBm) | Vout full (V) | dVout (uV) | ripple full (mV) | d ripple (uV) | PCE full (%) | "
             "d PCE (points) | d Pin (dB) | within |", "|---|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(records, key=lambda r: (r["corner"], r["pin_dbm_target"])):
         if "failed" in r:
             rows.append(f"| {r['corner']} | {r['pin_dbm_target']:g} | replay failed | | | | | | | no |")
             continue
         f, e = r["replays"]["extracted_full"], r["errors"][view]
-        rows.append(f"| {r['corner']} | {r['pin_dbm_target']:g} | {f['vout']:.4f} | {1e3 * e['vout_v']:.3f} | "
-                    f"{1e3 * f['ripple']:.2f} | {1e3 * e['ripple_v']:.3f} | {100 * f['pce']:.2f} | {100 * e['pce']:.3f} | "
-                    f"{e['pin_db']:.4f} | {'yes' if not r['over'][view] else 'NO: ' + ', '.join(r['over'][view])} |")
-    rows.append(f"| limit | | | {1e3 * limit.vout_v:g} | | {1e3 * limit.ripple_v:g} | | {100 * limit.pce:g} | "
+        rows.append(f"| {r['corner']} | {r['pin_dbm_target']:g} | {f['vout']:.4f} | {1e6 * e['vout_v']:.1f} | "
+                    f"{1e3 * f['ripple']:.2f} | {1e6 * e['ripple_v']:.2f} | {100 * f['pce']:.2f} | {100 * e['pce']:.4f} | "
+                    f"{e['pin_db']:.5f} | {'yes' if not r['over'][view] else 'NO: ' + ', '.join(r['over'][view])} |")
+    rows.append(f"| limit | | | {1e6 * limit.vout_v:g} | | {1e6 * limit.ripple_v:g} | | {100 * limit.pce:g} | "
                 f"{limit.pin_db:g} | |")
     return "\n".join(rows)
