@@ -166,3 +166,14 @@ def test_plate_resistance_agrees_with_an_ngspice_op(ngspice_ohms):
     assert len(rows) == 6
     for r in rows:
         assert ngspice_ohms(NETLIST, r.net, r.node) == pytest.approx(r.ohms, rel=1e-6, abs=1e-9), r
+
+
+def test_the_reduction_is_measured_where_rows_are_read():
+    """Sign-off: every settled point at a row Pin (not the curve points); CI: the ripple row's worst case only."""
+    from afar.signoff import rectifier_signoff
+    w = spec.ci_worst("ripple")
+    pins = spec.row_pins()
+    pts = [{"corner": c.name, "pin_dbm_target": p} for c in spec.corners("spec") for p in pins + (-22.0, -7.0)]
+    full = rectifier_signoff.replay_points(pts, short=False)
+    assert {(p["corner"], p["pin_dbm_target"]) for p in full} == {(c.name, p) for c in spec.corners("spec") for p in pins}
+    assert rectifier_signoff.replay_points(pts, short=True) == [{"corner": w.corner.name, "pin_dbm_target": w.pin_dbm}]
