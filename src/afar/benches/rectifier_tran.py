@@ -353,9 +353,11 @@ def _bracket_text(probes: list[DriveProbe]) -> str:
 
 def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSettings = BenchSettings(),
                    netlist: str | None = None, view: str = "schematic",
-                   guess: tuple[float, float] | None = None, settle_fn=None) -> PointResult:
+                   guess: tuple[float, float] | None = None, settle_fn=None, state0: dict | None = None) -> PointResult:
     """Settle `cell` at available power pin_dbm. `netlist` overrides cell.spice() (e.g. an extracted view).
-    `settle_fn` replaces `settle` (same signature and settling criterion; afar.model.grid_settle).
+    `settle_fn` replaces `settle` (same signature and settling criterion; afar.model.grid_settle). `state0`: the
+    storage nodes' end state of a settled point of another view of the cell (its pre-charge keys), the first
+    run's pre-charge (scaled to the guessed Vout); the settling and power gates are the same.
 
     Outer loop: the drive search of `next_drive` on log amplitude, each probe from a settle at that drive;
     at most MAX_POWER_STEPS probes, else an error naming the last bracket."""
@@ -368,7 +370,7 @@ def simulate_point(cell, corner: pdk.Corner, pin_dbm: float, settings: BenchSett
     probes: list[DriveProbe] = []
     widths: list[float] = []
     runs = 0
-    state = None
+    state = dict(state0) if state0 else None
     for step in range(1, MAX_POWER_STEPS + 1):
         m, v_ic, n, state = (settle_fn or settle)(cell, corner, netlist, view, pin_dbm, amp, v_ic, state, settings, tau)
         runs += n

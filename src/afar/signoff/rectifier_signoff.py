@@ -33,6 +33,8 @@ REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
 # tt also gets the points of the curves. An extracted point costs 5-30 min of one core.
 EXTRACTED_PINS = spec.row_pins()
 EXTRACTED_CURVE_PINS_TT = (-22.0, -19.0, -12.0, -7.0)
+EXTRACTED_VOUT_GUESS = 0.85             # first pre-charge of an extracted point, as a fraction of the schematic's Vout
+EXTRACTED_DRIVE_GUESS = 0.9             # its first drive, as a fraction of the schematic's (a warm start, not a result)
 DC_NETS = ("VSS", "V1", "VOUT")          # nets whose plates and device terminals the report gives resistances of
 RESISTANCE_BEFORE = REPORTS / "cc_rect_n2_plate_resistance_before.json"   # the layout before issue 15, measured
 
@@ -46,11 +48,14 @@ def layout_png(gds: Path, png: Path) -> Path:
     return png
 
 
-def guess_from(points: list[dict], corner: str, pin: float) -> tuple[float, float] | None:
-    """Warm start from the schematic's settled point (parasitics cost little drive and a few % of Vout)."""
+def guess_from(points: list[dict], corner: str, pin: float) -> tuple[tuple[float, float], dict | None] | None:
+    """Warm start from the schematic's settled point: its drive, and its storage nodes' end state as the first
+    pre-charge, scaled to EXTRACTED_VOUT_GUESS of its Vout; EXTRACTED_DRIVE_GUESS of its drive (the layout draws the
+    same power at 85-100 % of the schematic's drive and gives 78-94 % of its Vout at the CI points, issue 15's run)."""
     for p in points:
         if p["corner"] == corner and abs(p["pin_dbm_target"] - pin) < 0.1:
-            return p["amplitude"], 0.9 * p["vout"]
+            return ((EXTRACTED_DRIVE_GUESS * p["amplitude"], EXTRACTED_VOUT_GUESS * p["vout"]),
+                    (p.get("extra") or {}).get("end_state"))
     return None
 
 
@@ -66,9 +71,9 @@ def simulate_extracted(cell, netlist: str, jobs) -> list[dict]:
 
     def one(job):
         corner, pin = job
+        guess, state = guess_from(schem, corner.name, pin) or (characterise.first_guess(pin, settings), None)
         try:
-            return simulate_point(cell, corner, pin, settings, netlist, "extracted",
-                                  guess_from(schem, corner.name, pin) or characterise.first_guess(pin, settings)).as_dict()
+            return simulate_point(cell, corner, pin, settings, netlist, "extracted", guess, state0=state).as_dict()
         except SimulationError as exc:   # reported, not dropped
             return {"cell": cell.name, "corner": corner.name, "view": "extracted", "pin_dbm_target": pin,
                     "error": str(exc)}
