@@ -146,8 +146,11 @@ def test_comparison_settings():
         assert (x == x) is interpolated
         if interpolated:
             assert x == pytest.approx(-18.0 + width / 2)
-        else:
-            assert comparison.refine_pins(rows, (v,)) == [p for p in (-17.0, -16.0) if p < -18.0 + width]
+        else:                                        # the whole-dBm Pins around the linear estimate
+            assert comparison.refine_pins(rows, (v,)) == [-17.0]
+    wide = [{"pin_dbm_target": -20.0, "pin_dbm": -20.0, "vout": 0.6}, {"pin_dbm_target": -17.0, "pin_dbm": -17.0, "vout": 1.2}]
+    assert comparison.refine_pins(wide, (0.9,)) == [-19.0, -18.0]     # estimate -18.5
+    assert comparison.refine_pins(wide, (1.0,)) == [-18.0]            # estimate -18.0 exactly
 
 
 def test_signoff_and_model_limits():

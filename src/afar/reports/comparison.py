@@ -39,7 +39,7 @@ SCREEN_PIN = spec.row("vout_m15dbm").pin_dbm       # the -15 dBm rows' Pin
 ROWS = [r.name for r in spec.rectifier_rows() if r.applies_to != "rectifier+limiter"]
 ROW_PIN = {r.name: r.pin_dbm for r in spec.rectifier_rows() if r.pin_dbm is not None}
 TOP_PIN = spec.row("vout_max_0dbm").pin_range_dbm[1]    # where Vout is reported for information (the system row's end)
-VIEW_TEXT = {"extracted": "extracted R+C (reduced)", "extracted-C": "extracted C-only"}
+VIEW_TEXT = {"extracted": "extracted R+C (DC nets reduced onto their terminals)", "extracted-C": "extracted C-only"}
 _view = ["extracted"]       # the view of this run (set by main)
 
 
@@ -303,15 +303,20 @@ def crossing(rows, v) -> float:
 
 
 def refine_pins(rows, targets) -> list[float]:
-    """Whole-dBm Pins strictly inside every bracket of a target that is wider than the spec's sensitivity bracket:
-    with them the target is bracketed within 1 dB (one round; the grid is whole dBm)."""
+    """For every target whose settled points around it are further apart than the spec's sensitivity bracket: the
+    whole-dBm Pins on either side of the linear estimate of its crossing (at most two per target, one round), so
+    that the target is bracketed within 1 dB where Vout is near-linear in Pin over the bracket."""
     width = spec.comparison().sensitivity_bracket_db
+    have = {r["pin_dbm_target"] for r in rows}
     out = set()
     for v in targets:
         pair = bracket_of(rows, v)
         if pair and pair[1]["pin_dbm_target"] - pair[0]["pin_dbm_target"] > width:
-            lo, hi = pair[0]["pin_dbm_target"], pair[1]["pin_dbm_target"]
-            out.update(float(p) for p in range(math.floor(lo) + 1, math.ceil(hi)) if lo < p < hi)
+            a, b = pair
+            x = a["pin_dbm_target"] + (v - a["vout"]) * (b["pin_dbm_target"] - a["pin_dbm_target"]) / (b["vout"] - a["vout"])
+            for p in (float(math.floor(x)), float(math.ceil(x))):
+                if a["pin_dbm_target"] < p < b["pin_dbm_target"] and p not in have:
+                    out.add(p)
     return sorted(out)
 
 
@@ -734,7 +739,9 @@ def write_report(tops, data, screen, fit, figs, settings, elapsed_s, note: str =
     lines += ["", f"## Spec rows per topology and corner ({VIEW_TEXT[_view[0]]})", "",
               "Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fails. "
               f"Sensitivity = Pin at which Vout reaches {spec.row('vout_m16dbm').min:g} V and "
-              f"{spec.row('vout_m15dbm').min:g} V (interpolated between sweep points). The Vout "
+              f"{spec.row('vout_m15dbm').min:g} V, interpolated between settled points at most "
+              f"{spec.comparison().sensitivity_bracket_db:g} dB apart (spec [comparison]; 'a..b' where the settled points "
+              "around it are further apart). The Vout "
               f"{spec.row('vout_max_0dbm').limit_text} V row is a rectifier+limiter row (issue 6): Vout at {TOP_PIN:g} dBm "
               "is given for information only.", ""]
     lines += spec_table(tops, data)
