@@ -118,4 +118,5 @@ regenerated from the last test run by `make readme` (`python -m afar.reports.fau
 | 5. device mis-sized in the layout | netgen LVS property error (w) | caught |
 | 6a. net shorted in the layout | netgen LVS mismatch | caught |
 | 6b. net opened in the layout | netgen LVS mismatch | caught |
+| 7. extracted view whose ground straps are lost (VSS resistances x 1000) | the reduction replayed against the full R+C netlist at the ripple row's worst point: beyond [views.extracted.max_reduction_error] | caught |
 <!-- FAULTS:END -->
