@@ -25,16 +25,6 @@ def _net_of(node: str) -> str:
     return node.split(".")[0]
 
 
-def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:]
-        else:
-            out.append(raw)
-    return out
-
-
 def _device_nodes(tok: list[str]) -> list[str]:
     """The node tokens of an instance line (between the name and the model)."""
     pos = [t for t in tok[1:] if "=" not in t]
@@ -55,7 +45,8 @@ def reduce_dc_nets(text: str, nets: tuple[str, ...]) -> tuple[str, dict]:
     from scipy.sparse import coo_matrix
     from scipy.sparse.linalg import splu
 
-    lines = _logical_lines(text)
+    from afar.signoff.extract import _logical_lines
+    lines = list(_logical_lines(text))
     wanted = set(nets)
     res: dict[str, list[tuple[str, str, float]]] = {n: [] for n in nets}
     terminals: set[str] = set()

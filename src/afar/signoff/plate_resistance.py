@@ -20,6 +20,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
 
 from afar import pdk
+from afar.benches.views import _device_nodes, _net_of
 from afar.signoff.extract import _logical_lines
 
 
@@ -35,10 +36,6 @@ class TerminalResistance:
 
 
 TERMINALS = {2: ("top", "bottom"), 4: ("d", "g", "s", "b")}
-
-
-def _net_of(node: str) -> str:
-    return node.split(".")[0]
 
 
 def _value(token: str) -> float:
@@ -130,8 +127,7 @@ def terminal_resistances(text: str, cell: str | None = None, nets: tuple[str, ..
             if _net_of(a) == _net_of(b):
                 resistors.setdefault(_net_of(a), []).append((a, b, _value(tok[3])))
         elif kind == "X":
-            pos = [t for t in tok[1:] if "=" not in t]
-            model, nodes = pos[-1], pos[:-1]
+            model, nodes = [t for t in tok[1:] if "=" not in t][-1], _device_nodes(tok)
             if model == pdk.MIM_CAP:
                 devices.append((tok[0], model, nodes, f"{_net_of(nodes[0])}-{_net_of(nodes[1])}"))
             elif nets and len(nodes) in TERMINALS and any(_net_of(n) in nets for n in nodes):
