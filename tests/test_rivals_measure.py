@@ -80,3 +80,20 @@ def test_point_log_reads_committed_and_build_logs_once(tmp_path):
     build.write_text(json.dumps(dict(reversed(list(a.items())))) + "\n" + json.dumps(b) + "\n")
     assert logged_points((kept, build)) == [a, b]
     assert logged_points((tmp_path / "none.jsonl", kept)) == [a]
+
+
+def test_a_logged_point_is_judged_by_the_current_settling_gate():
+    """A point settled under an earlier (looser) gate and logged becomes an error record once the spec's gate fails
+    it; one just inside the gate stays a value."""
+    from afar.benches.rectifier_tran import SETTLE_FLOOR_V, SETTLE_TOL
+    from afar.cells.dickson import DicksonRectifier
+    from afar.reports.comparison import regate
+    cell = DicksonRectifier()
+    tau = 160e3 * cell.storage.farads
+    for vout in (0.02, 1.0):
+        edge = SETTLE_TOL * max(vout, SETTLE_FLOOR_V) / tau
+        row = {"cell": cell.name, "corner": "tt_27C", "view": "extracted", "pin_dbm_target": -25.0, "vout": vout,
+               "load_ohms": 160e3, "tag": "sweep"}
+        for sign in (1, -1):
+            assert regate({**row, "slope_v_per_s": sign * edge * 0.999}, {cell.name: cell}) == {**row, "slope_v_per_s": sign * edge * 0.999}
+            assert "error" in regate({**row, "slope_v_per_s": sign * edge * 1.001}, {cell.name: cell})

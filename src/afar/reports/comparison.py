@@ -659,6 +659,22 @@ def reduction_check(tops, logged, shas, view, run: bool) -> list[dict]:
     return out
 
 
+def regate(row: dict, cells: dict) -> dict:
+    """A logged point judged again by the bench's current settling gate (a record settled under an earlier gate
+    that the spec's gate no longer passes becomes an error record, never a value)."""
+    from afar.benches.rectifier_tran import settled
+    cell = cells.get(row["cell"])
+    if "error" in row or cell is None:
+        return row
+    tau = row["load_ohms"] * cell.storage.farads
+    if settled(row["slope_v_per_s"], tau, row["vout"]):
+        return row
+    drift = abs(row["slope_v_per_s"]) * tau
+    return {k: row[k] for k in ("cell", "corner", "view", "pin_dbm_target", "tag", "netlist_sha") if k in row} | {
+        "error": f"{row['cell']} {row['view']} {row['corner']} {row['pin_dbm_target']} dBm: settled under an earlier "
+                 f"gate; the spec's settling gate fails it (drift {1e3 * drift:.3g} mV over RL*C at {row['vout']:.3g} V)"}
+
+
 def reduction_lines(tops, reductions) -> list[str]:
     from afar.signoff import reduction
     lines = ["## The reduction, measured", "",
@@ -892,7 +908,8 @@ def main(argv=None):
         if refine:
             run_points(refine, "sweep")
     reductions = reduction_check(tops, current_points(), shas, sel_view, run=not args.report_only)
-    logged = [r for r in current_points() if r.get("tag") == "sweep"]
+    regated = {t.cell.name: t.cell for t in tops} | {dk.name: dk}
+    logged = [regate(r, regated) for r in current_points() if r.get("tag") == "sweep"]
     data = {t.cell.name: {"tt": [], "worst": []} for t in tops}
     data[dk.name]["schem_tt"] = []
     latest = {}

@@ -21,7 +21,7 @@ Settled points per topology and corner (from the point log of the run):
 | cross-coupled (dynamic Vth comp.) | ff_85C | -25, -20, -16, -15, -12, -8, -4, 0 | -20, -18, -17, -16, -15, -12, -8, -4, 0 | -25 | none |
 | Dickson (diode-connected lvt) | tt_27C | -25, -20, -16, -15, -12, -8, -4, 0 | -25, -20, -18, -17, -16, -15, -12, -8, -4, 0 | none | none |
 | Dickson (diode-connected lvt) | ss_m20C | -25, -20, -16, -15, -12, -8, -4, 0 | -25, -20, -18, -17, -16, -15, -12, -8, -4, 0 | none | none |
-| static Vth-compensated | tt_27C | -25, -20, -16, -15, -12, -8, -4, 0 | -25, -17, -15, -12, -8, -4, 0 | -20, -16 | none |
+| static Vth-compensated | tt_27C | -25, -20, -16, -15, -12, -8, -4, 0 | -15, -12, -8, -4, 0 | -25, -20, -17, -16 | none |
 | static Vth-compensated | ff_85C | -25, -20, -16, -15, -12, -8, -4, 0 | -17, -16, -15, -14, -13, -12, -8, -4, 0 | -25, -20 | none |
 
 ## The reduction, measured
@@ -101,7 +101,7 @@ Each cell: value, PASS/FAIL against the frozen limit, and the margin when it fai
 | cross-coupled (dynamic Vth comp.) | ff_85C (missing points: [-25.0]) | 1.11 PASS | 1.21 PASS | 29.03 PASS | 7.36 PASS | 0.0156 PASS | 13.75 PASS | -17.90 | -16.12 | 3.24 |
 | Dickson (diode-connected lvt) | tt_27C | 1.18 PASS | 1.39 PASS | 38.04 PASS | 12.43 PASS | 0.0074 PASS | 26.91 PASS | -17.59 | -16.43 | 6.33 |
 | Dickson (diode-connected lvt) | ss_m20C | 1.13 PASS | 1.33 PASS | 35.18 PASS | 17.71 PASS | 0.0074 PASS | 27.60 PASS | -17.28 | -16.15 | 9.50 |
-| static Vth-compensated | tt_27C (missing points: [-20.0, -16.0]) | no result (did not settle) | 1.18 PASS | 27.45 PASS | 2.52 PASS | 0.0113 PASS | 19.47 PASS | -17.0..-15.0 | -17.0..-15.0 | 2.08 |
+| static Vth-compensated | tt_27C (missing points: [-25.0, -20.0, -17.0, -16.0]) | no result (did not settle) | 1.18 PASS | 27.45 PASS | 2.52 PASS | 0.0113 PASS | 19.47 PASS | < -15.0 | < -15.0 | 2.08 |
 | static Vth-compensated | ff_85C (missing points: [-25.0, -20.0]) | 0.93 PASS | 1.00 FAIL (-0.0951) | 19.96 FAIL (-5.04) | 2.56 PASS | 0.0113 PASS | 17.89 PASS | -16.30 | -13.45 | 1.91 |
 
 ## Figures
@@ -122,7 +122,7 @@ Req = V0^2 / (2 Pin) and the L-match Q to a 72 Ohm antenna (devita2005 section I
 
 Zin vs Pin on Smith charts (scikit-rf) normalised to 72 Ohm (left) and to 2 kOhm (right, to separate the traces); each marker is one Pin point.
 
-Q > 30 flags: dickson_d3 tt_27C: Q > 30 at Pin = -25, -20, -18 dBm; dickson_d3 ss_m20C: Q > 30 at Pin = -25, -20, -18, -17 dBm; svc_rect_n2 tt_27C: Q > 30 at Pin = -25 dBm
+Q > 30 flags: dickson_d3 tt_27C: Q > 30 at Pin = -25, -20, -18 dBm; dickson_d3 ss_m20C: Q > 30 at Pin = -25, -20, -18, -17 dBm
 
 ## De Vita model vs ngspice (Dickson)
 
