@@ -8,7 +8,7 @@
 PY      := .venv/bin/python
 VENV_OK := .venv/.installed
 
-.PHONY: all summary test release readme venv tools characterise signoff check limiter model comparison views clean
+.PHONY: all summary test release readme venv tools fixtures characterise signoff check limiter model comparison views clean
 
 # Files one step makes for a later one. Run alone, a step makes what it lacks; inside `make all` (afar.mainjob)
 # they are passed as `make -o`, so a later step never re-runs an earlier one (it fails, naming the file).
@@ -44,6 +44,11 @@ venv: $(VENV_OK)
 
 tools: venv
 	$(PY) -c "from afar import pdk; pdk.check_tools(); print('tools and kit: ok')"
+
+# CI's settled states (tests/cases/settled/): every CI point settled again, each from its old fixture, and written
+# with the digest of its netlist; a test fails while one belongs to another netlist (afar.benches.ci_points)
+fixtures: tools
+	$(PY) -m afar.benches.ci_points
 
 characterise: tools
 	$(PY) -m afar.reports.characterisation

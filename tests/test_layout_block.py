@@ -3,8 +3,7 @@ import pytest
 
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.layout.rectifier import mirror_mismatch
-from afar.signoff.check import signoff, write_gds
-from afar.signoff.extract import extract
+from afar.signoff.check import signed_block
 from afar.signoff.plate_resistance import storage_problems, terminal_resistances
 
 RECT = CrossCoupledRectifier()
@@ -38,9 +37,15 @@ def test_lef(block):
     assert "  OBS\n" in text and "LAYER met4 ;" in text
 
 
+@pytest.fixture(scope="module")
+def signed():
+    """The block's one sign-off and R+C extraction of this run (shared with the sign-off test, whichever asks first)."""
+    return signed_block(RECT)
+
+
 @pytest.mark.signoff
-def test_block_signoff(block, build_dir):
-    res = signoff(block.cell, RECT.spice(), build_dir / "block", schematic_cell=RECT.name)
+def test_block_signoff(signed):
+    res = signed.signoff
     assert res.magic.clean, str(res.magic)           # counts within spec [signoff]
     assert res.klayout.clean, str(res.klayout)
     assert res.lvs.clean, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
@@ -49,9 +54,8 @@ def test_block_signoff(block, build_dir):
 
 
 @pytest.mark.signoff
-def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
-    gds = write_gds(block.cell, build_dir / "block_pex" / f"{block.cell.name}.gds")
-    ex = extract(gds, block.cell.name, build_dir / "block_pex", rc=True)
+def test_parasitic_netlists_have_the_substrate_as_vss(signed):
+    ex = signed.rc
     for path in (ex.c, ex.rc):
         text = path.read_text()
         header = next(l for l in text.splitlines() if l.startswith(".subckt"))
@@ -60,19 +64,18 @@ def test_parasitic_netlists_have_the_substrate_as_vss(block, build_dir):
         assert any(l.startswith("C") for l in text.splitlines())
     assert any(l.startswith("R") for l in ex.rc.read_text().splitlines())
     # the storage plates' wiring (issue 15): every plate within the spec's resistance of its pin
-    rows = terminal_resistances(ex.rc.read_text(), block.cell.name)
+    rows = terminal_resistances(ex.rc.read_text(), RECT.name)
     assert storage_problems(rows) == [], storage_problems(rows)
     assert sum(r.group == "VOUT-VSS" for r in rows) == 2 * RECT.storage.count
 
 
 @pytest.mark.signoff
 @pytest.mark.sim
-def test_storage_plate_resistance_agrees_with_an_ngspice_op(block, build_dir, ngspice_ohms):
+def test_storage_plate_resistance_agrees_with_an_ngspice_op(signed, ngspice_ohms):
     """The reported plate-to-pin figures (sign-off report) against a plain ngspice .op of the extracted resistors:
     the furthest storage plate on each side, and the furthest hold plate."""
-    gds = write_gds(block.cell, build_dir / "block_pex_r" / f"{block.cell.name}.gds")
-    text = extract(gds, block.cell.name, build_dir / "block_pex_r", rc=True).rc.read_text()
-    rows = terminal_resistances(text, block.cell.name)
+    text = signed.rc.rc.read_text()
+    rows = terminal_resistances(text, RECT.name)
     for group, terminal in (("VOUT-VSS", "top"), ("VOUT-VSS", "bottom"), ("V1-VSS", "top")):
         r = max((x for x in rows if (x.group, x.terminal) == (group, terminal)), key=lambda x: x.ohms)
         assert ngspice_ohms(text, r.net, r.node) == pytest.approx(r.ohms, rel=1e-4, abs=1e-6), r

@@ -86,10 +86,14 @@ def test_extracted_pair_meets_its_figures_at_the_ci_corners(signed, spec_report)
     rows = [f"| corner | code (picked at 27 C) | V at {1e6 * dc.I_CLAMP:g} uA (V) | limit | I at {leak.voltage_v:g} V "
             "(nA) | limit | verdict |", "|---|---|---|---|---|---|---|"]
     failures = []
-    for corner in spec.corners("ci"):
-        at_test = dc.run(lim, corner=pdk.Corner(corner.process, 27.0), netlist=net)
+    # independent DC runs over the cores given: each process at the 27 C test temperature, then each CI corner
+    corners = spec.corners("ci")
+    processes = sorted({c.process for c in corners})
+    at_27 = dict(zip(processes, dc.run_many(lim, corners=[pdk.Corner(p, 27.0) for p in processes], netlist=net)))
+    at_corner = dc.run_many(lim, corners=corners, netlist=net)
+    for corner, curves in zip(corners, at_corner):
+        at_test = at_27[corner.process]
         code = calibrate.trim_code(lambda c: calibrate.clamp_table(at_test)[c])[0]
-        curves = dc.run(lim, corner=corner, netlist=net)
         v = calibrate.clamp_table(curves)
         i11 = curves[code].i_at(dc.V_INVISIBLE)
         ok = calibrate.is_monotonic([v[c] for c in CODES]) and system_row.passes(v[code]) and calibrate.i_1v1_passes(i11)

@@ -9,11 +9,10 @@ import re
 import pytest
 
 from afar import shortfalls, spec
-from afar.benches import characterise
-from afar.benches.runner import BUILD
-from afar.benches.views import extracted_netlist, reduced_extraction
+from afar.benches import characterise, ci_points
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.signoff import reduction, rectifier_signoff, spec_check
+from afar.signoff.check import signed_block
 
 pytestmark = [pytest.mark.signoff, pytest.mark.sim]
 
@@ -21,9 +20,8 @@ ROWS = ("vout_m16dbm", "vout_m15dbm", "pce_m15dbm", "q_lmatch_m15dbm", "ripple",
 
 
 def test_extracted_block_signs_off_and_meets_its_rows(spec_report):
-    # the schematic short form warm-starts the extracted points (its decks are cached for the sim tests)
+    # every extracted point starts from its committed settled state (afar.benches.ci_points)
     cell = CrossCoupledRectifier()
-    characterise.save(characterise.sweep(cell, (), (), jobs=characterise.ci_jobs()), f"{cell.name}_schematic_short")
     assert rectifier_signoff.main(["--short"]) == 0          # DRC 0/0, LVS clean, device list equal, all settled
     points = characterise.valid(characterise.load("cc_rect_n2_extracted_short"))
     area = json.loads((characterise.RESULTS / "cc_rect_n2_area.json").read_text())["area_mm2"]
@@ -52,15 +50,15 @@ def test_reduction_check_catches_a_netlist_that_lost_its_ground_straps():
     replayed at the CI ripple point against the full netlist, must be beyond the limit, while the signed view
     (same point, same deck as the sign-off's, reused) is within it."""
     cell = CrossCoupledRectifier()
-    rc = BUILD / "signoff" / cell.name / "rc" / f"{cell.name}_rc.spice"      # written by the test above
-    netlist, _ = reduced_extraction(rc, cell)
+    signed = signed_block(cell)                # the block's one sign-off of this run, whichever test asked first
+    netlist, full = signed.netlist, signed.full
     planted = re.sub(r"^(R\S+ VSS\S* VSS\S* )(\S+)$", lambda m: m.group(1) + f"{float(m.group(2)) * 1e3:.6g}",
                      netlist, flags=re.MULTILINE)
     assert planted != netlist
     worst = spec.ci_worst("ripple")
-    point = next(p for p in characterise.valid(characterise.load("cc_rect_n2_extracted_short"))
-                 if p["corner"] == worst.corner.name and p["pin_dbm_target"] == worst.pin_dbm)
-    full = extracted_netlist(rc, cell.name, cell.PINS)
+    # the signed view's settled point (the same decks as the sign-off test's: run once, reused from the cache)
+    point = ci_points.simulate(ci_points.bench("cc_rect_n2_extracted"), worst.corner, worst.pin_dbm, netlist,
+                               cell).as_dict()
     recs = reduction.check(cell, [point], {"extracted": planted, "extracted_full": full})
     assert reduction.problems(recs), recs
     assert reduction.problems(reduction.check(cell, [point], {"extracted": netlist, "extracted_full": full})) == []

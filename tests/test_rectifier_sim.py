@@ -7,8 +7,8 @@ spec/shortfalls.toml; listed rows that pass fail the test.
 import pytest
 
 from afar import pdk, shortfalls, spec
-from afar.benches import characterise
-from afar.benches.rectifier_tran import BenchSettings, power_converged, settled, simulate_point
+from afar.benches import characterise, ci_points
+from afar.benches.rectifier_tran import BenchSettings, power_converged, settled
 from afar.benches.runner import Deck, SimulationError, run_deck
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.signoff import faults, spec_check
@@ -31,9 +31,9 @@ def evaluate(points, corners=CORNERS):
 
 @pytest.fixture(scope="module")
 def short_form():
-    cell = CrossCoupledRectifier()
-    points = [r.as_dict() for r in characterise.sweep(cell, (), (), jobs=characterise.ci_jobs())]
-    characterise.save_dicts(points, f"{cell.name}_schematic_short")
+    # each point starts from its committed settled state (afar.benches.ci_points); the gates are the bench's own
+    points = ci_points.sweep(ci_points.bench("cc_rect_n2_schematic"))
+    characterise.save_dicts(points, "cc_rect_n2_schematic_short")
     return points
 
 
@@ -57,8 +57,8 @@ def test_points_hit_the_requested_power_and_settled(short_form):
 
 def test_fault_gates_rewired_as_diodes_fails_pce():
     """Planted fault 1: the spec check must fail on PCE."""
-    cell = CrossCoupledRectifier()
-    p = simulate_point(cell, pdk.TT, -15.0, netlist=faults.gates_as_diodes(cell), view="fault_diodes")
+    p = ci_points.simulate(ci_points.bench("cc_rect_n2_fault_diodes"), pdk.TT, -15.0)
+    assert p.view == "fault_diodes" and "X" in faults.gates_as_diodes(CrossCoupledRectifier())
     results = evaluate([p.as_dict()])
     assert results["pce_m15dbm"].status == "FAIL", results["pce_m15dbm"].values
 
@@ -68,9 +68,10 @@ def test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q(short_form):
     (seen: Q 35.1 > 30 at tt -15 dBm, nominal about 16). Finding: under the ideal-conjugate-match definition
     of Pin the source absorbs the extra series reactance, so Vout at -15 dBm does not fall (it rose, 1.72 V);
     the fault shows as a much higher Req and L-match Q, which the spec's Q row rejects."""
-    cell = faults.coupling_tenth(CrossCoupledRectifier())
+    b = ci_points.bench("cc_rect_n2_fault_coupling")
+    cell = b.cell()
     assert cell.stage.coupling.farads == pytest.approx(CrossCoupledRectifier().stage.coupling.farads / 10, rel=0.02)
-    p = simulate_point(cell, pdk.TT, -15.0, view="fault_coupling").as_dict()
+    p = ci_points.simulate(b, pdk.TT, -15.0, cell=cell).as_dict()
     nominal = next(q for q in short_form if q["corner"] == "tt_27C" and q["pin_dbm_target"] == -15.0)
     assert p["r_eq"] > 2.5 * nominal["r_eq"]
     results = evaluate([p])
@@ -121,3 +122,25 @@ def test_bench_settings_validation():
         BenchSettings(window=3)
     with pytest.raises(ValueError, match="bench.load_ohms"):
         BenchSettings(load_ohms=0)
+
+
+def test_a_cached_record_is_reused_only_by_the_code_that_measured_it(monkeypatch, tmp_path):
+    """The runner's cache is keyed by the deck; a run's measured record also by the measuring code's digest. The same
+    deck under other measuring code is measured again (its waveform was dropped: the deck runs again), never read
+    from the other code's record."""
+    import afar.benches.rectifier_tran as rt
+    from afar.benches import runner
+    from afar.benches.runner import ngspice_counts
+    from afar.cells.dickson import DicksonRectifier
+    monkeypatch.setattr(runner, "RUNS", tmp_path / "runs")          # an empty cache of its own
+    cell, tiny, label = DicksonRectifier(), BenchSettings(cycles=30, window=10), "cache key"
+    before = ngspice_counts()
+    first = rt._run(cell, pdk.TT, cell.spice(), "schematic", -15.0, 0.8, 1.0, None, tiny, label)
+    assert ngspice_counts()["run"] == before["run"] + 1
+    before = ngspice_counts()
+    again = rt._run(cell, pdk.TT, cell.spice(), "schematic", -15.0, 0.8, 1.0, None, tiny, label)
+    assert ngspice_counts()["run"] == before["run"] and again["vout"] == first["vout"]       # reused
+    monkeypatch.setattr(rt, "measuring_code_digest", lambda: "othercode")
+    other = rt._run(cell, pdk.TT, cell.spice(), "schematic", -15.0, 0.8, 1.0, None, tiny, label)
+    assert ngspice_counts()["run"] == before["run"] + 1                                     # measured afresh
+    assert other["vout"] == pytest.approx(first["vout"], rel=1e-9)

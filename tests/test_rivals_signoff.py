@@ -4,8 +4,7 @@ import pytest
 
 from afar.cells.dickson import DicksonRectifier
 from afar.cells.static_vth import StaticVthRectifier
-from afar.signoff.check import signoff, write_gds
-from afar.signoff.extract import extract
+from afar.signoff.check import signed_block
 from afar.signoff.plate_resistance import storage_problems, terminal_resistances
 
 pytestmark = [pytest.mark.signoff]
@@ -14,9 +13,8 @@ CELLS = [DicksonRectifier(), StaticVthRectifier()]
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
-def test_signoff(cell, build_dir):
-    block = cell.gds()
-    res = signoff(block.cell, cell.spice(), build_dir / f"rival_{cell.name}")
+def test_signoff(cell):
+    res = signed_block(cell).signoff            # the block's one sign-off of this run
     assert res.magic.count == 0, str(res.magic)
     assert res.klayout.count == 0, str(res.klayout)
     assert res.lvs.match and not res.lvs.property_errors, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
@@ -25,11 +23,8 @@ def test_signoff(cell, build_dir):
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
-def test_rc_extraction(cell, build_dir):
-    block = cell.gds()
-    work = build_dir / f"rival_{cell.name}_pex"
-    ex = extract(write_gds(block.cell, work / f"{cell.name}.gds"), cell.name, work, rc=True)
-    text = ex.rc.read_text()
+def test_rc_extraction(cell):
+    text = signed_block(cell).rc.rc.read_text()
     header = next(l for l in text.splitlines() if l.startswith(".subckt"))
     assert header.split()[1] == cell.name and set(cell.PINS) <= set(header.split()[2:])
     assert "VSUBS" not in text

@@ -6,9 +6,12 @@ converge is an error, not a result.
 """
 from __future__ import annotations
 
+import functools
+import hashlib
 import json
 import math
 import os
+import shutil
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -136,10 +139,25 @@ def _measure(waves: dict, settings: BenchSettings) -> dict:
     )
 
 
+@functools.cache
+def measuring_code_digest() -> str:
+    """Digest of the code that turns a run's waveforms into its record (this module's readers and measurement, and
+    afar.benches.measure): a cached record is reused only by the code that wrote it."""
+    import inspect
+    parts = [inspect.getsource(measure)] + [inspect.getsource(f) for f in (_read_waves, extrapolated_vout, _measure)]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:12]
+
+
 def _measured_run(deck: Deck, nodes: list[str], settings: BenchSettings) -> dict:
-    """Run (or reuse) a deck and measure it; the waveform file is dropped once its record is kept."""
+    """Run (or reuse) a deck and measure it; the waveform file is dropped once its record is kept. The record is
+    keyed by the deck (its folder), the settings that measure it and the measuring code's digest."""
     folder = run_deck(deck)
-    record = folder / f"measure_w{settings.window}_r{settings.load_ohms:g}_i{settings.load_amps:g}.json"
+    record = folder / (f"measure_w{settings.window}_r{settings.load_ohms:g}_i{settings.load_amps:g}"
+                       f"_{measuring_code_digest()}.json")
+    if not record.is_file() and not (folder / "out.txt").is_file():
+        # measured by other code before, its waveform dropped: run the deck again for this code's record
+        shutil.rmtree(folder, ignore_errors=True)
+        folder = run_deck(deck)
     if record.is_file():
         m = json.loads(record.read_text())
     else:

@@ -14,7 +14,7 @@ import math
 
 import numpy as np
 
-from afar import spec
+from afar import pdk, spec
 from afar.benches import measure
 from afar.limiter import dc
 
@@ -37,13 +37,19 @@ def vout_bound(curve: dc.Curve, p_in_w: float, load_ohms: float | None = None) -
 def system_bound_points(limiter, corners=None, netlist: str | None = None, view: str = "schematic") -> list[dict]:
     """One record per corner at the system row's worst-case Pin: the bound V* for the die trimmed at 27 C (the
     code the tester routine picks for that process), as a result record the spec check reads."""
+    from afar.benches.runner import run_parallel
     from afar.limiter.system import trimmed_code
     row = spec.row("vout_max_0dbm")
     p_in = measure.watts(row.worst_pin_dbm)
+    corners = list(corners or spec.corners("spec"))
+    # independent DC runs over the cores given: each process's 27 C trim once, then each corner's curve
+    processes = sorted({c.process for c in corners})
+    codes = dict(zip(processes, run_parallel(lambda p: trimmed_code(pdk.Corner(p, 27.0), limiter), processes)))
+    curves = run_parallel(lambda c: dc.run(limiter, corner=c, netlist=netlist, codes=(codes[c.process],)), corners)
     out = []
-    for corner in (corners or spec.corners("spec")):
-        code = trimmed_code(corner, limiter)
-        curve = dc.run(limiter, corner=corner, netlist=netlist, codes=(code,))[code]
+    for corner, curve in zip(corners, curves):
+        code = codes[corner.process]
+        curve = curve[code]
         out.append(dict(cell=f"{limiter.name} (power bound)", corner=corner.name, view=view,
                         pin_dbm_target=row.worst_pin_dbm, pin_dbm=row.worst_pin_dbm, vout=vout_bound(curve, p_in),
                         code=code, i_clamp_at_bound=curve.i_at(vout_bound(curve, p_in))))

@@ -73,3 +73,35 @@ def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_ce
     from afar.benches.runner import record
     record("signoff", cell=cell.name, clean=res.clean, text=str(res))      # the main job's summary
     return res
+
+
+@dataclass
+class SignedBlock:
+    """A block signed off once (DRC, LVS, device list) with its R+C extraction and the two extracted netlists the
+    benches run: the spec's extracted view (DC nets reduced) and the full R+C netlist."""
+    block: object                 # the drawn layout (cell.gds(): gdstk cell, pins, bbox)
+    signoff: Signoff
+    rc: Extraction                # Magic extraction with R and C (.lvs, .c, .rc)
+    netlist: str                  # spec [views.extracted]
+    full: str                     # spec [views.extracted_full]
+    counts: dict                  # the reduction's resistor, capacitor and node counts
+
+
+_SIGNED: dict = {}
+
+
+def signed_block(cell, build: Path | None = None) -> SignedBlock:
+    """Sign off `cell` (a frozen cell dataclass with gds(), spice(), name and PINS) and extract it with R and C, once
+    per process: every test and command of one run that reads the block's sign-off or extraction shares this one
+    (issue 32), whichever asks first. Files go to <build>/signoff/<cell name>/ (rc/ for the R+C extraction)."""
+    from afar.benches.runner import BUILD
+    from afar.benches.views import extracted_netlist, reduced_extraction
+    work = Path(build or BUILD) / "signoff" / cell.name
+    key = (cell, str(work.resolve()))
+    if key not in _SIGNED:
+        block = cell.gds()
+        res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
+        ex = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
+        netlist, counts = reduced_extraction(ex.rc, cell)
+        _SIGNED[key] = SignedBlock(block, res, ex, netlist, extracted_netlist(ex.rc, cell.name, cell.PINS), counts)
+    return _SIGNED[key]

@@ -15,17 +15,15 @@ import time
 from pathlib import Path
 
 from afar import pdk, spec
-from afar.benches import characterise
+from afar.benches import characterise, ci_points
 from afar.benches.rectifier_tran import BenchSettings, simulate_point
 from afar.benches.runner import BUILD, SimulationError, run_parallel
-from afar.benches.views import extracted_netlist, reduced_extraction
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.reports.plots import vout_pce_vs_pin
 from afar.signoff import reduction, spec_check
 from afar.signoff.plate_resistance import summary as resistance_summary
 from afar.signoff.plate_resistance import storage_problems, terminal_resistances
-from afar.signoff.check import signoff
-from afar.signoff.extract import extract
+from afar.signoff.check import signed_block
 
 ROOT = Path(__file__).resolve().parents[3]
 REPORTS, VIEWS = ROOT / "reports", ROOT / "views"
@@ -119,7 +117,8 @@ def side_by_side(schem: list[dict], ext: list[dict], corners: list[str]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--short", action="store_true", help="CI form: the spec's CI corners at the point rows' Pins, "
-                    "and the ripple row at its CI worst point")
+                    "and the ripple row at its CI worst point, each started from its committed settled state "
+                    "(afar.benches.ci_points; a stale one is an error naming `make fixtures`)")
     ap.add_argument("--pins", default=None, help="comma-separated Pin list (dBm) at every corner (default: spec points and 0 dBm)")
     ap.add_argument("--no-curves", action="store_true", help="skip the extra tt points of the curves")
     ap.add_argument("--report-only", action="store_true", help="sign off the layout again (DRC, LVS, extraction) "
@@ -129,8 +128,8 @@ def main(argv=None) -> int:
     t0 = time.time()
     cell = CrossCoupledRectifier()
     work = BUILD / "signoff" / cell.name
-    block = cell.gds()
-    res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
+    signed = signed_block(cell)                # once per process: the tests that read it share it
+    block, res, netlist, counts, full = signed.block, signed.signoff, signed.netlist, signed.counts, signed.full
     print(res)
     if not args.short:                   # CI's short form writes no tracked file
         VIEWS.mkdir(exist_ok=True)
@@ -138,9 +137,6 @@ def main(argv=None) -> int:
     area_mm2 = block.area_um2 / 1e6
     characterise.RESULTS.mkdir(parents=True, exist_ok=True)
     (characterise.RESULTS / f"{cell.name}_area.json").write_text(json.dumps({"area_mm2": area_mm2}))
-    ext = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
-    netlist, counts = reduced_extraction(ext.rc, cell)
-    full = extracted_netlist(ext.rc, cell.name, cell.PINS)
     terminals = terminal_resistances(full, cell.name, DC_NETS)
     resistances = resistance_summary(terminals)
     (characterise.RESULTS / f"{cell.name}_terminal_resistance.json").write_text(json.dumps(resistances, indent=1))
@@ -156,6 +152,9 @@ def main(argv=None) -> int:
     name = f"{cell.name}_extracted" + ("_short" if args.short else "")
     if args.report_only:
         records = characterise.load(name)
+    elif args.short and not args.pins:          # CI's points start from their committed settled states
+        records = ci_points.sweep_records(ci_points.bench(f"{cell.name}_extracted"), netlist, cell)
+        characterise.save_dicts(records, name)
     else:
         records = simulate_extracted(cell, netlist, jobs)
         characterise.save_dicts(records, name)

@@ -1,0 +1,143 @@
+"""Settled end states of CI's points, committed as fixtures (tests/cases/settled/, issue 32).
+
+A settled point costs several 500-cycle transients from a pre-charge guess (about 8 minutes of one core on the
+extracted view); its answer does not need that walk each time. One JSON file per CI bench (afar.benches.ci_points)
+keeps, for each (corner, Pin), the drive amplitude and every storage and internal node's voltage at the end of the
+settled run, with the digest of the netlist they belong to. CI starts each point from it; the settling and power
+gates of afar.benches.rectifier_tran are not touched, so a start that is not the steady state of the netlist costs
+more runs or fails the point, and never passes it unsettled.
+
+A fixture made for another netlist is refused (StaleFixture, naming `make fixtures`, which settles every CI point
+again and rewrites the files). The digest is of the netlist with every number rounded to 6 significant digits: it
+changes with any device, size, node or parasitic, not with floating-point noise in the extracted view's reduction.
+"""
+from __future__ import annotations
+
+import datetime
+import hashlib
+import json
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from afar import pdk
+
+FIXTURES = Path(__file__).resolve().parents[3] / "tests" / "cases" / "settled"
+REGENERATE = "make fixtures"
+_NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+class FixtureError(RuntimeError):
+    """A CI point has no usable start: the fixture is missing, garbled or of another netlist."""
+
+
+class MissingFixture(FixtureError):
+    pass
+
+
+class StaleFixture(FixtureError):
+    pass
+
+
+def netlist_digest(netlist: str) -> str:
+    """sha256 of the netlist with comments and blank lines dropped and every stand-alone number rounded to 6
+    significant digits (parameters like w=2.1 keep their text: a changed size changes the digest)."""
+    lines = []
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        lines.append(_NUMBER.sub(lambda m: f"{float(m.group(0)):.6g}", line))
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+@dataclass(frozen=True)
+class SettledPoint:
+    corner: str
+    pin_dbm: float
+    amplitude: float            # per-side source amplitude of the settled point (V)
+    vout: float                 # its output (V): the pre-charge the start is scaled to
+    nodes: dict                 # node -> V at the end of the settled run (the bench's pre-charge keys)
+
+    def start(self) -> tuple[tuple[float, float], dict]:
+        """(guess, state0) for rectifier_tran.simulate_point: the drive, and the end state as the first pre-charge."""
+        return (self.amplitude, self.vout), dict(self.nodes)
+
+
+def path_of(label: str) -> Path:
+    return FIXTURES / f"{label}.json"
+
+
+def _key(corner: str, pin_dbm: float) -> str:
+    return f"{corner} {pin_dbm:+.2f}"
+
+
+def read(label: str, folder: Path | None = None) -> dict:
+    """The fixture file of a CI bench as written; MissingFixture or FixtureError (garbled) otherwise."""
+    path = (folder or FIXTURES) / f"{label}.json"
+    if not path.is_file():
+        raise MissingFixture(f"no settled-state fixture {path} for CI bench '{label}': run `{REGENERATE}`")
+    try:
+        data = json.loads(path.read_text())
+        for field in ("label", "netlist_sha256", "points"):
+            if field not in data:
+                raise KeyError(field)
+        for p in data["points"]:
+            for field in ("corner", "pin_dbm", "amplitude", "vout", "nodes"):
+                if field not in p:
+                    raise KeyError(f"points[].{field}")
+    except (ValueError, KeyError, TypeError) as exc:
+        raise FixtureError(f"settled-state fixture {path} is garbled ({type(exc).__name__}: {exc}): run `{REGENERATE}`")
+    if data["label"] != label:
+        raise FixtureError(f"settled-state fixture {path} is labelled '{data['label']}', not '{label}'")
+    return data
+
+
+def load(label: str, netlist: str, corner: pdk.Corner, pin_dbm: float, folder: Path | None = None) -> SettledPoint:
+    """The settled state of one CI point, refused unless it belongs to this very netlist."""
+    data = read(label, folder)
+    have = netlist_digest(netlist)
+    if data["netlist_sha256"] != have:
+        raise StaleFixture(f"settled-state fixture of CI bench '{label}' belongs to netlist {data['netlist_sha256'][:12]}, "
+                           f"the netlist now is {have[:12]}: run `{REGENERATE}`")
+    for p in data["points"]:
+        if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
+            return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"])
+    raise MissingFixture(f"settled-state fixture of CI bench '{label}' has no point {_key(corner.name, pin_dbm)} dBm: "
+                         f"run `{REGENERATE}`")
+
+
+def any_start(label: str, corner: pdk.Corner, pin_dbm: float, folder: Path | None = None):
+    """The stored start of a point whatever netlist it was made for (a warm start for `make fixtures`), or None."""
+    try:
+        data = read(label, folder)
+    except FixtureError:
+        return None
+    for p in data["points"]:
+        if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
+            return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"]).start()
+    return None
+
+
+def write(label: str, netlist: str, points: list[dict], what: str, folder: Path | None = None) -> Path:
+    """Write a CI bench's fixture from its settled point records (rectifier_tran.PointResult.as_dict())."""
+    folder = folder or FIXTURES
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for p in sorted(points, key=lambda p: (p["corner"], p["pin_dbm_target"])):
+        state = (p.get("extra") or {}).get("end_state")
+        if not state or "vout" not in state:
+            raise FixtureError(f"{label} {p['corner']} {p['pin_dbm_target']} dBm: the point has no end state")
+        rows.append({"corner": p["corner"], "pin_dbm": p["pin_dbm_target"], "amplitude": p["amplitude"],
+                     "vout": round(state["vout"], 9), "nodes": {k: round(v, 9) for k, v in state.items()},
+                     "made_with": {"runs": p["iterations"], "drive_probes": p["power_steps"],
+                                   "pin_dbm": round(p["pin_dbm"], 5), "slope_v_per_s": p["slope_v_per_s"]}})
+    data = {"label": label, "what": what, "netlist_sha256": netlist_digest(netlist),
+            "made_by": f"{REGENERATE} (python -m afar.benches.ci_points), {datetime.date.today().isoformat()}",
+            "points": rows}
+    path = folder / f"{label}.json"
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    os.replace(tmp, path)
+    return path

@@ -1,0 +1,131 @@
+"""CI's settled-state fixtures (afar.benches.settled_states, afar.benches.ci_points; issue 32): one per CI bench,
+each for the netlist it was made for; a fixture of another netlist, a missing or garbled one is an error naming
+`make fixtures`; a start far from the steady state still ends settled or fails by name."""
+import dataclasses
+import json
+import shutil
+
+import pytest
+
+from afar import pdk
+from afar.benches import ci_points, settled_states
+from afar.benches.rectifier_tran import BenchSettings, power_converged, settled
+from afar.benches.runner import SimulationError
+from afar.cells.cross_coupled import CrossCoupledRectifier
+from afar.cells.devices import Mos
+
+SCHEMATIC = ci_points.bench("cc_rect_n2_schematic")
+
+
+@pytest.mark.signoff
+def test_every_ci_bench_has_a_fixture_of_its_current_netlist_and_no_other_file_is_there():
+    """The list CI holds and the fixtures are one: each bench's every (corner, Pin) loads for the netlist built now
+    (the extracted view from this run's sign-off of the block), and no fixture belongs to no bench."""
+    for b in ci_points.BENCHES:
+        cell = b.cell()
+        netlist = b.netlist_of(cell)
+        for corner, pin in b.jobs():
+            p = settled_states.load(b.label, netlist, corner, pin)
+            assert p.amplitude > 0 and p.vout > 0 and "vout" in p.nodes, (b.label, corner.name, pin)
+            assert set(cell.precharge(1.0)) <= set(p.nodes), (b.label, sorted(p.nodes))
+    files = {p.stem for p in settled_states.FIXTURES.glob("*.json")}
+    assert files == {b.label for b in ci_points.BENCHES}
+    # the rectifier's benches cover exactly the spec's CI points
+    from afar.benches.characterise import ci_jobs
+    assert [(c.name, p) for c, p in ci_points.bench("cc_rect_n2_extracted").jobs()] == [(c.name, p) for c, p in ci_jobs()]
+
+
+def test_a_fixture_for_another_netlist_is_refused_as_stale():
+    base = CrossCoupledRectifier()
+    wider = dataclasses.replace(base, stage=dataclasses.replace(
+        base.stage, nmos=Mos(pdk.NFET_LVT, w=base.stage.nmos.w + 0.01, l=base.stage.nmos.l, fingers=base.stage.nmos.fingers)))
+    assert wider.spice() != base.spice()
+    corner, pin = SCHEMATIC.jobs()[0]
+    assert settled_states.load(SCHEMATIC.label, base.spice(), corner, pin).amplitude > 0
+    with pytest.raises(settled_states.StaleFixture, match="make fixtures"):
+        settled_states.load(SCHEMATIC.label, wider.spice(), corner, pin)
+    # refused before any run: a stale start never reaches the bench
+    with pytest.raises(settled_states.StaleFixture, match="make fixtures"):
+        ci_points.simulate(SCHEMATIC, corner, pin, cell=wider)
+    with pytest.raises(settled_states.StaleFixture):
+        ci_points.sweep(SCHEMATIC, cell=wider)
+
+
+def test_the_digest_sees_a_size_a_node_and_a_value_but_not_noise_below_six_digits():
+    net = ".subckt a P M\nX0 P M n1 sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15\nR1 P M 1234.56789\n.ends a\n"
+    d = settled_states.netlist_digest
+    assert d(net) == d(net.replace("1234.56789", "1234.56788"))           # the 9th digit: arithmetic noise
+    assert d(net) == d("* a comment\n" + net + "\n")
+    assert d(net) != d(net.replace("1234.56789", "1234.6"))                # a parasitic changed
+    assert d(net) != d(net.replace("w=2.1", "w=2.11"))                    # a size
+    assert d(net) != d(net.replace("n1", "n2"))                           # a node
+    assert d(net) != d(net.replace("lvt", "hvt"))                         # a device
+
+
+def test_missing_garbled_and_incomplete_fixtures_are_errors_naming_the_target(tmp_path):
+    corner, pin = SCHEMATIC.jobs()[0]
+    netlist = SCHEMATIC.netlist_of(SCHEMATIC.cell())
+    with pytest.raises(settled_states.MissingFixture, match="make fixtures"):
+        settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+    path = tmp_path / f"{SCHEMATIC.label}.json"
+    path.write_text("{ not json")
+    with pytest.raises(settled_states.FixtureError, match="garbled"):
+        settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+    good = json.loads(settled_states.path_of(SCHEMATIC.label).read_text())
+    for cut in ("netlist_sha256", "points"):
+        path.write_text(json.dumps({k: v for k, v in good.items() if k != cut}))
+        with pytest.raises(settled_states.FixtureError, match=cut):
+            settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+    no_nodes = dict(good, points=[{k: v for k, v in p.items() if k != "nodes"} for p in good["points"]])
+    path.write_text(json.dumps(no_nodes))
+    with pytest.raises(settled_states.FixtureError, match="nodes"):
+        settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+    one_less = dict(good, points=[p for p in good["points"] if (p["corner"], p["pin_dbm"]) != (corner.name, pin)])
+    path.write_text(json.dumps(one_less))
+    with pytest.raises(settled_states.MissingFixture, match=corner.name):
+        settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+    path.write_text(json.dumps(dict(good, label="another_bench")))
+    with pytest.raises(settled_states.FixtureError, match="another_bench"):
+        settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
+
+
+@pytest.mark.sim
+def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_path):
+    """The region model's one-stage cell (the cheapest CI bench): its fixture with every node at half its settled
+    voltage and the drive 20 % low. The gates are the bench's own: the point must need more runs and end settled at
+    the requested power, or raise SimulationError; with the settle runs cut to one it cannot settle and must fail."""
+    b = ci_points.bench("region_model_n1_wl70_schematic")
+    corner, pin = b.jobs()[0]
+    cell = b.cell()
+    netlist = b.netlist_of(cell)
+    shutil.copy(settled_states.path_of(b.label), tmp_path)
+    path = tmp_path / f"{b.label}.json"
+    data = json.loads(path.read_text())
+    for p in data["points"]:
+        p["amplitude"] *= 0.8
+        p["vout"] *= 0.5
+        p["nodes"] = {k: 0.5 * v for k, v in p["nodes"].items()}
+    path.write_text(json.dumps(data))
+    exact = ci_points.simulate(b, corner, pin)                                  # from the committed fixture
+    (amp, vout), nodes = settled_states.load(b.label, netlist, corner, pin, folder=tmp_path).start()
+    from afar.benches.rectifier_tran import simulate_point
+    tau = b.settings.load_ohms * cell.storage.farads
+    try:
+        far = simulate_point(cell, corner, pin, b.settings, netlist, b.view, (amp, vout), state0=nodes)
+    except SimulationError as exc:
+        assert cell.name in str(exc)
+    else:
+        assert power_converged(far.p_in, pin) and settled(far.slope_v_per_s, tau, far.vout)
+        assert far.iterations > exact.iterations
+        assert far.vout == pytest.approx(exact.vout, rel=0.01)
+    assert exact.iterations == 1 and exact.power_steps == 1                      # the fixture is the steady state
+    # one settle run allowed: from half the voltage the output still moves, so the point fails by name
+    import afar.benches.rectifier_tran as rt
+    saved = rt.MAX_SETTLE
+    try:
+        rt.MAX_SETTLE = 1
+        with pytest.raises(SimulationError, match=f"{cell.name}.*(not settled|not within)"):
+            simulate_point(cell, corner, pin, BenchSettings(**{**b.settings.__dict__}), netlist, b.view, (amp, vout),
+                           state0=nodes)
+    finally:
+        rt.MAX_SETTLE = saved

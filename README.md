@@ -48,6 +48,7 @@ beside the brief) and the time per stage (test module).
 | reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
 | hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
 | spec | `spec/specification.toml` | the one source of limits: each row's brief figure, our limit, its Pin (or Pin range and worst-case Pin), views and reason; the bench constants, corner lists (process, temperature), CI's worst points, the extracted view's settings, sign-off counts, model limits, the limiter's targets (`afar.spec` reads it; `tests/test_spec_ties.py` holds every user to it) |
+| CI's settled states | `src/afar/benches/ci_points.py`, `tests/cases/settled/` | every transient point CI settles (block, view, corner, Pin; faults, rivals, the region model's check), each started from its committed settled state (drive and node voltages, with the digest of its netlist); `make fixtures` settles them again and rewrites the files |
 | not yet met | `spec/shortfalls.toml` | the one list of figures not yet met (block, figure, view, corners, measured, limit, why, owning issue); every test that holds spec rows fails on a non-passing row that is not listed and on a listed row that passes |
 | hand analysis | `docs/hand-analysis.md` | milestone-1 analysis behind the limits (`python -m afar.hand_analysis`) |
 
@@ -73,6 +74,13 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   full R+C netlist as extracted. At every spec corner and row Pin the sign-off replays each settled point on the
   extracted and the full netlist from the same end state and holds their difference to
   `[views.extracted.max_reduction_error]` (`afar.signoff.reduction`).
+- CI's points start settled (issue 32): each transient point CI holds (`afar.benches.ci_points`) starts from its
+  committed settled state in `tests/cases/settled/` (the drive and the end voltage of every storage and internal
+  node, with the sha256 of the netlist it was settled on, numbers rounded to 6 digits). The settling and power gates
+  are the bench's own, so a start that is not the netlist's steady state costs more runs or fails the point, never
+  passes it. A fixture of another netlist (a resized device, a new layout) is refused, naming `make fixtures`,
+  which settles every CI point again (each from its old state) and rewrites the files; a test fails while one is
+  stale. The main job does not use them: its points start from the bench's own guess.
 - Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
