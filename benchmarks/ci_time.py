@@ -54,6 +54,27 @@ def junit_tests(path: Path) -> list[dict]:
     return out
 
 
+def holdings(log: str) -> list[dict]:
+    """What a CI log shows it held: each spec table the tests printed (its title, the columns after the first and
+    the first cell of each row: rows x corners) and each planted fault with its verdict."""
+    out, title, table = [], None, []
+    lines = log.splitlines()
+    for line in lines + [""]:
+        if line.startswith("|"):
+            table.append([c.strip() for c in line.strip().strip("|").split("|")])
+            continue
+        if table and title is not None:
+            header, rows = table[0], [r for r in table[1:] if not set("".join(r)) <= set("-: ")]
+            out.append({"table": title, "columns": header[1:], "rows": [r[0] for r in rows]})
+        table = [] if not line.startswith("|") else table
+        stripped = line.strip()
+        if stripped.startswith("-") and stripped.endswith("-") and stripped.strip("- "):
+            title = stripped.strip("- ")
+        elif stripped.startswith("==") and stripped.strip("= "):
+            title = stripped.strip("= ")
+    return out
+
+
 def run(cpus: list[int], load: bool, workdir: Path) -> dict:
     if workdir.exists() and any(workdir.iterdir()):
         raise SystemExit(f"--workdir {workdir} is not empty: the benchmark runs on a clean clone")
@@ -86,7 +107,8 @@ def run(cpus: list[int], load: bool, workdir: Path) -> dict:
     tests = junit_tests(clone / "build" / "junit.xml")
     tail = log.read_text().splitlines()[-400:]
     closing = next((l for l in reversed(tail) if " passed" in l or " failed" in l), "")
-    return dict(commit=head, date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), cpus=cpus,
+    text = log.read_text()
+    return dict(holds=holdings(text[text.find("[100%]"):]), commit=head, date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), cpus=cpus,
                 machine_cores=os.cpu_count(), cpu=cpu_model(), loaded=bool(burners), others_busy=len(burners),
                 exit=rc, wall_s=round(wall, 1), closing=closing.strip(" ="), tests=tests, log=str(log))
 
@@ -136,7 +158,15 @@ def main(argv=None) -> int:
     ap.add_argument("--workdir", type=Path, default=None, help="an empty folder for the clone (default: a new temp one)")
     ap.add_argument("--report-only", action="store_true")
     ap.add_argument("--note", default=None, help="a remark kept with this run")
+    ap.add_argument("--holds", type=Path, default=None, help="print what the CI log LOG shows it held, and stop")
     args = ap.parse_args(argv)
+    if args.holds:
+        text = args.holds.read_text()
+        for h in holdings(text[text.find("[100%]"):]):
+            print(f"{h['table']}: columns {', '.join(h['columns'])}")
+            for r in h["rows"]:
+                print(f"    {r}")
+        return 0
     runs = json.loads(RESULT.read_text()) if RESULT.is_file() else {}
     if not args.report_only:
         try:

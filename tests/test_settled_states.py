@@ -25,8 +25,8 @@ def test_every_ci_bench_has_a_fixture_of_its_current_netlist_and_no_other_file_i
         cell = b.cell()
         netlist = b.netlist_of(cell)
         for corner, pin in b.jobs():
-            p = settled_states.load(b.label, netlist, corner, pin)
-            assert p.amplitude > 0 and p.vout > 0 and "vout" in p.nodes, (b.label, corner.name, pin)
+            p = settled_states.load(b.label, b.key_of(cell, netlist), corner, pin)
+            assert p.amplitude > 0 and p.vout != 0 and "vout" in p.nodes, (b.label, corner.name, pin)   # a fault may pump negative
             assert set(cell.precharge(1.0)) <= set(p.nodes), (b.label, sorted(p.nodes))
     files = {p.stem for p in settled_states.FIXTURES.glob("*.json")}
     assert files == {b.label for b in ci_points.BENCHES}
@@ -36,19 +36,29 @@ def test_every_ci_bench_has_a_fixture_of_its_current_netlist_and_no_other_file_i
 
 
 def test_a_fixture_for_another_netlist_is_refused_as_stale():
+    """One device 10 nm wider: the schematic's digest and the extracted view's key (its GDS) both change, and the
+    fixtures refuse the changed cell before any run."""
     base = CrossCoupledRectifier()
     wider = dataclasses.replace(base, stage=dataclasses.replace(
         base.stage, nmos=Mos(pdk.NFET_LVT, w=base.stage.nmos.w + 0.01, l=base.stage.nmos.l, fingers=base.stage.nmos.fingers)))
     assert wider.spice() != base.spice()
     corner, pin = SCHEMATIC.jobs()[0]
-    assert settled_states.load(SCHEMATIC.label, base.spice(), corner, pin).amplitude > 0
+    digest = settled_states.netlist_digest
+    assert settled_states.load(SCHEMATIC.label, digest(base.spice()), corner, pin).amplitude > 0
     with pytest.raises(settled_states.StaleFixture, match="make fixtures"):
-        settled_states.load(SCHEMATIC.label, wider.spice(), corner, pin)
+        settled_states.load(SCHEMATIC.label, digest(wider.spice()), corner, pin)
     # refused before any run: a stale start never reaches the bench
     with pytest.raises(settled_states.StaleFixture, match="make fixtures"):
         ci_points.simulate(SCHEMATIC, corner, pin, cell=wider)
     with pytest.raises(settled_states.StaleFixture):
         ci_points.sweep(SCHEMATIC, cell=wider)
+    # the extracted view: the key of the wider cell's layout is not the fixture's
+    from afar.signoff.check import extracted_view_key
+    extracted = ci_points.bench("cc_rect_n2_extracted")
+    wide_key = extracted_view_key(wider.gds().cell, wider)
+    assert wide_key != extracted_view_key(base.gds().cell, base)
+    with pytest.raises(settled_states.StaleFixture, match="make fixtures"):
+        settled_states.load(extracted.label, wide_key, *extracted.jobs()[0])
 
 
 def test_the_digest_sees_a_size_a_node_and_a_value_but_not_noise_below_six_digits():
@@ -62,9 +72,28 @@ def test_the_digest_sees_a_size_a_node_and_a_value_but_not_noise_below_six_digit
     assert d(net) != d(net.replace("lvt", "hvt"))                         # a device
 
 
+def test_the_extracted_view_key_follows_the_layout_and_the_extraction_settings(monkeypatch):
+    """Magic's R+C text is not reproducible, so the extracted view is keyed by what makes it: the same cell drawn
+    twice gives one key; another size, another extraction setting or other reduction code another."""
+    import afar.benches.views
+    from afar import spec
+    from afar.signoff.check import extracted_view_key
+    cell = CrossCoupledRectifier()
+    key = extracted_view_key(cell.gds().cell, cell)
+    assert key == extracted_view_key(cell.gds().cell, cell)
+    ex = spec.extraction(cell)
+    monkeypatch.setattr(spec, "extraction", lambda c=None: dataclasses.replace(ex, extresist_tolerance=ex.extresist_tolerance + 1))
+    assert extracted_view_key(cell.gds().cell, cell) != key
+    monkeypatch.undo()
+    import inspect
+    src = inspect.getsource(afar.benches.views)
+    monkeypatch.setattr(inspect, "getsource", lambda obj: src + "# other code" if obj is afar.benches.views else src)
+    assert extracted_view_key(cell.gds().cell, cell) != key
+
+
 def test_missing_garbled_and_incomplete_fixtures_are_errors_naming_the_target(tmp_path):
     corner, pin = SCHEMATIC.jobs()[0]
-    netlist = SCHEMATIC.netlist_of(SCHEMATIC.cell())
+    netlist = settled_states.netlist_digest(SCHEMATIC.netlist_of(SCHEMATIC.cell()))    # the key it is loaded for
     with pytest.raises(settled_states.MissingFixture, match="make fixtures"):
         settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
     path = tmp_path / f"{SCHEMATIC.label}.json"
@@ -72,7 +101,7 @@ def test_missing_garbled_and_incomplete_fixtures_are_errors_naming_the_target(tm
     with pytest.raises(settled_states.FixtureError, match="garbled"):
         settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
     good = json.loads(settled_states.path_of(SCHEMATIC.label).read_text())
-    for cut in ("netlist_sha256", "points"):
+    for cut in ("netlist_key", "points"):
         path.write_text(json.dumps({k: v for k, v in good.items() if k != cut}))
         with pytest.raises(settled_states.FixtureError, match=cut):
             settled_states.load(SCHEMATIC.label, netlist, corner, pin, folder=tmp_path)
@@ -107,7 +136,7 @@ def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_pat
         p["nodes"] = {k: 0.5 * v for k, v in p["nodes"].items()}
     path.write_text(json.dumps(data))
     exact = ci_points.simulate(b, corner, pin)                                  # from the committed fixture
-    (amp, vout), nodes = settled_states.load(b.label, netlist, corner, pin, folder=tmp_path).start()
+    (amp, vout), nodes = settled_states.load(b.label, b.key_of(cell, netlist), corner, pin, folder=tmp_path).start()
     from afar.benches.rectifier_tran import simulate_point
     tau = b.settings.load_ohms * cell.storage.farads
     try:
@@ -119,13 +148,15 @@ def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_pat
         assert far.iterations > exact.iterations
         assert far.vout == pytest.approx(exact.vout, rel=0.01)
     assert exact.iterations == 1 and exact.power_steps == 1                      # the fixture is the steady state
-    # one settle run allowed: from half the voltage the output still moves, so the point fails by name
+    # the counts still decide: one drive probe from a drive 20 % low cannot reach the power, and one 30-cycle settle
+    # run from half the voltage cannot settle; each fails by name, never passes
     import afar.benches.rectifier_tran as rt
-    saved = rt.MAX_SETTLE
-    try:
-        rt.MAX_SETTLE = 1
-        with pytest.raises(SimulationError, match=f"{cell.name}.*(not settled|not within)"):
-            simulate_point(cell, corner, pin, BenchSettings(**{**b.settings.__dict__}), netlist, b.view, (amp, vout),
-                           state0=nodes)
-    finally:
-        rt.MAX_SETTLE = saved
+    for count, value, settings, why in (("MAX_POWER_STEPS", 1, b.settings, "not within"),
+                                        ("MAX_SETTLE", 1, BenchSettings(cycles=30, window=10), "not settled")):
+        saved = getattr(rt, count)
+        try:
+            setattr(rt, count, value)
+            with pytest.raises(SimulationError, match=f"{cell.name}.*{why}"):
+                simulate_point(cell, corner, pin, settings, netlist, b.view, (amp, vout), state0=nodes)
+        finally:
+            setattr(rt, count, saved)

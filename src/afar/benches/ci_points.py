@@ -42,6 +42,16 @@ def _extracted(cell) -> str:
     return signed_block(cell).netlist
 
 
+def _extracted_key(cell, netlist: str) -> str:
+    from afar.signoff.check import signed_block
+    return signed_block(cell).view_key
+
+
+EXTRACTED_KEY_COVERS = ("the drawn GDS (fixed timestamp), the spec's extraction settings and the extracted view's "
+                        "code (afar.signoff.check.extracted_view_key): Magic's R+C text of one GDS differs from run to run")
+NETLIST_KEY_COVERS = "the netlist text, numbers to 6 significant digits (afar.benches.settled_states.netlist_digest)"
+
+
 def _gates_as_diodes(cell) -> str:
     from afar.signoff import faults
     return faults.gates_as_diodes(cell)
@@ -81,6 +91,8 @@ class CiBench:
     netlist: Callable[[object], str] | None = None
     what: str = ""
     warm_from: str | None = None      # with no fixture of its own: the bench whose stored state warm-starts it
+    key: Callable[[object, str], str] | None = None     # the netlist's key (None: its digest)
+    key_covers: str = NETLIST_KEY_COVERS
 
     def cell(self):
         return self.make_cell()
@@ -88,13 +100,16 @@ class CiBench:
     def netlist_of(self, cell) -> str:
         return self.netlist(cell) if self.netlist else cell.spice()
 
+    def key_of(self, cell, netlist: str) -> str:
+        return self.key(cell, netlist) if self.key else settled_states.netlist_digest(netlist)
+
 
 BENCHES = (
     CiBench("cc_rect_n2_schematic", _rectifier, "schematic", _rectifier_jobs,
             what="cc_rect_n2 schematic: the point rows at the CI corners, the ripple row at its CI worst point"),
     CiBench("cc_rect_n2_extracted", _rectifier, "extracted", _rectifier_jobs, netlist=_extracted,
             what="cc_rect_n2 extracted view (R+C, DC nets reduced): the same points as the schematic's",
-            warm_from="cc_rect_n2_schematic"),
+            warm_from="cc_rect_n2_schematic", key=_extracted_key, key_covers=EXTRACTED_KEY_COVERS),
     CiBench("cc_rect_n2_fault_diodes", _rectifier, "fault_diodes", _tt_m15, netlist=_gates_as_diodes,
             what="planted fault 1: every cross-coupled gate rewired to its own drain"),
     CiBench("cc_rect_n2_fault_coupling", _coupling_tenth, "fault_coupling", _tt_m15,
@@ -119,7 +134,7 @@ def simulate(b: CiBench, corner: pdk.Corner, pin_dbm: float, netlist: str | None
     """One CI point, started from its committed settled state (FixtureError when it has none for this netlist)."""
     cell = cell if cell is not None else b.cell()
     netlist = netlist if netlist is not None else b.netlist_of(cell)
-    guess, state0 = settled_states.load(b.label, netlist, corner, pin_dbm).start()
+    guess, state0 = settled_states.load(b.label, b.key_of(cell, netlist), corner, pin_dbm).start()
     return simulate_point(cell, corner, pin_dbm, b.settings, netlist, b.view, guess, state0=state0)
 
 
@@ -129,7 +144,7 @@ def sweep_records(b: CiBench, netlist: str | None = None, cell=None) -> list[dic
     cell = cell if cell is not None else b.cell()
     netlist = netlist if netlist is not None else b.netlist_of(cell)
     for corner, pin in b.jobs():
-        settled_states.load(b.label, netlist, corner, pin)
+        settled_states.load(b.label, b.key_of(cell, netlist), corner, pin)
 
     def one(job):
         corner, pin = job
@@ -190,7 +205,8 @@ def regenerate(benches=BENCHES, folder=None) -> int:
             failed += len(bad)
             print(f"{b.label}: NOT WRITTEN, {len(bad)} point(s) failed: " + " | ".join(e[:300] for e in bad))
             continue
-        path = settled_states.write(b.label, nets[b.label][1], mine, b.what, folder)
+        cell, netlist = nets[b.label]
+        path = settled_states.write(b.label, b.key_of(cell, netlist), b.key_covers, mine, b.what, folder)
         print(f"{b.label}: {len(mine)} point(s) -> {path} "
               f"(runs per point {', '.join(str(r['iterations']) for r in mine)})")
     return failed

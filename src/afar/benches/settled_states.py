@@ -8,8 +8,10 @@ gates of afar.benches.rectifier_tran are not touched, so a start that is not the
 more runs or fails the point, and never passes it unsettled.
 
 A fixture made for another netlist is refused (StaleFixture, naming `make fixtures`, which settles every CI point
-again and rewrites the files). The digest is of the netlist with every number rounded to 6 significant digits: it
-changes with any device, size, node or parasitic, not with floating-point noise in the extracted view's reduction.
+again and rewrites the files). The netlist's key is its digest (netlist_digest) where the text is reproducible; for
+an extracted view it is the key of what makes the netlist (the drawn GDS, the extraction settings and the reduction's
+code; afar.signoff.check.SignedBlock.view_key): Magic's R+C extraction of one GDS is not the same text from run to
+run (node numbers, order, and parasitic capacitances in their fifth digit change with the process's memory layout).
 """
 from __future__ import annotations
 
@@ -41,8 +43,8 @@ class StaleFixture(FixtureError):
 
 
 def netlist_digest(netlist: str) -> str:
-    """sha256 of the netlist with comments and blank lines dropped and every stand-alone number rounded to 6
-    significant digits (parameters like w=2.1 keep their text: a changed size changes the digest)."""
+    """sha256 of a reproducible netlist with comments and blank lines dropped and every number rounded to 6
+    significant digits: it changes with any device, size, node or value, not with noise below the sixth digit."""
     lines = []
     for raw in netlist.splitlines():
         line = raw.strip()
@@ -80,7 +82,7 @@ def read(label: str, folder: Path | None = None) -> dict:
         raise MissingFixture(f"no settled-state fixture {path} for CI bench '{label}': run `{REGENERATE}`")
     try:
         data = json.loads(path.read_text())
-        for field in ("label", "netlist_sha256", "points"):
+        for field in ("label", "netlist_key", "points"):
             if field not in data:
                 raise KeyError(field)
         for p in data["points"]:
@@ -94,13 +96,12 @@ def read(label: str, folder: Path | None = None) -> dict:
     return data
 
 
-def load(label: str, netlist: str, corner: pdk.Corner, pin_dbm: float, folder: Path | None = None) -> SettledPoint:
-    """The settled state of one CI point, refused unless it belongs to this very netlist."""
+def load(label: str, key: str, corner: pdk.Corner, pin_dbm: float, folder: Path | None = None) -> SettledPoint:
+    """The settled state of one CI point, refused unless it belongs to the netlist whose key is `key`."""
     data = read(label, folder)
-    have = netlist_digest(netlist)
-    if data["netlist_sha256"] != have:
-        raise StaleFixture(f"settled-state fixture of CI bench '{label}' belongs to netlist {data['netlist_sha256'][:12]}, "
-                           f"the netlist now is {have[:12]}: run `{REGENERATE}`")
+    if data["netlist_key"] != key:
+        raise StaleFixture(f"settled-state fixture of CI bench '{label}' belongs to netlist {data['netlist_key'][:12]}, "
+                           f"the netlist now is {key[:12]}: run `{REGENERATE}`")
     for p in data["points"]:
         if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
             return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"])
@@ -120,7 +121,7 @@ def any_start(label: str, corner: pdk.Corner, pin_dbm: float, folder: Path | Non
     return None
 
 
-def write(label: str, netlist: str, points: list[dict], what: str, folder: Path | None = None) -> Path:
+def write(label: str, key: str, key_covers: str, points: list[dict], what: str, folder: Path | None = None) -> Path:
     """Write a CI bench's fixture from its settled point records (rectifier_tran.PointResult.as_dict())."""
     folder = folder or FIXTURES
     folder.mkdir(parents=True, exist_ok=True)
@@ -133,7 +134,7 @@ def write(label: str, netlist: str, points: list[dict], what: str, folder: Path 
                      "vout": round(state["vout"], 9), "nodes": {k: round(v, 9) for k, v in state.items()},
                      "made_with": {"runs": p["iterations"], "drive_probes": p["power_steps"],
                                    "pin_dbm": round(p["pin_dbm"], 5), "slope_v_per_s": p["slope_v_per_s"]}})
-    data = {"label": label, "what": what, "netlist_sha256": netlist_digest(netlist),
+    data = {"label": label, "what": what, "netlist_key": key, "key_covers": key_covers,
             "made_by": f"{REGENERATE} (python -m afar.benches.ci_points), {datetime.date.today().isoformat()}",
             "points": rows}
     path = folder / f"{label}.json"

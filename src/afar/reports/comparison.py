@@ -115,7 +115,7 @@ def topologies() -> list[Topology]:
 
 
 def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc") -> None:
-    from afar.signoff.check import signoff, write_gds
+    from afar.signoff.check import layout_key, signoff, write_gds
     from afar.signoff.extract import extract
     block = t.cell.gds()            # the cross-coupled cell draws itself via afar.layout.rectifier
     t.area_um2 = block.area_um2
@@ -148,22 +148,6 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     tmp.write_text(json.dumps({"key": key, "netlist": t.netlist, "reduction": t.reduction,
                                "full_netlist": getattr(t, "full_netlist", None)}))
     os.replace(tmp, frozen)
-
-
-def layout_key(cell, *settings) -> str:
-    """Content key of a layout: its GDS written with a fixed timestamp, plus the given settings."""
-    import datetime
-    import hashlib
-    import tempfile
-    import gdstk
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cell, *cell.dependencies(True))
-    with tempfile.TemporaryDirectory() as d:
-        path = Path(d) / "k.gds"
-        lib.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
-        h = hashlib.sha256(path.read_bytes())
-    h.update(repr(settings).encode())
-    return h.hexdigest()[:20]
 
 
 # ---------------------------------------------------------------- simulation

@@ -1,6 +1,10 @@
 """One call for a drawn cell: write GDS, DRC in both tools, extract, LVS against its schematic, device list."""
 from __future__ import annotations
 
+import datetime
+import hashlib
+import inspect
+import tempfile
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,13 +44,24 @@ class Signoff:
         return "\n".join(lines)
 
 
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)    # the same cell writes the same bytes
+
+
 def write_gds(cell: gdstk.Cell, path: Path) -> Path:
     path = Path(path).resolve()
     path.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell, *cell.dependencies(True))
-    lib.write_gds(path)
+    lib.write_gds(path, timestamp=GDS_TIMESTAMP)
     return path
+
+
+def layout_key(cell: gdstk.Cell, *settings) -> str:
+    """Content key of a layout: its GDS written with a fixed timestamp, plus the given settings."""
+    with tempfile.TemporaryDirectory() as d:
+        h = hashlib.sha256(write_gds(cell, Path(d) / "k.gds").read_bytes())
+    h.update(repr(settings).encode())
+    return h.hexdigest()[:20]
 
 
 def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_cell: str | None = None,
@@ -85,6 +100,7 @@ class SignedBlock:
     netlist: str                  # spec [views.extracted]
     full: str                     # spec [views.extracted_full]
     counts: dict                  # the reduction's resistor, capacitor and node counts
+    view_key: str                 # what makes `netlist`: the GDS, the extraction settings, the reduction's code
 
 
 _SIGNED: dict = {}
@@ -103,5 +119,17 @@ def signed_block(cell, build: Path | None = None) -> SignedBlock:
         res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
         ex = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
         netlist, counts = reduced_extraction(ex.rc, cell)
-        _SIGNED[key] = SignedBlock(block, res, ex, netlist, extracted_netlist(ex.rc, cell.name, cell.PINS), counts)
+        _SIGNED[key] = SignedBlock(block, res, ex, netlist, extracted_netlist(ex.rc, cell.name, cell.PINS), counts,
+                                   extracted_view_key(block.cell, cell))
     return _SIGNED[key]
+
+
+def extracted_view_key(layout: gdstk.Cell, cell) -> str:
+    """The key of a cell's extracted view: Magic's R+C extraction of one GDS is not the same text from run to run
+    (node numbers, order and the fifth digit of parasitic capacitances follow the process's memory layout), so the
+    view is named by what makes it: the drawn GDS, the spec's extraction settings and the code that reduces it."""
+    from afar import spec
+    from afar.benches import views
+    ex = spec.extraction(cell)
+    code = hashlib.sha256(inspect.getsource(views).encode()).hexdigest()[:12]
+    return layout_key(layout, "extracted", ex.extresist_tolerance, ex.cthresh_ff, ex.reduced_nets, code)
