@@ -6,8 +6,8 @@
 Clones the committed HEAD into a fresh folder with a copy of ../shared beside it (as CI has it), runs `.ci/run` there
 under `taskset -c CPUS` with an empty HOME, then reads the clone's build/junit.xml: every test's duration, the ten
 slowest, the time per stage (test module) and the total against the budget (CI within 30 minutes on 2 cores). With
---load, every other core of this process runs a busy loop for the whole run (the machine's other cores busy, as
-when CI shares the machine with simulations). Each run is kept in benchmarks/ci_runs.json under its load (unloaded,
+--load, every other core of this process runs ngspice for the whole run (the rectifier's schematic bench, again and
+again: the machine's other cores busy with simulations, as when CI shares the machine). Each run is kept in benchmarks/ci_runs.json under its load (unloaded,
 loaded); reports/ci_benchmark.md is generated from it.
 """
 from __future__ import annotations
@@ -16,6 +16,7 @@ import argparse
 import json
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -54,6 +55,22 @@ def junit_tests(path: Path) -> list[dict]:
     return out
 
 
+def load_deck(folder: Path) -> Path:
+    """The load the other cores run with --load: the rectifier's own schematic bench (tt, -15 dBm drive, 2000 carrier
+    cycles), one ngspice thread each, run again and again: a simulation's memory traffic, not only a busy core."""
+    sys.path.insert(0, str(ROOT / "src"))
+    from afar import pdk
+    from afar.benches import rectifier_tran as rt
+    from afar.benches.runner import spiceinit
+    from afar.cells.cross_coupled import CrossCoupledRectifier
+    cell = CrossCoupledRectifier()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(rt.render(cell.spice(), cell.name, pdk.TT, 0.45, cell.precharge(1.6),
+                                              rt.BenchSettings(cycles=2000), rt.OPTION_SETS[0], "CI benchmark load"))
+    return folder
+
+
 def holdings(log: str) -> list[dict]:
     """What a CI log shows it held: each spec table the tests printed (its title, the columns after the first and
     the first cell of each row: rows x corners) and each planted fault with its verdict."""
@@ -90,9 +107,12 @@ def run(cpus: list[int], load: bool, workdir: Path) -> dict:
     env["HOME"] = tempfile.mkdtemp(prefix="afar-ci-home-")
     burners = []
     if load:
+        deck = load_deck(workdir / "load")
         for c in allowed:
             if c not in cpus:
-                burners.append(subprocess.Popen(["taskset", "-c", str(c), sys.executable, "-c", "while True: pass"]))
+                burners.append(subprocess.Popen(
+                    ["taskset", "-c", str(c), "bash", "-c", "while true; do ngspice -b deck.sp > /dev/null 2>&1; done"],
+                    cwd=deck, start_new_session=True, stdin=subprocess.DEVNULL))
     log = workdir / "ci.txt"
     t0 = time.monotonic()
     try:
@@ -101,16 +121,21 @@ def run(cpus: list[int], load: bool, workdir: Path) -> dict:
                                 stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     finally:
         for b in burners:
-            b.kill()
+            os.killpg(b.pid, signal.SIGKILL)
             b.wait()
     wall = time.monotonic() - t0
     tests = junit_tests(clone / "build" / "junit.xml")
+    counts: dict[str, int] = {}
+    for t in tests:
+        counts[t["outcome"]] = counts.get(t["outcome"], 0) + 1
     tail = log.read_text().splitlines()[-400:]
     closing = next((l for l in reversed(tail) if " passed" in l or " failed" in l), "")
     text = log.read_text()
     return dict(holds=holdings(text[text.find("[100%]"):]), commit=head, date=time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), cpus=cpus,
                 machine_cores=os.cpu_count(), cpu=cpu_model(), loaded=bool(burners), others_busy=len(burners),
-                exit=rc, wall_s=round(wall, 1), closing=closing.strip(" ="), tests=tests, log=str(log))
+                exit=rc, wall_s=round(wall, 1), closing=closing.strip(" ="), outcomes=counts,
+                tests_s=round(sum(t["seconds"] for t in tests), 1), stages=stages(tests),
+                slowest=sorted(tests, key=lambda t: -t["seconds"])[:30], log=str(log))
 
 
 def stages(tests: list[dict]) -> dict[str, float]:
@@ -118,7 +143,7 @@ def stages(tests: list[dict]) -> dict[str, float]:
     for t in tests:
         stage = t["test"].split("::")[0].removeprefix("tests/")
         out[stage] = out.get(stage, 0.0) + t["seconds"]
-    return dict(sorted(out.items(), key=lambda kv: -kv[1]))
+    return {k: round(v, 1) for k, v in sorted(out.items(), key=lambda kv: -kv[1])}
 
 
 def report(runs: dict) -> str:
@@ -132,29 +157,27 @@ def report(runs: dict) -> str:
             lines += [f"## {key.capitalize()}", "", "Not run.", ""]
             continue
         verdict = "within" if r["wall_s"] <= BUDGET_S and len(r["cpus"]) <= BUDGET_CORES else "NOT within"
-        slow = sorted(r["tests"], key=lambda t: -t["seconds"])[:10]
-        counts = {}
-        for t in r["tests"]:
-            counts[t["outcome"]] = counts.get(t["outcome"], 0) + 1
+        slow, counts = r["slowest"][:10], r["outcomes"]
         lines += [f"## {key.capitalize()}: {r['wall_s']:.0f} s, {verdict} the budget", "",
                   f"Commit {r['commit'][:10]}, {r['date']}: `.ci/run` on CPUs {','.join(map(str, r['cpus']))} of the "
                   f"machine's {r['machine_cores']} ({r['cpu']}), empty HOME, "
-                  + (f"the other {r['others_busy']} cores each running a busy loop" if r["loaded"] else "the other cores idle")
+                  + (f"the other {r['others_busy']} cores each running ngspice (the rectifier's schematic bench, "
+                     "again and again)" if r["loaded"] else "the other cores idle")
                   + f". Exit status {r['exit']}; pytest: {r['closing'] or 'no closing line'}; "
                   + ", ".join(f"{n} {k}" for k, n in sorted(counts.items())) + ".", "",
                   *([f"Note: {r['note']}", ""] if r.get("note") else []),
                   "| slowest tests | s |", "|---|---|"]
         lines += [f"| `{t['test']}` | {t['seconds']:.0f} |" for t in slow]
         lines += ["", "| stage (test module) | s |", "|---|---|"]
-        lines += [f"| {s} | {v:.0f} |" for s, v in stages(r["tests"]).items()]
-        lines += [f"| all tests | {sum(t['seconds'] for t in r['tests']):.0f} |", ""]
+        lines += [f"| {s} | {v:.0f} |" for s, v in r["stages"].items()]
+        lines += [f"| all tests | {r['tests_s']:.0f} |", ""]
     return "\n".join(lines)
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cpus", default="0,1", help="CPUs for taskset (default 0,1)")
-    ap.add_argument("--load", action="store_true", help="a busy loop on every other core of this process")
+    ap.add_argument("--load", action="store_true", help="ngspice runs on every other core of this process for the whole run")
     ap.add_argument("--workdir", type=Path, default=None, help="an empty folder for the clone (default: a new temp one)")
     ap.add_argument("--report-only", action="store_true")
     ap.add_argument("--note", default=None, help="a remark kept with this run")

@@ -160,3 +160,36 @@ def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_pat
                 simulate_point(cell, corner, pin, settings, netlist, b.view, (amp, vout), state0=nodes)
         finally:
             setattr(rt, count, saved)
+
+
+def test_make_fixtures_writes_each_bench_whole_from_its_old_state_or_not_at_all(tmp_path, monkeypatch):
+    """regenerate (make fixtures) starts each point from its old fixture (any netlist), writes the bench's file with
+    the key of its netlist now, and writes nothing for a bench one of whose points failed."""
+    from afar.benches.rectifier_tran import PointResult
+    b = ci_points.bench("region_model_n1_wl70_schematic")
+    corner, pin = b.jobs()[0]
+    shutil.copy(settled_states.path_of(b.label), tmp_path)
+    old = json.loads((tmp_path / f"{b.label}.json").read_text())
+    old["netlist_key"] = "made-for-another-netlist"
+    (tmp_path / f"{b.label}.json").write_text(json.dumps(old))
+    starts = []
+
+    def fake(cell, corner, pin_dbm, settings, netlist, view, guess, state0=None):
+        starts.append((guess, state0))
+        return PointResult(cell.name, corner.name, view, pin_dbm, pin_dbm + 0.01, guess[0] * 1.001, 0.7, 1e-3, 0.3,
+                           2.5e-5, 1e4, -1e3, 2e4, 1e-13, 2e4, 16.0, 1.0, 1, 160e3, 0.0, 1,
+                           extra={"end_state": {"vout": 0.7, **{k: 0.35 for k in cell.precharge(0.7) if k != "vout"}}})
+    monkeypatch.setattr(ci_points, "simulate_point", fake)
+    assert ci_points.regenerate([b], folder=tmp_path) == 0
+    assert starts == [((old["points"][0]["amplitude"], old["points"][0]["vout"]), old["points"][0]["nodes"])]
+    new = json.loads((tmp_path / f"{b.label}.json").read_text())
+    cell = b.cell()
+    assert new["netlist_key"] == b.key_of(cell, b.netlist_of(cell)) and new["points"][0]["vout"] == 0.7
+    assert settled_states.load(b.label, new["netlist_key"], corner, pin, folder=tmp_path).vout == 0.7
+
+    def failing(*args, **kwargs):
+        raise SimulationError("deliberately failed point")
+    monkeypatch.setattr(ci_points, "simulate_point", failing)
+    before = (tmp_path / f"{b.label}.json").read_text()
+    assert ci_points.regenerate([b], folder=tmp_path) == 1
+    assert (tmp_path / f"{b.label}.json").read_text() == before          # not half-written

@@ -76,11 +76,17 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   `[views.extracted.max_reduction_error]` (`afar.signoff.reduction`).
 - CI's points start settled (issue 32): each transient point CI holds (`afar.benches.ci_points`) starts from its
   committed settled state in `tests/cases/settled/` (the drive and the end voltage of every storage and internal
-  node, with the sha256 of the netlist it was settled on, numbers rounded to 6 digits). The settling and power gates
-  are the bench's own, so a start that is not the netlist's steady state costs more runs or fails the point, never
-  passes it. A fixture of another netlist (a resized device, a new layout) is refused, naming `make fixtures`,
-  which settles every CI point again (each from its old state) and rewrites the files; a test fails while one is
-  stale. The main job does not use them: its points start from the bench's own guess.
+  node) with the key of the netlist it was settled on: the netlist's sha256 (numbers to 6 digits) for a schematic
+  or a planted fault; for the extracted view the key of what makes it (the GDS, the spec's extraction settings and
+  the reduction's code), because Magic's R+C extraction of one GDS is not the same text from run to run. The
+  settling and power gates are the bench's own, so a start that is not the netlist's steady state costs more runs
+  or fails the point, never passes it. A fixture of another netlist (a resized device, a new layout) is refused
+  before any run, naming `make fixtures`, which settles every CI point again (each from its old state) and rewrites
+  the files; a test fails while one is stale. The main job's points start as before (the bench's first guess; the
+  extracted sign-off from the schematic's end state).
+- One sign-off per block per run: `afar.signoff.check.signed_block` signs a block off (DRC, LVS, device list) and
+  extracts it with R and C once per process; every test and command that reads it shares that one, whichever asks
+  first. A run's measured record is keyed by its deck and by the digest of the measuring code.
 - Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
