@@ -60,58 +60,58 @@ Commit 9d5a9be704, 2026-12-17 17:30 UTC: `.ci/run` on CPUs 0,1 of the machine's 
 | test_model_grid.py | 0 |
 | all tests | 1139 |
 
-## Loaded: 1076 s, within the budget
+## Loaded: 1138 s, within the budget
 
-Commit 9d5a9be704, 2026-12-17 17:51 UTC: `.ci/run` on CPUs 0,1 of the machine's 8 (AMD EPYC), empty HOME, the other 6 cores each running a busy loop. Exit status 0; pytest: 328 passed in 1039.80s (0:17:19); 328 passed.
+Commit 5f1c3a29ea, 2026-12-17 18:11 UTC: `.ci/run` on CPUs 0,1 of the machine's 8 (AMD EPYC), empty HOME, the other 6 cores each running ngspice (the rectifier's schematic bench, again and again). Exit status 0; pytest: 329 passed in 1099.38s (0:18:19); 329 passed.
 
 | slowest tests | s |
 |---|---|
-| `tests/test_rectifier_signoff.py::test_extracted_block_signs_off_and_meets_its_rows` | 447 |
-| `tests/test_limiter_stability.py::test_pair_clamp_damping_at_every_spec_corner` | 112 |
-| `tests/test_model_trends.py::test_peak_pce_falls_as_wl_rises` | 41 |
-| `tests/test_rectifier_sim.py::test_short_form_meets_the_rows_it_owns` | 34 |
-| `tests/test_views.py::test_clamp_veriloga_tracks_held_out_sweep_points[shunt_limiter]` | 29 |
+| `tests/test_rectifier_signoff.py::test_extracted_block_signs_off_and_meets_its_rows` | 450 |
+| `tests/test_limiter_stability.py::test_pair_clamp_damping_at_every_spec_corner` | 119 |
+| `tests/test_model_trends.py::test_peak_pce_falls_as_wl_rises` | 39 |
+| `tests/test_limiter_pair_signoff.py::test_extracted_pair_meets_its_figures_at_the_ci_corners` | 31 |
+| `tests/test_rectifier_sim.py::test_short_form_meets_the_rows_it_owns` | 31 |
 | `tests/test_views.py::test_clamp_veriloga_tracks_held_out_sweep_points[shunt_limiter_pair]` | 29 |
-| `tests/test_limiter_pair_signoff.py::test_extracted_pair_meets_its_figures_at_the_ci_corners` | 24 |
-| `tests/test_limiter_power_bound.py::test_pair_limiter_holds_the_system_row_at_every_spec_corner` | 23 |
-| `tests/test_settled_states.py::test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name` | 22 |
-| `tests/test_limiter_pair.py::test_short_monte_carlo_trims_every_die_into_the_window` | 20 |
+| `tests/test_views.py::test_clamp_veriloga_tracks_held_out_sweep_points[shunt_limiter]` | 28 |
+| `tests/test_limiter_pair.py::test_short_monte_carlo_trims_every_die_into_the_window` | 27 |
+| `tests/test_limiter_power_bound.py::test_pair_limiter_holds_the_system_row_at_every_spec_corner` | 25 |
+| `tests/test_settled_states.py::test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name` | 23 |
 
 | stage (test module) | s |
 |---|---|
-| test_rectifier_signoff.py | 463 |
-| test_limiter_stability.py | 112 |
-| test_rectifier_sim.py | 67 |
-| test_views.py | 59 |
-| test_model_trends.py | 46 |
-| test_limiter_pair_signoff.py | 43 |
-| test_limiter_pair.py | 32 |
-| test_limiter_signoff.py | 25 |
-| test_limiter_power_bound.py | 23 |
+| test_rectifier_signoff.py | 464 |
+| test_limiter_stability.py | 119 |
+| test_rectifier_sim.py | 62 |
+| test_views.py | 58 |
+| test_limiter_pair_signoff.py | 56 |
+| test_model_trends.py | 44 |
+| test_limiter_pair.py | 42 |
+| test_limiter_signoff.py | 31 |
+| test_layout_primitives.py | 30 |
+| test_limiter_power_bound.py | 25 |
 | test_settled_states.py | 23 |
-| test_layout_primitives.py | 22 |
-| test_model_sim.py | 20 |
-| test_rivals_sim.py | 19 |
-| test_rivals_signoff.py | 16 |
-| test_layout_block.py | 16 |
-| test_gates_signoff.py | 14 |
-| test_limiter_sim.py | 13 |
-| test_layout_faults.py | 10 |
-| test_limiter_system.py | 9 |
-| test_rivals_model.py | 4 |
+| test_model_sim.py | 21 |
+| test_limiter_sim.py | 21 |
+| test_rivals_signoff.py | 20 |
+| test_layout_block.py | 18 |
+| test_rivals_sim.py | 18 |
+| test_gates_signoff.py | 15 |
+| test_layout_faults.py | 13 |
+| test_limiter_system.py | 11 |
+| test_rivals_model.py | 6 |
 | test_model_region.py | 0 |
 | test_rivals_cells.py | 0 |
 | test_rivals_measure.py | 0 |
-| test_shortfalls.py | 0 |
-| test_spec_ties.py | 0 |
 | test_mainjob.py | 0 |
+| test_spec_ties.py | 0 |
+| test_shortfalls.py | 0 |
 | test_pdk_cells.py | 0 |
 | test_reduction.py | 0 |
-| test_gates_spec.py | 0 |
 | test_power_search.py | 0 |
-| test_limiter_trim.py | 0 |
+| test_gates_spec.py | 0 |
 | test_layout_geom.py | 0 |
+| test_limiter_trim.py | 0 |
+| test_model_grid.py | 0 |
 | test_gates_models.py | 0 |
 | test_measure.py | 0 |
-| test_model_grid.py | 0 |
-| all tests | 1038 |
+| all tests | 1097 |
