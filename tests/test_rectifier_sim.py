@@ -140,6 +140,7 @@ def test_a_cached_record_is_reused_only_by_the_code_that_measured_it(monkeypatch
     before = ngspice_counts()
     again = rt._run(cell, pdk.TT, cell.spice(), "schematic", -15.0, 0.8, 1.0, None, tiny, label)
     assert ngspice_counts()["run"] == before["run"] and again["vout"] == first["vout"]       # reused
+    # deliberate test bug: the measuring code's digest changed, as an edit of the measurement would change it
     monkeypatch.setattr(rt, "measuring_code_digest", lambda: "othercode")
     other = rt._run(cell, pdk.TT, cell.spice(), "schematic", -15.0, 0.8, 1.0, None, tiny, label)
     assert ngspice_counts()["run"] == before["run"] + 1                                     # measured afresh

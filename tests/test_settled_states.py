@@ -82,6 +82,7 @@ def test_the_extracted_view_key_follows_the_layout_and_the_extraction_settings(m
     key = extracted_view_key(cell.gds().cell, cell)
     assert key == extracted_view_key(cell.gds().cell, cell)
     ex = spec.extraction(cell)
+    # deliberate test bug: another extresist tolerance, then other reduction code, seen by the key only
     monkeypatch.setattr(spec, "extraction", lambda c=None: dataclasses.replace(ex, extresist_tolerance=ex.extresist_tolerance + 1))
     assert extracted_view_key(cell.gds().cell, cell) != key
     monkeypatch.undo()
@@ -119,10 +120,11 @@ def test_missing_garbled_and_incomplete_fixtures_are_errors_naming_the_target(tm
 
 
 @pytest.mark.sim
-def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_path):
+def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_path, monkeypatch):
     """The region model's one-stage cell (the cheapest CI bench): its fixture with every node at half its settled
     voltage and the drive 20 % low. The gates are the bench's own: the point must need more runs and end settled at
-    the requested power, or raise SimulationError; with the settle runs cut to one it cannot settle and must fail."""
+    the requested power, or raise SimulationError; with the drive probes cut to one, or the settle runs cut to one
+    short run, it cannot get there and must fail by name."""
     b = ci_points.bench("region_model_n1_wl70_schematic")
     corner, pin = b.jobs()[0]
     cell = b.cell()
@@ -151,15 +153,13 @@ def test_a_start_far_from_the_steady_state_ends_settled_or_fails_by_name(tmp_pat
     # the counts still decide: one drive probe from a drive 20 % low cannot reach the power, and one 30-cycle settle
     # run from half the voltage cannot settle; each fails by name, never passes
     import afar.benches.rectifier_tran as rt
-    for count, value, settings, why in (("MAX_POWER_STEPS", 1, b.settings, "not within"),
-                                        ("MAX_SETTLE", 1, BenchSettings(cycles=30, window=10), "not settled")):
-        saved = getattr(rt, count)
-        try:
-            setattr(rt, count, value)
+    for count, settings, why in (("MAX_POWER_STEPS", b.settings, "not within"),
+                                 ("MAX_SETTLE", BenchSettings(cycles=30, window=10), "not settled")):
+        with monkeypatch.context() as m:
+            # deliberate test bug: the bench's count cut to one, in this test's process only
+            m.setattr(rt, count, 1)
             with pytest.raises(SimulationError, match=f"{cell.name}.*{why}"):
                 simulate_point(cell, corner, pin, settings, netlist, b.view, (amp, vout), state0=nodes)
-        finally:
-            setattr(rt, count, saved)
 
 
 def test_make_fixtures_writes_each_bench_whole_from_its_old_state_or_not_at_all(tmp_path, monkeypatch):
@@ -174,6 +174,7 @@ def test_make_fixtures_writes_each_bench_whole_from_its_old_state_or_not_at_all(
     (tmp_path / f"{b.label}.json").write_text(json.dumps(old))
     starts = []
 
+    # deliberate test bug: the bench replaced by a stand-in that returns a settled-looking point at once
     def fake(cell, corner, pin_dbm, settings, netlist, view, guess, state0=None):
         starts.append((guess, state0))
         return PointResult(cell.name, corner.name, view, pin_dbm, pin_dbm + 0.01, guess[0] * 1.001, 0.7, 1e-3, 0.3,
@@ -187,9 +188,23 @@ def test_make_fixtures_writes_each_bench_whole_from_its_old_state_or_not_at_all(
     assert new["netlist_key"] == b.key_of(cell, b.netlist_of(cell)) and new["points"][0]["vout"] == 0.7
     assert settled_states.load(b.label, new["netlist_key"], corner, pin, folder=tmp_path).vout == 0.7
 
-    def failing(*args, **kwargs):
+    def failing(*args, **kwargs):                 # deliberate test bug: every point fails
         raise SimulationError("deliberately failed point")
     monkeypatch.setattr(ci_points, "simulate_point", failing)
     before = (tmp_path / f"{b.label}.json").read_text()
     assert ci_points.regenerate([b], folder=tmp_path) == 1
     assert (tmp_path / f"{b.label}.json").read_text() == before          # not half-written
+
+    # one point of the seven of the schematic bench fails alone: that bench's file is not written either
+    seven = ci_points.bench("cc_rect_n2_schematic")
+    lone = seven.jobs()[3]
+    shutil.copy(settled_states.path_of(seven.label), tmp_path)
+    before = (tmp_path / f"{seven.label}.json").read_text()
+
+    def one_fails(cell, corner, pin_dbm, *args, **kwargs):
+        if (corner.name, pin_dbm) == (lone[0].name, lone[1]):
+            raise SimulationError("deliberately failed point")
+        return fake(cell, corner, pin_dbm, *args, **kwargs)
+    monkeypatch.setattr(ci_points, "simulate_point", one_fails)
+    assert ci_points.regenerate([seven], folder=tmp_path) == 1
+    assert (tmp_path / f"{seven.label}.json").read_text() == before

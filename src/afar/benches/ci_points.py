@@ -134,7 +134,12 @@ def simulate(b: CiBench, corner: pdk.Corner, pin_dbm: float, netlist: str | None
     """One CI point, started from its committed settled state (FixtureError when it has none for this netlist)."""
     cell = cell if cell is not None else b.cell()
     netlist = netlist if netlist is not None else b.netlist_of(cell)
-    guess, state0 = settled_states.load(b.label, b.key_of(cell, netlist), corner, pin_dbm).start()
+    start = settled_states.load(b.label, b.key_of(cell, netlist), corner, pin_dbm)
+    return _from(b, cell, netlist, corner, pin_dbm, start)
+
+
+def _from(b: CiBench, cell, netlist: str, corner: pdk.Corner, pin_dbm: float, start) -> PointResult:
+    guess, state0 = start.start()
     return simulate_point(cell, corner, pin_dbm, b.settings, netlist, b.view, guess, state0=state0)
 
 
@@ -143,16 +148,17 @@ def sweep_records(b: CiBench, netlist: str | None = None, cell=None) -> list[dic
     converge kept as {corner, pin, view, error}. A missing or stale fixture is raised before any run."""
     cell = cell if cell is not None else b.cell()
     netlist = netlist if netlist is not None else b.netlist_of(cell)
-    for corner, pin in b.jobs():
-        settled_states.load(b.label, b.key_of(cell, netlist), corner, pin)
+    key = b.key_of(cell, netlist)
+    starts = [settled_states.load(b.label, key, corner, pin) for corner, pin in b.jobs()]
 
     def one(job):
-        corner, pin = job
+        (corner, pin), start = job
         try:
-            return simulate(b, corner, pin, netlist, cell).as_dict()
+            return _from(b, cell, netlist, corner, pin, start).as_dict()
         except SimulationError as exc:
             return {"cell": cell.name, "corner": corner.name, "view": b.view, "pin_dbm_target": pin, "error": str(exc)}
-    return run_parallel(one, b.jobs(), what=f"{b.label} points", label=lambda j: f"{j[0].name} {j[1]:+g} dBm")
+    return run_parallel(one, list(zip(b.jobs(), starts)), what=f"{b.label} points",
+                        label=lambda j: f"{j[0][0].name} {j[0][1]:+g} dBm")
 
 
 def sweep(b: CiBench, netlist: str | None = None, cell=None) -> list[dict]:

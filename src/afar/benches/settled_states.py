@@ -71,8 +71,11 @@ def path_of(label: str) -> Path:
     return FIXTURES / f"{label}.json"
 
 
-def _key(corner: str, pin_dbm: float) -> str:
-    return f"{corner} {pin_dbm:+.2f}"
+def _point(data: dict, corner: pdk.Corner, pin_dbm: float) -> SettledPoint | None:
+    for p in data["points"]:
+        if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
+            return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"])
+    return None
 
 
 def read(label: str, folder: Path | None = None) -> dict:
@@ -102,11 +105,11 @@ def load(label: str, key: str, corner: pdk.Corner, pin_dbm: float, folder: Path 
     if data["netlist_key"] != key:
         raise StaleFixture(f"settled-state fixture of CI bench '{label}' belongs to netlist {data['netlist_key'][:12]}, "
                            f"the netlist now is {key[:12]}: run `{REGENERATE}`")
-    for p in data["points"]:
-        if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
-            return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"])
-    raise MissingFixture(f"settled-state fixture of CI bench '{label}' has no point {_key(corner.name, pin_dbm)} dBm: "
-                         f"run `{REGENERATE}`")
+    point = _point(data, corner, pin_dbm)
+    if point is None:
+        raise MissingFixture(f"settled-state fixture of CI bench '{label}' has no point {corner.name} {pin_dbm:+.2f} "
+                             f"dBm: run `{REGENERATE}`")
+    return point
 
 
 def any_start(label: str, corner: pdk.Corner, pin_dbm: float, folder: Path | None = None):
@@ -115,10 +118,8 @@ def any_start(label: str, corner: pdk.Corner, pin_dbm: float, folder: Path | Non
         data = read(label, folder)
     except FixtureError:
         return None
-    for p in data["points"]:
-        if p["corner"] == corner.name and abs(p["pin_dbm"] - pin_dbm) < 1e-6:
-            return SettledPoint(p["corner"], p["pin_dbm"], p["amplitude"], p["vout"], p["nodes"]).start()
-    return None
+    point = _point(data, corner, pin_dbm)
+    return point.start() if point else None
 
 
 def write(label: str, key: str, key_covers: str, points: list[dict], what: str, folder: Path | None = None) -> Path:
