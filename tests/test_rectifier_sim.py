@@ -57,8 +57,10 @@ def test_points_hit_the_requested_power_and_settled(short_form):
 
 def test_fault_gates_rewired_as_diodes_fails_pce():
     """Planted fault 1: the spec check must fail on PCE."""
-    p = ci_points.simulate(ci_points.bench("cc_rect_n2_fault_diodes"), pdk.TT, -15.0)
-    assert p.view == "fault_diodes" and "X" in faults.gates_as_diodes(CrossCoupledRectifier())
+    b = ci_points.bench("cc_rect_n2_fault_diodes")
+    assert b.netlist_of(b.cell()) == faults.gates_as_diodes(CrossCoupledRectifier())    # the bench runs the fault
+    p = ci_points.simulate(b, pdk.TT, -15.0)
+    assert p.view == "fault_diodes"
     results = evaluate([p.as_dict()])
     assert results["pce_m15dbm"].status == "FAIL", results["pce_m15dbm"].values
 
