@@ -46,9 +46,10 @@ tools: venv
 	$(PY) -c "from afar import pdk; pdk.check_tools(); print('tools and kit: ok')"
 
 # CI's settled states (tests/cases/settled/): every CI point settled again, each from its old fixture, and written
-# with the digest of its netlist; a test fails while one belongs to another netlist (afar.benches.ci_points)
+# with the digest of its netlist; a test fails while one belongs to another netlist (afar.benches.ci_points). The
+# planted faults' benches are test code (tests/planted_faults.py), loaded with --benches-from.
 fixtures: tools
-	$(PY) -m afar.benches.ci_points
+	$(PY) -m afar.benches.ci_points --benches-from tests/planted_faults.py
 
 characterise: tools
 	$(PY) -m afar.reports.characterisation

@@ -8,7 +8,7 @@ from afar import pdk, spec
 from afar.cells.limiter_pair import CODES, PairClampLimiter
 from afar.layout import limiter_prims as LP
 from afar.layout.geom import Box, rect
-from afar.signoff.check import signoff
+from afar.signoff.check import signed_block, signoff
 
 pytestmark = [pytest.mark.signoff]
 
@@ -19,9 +19,8 @@ def block():
 
 
 @pytest.fixture(scope="module")
-def signed(block, build_dir):
-    lim = PairClampLimiter()
-    return signoff(block.cell, lim.spice(), build_dir / "t_limiter_pair", schematic_cell=lim.name)
+def signed():
+    return signed_block(PairClampLimiter()).signoff      # the block's one sign-off of this run
 
 
 def test_pair_block_clean(block, signed):

@@ -1,6 +1,5 @@
 """Limiter layout sign-off: primitives and the block clean; a planted ladder short fails LVS and moves the clamp
 out of the trim range (fault drawn by code on a copy of the clean block)."""
-import gdstk
 import pytest
 
 from afar import pdk, spec
@@ -8,7 +7,7 @@ from afar.cells.limiter import CODES, Limiter
 from afar.cells.limiter_devices import Pnp, XhighRes
 from afar.layout import limiter_prims as LP
 from afar.layout.geom import Box, rect
-from afar.signoff.check import signoff
+from afar.signoff.check import signed_block, signoff
 
 pytestmark = [pytest.mark.signoff]
 
@@ -39,9 +38,9 @@ def block():
     return Limiter().gds()
 
 
-def test_block_clean(block, build_dir):
+def test_block_clean(block):
     lim = Limiter()
-    res = signoff(block.cell, lim.spice(), build_dir / "t_limiter", schematic_cell=lim.name)
+    res = signed_block(lim).signoff          # the block's one sign-off of this run
     assert res.magic.count == 0 and res.klayout.count == 0, str(res)
     assert res.lvs.clean and res.devices_match, str(res)
     assert set(block.pins) == set(lim.PINS)

@@ -165,11 +165,17 @@ def test_a_label_that_raises_loses_no_result(job_dir, monkeypatch):
     assert pts[0]["settled"] == 1 and "ZeroDivisionError in its label" in pts[0]["failed"][0]["item"]
 
 
-def test_a_torn_record_line_is_named_not_fatal(job_dir):
+def test_a_torn_record_line_is_fatal_and_named(job_dir):
+    """A line a process left half-written (killed mid-line) hid what it would have said (a failed point, a row):
+    the step's tally is unknown, so the verdict fails even though the step exited 0, naming the file and line."""
     job_dir.mkdir()
     (job_dir / "views.jsonl").write_text('{"kind": "step", "exit": 0, "wall_s": 1}\n{"kind": "poi\n')
     s = mainjob.summarise("views", mainjob.read_records("views"))
-    assert s.exit == 0 and s.errors == ["views.jsonl line 2 unreadable"]
+    assert s.exit == 0 and s.errors == []
+    found = mainjob.problems([s])
+    assert found == [f"step views: job record torn: {job_dir / 'views.jsonl'} line 2 unreadable: not JSON "
+                     "(Unterminated string starting at)"], found
+    assert "Verdict: FAILED (1)" in mainjob.summary_text([s])
 
 
 def test_a_step_of_several_commands_runs_each_and_fails_at_its_end(tmp_path):

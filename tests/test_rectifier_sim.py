@@ -11,7 +11,8 @@ from afar.benches import characterise, ci_points
 from afar.benches.rectifier_tran import BenchSettings, power_converged, settled
 from afar.benches.runner import Deck, SimulationError, run_deck
 from afar.cells.cross_coupled import CrossCoupledRectifier
-from afar.signoff import faults, spec_check
+from afar.signoff import spec_check
+from planted_faults import FAULT_COUPLING, FAULT_DIODES, gates_as_diodes
 
 pytestmark = [pytest.mark.sim]
 
@@ -56,9 +57,10 @@ def test_points_hit_the_requested_power_and_settled(short_form):
 
 
 def test_fault_gates_rewired_as_diodes_fails_pce():
-    """Planted fault 1: the spec check must fail on PCE."""
-    b = ci_points.bench("cc_rect_n2_fault_diodes")
-    assert b.netlist_of(b.cell()) == faults.gates_as_diodes(CrossCoupledRectifier())    # the bench runs the fault
+    """Planted fault 1 (tests/planted_faults.py, gates_as_diodes): the spec check must fail on PCE."""
+    b = FAULT_DIODES
+    assert b.netlist_of(b.cell()) == gates_as_diodes(CrossCoupledRectifier())    # the bench runs the fault
+    assert b.netlist_of(b.cell()) != CrossCoupledRectifier().spice()
     p = ci_points.simulate(b, pdk.TT, -15.0)
     assert p.view == "fault_diodes"
     results = evaluate([p.as_dict()])
@@ -66,11 +68,12 @@ def test_fault_gates_rewired_as_diodes_fails_pce():
 
 
 def test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q(short_form):
-    """Planted fault 2 (coupling MiM cut to a tenth): the spec check must fail. It fails on the L-match Q row
+    """Planted fault 2 (tests/planted_faults.py, coupling_tenth: coupling MiM cut to a tenth): the spec check must
+    fail. It fails on the L-match Q row
     (seen: Q 35.1 > 30 at tt -15 dBm, nominal about 16). Finding: under the ideal-conjugate-match definition
     of Pin the source absorbs the extra series reactance, so Vout at -15 dBm does not fall (it rose, 1.72 V);
     the fault shows as a much higher Req and L-match Q, which the spec's Q row rejects."""
-    b = ci_points.bench("cc_rect_n2_fault_coupling")
+    b = FAULT_COUPLING
     cell = b.cell()
     assert cell.stage.coupling.farads == pytest.approx(CrossCoupledRectifier().stage.coupling.farads / 10, rel=0.02)
     p = ci_points.simulate(b, pdk.TT, -15.0, cell=cell).as_dict()

@@ -13,15 +13,20 @@ from afar.benches.rectifier_tran import BenchSettings, power_converged, settled
 from afar.benches.runner import SimulationError
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.devices import Mos
+from planted_faults import FAULT_BENCHES
 
 SCHEMATIC = ci_points.bench("cc_rect_n2_schematic")
+# every bench CI holds: the product's, and the planted faults' (test code, tests/planted_faults.py)
+CI_BENCHES = ci_points.all_benches(FAULT_BENCHES)
 
 
 @pytest.mark.signoff
 def test_every_ci_bench_has_a_fixture_of_its_current_netlist_and_no_other_file_is_there():
     """The list CI holds and the fixtures are one: each bench's every (corner, Pin) loads for the netlist built now
-    (the extracted view from this run's sign-off of the block), and no fixture belongs to no bench."""
-    for b in ci_points.BENCHES:
+    (the extracted view from this run's sign-off of the block), and no fixture belongs to no bench. The planted
+    faults' benches (tests/planted_faults.py) are among them: `make fixtures` loads them with --benches-from."""
+    assert {b.label for b in FAULT_BENCHES} == {"cc_rect_n2_fault_diodes", "cc_rect_n2_fault_coupling"}
+    for b in CI_BENCHES:
         cell = b.cell()
         netlist = b.netlist_of(cell)
         for corner, pin in b.jobs():
@@ -29,7 +34,7 @@ def test_every_ci_bench_has_a_fixture_of_its_current_netlist_and_no_other_file_i
             assert p.amplitude > 0 and p.vout != 0 and "vout" in p.nodes, (b.label, corner.name, pin)   # a fault may pump negative
             assert set(cell.precharge(1.0)) <= set(p.nodes), (b.label, sorted(p.nodes))
     files = {p.stem for p in settled_states.FIXTURES.glob("*.json")}
-    assert files == {b.label for b in ci_points.BENCHES}
+    assert files == {b.label for b in CI_BENCHES}
     # the rectifier's benches cover exactly the spec's CI points
     from afar.benches.characterise import ci_jobs
     assert [(c.name, p) for c, p in ci_points.bench("cc_rect_n2_extracted").jobs()] == [(c.name, p) for c, p in ci_jobs()]
@@ -208,3 +213,39 @@ def test_make_fixtures_writes_each_bench_whole_from_its_old_state_or_not_at_all(
     monkeypatch.setattr(ci_points, "simulate_point", one_fails)
     assert ci_points.regenerate([seven], folder=tmp_path) == 1
     assert (tmp_path / f"{seven.label}.json").read_text() == before
+
+
+def test_make_fixtures_loads_the_planted_faults_benches_from_the_tests(tmp_path, monkeypatch):
+    """The planted faults are test code: the product has no fault module and no fault bench; `make fixtures` loads
+    their benches from tests/planted_faults.py (--benches-from), so their fixtures are regenerated with the rest."""
+    import importlib
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    with pytest.raises(ModuleNotFoundError):
+        importlib.import_module("afar.signoff.faults")
+    assert not {b.label for b in FAULT_BENCHES} & {b.label for b in ci_points.BENCHES}
+    imports = re.compile(r"^\s*(from|import)\s+\S*(planted_faults|tests)\b", re.M)
+    for path in (root / "src" / "afar").rglob("*.py"):
+        assert not imports.search(path.read_text()), path                 # the product imports no test code
+    recipe = re.search(r"^fixtures:.*\n\t(.*)$", (root / "Makefile").read_text(), re.M).group(1)
+    assert "-m afar.benches.ci_points --benches-from tests/planted_faults.py" in recipe, recipe
+    loaded = ci_points.benches_from(root / "tests" / "planted_faults.py")
+    assert [b.label for b in loaded] == [b.label for b in FAULT_BENCHES]
+    for b, mine in zip(loaded, FAULT_BENCHES):        # the same netlists as the tests' (the fixtures' keys)
+        assert b.key_of(b.cell(), b.netlist_of(b.cell())) == mine.key_of(mine.cell(), mine.netlist_of(mine.cell()))
+    # the command chooses among them by label; without the file, a fault bench is an unknown label
+    chosen = []
+    monkeypatch.setattr(ci_points, "regenerate", lambda benches: chosen.extend(benches) or 0)
+    assert ci_points.main(["--benches-from", str(root / "tests" / "planted_faults.py"),
+                           "--bench", "cc_rect_n2_fault_coupling"]) == 0
+    assert [b.label for b in chosen] == ["cc_rect_n2_fault_coupling"]
+    with pytest.raises(SystemExit):
+        ci_points.main(["--bench", "cc_rect_n2_fault_coupling"])
+    # a file without CI_BENCHES, or one that defines a label twice, is an error naming it
+    empty = tmp_path / "no_benches.py"
+    empty.write_text("X = 1\n")
+    with pytest.raises(ValueError, match="no_benches.py.*CI_BENCHES"):
+        ci_points.benches_from(empty)
+    with pytest.raises(ValueError, match="cc_rect_n2_fault_diodes"):
+        ci_points.all_benches(FAULT_BENCHES + FAULT_BENCHES[:1])

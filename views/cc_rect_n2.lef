@@ -7,22 +7,6 @@ MACRO cc_rect_n2
   ORIGIN 42.070 0.125 ;
   SIZE 84.140 BY 185.065 ;
   SYMMETRY X Y ;
-  PIN ISO
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met3 ;
-        RECT 23.900 0.375 24.400 1.375 ;
-    END
-  END ISO
-  PIN RFN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met3 ;
-        RECT 83.140 4.455 84.140 6.455 ;
-    END
-  END RFN
   PIN RFP
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -31,6 +15,14 @@ MACRO cc_rect_n2
         RECT 0.000 4.455 1.000 6.455 ;
     END
   END RFP
+  PIN RFN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met3 ;
+        RECT 83.140 4.455 84.140 6.455 ;
+    END
+  END RFN
   PIN VOUT
     DIRECTION OUTPUT ;
     USE POWER ;
@@ -47,6 +39,14 @@ MACRO cc_rect_n2
         RECT 39.070 183.165 45.070 184.965 ;
     END
   END VSS
+  PIN ISO
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met3 ;
+        RECT 23.900 0.375 24.400 1.375 ;
+    END
+  END ISO
   OBS
     LAYER li1 ;
       RECT 68.270 0.165 71.270 0.495 ;

@@ -7,22 +7,6 @@ MACRO dickson_d3
   ORIGIN 59.500 -0.000 ;
   SIZE 156.450 BY 47.370 ;
   SYMMETRY X Y ;
-  PIN ISO
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 17.720 1.000 18.120 ;
-    END
-  END ISO
-  PIN RFN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 13.720 1.000 14.120 ;
-    END
-  END RFN
   PIN RFP
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -31,6 +15,14 @@ MACRO dickson_d3
         RECT 0.000 12.720 1.000 13.120 ;
     END
   END RFP
+  PIN RFN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 13.720 1.000 14.120 ;
+    END
+  END RFN
   PIN VOUT
     DIRECTION OUTPUT ;
     USE POWER ;
@@ -47,6 +39,14 @@ MACRO dickson_d3
         RECT 100.250 45.470 106.250 47.270 ;
     END
   END VSS
+  PIN ISO
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 17.720 1.000 18.120 ;
+    END
+  END ISO
   OBS
     LAYER li1 ;
       POLYGON 83.055 0.245 83.055 10.675 73.645 10.675 73.645 10.345 82.725 10.345 82.725 0.575 73.975 0.575 73.975 10.345 73.645 10.345 73.645 0.245 ;

@@ -7,6 +7,22 @@ MACRO shunt_limiter
   ORIGIN 2.200 8.590 ;
   SIZE 118.950 BY 108.010 ;
   SYMMETRY X Y ;
+  PIN VOUT
+    DIRECTION OUTPUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 20.890 1.000 21.290 ;
+    END
+  END VOUT
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 9.890 1.000 10.290 ;
+    END
+  END VSS
   PIN TRIM0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -31,22 +47,6 @@ MACRO shunt_limiter
         RECT 0.000 16.890 1.000 17.290 ;
     END
   END TRIM2
-  PIN VOUT
-    DIRECTION OUTPUT ;
-    USE POWER ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 20.890 1.000 21.290 ;
-    END
-  END VOUT
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 9.890 1.000 10.290 ;
-    END
-  END VSS
   OBS
     LAYER li1 ;
       POLYGON 60.410 105.550 60.760 105.550 60.760 107.410 61.600 107.410 61.600 105.550 61.950 105.550 61.950 107.710 60.410 107.710 ;

@@ -7,22 +7,6 @@ MACRO svc_rect_n2
   ORIGIN 66.810 -0.000 ;
   SIZE 230.650 BY 48.790 ;
   SYMMETRY X Y ;
-  PIN ISO
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 19.140 1.000 19.540 ;
-    END
-  END ISO
-  PIN RFN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER met2 ;
-        RECT 0.000 12.140 1.000 12.540 ;
-    END
-  END RFN
   PIN RFP
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -31,6 +15,14 @@ MACRO svc_rect_n2
         RECT 0.000 11.140 1.000 11.540 ;
     END
   END RFP
+  PIN RFN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 12.140 1.000 12.540 ;
+    END
+  END RFN
   PIN VOUT
     DIRECTION OUTPUT ;
     USE POWER ;
@@ -47,6 +39,14 @@ MACRO svc_rect_n2
         RECT 174.450 46.890 180.450 48.690 ;
     END
   END VSS
+  PIN ISO
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 19.140 1.000 19.540 ;
+    END
+  END ISO
   OBS
     LAYER li1 ;
       POLYGON 90.365 0.245 90.365 9.095 80.955 9.095 80.955 8.765 90.035 8.765 90.035 0.575 81.285 0.575 81.285 8.765 80.955 8.765 80.955 0.245 ;

@@ -65,10 +65,19 @@ class StepSummary:
     failed: list[dict] = field(default_factory=list)     # {item, reason, what}
     rows: list[dict] = field(default_factory=list)       # spec rows held in this step: {title, row, status, ...}
     errors: list[str] = field(default_factory=list)      # what a command of the step said when it gave up
+    torn: list[str] = field(default_factory=list)        # record lines not read (file and line): the tally is unknown
     signoffs: list[dict] = field(default_factory=list)   # physical sign-offs run in this step: {cell, clean, text}
 
 
+# the fields summarise reads from each kind of record (afar.benches.runner.record and its callers write them)
+RECORD_FIELDS = {"step": ("exit", "wall_s"), "ngspice": ("runs", "reused"),
+                 "points": ("what", "planned", "settled", "failed"), "rows": ("title", "rows"), "error": ("reason",),
+                 "signoff": ("cell", "clean", "text")}
+
+
 def read_records(name: str, folder: Path | None = None) -> list[dict]:
+    """The step's records in file order. A line that is not a JSON record, or a record of no known kind or lacking
+    a field its kind carries, comes back as a 'torn' record naming the file and line (fatal: problems)."""
     path = (folder or JOB) / f"{name}.jsonl"
     if not path.is_file():
         return []
@@ -76,9 +85,18 @@ def read_records(name: str, folder: Path | None = None) -> list[dict]:
     for n, line in enumerate(path.read_text().splitlines(), 1):
         if line.strip():
             try:
-                out.append(json.loads(line))
-            except json.JSONDecodeError:     # a process killed mid-line: said, not fatal
-                out.append({"kind": "error", "reason": f"{path.name} line {n} unreadable"})
+                rec = json.loads(line)
+                if not isinstance(rec, dict):
+                    why = "not a record"
+                elif rec.get("kind") not in RECORD_FIELDS:
+                    why = f"kind {rec.get('kind')!r} unknown"
+                else:
+                    lacking = [f for f in RECORD_FIELDS[rec["kind"]] if f not in rec]
+                    why = f"{rec['kind']} record lacks {', '.join(lacking)}" if lacking else None
+            except json.JSONDecodeError as exc:
+                why = f"not JSON ({exc.msg})"
+            # a process killed mid-line: what it would have said (a failed point, a row) is not known, so fatal
+            out.append(rec if why is None else {"kind": "torn", "reason": f"{path} line {n} unreadable: {why}"})
     return out
 
 
@@ -100,20 +118,23 @@ def summarise(name: str, records: list[dict]) -> StepSummary:
             s.rows += [dict(x, title=r["title"]) for x in r["rows"]]
         elif kind == "error":
             s.errors.append(r["reason"])
+        elif kind == "torn":
+            s.torn.append(r["reason"])
         elif kind == "signoff":
             s.signoffs.append({k: r[k] for k in ("cell", "clean", "text")})
     return s
 
 
 def problems(summaries: list[StepSummary]) -> list[str]:
-    """Why the job fails, each named: a step that exited non-zero or did not run, a point not measured, a spec
-    row not PASS. Empty when everything ran, settled and passed."""
+    """Why the job fails, each named: a step that exited non-zero or did not run, a record line not read, a point
+    not measured, a spec row not PASS. Empty when everything ran, settled and passed."""
     out = []
     for s in summaries:
         if s.exit is None:
             out.append(f"step {s.name}: did not run")
         elif s.exit != 0:
             out.append(f"step {s.name}: exit {s.exit}" + "".join(f"; {e[:200]}" for e in s.errors))
+        out += [f"step {s.name}: job record torn: {t}" for t in s.torn]
         out += [f"step {s.name}: sign-off of {x['cell']} not clean: {' | '.join(x['text'].splitlines())[:300]}"
                 for x in s.signoffs if not x["clean"]]
         out += [f"step {s.name}: point not measured: {f['what']} {f['item']}: {f['reason'][:160]}" for f in s.failed]

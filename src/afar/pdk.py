@@ -49,6 +49,31 @@ def klayout_drc_deck() -> Path:
     return kit_dir() / "libs.tech/klayout/drc/sky130A_mr.drc"
 
 
+# The deck's switches (-rd NAME=1) and the line each writes to KLayout's log when its section runs: the sign-off
+# holds that every switch it asks for ran (afar.signoff.drc); a test ties them to the deck's text.
+KLAYOUT_SWITCHES = {"feol": "FEOL section", "beol": "BEOL section", "offgrid": "OFFGRID-ANGLES section"}
+
+
+def netgen_tolerances(setup: Path | None = None) -> dict[str, dict[str, float]]:
+    """The property tolerances the kit's netgen setup gives each device: {model: {property: relative tolerance}}.
+    netgen compares |a - b| against tolerance x the mean of a and b. Read from the setup file, never typed."""
+    import re
+    text = Path(setup or netgen_setup()).read_text()
+    out: dict[str, dict[str, float]] = {}
+    for block in re.split(r"^set devices \{\}", text, flags=re.M)[1:]:
+        devices = re.findall(r"^lappend devices (.+)$", block, re.M)
+        tol = re.search(r'property "-circuit1 \$dev" tolerance ((?:\{\w+ [0-9.eE+-]+\}\s*)+)', block)
+        if not tol:
+            continue
+        props = {k: float(v) for k, v in re.findall(r"\{(\w+) ([0-9.eE+-]+)\}", tol.group(1))}
+        for line in devices:
+            for dev in line.split():
+                out[dev] = props
+    if not out:
+        raise KitError(f"netgen setup {setup or netgen_setup()} gives no property tolerance")
+    return out
+
+
 def klayout_lyp() -> Path:
     return kit_dir() / "libs.tech/klayout/tech/sky130A.lyp"
 
@@ -156,6 +181,9 @@ LAYERS = {
     "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "urpm": (79, 20),
     "pnpid": (82, 44), "npnid": (82, 20),
 }
+# Implant and marker layers Magic does not paint on their own when it reads GDS (it folds them into the type of
+# the shapes beneath), so they do not widen the box of the cell Magic loads (afar.signoff.drc.gds_bbox).
+MAGIC_UNPAINTED = ("npc", "nsdm", "psdm", "lvtn", "hvtp", "rpm", "urpm", "pnpid", "npnid")
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
 

@@ -1,5 +1,7 @@
 """The machine-readable specification (spec/specification.toml): rows with conditions, brief figure, our limit and
-the reason; the bench constants, corner lists, views, sign-off counts and model limits the code reads.
+the reason; the bench constants, corner lists, views, sign-off counts and model limits the code reads; and the
+inventory of the mission ([[mission.item]], `mission()`), which afar.shortfalls holds the list of what is not met
+against.
 
 No other module types a limit, a corner list, a row's Pin or an extraction setting: they come from here, and
 tests/test_spec_ties.py holds every user of them to this file.
@@ -8,6 +10,7 @@ from __future__ import annotations
 
 import functools
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -293,3 +296,95 @@ def row_pins(applies_to: tuple[str, ...] = ("rectifier",), worst: bool = True, p
         if worst and r.worst_pin_dbm is not None:
             pins.add(r.worst_pin_dbm)
     return tuple(sorted(pins))
+
+
+# ---------------------------------------------------------------- the mission's inventory ([[mission.item]], issue 33)
+MISSION_FIELDS = ("kind", "block", "figure", "view", "what", "tests", "issue")
+MISSION_KINDS = ("block", "row", "model", "view", "comparison", "monte_carlo", "corners", "phase2", "fault")
+# a pytest node of a collected test: tests/<path>/test_<name>.py::test<name> (or ::Test<Class>::test<name>)
+TEST_NODE = re.compile(r"^tests/(?:\w+/)*test_\w+\.py::(?:Test\w*::)?test\w*$")
+
+
+class InventoryError(SpecError):
+    """The spec's inventory of the mission is missing, empty or malformed: names the entry, the field and what is
+    wrong."""
+
+
+@dataclass(frozen=True)
+class MissionItem:
+    """One block, signed row, view, comparison, Monte Carlo, corner pairing, phase-2 block or planted fault of the
+    mission. Built when `tests` names the pytest nodes that hold it; an item with no test is a row of the shortfalls
+    list with the same block, figure and view (afar.shortfalls.mission_problems)."""
+    kind: str
+    block: str
+    figure: str
+    view: str
+    what: str
+    tests: tuple[str, ...]
+    issue: int
+
+    @property
+    def built(self) -> bool:
+        return bool(self.tests)
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return self.block, self.figure, self.view
+
+
+def mission(path: Path = SPEC_FILE) -> tuple[MissionItem, ...]:
+    """The spec's [[mission.item]] entries, checked: every field present and of its kind, a known kind and view, test
+    nodes in pytest's form, a positive issue, a 'row' item naming a spec row on its signing view (and no other item
+    a spec row's name), each (block, figure, view) once. A missing or empty inventory is an error, never an empty
+    mission."""
+    data = _data(path)
+    section = data.get("mission")
+    if not isinstance(section, dict) or not section.get("item"):
+        raise InventoryError(f"{path}: no [[mission.item]] entries: the inventory of the mission is missing or empty")
+    if set(section) != {"item"} or not isinstance(section["item"], list):
+        raise InventoryError(f"{path}: [mission] holds only the array of tables [[mission.item]], "
+                             f"found {sorted(section)}")
+    rows = {r.name: r for r in load(path)}
+    views = set(VIEWS) | set(data.get("views", {})) | {"model"}
+    items: list[MissionItem] = []
+    seen: dict[tuple[str, str, str], int] = {}
+    for k, d in enumerate(section["item"], 1):
+        if not isinstance(d, dict):
+            raise InventoryError(f"spec [[mission.item]] {k}: {d!r} is not a table of fields {MISSION_FIELDS}")
+        where = f"spec [[mission.item]] {k} ({d.get('block', '?')} / {d.get('figure', '?')})"
+        extra, missing = set(d) - set(MISSION_FIELDS), set(MISSION_FIELDS) - set(d)
+        if extra or missing:
+            raise InventoryError(f"{where}: unknown fields {sorted(extra)}, missing {sorted(missing)}")
+        for name in ("kind", "block", "figure", "view", "what"):
+            if not isinstance(d[name], str) or not d[name].strip():
+                raise InventoryError(f"{where}: field '{name}' = {d[name]!r} must be a non-empty text")
+        if d["kind"] not in MISSION_KINDS:
+            raise InventoryError(f"{where}: field 'kind' = {d['kind']!r} is not one of {MISSION_KINDS}")
+        if d["view"] not in views:
+            raise InventoryError(f"{where}: field 'view' = {d['view']!r} is not one of {sorted(views)}")
+        tests = d["tests"]
+        if not isinstance(tests, list) or not all(isinstance(t, str) for t in tests):
+            raise InventoryError(f"{where}: field 'tests' = {tests!r} must be a list of pytest nodes (empty: not built)")
+        bad = [t for t in tests if not TEST_NODE.match(t)]
+        if bad:
+            raise InventoryError(f"{where}: field 'tests' holds {bad}, not pytest nodes of the form "
+                                 "'tests/test_x.py::test_name'")
+        if len(set(tests)) != len(tests):
+            raise InventoryError(f"{where}: field 'tests' names a node twice: {tests}")
+        if isinstance(d["issue"], bool) or not isinstance(d["issue"], int) or d["issue"] <= 0:
+            raise InventoryError(f"{where}: field 'issue' = {d['issue']!r} must be an issue number")
+        if d["kind"] == "row":
+            if d["figure"] not in rows:
+                raise InventoryError(f"{where}: field 'figure' = {d['figure']!r}: a 'row' item names a spec row")
+            if d["view"] != rows[d["figure"]].signed_on:
+                raise InventoryError(f"{where}: field 'view' = {d['view']!r}: a 'row' item is on the row's signing "
+                                     f"view {rows[d['figure']].signed_on!r}")
+        elif d["figure"] in rows:
+            raise InventoryError(f"{where}: field 'figure' = {d['figure']!r} is a spec row's name: only a 'row' item "
+                                 "names a spec row")
+        item = MissionItem(d["kind"], d["block"], d["figure"], d["view"], d["what"], tuple(tests), d["issue"])
+        if item.key in seen:
+            raise InventoryError(f"{where}: block, figure and view {item.key} are those of item {seen[item.key]}")
+        seen[item.key] = k
+        items.append(item)
+    return tuple(items)

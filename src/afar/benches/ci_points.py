@@ -4,15 +4,21 @@ One CiBench per netlist CI settles points on: a block's view, a planted fault, a
 check. Its jobs are read from the spec where the spec says where CI measures (the point rows at [corners].ci, the
 ripple row at [ci.worst]); the tests take their points from here, so the fixtures and what CI holds are one list.
 
-python -m afar.benches.ci_points [--bench LABEL ...]   (`make fixtures`)
+The planted faults' benches are test code (tests/planted_faults.py, FAULT_BENCHES): the product does not import
+them; `--benches-from FILE` loads such extra benches (the file's CI_BENCHES) so their fixtures are made here too.
+
+python -m afar.benches.ci_points [--benches-from FILE ...] [--bench LABEL ...]
+  (`make fixtures`: --benches-from tests/planted_faults.py)
   settles every CI point again, each from its old fixture when there is one (whatever netlist it was made for),
   else from the bench's first guess, and rewrites tests/cases/settled/<label>.json. Exit 1 if a point failed.
 """
 from __future__ import annotations
 
 import argparse
+import importlib.util
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 from typing import Callable
 
 from afar import pdk, spec
@@ -50,16 +56,6 @@ def _extracted_key(cell, netlist: str) -> str:
 EXTRACTED_KEY_COVERS = ("the drawn GDS (fixed timestamp), the spec's extraction settings and the extracted view's "
                         "code (afar.signoff.check.extracted_view_key): Magic's R+C text of one GDS differs from run to run")
 NETLIST_KEY_COVERS = "the netlist text, numbers to 6 significant digits (afar.benches.settled_states.netlist_digest)"
-
-
-def _gates_as_diodes(cell) -> str:
-    from afar.signoff import faults
-    return faults.gates_as_diodes(cell)
-
-
-def _coupling_tenth():
-    from afar.signoff import faults
-    return faults.coupling_tenth(_rectifier())
 
 
 def _dickson():
@@ -110,10 +106,6 @@ BENCHES = (
     CiBench("cc_rect_n2_extracted", _rectifier, "extracted", _rectifier_jobs, netlist=_extracted,
             what="cc_rect_n2 extracted view (R+C, DC nets reduced): the same points as the schematic's",
             warm_from="cc_rect_n2_schematic", key=_extracted_key, key_covers=EXTRACTED_KEY_COVERS),
-    CiBench("cc_rect_n2_fault_diodes", _rectifier, "fault_diodes", _tt_m15, netlist=_gates_as_diodes,
-            what="planted fault 1: every cross-coupled gate rewired to its own drain"),
-    CiBench("cc_rect_n2_fault_coupling", _coupling_tenth, "fault_coupling", _tt_m15,
-            what="planted fault 2: coupling MiM cut to a tenth"),
     CiBench("dickson_schematic_c300", _dickson, "schematic", _tt_m15, RIVAL_SHORT,
             what="Dickson rival, schematic short form (300 cycles)"),
     CiBench("static_vth_schematic_c300", _static_vth, "schematic", _tt_m15, RIVAL_SHORT,
@@ -123,11 +115,39 @@ BENCHES = (
 )
 
 
-def bench(label: str) -> CiBench:
-    for b in BENCHES:
+def bench(label: str, benches=BENCHES) -> CiBench:
+    for b in benches:
         if b.label == label:
             return b
-    raise KeyError(f"no CI bench '{label}' (known: {', '.join(b.label for b in BENCHES)})")
+    raise KeyError(f"no CI bench '{label}' (known: {', '.join(b.label for b in benches)})")
+
+
+def benches_from(path) -> tuple[CiBench, ...]:
+    """The CiBench definitions a file holds (its CI_BENCHES): the benches the product does not import, such as the
+    planted faults' (tests/planted_faults.py). ValueError naming the file when it has none or holds another thing."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise ValueError(f"--benches-from {path}: no such file")
+    name = f"_ci_benches_{path.stem}"
+    mod_spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(mod_spec)
+    sys.modules[name] = module
+    mod_spec.loader.exec_module(module)
+    found = getattr(module, "CI_BENCHES", None)
+    if not found or not all(isinstance(b, CiBench) for b in found):
+        raise ValueError(f"--benches-from {path}: CI_BENCHES must be a non-empty sequence of "
+                         f"afar.benches.ci_points.CiBench, got {found!r}")
+    return tuple(found)
+
+
+def all_benches(extra=()) -> tuple[CiBench, ...]:
+    """BENCHES and `extra`, each label once (ValueError naming a label that is twice)."""
+    out = tuple(BENCHES) + tuple(extra)
+    labels = [b.label for b in out]
+    twice = sorted({label for label in labels if labels.count(label) > 1})
+    if twice:
+        raise ValueError(f"CI benches defined twice: {', '.join(twice)}")
+    return out
 
 
 def simulate(b: CiBench, corner: pdk.Corner, pin_dbm: float, netlist: str | None = None, cell=None) -> PointResult:
@@ -221,11 +241,20 @@ def regenerate(benches=BENCHES, folder=None) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--bench", action="append", help="only this CI bench (repeatable); default: all")
+    ap.add_argument("--benches-from", action="append", default=[], metavar="FILE",
+                    help="also the CiBench definitions of this Python file (its CI_BENCHES; repeatable), e.g. "
+                         "tests/planted_faults.py, the planted faults' benches")
     args = ap.parse_args(argv)
+    try:
+        known = all_benches(b for path in args.benches_from for b in benches_from(path))
+        chosen = [bench(label, known) for label in args.bench] if args.bench else list(known)
+    except (ValueError, KeyError) as exc:
+        ap.error(str(exc).strip("'\""))
     pdk.check_tools(("ngspice", "magic"))
-    chosen = [bench(label) for label in args.bench] if args.bench else list(BENCHES)
     return 1 if regenerate(chosen) else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run through the imported module, so a file loaded by --benches-from and this command share one CiBench class
+    from afar.benches import ci_points
+    sys.exit(ci_points.main())

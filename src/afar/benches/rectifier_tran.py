@@ -21,6 +21,7 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches import measure
 from afar.benches.runner import Deck, SimulationError, run_deck
+from afar.benches.connect import instance
 
 _BENCH = spec.bench()
 FREQ = _BENCH.frequency_hz
@@ -81,20 +82,83 @@ class PointResult:
         return asdict(self)
 
 
+# The bench's node for each port of the rectifier under test (by name: afar.benches.connect.instance)
+DUT_CONNECTIONS = {"RFP": "rfp", "RFN": "rfn", "VOUT": "vout", "VSS": "0", "ISO": "iso"}
+
+
 def render(netlist: str, cell_name: str, corner: pdk.Corner, amplitude: float, precharge: dict,
            settings: BenchSettings, options: str, title: str) -> str:
     period = 1.0 / FREQ
     return _ENV.get_template("rectifier_tran.sp.j2").render(
         title=title, model_lib=pdk.model_lib(), corner=corner, options=options, netlist=netlist,
-        cell_name=cell_name, amplitude=f"{amplitude:.6g}", freq=f"{FREQ:g}", load_ohms=f"{settings.load_ohms:g}",
+        dut=instance("XDUT", netlist, cell_name, DUT_CONNECTIONS), amplitude=f"{amplitude:.6g}", freq=f"{FREQ:g}", load_ohms=f"{settings.load_ohms:g}",
         load_amps=f"{settings.load_amps:g}" if settings.load_amps else "", precharge=precharge,
         tstep=f"{period / SAMPLES_PER_CYCLE:.6g}", tstop=f"{settings.cycles * period:.6g}",
         tstart="0")
 
 
+def _numbers(path: Path, cols: list[str]) -> np.ndarray:
+    """The rows below the file's header line as floats, one column per name in `cols`. A missing file, a line
+    that is not that many numbers, or a NaN / inf value is a SimulationError naming the file and the line: no
+    figure is measured from it."""
+    ncols = len(cols)
+    if not path.is_file():
+        raise SimulationError(f"{path}: waveform file missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data rows below the header ({len(lines)} line(s))")
+    if len(lines[0].split()) != ncols:
+        raise SimulationError(f"{path} line 1: header names {len(lines[0].split())} columns, the deck saves {ncols}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        data = None
+    if data is None or data.shape != (len(lines) - 1, ncols):
+        # loadtxt said no, or skipped a blank or comment line: find the line and name it
+        for k, line in enumerate(lines[1:], 2):
+            try:
+                ok = len([float(t) for t in line.split()]) == ncols
+            except ValueError:
+                ok = False
+            if not ok:
+                raise SimulationError(f"{path} line {k}: not {ncols} numbers: {line.strip()[:80]!r}")
+        raise SimulationError(f"{path}: rows not read as a {len(lines) - 1} x {ncols} table")
+    bad = np.argwhere(~np.isfinite(data))
+    if len(bad):
+        r, c = bad[0]
+        raise SimulationError(f"{path} line {r + 2}: {cols[c]} is {data[r, c]} "
+                              f"({len(bad)} non-finite value(s) in the file)")
+    return data
+
+
+def _asked_cycles(deck: Path) -> float:
+    """Carrier cycles the deck's `tran` line asks to save: (tstop - tstart) x FREQ."""
+    if not deck.is_file():
+        raise SimulationError(f"{deck}: deck missing: the cycles it asked to save are unknown")
+    for k, line in enumerate(deck.read_text().splitlines(), 1):
+        tok = line.split()
+        if tok and tok[0].lower() == "tran":
+            try:
+                return (float(tok[2]) - (float(tok[3]) if len(tok) > 3 else 0.0)) * FREQ
+            except (IndexError, ValueError):
+                raise SimulationError(f"{deck} line {k}: tran line not read as tstep tstop [tstart]: "
+                                      f"{line.strip()!r}") from None
+    raise SimulationError(f"{deck}: no tran line: the cycles it asked to save are unknown")
+
+
 def _read_waves(folder: Path, nodes: list[str]) -> dict[str, np.ndarray]:
-    data = np.loadtxt(folder / "out.txt", skiprows=1)
+    """The run's waveforms by column, whole cycles on the uniform grid from t = 0. A file holding fewer cycles
+    than the deck (folder/deck.sp) asked to save is a SimulationError naming it: a run cut short measures no
+    Vout, ripple or PCE."""
+    path = folder / "out.txt"
     cols = ["time", "vp", "vn", "ip", "in", "vout"] + [n for n in nodes if n != "vout"]
+    data = _numbers(path, cols)
+    asked = _asked_cycles(folder / "deck.sp")
+    held = float(data[-1, 0] - data[0, 0]) * FREQ
+    # two samples of slack: the saved grid ends within a step of tstop, and the deck's times have 6 digits
+    if held < asked - 2.0 / SAMPLES_PER_CYCLE:
+        raise SimulationError(f"{path}: holds {held:.4g} carrier cycles, the deck asked to save {asked:.4g} "
+                              f"(cut short)")
     # whole cycles on the uniform grid, from t = 0
     n = (len(data) - 1) // SAMPLES_PER_CYCLE * SAMPLES_PER_CYCLE
     return {c: data[:n, k] for k, c in enumerate(cols)}
@@ -144,7 +208,8 @@ def measuring_code_digest() -> str:
     """Digest of the code that turns a run's waveforms into its record (this module's readers and measurement, and
     afar.benches.measure): a cached record is reused only by the code that wrote it."""
     import inspect
-    parts = [inspect.getsource(measure)] + [inspect.getsource(f) for f in (_read_waves, extrapolated_vout, _measure)]
+    readers = (_numbers, _asked_cycles, _read_waves, extrapolated_vout, _measure)
+    parts = [inspect.getsource(measure)] + [inspect.getsource(f) for f in readers]
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:12]
 
 

@@ -15,6 +15,7 @@ import fcntl
 import hashlib
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -30,6 +31,7 @@ BUILD = Path(os.environ.get("AFAR_BUILD", Path(__file__).resolve().parents[3] / 
 RUNS = BUILD / "runs"
 JOB = BUILD / "job"            # the main job's step records (afar.mainjob)
 FAIL_MARKERS = ("timestep too small", "simulation interrupted", "singular matrix", "no such vector", "error:")
+_NOT_A_NUMBER = re.compile(r"(?<!\S)[-+]?(?:nan|inf(?:inity)?)(?!\S)", re.I)   # a whole token: nan, -inf, ...
 
 
 class SimulationError(RuntimeError):
@@ -65,6 +67,13 @@ def spiceinit() -> str:
     return pdk.spinit().read_text() + f"\nset num_threads={omp_threads()}\n"
 
 
+def non_finite(path: Path) -> str | None:
+    """Where an output file holds a NaN or inf ("line N: token"), or None: ngspice writes them without a marker."""
+    text = path.read_text(errors="replace")
+    m = _NOT_A_NUMBER.search(text)
+    return None if m is None else f"line {text.count(chr(10), 0, m.start()) + 1}: {m.group(0)}"
+
+
 def run_deck(deck: Deck) -> Path:
     """Run one deck (or reuse its cached run); return its run folder. The run happens in a private folder that
     is renamed into place when it ends, so two processes (or threads) running the same deck never share one."""
@@ -97,6 +106,11 @@ def run_deck(deck: Deck) -> Path:
         _settle(work, folder)
         raise SimulationError(f"deck '{deck.name}' ({folder}): ngspice failed "
                               f"(exit {proc.returncode}, markers {bad}, missing {missing}); see ngspice.log")
+    nans = [f"{o} {w}" for o in deck.outputs if (w := non_finite(work / o))]
+    if nans:
+        _settle(work, folder)
+        raise SimulationError(f"deck '{deck.name}' ({folder}): output not a number: {'; '.join(nans)}; "
+                              "see ngspice.log")
     _write_atomic(work / "done.json", json.dumps({"name": deck.name, "key": deck.key}))
     _settle(work, folder)
     return folder

@@ -14,7 +14,11 @@ def _fmt(v: float) -> str:
     return f"{v:.3f}"
 
 
-def lef(cell: gdstk.Cell, pins: dict[str, tuple[str, Box]]) -> str:
+def lef(cell: gdstk.Cell, pins: dict[str, tuple[str, Box]], order: tuple[str, ...]) -> str:
+    """The LEF of a drawn cell; its PIN entries in `order`, the block's one port order (its schematic's .subckt
+    line), so that a tool reading the LEF's pin list sees the ports in the order the block is instantiated."""
+    if sorted(order) != sorted(pins) or len(set(order)) != len(order):
+        raise ValueError(f"lef {cell.name}: port order {list(order)} is not the drawn pins {sorted(pins)}")
     bb = Box.of(cell)
     dx, dy = -bb.x0, -bb.y0
 
@@ -24,7 +28,8 @@ def lef(cell: gdstk.Cell, pins: dict[str, tuple[str, Box]]) -> str:
     out = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', f"MACRO {cell.name}",
            "  CLASS BLOCK ;", f"  FOREIGN {cell.name} ;", f"  ORIGIN {_fmt(dx)} {_fmt(dy)} ;",
            f"  SIZE {_fmt(bb.w)} BY {_fmt(bb.h)} ;", "  SYMMETRY X Y ;"]
-    for net, (metal, b) in sorted(pins.items()):
+    for net in order:
+        metal, b = pins[net]
         direction, use = PIN_USE.get(net, ("INPUT", "SIGNAL"))
         out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
                 f"      LAYER {LEF_LAYER[metal]} ;",
@@ -51,4 +56,4 @@ def lef(cell: gdstk.Cell, pins: dict[str, tuple[str, Box]]) -> str:
 def cell_lef(cell_obj) -> str:
     """LEF of a cell object's own drawn layout (its gds() -> BlockLayout), so the views cannot drift."""
     block = cell_obj.gds()
-    return lef(block.cell, block.pins)
+    return lef(block.cell, block.pins, cell_obj.PINS)

@@ -185,7 +185,7 @@ if __name__ == "__main__":      # python -m afar.layout.limiter [outdir]: GDS + 
     lim = Limiter()
     block = lim.gds()
     res = signoff(block.cell, lim.spice(), out, schematic_cell=lim.name)
-    text = lef(block.cell, block.pins)
+    text = lef(block.cell, block.pins, lim.PINS)
     (out / f"{block.cell.name}.lef").write_text(text)
     views = Path(__file__).resolve().parents[3] / "views"
     views.mkdir(exist_ok=True)

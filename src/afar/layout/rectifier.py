@@ -344,7 +344,7 @@ if __name__ == "__main__":      # python -m afar.layout.rectifier [outdir]: GDS 
     rect_cell = CrossCoupledRectifier()
     block = rect_cell.gds()
     res = signoff(block.cell, rect_cell.spice(), out, schematic_cell=rect_cell.name)
-    (out / f"{block.cell.name}.lef").write_text(lef(block.cell, block.pins))
+    (out / f"{block.cell.name}.lef").write_text(lef(block.cell, block.pins, rect_cell.PINS))
     print(res)
     print(f"area {block.bbox.w:.3f} x {block.bbox.h:.3f} um = {block.area_um2 / 1e6:.5f} mm2")
     print("mirror XOR (um2):", {k: v for k, v in mirror_mismatch(block.cell).items() if v})

@@ -149,8 +149,7 @@ def variation_breakdown(cell: Limiter = Limiter(), code: int = 4, seeds=range(10
             for ln in dc.process_params(seed):
                 text = text.replace(ln + "\n", "")
         d = run_deck(Deck(f"{cell.name} mc breakdown {variant} {seed}", text, dc.outputs((code,)), 600.0))
-        a = np.loadtxt(d / f"code{code}.txt")
-        return dc.Curve(code, a[:, 0], a[:, 1]).v_at(dc.I_CLAMP)
+        return dc.read_curve(d / f"code{code}.txt", code).v_at(dc.I_CLAMP)
     out = {}
     for variant, what in BREAKDOWN.items():
         xs = np.array([v(s, variant) for s in seeds])

@@ -9,14 +9,18 @@ Monte Carlo: `.lib <kit> mc` (the kit section sets MC_PR_SWITCH=1, MC_MM_SWITCH=
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from afar import pdk, spec
-from afar.benches.runner import Deck, run_deck, run_parallel
+from afar.benches.runner import Deck, SimulationError, run_deck, run_parallel
+from afar.benches.connect import instance
 from afar.cells.limiter import CODES, Limiter, trim_levels
 
 TRIM_HIGH = 1.8          # V, static logic level of a TRIM pin at 1
+# The bench's node for each port of the limiter under test (by name: afar.benches.connect.instance)
+LIMITER_CONNECTIONS = {"VOUT": "vout", "VSS": "0", "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2"}
 V_START, V_STOP, V_STEP = 1.0, 2.2, 0.01
 _CLAMP_ROW = spec.row("clamp_trimmed")
 I_CLAMP = _CLAMP_ROW.current_a                  # A, the clamp current the trim targets (spec row clamp_trimmed)
@@ -42,6 +46,11 @@ class Curve:
         return float(self.v[k - 1] + (np.log(amps) - x0) / (x1 - x0) * (self.v[k] - self.v[k - 1]))
 
     def i_at(self, volts: float) -> float:
+        """Current sunk at VOUT = `volts` (linear interpolation). A voltage outside the sweep is a ValueError naming
+        both: the edge value of a sweep cut short is no reading of the clamp there."""
+        if not self.v[0] <= volts <= self.v[-1]:
+            raise ValueError(f"dc curve of code {self.code}: VOUT {volts} V asked, outside the sweep "
+                             f"{self.v[0]:g}..{self.v[-1]:g} V")
         return float(np.interp(volts, self.v, self.i))
 
 
@@ -89,10 +98,7 @@ def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None 
                   ".temp 27"] + (process_params(seed) if process else [])
     else:
         lines += [f".lib {pdk.model_lib()} {corner.process}", f".temp {corner.temp_c:g}"]
-    from afar.limiter.system import subckt_pins
-    conn = {"VOUT": "vout", "VSS": "0", "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2"}
-    pins = " ".join(conn[p] for p in subckt_pins(netlist, cell.name))
-    lines += [netlist, f"XL {pins} {cell.name}",
+    lines += [netlist, instance("XL", netlist, cell.name, LIMITER_CONNECTIONS),
               "VO vout 0 dc 1.0", "VT0 trim0 0 dc 0", "VT1 trim1 0 dc 0", "VT2 trim2 0 dc 0",
               ".control"]
     if seed is not None:
@@ -109,6 +115,32 @@ def outputs(codes=CODES) -> tuple[str, ...]:
     return tuple(f"code{c}.txt" for c in codes)
 
 
+def read_curve(path: Path, code: int, v_step: float = V_STEP) -> Curve:
+    """One code's sweep as deck_text writes it (VOUT, sunk current). A file that is not two finite numbers a line,
+    or that does not span V_START..V_STOP (a sweep cut short), is a SimulationError naming it."""
+    if not path.is_file():
+        raise SimulationError(f"{path}: DC sweep file missing")
+    lines = path.read_text().splitlines()
+    for k, line in enumerate(lines, 1):
+        try:
+            ok = len([float(t) for t in line.split()]) == 2
+        except ValueError:
+            ok = False
+        if not ok:
+            raise SimulationError(f"{path} line {k}: not VOUT and a current: {line.strip()[:80]!r}")
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: {len(lines)} line(s); a sweep holds two at least")
+    d = np.array([[float(t) for t in line.split()] for line in lines])
+    bad = np.argwhere(~np.isfinite(d))
+    if len(bad):
+        raise SimulationError(f"{path} line {bad[0][0] + 1}: {d[tuple(bad[0])]} is not a number")
+    # the last point lies within a step of V_STOP (a step that does not divide the span stops short of it)
+    if abs(d[0, 0] - V_START) > v_step / 2 or d[-1, 0] < V_STOP - 1.01 * v_step:
+        raise SimulationError(f"{path}: the sweep holds {d[0, 0]:g}..{d[-1, 0]:g} V, the deck asked "
+                              f"{V_START:g}..{V_STOP:g} V (cut short)")
+    return Curve(code, d[:, 0], d[:, 1])
+
+
 def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
         codes=CODES, mismatch: bool = True, process: bool = True, v_step: float = V_STEP) -> dict[int, Curve]:
     if not 0.001 <= v_step <= 0.05:
@@ -118,8 +150,7 @@ def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None
     folder = run_deck(deck)
     out = {}
     for c in codes:
-        d = np.loadtxt(folder / f"code{c}.txt")
-        out[c] = Curve(c, d[:, 0], d[:, 1])
+        out[c] = read_curve(folder / f"code{c}.txt", c, v_step)
     return out
 
 

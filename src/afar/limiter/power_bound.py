@@ -50,7 +50,9 @@ def system_bound_points(limiter, corners=None, netlist: str | None = None, view:
     for corner, curve in zip(corners, curves):
         code = codes[corner.process]
         curve = curve[code]
+        v_star = vout_bound(curve, p_in)
+        # past the sweep the bound is NaN and the row fails on it; no clamp current is read outside the sweep
         out.append(dict(cell=f"{limiter.name} (power bound)", corner=corner.name, view=view,
-                        pin_dbm_target=row.worst_pin_dbm, pin_dbm=row.worst_pin_dbm, vout=vout_bound(curve, p_in),
-                        code=code, i_clamp_at_bound=curve.i_at(vout_bound(curve, p_in))))
+                        pin_dbm_target=row.worst_pin_dbm, pin_dbm=row.worst_pin_dbm, vout=v_star,
+                        code=code, i_clamp_at_bound=curve.i_at(v_star) if math.isfinite(v_star) else math.nan))
     return out

@@ -21,6 +21,7 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches.rectifier_tran import LOAD_OHMS
 from afar.benches.runner import Deck, run_deck, run_parallel
+from afar.benches.connect import instance
 from afar.cells.limiter import trim_levels
 from afar.limiter import dc
 
@@ -66,15 +67,13 @@ def deck(cell, corner: pdk.Corner, code: int, i0: float, netlist: str | None = N
     from jinja2 import Environment, PackageLoader, StrictUndefined
 
     from afar.cells.cross_coupled import CrossCoupledRectifier
-    from afar.limiter.system import subckt_pins
     if i0 <= 0:
         raise ValueError(f"stability.i0={i0}: the operating current must be positive")
     netlist = netlist if netlist is not None else cell.spice(merged=True)
-    conn = {"VOUT": "vout", "VSS": "0", "TRIM0": "trim0", "TRIM1": "trim1", "TRIM2": "trim2"}
     env = Environment(loader=PackageLoader("afar.benches", "templates"), undefined=StrictUndefined)
     text = env.get_template("limiter_step.sp.j2").render(
         title=f"{cell.name} load step {corner.name} code {code} {1e6 * i0:g} uA", model_lib=pdk.model_lib(),
-        corner=corner, netlist=netlist, cell=cell.name, pins=" ".join(conn[p] for p in subckt_pins(netlist, cell.name)),
+        corner=corner, netlist=netlist, dut=instance("XL", netlist, cell.name, dc.LIMITER_CONNECTIONS),
         trim=[dc.TRIM_HIGH if lv else 0 for lv in trim_levels(code)],
         c_store=c_store if c_store is not None else CrossCoupledRectifier().storage.farads, r_load=LOAD_OHMS,
         i0=i0, di=STEP_FRACTION * i0, t_up=T_UP, t_down=T_DOWN, t_edge=T_EDGE, t_step=T_STEP, t_stop=T_STOP)

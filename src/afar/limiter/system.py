@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from afar import pdk, spec
+from afar.benches.connect import instance
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter, trim_levels
 from afar.cells.limiter_pair import PairClampLimiter
@@ -162,18 +163,21 @@ def limiter_node_table(netlist: str, name: str, code: int, corner: pdk.Corner = 
     the pre-charge of those nodes for the system transient."""
     from afar.benches.runner import Deck, run_deck
     nodes = limiter_nodes(netlist, name)
-    pins = subckt_pins(_limiter_subckt(netlist, name), name)
     conn = {"VOUT": "vout", "VSS": "0"}
     for b, lv in enumerate(trim_levels(code)):
         conn[f"TRIM{b}"] = "vout" if lv else "0"
     text = "\n".join([f"* {name} node table code {code} {corner.name}",
                       f".lib {pdk.model_lib()} {corner.process}", f".temp {corner.temp_c:g}", netlist,
-                      f"XL {' '.join(conn[p] for p in pins)} {name}", "VO vout 0 dc 1.0", ".control",
+                      instance("XL", _limiter_subckt(netlist, name), name, conn), "VO vout 0 dc 1.0", ".control",
                       "dc VO 0 2.2 0.01", "set wr_singlescale",
                       "wrdata nodes.txt " + " ".join(f"v(xl.{n})" for n in nodes), ".endc", ".end", ""])
     folder = run_deck(Deck(f"{name} node table c{code} {corner.name}", text, ("nodes.txt",), 300.0))
     data = np.loadtxt(folder / "nodes.txt")
     return data[:, 0], {n: data[:, 1 + k] for k, n in enumerate(nodes)}
+
+
+# The wrapper's nets for the rectifier's ports (by name: afar.benches.connect.instance)
+RECTIFIER_CONNECTIONS = {p: p for p in CrossCoupledRectifier.PINS}
 
 
 @dataclass(frozen=True)
@@ -241,29 +245,23 @@ class RectifierWithLimiter:
         tau.clamped = lambda vout: g_clamp(vout) > 10.0 / rl     # the clamp, not RL, holds the output
         return tau
 
-    def _wrapper(self, limiter_pins: list[str]) -> str:
+    def _wrapper(self, rect: str, lim: str) -> str:
+        """The wrapper: each cell connected by name to its own netlist's .subckt line (the limiter's trim pins
+        tied to VOUT or VSS by the code)."""
         conn = {"VOUT": "VOUT", "VSS": "VSS"}
         for b, lv in enumerate(trim_levels(self.code)):
             conn[f"TRIM{b}"] = "VOUT" if lv else "VSS"
-        missing = [p for p in limiter_pins if p not in conn]
-        if missing:
-            raise ValueError(f"limiter netlist has unexpected pins {missing}")
         return "\n".join([
             f".subckt {self.name} {' '.join(self.PINS)}",
-            f"XR RFP RFN VOUT VSS ISO {self.rectifier.name}",
-            f"XL {' '.join(conn[p] for p in limiter_pins)} {self.limiter.name}",
+            instance("XR", rect, self.rectifier.name, RECTIFIER_CONNECTIONS),
+            instance("XL", lim, self.limiter.name, conn),
             f".ends {self.name}", ""])
 
     def spice(self) -> str:
-        """Both cells' views (schematic unless replaced) and the wrapper. The rectifier netlist must define
-        its subckt with the cell's pin order."""
+        """Both cells' views (schematic unless replaced) and the wrapper, which connects each by name."""
         lim = self._limiter_view()
-        pins = subckt_pins(lim, self.limiter.name)
         rect = self.rectifier_netlist or self.rectifier.spice()
-        if subckt_pins(rect, self.rectifier.name) != list(self.rectifier.PINS):
-            raise ValueError(f"rectifier netlist: .subckt {self.rectifier.name} pins "
-                             f"{subckt_pins(rect, self.rectifier.name)} differ from {list(self.rectifier.PINS)}")
-        return rect + "\n" + lim + "\n" + self._wrapper(pins)
+        return rect + "\n" + lim + "\n" + self._wrapper(rect, lim)
 
 
 def _limiter_subckt(netlist: str, name: str) -> str:
@@ -346,7 +344,7 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
     R+C extraction (its sign-off must have run)."""
     from afar.benches import characterise as ch
     from afar.benches.rectifier_tran import BenchSettings, simulate_point
-    from afar.benches.runner import run_parallel
+    from afar.benches.runner import SimulationError, run_parallel
     if rectifier_view not in ("schematic", "extracted"):
         raise ValueError(f"rectifier_view={rectifier_view!r}: must be 'schematic' or 'extracted'")
     if limiter_view not in ("schematic", "extracted"):
@@ -388,7 +386,7 @@ def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_sy
             if p > CLAMP_OFF_DBM:
                 v_ic = clamp_precharge(cell, corner, p, v_ic)
             r = simulate_point(cell, corner, p, settings, cell.spice(), view, (amp, v_ic))
-        except Exception as exc:          # keep the other points; the failure is reported
+        except SimulationError as exc:    # keep the other points; the failure is reported (a bug propagates)
             print(f"FAILED {corner.name} {p} dBm: {exc}", flush=True)
             return exc
         r.extra["code"] = codes[corner.name]

@@ -25,7 +25,7 @@ from afar import pdk, spec
 from afar.benches import measure
 from afar.benches.characterise import RESULTS, first_guess
 from afar.benches.rectifier_tran import FREQ, LOAD_OHMS, BenchSettings, simulate_point
-from afar.benches.runner import BUILD, run_parallel
+from afar.benches.runner import BUILD, SimulationError, run_parallel
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.dickson import DicksonRectifier
 from afar.cells.static_vth import StaticVthRectifier
@@ -174,7 +174,7 @@ def _point(args):
     cell, corner, pin, netlist, view, settings = args
     try:
         row = simulate_point(cell, corner, pin, settings, netlist, view, guess(cell.name, pin, settings)).as_dict()
-    except Exception as exc:       # a point that does not converge is reported as missing, not as a number
+    except SimulationError as exc:   # a point the bench cannot settle is missing, not a number; a bug propagates
         row = {"cell": cell.name, "corner": corner.name, "view": view, "pin_dbm_target": pin, "error": str(exc)[:300]}
     row["netlist_sha"] = netlist_sha(netlist)
     return row

@@ -16,8 +16,13 @@ from afar.signoff.extract import Extraction, device_list, extract
 from afar.signoff.lvs import LvsResult, lvs
 
 
+PARTS = ("magic", "klayout", "lvs")
+
+
 @dataclass
 class Signoff:
+    """What one sign-off ran and found. `asked` names the parts it claims (default all three); it is clean only
+    when each asked part ran and is clean (a part that did not run is never clean)."""
     cell: str
     magic: DrcResult | None = None
     klayout: DrcResult | None = None
@@ -26,18 +31,32 @@ class Signoff:
     devices_layout: Counter = field(default_factory=Counter)
     devices_schematic: Counter = field(default_factory=Counter)
     npc_missing: int = 0                  # poly contacts without NPC (no DRC deck sees this)
+    asked: tuple[str, ...] = PARTS
+
+    def __post_init__(self):
+        unknown = [p for p in self.asked if p not in PARTS]
+        if unknown or not self.asked:
+            raise ValueError(f"sign-off {self.cell}: asked parts {list(self.asked)} (known: {list(PARTS)}; at least one)")
 
     @property
     def devices_match(self) -> bool:
         return self.devices_layout == self.devices_schematic
 
     @property
+    def not_run(self) -> list[str]:
+        return [p for p in self.asked if getattr(self, p) is None]
+
+    @property
     def clean(self) -> bool:
-        parts = [r.clean for r in (self.magic, self.klayout, self.lvs) if r is not None]
-        return all(parts) and self.devices_match and self.npc_missing == 0
+        if self.not_run:
+            return False
+        parts = [getattr(self, p).clean for p in self.asked]
+        devices = self.devices_match and sum(self.devices_schematic.values()) > 0 if "lvs" in self.asked else True
+        return all(parts) and devices and self.npc_missing == 0
 
     def __str__(self) -> str:
         lines = [str(r) for r in (self.magic, self.klayout, self.lvs) if r is not None]
+        lines += [f"{p} {self.cell}: NOT RUN" for p in self.not_run]
         lines.append(f"poly contacts without NPC {self.cell}: {self.npc_missing}")
         lines.append(f"devices {self.cell}: layout {dict(self.devices_layout)} "
                      f"{'==' if self.devices_match else '!='} schematic {dict(self.devices_schematic)}")
@@ -67,9 +86,12 @@ def layout_key(cell: gdstk.Cell, *settings) -> str:
 def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_cell: str | None = None,
             drc: bool = True, klayout: bool = True) -> Signoff:
     """schematic: SPICE text holding a .subckt `schematic_cell` (default: the layout cell's name)."""
+    asked = (("magic", "klayout") if klayout else ("magic",)) * drc + (("lvs",) if schematic is not None else ())
+    if not asked:
+        raise ValueError(f"sign-off {cell.name}: nothing to run (no DRC and no schematic for LVS)")
     workdir = Path(workdir).resolve()
     gds = write_gds(cell, workdir / f"{cell.name}.gds")
-    res = Signoff(cell.name, npc_missing=npc_missing(cell))
+    res = Signoff(cell.name, npc_missing=npc_missing(cell), asked=asked)
     say = lambda what: print(f"[sign-off {cell.name}] {what} ({workdir})", flush=True)   # progress of a long step
     if drc:
         say("Magic drc(full)")
@@ -82,7 +104,9 @@ def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_ce
         res.extraction = extract(gds, cell.name, workdir)
         schem = workdir / f"{cell.name}.schematic.spice"
         schem.write_text(schematic)
-        res.lvs = lvs(res.extraction.lvs, cell.name, schem, schematic_cell or cell.name, workdir)
+        from afar.views.ports import port_views
+        res.lvs = lvs(res.extraction.lvs, cell.name, schem, schematic_cell or cell.name, workdir,
+                      port_views(schematic_cell or cell.name))
         res.devices_layout = device_list(res.extraction.lvs.read_text(), cell.name)
         res.devices_schematic = device_list(schematic, schematic_cell or cell.name)
     from afar.benches.runner import record

@@ -5,7 +5,7 @@
 .temp {{ corner.temp_c }}
 .options reltol=1e-4
 {{ netlist }}
-XL {{ pins }} {{ cell }}
+{{ dut }}
 {% for b in range(3) %}VT{{ b }} trim{{ b }} 0 dc {{ trim[b] }}
 {% endfor %}CST vout 0 {{ '%g' % c_store }}
 RL vout 0 {{ '%g' % r_load }}

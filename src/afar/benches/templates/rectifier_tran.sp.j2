@@ -7,7 +7,7 @@
 
 {{ netlist }}
 
-XDUT rfp rfn vout 0 iso {{ cell_name }}
+{{ dut }}
 VISO iso vout 0
 VP rfp 0 sin(0 {{ amplitude }} {{ freq }} 0 0 0)
 VN rfn 0 sin(0 {{ amplitude }} {{ freq }} 0 0 180)

@@ -49,7 +49,7 @@ beside the brief) and the time per stage (test module).
 | hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
 | spec | `spec/specification.toml` | the one source of limits: each row's brief figure, our limit, its Pin (or Pin range and worst-case Pin), views and reason; the bench constants, corner lists (process, temperature), CI's worst points, the extracted view's settings, sign-off counts, model limits, the limiter's targets (`afar.spec` reads it; `tests/test_spec_ties.py` holds every user to it) |
 | CI's settled states | `src/afar/benches/ci_points.py`, `tests/cases/settled/` | every transient point CI settles (block, view, corner, Pin; faults, rivals, the region model's check), each started from its committed settled state (drive and node voltages, with the digest of its netlist); `make fixtures` settles them again and rewrites the files |
-| not yet met | `spec/shortfalls.toml` | the one list of figures not yet met (block, figure, view, corners, measured, limit, why, owning issue); every test that holds spec rows fails on a non-passing row that is not listed and on a listed row that passes |
+| not yet met | `spec/shortfalls.toml` | the one list of what is not met (block, figure, view, corners, measured, limit, why, owning issue): every failing figure, and every block, row, view and fault of the mission not built or not measured yet; every test that holds spec rows fails on a non-passing row that is not listed and on a listed row that passes; `tests/test_shortfalls.py` holds the list against the mission's inventory (spec `[[mission.item]]`, each naming the tests that hold it), so it is empty only when all are built and met |
 | hand analysis | `docs/hand-analysis.md` | milestone-1 analysis behind the limits (`python -m afar.hand_analysis`) |
 
 Generated views (GDS, extraction output, waveforms, runs) live in `build/` and are never committed; LEF
@@ -87,14 +87,30 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 - One sign-off per block per run: `afar.signoff.check.signed_block` signs a block off (DRC, LVS, device list) and
   extracts it with R and C once per process; every test and command that reads it shares that one, whichever asks
   first. A run's measured record is keyed by its deck and by the digest of the measuring code.
+- A sign-off gate that did not run, or ran on nothing, is never clean (issue 33). `Signoff.clean` holds every part
+  a sign-off claims (Magic DRC, KLayout DRC, LVS; a part not run is reported NOT RUN). Magic DRC refuses a GDS that
+  is missing, a cell it does not hold or an empty cell (its script and `afar.signoff.drc`), and a count of 0 means
+  clean only when the box Magic loaded holds the GDS cell's painted shapes and lies within all of them. KLayout DRC
+  refuses an empty or unknown switch list and a non-zero exit, holds that each switch's section ran (its marker in
+  KLayout's log, `pdk.KLAYOUT_SWITCHES`) and that the report holds every rule category those sections wrote. The
+  netgen report must name the two cells and hold the top cell's netlist verdict, pin table and final result.
+- LVS sees pins and sizes at the kit's tolerance. The schematic's `.subckt` line is the block's one port order:
+  the layout's extracted ports (by name), the LEF (pins in that order), the xschem symbol, the Verilog-A module
+  (its ports in that order) and the benches' connections must follow it, or LVS fails naming the view
+  (`afar.signoff.lvs.PortCheck`, the views from `afar.views.ports`); every bench connects a block by port name
+  (`afar.benches.connect.instance`). netgen's size tolerances are read from the kit's setup
+  (`pdk.netgen_tolerances`); a size within them passes netgen and fails the project's exact device list (sizes to
+  1 nm). `tests/test_lvs_blocks.py` damages a copy of each laid-out block's schematic: a key device's W and L just
+  past and just inside the tolerance, two ports swapped and one deleted on the `.subckt` line.
 - Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
 
 ## Status (what is known to fall short)
 
-Every figure not yet met is a row of `spec/shortfalls.toml`, printed at the end of every test run; nothing else
-is skipped (no skipif or xfail: a missing tool is an error from `make tools`). What the tests hold, and where:
+Every figure not yet met, and every item of the mission not built yet, is a row of `spec/shortfalls.toml`, printed
+at the end of every test run; nothing else is skipped (no skipif or xfail: a missing tool is an error from
+`make tools`). What the tests hold, and where:
 
 - Rectifier rows (`tests/test_rectifier_sim.py`, schematic; `tests/test_rectifier_signoff.py`, extracted R+C): the
   point rows at the spec's CI corners, and the ripple row at its worst case (spec `[ci.worst]`), where the extracted
@@ -104,7 +120,9 @@ is skipped (no skipif or xfail: a missing tool is an error from `make tools`). W
   by power conservation on the pair limiter's DC curve (Vout * (I_lim + Vout/RL) <= Pin for any passive rectifier);
   the transient system points of `make limiter` give the figures themselves (reports/limiter_pair.md).
 - Gates at their edges: `tests/test_gates_spec.py` (rows, spec_check, settling, power convergence),
-  `tests/test_gates_signoff.py` (DRC counts in both decks, LVS verdicts, device lists), `tests/test_gates_models.py`
+  `tests/test_gates_signoff.py` (DRC counts in both decks, LVS verdicts, device lists, the port check; each tool's
+  input missing or its output garbled), `tests/test_gates_tool_outputs.py` (ngspice waveforms, extracted device
+  lists, the limiter's DC curve, the comparison's missing points, the main job's records), `tests/test_gates_models.py`
   (region model, Verilog-A, clamp model), the limiter's trim window, 1.1 V current and loop damping; the drive
   search's probe count and the settle-run count (`tests/test_power_search.py`).
 - The main job itself (`tests/test_mainjob.py`): every step runs after a failed one, progress lines and step records,
@@ -120,8 +138,10 @@ All named packages are served by PyPI (numpy, scipy, sympy, scikit-rf, gdstk, ji
 
 ## Planted faults
 
-Each fault is applied by code to a copy of a generated view (schematic netlist, generator parameters or
-GDS) and must be caught by the named check; CI fails if one passes, is skipped or does not run. The table is
+Each fault is applied by test code (`tests/planted_faults.py`, `tests/test_layout_faults.py` and the tests named in
+the table; each says first that it is a deliberate test bug and which check must catch it) to a copy of a generated
+view (schematic netlist, generator parameters or GDS) and must be caught by the named check; CI fails if one
+passes, is skipped or does not run. The table is
 regenerated from the last test run by `make readme` (`python -m afar.reports.fault_table --write-readme`).
 
 <!-- FAULTS:BEGIN -->
@@ -133,8 +153,14 @@ regenerated from the last test run by `make readme` (`python -m afar.reports.fau
 | 3b. trim/ladder resistor shorted in the pair limiter's layout | netgen LVS mismatch + clamp out of range (22 of 24 RX units shorted: no clamp below 2.2 V at any trim code) | caught |
 | 4. MiM-to-MiM spacing cut | Magic and KLayout DRC: capm.2a | caught |
 | 4b. via3 spacing cut | KLayout DRC: via3.2 | caught |
-| 5. device mis-sized in the layout | netgen LVS property error (w) | caught |
-| 6a. net shorted in the layout | netgen LVS mismatch | caught |
-| 6b. net opened in the layout | netgen LVS mismatch | caught |
+| 5. device mis-sized in the layout (lone nfet) | netgen LVS property error (w) | caught |
+| 5b. cc_rect_n2: one finger of the stage-1 cross-coupled PMOS MP1_1 drawn 0.5 um wider | netgen LVS property error (w, 18 against 17.5 um once the 7 fingers merge; netgen then also fails the pin matching, RFP/RFN, resolving the mirror symmetry by property value) | caught |
+| 5c. pair limiter: M2 (the PTAT pair's one-finger pfet) drawn 0.5 um wider | netgen LVS property error (w) | caught |
+| 6a. net shorted in the layout (lone nfet) | netgen LVS mismatch | caught |
+| 6b. net opened in the layout (lone nfet) | netgen LVS mismatch | caught |
+| 6c. cc_rect_n2: stage-1 X1 and Y1 buses shorted (met2) | netgen LVS mismatch | caught |
+| 6d. cc_rect_n2: X1 cut from its coupling MiM (met4 strap removed) | netgen LVS mismatch | caught |
+| 6e. pair limiter: OTA output O shorted to the mirror node DM (met2 tracks) | netgen LVS mismatch | caught |
+| 6f. pair limiter: trim ladder tap G1 opened (met3 riser cut) | netgen LVS mismatch | caught |
 | 7. extracted view whose ground straps are lost (VSS resistances x 1000) | the reduction replayed against the full R+C netlist at the ripple row's worst point: beyond [views.extracted.max_reduction_error] | caught |
 <!-- FAULTS:END -->
