@@ -262,6 +262,18 @@ def test_magic_drc_output_garbled_is_an_error(garble, message):
         parse_magic_drc(garble(GOOD_MAGIC), "c", BOX, "t")
 
 
+@pytest.mark.signoff
+@pytest.mark.parametrize("what", ["missing_gds", "other_cell"])
+def test_magic_extraction_of_what_it_cannot_load_writes_no_netlist(what, tmp_path):
+    """The extraction script refuses a missing GDS or a cell the GDS does not hold (`load` would make an empty cell,
+    whose netlist has no device): no netlist is written, and extract() raises naming the cell."""
+    from afar.signoff.extract import extract
+    gds = _met1_gds(tmp_path) if what == "other_cell" else tmp_path / "none.gds"
+    cell = "nokit_cell" if what == "other_cell" else "m1ok"
+    with pytest.raises(SignoffError, match=f"Magic extraction wrote no {cell}.spice for cell '{cell}'"):
+        extract(gds, cell, tmp_path / "ex")
+
+
 def test_gds_bbox_of_a_torn_gds_is_an_error(tmp_path):
     gds = _met1_gds(tmp_path)
     torn = tmp_path / "torn.gds"
@@ -395,7 +407,7 @@ def test_netgen_property_section_is_read(netgen_reports):
 def test_lvs_of_a_missing_netlist_is_an_error(which, tmp_path):
     layout = tmp_path / "none.spice" if which == "layout" else CASES / f"{LVS_CELL}_same.spice"
     schem = tmp_path / "none.spice" if which == "schematic" else CASES / f"{LVS_CELL}.spice"
-    with pytest.raises(SignoffError, match=f"wrote no none.spice|{which} netlist"):
+    with pytest.raises(SignoffError, match=f"the {which} netlist .*none.spice is missing or empty"):
         lvs(layout, LVS_CELL, schem, LVS_CELL, tmp_path)
 
 

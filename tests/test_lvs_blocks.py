@@ -54,7 +54,8 @@ def model_of(spice: str, inst: str) -> str:
 
 
 def resized(spice: str, inst: str, prop: str, factor: float) -> tuple[str, float, float]:
-    """A copy of `spice` with instance `inst`'s `prop` (w or l) set factor x the kit tolerance away."""
+    """Deliberate test bug: a copy of `spice` with instance `inst`'s `prop` (w or l) set factor x the kit tolerance
+    away. Caught by: netgen's property check past the tolerance, the project's exact device list inside it."""
     out, old, new = [], None, None
     for line in spice.splitlines():
         tok = line.split()
@@ -72,6 +73,8 @@ def resized(spice: str, inst: str, prop: str, factor: float) -> tuple[str, float
 
 
 def with_ports(spice: str, name: str, ports: list[str]) -> str:
+    """Deliberate test bug: a copy of `spice` whose `.subckt name` line lists `ports` (swapped or one deleted).
+    Caught by: the LVS gate's port check (and netgen's pin table for a deleted port)."""
     head = next(l for l in spice.splitlines() if l.startswith(f".subckt {name} "))
     return spice.replace(head, f".subckt {name} {' '.join(ports)}", 1)
 

@@ -91,7 +91,8 @@ def render(netlist: str, cell_name: str, corner: pdk.Corner, amplitude: float, p
     period = 1.0 / FREQ
     return _ENV.get_template("rectifier_tran.sp.j2").render(
         title=title, model_lib=pdk.model_lib(), corner=corner, options=options, netlist=netlist,
-        dut=instance("XDUT", netlist, cell_name, DUT_CONNECTIONS), amplitude=f"{amplitude:.6g}", freq=f"{FREQ:g}", load_ohms=f"{settings.load_ohms:g}",
+        dut=instance("XDUT", netlist, cell_name, DUT_CONNECTIONS), amplitude=f"{amplitude:.6g}", freq=f"{FREQ:g}",
+        load_ohms=f"{settings.load_ohms:g}",
         load_amps=f"{settings.load_amps:g}" if settings.load_amps else "", precharge=precharge,
         tstep=f"{period / SAMPLES_PER_CYCLE:.6g}", tstop=f"{settings.cycles * period:.6g}",
         tstart="0")

@@ -180,7 +180,8 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     workdir.mkdir(parents=True, exist_ok=True)
     layout_spice, schematic_spice = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
     for path, what in ((layout_spice, "layout netlist"), (schematic_spice, "schematic netlist")):
-        need(path, layout_cell, f"netgen LVS input ({what})")
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SignoffError(f"netgen LVS of '{layout_cell}': the {what} {path} is missing or empty")
     ports = PortCheck(subckt_ports(schematic_spice.read_text(), schematic_cell, f"schematic {schematic_spice}"),
                       subckt_ports(layout_spice.read_text(), layout_cell, f"layout {layout_spice}"), tuple(views))
     report = workdir / f"{layout_cell}.lvs.out"
