@@ -129,8 +129,10 @@ at the end of every test run; nothing else is skipped (no skipif or xfail: a mis
   a summary that names each kind of failure; its last clean-clone run, per step, is reports/main_job_benchmark.md.
 - CI's time (issue 32; `python benchmarks/ci_time.py`, a benchmark, not a test; reports/ci_benchmark.md): `.ci/run`
   on a clean clone, empty HOME, CPUs 0,1: 1060 s with the other six cores idle (commit 7e0f24f) and 1138 s with
-  each of them running ngspice (commit 5f1c3a2), against a budget of 1800 s on 2 cores. The extracted sign-off test
-  is the largest part (429-450 s); every settled point CI holds starts from its committed state (see above).
+  each of them running ngspice (commit 5f1c3a2), against a budget of 1800 s on 2 cores; after issue 33's gates
+  (one more KLayout run, the LVS edges of five blocks, six block-level faults): 1196 s, 528 passed (commit 65c3573,
+  other cores idle). The extracted sign-off test is the largest part (429-450 s); every settled point CI holds
+  starts from its committed state (see above).
 
 ## Packages
 
