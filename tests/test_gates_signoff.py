@@ -448,3 +448,17 @@ def test_port_check_names_the_view_and_the_layout():
     assert PortCheck(ORDER + ("RFP",), ORDER).problems      # a repeated port
     res = LvsResult("gate", True, False, Path("unused"), ports=PortCheck(ORDER, ORDER[:-1]))
     assert not res.clean and "ISO" in str(res)
+
+
+VIEWS_OK = (PortView("LEF x.lef", ORDER), PortView("symbol x.sym", ORDER), PortView("Verilog-A x_va.va", ("vout", "vss"),
+            "subsequence"), PortView("bench x", tuple(reversed(ORDER)), "names"))
+VIEWS_BAD = {"LEF x.lef": ("RFN", "RFP", "VOUT", "VSS", "ISO"), "symbol x.sym": ORDER[:-1],
+             "Verilog-A x_va.va": ("vss", "vout"), "bench x": ORDER + ("VDD",)}
+
+
+@pytest.mark.parametrize("bad", sorted(VIEWS_BAD))
+def test_port_check_with_one_view_of_many_wrong_names_that_view_alone(bad):
+    assert PortCheck(ORDER, ORDER, VIEWS_OK).problems == []
+    views = tuple(PortView(v.view, VIEWS_BAD[bad], v.kind) if v.view == bad else v for v in VIEWS_OK)
+    problems = PortCheck(ORDER, ORDER, views).problems
+    assert len(problems) == 1 and problems[0].startswith(f"{bad}:"), problems

@@ -11,7 +11,8 @@ from afar.cells.limiter import CODES, Limiter, trim_levels
 from afar.cells.limiter_devices import XhighRes
 from afar.limiter import calibrate, dc, stability
 from afar.limiter.calibrate import is_monotonic, trim_code
-from afar.limiter.system import merge_series_resistors, subckt_pins
+from afar.limiter.system import merge_series_resistors
+from afar.signoff.lvs import subckt_ports
 
 T = dc.V_TARGET       # the trim target (spec row clamp_trimmed); the synthetic dies sit relative to it
 
@@ -128,7 +129,7 @@ def test_cell_validation():
 def test_spice_views_agree():
     cell = Limiter()
     full, merged = cell.spice(), cell.spice(merged=True)
-    assert subckt_pins(full, cell.name) == list(cell.PINS)
+    assert subckt_ports(full, cell.name) == cell.PINS
     n_res = sum(pdk.RES_XHIGH_PO in ln for ln in full.splitlines())
     assert n_res == len(cell.ladder_nodes()) + cell.rpu_units
     # merging the LVS view's chains gives the simulation view's lengths

@@ -9,6 +9,7 @@ from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter
 from afar.cells.limiter_pair import PairClampLimiter
+from afar.signoff.lvs import subckt_ports
 from afar.views import xschem_symbol
 
 CASES = Path(__file__).parent / "cases"
@@ -33,7 +34,7 @@ def test_xschem_instance_pins_match_subckt(block, build_dir):
     spice = xschem_symbol.netlist(files["sch"], build_dir / "xschem").read_text()
     nets = xschem_symbol.instance_pins(spice, "xdut", cell.name)
     # the testbench labels each symbol pin with its own name: net k of the instance is pin k of the subckt
-    assert [n.upper() for n in nets] == xschem_symbol.subckt_pins(cell.spice(), cell.name) == list(cell.PINS)
+    assert [n.upper() for n in nets] == list(subckt_ports(cell.spice(), cell.name)) == list(cell.PINS)
     assert f".include {cell.name}.spice" in spice
 
 

@@ -24,6 +24,7 @@ from afar.benches.connect import instance
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.limiter import Limiter, trim_levels
 from afar.cells.limiter_pair import PairClampLimiter
+from afar.signoff.lvs import subckt_ports
 
 LIMITERS = {"first": Limiter, "pair": PairClampLimiter}
 
@@ -134,17 +135,10 @@ def _merge_parallel_mos(lines: list[str]) -> list[str]:
     return res
 
 
-def subckt_pins(netlist: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist, re.M | re.I)
-    if not m:
-        raise ValueError(f"netlist has no .subckt {name}")
-    return m.group(1).split()
-
-
 def limiter_nodes(netlist: str, name: str) -> list[str]:
     """Internal (non-port) nets of the limiter subckt, in order of appearance."""
     block = _limiter_subckt(netlist, name)
-    ports = {p.lower() for p in subckt_pins(block, name)}
+    ports = {p.lower() for p in subckt_ports(block, name)}
     seen: list[str] = []
     for ln in block.splitlines()[1:-1]:
         tok = ln.split()

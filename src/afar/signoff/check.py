@@ -86,7 +86,8 @@ def layout_key(cell: gdstk.Cell, *settings) -> str:
 def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_cell: str | None = None,
             drc: bool = True, klayout: bool = True) -> Signoff:
     """schematic: SPICE text holding a .subckt `schematic_cell` (default: the layout cell's name)."""
-    asked = (("magic", "klayout") if klayout else ("magic",)) * drc + (("lvs",) if schematic is not None else ())
+    asked = tuple(p for p, wanted in (("magic", drc), ("klayout", drc and klayout), ("lvs", schematic is not None))
+                  if wanted)
     if not asked:
         raise ValueError(f"sign-off {cell.name}: nothing to run (no DRC and no schematic for LVS)")
     workdir = Path(workdir).resolve()

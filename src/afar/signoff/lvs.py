@@ -86,9 +86,12 @@ class LvsResult:
         return self.match and not self.property_errors and not self.port_problems
 
     def __str__(self) -> str:
-        verdict = "clean" if self.clean else ("property errors" if self.match and self.property_errors else
-                                              "ports do not follow the schematic" if self.match and
-                                              not self.property_errors else "MISMATCH")
+        if not self.match:
+            verdict = "MISMATCH"
+        elif self.property_errors:
+            verdict = "property errors"
+        else:
+            verdict = "clean" if self.clean else "ports do not follow the schematic"
         text = f"netgen LVS {self.cell}: {verdict}"
         if self.port_problems:
             text += " (" + "; ".join(self.port_problems) + ")"

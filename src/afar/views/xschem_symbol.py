@@ -8,11 +8,11 @@ Netlisted with the kit's xschemrc (toolchain NOTES section 8):
 """
 from __future__ import annotations
 
-import re
 import subprocess
 from pathlib import Path
 
 from afar import pdk
+from afar.signoff.extract import _logical_lines
 
 XSCHEM_HEAD = "v {xschem version=3.4.5 file_version=1.2}\n"
 # direction of each pin name; unknown names are inout
@@ -104,28 +104,10 @@ def netlist(sch: Path, outdir: Path, timeout_s: float = 120) -> Path:
     return target
 
 
-def _logical(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and out:
-            out[-1] += " " + raw[1:]
-        else:
-            out.append(raw)
-    return out
-
-
 def instance_pins(spice_text: str, instance: str, cell_name: str) -> list[str]:
     """Nets of instance `instance` of `cell_name` in a netlist, in order."""
-    for line in _logical(spice_text):
+    for line in _logical_lines(spice_text):
         tok = line.split()
         if tok and tok[0].lower() == instance.lower() and tok[-1].lower() == cell_name.lower():
             return tok[1:-1]
     raise KeyError(f"no instance {instance} of {cell_name} in netlist")
-
-
-def subckt_pins(spice_text: str, cell_name: str) -> list[str]:
-    for line in _logical(spice_text):
-        m = re.match(rf"\s*\.subckt\s+{re.escape(cell_name)}\s+(.*)$", line, re.I)
-        if m:
-            return [t for t in m.group(1).split() if "=" not in t]
-    raise KeyError(f"no .subckt {cell_name}")
