@@ -1,6 +1,6 @@
 # afar-rectifier-study: generate, simulate, sign off, report.
 #   make all    - the main job: characterise (schematic, corners), sign off the layout (DRC, LVS, extraction,
-#                 extracted corners), the limiters, the spec check, the model grid, the comparison, the views;
+#                 extracted corners), the pair limiter, the spec check, the model grid, the comparison, the views;
 #                 every step to its end, then one summary (afar.mainjob); exit 1 if anything failed
 #   make test   - the test suite (CI's short forms of every bench, sign-off and planted faults), then the planted-fault
 #                 verdicts and the list of figures not yet met (spec/shortfalls.toml)
@@ -68,17 +68,14 @@ check: tools
 		--area build/results/cc_rect_n2_area.json --out reports/spec_check_extracted.md; \
 	exit $$s
 
+# the pair limiter (shunt_limiter_pair); the first topology (shunt_limiter) is retired by issue 17
 limiter: tools $(SIGNOFF_RC)
 	@$(RUN_ALL); \
-	run $(PY) -m afar.layout.limiter; \
-	run $(PY) -m afar.limiter.calibrate; \
-	run $(PY) -m afar.limiter.system --rectifier-view extracted; \
-	run $(PY) -m afar.limiter.report; \
 	run $(PY) -m afar.layout.limiter_pair; \
-	run $(PY) -m afar.limiter.calibrate --cell pair; \
-	run $(PY) -m afar.limiter.system --cell pair --rectifier-view extracted --name limiter_pair_system; \
-	run $(PY) -m afar.limiter.stability --cell pair --candidates; \
-	run $(PY) -m afar.limiter.report pair; \
+	run $(PY) -m afar.limiter.calibrate; \
+	run $(PY) -m afar.limiter.system --rectifier-view extracted --name limiter_pair_system; \
+	run $(PY) -m afar.limiter.stability --candidates; \
+	run $(PY) -m afar.limiter.report; \
 	exit $$s
 
 # the validation report's two design-flow cases (Wei section II.C: its sensitivity and load, then twice the load)
@@ -99,8 +96,7 @@ comparison: tools
 views: tools $(SIGNOFF_RC) $(PAIR_SYSTEM)
 	@$(RUN_ALL); \
 	run $(PY) -m afar.views.characterise_table --view extracted; \
-	run $(PY) -m afar.views.clamp_va --cell first; \
-	run $(PY) -m afar.views.clamp_va --cell pair; \
+	run $(PY) -m afar.views.clamp_va; \
 	run $(PY) -m afar.views.all; \
 	exit $$s
 

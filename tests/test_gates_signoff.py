@@ -18,6 +18,7 @@ from afar.signoff.drc import (DrcResult, allowed, gds_bbox, klayout_drc, klayout
                               parse_klayout_report, parse_magic_drc)
 from afar.signoff.extract import device_list
 from afar.signoff.lvs import LvsResult, PortCheck, PortView, lvs, parse_report
+from afar.signoff.wells import WellCheck
 
 CASES = Path(__file__).parent / "cases"
 LVS_CELL = "lvs_stack"
@@ -33,7 +34,8 @@ def _lvs_clean() -> LvsResult:
 def _signoff(magic: int, klayout: int, lvs_result: LvsResult | None = None,
              devices=(ONE_DEVICE, ONE_DEVICE)) -> Signoff:
     return Signoff("gate", magic=DrcResult("gate", "magic", magic), klayout=DrcResult("gate", "klayout", klayout),
-                   lvs=lvs_result or _lvs_clean(), devices_layout=devices[0], devices_schematic=devices[1])
+                   lvs=lvs_result or _lvs_clean(), wells=WellCheck("gate", substrate="VSS"),
+                   devices_layout=devices[0], devices_schematic=devices[1])
 
 
 # ---------------------------------------------------------------- DRC counts (Signoff.clean, DrcResult.clean)
@@ -393,6 +395,30 @@ def test_netgen_report_garbled_is_an_error(garble, message, netgen_reports):
         parse_report(garble(clean), LVS_CELL, LVS_CELL)
 
 
+def _pin_rows_dropped(text: str) -> str:
+    """The top cell's pin table with its rows and closing rule gone, netgen's statement right under the header rule:
+    the form netgen writes when the netlists do not match (seen on the pair limiter with its substrate taps removed,
+    issue 17)."""
+    head, pins = text.rsplit("Subcircuit pins:", 1)
+    lines = pins.splitlines()
+    rules = [i for i, line in enumerate(lines) if line.startswith("-" * 20)]
+    stated = next(i for i, line in enumerate(lines) if line.strip() == "Cell pin lists are equivalent.")
+    return head + "Subcircuit pins:" + "\n".join(lines[:rules[0] + 1] + lines[stated:])
+
+
+@pytest.mark.signoff
+def test_netgen_pin_table_without_rows_but_stated_equivalent_is_read(netgen_reports):
+    clean, _ = netgen_reports
+    v = parse_report(_pin_rows_dropped(clean), LVS_CELL, LVS_CELL)
+    assert v.pins == [] and v.match
+    mismatch = _pin_rows_dropped(clean).replace("Netlists match uniquely.", "Netlists do not match.")
+    assert not parse_report(mismatch, LVS_CELL, LVS_CELL).match
+    # the statement elsewhere than right under the header does not stand in for the rows
+    with pytest.raises(SignoffError, match="cut short or empty"):
+        parse_report(_pin_rows_dropped(clean).replace("Cell pin lists are equivalent.", "\nCell pin lists are "
+                                                      "equivalent."), LVS_CELL, LVS_CELL)
+
+
 @pytest.mark.signoff
 def test_netgen_property_section_is_read(netgen_reports):
     _, wide = netgen_reports
@@ -462,3 +488,10 @@ def test_port_check_with_one_view_of_many_wrong_names_that_view_alone(bad):
     views = tuple(PortView(v.view, VIEWS_BAD[bad], v.kind) if v.view == bad else v for v in VIEWS_OK)
     problems = PortCheck(ORDER, ORDER, views).problems
     assert len(problems) == 1 and problems[0].startswith(f"{bad}:"), problems
+
+
+def test_signoff_with_a_well_problem_is_not_clean():
+    res = _signoff(0, 0)
+    assert res.clean
+    res.wells.problems.append("deep n-well at (0, 0) um on node 'dw_0_0#' is not on ISO")
+    assert not res.clean and "1 problem" in str(res)

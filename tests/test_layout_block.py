@@ -51,6 +51,8 @@ def test_block_signoff(signed):
     assert res.lvs.clean, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
     assert res.devices_match, str(res)
     assert res.npc_missing == 0
+    assert res.wells.clean, str(res.wells)          # deep n-wells on ISO, wells tied, substrate on VSS (issue 17)
+    assert res.clean, str(res)
 
 
 @pytest.mark.signoff

@@ -409,3 +409,198 @@ def test_block_limiter_pair_opened_trim_tap_is_a_mismatch(limiter, build_dir):
     # switches' G1 track is a net of its own: the net count is unchanged
     layout_devices, schematic_devices = netgen_count(res.lvs.report, "devices")
     assert layout_devices == schematic_devices - 1, (layout_devices, schematic_devices)
+
+
+# ---------------------------------------------------------------- soft connections: wells and substrate (issue 17)
+# A deep n-well tie (ISO) has no device terminal and a substrate tap need not have one either: netgen LVS and both DRC
+# decks pass when they are cut. Each fault below is planted on a copy of a block's drawn (flat) GDS cell and must
+# fail the sign-off's well check (afar.signoff.wells), naming the region; the "just inside" copies (one of two ties
+# left) must pass it.
+def rectifier_cells():
+    from afar.cells.dickson import DicksonRectifier
+    from afar.cells.static_vth import StaticVthRectifier
+    return {c.name: c for c in (CrossCoupledRectifier(), DicksonRectifier(), StaticVthRectifier())}
+
+
+def well_signoff(block, cell, build_dir):
+    """LVS (with the port order), the device list and the well check of a copy (no DRC: one extraction)."""
+    return signoff(cell, block.spice(), build_dir / cell.name, schematic_cell=block.name, drc=False,
+                   ties=block.WELL_TIES)
+
+
+def pin_metal(cell, pin: str) -> tuple[str, Box, Box]:
+    """(metal, the metal shape the pin's label sits on, the pin box) of a block's pin."""
+    (lab,) = [lab for lab in cell.labels if lab.text == pin]
+    metal = next(n for n, (lay, dt) in pdk.LAYERS.items() if lay == lab.layer and dt == 20)
+    (held,) = [p for p in shapes(cell, metal) if gdstk.inside([lab.origin], p)[0]]
+    (pin_box,) = [Box.of(p) for p in cell.polygons if (p.layer, p.datatype) == (lab.layer, pdk.PIN_PURPOSE)
+                  and gdstk.inside([lab.origin], p)[0]]
+    return metal, held, pin_box
+
+
+def cut(cell, layer: str, poly, gap: Box) -> None:
+    lay, dt = pdk.LAYERS[layer]
+    cell.remove(poly)
+    cell.add(*gdstk.boolean(poly, gdstk.rectangle((gap.x0, gap.y0), (gap.x1, gap.y1)), "not", layer=lay, datatype=dt))
+
+
+def plant_iso_trunk_cut(cell) -> Box:
+    """Deliberate test bug: the metal trunk the ISO pin sits on (met3 in cc_rect_n2, met2 in the rivals) cut by a
+    1 um gap 0.5 um past the pin box, so the pin no longer reaches the deep n-wells' rings. Caught by: the well check
+    (every deep n-well off ISO); DRC, LVS and the device list pass. Returns the gap."""
+    metal, trunk, pin_box = pin_metal(cell, "ISO")
+    t = Box.of(trunk)
+    if t.h > t.w:                          # a vertical trunk running up from the pin
+        assert t.y1 - pin_box.y1 > 5, (t, pin_box)
+        gap = Box(t.x0 - 0.1, pin_box.y1 + 0.5, t.x1 + 0.1, pin_box.y1 + 1.5)
+    else:                                  # a horizontal trunk running right from the pin
+        assert t.x1 - pin_box.x1 > 5, (t, pin_box)
+        gap = Box(pin_box.x1 + 0.5, t.y0 - 0.1, pin_box.x1 + 1.5, t.y1 + 0.1)
+    cut(cell, metal, trunk, gap)
+    return gap
+
+
+def substrate_taps(cell) -> list:
+    """The p+ taps on the substrate: tap shapes under psdm that touch no n-well and no deep n-well."""
+    wells = shapes(cell, "nwell") + shapes(cell, "dnwell")
+    psdm = shapes(cell, "psdm")
+    return [t for t in shapes(cell, "tap") if not gdstk.boolean(t, wells, "and") and gdstk.boolean(t, psdm, "and")]
+
+
+def remove_taps(cell, taps) -> None:
+    """The taps and the licons on them removed."""
+    for t in taps:
+        for c in [c for c in shapes(cell, "licon") if gdstk.boolean(c, t, "and")]:
+            cell.remove(c)
+        cell.remove(t)
+
+
+def plant_substrate_taps_removed(cell) -> list[Box]:
+    """Deliberate test bug: every substrate tap of the block (with its licons) removed. Caught by: the well check
+    (the substrate is Magic's default node, not VSS). Returns the removed taps."""
+    taps = substrate_taps(cell)
+    assert taps
+    remove_taps(cell, taps)
+    return [Box.of(t) for t in taps]
+
+
+@pytest.mark.parametrize("name", ["cc_rect_n2", "dickson_d3", "svc_rect_n2"])
+def test_block_iso_trunk_cut_fails_the_well_check(name, build_dir):
+    block = rectifier_cells()[name]
+    clean = block.gds().cell
+    cell = clean.copy(f"f_{name}_iso")
+    plant_iso_trunk_cut(cell)
+    metal, _, pin_box = pin_metal(clean, "ISO")
+    reach = lambda c: Box.of(merged_at(c, metal, pin_box.cx, pin_box.cy))
+    assert reach(cell).w * reach(cell).h < reach(clean).w * reach(clean).h     # the pin's metal ends at the gap
+    res = well_signoff(block, cell, build_dir)
+    assert res.lvs.clean and res.devices_match, str(res)          # netgen and the device list do not see it
+    assert not res.wells.clean and not res.clean, str(res)
+    assert "no deep n-well on ISO: the cell declares its deep n-wells there" in res.wells.problems, str(res.wells)
+    off = [r for r in res.wells.regions if r.kind == "dnwell"]
+    assert off and all(r.node.endswith("#") for r in off), off
+    # the named regions lie on the layout's deep n-wells (the .ext's positions in um)
+    dnw = shapes(cell, "dnwell")
+    assert all(any(gdstk.inside([(r.x + 0.01, r.y + 0.01)], p)[0] for p in dnw) for r in off), off
+
+
+def test_block_rectifier_one_pocket_cut_from_iso_is_the_one_region_named(build_dir):
+    """Deliberate test bug: both met3 straps from the ISO verticals to the stage-1 pocket's isolation ring removed;
+    stage 2's pocket keeps its tie. Caught by: the well check, naming the stage-1 deep n-well alone."""
+    block = CrossCoupledRectifier()
+    cell = block.gds().cell.copy("f_ccrect_pocket1")
+    straps = stage1_iso_straps(cell)
+    for p in straps:
+        cell.remove(p)
+    res = well_signoff(block, cell, build_dir)
+    assert res.lvs.clean, str(res)
+    dnw_problems = [p for p in res.wells.problems if p.startswith("deep n-well")]
+    assert len(dnw_problems) == 1 and "is not on ISO" in dnw_problems[0], res.wells.problems
+    (off,) = [r for r in res.wells.regions if r.kind == "dnwell" and r.node.endswith("#")]
+    (on,) = [r for r in res.wells.regions if r.kind == "dnwell" and r.net == "ISO"]
+    pockets = sorted(shapes(cell, "dnwell"), key=lambda p: Box.of(p).y0)
+    assert len(pockets) == 2
+    assert gdstk.inside([(off.x + 0.01, off.y + 0.01)], pockets[0])[0], off   # the stage-1 pocket is off ISO
+    assert on.area_um2 == pytest.approx(Box.of(pockets[1]).w * Box.of(pockets[1]).h, rel=1e-3)   # stage 2's stays
+
+
+def stage1_iso_straps(cell) -> list:
+    """The two met3 straps (left, right) from the ISO verticals to cc_rect_n2's stage-1 isolation ring."""
+    _, trunk, _ = pin_metal(cell, "ISO")
+    t = Box.of(trunk)
+    straps = [p for p in shapes(cell, "met3") if Box.of(p).w > Box.of(p).h
+              and (abs(Box.of(p).x0 - t.x0) < 1e-6 or abs(Box.of(p).x1 + t.x0) < 1e-6)]
+    low = min(Box.of(p).y0 for p in straps)
+    stage1 = [p for p in straps if Box.of(p).y0 == low]
+    assert len(stage1) == 2, [Box.of(p) for p in straps]
+    return stage1
+
+
+def test_block_rectifier_one_strap_of_two_cut_keeps_the_pocket_on_iso(build_dir):
+    """Just inside: the left strap to the stage-1 ring removed, the right one kept: the pocket still sits on ISO."""
+    block = CrossCoupledRectifier()
+    cell = block.gds().cell.copy("f_ccrect_strap")
+    cell.remove(min(stage1_iso_straps(cell), key=lambda p: Box.of(p).x0))
+    res = well_signoff(block, cell, build_dir)
+    assert res.wells.clean and res.clean, str(res)
+
+
+@pytest.mark.parametrize("name", ["cc_rect_n2", "dickson_d3", "svc_rect_n2", "shunt_limiter_pair"])
+def test_block_substrate_taps_removed_fail_the_well_check(name, build_dir):
+    block = dict(rectifier_cells(), shunt_limiter_pair=PairClampLimiter())[name]
+    cell = block.gds().cell.copy(f"f_{name}_nosub")
+    plant_substrate_taps_removed(cell)
+    assert not substrate_taps(cell)
+    res = well_signoff(block, cell, build_dir)
+    assert not res.wells.clean and not res.clean, str(res)
+    (problem,) = [p for p in res.wells.problems if p.startswith("substrate")]
+    assert problem.startswith("substrate is on node '") and "not on VSS: no substrate tap ties it to VSS" in problem
+    if name == "cc_rect_n2":
+        # the finding of issue 17: with its bodies in deep n-well pockets, LVS and the device list pass
+        assert res.lvs.clean and res.devices_match, str(res)
+
+
+def test_block_rectifier_one_substrate_tap_of_two_keeps_the_substrate_on_vss(build_dir):
+    """Just inside: one of cc_rect_n2's two substrate taps removed; the other ties the substrate to VSS."""
+    block = CrossCoupledRectifier()
+    cell = block.gds().cell.copy("f_ccrect_onesub")
+    taps = substrate_taps(cell)
+    assert len(taps) == 2, [Box.of(t) for t in taps]
+    remove_taps(cell, taps[:1])
+    res = well_signoff(block, cell, build_dir)
+    assert res.wells.clean and res.clean, str(res)
+
+
+def tail_well(cell, lim: PairClampLimiter):
+    """The n-well of the tail MT (the one pfet of its size) and the taps of its ring."""
+    (gate,) = [g for g in gate_boxes(cell) if (g.w, g.h) == (lim.tail.l, lim.tail.w)]
+    (well,) = [w for w in shapes(cell, "nwell") if inside(gate, Box.of(w))]
+    taps = [t for t in shapes(cell, "tap") if gdstk.boolean(t, well, "and")]
+    assert len(taps) >= 4, [Box.of(t) for t in taps]
+    return well, taps
+
+
+def test_block_limiter_pair_tail_well_tie_removed_fails_the_well_check(limiter, build_dir):
+    """Deliberate test bug: the n-tap ring of the tail MT's own n-well (its body tie to VOUT) removed. Caught by: the
+    well check (that n-well floats: only MT's body is on it), and netgen LVS (MT's body is no longer VOUT)."""
+    lim, clean = limiter
+    cell = clean.copy("f_limpair_tailwell")
+    well, taps = tail_well(cell, lim)
+    remove_taps(cell, taps)
+    res = well_signoff(lim, cell, build_dir)
+    assert not res.wells.clean and not res.clean, str(res)
+    (problem,) = res.wells.problems
+    assert problem.startswith("n-well at (") and "floats" in problem, problem
+    (region,) = [r for r in res.wells.regions if r.node.endswith("#") and r.kind == "nwell"
+                 and gdstk.inside([(r.x + 0.01, r.y + 0.01)], well)[0]]
+    assert f"on node '{region.node}'" in problem
+
+
+def test_block_limiter_pair_one_side_of_the_tail_well_ring_keeps_its_tie(limiter, build_dir):
+    """Just inside: three of the four sides of MT's n-tap ring removed; the fourth still ties the well to VOUT."""
+    lim, clean = limiter
+    cell = clean.copy("f_limpair_tailside")
+    _well, taps = tail_well(cell, lim)
+    remove_taps(cell, sorted(taps, key=lambda t: Box.of(t).w * Box.of(t).h)[:-1])
+    res = well_signoff(lim, cell, build_dir)
+    assert res.wells.clean, str(res.wells)

@@ -31,6 +31,8 @@ def test_pair_block_clean(block, signed):
     assert res.lvs.match and not res.lvs.property_errors, str(res)
     assert "Final result: Circuits match uniquely." in res.lvs.report.read_text()
     assert res.npc_missing == 0, str(res)
+    assert res.wells.clean, str(res.wells)      # n-wells tied, substrate on VSS (issue 17)
+    assert res.clean, str(res)
     assert set(block.pins) == set(lim.PINS)
 
 

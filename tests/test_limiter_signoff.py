@@ -1,13 +1,12 @@
-"""Limiter layout sign-off: primitives and the block clean; a planted ladder short fails LVS and moves the clamp
-out of the trim range (fault drawn by code on a copy of the clean block)."""
+"""Limiter layout primitives (afar.layout.limiter_prims): the res_xhigh_po_0p69 segment and the pnp, each DRC-clean in
+both decks and LVS-clean on its own. The limiter block itself (shunt_limiter_pair), its planted ladder short and its
+extracted figures: tests/test_limiter_pair_signoff.py."""
 import pytest
 
-from afar import pdk, spec
-from afar.cells.limiter import CODES, Limiter
+from afar import pdk
 from afar.cells.limiter_devices import Pnp, XhighRes
 from afar.layout import limiter_prims as LP
-from afar.layout.geom import Box, rect
-from afar.signoff.check import signed_block, signoff
+from afar.signoff.check import signoff
 
 pytestmark = [pytest.mark.signoff]
 
@@ -31,44 +30,3 @@ def test_pnp_primitive_clean(build_dir):
     res = signoff(cell, sch, build_dir / "t_pnp")
     assert res.clean, str(res)
     assert res.devices_layout == {(pdk.PNP, 0.0, 0.0): 1}
-
-
-@pytest.fixture(scope="module")
-def block():
-    return Limiter().gds()
-
-
-def test_block_clean(block):
-    lim = Limiter()
-    res = signed_block(lim).signoff          # the block's one sign-off of this run
-    assert res.magic.count == 0 and res.klayout.count == 0, str(res)
-    assert res.lvs.clean and res.devices_match, str(res)
-    assert set(block.pins) == set(lim.PINS)
-
-
-def bottom_li_strips(cell):
-    """li strips of the ladder's lower contact heads, left to right (0.35 um wide, the lowest row)."""
-    lay, dt = pdk.LAYERS["li"]
-    strips = [Box.of(p) for p in cell.get_polygons(layer=lay, datatype=dt)]
-    strips = [b for b in strips if abs(b.w - LP.LI_W) < 1e-6 and b.h > 2.0]
-    y0 = min(b.y0 for b in strips)
-    return sorted((b for b in strips if abs(b.y0 - y0) < 1e-6), key=lambda b: b.x0)
-
-
-@pytest.mark.sim
-def test_shorted_ladder_fails_lvs_and_clamp_out_of_range(block, build_dir):
-    from afar.limiter import calibrate, dc
-    from afar.limiter.system import merge_series_resistors
-    lim = Limiter()
-    cell = block.cell.copy("f_lim_short")
-    strips = bottom_li_strips(cell)
-    n_above_a = 2 ** 3 * lim.lsb_units - lim.lsb_units + lim.n_top       # units above the tap A
-    a, b = strips[n_above_a], strips[n_above_a + lim.n_bot - 1]    # lower heads of the A..F run: all but one unit shorted
-    rect(cell, "li", Box(a.x0, a.y0 + 0.6, b.x1, a.y0 + 0.9))
-    res = signoff(cell, lim.spice().replace(lim.name, "f_lim_short"), build_dir / "f_lim_short",
-                  schematic_cell="f_lim_short", drc=False)
-    assert not res.lvs.clean
-    net = merge_series_resistors(res.extraction.lvs.read_text()).replace("f_lim_short", lim.name)
-    v = calibrate.clamp_table(dc.run(lim, corner=pdk.TT, netlist=net))
-    # no code can be trimmed into the clamp_trimmed window (NaN: never reaches the clamp current)
-    assert not any(spec.row("clamp_trimmed").passes(v[c]) for c in CODES), v

@@ -1,10 +1,12 @@
-"""Limiter DC benches in ngspice: monotonic trim, low-power invisibility, Monte Carlo seeds (short CI form)."""
+"""Limiter DC benches in ngspice on the pair limiter (shunt_limiter_pair): monotonic trim whose steps fit the trim
+window, low-power invisibility at every code, Monte Carlo seeds fixed (short CI form); the kit facts behind the
+Monte Carlo bench (afar.limiter.dc)."""
 import numpy as np
 
 import pytest
 
 from afar import pdk, spec
-from afar.cells.limiter import CODES, Limiter
+from afar.cells.limiter_pair import CODES, PairClampLimiter
 from afar.limiter import calibrate, dc
 
 pytestmark = [pytest.mark.sim]
@@ -12,7 +14,7 @@ pytestmark = [pytest.mark.sim]
 
 @pytest.fixture(scope="module")
 def tt_curves():
-    return dc.run(Limiter(), corner=pdk.TT)
+    return dc.run(PairClampLimiter(), corner=pdk.TT)
 
 
 def test_clamp_monotonic_in_code(tt_curves):
@@ -30,7 +32,7 @@ def test_invisible_at_1v1(tt_curves):
 
 
 def test_monte_carlo_seeds_fixed_and_different():
-    cell = Limiter()
+    cell = PairClampLimiter()
     a, b, a2 = (calibrate.clamp_table(dc.run(cell, seed=s, codes=(2,))) for s in (11, 12, 11))
     assert a == a2                         # same seed, same die
     assert abs(a[2] - b[2]) > 1e-4         # different seeds, different dies

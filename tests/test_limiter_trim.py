@@ -1,5 +1,5 @@
-"""Limiter: trim routine on synthetic data, the spec gates on trimmed dies and load steps, cell validation, netlist
-helpers (no simulator)."""
+"""Limiter: trim routine on synthetic data, the spec gates on trimmed dies and load steps, the pair limiter's
+validation and netlist views (no simulator)."""
 import math
 import re
 
@@ -7,7 +7,8 @@ import pytest
 
 from afar import pdk, spec
 from afar.cells.devices import Mos
-from afar.cells.limiter import CODES, Limiter, trim_levels
+from afar.cells.limiter import CODES, trim_levels
+from afar.cells.limiter_pair import PairClampLimiter
 from afar.cells.limiter_devices import XhighRes
 from afar.limiter import calibrate, dc, stability
 from afar.limiter.calibrate import is_monotonic, trim_code
@@ -108,30 +109,45 @@ def test_trim_levels_and_ladder():
     assert trim_levels(5) == (1, 0, 1)
     with pytest.raises(ValueError, match="trim code 8"):
         trim_levels(8)
-    cell = Limiter()
-    units = [cell.ladder_units(c) for c in CODES]
-    assert all(b - a == cell.lsb_units for a, b in zip(units, units[1:]))
-    ratios = [cell.ratio(c) for c in CODES]
-    assert all(b < a for a, b in zip(ratios, ratios[1:]))       # higher code -> lower k -> higher clamp
+    with pytest.raises(ValueError, match="trim code -1"):
+        trim_levels(-1)
+    cell = PairClampLimiter()
+    units = [cell.trim_units(c) for c in CODES]
+    assert units[0] == 0 and all(b - a == cell.lsb_units for a, b in zip(units, units[1:]))
+    # each trim group sits between its two nodes, the groups chained from VOUT down to G0
+    ends = cell.group_ends()
+    assert [ends[b] for b in (2, 1, 0)] == [("VOUT", "G2"), ("G2", "G1"), ("G1", "G0")]
+    alphas = [cell.alpha(c) for c in CODES]
+    assert all(b > a for a, b in zip(alphas, alphas[1:]))       # higher code -> longer R1a -> higher clamp
 
 
 def test_cell_validation():
     with pytest.raises(ValueError, match="n_bot"):
-        Limiter(n_bot=0)
-    with pytest.raises(ValueError, match="sense must be"):
-        Limiter(sense=Mos(pdk.PFET, w=1.0, l=1.0))
-    with pytest.raises(ValueError, match=re.escape(f"{spec.row('i_1v1').max:g} nA")):
-        Limiter(seg=XhighRes(5.0), n_bot=4)
+        PairClampLimiter(n_bot=0)
+    with pytest.raises(ValueError, match="lsb_units"):
+        PairClampLimiter(lsb_units=1.5)
+    with pytest.raises(ValueError, match="pair must be one finger"):
+        PairClampLimiter(pair=Mos(pdk.NFET_LVT, w=16.0, l=1.0))
+    with pytest.raises(ValueError, match="pair must be one finger"):
+        PairClampLimiter(pair=Mos(pdk.PFET_LVT, w=16.0, l=1.0, fingers=2))
+    for name, wrong in (("mirror", Mos(pdk.PFET, w=8.0, l=16.0)), ("tail", Mos(pdk.PFET_LVT, w=0.42, l=20.0)),
+                        ("switch", Mos(pdk.NFET_LVT, w=1.0, l=0.15))):
+        with pytest.raises(ValueError, match=f"{name} must be"):
+            PairClampLimiter(**{name: wrong})
+    budget = f"budget {spec.row('i_1v1').max:g} nA"               # low-power invisibility: the resistor path's floor
+    with pytest.raises(ValueError, match=re.escape(budget)):
+        PairClampLimiter(seg=XhighRes(5.0))
     with pytest.raises(ValueError, match="below the minimum"):
         XhighRes(0.2)
 
 
 def test_spice_views_agree():
-    cell = Limiter()
+    cell = PairClampLimiter()
     full, merged = cell.spice(), cell.spice(merged=True)
-    assert subckt_ports(full, cell.name) == cell.PINS
+    assert subckt_ports(full, cell.name) == subckt_ports(merged, cell.name) == cell.PINS
     n_res = sum(pdk.RES_XHIGH_PO in ln for ln in full.splitlines())
-    assert n_res == len(cell.ladder_nodes()) + cell.rpu_units
+    assert n_res == len(cell.unit_nodes()) == sum(n for *_x, n in cell.runs())
+    assert sum(pdk.RES_XHIGH_PO in ln for ln in merged.splitlines()) == len(cell.runs())
     # merging the LVS view's chains gives the simulation view's lengths
     def lengths(text):
         return sorted(float(t.split("=")[1]) for ln in text.splitlines() if pdk.RES_XHIGH_PO in ln

@@ -14,12 +14,12 @@ import pytest
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
 from afar.cells.dickson import DicksonRectifier
-from afar.cells.limiter import Limiter
 from afar.cells.limiter_pair import PairClampLimiter
 from afar.cells.static_vth import StaticVthRectifier
 from afar.signoff.check import Signoff, signed_block
 from afar.signoff.extract import device_list
 from afar.signoff.lvs import lvs
+from afar.signoff.wells import check_wells
 from afar.views.ports import port_views
 
 pytestmark = pytest.mark.signoff
@@ -36,7 +36,6 @@ BLOCKS = [
     Block(CrossCoupledRectifier(), "XMP1_1", "a cross-coupled PMOS of stage 1 (7 fingers)"),
     Block(DicksonRectifier(), "XMD2", "the middle diode-connected NMOS"),
     Block(StaticVthRectifier(), "XMP1A", "a stage-1 PMOS switch"),
-    Block(Limiter(), "XM1", "the NMOS that sets the clamp's reference current"),
     Block(PairClampLimiter(), "XM2", "the comparator pair's output-side PMOS"),
 ]
 IDS = [b.cell.name for b in BLOCKS]
@@ -80,8 +79,8 @@ def with_ports(spice: str, name: str, ports: list[str]) -> str:
 
 
 def run(block: Block, schematic: str, tag: str, build_dir) -> Signoff:
-    """The project's LVS verdict on a damaged schematic: netgen + port check + exact device list, with the block's
-    DRC results of this run (the layout is not changed)."""
+    """The project's LVS verdict on a damaged schematic: netgen + port check + exact device list + the well check
+    against that schematic, with the block's DRC results of this run (the layout is not changed)."""
     cell = block.cell
     signed = signed_block(cell)
     assert signed.signoff.magic.clean and signed.signoff.klayout.clean, str(signed.signoff)
@@ -90,7 +89,8 @@ def run(block: Block, schematic: str, tag: str, build_dir) -> Signoff:
     schem = work / f"{cell.name}.schematic.spice"
     schem.write_text(schematic)
     res = lvs(signed.signoff.extraction.lvs, cell.name, schem, cell.name, work, port_views(cell.name))
-    return Signoff(cell.name, magic=signed.signoff.magic, klayout=signed.signoff.klayout, lvs=res,
+    wells = check_wells(signed.signoff.extraction.ext, cell.name, schematic, cell.name, cell.WELL_TIES)
+    return Signoff(cell.name, magic=signed.signoff.magic, klayout=signed.signoff.klayout, lvs=res, wells=wells,
                    devices_layout=signed.signoff.devices_layout, devices_schematic=device_list(schematic, cell.name),
                    npc_missing=signed.signoff.npc_missing)
 

@@ -20,6 +20,8 @@ def test_signoff(cell):
     assert res.lvs.match and not res.lvs.property_errors, f"{res.lvs}: {res.lvs.details} ({res.lvs.report})"
     assert res.devices_match, str(res)
     assert res.npc_missing == 0
+    assert res.wells.clean, str(res.wells)          # deep n-wells on ISO, wells tied, substrate on VSS (issue 17)
+    assert res.clean, str(res)
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)

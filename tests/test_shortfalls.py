@@ -149,10 +149,10 @@ NAMED = [
     ("shunt_limiter_pair", "key device mis-sized", 33),
     ("shunt_limiter_pair", "key net shorted", 33),
     ("shunt_limiter_pair", "key net opened", 33),
-    ("shunt_limiter_pair, shunt_limiter", "resistor head without its contact", 34),
+    ("shunt_limiter_pair", "resistor head without its contact", 34),
     ("every laid-out block", "licons on no diffusion, tap or poly", 34),
     ("every laid-out block", "tap without its implant", 34),
-    ("shunt_limiter_pair, shunt_limiter", "resistor end's metal cut", 34),
+    ("shunt_limiter_pair", "resistor end's metal cut", 34),
 ]
 
 

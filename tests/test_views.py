@@ -7,15 +7,14 @@ import pytest
 
 from afar import pdk
 from afar.cells.cross_coupled import CrossCoupledRectifier
-from afar.cells.limiter import Limiter
 from afar.cells.limiter_pair import PairClampLimiter
 from afar.signoff.lvs import subckt_ports
 from afar.views import xschem_symbol
 
 CASES = Path(__file__).parent / "cases"
 VIEWS = Path(__file__).resolve().parents[1] / "views"
-BLOCKS = {"cc_rect_n2": CrossCoupledRectifier, "shunt_limiter": Limiter, "shunt_limiter_pair": PairClampLimiter}
-LIMITERS = ("shunt_limiter", "shunt_limiter_pair")
+BLOCKS = {"cc_rect_n2": CrossCoupledRectifier, "shunt_limiter_pair": PairClampLimiter}
+LIMITERS = ("shunt_limiter_pair",)
 
 
 @pytest.fixture(scope="module")

@@ -39,8 +39,8 @@ STEPS = (
          "build/runs/ (every finished ngspice run, reused by deck content)"),
     Step("signoff", "cc_rect_n2 layout: DRC, LVS, R+C extraction, extracted points at the spec corners",
          "build/runs/; layout and extraction in build/signoff/cc_rect_n2/"),
-    Step("limiter", "limiters: layout sign-off, Monte Carlo trim, rectifier + limiter system points, load steps",
-         "build/runs/; system points merged as they settle into build/results/limiter*_system.json"),
+    Step("limiter", "the pair limiter: layout sign-off, Monte Carlo trim, rectifier + limiter system points, load "
+         "steps", "build/runs/; system points merged as they settle into build/results/limiter_pair_system.json"),
     Step("check", "cc_rect_n2 held against spec/specification.toml (schematic and extracted, strict)",
          "reads build/results/"),
     Step("model", "region model grid against ngspice",

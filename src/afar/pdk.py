@@ -41,6 +41,43 @@ def magicrc() -> Path:
     return kit_dir() / "libs.tech/magic/sky130A.magicrc"
 
 
+def magic_tech() -> Path:
+    return kit_dir() / "libs.tech/magic/sky130A.tech"
+
+
+def magic_resist_classes(tech: Path | None = None) -> tuple[tuple[str, ...], tuple[int, ...]]:
+    """The extract section's resistance classes of the default style (the first `resist` block, variants ()):
+    (each class's layer list as written, e.g. '(dnwell)', in order; its sheet resistance in milliohms). Magic's
+    .ext files list the per-class area and perimeter of every node in this order (the `resistclasses` line holds
+    these resistances)."""
+    tech = Path(tech or magic_tech())
+    if not tech.is_file():
+        raise FileNotFoundError(f"Magic tech file {tech} is missing")
+    names, values, in_extract = [], [], False
+    for raw in tech.read_text().splitlines():
+        tok = raw.split()
+        if not tok or tok[0].startswith("#"):
+            continue
+        if tok[0] == "extract":
+            in_extract = True
+        elif in_extract and tok[0] == "end":
+            break
+        elif in_extract and tok[0] == "variants" and names:
+            break                                   # the next variant's block: the first one is read
+        elif in_extract and tok[0] == "resist" and len(tok) >= 3:
+            names.append(tok[1].split("/")[0])
+            values.append(int(tok[2]))
+    if not names:
+        raise ValueError(f"Magic tech file {tech}: no resist classes in its extract section")
+    return tuple(names), tuple(values)
+
+
+# The well kinds the well check reads, each with the resistance class (layer list of the tech's extract section)
+# whose area a .ext node record carries for it: the isolated p-well of a deep n-well pocket (pwell under dnwell is
+# isosub's class), the deep n-well, the n-well.
+MAGIC_WELL_CLASSES = {"pwell": "(pwell,isosub)", "dnwell": "(dnwell)", "nwell": "(nwell)"}
+
+
 def netgen_setup() -> Path:
     return kit_dir() / "libs.tech/netgen/sky130A_setup.tcl"
 
@@ -153,6 +190,71 @@ MIM_CAP_PER_AREA = 2.0e-15   # F/um2: kit model carea = sw_cap_mim_ca*(w+dw)*(l+
 MIM_DW = 0.15                 # um, sw_cap_mim_dw of the kit model
 RES_XHIGH_PO = "sky130_fd_pr__res_xhigh_po_0p69"
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+def pnp_w3p40_gds() -> Path:
+    """The kit's fixed layout of PNP (cell PNP in the kit's KLayout fixed-device library): the device its model
+    describes, and the file PNP_W3P40_GEOMETRY was measured from (tests/test_pnp_geometry.py reads it)."""
+    return kit_dir() / "libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp" / f"{PNP}.gds"
+
+
+Rect = tuple[float, float, float, float]      # (x0, y0, x1, y1), um
+
+
+@dataclass(frozen=True)
+class PnpGeometry:
+    """One fixed pnp_05v5 layout of the kit, measured with gdstk from its GDS (pnp_w3p40_gds), in that cell's frame
+    (origin at its lower left), um. A ring is (outer box, inner box) of its merged shape. A cut array is the extent
+    of its cuts (bbox of all of them), the cut pitch and the count per side (ring: (each row, each column)) or per
+    axis (emitter). Magic names the device from the emitter area alone: the model describes the drawn device only
+    when every layer matches the kit's."""
+    emitter: Rect               # diff 65/20, the p+ emitter
+    nwell: Rect                 # the base
+    tap_collector: tuple[Rect, Rect]    # p-tap ring on the substrate (collector), tap 65/44
+    tap_base: tuple[Rect, Rect]         # n-tap ring in the n-well (base), tap 65/44
+    nsdm_base: tuple[Rect, Rect]
+    psdm_collector: tuple[Rect, Rect]   # outer edge = the cell's extent, inner edge = the n-well's
+    psdm_emitter: Rect
+    li_collector: tuple[Rect, Rect]
+    li_base: tuple[Rect, Rect]
+    li_emitter: Rect
+    met1_emitter: Rect          # the only met1 of the device (base and collector are contacted on li)
+    pnpid: Rect
+    boundary: Rect              # cell outline (Magic ignores its layer on input)
+    boundary_layer: tuple[int, int]
+    licon_collector: Rect
+    licon_collector_n: tuple[int, int]
+    licon_base: Rect
+    licon_base_n: tuple[int, int]
+    licon_emitter: Rect
+    licon_emitter_n: tuple[int, int]
+    mcon_emitter: Rect
+    mcon_emitter_n: tuple[int, int]
+    licon_pitch: float
+    mcon_pitch: float
+
+
+PNP_W3P40_GEOMETRY = PnpGeometry(
+    emitter=(1.65, 1.65, 5.05, 5.05),
+    nwell=(0.765, 0.765, 5.935, 5.935),
+    tap_collector=((0.13, 0.13, 6.57, 6.57), (0.635, 0.635, 6.065, 6.065)),
+    tap_base=((0.945, 0.945, 5.755, 5.755), (1.305, 1.305, 5.395, 5.395)),
+    nsdm_base=((0.805, 0.805, 5.895, 5.895), (1.435, 1.435, 5.265, 5.265)),
+    psdm_collector=((0.0, 0.0, 6.7, 6.7), (0.765, 0.765, 5.935, 5.935)),
+    psdm_emitter=(1.52, 1.52, 5.18, 5.18),
+    li_collector=((0.13, 0.13, 6.57, 6.57), (0.625, 0.625, 6.075, 6.075)),
+    li_base=((0.945, 0.945, 5.755, 5.755), (1.305, 1.305, 5.395, 5.395)),
+    li_emitter=(1.615, 1.615, 5.085, 5.085),
+    met1_emitter=(1.825, 1.825, 4.875, 4.875),
+    pnpid=(0.135, 0.135, 6.565, 6.565),
+    boundary=(0.13, 0.13, 6.57, 6.57),
+    boundary_layer=(236, 0),
+    licon_collector=(0.3, 0.29, 6.405, 6.395), licon_collector_n=(12, 13),
+    licon_base=(1.04, 1.04, 5.66, 5.66), licon_base_n=(9, 9),
+    licon_emitter=(1.92, 1.92, 4.79, 4.79), licon_emitter_n=(7, 7),
+    mcon_emitter=(1.98, 1.98, 4.65, 4.65), mcon_emitter_n=(6, 6),
+    licon_pitch=0.45, mcon_pitch=0.50,
+)
 
 GRID = 0.005  # um, manufacturing grid
 

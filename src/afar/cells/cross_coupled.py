@@ -10,7 +10,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from afar import pdk
-from afar.cells.devices import MimCap, Mos
+from afar.cells.devices import MimCap, Mos, WellTies
 
 
 @dataclass(frozen=True)
@@ -47,6 +47,8 @@ class CrossCoupledRectifier:
     storage: MimCap = field(default_factory=lambda: MimCap(w=25.0, l=25.0, count=8))
 
     PINS = ("RFP", "RFN", "VOUT", "VSS", "ISO")
+    # the NMOS pockets' deep n-wells (and their n-well rings) on ISO; the substrate taps on VSS
+    WELL_TIES = WellTies(substrate="VSS", deep_nwell="ISO")
 
     def __post_init__(self):
         if not isinstance(self.stages, int) or self.stages < 1:

@@ -54,3 +54,12 @@ class MimCap:
 
     def line(self, name: str, top: str, bottom: str) -> str:
         return f"X{name} {top} {bottom} {pdk.MIM_CAP} w={self.w:g} l={self.l:g} mult={self.count} m={self.count}"
+
+
+@dataclass(frozen=True)
+class WellTies:
+    """Where a block's substrate and deep n-wells are tied: pins of the cell, written once on its dataclass
+    (WELL_TIES) and held by the sign-off's well check (afar.signoff.wells). substrate None: the substrate must sit
+    on some pin of the cell (a lone device's body pin); deep_nwell None: the cell has no deep n-well."""
+    substrate: str | None = None
+    deep_nwell: str | None = None

@@ -26,7 +26,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from afar import pdk, spec
-from afar.cells.devices import Mos
+from afar.cells.devices import Mos, WellTies
 from afar.cells.limiter import CODES, TRIM_BITS, trim_levels
 from afar.cells.limiter_devices import Pnp, XhighRes
 
@@ -53,6 +53,8 @@ class PairClampLimiter:
     pnp: Pnp = field(default_factory=Pnp)
 
     PINS = ("VOUT", "VSS", "TRIM0", "TRIM1", "TRIM2")
+    # no deep n-well; the substrate (resistor field tap, nfet rings, the pnp's collector ring) on VSS
+    WELL_TIES = WellTies(substrate="VSS")
 
     # the clamp loop's slowest node is the OTA output O: about 46 MOhm (gds of M2 + MN2, 21.7 nS) on the shunt's
     # 0.56 pF (tt 27 C operating point at 1.82 V, code 4): 26 us open loop; the loop gain around VOUT (about

@@ -1,31 +1,23 @@
-"""Layout of the shunt Limiter (afar.cells.limiter).
+"""Routing helpers shared by the limiter layout (afar.layout.limiter_pair) and its tests.
 
-Floorplan, bottom to top:
-  device row   pnp | M1 (nfet_01v8_lvt, p-tap ring) | MD (foot diode, nfet_01v8_lvt) | trim switches bit 2, 1, 0 (pfet_01v8, own n-wells) | shunt
-  channel      one met2 track per net, 1 um pitch; block pins (met2) at the tracks' left ends
-  resistors    substrate tap column (VSS) | ladder serpentine (all units, VOUT .. F) | RPU serpentine
-Every device pin and resistor tap reaches its track by a met3 vertical (met1 -> met3 stack at the pin, met2 -> met3
-stack at the track); verticals are kept >= 1 um apart so no two nets' met3 or via pads touch.
+The first limiter's layout (draw_limiter, shunt_limiter) is retired from the flow by issue 17; its floorplan and these
+helpers carried over to the pair limiter:
+  device row   devices side by side, tops aligned at y = 0, DEV_GAP apart (_place)
+  channel      one met2 track per net, TRACK_PITCH apart, W2 wide; block pins (met2) at the tracks' left ends
+Every device pin and resistor tap reaches its track by a met3 vertical W3 wide (met1 -> met3 stack at the pin, met2 ->
+met3 stack at the track); verticals are kept >= V_SPACE apart so no two nets' met3 or via pads touch (_Router).
 """
 from __future__ import annotations
 
-
 import gdstk
 
-from afar.cells.limiter import TRIM_BITS, Limiter
-from afar.layout import limiter_prims as LP
-from afar.layout import primitives as P
-from afar.layout.geom import Box, pin, ports, rect, snap, strip_pins, via_stack
-from afar.layout.rectifier import BlockLayout
+from afar.layout.geom import Box, ports, rect, snap, strip_pins, via_stack
 
 TRACK_PITCH = 1.0
 W2 = 0.4
 W3 = 0.5
 V_SPACE = 0.9                      # min distance between met3 verticals (centre to centre)
 DEV_GAP = 3.5                      # between device bounding boxes (jog columns may use 1.2 um of it)
-TRACKS = ("VSS", "E", "F", "D", "A", "TRIM0", "TRIM1", "TRIM2", "G0", "G1", "G2", "VOUT")
-
-
 
 
 def _place(top: gdstk.Cell, cell: gdstk.Cell, dx: float, dy: float) -> tuple[dict[str, Box], Box]:
@@ -77,119 +69,3 @@ class _Router:
         rect(self.top, "met3", Box(x - W3 / 2, min(y, ty) - W3 / 2, x + W3 / 2, max(y, ty) + W3 / 2))
         via_stack(self.top, x, ty, "met2", "met3")
         self.span[net].append(x)
-
-
-def draw_limiter(cell: Limiter, name: str | None = None) -> BlockLayout:
-    name = name or cell.name
-    top = gdstk.Cell(name)
-    # ---- device row (tops aligned at y = 0)
-    devs = [
-        ("Q1", LP.pnp_w3p40(name + "_pnp")),
-        ("M1", P.nfet_01v8_lvt(cell.sense.w, cell.sense.l, cell.sense.fingers, name=name + "_m1")),
-    ]
-    if cell.foot is not None:
-        f = cell.foot
-        devs.append(("MD", P.nfet_01v8_lvt(f.w, f.l, f.fingers, name=name + "_md")))
-    for b in reversed(range(TRIM_BITS)):
-        s = cell.switch
-        devs.append((f"MSW{b}", LP.pfet_01v8(s.w, s.l, s.fingers, name=f"{name}_sw{b}")))
-    devs.append(("MS", LP.pfet_01v8(cell.shunt.w, cell.shunt.l, cell.shunt.fingers, name=name + "_ms")))
-    x = 0.0
-    placed = {}
-    for inst, c in devs:
-        bb = Box.of(c)
-        pp, pb = _place(top, c, x - bb.x0, -bb.y1)
-        placed[inst] = (pp, pb)
-        x = pb.x1 + DEV_GAP
-    dev_right = x - DEV_GAP
-    # ---- channel
-    y_ch = 1.5
-    track_y = {n: snap(y_ch + i * TRACK_PITCH) for i, n in enumerate(TRACKS)}
-    router = _Router(top, track_y)
-    # ---- resistor arrays
-    nodes = cell.ladder_nodes()
-    n_units = len(nodes)
-    taps = {0: "VOUT"}
-    for i, (_inst, _p, m) in enumerate(nodes):
-        if m in ("G2", "G1", "G0", "A", cell.bottom):
-            taps[i + 1] = m
-    lad, _ = LP.res_serpentine(cell.seg.l, taps, n_units, name + "_ladder")
-    rpu_units = cell.rpu_units
-    rpu, _ = LP.res_serpentine(cell.seg.l, {0: "VOUT", rpu_units: "D"}, rpu_units, name + "_rpu")
-    y_res = snap(track_y[TRACKS[-1]] + 2.0)
-    lb = Box.of(lad)
-    x_lad = 3.0
-    lp, lbb = _place(top, lad, x_lad - lb.x0, y_res - lb.y0)
-    rb = Box.of(rpu)
-    rp, rbb = _place(top, rpu, lbb.x1 + 3.0 - rb.x0, y_res - rb.y0)
-    imp = lbb  # the implant box is the ladder bbox
-    sub = LP.sub_tap(top, Box(imp.x0, imp.y0, imp.x1, imp.y1), None)
-    # ---- connections: resistor taps first (fixed x), then device pins
-    for pp in (lp, rp):
-        for net, b in pp.items():
-            router.connect(net, b, x=b.cx)
-    router.connect("VSS", sub, x=sub.cx, y=sub.y0 + 0.5)
-    q, qb = placed["Q1"]
-    router.connect("E", q["E"], jog=qb)
-    router.connect("VSS", q["B"], jog=qb)
-    router.connect("VSS", q["C"], jog=qb)
-    m1, mb = placed["M1"]
-    router.connect("D", m1["D"], jog=mb)
-    router.connect("A", m1["G"], jog=mb)
-    router.connect("E", m1["S"], jog=mb)
-    router.connect("VSS", m1["B"], jog=mb)
-    if cell.foot is not None:
-        md, mdb = placed["MD"]
-        router.connect("F", md["D"], jog=mdb)
-        router.connect("F", md["G"], jog=mdb)
-        router.connect("E", md["S"], jog=mdb)
-        router.connect("VSS", md["B"], jog=mdb)
-    ends = cell.group_ends()
-    for b in reversed(range(TRIM_BITS)):
-        sw, sb = placed[f"MSW{b}"]
-        hi, lo = ends[b]
-        router.connect(lo, sw["D"], jog=sb)
-        router.connect(f"TRIM{b}", sw["G"], jog=sb)
-        router.connect(hi, sw["S"], jog=sb)
-        router.connect("VOUT", sw["B"], jog=sb)
-    ms, msb = placed["MS"]
-    router.connect("VSS", ms["D"], jog=msb)
-    router.connect("D", ms["G"], jog=msb)
-    router.connect("VOUT", ms["S"], jog=msb)
-    router.connect("VOUT", ms["B"], jog=msb)
-    # ---- tracks and block pins (met2, left ends)
-    x_left = -2.0
-    pins = {}
-    for net, y in track_y.items():
-        xs = router.span[net]
-        if not xs:
-            continue
-        x0 = x_left if net in cell.PINS else min(xs)
-        rect(top, "met2", Box(x0 - W2 / 2, y - W2 / 2, max(xs) + W2 / 2, y + W2 / 2))
-        if net in cell.PINS:
-            pins[net] = ("met2", Box(x_left - W2 / 2, y - W2 / 2, x_left + 0.8, y + W2 / 2))
-    top.flatten()
-    for net, (metal, box) in pins.items():
-        pin(top, metal, box, net)
-    return BlockLayout(top, pins)
-
-
-if __name__ == "__main__":      # python -m afar.layout.limiter [outdir]: GDS + LEF + sign-off summary
-    import sys
-    from pathlib import Path
-
-    from afar.layout.lef import lef
-    from afar.signoff.check import signoff
-
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/limiter/block").resolve()
-    lim = Limiter()
-    block = lim.gds()
-    res = signoff(block.cell, lim.spice(), out, schematic_cell=lim.name)
-    text = lef(block.cell, block.pins, lim.PINS)
-    (out / f"{block.cell.name}.lef").write_text(text)
-    views = Path(__file__).resolve().parents[3] / "views"
-    views.mkdir(exist_ok=True)
-    (views / f"{block.cell.name}.lef").write_text(text)
-    print(res)
-    print(f"area {block.bbox.w:.3f} x {block.bbox.h:.3f} um = {block.area_um2 / 1e6:.5f} mm2")
-    sys.exit(0 if res.clean else 1)          # a block that is not clean fails its step

@@ -43,7 +43,7 @@ def draw_limiter_pair(cell: PairClampLimiter, name: str | None = None) -> BlockL
     # ---- device row (tops aligned at y = 0)
     pr, mi, ta, sh, sw = cell.pair, cell.mirror, cell.tail, cell.shunt, cell.switch
     devs = [
-        ("Q1", LP.pnp_w3p40(name + "_pnp")),
+        ("Q1", LP.pnp_w3p40_wired(name + "_pnp")),     # the kit's W3p40L3p40 geometry, met1 on B and C
         ("M1", P.pfet_01v8_lvt(pr.w, pr.l, cell.pair_ratio, name=name + "_m1", fit_ring=True)),
         ("M2", P.pfet_01v8_lvt(pr.w, pr.l, 1, name=name + "_m2", fit_ring=True)),
         ("MN1", P.nfet_01v8_lvt(mi.w, mi.l, mi.fingers, name=name + "_mn1", fit_ring=True)),
@@ -136,7 +136,7 @@ if __name__ == "__main__":      # python -m afar.layout.limiter_pair [outdir]: G
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/limiter_pair/block").resolve()
     lim = PairClampLimiter()
     block = lim.gds()
-    res = signoff(block.cell, lim.spice(), out, schematic_cell=lim.name)
+    res = signoff(block.cell, lim.spice(), out, schematic_cell=lim.name, ties=lim.WELL_TIES)
     text = lef(block.cell, block.pins, lim.PINS)
     (out / f"{block.cell.name}.lef").write_text(text)
     views = Path(__file__).resolve().parents[3] / "views"

@@ -5,6 +5,11 @@ res_xhigh_po_0p69 (NOTES section 1): poly 0.69 wide; the body is the 66/13 (poly
 2.16 um of poly beyond the body, each with one 0.19 x 2.0 um licon slot under a 0.35 um li strip; URPM, PSDM and
 NPC drawn as one rectangle around the whole resistor (missing NPC or 66/13 silently drops the device, missing URPM
 gives res_generic_po: checked by the extracted device list, not by DRC).
+
+pnp_05v5_W3p40L3p40: Magic names the device from its emitter area alone, while the kit's model describes the kit's
+fixed layout; pnp_w3p40 draws every layer of that layout to the kit's extents (pdk.PNP_W3P40_GEOMETRY, measured from
+the kit's GDS; tests/test_pnp_geometry.py compares the two layer by layer), and pnp_w3p40_wired adds the met1 access
+the block needs to its li-only base and collector rings.
 """
 from __future__ import annotations
 
@@ -12,7 +17,7 @@ import gdstk
 
 from afar import pdk
 from afar.layout import primitives as P
-from afar.layout.geom import R, Box, cuts, pin, rect, snap
+from afar.layout.geom import R, Box, cuts, pin, rect, snap, snap_down, strip_pins
 
 RW = R["xhrpoly.w"]
 HEAD = R["xhrpoly.head"]
@@ -40,16 +45,6 @@ def _implants(cell: gdstk.Cell, body: Box) -> Box:
     for lay in ("urpm", "psdm", "npc"):
         rect(cell, lay, outer)
     return outer
-
-
-def _ring_inner(inner: Box, min_grow: float) -> Box:
-    """Grow `inner` by at least min_grow so that a tap ring's licon rows leave >= 0.1 um at the corners
-    (side length = 0.37 + k * 0.34: the cut array is centred with 0.1 um to spare at each end)."""
-    pitch, base = R["licon.1"] + R["licon.2"], R["licon.1"] + 0.2
-    side = max(inner.w, inner.h) + 2 * min_grow
-    k = -(-(side - base) // pitch)
-    target = base + k * pitch
-    return Box(inner.cx - target / 2, inner.cy - target / 2, inner.cx + target / 2, inner.cy + target / 2)
 
 
 def _li_mcon_pad(cell: gdstk.Cell, li: Box, at_top: bool) -> Box:
@@ -119,24 +114,120 @@ def res_serpentine(l: float, taps: dict[int, str], n: int, name: str,
     return cell, pads
 
 
+def _pnp_ring(cell: gdstk.Cell, name: str, ring: tuple[pdk.Rect, pdk.Rect]) -> Box:
+    """A square ring on layer `name` between the outer and inner box of `ring` (bottom and top sides full width,
+    left and right sides between them); returns the outer box."""
+    outer, inner = Box(*ring[0]), Box(*ring[1])
+    if not (outer.x0 < inner.x0 and outer.y0 < inner.y0 and inner.x1 < outer.x1 and inner.y1 < outer.y1):
+        raise ValueError(f"{cell.name}: {name} ring inner {inner} is not inside its outer {outer}")
+    rect(cell, name, Box(outer.x0, outer.y0, outer.x1, inner.y0))
+    rect(cell, name, Box(outer.x0, inner.y1, outer.x1, outer.y1))
+    rect(cell, name, Box(outer.x0, inner.y0, inner.x0, inner.y1))
+    rect(cell, name, Box(inner.x1, inner.y0, outer.x1, inner.y1))
+    return outer
+
+
+def _cut_line(cell: gdstk.Cell, name: str, x0: float, y0: float, n: int, size: float, pitch: float,
+              along_x: bool) -> list[Box]:
+    step = (pitch, 0.0) if along_x else (0.0, pitch)
+    return [rect(cell, name, Box(x0 + i * step[0], y0 + i * step[1], x0 + i * step[0] + size, y0 + i * step[1] + size))
+            for i in range(n)]
+
+
+def _span(n: int, size: float, pitch: float) -> float:
+    return round((n - 1) * pitch + size, 3)
+
+
+def _cut_grid(cell: gdstk.Cell, name: str, extent: pdk.Rect, n: tuple[int, int], size: float, space: float,
+              pitch: float) -> list[Box]:
+    """An nx x ny array of size x size cuts at `pitch` filling `extent` exactly (its first and last cuts on its
+    edges): ValueError when the counts, pitch and extent disagree or the cuts would be closer than `space`."""
+    ext = Box(*extent)
+    if pitch - size < space - 1e-9 or abs(_span(n[0], size, pitch) - ext.w) > 1e-6 \
+            or abs(_span(n[1], size, pitch) - ext.h) > 1e-6:
+        raise ValueError(f"{cell.name}: {name} array {n} at pitch {pitch} does not fill {ext} legally")
+    return [c for j in range(n[1]) for c in _cut_line(cell, name, ext.x0, ext.y0 + j * pitch, n[0], size, pitch, True)]
+
+
+def _ring_cuts(cell: gdstk.Cell, name: str, extent: pdk.Rect, n: tuple[int, int], size: float, space: float,
+               pitch: float) -> list[Box]:
+    """Cuts on the four sides of a ring whose cut extent is `extent`: a row of n[0] cuts along the bottom and top
+    edges of the extent, a column of n[1] cuts along its left and right edges, each centred on its side (on grid).
+    ValueError when a side does not hold its cuts or a row end comes within `space` of a column."""
+    ext = Box(*extent)
+    row, col = _span(n[0], size, pitch), _span(n[1], size, pitch)
+    x0, y0 = snap_down(ext.cx - row / 2), snap_down(ext.cy - col / 2)
+    if pitch - size < space - 1e-9 or x0 - (ext.x0 + size) < space - 1e-9 or (ext.x1 - size) - (x0 + row) < space - 1e-9 \
+            or y0 < ext.y0 - 1e-9 or y0 + col > ext.y1 + 1e-9:
+        raise ValueError(f"{cell.name}: {name} ring cuts {n} at pitch {pitch} do not fit {ext} legally")
+    out = []
+    for y in (ext.y0, ext.y1 - size):
+        out += _cut_line(cell, name, x0, y, n[0], size, pitch, True)
+    for x in (ext.x0, ext.x1 - size):
+        out += _cut_line(cell, name, x, y0, n[1], size, pitch, False)
+    return out
+
+
 def pnp_w3p40(name: str = "pnp_05v5_w3p40") -> gdstk.Cell:
-    """Vertical pnp: 3.4 x 3.4 p+ emitter (pin E), n-well base with an n-tap ring (pin B), p-tap collector ring
-    on the substrate (pin C), PNPID over everything."""
+    """The kit's pnp_05v5_W3p40L3p40 (pdk.PNP) drawn by our code to the kit's geometry (pdk.PNP_W3P40_GEOMETRY,
+    in the kit cell's frame): every layer the kit's device draws, with the kit's extents, and nothing else. p+ emitter
+    (met1 pin E on its met1), n-well base with its n-tap ring, p-tap collector ring on the substrate, PNPID. Base and
+    collector are contacted on li only, as in the kit's device: li pins B and C on the top sides of their rings
+    (pnp_w3p40_wired adds their met1 access)."""
+    g = pdk.PNP_W3P40_GEOMETRY
+    em = Box(*g.emitter)
+    if em.w != R["pnp.emitter"] or em.h != R["pnp.emitter"]:
+        raise ValueError(f"{name}: emitter {em.w} x {em.h} um is not the {pdk.PNP} emitter {R['pnp.emitter']} um")
     cell = gdstk.Cell(name)
-    e = R["pnp.emitter"]
-    em = rect(cell, "diff", Box(0, 0, e, e))
-    rect(cell, "psdm", em.grow(R["nsd.5a"]))
-    cuts(cell, "licon", em.grow(-R["licon.5a"] - 0.06), R["licon.1"], R["licon.2"] + 0.1)
-    rect(cell, "li", em.grow(-0.05))
-    cuts(cell, "mcon", em.grow(-0.3), R["ct.1"], R["ct.2"] + 0.2)
-    m1 = rect(cell, "met1", em.grow(-0.2))
+    rect(cell, "diff", em)
+    rect(cell, "nwell", Box(*g.nwell))
+    _pnp_ring(cell, "tap", g.tap_collector)
+    _pnp_ring(cell, "tap", g.tap_base)
+    _pnp_ring(cell, "nsdm", g.nsdm_base)
+    _pnp_ring(cell, "psdm", g.psdm_collector)
+    rect(cell, "psdm", Box(*g.psdm_emitter))
+    c_li = _pnp_ring(cell, "li", g.li_collector)
+    b_li = _pnp_ring(cell, "li", g.li_base)
+    rect(cell, "li", Box(*g.li_emitter))
+    lic, ls = R["licon.1"], R["licon.2"]
+    _ring_cuts(cell, "licon", g.licon_collector, g.licon_collector_n, lic, ls, g.licon_pitch)
+    _ring_cuts(cell, "licon", g.licon_base, g.licon_base_n, lic, ls, g.licon_pitch)
+    _cut_grid(cell, "licon", g.licon_emitter, g.licon_emitter_n, lic, ls, g.licon_pitch)
+    _cut_grid(cell, "mcon", g.mcon_emitter, g.mcon_emitter_n, R["ct.1"], R["ct.2"], g.mcon_pitch)
+    m1 = rect(cell, "met1", Box(*g.met1_emitter))
+    rect(cell, "pnpid", Box(*g.pnpid))
+    bd = Box(*g.boundary)
+    cell.add(gdstk.rectangle((bd.x0, bd.y0), (bd.x1, bd.y1), layer=g.boundary_layer[0], datatype=g.boundary_layer[1]))
     pin(cell, "met1", m1, "E")
-    base_in = _ring_inner(em, 0.6)
-    base_out = P.tap_ring(cell, base_in, "nsdm", "B")
-    nw = rect(cell, "nwell", base_out.grow(R["difftap.10"] + 0.07))
-    coll_in = _ring_inner(nw, R["difftap.11"] + R["nsd.5a"] + 0.1)
-    coll_out = P.tap_ring(cell, coll_in, "psdm", "C")
-    rect(cell, "pnpid", coll_out.grow(0.1))
+    b_in, c_in = Box(*g.li_base[1]), Box(*g.li_collector[1])
+    pin(cell, "li", Box(b_in.x0, b_in.y1, b_in.x1, b_li.y1), "B")
+    pin(cell, "li", Box(c_in.x0, c_in.y1, c_in.x1, c_li.y1), "C")
+    return cell
+
+
+PNP_M1_W = 0.29          # met1 strip over an mcon row on a ring's li: ct.1 + 2 * met1.5 (met1.4 at the row's ends)
+
+
+def pnp_w3p40_wired(name: str = "pnp_05v5_w3p40_wired") -> gdstk.Cell:
+    """pnp_w3p40 (pins stripped, flattened in as it is) with met1 access to its li-only base and collector: on the top
+    side of each ring, a row of mcon on the ring's li under a met1 strip, both inside the ring's li side; met1 pins
+    E (the emitter's met1), B and C (the strips)."""
+    g = pdk.PNP_W3P40_GEOMETRY
+    dev = strip_pins(pnp_w3p40(name + "_dev"))
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(dev))
+    pins = {"E": rect(cell, "met1", Box(*g.met1_emitter))}
+    for net, ring in (("B", g.li_base), ("C", g.li_collector)):
+        outer, inner = Box(*ring[0]), Box(*ring[1])
+        cy = snap((inner.y1 + outer.y1) / 2)
+        strip = Box(inner.x0, cy - PNP_M1_W / 2, inner.x1, cy + PNP_M1_W / 2)
+        if strip.y0 - inner.y1 < -1e-9 or outer.y1 - strip.y1 < -1e-9:
+            raise ValueError(f"{name}: met1 strip {strip} of {net} leaves its li ring side {inner.y1}..{outer.y1}")
+        cuts(cell, "mcon", strip.grow(-R["met1.5"]), R["ct.1"], R["ct.2"])
+        pins[net] = rect(cell, "met1", strip)
+    cell.flatten()                   # one flat cell, as the block holds it (the sign-off's well check reads flat cells)
+    for net, box in pins.items():
+        pin(cell, "met1", box, net)
     return cell
 
 

@@ -343,7 +343,7 @@ if __name__ == "__main__":      # python -m afar.layout.rectifier [outdir]: GDS 
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/block").resolve()
     rect_cell = CrossCoupledRectifier()
     block = rect_cell.gds()
-    res = signoff(block.cell, rect_cell.spice(), out, schematic_cell=rect_cell.name)
+    res = signoff(block.cell, rect_cell.spice(), out, schematic_cell=rect_cell.name, ties=rect_cell.WELL_TIES)
     (out / f"{block.cell.name}.lef").write_text(lef(block.cell, block.pins, rect_cell.PINS))
     print(res)
     print(f"area {block.bbox.w:.3f} x {block.bbox.h:.3f} um = {block.area_um2 / 1e6:.5f} mm2")

@@ -9,7 +9,8 @@ Tester routine (trim_code): force I_CLAMP into VOUT with the TRIM pins at a code
 rises monotonically with the code, so a binary search over the 8 codes (3 measurements) brackets the target and
 the closer of the two bracketing codes is kept (at most 4 measurements per die).
 
-python -m afar.limiter.calibrate [n_dies]   -> build/results/limiter_mc.json and a summary on stdout.
+python -m afar.limiter.calibrate [n_dies]   -> build/results/limiter_pair_mc.json (and limiter_pair_mc_breakdown.json)
+and a summary on stdout, for the pair limiter (shunt_limiter_pair).
 """
 from __future__ import annotations
 
@@ -22,7 +23,8 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches.characterise import save_dicts
 from afar.benches.runner import BUILD
-from afar.cells.limiter import CODES, Limiter
+from afar.cells.limiter import CODES
+from afar.cells.limiter_pair import PairClampLimiter
 from afar.limiter import dc
 
 SEED0 = 1001
@@ -75,16 +77,16 @@ def clamp_table(curves: dict[int, dc.Curve], i_clamp: float = dc.I_CLAMP) -> dic
     return {c: curves[c].v_at(i_clamp) for c in sorted(curves)}
 
 
-def nominal(cell: Limiter = Limiter(), corner: pdk.Corner = pdk.TT) -> dict[int, float]:
+def nominal(cell: PairClampLimiter = PairClampLimiter(), corner: pdk.Corner = pdk.TT) -> dict[int, float]:
     return clamp_table(dc.run(cell, corner=corner))
 
 
-def nominal_code(cell: Limiter = Limiter()) -> int:
+def nominal_code(cell: PairClampLimiter = PairClampLimiter()) -> int:
     v = nominal(cell)
     return trim_code(lambda c: v[c])[0]
 
 
-def run_mc(n: int = N_DIES, cell: Limiter = Limiter(), seed0: int = SEED0) -> dict:
+def run_mc(n: int = N_DIES, cell: PairClampLimiter = PairClampLimiter(), seed0: int = SEED0) -> dict:
     seeds = list(range(seed0, seed0 + n))
     dies = dc.run_many(cell, seeds=seeds)
     rows = []
@@ -137,7 +139,7 @@ BREAKDOWN = {"kit_pr": "kit mc section only (MC_PR_SWITCH=1, MC_MM_SWITCH=0)",
              "both": "kit mismatch + the process sigmas of dc.KIT_PROCESS_VARY (the calibration's setting)"}
 
 
-def variation_breakdown(cell: Limiter = Limiter(), code: int = 4, seeds=range(1001, 1013)) -> dict:
+def variation_breakdown(cell: PairClampLimiter = PairClampLimiter(), code: int = 4, seeds=range(1001, 1013)) -> dict:
     """Clamp voltage (tt models of the mc section, 27 C, one code) over the same seeds with each variation source
     switched on alone: shows what the kit's `mc` section varies in ngspice by itself."""
     from afar.benches.runner import Deck, run_deck
@@ -158,24 +160,22 @@ def variation_breakdown(cell: Limiter = Limiter(), code: int = 4, seeds=range(10
     return out
 
 
-def save(summary: dict, name: str = "limiter_mc") -> os.PathLike:
+def save(summary: dict, name: str = "limiter_pair_mc") -> os.PathLike:
     return save_dicts(summary, name)
 
 
-def load(name: str = "limiter_mc") -> dict:
+def load(name: str = "limiter_pair_mc") -> dict:
     return json.loads((RESULTS / f"{name}.json").read_text())
 
 
 if __name__ == "__main__":
     import argparse
 
-    from afar.cells.limiter_pair import PairClampLimiter
-    ap = argparse.ArgumentParser(description="limiter Monte Carlo trim calibration")
+    ap = argparse.ArgumentParser(description="limiter Monte Carlo trim calibration (shunt_limiter_pair)")
     ap.add_argument("n", nargs="?", type=int, default=N_DIES)
-    ap.add_argument("--cell", default="first", choices=("first", "pair"), help="limiter topology")
     args = ap.parse_args()
     n = args.n
-    cell, prefix = (Limiter(), "limiter") if args.cell == "first" else (PairClampLimiter(), "limiter_pair")
+    cell, prefix = PairClampLimiter(), "limiter_pair"
     s = run_mc(n, cell)
     path = save(s, f"{prefix}_mc")
     bd = variation_breakdown(cell, code=s["nominal_code"])

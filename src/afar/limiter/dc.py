@@ -16,7 +16,8 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches.runner import Deck, SimulationError, run_deck, run_parallel
 from afar.benches.connect import instance
-from afar.cells.limiter import CODES, Limiter, trim_levels
+from afar.cells.limiter import CODES, trim_levels
+from afar.cells.limiter_pair import PairClampLimiter
 
 TRIM_HIGH = 1.8          # V, static logic level of a TRIM pin at 1
 # The bench's node for each port of the limiter under test (by name: afar.benches.connect.instance)
@@ -54,7 +55,8 @@ class Curve:
         return float(np.interp(volts, self.v, self.i))
 
 
-# What the kit's ngspice `mc` section varies for these devices (checked on this cell, code 4, 12 seeds, 27 C):
+# What the kit's ngspice `mc` section varies for these devices (checked on the first limiter, code 4, 12 seeds,
+# 27 C; that cell is retired by issue 17, its study is reports/limiter.md):
 # - mismatch: `.param MC_MM_SWITCH=1` after the .lib line does override the section's 0 (ngspice keeps the last
 #   .param); the kit's own per-device AGAUSS mismatch (delvto of the fets, rbody of res_xhigh_po, is/bf of the
 #   pnp) then gives a clamp sigma of 4.7 mV. This is the kit's real mismatch, used as it is.
@@ -88,8 +90,9 @@ def process_params(seed: int) -> list[str]:
     return [f".param {name}={value:.6g}" for name, value in process_draws(seed).items()]
 
 
-def deck_text(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
-              codes=CODES, mismatch: bool = True, process: bool = True, v_step: float = V_STEP) -> str:
+def deck_text(cell: PairClampLimiter, corner: pdk.Corner | None = None, seed: int | None = None,
+              netlist: str | None = None, codes=CODES, mismatch: bool = True, process: bool = True,
+              v_step: float = V_STEP) -> str:
     netlist = netlist if netlist is not None else cell.spice(merged=True)
     lines = [f"* {cell.name} DC clamp {'seed %d' % seed if seed is not None else corner.name}"]
     if seed is not None:
@@ -141,8 +144,9 @@ def read_curve(path: Path, code: int, v_step: float = V_STEP) -> Curve:
     return Curve(code, d[:, 0], d[:, 1])
 
 
-def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None, netlist: str | None = None,
-        codes=CODES, mismatch: bool = True, process: bool = True, v_step: float = V_STEP) -> dict[int, Curve]:
+def run(cell: PairClampLimiter, corner: pdk.Corner | None = None, seed: int | None = None,
+        netlist: str | None = None, codes=CODES, mismatch: bool = True, process: bool = True,
+        v_step: float = V_STEP) -> dict[int, Curve]:
     if not 0.001 <= v_step <= 0.05:
         raise ValueError(f"dc.v_step={v_step}: must lie in 1..50 mV")
     label = f"{cell.name} dc " + (f"seed {seed}" if seed is not None else corner.name)
@@ -154,7 +158,7 @@ def run(cell: Limiter, corner: pdk.Corner | None = None, seed: int | None = None
     return out
 
 
-def run_many(cell: Limiter, corners=(), seeds=(), netlist: str | None = None, codes=CODES):
+def run_many(cell: PairClampLimiter, corners=(), seeds=(), netlist: str | None = None, codes=CODES):
     jobs = [("corner", c) for c in corners] + [("seed", s) for s in seeds]
 
     def one(job):

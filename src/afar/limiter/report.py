@@ -1,7 +1,10 @@
-"""Report generator: reports/limiter.md + PNGs from the saved results (build/results) and cached DC runs.
+"""Report generator: reports/limiter_pair.md + PNGs from the saved results (build/results) and cached DC runs.
 
-python -m afar.limiter.report   (after `python -m afar.limiter.calibrate`, `python -m afar.limiter.system`
-and `python -m afar.layout.limiter`)
+python -m afar.limiter.report   (after `python -m afar.layout.limiter_pair`, `python -m afar.limiter.calibrate`,
+`python -m afar.limiter.system` and `python -m afar.limiter.stability --candidates`)
+
+The limiter is the pair limiter (shunt_limiter_pair). The first topology (shunt_limiter) is retired from the flow by
+issue 17: reports/limiter.md, which this module wrote for it, is kept as the study that led to the pair limiter.
 """
 from __future__ import annotations
 
@@ -18,15 +21,13 @@ import numpy as np  # noqa: E402
 from afar import pdk, spec  # noqa: E402
 from afar.benches.rectifier_tran import LOAD_OHMS  # noqa: E402
 from afar.benches.runner import BUILD  # noqa: E402
-from afar.cells.limiter import CODES, Limiter  # noqa: E402
+from afar.cells.limiter import CODES  # noqa: E402
 from afar.cells.limiter_pair import PairClampLimiter  # noqa: E402
 from afar.limiter import calibrate, dc, system  # noqa: E402
 
 REPORTS = Path(__file__).resolve().parents[3] / "reports"
-# per limiter topology: report/figure prefix, results prefix, sign-off folder
-NAMES = {"first": dict(cls=Limiter, prefix="limiter", block=BUILD / "limiter" / "block", layout="afar.layout.limiter"),
-         "pair": dict(cls=PairClampLimiter, prefix="limiter_pair", block=BUILD / "limiter_pair" / "block",
-                      layout="afar.layout.limiter_pair")}
+# report/figure and results prefix, sign-off folder, layout module of the limiter
+PREFIX, BLOCK, LAYOUT = "limiter_pair", BUILD / "limiter_pair" / "block", "afar.layout.limiter_pair"
 # the spec's corners: tt over the spec temperatures, the other spec corners, and every characterised process at 27 C
 TEMP_CORNERS = tuple(pdk.Corner("tt", t) for t in sorted({c.temp_c for c in spec.corners("spec")}))
 PROCESS_CORNERS = tuple(c for c in spec.corners("spec") if c != pdk.TT)
@@ -148,71 +149,37 @@ def fig_layout(limiter, path: Path) -> None:
 
 
 def circuit_text(cell) -> list[str]:
-    if isinstance(cell, PairClampLimiter):
-        return [
-            "- Ladder of res_xhigh_po_0p69 units (L = %g um each, %d units at code 0): VOUT - trim groups (bit2 %d, "
-            "bit1 %d, bit0 %d units, each shorted by a pfet_01v8 switch when its TRIM pin is low) - %d units - N - %d "
-            "units - A - %d units - A2 - %d units - E; RG = %d units from N to VSS."
-            % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units, 2 * cell.lsb_units, cell.lsb_units, cell.n_top,
-               cell.n_mid, cell.n_x, cell.n_bot, cell.rg_units),
-            "- Reference: Q1 pnp_05v5_W3p40L3p40 (emitter E, base and collector VSS) holds E at VEB; RG draws about "
-            "N/RG through the upper ladder R1a, which multiplies VEB by alpha = 1 + R1a/RG (%.2f at code 4). "
-            "Threshold, by hand: VOUT = alpha N + (R1a/R_x) X with N = E + X (R_mid + R_x + R_bot)/R_x, where the "
-            "comparator forces X = V(A) - V(A2) = n VT ln(%d), a PTAT delta-VGS. A VEB multiplied by about 1.4 "
-            "extrapolates to about 1.8 V at 0 K, so the clamp is flat near the %g V target (the first cell's F "
-            "extrapolates to 2.3 V and falls 2.2 mV/K)." % (cell.alpha(4), cell.pair_ratio, dc.V_TARGET),
-            "- Comparator: pfet_01v8_lvt pair, M1 %d x %g/%g (gate A) and M2 1 x %g/%g (gate A2), bodies on their "
-            "common source S; nfet_01v8_lvt mirror %g/%g (diode on M1's side); pfet_01v8 tail %g/%g from VOUT with its "
-            "gate at E (nearly off at %g V). Its input signal is the full delta-VGS (about 0.15 V), so an offset "
-            "reaches VOUT times about 8, not times 50 as in the delta-VEB comparator of docs/limiter-tempco-study.md."
-            % (cell.pair_ratio, cell.pair.w, cell.pair.l, cell.pair.w, cell.pair.l, cell.mirror.w, cell.mirror.l,
-               cell.tail.w, cell.tail.l, dc.V_INVISIBLE),
-            "- Shunt: nfet_01v8_lvt %d x %g/%g (drain VOUT, gate O = M2's drain): fail-safe, with VOUT too low for "
-            "the tail or the mirror, M2 and MN2 leave O low and the shunt off." % (cell.shunt.fingers, cell.shunt.w,
-                                                                                 cell.shunt.l),
-            "- Voltage stress: every device sits between VOUT and VSS, so no terminal pair exceeds VOUT."]
     return [
-         "- Ladder of res_xhigh_po_0p69 units (L = %g um each, %d units at code 0): VOUT - trim groups "
-         "(bit2 %d, bit1 %d, bit0 %d units, each shorted by a pfet_01v8 switch when its TRIM pin is low) - "
-         "%d units - tap A - %d units - F." % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units,
-                                               2 * cell.lsb_units, cell.lsb_units, cell.n_top, cell.n_bot),
-         "- Foot: MD = nfet_01v8_lvt %d x %g/%g, diode-connected (drain and gate F, source E), carries the ladder "
-         "current into the pnp_05v5_W3p40L3p40 Q1 (emitter E, base and collector VSS): F = VEB(Q1) + VGS(MD), "
-         "both CTAT." % (cell.foot.fingers, cell.foot.w, cell.foot.l),
-         "- Sense: M1 = nfet_01v8_lvt W=%g L=%g (gate A, source E, same source and body as MD). Both run in weak "
-         "inversion, so the sense condition V(A) - V(F) = VGS(M1) - VGS(MD) = n VT ln(M) is a PTAT delta-VGS "
-         "(M = current-density ratio, about 10^3; common Vth shifts cancel). Threshold VOUT_th = F + n VT ln(M) / k, "
-         "k = R(A..F)/R(VOUT..F) about 0.3: the PTAT term times 1/k offsets most of the CTAT foot. (The previous "
-         "reference, VEB + VGS(M1)/k with both terms CTAT, fell 3.2 mV/K.)"
-         % (cell.sense.w_total, cell.sense.l),
-         "- M1 pulls the shunt gate D down against RPU (%d units, VOUT..D); the shunt is pfet_01v8 %d x %g/%g "
-         "(source VOUT, drain VSS)." % (cell.rpu_units, cell.shunt.fingers, cell.shunt.w, cell.shunt.l),
-         "- Voltage stress: every device sits between VOUT and VSS, so no terminal pair exceeds VOUT "
-         f"(<= {spec.row('vout_max_0dbm').max:g} V once clamped; 1.8 V devices)."]
+        "- Ladder of res_xhigh_po_0p69 units (L = %g um each, %d units at code 0): VOUT - trim groups (bit2 %d, "
+        "bit1 %d, bit0 %d units, each shorted by a pfet_01v8 switch when its TRIM pin is low) - %d units - N - %d "
+        "units - A - %d units - A2 - %d units - E; RG = %d units from N to VSS."
+        % (cell.seg.l, cell.ladder_units(0), 4 * cell.lsb_units, 2 * cell.lsb_units, cell.lsb_units, cell.n_top,
+           cell.n_mid, cell.n_x, cell.n_bot, cell.rg_units),
+        "- Reference: Q1 pnp_05v5_W3p40L3p40 (emitter E, base and collector VSS) holds E at VEB; RG draws about "
+        "N/RG through the upper ladder R1a, which multiplies VEB by alpha = 1 + R1a/RG (%.2f at code 4). "
+        "Threshold, by hand: VOUT = alpha N + (R1a/R_x) X with N = E + X (R_mid + R_x + R_bot)/R_x, where the "
+        "comparator forces X = V(A) - V(A2) = n VT ln(%d), a PTAT delta-VGS. A VEB multiplied by about 1.4 "
+        "extrapolates to about 1.8 V at 0 K, so the clamp is flat near the %g V target (the first cell's F "
+        "extrapolates to 2.3 V and falls 2.2 mV/K)." % (cell.alpha(4), cell.pair_ratio, dc.V_TARGET),
+        "- Comparator: pfet_01v8_lvt pair, M1 %d x %g/%g (gate A) and M2 1 x %g/%g (gate A2), bodies on their "
+        "common source S; nfet_01v8_lvt mirror %g/%g (diode on M1's side); pfet_01v8 tail %g/%g from VOUT with its "
+        "gate at E (nearly off at %g V). Its input signal is the full delta-VGS (about 0.15 V), so an offset "
+        "reaches VOUT times about 8, not times 50 as in the delta-VEB comparator of docs/limiter-tempco-study.md."
+        % (cell.pair_ratio, cell.pair.w, cell.pair.l, cell.pair.w, cell.pair.l, cell.mirror.w, cell.mirror.l,
+           cell.tail.w, cell.tail.l, dc.V_INVISIBLE),
+        "- Shunt: nfet_01v8_lvt %d x %g/%g (drain VOUT, gate O = M2's drain): fail-safe, with VOUT too low for "
+        "the tail or the mirror, M2 and MN2 leave O low and the shunt off." % (cell.shunt.fingers, cell.shunt.w,
+                                                                             cell.shunt.l),
+        "- Voltage stress: every device sits between VOUT and VSS, so no terminal pair exceeds VOUT."]
 
 
 def open_points_text(cell) -> list[str]:
-    if isinstance(cell, PairClampLimiter):
-        return ["- Trim steps are nearly equal (the trim groups sit in R1a): the residual after trim is at most half "
-                "a step, about 15 mV.",
-                "- The clamp loop is under-damped at clamp onset (load-step table above): a 2 pF Miller capacitor from the "
-                "comparator output O to VOUT (across the shunt) removes the ringing and cuts the first excursion about "
-                "fivefold in the schematic study; it is not in the cell or the layout yet (next revision, then the "
-                "system points again)."]
-    return [
-          "- Temperature history: the pnp-only reference before this one fell 3.2 mV/K.",
-          "- Trim steps grow with the code: the residual after trim is at most half the local step.",
-          "- Why the cold corner fails, by hand: the threshold is F + dVGS/k with dVGS PTAT, so its slope is about "
-          "(VOUT - Vx)/T, where Vx (about 2.3 V) is the 0 K extrapolation of F = VEB + VGS(MD); at a "
-          f"{dc.V_TARGET:g} V clamp "
-          "no choice of k or of the dVGS ratio makes it flat (checked: sense device and ladder split variants, a "
-          "body-tied pair, a wider shunt and a larger RPU all stay at -1.8..-2.3 mV/K at 300 uA). A flat clamp "
-          "needs a reference without the MOS threshold in it: docs/limiter-tempco-study.md (a bandgap-style "
-          "comparator, DC only: 9.4 mV spread over tt/ss/ff x -20..85 C at code 4, but 159 mV untrimmed Monte Carlo "
-          "sigma, beyond the trim range) is the next step, not yet a cell.",
-          "- Monte Carlo: the untrimmed sigma is larger than with the previous reference (F carries the absolute "
-          "Vth of MD and VEB; the delta-VGS gain 1/k amplifies M1/MD mismatch); the trim still brings every die "
-          "within the limit."]
+    return ["- Trim steps are nearly equal (the trim groups sit in R1a): the residual after trim is at most half "
+            "a step, about 15 mV.",
+            "- The clamp loop is under-damped at clamp onset (load-step table above): a 2 pF Miller capacitor from the "
+            "comparator output O to VOUT (across the shunt) removes the ringing and cuts the first excursion about "
+            "fivefold in the schematic study; it is not in the cell or the layout yet (next revision, then the "
+            "system points again)."]
 
 
 def _damping_verdict(rows) -> str:
@@ -254,10 +221,9 @@ def stability_section(pre: str) -> list[str]:
     return L
 
 
-def main(key: str = "first") -> Path:
+def main() -> Path:
     REPORTS.mkdir(exist_ok=True)
-    cfg = NAMES[key]
-    cell, pre = cfg["cls"](), cfg["prefix"]
+    cell, pre = PairClampLimiter(), PREFIX
     corners = TEMP_CORNERS + PROCESS_CORNERS + TRIM_CORNERS
     corners += tuple(c for c in (pdk.Corner(p, t) for p in DIE_PROCESSES for t in DIE_TEMPS)
                      if c.name not in {k.name for k in corners})
@@ -275,13 +241,13 @@ def main(key: str = "first") -> Path:
         if (BUILD / "results" / f"{pre}_system.json").is_file() else []
     if sysrows:
         fig_system(sysrows, REPORTS / f"{pre}_system.png")
-    so = _signoff_summary(cfg["block"], cell.name)
+    so = _signoff_summary(BLOCK, cell.name)
     fig_layout(cell, REPORTS / f"{pre}_layout.png")
 
     L = [f"# Shunt limiter `{cell.name}` (issue 6)", "",
-         f"Generated by `python -m afar.limiter.report {key}` from build/results and cached ngspice runs. "
+         "Generated by `python -m afar.limiter.report` from build/results and cached ngspice runs. "
          f"Cell: `{type(cell).__module__}.{type(cell).__name__}` (pins VOUT VSS TRIM0 TRIM1 TRIM2); layout "
-         f"`{cfg['layout']}`; LEF `views/{cell.name}.lef`.", "",
+         f"`{LAYOUT}`; LEF `views/{cell.name}.lef`.", "",
          "## Circuit", ""] + circuit_text(cell) + ["",
          "## Clamp I-V and trim (tt 27 C, schematic view)", "", f"![I-V]({pre}_iv.png)", "",
          f"Clamp voltage = VOUT where the limiter sinks {1e6 * dc.I_CLAMP:.0f} uA (spec row clamp_trimmed; NOTES "
@@ -446,5 +412,4 @@ def main(key: str = "first") -> Path:
 
 
 if __name__ == "__main__":
-    import sys
-    print(main(sys.argv[1] if len(sys.argv) > 1 else "first"))
+    print(main())

@@ -6,8 +6,8 @@ for the rectifier's output current (an ideal source has no output conductance, s
 the rectifier could give). The DC operating point comes first (the loop starts settled); the source then steps up by
 a small fraction and back (afar/benches/templates/limiter_step.sp.j2).
 
-python -m afar.limiter.stability [--cell pair|first] [--candidates]
-  -> table on stdout and build/results/<prefix>_step.json; with --candidates also <prefix>_step_candidates.json:
+python -m afar.limiter.stability [--corners ...] [--candidates]      (the pair limiter, shunt_limiter_pair)
+  -> table on stdout and build/results/limiter_pair_step.json; with --candidates also limiter_pair_step_candidates.json:
      the worst point re-run with each compensation candidate added to the schematic (ideal C: a sizing study for
      the next revision of the cell, not a signed-off view)
 """
@@ -149,14 +149,13 @@ if __name__ == "__main__":
     import json
 
     from afar.benches.characterise import save_dicts
-    from afar.limiter.system import LIMITERS
+    from afar.cells.limiter_pair import PairClampLimiter
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", default="pair", choices=sorted(LIMITERS))
     ap.add_argument("--corners", default=",".join(spec.corner_names("ci")))
     ap.add_argument("--candidates", action="store_true", help="re-run the worst point with each of CANDIDATES")
     args = ap.parse_args()
     from afar.benches import characterise as ch
-    cell = LIMITERS[args.cell]()
+    cell = PairClampLimiter()
     pre = cell.name.removeprefix("shunt_")
     res = run(cell, ch.corners_from_names(args.corners.split(",")))
     print(table(res))

@@ -1,4 +1,5 @@
-"""System row: the cross-coupled rectifier with the shunt limiter at VOUT, run on the unchanged rectifier bench.
+"""System row: the cross-coupled rectifier with the pair limiter (shunt_limiter_pair) at VOUT, run on the unchanged
+rectifier bench.
 
 RectifierWithLimiter has the rectifier's pins (RFP RFN VOUT VSS ISO), name, spice(), precharge() and storage,
 so afar.benches.rectifier_tran.simulate_point works on it as it is. The trim code is wired inside the wrapper:
@@ -22,11 +23,9 @@ import numpy as np
 from afar import pdk, spec
 from afar.benches.connect import instance
 from afar.cells.cross_coupled import CrossCoupledRectifier
-from afar.cells.limiter import Limiter, trim_levels
+from afar.cells.limiter import trim_levels
 from afar.cells.limiter_pair import PairClampLimiter
 from afar.signoff.lvs import subckt_ports
-
-LIMITERS = {"first": Limiter, "pair": PairClampLimiter}
 
 
 def merge_series_resistors(netlist: str, model: str = pdk.RES_XHIGH_PO) -> str:
@@ -179,7 +178,7 @@ class RectifierWithLimiter:
     """Rectifier + limiter at VOUT. `limiter_netlist` / `rectifier_netlist` replace the cells' own schematic
     netlists (e.g. by extracted views); the limiter one is used merged (merge_series_resistors)."""
     rectifier: CrossCoupledRectifier = field(default_factory=CrossCoupledRectifier)
-    limiter: Limiter | PairClampLimiter = field(default_factory=Limiter)
+    limiter: PairClampLimiter = field(default_factory=PairClampLimiter)
     code: int = 3
     limiter_netlist: str | None = field(default=None, repr=False)
     rectifier_netlist: str | None = field(default=None, repr=False)
@@ -192,8 +191,8 @@ class RectifierWithLimiter:
 
     @property
     def name(self) -> str:
-        tag = self.limiter.name.removeprefix("shunt_limiter").replace("_", "")
-        return f"{self.rectifier.name}_lim{tag and '_' + tag}_c{self.code}"
+        tag = self.limiter.name.removeprefix("shunt_limiter_")
+        return f"{self.rectifier.name}_lim_{tag}_c{self.code}"
 
     @property
     def storage(self):
@@ -203,10 +202,6 @@ class RectifierWithLimiter:
     # clamp's range at every corner (1.66..1.93 V at 300 uA), so it never hides a steady state; the limiter's own
     # nodes need no .ic: ngspice's initial operating point solves them at the pre-charged VOUT
     vout_ceiling = 2.05
-
-    # the slowest node inside the clamp loop: the shunt gate D behind RPU (4 x 252 kOhm) on the shunt's gate
-    # capacitance (48 x 5 x 0.35 um2, ~0.7 pF): ~0.7 us; rounded up
-    TAU_LIMITER_S = 1e-6
 
     def _limiter_view(self) -> str:
         return merge_series_resistors(self.limiter_netlist) if self.limiter_netlist else self.limiter.spice(merged=True)
@@ -235,7 +230,7 @@ class RectifierWithLimiter:
             return max(float(np.interp(vout, curve.v, np.gradient(curve.i, curve.v))), 0.0)
 
         def tau(vout: float) -> float:
-            return c_store / (1.0 / rl + g_clamp(vout)) + getattr(self.limiter, "LOOP_TAU_S", self.TAU_LIMITER_S)
+            return c_store / (1.0 / rl + g_clamp(vout)) + self.limiter.LOOP_TAU_S
         tau.clamped = lambda vout: g_clamp(vout) > 10.0 / rl     # the clamp, not RL, holds the output
         return tau
 
@@ -266,11 +261,11 @@ def _limiter_subckt(netlist: str, name: str) -> str:
     return m.group(0)
 
 
-def extracted_limiter(workdir: Path | None = None, cell: str = "shunt_limiter") -> str | None:
-    """The limiter's extracted netlist (+C), when the layout has been signed off into build/limiter/block
-    (build/limiter_pair/block for the pair cell)."""
+def extracted_limiter(workdir: Path | None = None, cell: str = "shunt_limiter_pair") -> str | None:
+    """The limiter's extracted netlist (+C), when the layout has been signed off into build/limiter_pair/block
+    (python -m afar.layout.limiter_pair)."""
     from afar.benches.runner import BUILD
-    d = workdir or BUILD / ("limiter" if cell == "shunt_limiter" else cell.removeprefix("shunt_")) / "block"
+    d = workdir or BUILD / cell.removeprefix("shunt_") / "block"
     for name in (f"{cell}_c.spice", f"{cell}.spice"):
         p = d / name
         if p.is_file():
@@ -283,7 +278,8 @@ CORNER_PINS = _SYSTEM_ROW.pin_range_dbm   # other corners: the two ends (Vout ri
 SYSTEM_PINS = tuple(float(p) for p in np.arange(CORNER_PINS[0], CORNER_PINS[1] + 1.0, 5.0))   # tt: every 5 dB
 SYSTEM_CORNERS = tuple(spec.corner_names("spec"))
 CLAMP_OFF_DBM = -15.0             # at and below: the clamp draws nA (Vout 1.2-1.65 V over the corners)
-CYCLES = 1000                     # 1.1 us per run: about the clamp loop's slowest time constant (TAU_LIMITER_S)
+CYCLES = 1000                     # 1.1 us per run (set to the retired first limiter's 1 us loop; the pair's is
+                                  # PairClampLimiter.LOOP_TAU_S, which settle_tau adds)
 
 
 def clamp_precharge(cell: "RectifierWithLimiter", corner: pdk.Corner, pin_dbm: float, v_guess: float) -> float:
@@ -320,7 +316,7 @@ def extracted_rectifier(cell: CrossCoupledRectifier) -> str | None:
     return reduced_extraction(rc, cell)[0]
 
 
-def trimmed_code(corner: pdk.Corner, limiter: Limiter = Limiter()) -> int:
+def trimmed_code(corner: pdk.Corner, limiter: PairClampLimiter = PairClampLimiter()) -> int:
     """The code the tester routine picks for a die of this corner's process, trimmed at 27 C (the test
     temperature): the die keeps that code at every temperature."""
     from afar.benches import characterise as ch
@@ -330,8 +326,8 @@ def trimmed_code(corner: pdk.Corner, limiter: Limiter = Limiter()) -> int:
     return calibrate.trim_code(lambda c: v[c])[0]
 
 
-def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_system", skip=(), pins=None,
-               rectifier_view: str = "schematic", limiter: Limiter | PairClampLimiter = Limiter(),
+def run_system(code: int | None, corners=SYSTEM_CORNERS, name: str = "limiter_pair_system", skip=(), pins=None,
+               rectifier_view: str = "schematic", limiter: PairClampLimiter = PairClampLimiter(),
                limiter_view: str = "extracted"):
     """Rectifier + limiter on the unchanged rectifier bench; saves results/<name>.json. `code` None: each
     corner's die as trimmed at 27 C (trimmed_code). rectifier_view 'extracted' uses the rectifier's reduced
@@ -401,14 +397,13 @@ if __name__ == "__main__":
     ap.add_argument("--corners", default=",".join(SYSTEM_CORNERS))
     ap.add_argument("--pins", default=None, help="comma-separated Pin (dBm) at every corner")
     ap.add_argument("--rectifier-view", default="schematic", choices=("schematic", "extracted"))
-    ap.add_argument("--name", default="limiter_system")
-    ap.add_argument("--cell", default="first", choices=sorted(LIMITERS), help="limiter topology")
+    ap.add_argument("--name", default="limiter_pair_system")
     ap.add_argument("--limiter-view", default="extracted", choices=("schematic", "extracted"),
                     help="extracted: the limiter's Magic extraction when its layout sign-off has run")
     args = ap.parse_args()
     pins = tuple(float(v) for v in args.pins.split(",")) if args.pins else None
     path, res = run_system(args.code, corners=args.corners.split(","), name=args.name, pins=pins,
-                           rectifier_view=args.rectifier_view, limiter=LIMITERS[args.cell](),
+                           rectifier_view=args.rectifier_view, limiter=PairClampLimiter(),
                            limiter_view=args.limiter_view)
     for r in res:
         print(f"{r.corner:8s} {r.pin_dbm_target:+6.1f} dBm  Vout {r.vout:.3f} V  PCE {100 * r.pce:.1f} %  ({r.view})")

@@ -121,7 +121,7 @@ def layout_and_extract(t: Topology, skip_signoff: bool = False, pex: str = "rc")
     t.area_um2 = block.area_um2
     work = WORK / t.cell.name
     if not skip_signoff:
-        res = signoff(block.cell, t.cell.spice(), work)
+        res = signoff(block.cell, t.cell.spice(), work, ties=t.cell.WELL_TIES)
         t.signoff_text = str(res)
     # Magic's R+C extraction is not reproducible text (node suffixes and the order of resistors change from run
     # to run), so every re-extraction would miss the content-keyed run cache. The simulated netlist is therefore

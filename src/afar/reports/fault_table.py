@@ -22,9 +22,7 @@ FAULTS = [
     ("2. coupling MiM cut to one tenth", "spec check: L-match Q at -15 dBm (Q rises above 30; finding: the "
      "Vout row does not fail, under ideal-match Pin the source absorbs the series reactance)",
      "test_fault_coupling_tenth_fails_the_spec_check_on_lmatch_q"),
-    ("3. trim resistor shorted in the layout", "netgen LVS mismatch + clamp out of range",
-     "test_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
-    ("3b. trim/ladder resistor shorted in the pair limiter's layout", "netgen LVS mismatch + clamp out of range "
+    ("3. trim/ladder resistor shorted in the pair limiter's layout", "netgen LVS mismatch + clamp out of range "
      "(22 of 24 RX units shorted: no clamp below 2.2 V at any trim code)",
      "test_pair_shorted_ladder_fails_lvs_and_clamp_out_of_range"),
     ("4. MiM-to-MiM spacing cut", "Magic and KLayout DRC: capm.2a", "test_reduced_mim_spacing_names_the_rule"),
@@ -47,6 +45,18 @@ FAULTS = [
      "test_block_limiter_pair_shorted_o_dm_is_a_mismatch"),
     ("6f. pair limiter: trim ladder tap G1 opened (met3 riser cut)", "netgen LVS mismatch",
      "test_block_limiter_pair_opened_trim_tap_is_a_mismatch"),
+    ("6g. rectifiers (cc_rect_n2, dickson_d3, svc_rect_n2): the ISO trunk cut between the pin and the deep n-well "
+     "rings", "sign-off well check: every deep n-well off ISO, named with its position (the test holds that LVS "
+     "and the device list pass)", "test_block_iso_trunk_cut_fails_the_well_check"),
+    ("6h. cc_rect_n2: the stage-1 pocket's two ISO straps cut (stage 2's kept)", "sign-off well check: the stage-1 "
+     "deep n-well alone named", "test_block_rectifier_one_pocket_cut_from_iso_is_the_one_region_named"),
+    ("6i. every laid-out block (the three rectifiers, the pair limiter): all substrate taps removed",
+     "sign-off well check: the substrate is not on VSS (cc_rect_n2: the test holds that LVS and the device "
+     "list pass)",
+     "test_block_substrate_taps_removed_fail_the_well_check"),
+    ("6j. pair limiter: the tail MT's n-well tie (its n-tap ring) removed", "sign-off well check: that n-well "
+     "floats, named with its position (netgen LVS fails too)",
+     "test_block_limiter_pair_tail_well_tie_removed_fails_the_well_check"),
     ("7. extracted view whose ground straps are lost (VSS resistances x 1000)", "the reduction replayed against "
      "the full R+C netlist at the ripple row's worst point: beyond [views.extracted.max_reduction_error]",
      "test_reduction_check_catches_a_netlist_that_lost_its_ground_straps"),

@@ -14,9 +14,10 @@ import gdstk
 from afar.signoff.drc import DrcResult, klayout_drc, magic_drc, npc_missing
 from afar.signoff.extract import Extraction, device_list, extract
 from afar.signoff.lvs import LvsResult, lvs
+from afar.signoff.wells import WellCheck, WellTies, check_wells
 
 
-PARTS = ("magic", "klayout", "lvs")
+PARTS = ("magic", "klayout", "lvs", "wells")
 
 
 @dataclass
@@ -28,6 +29,7 @@ class Signoff:
     klayout: DrcResult | None = None
     extraction: Extraction | None = None
     lvs: LvsResult | None = None
+    wells: WellCheck | None = None        # well and substrate ties, from the LVS run's extraction
     devices_layout: Counter = field(default_factory=Counter)
     devices_schematic: Counter = field(default_factory=Counter)
     npc_missing: int = 0                  # poly contacts without NPC (no DRC deck sees this)
@@ -55,7 +57,7 @@ class Signoff:
         return all(parts) and devices and self.npc_missing == 0
 
     def __str__(self) -> str:
-        lines = [str(r) for r in (self.magic, self.klayout, self.lvs) if r is not None]
+        lines = [str(r) for r in (self.magic, self.klayout, self.lvs, self.wells) if r is not None]
         lines += [f"{p} {self.cell}: NOT RUN" for p in self.not_run]
         lines.append(f"poly contacts without NPC {self.cell}: {self.npc_missing}")
         lines.append(f"devices {self.cell}: layout {dict(self.devices_layout)} "
@@ -84,10 +86,12 @@ def layout_key(cell: gdstk.Cell, *settings) -> str:
 
 
 def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_cell: str | None = None,
-            drc: bool = True, klayout: bool = True) -> Signoff:
-    """schematic: SPICE text holding a .subckt `schematic_cell` (default: the layout cell's name)."""
-    asked = tuple(p for p, wanted in (("magic", drc), ("klayout", drc and klayout), ("lvs", schematic is not None))
-                  if wanted)
+            drc: bool = True, klayout: bool = True, ties: WellTies | None = None) -> Signoff:
+    """schematic: SPICE text holding a .subckt `schematic_cell` (default: the layout cell's name). With a schematic,
+    the LVS extraction's wells and substrate are checked against `ties` (the cell's WELL_TIES; default: the substrate
+    on some pin and no deep n-well)."""
+    asked = tuple(p for p, wanted in (("magic", drc), ("klayout", drc and klayout), ("lvs", schematic is not None),
+                                      ("wells", schematic is not None)) if wanted)
     if not asked:
         raise ValueError(f"sign-off {cell.name}: nothing to run (no DRC and no schematic for LVS)")
     workdir = Path(workdir).resolve()
@@ -108,6 +112,9 @@ def signoff(cell: gdstk.Cell, schematic: str | None, workdir: Path, schematic_ce
         from afar.views.ports import port_views
         res.lvs = lvs(res.extraction.lvs, cell.name, schem, schematic_cell or cell.name, workdir,
                       port_views(schematic_cell or cell.name))
+        say("well and substrate ties")
+        res.wells = check_wells(res.extraction.ext, cell.name, schematic, schematic_cell or cell.name,
+                                ties or WellTies())
         res.devices_layout = device_list(res.extraction.lvs.read_text(), cell.name)
         res.devices_schematic = device_list(schematic, schematic_cell or cell.name)
     from afar.benches.runner import record
@@ -141,7 +148,7 @@ def signed_block(cell, build: Path | None = None) -> SignedBlock:
     key = (cell, str(work.resolve()))
     if key not in _SIGNED:
         block = cell.gds()
-        res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name)
+        res = signoff(block.cell, cell.spice(), work, schematic_cell=cell.name, ties=cell.WELL_TIES)
         ex = extract(work / f"{cell.name}.gds", cell.name, work / "rc", rc=True)
         netlist, counts = reduced_extraction(ex.rc, cell)
         _SIGNED[key] = SignedBlock(block, res, ex, netlist, extracted_netlist(ex.rc, cell.name, cell.PINS), counts,

@@ -15,6 +15,7 @@ class Extraction:
     lvs: Path            # devices and connectivity only
     c: Path              # + parasitic capacitance
     rc: Path | None      # + parasitic resistance (when asked for)
+    ext: Path | None = None   # Magic's flat .ext of the cell (node records: the well check reads it)
 
 
 def magic_env(gds: Path, cell: str, workdir: Path, rc: bool = False) -> dict[str, str]:
@@ -29,14 +30,16 @@ def extract(gds: Path, cell: str, workdir: Path, rc: bool = False) -> Extraction
     gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     outs = [workdir / f"{cell}{s}.spice" for s in ("", "_c", "_rc")]
-    for p in outs:
-        p.unlink(missing_ok=True)
+    ext = workdir / f"{cell}.ext"
+    for p in outs + [ext]:
+        p.unlink(missing_ok=True)                      # a stale file is never read as this run's
     proc = magic("magic_extract.tcl", workdir, magic_env(gds, cell, workdir, rc))
     need(outs[0], cell, "Magic extraction", proc)
+    need(ext, cell, "Magic extraction (.ext)", proc)
     need(outs[1], cell, "Magic extraction (C)", proc)
     if rc:
         need(outs[2], cell, "Magic extraction (RC)", proc)
-    return Extraction(cell, outs[0], outs[1], outs[2] if rc else None)
+    return Extraction(cell, outs[0], outs[1], outs[2] if rc else None, ext)
 
 
 def _logical_lines(text: str, numbered: bool = False):

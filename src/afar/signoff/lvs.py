@@ -152,17 +152,19 @@ def parse_report(text: str, layout_cell: str, schematic_cell: str, where: str = 
         raise SignoffError(f"{where}: the top cell's section lacks its pin table ('Subcircuit pins:')")
     pin_part = after.split("Subcircuit pins:", 1)[1]
     rows, rules = [], 0           # the table: header, a rule, rows; it ends at a rule or a line that is not a row
-    for line in pin_part.splitlines():
+    stated = False                # no rows, but netgen's own statement right under the header (seen when the
+    for line in pin_part.splitlines():        # netlists do not match: the rows are not printed)
         if _RULE.match(line):
             rules += 1
             if rules == 2:
                 break
         elif rules == 1:
             if "|" not in line:
+                stated = not rows and line.strip() == "Cell pin lists are equivalent."
                 break
             left, right = (s.strip() for s in line.split("|", 1))
             rows.append((left, right))
-    if not rows:
+    if not rows and not stated:
         raise SignoffError(f"{where}: the top cell's pin table is cut short or empty")
     final = re.search(r"^Final result:\s*(.*)$", pin_part, re.M)
     if not final:

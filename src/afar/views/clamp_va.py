@@ -1,6 +1,6 @@
 """Verilog-A DC model of the shunt limiter's clamp, I(Vout, code), from a characterised table.
 
-python -m afar.views.clamp_va [--view extracted|schematic] [--cell first|pair]
+python -m afar.views.clamp_va [--view extracted|schematic]      (the pair limiter: <cell> = shunt_limiter_pair)
   -> build/results/<cell>_dc_corners.json: clamp figures per code at the five spec corners, schematic and
      extracted (for the datasheet)
   -> tests/cases/<cell>_clamp_<view>.json: the DC clamp sweep of every trim code (afar.limiter.dc, cached
@@ -39,7 +39,7 @@ def characterise(cell, view: str = "extracted") -> dict:
         ex = system.extracted_limiter(cell=cell.name)
         if ex is None:
             raise FileNotFoundError(f"no extracted {cell.name} in build/: run its layout sign-off "
-                                    "(python -m afar.layout.limiter or afar.layout.limiter_pair) first")
+                                    "(python -m afar.layout.limiter_pair) first")
         netlist = system.merge_series_resistors(ex)
     curves = dc.run(cell, corner=pdk.TT, netlist=netlist, v_step=CASE_V_STEP)
     return {"cell": cell.name, "view": view, "corner": pdk.TT.name,
@@ -82,11 +82,11 @@ def within_current_error(error: float) -> bool:
     return abs(error) <= spec.models().clamp_va_current_error
 
 
-def case_path(cell_name: str = "shunt_limiter", view: str = "extracted") -> Path:
+def case_path(cell_name: str = "shunt_limiter_pair", view: str = "extracted") -> Path:
     return CASES / f"{cell_name}_clamp_{view}.json"
 
 
-def load_case(cell_name: str = "shunt_limiter") -> dict | None:
+def load_case(cell_name: str = "shunt_limiter_pair") -> dict | None:
     for view in ("extracted", "schematic"):
         p = case_path(cell_name, view)
         if p.is_file():
@@ -195,10 +195,9 @@ def ngspice_v_at(osdi: Path, module: str, points: list[tuple[int, float]], workd
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--view", choices=("schematic", "extracted"), default="extracted")
-    ap.add_argument("--cell", choices=("first", "pair"), default="pair", help="limiter topology")
     args = ap.parse_args(argv)
-    from afar.limiter.system import LIMITERS
-    cell = LIMITERS[args.cell]()
+    from afar.cells.limiter_pair import PairClampLimiter
+    cell = PairClampLimiter()
     case = characterise(cell, args.view)
     CASES.mkdir(parents=True, exist_ok=True)
     path = case_path(case["cell"], args.view)

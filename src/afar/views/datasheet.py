@@ -35,28 +35,25 @@ PIN_TEXT = {"RFP": "RF input, positive side (AC coupled through the stage MiM ca
             "VOUT": "rectified DC output (storage capacitor to VSS inside)",
             "VSS": "ground; body of stage-1 NMOS",
             "ISO": "n-well isolation ring of the deep n-wells; tie to VOUT"}
-LIMITER_PIN_TEXT = {"VOUT": "clamped node: connect to the rectifier's VOUT (shunt pfet source, ladder top)",
-                    "VSS": "ground (shunt drain, pnp base and collector, p-substrate)",
+LIMITER_PIN_TEXT = {"VOUT": "clamped node: connect to the rectifier's VOUT (shunt nfet drain, ladder top, "
+                            "comparator tail)",
+                    "VSS": "ground (shunt source, pnp base and collector, mirror, p-substrate)",
                     "TRIM0": "trim bit 0 (LSB), static CMOS level: 1.8 V = 1 (group in the ladder), 0 V = 0",
                     "TRIM1": "trim bit 1, static CMOS level",
                     "TRIM2": "trim bit 2 (MSB), static CMOS level"}
-PAIR_PIN_TEXT = {**LIMITER_PIN_TEXT,
-                 "VOUT": "clamped node: connect to the rectifier's VOUT (shunt nfet drain, ladder top, comparator tail)",
-                 "VSS": "ground (shunt source, pnp base and collector, mirror, p-substrate)"}
-LAYOUT_PNG = {"shunt_limiter": "limiter_layout.png", "shunt_limiter_pair": "limiter_pair_layout.png"}
+LAYOUT_PNG = {"shunt_limiter_pair": "limiter_pair_layout.png"}
 # the limiter that signs off with the rectifier: its rectifier + limiter result set holds the system row
 SIGNOFF_LIMITER = "shunt_limiter_pair"
 VIEW_SETS = (("schematic", "{name}_schematic"), ("extracted", "{name}_extracted"))
 
 
 def blocks():
-    from afar.cells.limiter import Limiter
     from afar.cells.limiter_pair import PairClampLimiter
-    return [CrossCoupledRectifier(), Limiter(), PairClampLimiter()]
+    return [CrossCoupledRectifier(), PairClampLimiter()]
 
 
 def results_prefix(limiter_name: str) -> str:
-    """Result sets and report figures of a limiter: shunt_limiter -> limiter_*, shunt_limiter_pair -> limiter_pair_*."""
+    """Result sets and report figures of a limiter: shunt_limiter_pair -> limiter_pair_*."""
     return limiter_name.removeprefix("shunt_")
 
 
@@ -352,7 +349,7 @@ def rectifier_datasheet(cell, out: Path) -> Path:
         wc, wv = _worst(next(r for r in rows if r.name == "vout_max_0dbm"), sys_vals)
         sys_note = (f"{system_label(sysp)}: tt {_fmt(sys_vals.get('tt_27C'))}, worst {wv:.4g} ({wc}) V"
                     + (f"; {sys_note}" if sys_note else ""))
-    notes["vout_max_0dbm"] = (sys_note + "; " if sys_note else "") + "system row: see shunt_limiter_datasheet.md"
+    notes["vout_max_0dbm"] = (sys_note + "; " if sys_note else "") + f"system row: see {SIGNOFF_LIMITER}_datasheet.md"
     lo, hi = spec.row("ripple").pin_range_dbm
     notes["ripple"] = f"worst over the Pin targets measured (table below), not the full {lo:g}..{hi:g} dBm sweep"
     ex = spec.extraction(cell)
@@ -422,7 +419,8 @@ def rectifier_datasheet(cell, out: Path) -> Path:
                "- DC only (no ripple, settling or input impedance); one corner. Compile with `openvaf`, load with "
                "`pre_osdi <file>.osdi` inside `.control`; instance `N1 vout 0 m1` with `.model m1 "
                f"{cell.name}_va pin_dbm={spec.row('vout_m15dbm').pin_dbm:g}`.",
-               "- The shunt limiter's clamp is a separate model, `shunt_limiter_va.va` (see its datasheet): put both "
+               f"- The shunt limiter's clamp is a separate model, `{SIGNOFF_LIMITER}_va.va` (see its datasheet): "
+               "put both "
                "on the same vout node; the clamp current then is this model's Iload (beyond this table's Iload range "
                "the result is an extrapolation).", "",
                f"![model table]({_rel(png, out)})", "",
@@ -472,23 +470,16 @@ def clamp_iv_png(case: dict, path: Path) -> Path:
 
 
 def limiter_description(cell) -> str:
-    from afar.cells.limiter_pair import PairClampLimiter
     from afar.limiter import dc
-    if isinstance(cell, PairClampLimiter):
-        return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
-                f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to taps N, A, A2 and the emitter E "
-                f"of a pnp_05v5 (base and collector on VSS), with RG ({cell.rg_units} units) from N to VSS: the ladder "
-                "multiplies VEB by 1 + R1a/RG. A pfet_01v8_lvt pair "
-                f"({cell.pair_ratio} x {cell.pair.w:g}/{cell.pair.l:g} at A against 1 x at A2) with an nfet_01v8_lvt "
-                f"mirror ({cell.mirror.w:g}/{cell.mirror.l:g}) and a pfet_01v8 tail ({cell.tail.w:g}/{cell.tail.l:g}, "
-                "gate at E) forces V(A) - V(A2) to the pair's PTAT delta-VGS and drives the gate of the shunt "
-                f"nfet_01v8_lvt ({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}): a VEB x alpha + PTAT "
-                f"threshold, flat near {dc.V_TARGET:g} V over temperature.")
     return (f"Shunt clamp between VOUT and VSS: a res_xhigh_po_0p69 ladder ({cell.ladder_units(0)} units of L = "
-            f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to a tap A and a foot F = VEB(pnp_05v5) + "
-            f"VGS(MD, nfet_01v8_lvt {cell.foot.fingers} x {cell.foot.w:g}/{cell.foot.l:g}); a sense nfet_01v8_lvt "
-            f"(W={cell.sense.w_total:g} L={cell.sense.l:g}) at A pulls the gate of the shunt pfet_01v8 "
-            f"({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}) against a {cell.rpu_units}-unit pull-up.")
+            f"{cell.seg.l:g} um at code 0) from VOUT through three trim groups to taps N, A, A2 and the emitter E "
+            f"of a pnp_05v5 (base and collector on VSS), with RG ({cell.rg_units} units) from N to VSS: the ladder "
+            "multiplies VEB by 1 + R1a/RG. A pfet_01v8_lvt pair "
+            f"({cell.pair_ratio} x {cell.pair.w:g}/{cell.pair.l:g} at A against 1 x at A2) with an nfet_01v8_lvt "
+            f"mirror ({cell.mirror.w:g}/{cell.mirror.l:g}) and a pfet_01v8 tail ({cell.tail.w:g}/{cell.tail.l:g}, "
+            "gate at E) forces V(A) - V(A2) to the pair's PTAT delta-VGS and drives the gate of the shunt "
+            f"nfet_01v8_lvt ({cell.shunt.fingers} x {cell.shunt.w:g}/{cell.shunt.l:g}): a VEB x alpha + PTAT "
+            f"threshold, flat near {dc.V_TARGET:g} V over temperature.")
 
 
 def _codes_text(points: list[dict]) -> str:
@@ -535,7 +526,7 @@ def limiter_datasheet(cell, out: Path) -> Path:
     per_sys[sys_view].update(m15)
     sys_rows = rows + [r for r in spec.load() if r.name in m15]
     md = _head(cell, "trimmable shunt limiter (clamp) for the rectifier output", block, out,
-               PAIR_PIN_TEXT if cell.name == "shunt_limiter_pair" else LIMITER_PIN_TEXT)
+               LIMITER_PIN_TEXT)
     md += ["## Description", "", limiter_description(cell) + " Trim code c = 4 TRIM2 + 2 TRIM1 + TRIM0; a higher "
            f"code raises the clamp voltage monotonically. Design notes and the full characterisation: reports/{pre}.md.",
            "",

@@ -34,13 +34,12 @@ def _bench_connections() -> dict[str, tuple[dict[str, str], tuple[str, ...]]]:
     from afar.benches.rectifier_tran import DUT_CONNECTIONS
     from afar.cells.cross_coupled import CrossCoupledRectifier
     from afar.cells.dickson import DicksonRectifier
-    from afar.cells.limiter import Limiter
     from afar.cells.limiter_pair import PairClampLimiter
     from afar.cells.static_vth import StaticVthRectifier
     from afar.limiter.dc import LIMITER_CONNECTIONS
     from afar.limiter.system import RECTIFIER_CONNECTIONS
     rectifiers = (CrossCoupledRectifier().name, DicksonRectifier().name, StaticVthRectifier().name)
-    limiters = (Limiter().name, PairClampLimiter().name)
+    limiters = (PairClampLimiter().name,)
     return {
         "bench afar.benches.rectifier_tran (XDUT)": (DUT_CONNECTIONS, rectifiers),
         "bench afar.limiter.system (XR, rectifier + limiter)": (RECTIFIER_CONNECTIONS, (CrossCoupledRectifier().name,)),

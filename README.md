@@ -8,7 +8,7 @@ ideal conjugate match), laid out by our own code, extracted and compared.
 
 ```
 make all     # main job: set up, characterise (schematic, corners), sign off (DRC, LVS, R+C extraction,
-             # extracted corners), the limiters (layout sign-off, Monte Carlo trim, rectifier + limiter system,
+             # extracted corners), the pair limiter (layout sign-off, Monte Carlo trim, rectifier + limiter system,
              # load steps), hold every figure against spec/specification.toml, the region model grid, the rival
              # comparison and the hand-over views; writes reports/ and views/ (hours; cached, resumable)
 make test    # the tests: set up, then pytest (CI's short forms of benches, sign-off and planted faults), then
@@ -87,13 +87,14 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
 - One sign-off per block per run: `afar.signoff.check.signed_block` signs a block off (DRC, LVS, device list) and
   extracts it with R and C once per process; every test and command that reads it shares that one, whichever asks
   first. A run's measured record is keyed by its deck and by the digest of the measuring code.
-- A sign-off gate that did not run, or ran on nothing, is never clean (issue 33). `Signoff.clean` holds every part
-  a sign-off claims (Magic DRC, KLayout DRC, LVS; a part not run is reported NOT RUN). Magic DRC refuses a GDS that
-  is missing, a cell it does not hold or an empty cell (its script and `afar.signoff.drc`), and a count of 0 means
-  clean only when the box Magic loaded holds the GDS cell's painted shapes and lies within all of them. KLayout DRC
-  refuses an empty or unknown switch list and a non-zero exit, holds that each switch's section ran (its marker in
-  KLayout's log, `pdk.KLAYOUT_SWITCHES`) and that the report holds every rule category those sections wrote. The
-  netgen report must name the two cells and hold the top cell's netlist verdict, pin table and final result.
+- A sign-off gate that did not run, or ran on nothing, is never clean (issue 33). `Signoff.clean` holds every part a
+  sign-off claims (Magic DRC, KLayout DRC, LVS, the well check; a part not run is reported NOT RUN). Magic DRC
+  refuses a GDS that is missing, a cell it does not hold or an empty cell (its script and `afar.signoff.drc`), and a
+  count of 0 means clean only when the box Magic loaded holds the GDS cell's painted shapes and lies within all of
+  them. KLayout DRC refuses an empty or unknown switch list and a non-zero exit, holds that each switch's section
+  ran (its marker in KLayout's log, `pdk.KLAYOUT_SWITCHES`) and that the report holds every rule category those
+  sections wrote. The netgen report must name the two cells and hold the top cell's netlist verdict, pin table and
+  final result.
 - LVS sees pins and sizes at the kit's tolerance. The schematic's `.subckt` line is the block's one port order:
   the layout's extracted ports (by name), the LEF (pins in that order), the xschem symbol, the Verilog-A module
   (its ports in that order) and the benches' connections must follow it, or LVS fails naming the view
@@ -102,6 +103,15 @@ Generated views (GDS, extraction output, waveforms, runs) live in `build/` and a
   (`pdk.netgen_tolerances`); a size within them passes netgen and fails the project's exact device list (sizes to
   1 nm). `tests/test_lvs_blocks.py` damages a copy of each laid-out block's schematic: a key device's W and L just
   past and just inside the tolerance, two ports swapped and one deleted on the `.subckt` line.
+- Wells and substrate are checked from the extraction itself (issue 17; `afar.signoff.wells`, a part of every
+  sign-off with a schematic): a deep n-well tie (ISO) has no device terminal and a substrate tap need not have one,
+  so netgen matches a layout whose ISO trunk is cut or whose substrate taps are gone. Magic's flat `.ext` names the
+  node every well region sits on; each deep n-well must sit on the pin the cell declares (`WELL_TIES` on the cell's
+  dataclass: ISO for the rectifiers), an n-well or isolated p-well on a named net must sit on a body (or pnp base)
+  net of its schematic or the declared pin, one on an unnamed node must carry a terminal other than a body (else it
+  floats), and the substrate must sit on the declared pin (VSS: at least one tap ties it). Each failure names the
+  region, its position in um and its node; a missing, hierarchical or garbled `.ext`, or resistance classes not the
+  kit tech file's, is an error. Latch-up tap reach (LU.2, LU.3) stays Magic drc(full)'s.
 - Measured over the last 10 whole carrier cycles: Vout (mean), ripple (peak-to-peak), PCE = Vout^2/RL / Pin,
   the differential input impedance from the fundamental (Fourier projection), Req = V0^2/(2 Pin) and the
   L-match Q = sqrt(Req/72 - 1).
@@ -151,8 +161,7 @@ regenerated from the last test run by `make readme` (`python -m afar.reports.fau
 |---|---|---|
 | 1. cross-coupled gates rewired as diodes | spec check: PCE at -15 dBm | caught |
 | 2. coupling MiM cut to one tenth | spec check: L-match Q at -15 dBm (Q rises above 30; finding: the Vout row does not fail, under ideal-match Pin the source absorbs the series reactance) | caught |
-| 3. trim resistor shorted in the layout | netgen LVS mismatch + clamp out of range | caught |
-| 3b. trim/ladder resistor shorted in the pair limiter's layout | netgen LVS mismatch + clamp out of range (22 of 24 RX units shorted: no clamp below 2.2 V at any trim code) | caught |
+| 3. trim/ladder resistor shorted in the pair limiter's layout | netgen LVS mismatch + clamp out of range (22 of 24 RX units shorted: no clamp below 2.2 V at any trim code) | caught |
 | 4. MiM-to-MiM spacing cut | Magic and KLayout DRC: capm.2a | caught |
 | 4b. via3 spacing cut | KLayout DRC: via3.2 | caught |
 | 5. device mis-sized in the layout (lone nfet) | netgen LVS property error (w) | caught |

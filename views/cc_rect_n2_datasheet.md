@@ -39,7 +39,7 @@ Bounding box 84.140 x 183.915 um = 0.01547 mm2 (drawn GDS of the cell object, th
 | Vout at -16 dBm | Pin = -16 dBm, RL = 160 kOhm, settled mean over 10 late cycles | V | >= 0.9 | >= 0.9 | 1.605 | 1.432 (ff_85C) | 1.345 | 1.12 (ff_85C) | +0.22 | **PASS** |
 | Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.704 | 1.52 (ff_85C) | 1.45 | 1.22 (ff_85C) | +0.12 | **PASS** |
 | PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 57.39 | 45.49 (ff_85C) | 41.52 | 29.34 (ff_85C) | +4.34 | **PASS** |
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier-extracted+limiter-extracted: tt 1.792, worst 1.815 (ss_85C) V; system row: see shunt_limiter_datasheet.md) |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier-extracted+limiter-extracted: tt 1.792, worst 1.815 (ss_85C) V; system row: see shunt_limiter_pair_datasheet.md) |
 | ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.74 | 12.76 (ff_m20C) | 7.503 | 8.352 (ff_m20C) | +7.24 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
 | area per rectifier | layout bounding box of the whole block incl. storage capacitor | mm2 | <= 0.04 | <= 0.04 | — | — | 0.01547 | 0.01547 (layout) | +0.0245 | **PASS** |
 | L-match Q at -15 dBm (added) | Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin), 72 Ohm antenna, Pin = -15 dBm | - | (not in brief) | <= 30 | 17 | 17.63 (ss_m20C) | 15.44 | 16.78 (ss_m20C) | +12.4 | **PASS** |
@@ -75,7 +75,7 @@ Points behind the figures:
 - **How Pin enters:** as the instance parameter `pin_dbm` = available power in dBm (what an ideal conjugate-matched source would deliver); clamped to the table's Pin range.
 - Iload = the current the external circuit draws out of `vout`, on top of the 160 kOhm reference load, which is inside the model; beyond the table Iload is extrapolated linearly.
 - DC only (no ripple, settling or input impedance); one corner. Compile with `openvaf`, load with `pre_osdi <file>.osdi` inside `.control`; instance `N1 vout 0 m1` with `.model m1 cc_rect_n2_va pin_dbm=-15`.
-- The shunt limiter's clamp is a separate model, `shunt_limiter_va.va` (see its datasheet): put both on the same vout node; the clamp current then is this model's Iload (beyond this table's Iload range the result is an extrapolation).
+- The shunt limiter's clamp is a separate model, `shunt_limiter_pair_va.va` (see its datasheet): put both on the same vout node; the clamp current then is this model's Iload (beyond this table's Iload range the result is an extrapolation).
 
 ![model table](cc_rect_n2_va_table.png)
 
