@@ -42,9 +42,9 @@ beside the brief) and the time per stage (test module).
 | step | where | what |
 |---|---|---|
 | kit | `src/afar/pdk.py` | model library, corners, device names and limits, layers, rules: the only place for kit facts |
-| cells | `src/afar/cells/` | one frozen dataclass per cell; validates in `__post_init__`; emits SPICE (and GDS/LEF via `src/afar/layout/`) |
+| cells | `src/afar/cells/` | one frozen dataclass per cell; validates in `__post_init__`; emits SPICE (and GDS/LEF via `src/afar/layout/`); declares its pins and where its substrate and deep n-wells are tied (`WELL_TIES`). The fixed-layout pnp_05v5 is drawn to the kit's W3p40L3p40 geometry (`pdk.PNP_W3P40_GEOMETRY`, compared layer by layer with the kit's device in `tests/test_pnp_geometry.py`) |
 | benches | `src/afar/benches/` | ngspice decks from Jinja templates, run in parallel and cached by content (`build/runs/`), measured into plain records |
-| sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, Magic R+C extraction and its reduction measured against the full netlist (`reduction.py`), plate and terminal resistance to the pins (`plate_resistance.py`), spec check |
+| sign-off | `src/afar/signoff/` | Magic drc(full) + KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, the well and substrate ties from Magic's `.ext` (`wells.py`), Magic R+C extraction and its reduction measured against the full netlist (`reduction.py`), plate and terminal resistance to the pins (`plate_resistance.py`), spec check |
 | reports | `src/afar/reports/`, `reports/` | generated markdown + PNG |
 | hand-over views | `src/afar/views/`, `views/` | `python -m afar.views.all`: xschem symbol + testbench, LEF, Verilog-A (rectifier Vout(Pin, Iload), limiter clamp I(V, code)), datasheet per block; tables from `python -m afar.views.characterise_table --view extracted` and `python -m afar.views.clamp_va` |
 | spec | `spec/specification.toml` | the one source of limits: each row's brief figure, our limit, its Pin (or Pin range and worst-case Pin), views and reason; the bench constants, corner lists (process, temperature), CI's worst points, the extracted view's settings, sign-off counts, model limits, the limiter's targets (`afar.spec` reads it; `tests/test_spec_ties.py` holds every user to it) |
