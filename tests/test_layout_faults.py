@@ -554,7 +554,8 @@ def test_block_substrate_taps_removed_fail_the_well_check(name, build_dir):
     res = well_signoff(block, cell, build_dir)
     assert not res.wells.clean and not res.clean, str(res)
     (problem,) = [p for p in res.wells.problems if p.startswith("substrate")]
-    assert problem.startswith("substrate is on node '") and "not on VSS: no substrate tap ties it to VSS" in problem
+    assert problem == (f"substrate is on node '{pdk.MAGIC_DEFAULT_SUBSTRATE}', not on VSS: no substrate tap ties "
+                       f"it to VSS"), problem
     if name == "cc_rect_n2":
         # the finding of issue 17: with its bodies in deep n-well pockets, LVS and the device list pass
         assert res.lvs.clean and res.devices_match, str(res)

@@ -76,6 +76,7 @@ def magic_resist_classes(tech: Path | None = None) -> tuple[tuple[str, ...], tup
 # whose area a .ext node record carries for it: the isolated p-well of a deep n-well pocket (pwell under dnwell is
 # isosub's class), the deep n-well, the n-well.
 MAGIC_WELL_CLASSES = {"pwell": "(pwell,isosub)", "dnwell": "(dnwell)", "nwell": "(nwell)"}
+MAGIC_DEFAULT_SUBSTRATE = "VSUBS"     # the substrate node's name when no tap ties it to a labelled net ($SUB)
 
 
 def netgen_setup() -> Path:

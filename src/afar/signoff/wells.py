@@ -228,7 +228,7 @@ def check_wells(ext: Path, cell: str, schematic: str, schematic_cell: str, ties:
                                f"(ports: {sorted(recs.ports)})")
     res = WellCheck(cell, substrate=recs.substrate)
     port_of = {node: p for p, node in recs.ports.items()}
-    named = lambda node: node in port_of or not (node.endswith("#") or node == "VSUBS")
+    named = lambda node: node in port_of or not (node.endswith("#") or node == pdk.MAGIC_DEFAULT_SUBSTRATE)
     at = lambda node: f"({node.x:.3f}, {node.y:.3f}) um"
     # substrate
     want = ties.substrate
