@@ -495,3 +495,23 @@ def test_signoff_with_a_well_problem_is_not_clean():
     assert res.clean
     res.wells.problems.append("deep n-well at (0, 0) um on node 'dw_0_0#' is not on ISO")
     assert not res.clean and "1 problem" in str(res)
+
+
+def test_signoff_summary_is_the_verdict_of_each_part():
+    """The plain record a report reads (Signoff.summary): each part's figure and the whole verdict, which turns
+    with a single part."""
+    res = _signoff(0, 0)
+    s = res.summary()
+    assert s["clean"] and s["magic_errors"] == 0 and s["klayout_items"] == 0 and s["lvs_clean"] and s["wells_clean"]
+    assert s["devices_layout"] == [["sky130_fd_pr__nfet_01v8", 0.42, 0.15, 2]]
+    res = _signoff(0, allowed("klayout") + 1)
+    assert not res.summary()["clean"] and res.summary()["klayout_items"] == allowed("klayout") + 1
+    res = _signoff(0, 0)
+    res.wells = None
+    assert res.summary()["not_run"] == ["wells"] and res.summary()["wells_clean"] is None and not res.summary()["clean"]
+
+
+def test_limiter_report_without_the_signoff_record_is_an_error(tmp_path):
+    from afar.limiter import report
+    with pytest.raises(FileNotFoundError, match="no sign-off record of shunt_limiter_pair"):
+        report._signoff_summary(tmp_path, "shunt_limiter_pair")

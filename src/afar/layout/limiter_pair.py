@@ -127,6 +127,7 @@ def draw_limiter_pair(cell: PairClampLimiter, name: str | None = None) -> BlockL
 
 
 if __name__ == "__main__":      # python -m afar.layout.limiter_pair [outdir]: GDS + LEF + sign-off summary
+    import json
     import sys
     from pathlib import Path
 
@@ -137,6 +138,8 @@ if __name__ == "__main__":      # python -m afar.layout.limiter_pair [outdir]: G
     lim = PairClampLimiter()
     block = lim.gds()
     res = signoff(block.cell, lim.spice(), out, schematic_cell=lim.name, ties=lim.WELL_TIES)
+    summary = dict(res.summary(), area_um=[round(block.bbox.w, 3), round(block.bbox.h, 3)])
+    (out / f"{block.cell.name}.signoff.json").write_text(json.dumps(summary, indent=1))   # read by the report
     text = lef(block.cell, block.pins, lim.PINS)
     (out / f"{block.cell.name}.lef").write_text(text)
     views = Path(__file__).resolve().parents[3] / "views"

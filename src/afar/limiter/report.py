@@ -9,7 +9,6 @@ issue 17: reports/limiter.md, which this module wrote for it, is kept as the stu
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 import matplotlib
@@ -38,24 +37,11 @@ TRIM_CORNERS = tuple(pdk.Corner(p, pdk.TT.temp_c) for p in DIE_PROCESSES if p !=
 
 
 def _signoff_summary(block: Path, cell: str) -> dict:
-    out = {}
-    p = block / f"{cell}.magic_drc.txt"
-    if p.is_file():
-        out["magic"] = int(p.read_text().split()[1] or 0)
-    p = block / f"{cell}.lyrdb"
-    if p.is_file():
-        out["klayout"] = p.read_text().count("<item>")
-    p = block / f"{cell}.lvs.out"
-    if p.is_file():
-        t = p.read_text()
-        final = re.findall(r"Final result:\s*(.*)", t)
-        out["lvs"] = final[-1].strip() if final else "?"
-        out["lvs_props"] = "Property errors were found" in t
-    p = block / f"{cell}.spice"
-    if p.is_file():
-        from afar.signoff.extract import device_list
-        out["devices"] = dict(device_list(p.read_text(), cell))
-    return out
+    """The block's sign-off record, as its layout step wrote it (afar.signoff.check.Signoff.summary)."""
+    p = block / f"{cell}.signoff.json"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p}: no sign-off record of {cell}; run `python -m {LAYOUT}` first")
+    return json.loads(p.read_text())
 
 
 def fig_iv(curves_by_corner: dict, path: Path, code_nom: int) -> None:
@@ -380,16 +366,18 @@ def main() -> Path:
         sysrows = sysrows + ext_rows
     L += stability_section(pre)
     L += ["", "## Layout and sign-off", "", f"![layout]({pre}_layout.png)", ""]
-    if so:
-        L += [f"- Magic DRC drc(full): {so.get('magic')} errors; KLayout sky130A_mr.drc (feol, beol, offgrid): "
-              f"{so.get('klayout')} items.",
-              f"- netgen LVS: {so.get('lvs')}; property errors: {so.get('lvs_props')}.",
-              "- Extracted devices: " + ", ".join(f"{k[0].replace('sky130_fd_pr__', '')} w={k[1]:g} l={k[2]:g}: {v}"
-                                                  for k, v in so.get("devices", {}).items())]
-    L += ["- Primitives (own gdstk drawing, rules in pdk.RULES): res_xhigh_po_0p69 segment and serpentine "
+    L += [f"- Sign-off {'clean' if so['clean'] else '**NOT CLEAN**'}: Magic DRC drc(full) {so['magic_errors']} "
+          f"errors; KLayout sky130A_mr.drc (feol, beol, offgrid) {so['klayout_items']} items; {so['lvs']} "
+          f"(property errors: {so['lvs_property_errors']}); {so['wells']}; area {so['area_um'][0]:g} x "
+          f"{so['area_um'][1]:g} um.",
+          "- Extracted devices: " + ", ".join(f"{m.replace('sky130_fd_pr__', '')} w={w:g} l={l:g}: {n}"
+                                              for m, w, l, n in so["devices_layout"]),
+          "- Primitives (own gdstk drawing, rules in pdk.RULES): res_xhigh_po_0p69 segment and serpentine "
           "(NPC, 66/13, URPM, PSDM drawn; the extracted name is res_xhigh_po_0p69 with l = 66/13 length), "
-          "pnp_05v5_W3p40L3p40 (PNPID), pfet_01v8 (the shared MOS core without LVTN); each DRC-clean in both "
-          "decks and LVS-clean (tests/test_limiter_signoff.py).", ""]
+          "pnp_05v5_W3p40L3p40 drawn to the kit's fixed layout of that device on every layer "
+          "(pdk.PNP_W3P40_GEOMETRY; tests/test_pnp_geometry.py compares it with the kit's GDS layer by layer, "
+          "issue 17), pfet_01v8 (the shared MOS core without LVTN); each DRC-clean in both decks and LVS-clean "
+          "(tests/test_limiter_signoff.py, tests/test_pnp_geometry.py).", ""]
     (t_lo, tm), (t_mid, t27), (t_hi, t85) = ((c.temp_c, curves[c.name][code_nom].v_at(dc.I_CLAMP)) for c in TEMP_CORNERS)
     fails = [r for r in sysrows if not sys_row.passes(r["vout"]) or (r["pin_dbm_target"] == pin15 and fails_15(r))]
     missing = [f"{c} {p:+.0f} dBm" for c in system.SYSTEM_CORNERS

@@ -56,6 +56,19 @@ class Signoff:
         devices = self.devices_match and sum(self.devices_schematic.values()) > 0 if "lvs" in self.asked else True
         return all(parts) and devices and self.npc_missing == 0
 
+    def summary(self) -> dict:
+        """What the sign-off found, as a plain record (a report reads this, not the tools' files)."""
+        return {"cell": self.cell, "clean": self.clean, "asked": list(self.asked), "not_run": self.not_run,
+                "magic_errors": self.magic.count if self.magic else None,
+                "klayout_items": self.klayout.count if self.klayout else None,
+                "lvs_clean": self.lvs.clean if self.lvs else None,
+                "lvs_property_errors": self.lvs.property_errors if self.lvs else None,
+                "lvs": str(self.lvs) if self.lvs else None,
+                "wells_clean": self.wells.clean if self.wells else None,
+                "wells": str(self.wells) if self.wells else None,
+                "npc_missing": self.npc_missing, "devices_match": self.devices_match,
+                "devices_layout": [[*k, n] for k, n in sorted(self.devices_layout.items())]}
+
     def __str__(self) -> str:
         lines = [str(r) for r in (self.magic, self.klayout, self.lvs, self.wells) if r is not None]
         lines += [f"{p} {self.cell}: NOT RUN" for p in self.not_run]

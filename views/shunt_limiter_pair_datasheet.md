@@ -37,9 +37,9 @@ Rows of spec/specification.toml that apply to the block (system rows, rectifier 
 
 | parameter | conditions | unit | brief | our limit | tt rectifier-extracted+limiter-extracted | worst rectifier-extracted+limiter-extracted (corner) | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | 1.792 | 1.815 (ss_85C) | +0.0852 | **PASS** |
-| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.448 | 1.217 (ff_85C) | +0.117 | **PASS** |
-| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.41 | 29.27 (ff_85C) | +4.27 | **PASS** |
+| Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | 1.815 (ss_85C) | +0.0854 | **OPEN** (rectifier + limiter: no settled 0 dBm point at tt_27C; highest Pin settled there: tt_27C -5 dBm; max Vout seen 1.771 V (tt_27C, -5 dBm, view rectifier-extracted+limiter-extracted)) |
+| Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.442 | 1.21 (ff_85C) | +0.11 | **PASS** |
+| PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 41.08 | 28.94 (ff_85C) | +3.94 | **PASS** |
 
 The block's own rows of spec/specification.toml (limiter, issue 6):
 
