@@ -141,8 +141,9 @@ at the end of every test run; nothing else is skipped (no skipif or xfail: a mis
   on a clean clone, empty HOME, CPUs 0,1: 1060 s with the other six cores idle (commit 7e0f24f) and 1138 s with
   each of them running ngspice (commit 5f1c3a2), against a budget of 1800 s on 2 cores; after issue 33's gates
   (one more KLayout run, the LVS edges of five blocks, six block-level faults): 1196 s, 528 passed (commit 65c3573,
-  other cores idle). The extracted sign-off test is the largest part (429-450 s); every settled point CI holds
-  starts from its committed state (see above).
+  other cores idle); after issue 17 (the well check and its faults in, the first limiter's tests out): 899 s, 583
+  passed (commit 09209a1, the other six cores running ngspice). The extracted sign-off test is the largest part
+  (429-450 s); every settled point CI holds starts from its committed state (see above).
 
 ## Packages
 
@@ -173,5 +174,9 @@ regenerated from the last test run by `make readme` (`python -m afar.reports.fau
 | 6d. cc_rect_n2: X1 cut from its coupling MiM (met4 strap removed) | netgen LVS mismatch | caught |
 | 6e. pair limiter: OTA output O shorted to the mirror node DM (met2 tracks) | netgen LVS mismatch | caught |
 | 6f. pair limiter: trim ladder tap G1 opened (met3 riser cut) | netgen LVS mismatch | caught |
+| 6g. rectifiers (cc_rect_n2, dickson_d3, svc_rect_n2): the ISO trunk cut between the pin and the deep n-well rings | sign-off well check: every deep n-well off ISO, named with its position (the test holds that LVS and the device list pass) | caught |
+| 6h. cc_rect_n2: the stage-1 pocket's two ISO straps cut (stage 2's kept) | sign-off well check: the stage-1 deep n-well alone named | caught |
+| 6i. every laid-out block (the three rectifiers, the pair limiter): all substrate taps removed | sign-off well check: the substrate is not on VSS (cc_rect_n2: the test holds that LVS and the device list pass) | caught |
+| 6j. pair limiter: the tail MT's n-well tie (its n-tap ring) removed | sign-off well check: that n-well floats, named with its position (netgen LVS fails too) | caught |
 | 7. extracted view whose ground straps are lost (VSS resistances x 1000) | the reduction replayed against the full R+C netlist at the ripple row's worst point: beyond [views.extracted.max_reduction_error] | caught |
 <!-- FAULTS:END -->

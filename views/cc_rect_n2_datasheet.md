@@ -40,11 +40,11 @@ Bounding box 84.140 x 185.065 um = 0.01557 mm2 (drawn GDS of the cell object, th
 | Vout at -15 dBm | Pin = -15 dBm, RL = 160 kOhm | V | >= 1.1 | >= 1.1 | 1.704 | 1.52 (ff_85C) | 1.44 | 1.212 (ff_85C) | +0.112 | **PASS** |
 | PCE at -15 dBm | Pin = -15 dBm, RL = 160 kOhm, PCE = Vout^2/RL / Pin | % | >= 25 | >= 25 | 57.39 | 45.49 (ff_85C) | 41.34 | 29.04 (ff_85C) | +4.04 | **PASS** |
 | Vout up to 0 dBm | Pin from -15 to 0 dBm, rectifier with the shunt limiter attached | V | <= 1.9 | <= 1.9 | — | — | — | — | — | **OPEN** (rectifier-extracted+limiter-extracted: tt —, worst 1.815 (ss_85C) V; rectifier + limiter: no settled 0 dBm point at tt_27C; highest Pin settled there: tt_27C -5 dBm; max Vout seen 1.771 V (tt_27C, -5 dBm, view rectifier-extracted+limiter-extracted); system row: see shunt_limiter_pair_datasheet.md) |
-| ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.74 | 12.76 (ff_m20C) | 7.331 | 8.131 (ff_m20C) | +7.24 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
+| ripple | peak-to-peak Vout over 10 late cycles, worst over the Pin sweep -25..0 dBm | mV | <= 20 | <= 20 | 11.74 | 12.76 (ff_m20C) | 7.297 | 8.131 (ff_m20C) | +7.24 | **PASS** (worst over the Pin targets measured (table below), not the full -25..0 dBm sweep) |
 | area per rectifier | layout bounding box of the whole block incl. storage capacitor | mm2 | <= 0.04 | <= 0.04 | — | — | 0.01557 | 0.01557 (layout) | +0.0244 | **PASS** |
 | L-match Q at -15 dBm (added) | Q = sqrt(Req/72 - 1), Req = V0^2/(2 Pin), 72 Ohm antenna, Pin = -15 dBm | - | (not in brief) | <= 30 | 17 | 17.63 (ss_m20C) | 15.45 | 16.76 (ss_m20C) | +12.4 | **PASS** |
 
-For information (no limit): rectifier alone, Vout at 0 dBm — schematic: ff_85C 3.507 V, ff_m20C 3.524 V, fs_27C 3.676 V, sf_27C 3.738 V, ss_85C 3.889 V, ss_m20C 3.884 V, tt_27C 3.707 V; extracted: ff_85C 3.240 V, ff_m20C 3.311 V, ss_85C 3.564 V, ss_m20C 3.636 V, tt_27C 3.449 V.
+For information (no limit): rectifier alone, Vout at 0 dBm — schematic: ff_85C 3.507 V, ff_m20C 3.524 V, fs_27C 3.676 V, sf_27C 3.738 V, ss_85C 3.889 V, ss_m20C 3.884 V, tt_27C 3.707 V; extracted: ff_85C 3.234 V, ff_m20C 3.311 V, ss_85C 3.559 V, ss_m20C 3.630 V, tt_27C 3.443 V.
 
 Points behind the figures:
 
@@ -57,11 +57,11 @@ Points behind the figures:
 | schematic | cc_rect_n2_schematic.json | ss_85C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.99 .. 0.02 |
 | schematic | cc_rect_n2_schematic.json | ss_m20C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.98 .. 0.03 |
 | schematic | cc_rect_n2_schematic.json | tt_27C | -25, -22, -19, -17, -16, -15, -14, -12, -10, -7, -4, -2, 0 | -24.99 .. 0.03 |
-| extracted | cc_rect_n2_extracted.json | ff_85C | -16, -15, 0 | -16.00 .. 0.02 |
-| extracted | cc_rect_n2_extracted.json | ff_m20C | -16, -15, 0 | -15.99 .. -0.01 |
-| extracted | cc_rect_n2_extracted.json | ss_85C | -16, -15, 0 | -16.02 .. 0.02 |
-| extracted | cc_rect_n2_extracted.json | ss_m20C | -16, -15, 0 | -16.00 .. 0.02 |
-| extracted | cc_rect_n2_extracted.json | tt_27C | -22, -19, -16, -15, -12, -7, 0 | -22.01 .. 0.02 |
+| extracted | cc_rect_n2_extracted.json | ff_85C | -16, -15, 0 | -16.00 .. -0.01 |
+| extracted | cc_rect_n2_extracted.json | ff_m20C | -16, -15, 0 | -16.00 .. -0.01 |
+| extracted | cc_rect_n2_extracted.json | ss_85C | -16, -15, 0 | -16.00 .. -0.00 |
+| extracted | cc_rect_n2_extracted.json | ss_m20C | -16, -15, 0 | -16.00 .. -0.01 |
+| extracted | cc_rect_n2_extracted.json | tt_27C | -22, -19, -16, -15, -12, -7, 0 | -21.99 .. -0.01 |
 
 ## Curves
 
