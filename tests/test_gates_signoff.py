@@ -396,7 +396,8 @@ def test_netgen_report_garbled_is_an_error(garble, message, netgen_reports):
 
 
 def _pin_rows_dropped(text: str) -> str:
-    """The top cell's pin table with its rows and closing rule gone, netgen's statement right under the header rule:
+    """Deliberate test bug on a copy of a clean report: the top cell's pin table with its rows and closing rule gone,
+    netgen's statement right under the header rule:
     the form netgen writes when the netlists do not match (seen on the pair limiter with its substrate taps removed,
     issue 17)."""
     head, pins = text.rsplit("Subcircuit pins:", 1)

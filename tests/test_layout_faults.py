@@ -486,6 +486,7 @@ def plant_substrate_taps_removed(cell) -> list[Box]:
 
 @pytest.mark.parametrize("name", ["cc_rect_n2", "dickson_d3", "svc_rect_n2"])
 def test_block_iso_trunk_cut_fails_the_well_check(name, build_dir):
+    """Deliberate test bug (plant_iso_trunk_cut) on a copy of each rectifier. Caught by: the well check alone."""
     block = rectifier_cells()[name]
     clean = block.gds().cell
     cell = clean.copy(f"f_{name}_iso")
@@ -537,7 +538,8 @@ def stage1_iso_straps(cell) -> list:
 
 
 def test_block_rectifier_one_strap_of_two_cut_keeps_the_pocket_on_iso(build_dir):
-    """Just inside: the left strap to the stage-1 ring removed, the right one kept: the pocket still sits on ISO."""
+    """Deliberate test bug, just inside: the left strap to the stage-1 ring removed, the right one kept; the pocket
+    still sits on ISO and the well check must pass."""
     block = CrossCoupledRectifier()
     cell = block.gds().cell.copy("f_ccrect_strap")
     cell.remove(min(stage1_iso_straps(cell), key=lambda p: Box.of(p).x0))
@@ -547,6 +549,8 @@ def test_block_rectifier_one_strap_of_two_cut_keeps_the_pocket_on_iso(build_dir)
 
 @pytest.mark.parametrize("name", ["cc_rect_n2", "dickson_d3", "svc_rect_n2", "shunt_limiter_pair"])
 def test_block_substrate_taps_removed_fail_the_well_check(name, build_dir):
+    """Deliberate test bug (plant_substrate_taps_removed) on a copy of each laid-out block. Caught by: the well
+    check's substrate rule."""
     block = dict(rectifier_cells(), shunt_limiter_pair=PairClampLimiter())[name]
     cell = block.gds().cell.copy(f"f_{name}_nosub")
     plant_substrate_taps_removed(cell)
@@ -562,7 +566,8 @@ def test_block_substrate_taps_removed_fail_the_well_check(name, build_dir):
 
 
 def test_block_rectifier_one_substrate_tap_of_two_keeps_the_substrate_on_vss(build_dir):
-    """Just inside: one of cc_rect_n2's two substrate taps removed; the other ties the substrate to VSS."""
+    """Deliberate test bug, just inside: one of cc_rect_n2's two substrate taps removed; the other ties the substrate
+    to VSS and the well check must pass."""
     block = CrossCoupledRectifier()
     cell = block.gds().cell.copy("f_ccrect_onesub")
     taps = substrate_taps(cell)
@@ -598,7 +603,8 @@ def test_block_limiter_pair_tail_well_tie_removed_fails_the_well_check(limiter, 
 
 
 def test_block_limiter_pair_one_side_of_the_tail_well_ring_keeps_its_tie(limiter, build_dir):
-    """Just inside: three of the four sides of MT's n-tap ring removed; the fourth still ties the well to VOUT."""
+    """Deliberate test bug, just inside: three of the four sides of MT's n-tap ring removed; the fourth still ties
+    the well to VOUT and the well check must pass."""
     lim, clean = limiter
     cell = clean.copy("f_limpair_tailside")
     _well, taps = tail_well(cell, lim)
